@@ -1,0 +1,33 @@
+PYTHON_BASE ?= /usr/bin/python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+CONFIGS := $(sort $(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: venv test pytest signoff lock-plot clean
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+test: pytest signoff
+
+pytest: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: venv
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+LOOP_TT := build/signoff/pll.sim.loop/spec/loop/tt
+
+lock-plot: venv
+	signoff sim signoff/pll.toml loop --corner tt
+	$(PYTHON) -m model.plot_lock $(LOOP_TT)/loop_cycles.csv doc/lock_transient.png \
+		--run "loop bench, tt, transistors (schematic)"
+
+clean:
+	rm -rf build $(VENV)

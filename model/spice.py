@@ -1,0 +1,100 @@
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+FAILURE_PATTERNS = (
+    "error",
+    "timestep too small",
+    "simulation(s) aborted",
+    "singular matrix",
+    "no such vector",
+    "could not find",
+)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def strip_subcircuits(netlist, names):
+    """The netlist text without the .subckt definitions of names."""
+    names = {name.lower() for name in names}
+    kept = []
+    skipping = False
+    for line in netlist.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() in names:
+            skipping = True
+            continue
+        if skipping:
+            if words and words[0].lower() == ".ends":
+                skipping = False
+            continue
+        kept.append(line)
+    if skipping:
+        raise SimulationError("unterminated .subckt in the netlist")
+    return "\n".join(kept) + "\n"
+
+
+def defined_subcircuits(netlist):
+    return {match.group(1).lower() for match in re.finditer(r"^\s*\.subckt\s+(\S+)", netlist, re.I | re.M)}
+
+
+def count_mosfets(netlist):
+    """MOSFET instances in a flat list of subcircuits, counted through the hierarchy from pll_core."""
+    bodies = {}
+    current = None
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            current = words[1].lower()
+            bodies[current] = []
+        elif head == ".ends":
+            current = None
+        elif current and head.startswith("x"):
+            bodies[current].append(words)
+    memo = {}
+
+    def count(name):
+        if name in memo:
+            return memo[name]
+        total = 0
+        for words in bodies.get(name, []):
+            targets = [word.lower() for word in words[1:] if "=" not in word]
+            model = targets[-1] if targets else ""
+            if re.match(r"sky130_fd_pr__[np]fet", model):
+                total += 1
+            elif model in bodies:
+                total += count(model)
+        memo[name] = total
+        return total
+
+    return count
+
+
+def run_ngspice(deck, log):
+    """Run one deck in batch mode; raise on any sign of a failed simulation."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    result = subprocess.run(
+        ["ngspice", "-b", str(deck)],
+        cwd=Path(deck).parent,
+        stdout=open(log, "w"),
+        stderr=subprocess.STDOUT,
+        env={**os.environ, "OMP_NUM_THREADS": "1"},
+    )
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    text = Path(log).read_text(errors="replace").lower()
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited with {result.returncode}, see {log}")
+    for pattern in FAILURE_PATTERNS:
+        for line in text.splitlines():
+            if pattern in line and "no error" not in line:
+                raise SimulationError(f"ngspice reported '{line.strip()}', see {log}")
+    return seconds

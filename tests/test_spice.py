@@ -1,0 +1,32 @@
+import pytest
+
+from model.spice import SimulationError, count_mosfets, strip_subcircuits
+
+NETLIST = """\
+.subckt inverter a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+.ends inverter
+.subckt chain a y vdd vss
+x1 a m vdd vss inverter
+x2 m y vdd vss inverter
+xr m vss vss sky130_fd_pr__res_high_po_0p35 l=10
+.ends chain
+"""
+
+
+def test_count_mosfets_through_the_hierarchy():
+    count = count_mosfets(NETLIST)
+    assert count("inverter") == 2
+    assert count("chain") == 4
+
+
+def test_strip_subcircuits_keeps_the_others():
+    text = strip_subcircuits(NETLIST, ["inverter"])
+    assert ".subckt inverter" not in text
+    assert ".subckt chain" in text
+
+
+def test_strip_subcircuits_refuses_an_unterminated_block():
+    with pytest.raises(SimulationError):
+        strip_subcircuits(".subckt inverter a y\nxp y a vdd vdd sky130_fd_pr__pfet_01v8\n", ["inverter"])
