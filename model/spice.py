@@ -44,11 +44,23 @@ def defined_subcircuits(netlist):
     return {match.group(1).lower() for match in re.finditer(r"^\s*\.subckt\s+(\S+)", netlist, re.I | re.M)}
 
 
+def logical_lines(netlist):
+    """Lines with comments removed and continuations joined."""
+    lines = []
+    for raw in netlist.splitlines():
+        line = re.split(r"\s[$;]|^[*]", raw, maxsplit=1)[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip():
+            lines.append(line)
+    return lines
+
+
 def count_mosfets(netlist):
-    """MOSFET instances in a flat list of subcircuits, counted through the hierarchy from pll_core."""
+    """A function giving the MOSFETs in a subcircuit, counted through the hierarchy."""
     bodies = {}
     current = None
-    for line in netlist.splitlines():
+    for line in logical_lines(netlist):
         words = line.split()
         if not words:
             continue

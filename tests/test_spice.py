@@ -30,3 +30,15 @@ def test_strip_subcircuits_keeps_the_others():
 def test_strip_subcircuits_refuses_an_unterminated_block():
     with pytest.raises(SimulationError):
         strip_subcircuits(".subckt inverter a y\nxp y a vdd vdd sky130_fd_pr__pfet_01v8\n", ["inverter"])
+
+
+def test_count_mosfets_skips_comments_and_joins_continuations():
+    netlist = """\
+.subckt pair a b
+* comment line xq a b sky130_fd_pr__nfet_01v8
+xp a b a a sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ reason inverter
+xn a b 0 0
++ sky130_fd_pr__nfet_01v8 w=1 l=0.15 ; reason
+.ends pair
+"""
+    assert count_mosfets(netlist)("pair") == 2
