@@ -8,7 +8,7 @@ xbias iref_osc iref_pump iref_buf vpreset_low vpreset_mid vpreset_high vdd vss p
 
 * estimated loads, diode-connected lvt pmos like the input of each user
 vsense_osc osc_diode iref_osc 0
-xload_osc osc_diode osc_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+xload_osc osc_diode osc_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.6 l=3 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
 vsense_pump pump_diode iref_pump 0
 xload_pump pump_diode pump_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vsense_buf buf_diode iref_buf 0
@@ -78,12 +78,12 @@ echo "preset_mid_kohm = $&preset_mid_kohm"
 echo "preset_high_kohm = $&preset_high_kohm"
 echo "power_mw = $&power_mw"
 
-dc vdrain 0.4 1.4 0.05
+dc vdrain 0.35 1.1 0.05
 let iosc_sweep = -i(vdrain)
 let drain_v = v(comp_osc)
 meas dc comp_min min iosc_sweep
 meas dc comp_max max iosc_sweep
-meas dc comp_nominal find iosc_sweep when drain_v=0.9
+meas dc comp_nominal find iosc_sweep when drain_v=0.6
 let iref_osc_compliance_pct = (comp_max - comp_min) / comp_nominal * 100
 
 echo "iref_osc_compliance_pct = $&iref_osc_compliance_pct"

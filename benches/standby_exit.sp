@@ -15,8 +15,8 @@ xbuffer outp outn enable iref_buf clk_out vdd vss pll_buffer
 * integral pump input, estimated as a diode-connected lvt pmos
 xload_pump iref_pump iref_pump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* proportional pump input, estimated as an nmos diode
-xtrack_in itrack itrack vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=6.58 ps=6.58
+* proportional pump input, estimated as a copy of its itrack diode
+xtrack_in itrack itrack vss vss sky130_fd_pr__nfet_01v8 w=64 l=3 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 
 * vctrl held near 1 V on the integral capacitor
 vcontrol vctrl_source 0 1.0

@@ -24,13 +24,27 @@ rfast fast_source fast_settle 500
 venable enable_source 0 dc {vdd} pwl(0 0 100n {vdd})
 renable enable_source enable 500
 
-* loads: the oscillator input diode and an estimate of the proportional pump diode
+* oscillator input mirror, with its sinks and load branch returned to 1 V
 vsense_osc iosc osc_in 0
-xosc_in osc_in osc_in vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xosc_in osc_in osc_in vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+xosc_sinkp osc_drain osc_in vss vss sky130_fd_pr__nfet_01v8 w=180 l=1 nf=18 ad=26.1 as=29 pd=185.2 ps=205.8
+xosc_sinkn osc_drain osc_in vss vss sky130_fd_pr__nfet_01v8 w=180 l=1 nf=18 ad=26.1 as=29 pd=185.2 ps=205.8
+xosc_load osc_drain osc_in vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+vosc_drain osc_drain 0 1
 cwire_osc osc_in 0 15f
 vsense_track itrack track_in 0
-xtrack_in track_in track_in vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=6.58 ps=6.58
+xtrack_in track_in track_in vss vss sky130_fd_pr__nfet_01v8 w=64 l=3 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 cwire_track track_in 0 10f
+
+* second copy with its output held by a source, for the output compliance sweep
+vsupply_compliance vdd_compliance 0 {vdd}
+xbias_compliance comp_iref comp_pump comp_buf comp_low comp_mid comp_high vdd_compliance vss pll_bias
+xcompliance comp_vctrl comp_iref vss vdd_compliance comp_iosc comp_track vdd_compliance vss pll_transconductor
+vcomp_vctrl comp_vctrl 0 1.2
+vcomp_pump comp_pump 0 1
+vcomp_buf comp_buf 0 1
+vcomp_out comp_iosc 0 0.94
+vcomp_track comp_track 0 0.6
 
 * current probe for the noise analysis
 hprobe noise_probe 0 vsense_osc 1
@@ -75,6 +89,14 @@ echo "track_ratio = $&track_ratio"
 echo "power_mw = $&power_mw"
 echo "overhead_mw = $&overhead_mw"
 set steady_value = $&iosc_steady
+
+* output held from 0.85 to 1.03 V at the window top
+dc vcomp_out 0.85 1.03 0.01
+let iosc_sweep = i(vcomp_out)
+meas dc iosc_held_low find iosc_sweep at=0.85
+meas dc iosc_held_high find iosc_sweep at=1.03
+let iosc_compliance_pct = (iosc_held_low - iosc_held_high) / iosc_held_low * 100
+echo "iosc_compliance_pct = $&iosc_compliance_pct"
 
 * power-up with fast_settle, error before and after its release
 tran 1n 3u

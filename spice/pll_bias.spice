@@ -25,10 +25,13 @@ Xmnc ctat_n ctat_n vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2
 Xmpk cascode_bias ptat_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter of the core current
 Xmnk cascode_bias cascode_bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak diode puts the sinks at 0.25 V
 
-* sinks, constant-gm and complementary shares in parallel
-Xmnko iref_osc cascode_bias osc_low vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ short cascode, output works down to 0.35 V
-Xmnop osc_low ptat_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ ptat share, weighted for a flat sum
-Xmnoc osc_low ctat_n vss vss sky130_fd_pr__nfet_01v8_lvt w=10.5 l=2 nf=2 ad=1.5225 as=3.045 pd=11.08 ps=22.16 $ ctat share, 25 uA in all at tt
+* sinks
+* iref_osc is the ctat share less a small ptat share, so it falls by about 0.36 %/K
+* and is lower at ff than at ss. This holds the oscillator frequency over the window rather than its
+* input current, because the oscillator runs faster when hot and at ff for the same current.
+Xmnko iref_osc cascode_bias osc_low vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ short cascode, wide for 60 uA at ss cold
+Xmnoc osc_low ctat_n vss vss sky130_fd_pr__nfet_01v8_lvt w=46.4 l=2 nf=8 ad=6.728 as=8.41 pd=48.72 ps=60.9 $ ctat share, 54 uA at tt
+Xmpop osc_low ptat_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.3 l=2 nf=1 ad=1.247 as=1.247 pd=9.18 ps=9.18 $ ptat share of 4.7 uA taken back out of the sink
 Xmnkp iref_pump cascode_bias pump_low vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
 Xmnpp pump_low ptat_n vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=2 nf=1 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ ptat share
 Xmnpc pump_low ctat_n vss vss sky130_fd_pr__nfet_01v8_lvt w=4.7 l=2 nf=2 ad=0.6815 as=1.363 pd=5.28 ps=10.56 $ ctat share, 10 uA in all

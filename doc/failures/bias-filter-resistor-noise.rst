@@ -18,3 +18,6 @@ Fix: one section of 2 Mohm and 5.8 pF (about 12 kHz), and mpfo at
 l = 1.5 um so that gm/id is near 3.5. The transconductor bench gives
 fixed_noise_1mhz of 2.8e-16 at tt and settle_error_pct under 0.04 % at
 every corner and crossing.
+
+The mirror was later lengthened to l = 3 um and the capacitor cut to
+4.3 pF, as described in the note Noise of the fixed current at 125 C.
