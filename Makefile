@@ -4,13 +4,12 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: venv test pytest signoff lock-plot clean
+.PHONY: venv test pytest signoff lock-plot deck clean
 
 venv: $(VENV)/.done
 
 $(VENV)/.done: requirements.txt
 	$(PYTHON_BASE) -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet --upgrade pip
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
@@ -28,6 +27,12 @@ lock-plot: venv
 	signoff sim signoff/pll.toml loop --corner tt
 	$(PYTHON) -m model.plot_lock $(LOOP_TT)/loop_cycles.csv doc/lock_transient.png \
 		--run "loop bench, tt, transistors (schematic)"
+
+# a block bench with no row, e.g. make deck BENCH=detector CORNER=ss_hot
+BENCH ?= detector
+CORNER ?= tt
+deck:
+	signoff sim signoff/pll.toml $(BENCH) --corner $(CORNER)
 
 clean:
 	rm -rf build $(VENV)
