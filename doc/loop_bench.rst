@@ -9,16 +9,20 @@ run folder that signoff gives it.
 Sequence
 --------
 
-The codes are fixed logic levels: band 3, N = 16 (ratio 4), alpha code 1
-(4/16), icode 3 (8 uA), hold_n high, preset off, fast_settle low. osc_enable
+The codes are fixed logic levels: N = 16 (ratio 4), alpha code 1 (4/16),
+icode 3 (8 uA), hold_n high, preset off, fast_settle low. The band is 3
+unless 600 MHz lies below band 3's window at the corner, as at ff_cold,
+where band 2 is used because the band search would choose it. osc_enable
 rises at 2 ns and div_reset falls at 12 ns. The reference comes from a
 pulse source with 0.625 ns ramps (0.5 ns from 10 to 90 %) through 50 ohm,
 and clk_out drives 50 fF.
 
-1. Tuning runs find the locked control voltage. Each run presets vctrl by
-   .ic, holds the detector and pumps off and measures clk_out from 60 to
-   130 ns. Two runs at 0.85 and 1.0 V start a secant search, which stops
-   within 200 ppm of 600 MHz or fails after six runs.
+1. Tuning runs find the band and the locked control voltage. Each run
+   presets vctrl by .ic, holds the detector and pumps off and measures
+   clk_out from 60 to 130 ns. A run at the window bottom (0.5 V) picks the
+   band, and a secant search from there and the window middle stops within
+   200 ppm of 600 MHz. It fails after seven runs or when the voltage leaves
+   the window.
 2. The loop run presets vctrl to that value, turns the pumps on from the
    start, and places the first reference edge 2 ns after the first divided
    edge of the last tuning run. It runs for 1.5 us after that edge.
@@ -41,8 +45,8 @@ Figures
      - Mean power from the vdd source over the same cycles
    * - initial_phase_ps
      - fb minus ref at the first reference edge
-   * - vctrl_lock_v
-     - The preset found by the tuning runs
+   * - band, vctrl_lock_v
+     - The band and preset found by the tuning runs
    * - loop_mosfets
      - MOSFETs in pll_core, counted through the hierarchy
 

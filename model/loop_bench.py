@@ -14,8 +14,10 @@ from .waveform import WaveformError, crossings, read_wrdata
 REFERENCE_HZ = 37.5e6
 RATIO = 16
 TARGET_HZ = RATIO * REFERENCE_HZ
-CODES = {"band1": 1, "band0": 1, "ratio2": 1, "ratio1": 0, "ratio0": 0,
+CODES = {"ratio2": 1, "ratio1": 0, "ratio0": 0,
          "alpha1": 0, "alpha0": 1, "icode2": 0, "icode1": 1, "icode0": 1}
+BANDS = (3, 2)
+WINDOW_V = (0.5, 1.2)
 
 STEP_S = 2e-9
 RUN_S = 1.5e-6
@@ -24,18 +26,18 @@ OSCILLATOR_START_S = 2e-9
 DIVIDER_RELEASE_S = 12e-9
 TUNING_STOP_S = 130e-9
 TUNING_WINDOW_S = (60e-9, 130e-9)
-TUNING_RUNS = 6
+TUNING_RUNS = 7
 TUNING_TOLERANCE = 2e-4
-FIRST_GUESSES_V = (0.85, 1.0)
 MAX_STEP_S = 10e-12
 SAVED = ("v(ref)", "v(xcore.fb)", "v(clk_out)", "i(vsupply)", "v(xcore.vctrl)")
 NAMES = ("ref", "fb", "clk_out", "supply", "vctrl")
 STANDINS = ROOT / "benches" / "standins"
 
 
-def stimulus(vdd, vctrl, stop, reference_delay, pumps_on):
+def stimulus(vdd, band, vctrl, stop, reference_delay, pumps_on):
     lines = [f"vsupply vdd 0 {vdd}"]
-    for name, level in CODES.items():
+    codes = {"band1": band >> 1, "band0": band & 1, **CODES}
+    for name, level in codes.items():
         lines.append(f"v{name} {name} 0 {vdd * level}")
     lines += [
         "vfast fast_settle 0 0",
@@ -70,10 +72,10 @@ def stimulus(vdd, vctrl, stop, reference_delay, pumps_on):
     return lines
 
 
-def write_deck(path, title, header, netlist, vdd, vctrl, stop, reference_delay, pumps_on):
+def write_deck(path, title, header, netlist, vdd, band, vctrl, stop, reference_delay, pumps_on):
     lines = [f"* {title}", f".include {header}", f".include {netlist}",
              f".include {ROOT / 'spice' / 'pll_core.spice'}"]
-    lines += stimulus(vdd, vctrl, stop, reference_delay, pumps_on)
+    lines += stimulus(vdd, band, vctrl, stop, reference_delay, pumps_on)
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=12", "run", f"wrdata {path.with_suffix('.txt').name} " + " ".join(SAVED),
               ".endc", ".end"]
@@ -105,14 +107,14 @@ class Bench:
         self.netlist.write_text(text)
         self.mosfets = count_mosfets(text + Path(ROOT / "spice" / "pll_core.spice").read_text())("pll_core")
 
-    def run(self, name, vctrl, stop, reference_delay, pumps_on):
+    def run(self, name, band, vctrl, stop, reference_delay, pumps_on):
         deck = self.folder / f"{name}.sp"
-        write_deck(deck, name, self.header, self.netlist, self.vdd, vctrl, stop, reference_delay, pumps_on)
+        write_deck(deck, name, self.header, self.netlist, self.vdd, band, vctrl, stop, reference_delay, pumps_on)
         self.cpu_s += run_ngspice(deck, self.folder / f"{name}.log")
         return load(deck.with_suffix(".txt"), stop)
 
-    def tune(self, vctrl, index):
-        waves = self.run(f"tuning{index}", vctrl, TUNING_STOP_S, None, False)
+    def tune(self, band, vctrl, index):
+        waves = self.run(f"tuning{index}", band, vctrl, TUNING_STOP_S, None, False)
         threshold = self.vdd / 2
         clock = crossings(waves["time"], waves["clk_out"], threshold)
         frequency = lockmeasure.mean_frequency(clock, *TUNING_WINDOW_S)
@@ -122,22 +124,35 @@ class Bench:
         return frequency, feedback[0]
 
     def locked_vctrl(self):
-        """Secant search for 16 fref with the pumps idle, bounded by TUNING_RUNS runs."""
-        points = []
-        for index, vctrl in enumerate(FIRST_GUESSES_V):
-            frequency, first_edge = self.tune(vctrl, index)
+        """Band and control voltage for 16 fref with the pumps idle, in at most TUNING_RUNS runs.
+
+        Band 3 is used unless 16 fref lies below its window at this corner, as
+        the band search would then choose band 2. A secant search from the
+        window bottom and middle finds the voltage.
+        """
+        runs = 0
+        for band in BANDS:
+            bottom = self.tune(band, WINDOW_V[0], runs)
+            runs += 1
+            if bottom[0] <= TARGET_HZ:
+                break
+        else:
+            raise SimulationError("16 fref lies below the window in every band tried")
+        points = [(WINDOW_V[0],) + bottom]
+        vctrl = sum(WINDOW_V) / 2
+        while runs < TUNING_RUNS:
+            frequency, first_edge = self.tune(band, vctrl, runs)
+            runs += 1
             points.append((vctrl, frequency, first_edge))
-        for index in range(len(points), TUNING_RUNS):
+            if abs(frequency / TARGET_HZ - 1) < TUNING_TOLERANCE:
+                return band, vctrl, frequency, first_edge
             (v0, f0, _), (v1, f1, _) = points[-2:]
             if f1 == f0:
                 raise SimulationError("the oscillator does not tune with vctrl")
             vctrl = v1 + (TARGET_HZ - f1) * (v1 - v0) / (f1 - f0)
-            vctrl = min(max(vctrl, 0.3), 1.5)
-            frequency, first_edge = self.tune(vctrl, index)
-            points.append((vctrl, frequency, first_edge))
-            if abs(frequency / TARGET_HZ - 1) < TUNING_TOLERANCE:
-                return points[-1]
-        raise SimulationError(f"no control voltage within {TUNING_TOLERANCE:g} of 600 MHz in {TUNING_RUNS} runs")
+            if not WINDOW_V[0] <= vctrl <= WINDOW_V[1]:
+                raise SimulationError(f"16 fref needs vctrl = {vctrl:.3f} V, outside the window in band {band}")
+        raise SimulationError(f"no control voltage within {TUNING_TOLERANCE:g} of 16 fref in {TUNING_RUNS} runs")
 
 
 def measure(waves, vdd):
@@ -177,10 +192,10 @@ def main(argv=None):
 
     try:
         bench = Bench(Path(args.header).resolve(), Path(args.netlist).resolve(), folder, args.vdd, standins)
-        vctrl, frequency, first_edge = bench.locked_vctrl()
+        band, vctrl, frequency, first_edge = bench.locked_vctrl()
         delay = first_edge + STEP_S - REFERENCE_RAMP_S / 2
         stop = delay + RUN_S
-        waves = bench.run("loop", vctrl, stop, delay, True)
+        waves = bench.run("loop", band, vctrl, stop, delay, True)
         result = measure(waves, args.vdd)
     except (SimulationError, WaveformError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
@@ -191,6 +206,7 @@ def main(argv=None):
         for row in zip(result["reference"], result["errors"], result["vctrl"]):
             handle.write("{:.12e},{:.6e},{:.6f}\n".format(*row))
     figures = {
+        "band": band,
         "vctrl_lock_v": vctrl,
         "tuned_frequency_mhz": frequency / 1e6,
         "initial_phase_ps": result["initial_phase_ps"],
