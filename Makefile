@@ -23,8 +23,11 @@ signoff: venv
 
 LOOP_TT := build/signoff/pll.sim.loop/spec/loop/tt
 
+# signoff sim exits non-zero while a row of the bench is unmeasured, so the
+# plot step alone decides, from a file that the run must write afresh
 lock-plot: venv
-	signoff sim signoff/pll.toml loop --corner tt
+	rm -f $(LOOP_TT)/loop_cycles.csv
+	-signoff sim signoff/pll.toml loop --corner tt
 	$(PYTHON) -m model.plot_lock $(LOOP_TT)/loop_cycles.csv doc/lock_transient.png \
 		--run "loop bench, tt, transistors (schematic)"
 
