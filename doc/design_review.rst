@@ -36,35 +36,39 @@ last column names the test or run that covers it, or the part that will.
      - major
      - Transistor-level resettable flip-flops, overlap 100 to 300 ps at
        every corner.
-     - Detector deck, overlap at tt. The corners and the pump bench are
-       not yet run.
+     - Detector bench, overlap 183 ps at tt (block bench records). The
+       corners and the pump bench are not yet in CI.
    * - DR4
      - A kit buffer on ref has a slope-dependent delay, so the ref-to-fb
        skew reaches 0.25 to 0.44 ns at ss_hot.
      - major
      - Identical slope-insensitive receivers on ref and fb.
-     - Detector deck, skew for reference edges of 0.1 to 2 ns at tt.
+     - Detector bench, skew at most 8.2 ps for edges up to 1 ns at tt
+       (block bench records).
    * - DR5
      - The fixed current mirrored up from a small bias branch keeps its
        relative noise, about 35 ps of jitter alone.
      - blocker
      - A 50 kHz RC filter on the fixed-current mirror gate, shorted by
        fast_settle during the bias wait.
-     - Transconductor noise run at tt. The model's noise table is not yet
-       built.
+     - Transconductor bench prints the fixed current's relative noise at
+       1 MHz. The oscillator's own input mirror measured 3.8e-15 /Hz in a
+       hand run at tt, over the 5e-16 budget, and is still open. The
+       model's noise table is not yet built.
    * - DR6
      - Long loads give a swing gain G near 10, so load flicker alone gives
        about 14 ps.
      - major
      - Loads short enough that lambda Vsw is at least 0.5.
-     - G from a 1 % load step at tt, recorded with the oscillator. The
-       model's characterisation will print it at each corner.
+     - Not yet covered. A hand run at tt gave G = 0.58. The model's
+       characterisation will print it at each corner.
    * - DR7
      - The loop deck holds 420 to 490 MOSFETs and overruns 30 minutes a
        corner.
      - major
      - At most 350 MOSFETs, a 1.5 us run, minutes = 45.
-     - Loop bench prints loop_mosfets. A 100 ns slice was timed first.
+     - Loop bench prints loop_mosfets (335). A 100 ns slice was timed
+       before the first full run (closed-loop bench, CPU time).
    * - DR8
      - The plan's bandwidth left out the half-period delay. The sampled
        loop gives 2.2 MHz at alpha = 4/16.
@@ -81,14 +85,17 @@ last column names the test or run that covers it, or the part that will.
      - A short bias wait and a slow preset make band 0's first count low.
      - minor
      - 48-cycle bias wait with fast_settle, preset levels under 2 kohm.
-     - Bias bench prints the preset source impedance. The power-up run at
-       ss_hot and ff_cold is not yet done.
+     - Bias bench prints the preset source impedance (at most 1.76 kohm
+       over the corners and crossings). The power-up run of bias and
+       integral pump at ss_hot and ff_cold is not yet done.
    * - DR11
      - At vctrl = 1.2 V and 1.71 V the hold gate's NMOS is off, so a small
        gate pushes the integral pump out of compliance.
      - minor
      - The gate stays under 5 kohm over the window at ss_hot.
-     - Integral pump deck, pump current across the window at tt.
+     - Integral pump bench, pump current across the window at tt, at
+       least 8.17 uA at icode 3 and a gate of 0.69 kohm (block bench
+       records). ss_hot is not yet recorded.
    * - DR12
      - The spur budget's fixed charge limit already failed at tt.
      - minor
@@ -101,9 +108,12 @@ last column names the test or run that covers it, or the part that will.
        300 MHz. The signed corners cancel and hide it.
      - major
      - A complementary share makes the fixed current flat over
-       temperature.
-     - Tuning bench at the two crossings, as rows of the project's own
-       configuration.
+       temperature. The tuning bench then still missed both crossings,
+       because the oscillator itself runs about 31 % faster at 125 C than
+       at -40 C. The fixed current now falls with temperature and is lower
+       at ff than at ss, which holds the frequency window.
+     - Tuning bench at both crossings, as rows range_high_cold,
+       range_low_hot and band_overlap_crossings of signoff/pll.toml.
    * - R2
      - After standby with vctrl near the rail the prescaler can stop, and
        with the accumulator held clear until a divided edge the logic
@@ -120,8 +130,9 @@ last column names the test or run that covers it, or the part that will.
      - major
      - The transconductor steers its outputs into a dump in standby, so
        the filtered gate never moves.
-     - Standby exit run at tt. The corners and the model's restart curve
-       are not yet done.
+     - Standby exit bench at tt, restart within 1 % in 5.4 ns (block bench
+       records). The corners and the model's restart curve are not yet
+       done.
    * - R4
      - A ratio change pulls in without a slip, so no band search runs and
        the loop can sit at a band edge, or never lock from 8 to 16.
