@@ -68,3 +68,8 @@ Before the first full run a 100 ns slice of the transistor deck at tt
 the 1.6 us of the loop run, that is 3.2 and 14.4 minutes. The whole bench
 at tt, four tuning runs and the loop run, then took 3.6 and 15.5 minutes of
 CPU, with equal figures from both builds.
+
+A whole run of .ci/run on a clean clone with the stock build and an empty
+HOME took 21.3 minutes of wall time and 68.4 minutes of CPU. Its sign-off
+step ran the loop bench at the three corners in parallel and took 1262 s,
+and printed the same figures as the session build.
