@@ -94,13 +94,14 @@ def count_mosfets(netlist):
 def run_ngspice(deck, log):
     """Run one deck in batch mode; raise on any sign of a failed simulation."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    result = subprocess.run(
-        ["ngspice", "-b", str(deck)],
-        cwd=Path(deck).parent,
-        stdout=open(log, "w"),
-        stderr=subprocess.STDOUT,
-        env={**os.environ, "OMP_NUM_THREADS": "1"},
-    )
+    with open(log, "w") as output:
+        result = subprocess.run(
+            ["ngspice", "-b", str(deck)],
+            cwd=Path(deck).parent,
+            stdout=output,
+            stderr=subprocess.STDOUT,
+            env={**os.environ, "OMP_NUM_THREADS": "1"},
+        )
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     text = Path(log).read_text(errors="replace").lower()
     if result.returncode != 0:
