@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: venv test pytest signoff lock-plot deck clean
+.PHONY: venv test pytest signoff lock-plot deck clean corner-cases noise-plot
 
 venv: $(VENV)/.done
 
@@ -30,6 +30,23 @@ lock-plot: venv
 	-signoff sim signoff/pll.toml loop --corner tt
 	$(PYTHON) -m model.plot_lock $(LOOP_TT)/loop_cycles.csv doc/lock_transient.png \
 		--run "loop bench, tt, transistors (schematic)"
+
+MODEL_RUNS := build/signoff/pll.sim.model/spec/model
+CORNER_CASES := tt ss_hot ff_cold
+
+# signoff sim exits non-zero while a row of the bench is unmet, so each step
+# after it checks a file that the run must write afresh
+corner-cases: venv
+	@for corner in $(CORNER_CASES); do \
+		rm -f $(MODEL_RUNS)/$$corner/parameters.json; \
+		signoff sim signoff/pll.toml model --corner $$corner; \
+		$(PYTHON) -m model.parameters $(MODEL_RUNS)/$$corner/parameters.json \
+			tests/cases/corner_$$corner.json --generated-by "make corner-cases" || exit 1; \
+	done
+
+noise-plot: venv
+	rm -f $(MODEL_RUNS)/tt/phase_noise.png
+	signoff sim signoff/pll.toml model --corner tt; cp $(MODEL_RUNS)/tt/phase_noise.png doc/phase_noise.png
 
 # a block bench with no row, e.g. make deck BENCH=detector CORNER=ss_hot
 BENCH ?= detector

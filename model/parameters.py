@@ -5,8 +5,10 @@ to and read from JSON, so that a run folder keeps the figures that a model run
 used.
 """
 
+import argparse
 import json
 import math
+import sys
 from dataclasses import asdict, dataclass, field, fields
 
 REFERENCE_HZ = 37.5e6
@@ -19,6 +21,10 @@ ICODES = 8
 
 class ParameterError(ValueError):
     pass
+
+
+def number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
 @dataclass
@@ -52,7 +58,8 @@ class Parameters:
     proportional_ratio: list
     proportional_mismatch: list
     # integral pump per icode: source and sink currents, and the net charge a
-    # cycle left by equal up and dn pulses (switch charge, positive charges Ci)
+    # cycle left by equal up and dn pulses (switch charge, positive charges Ci),
+    # at the bottom (integral_offset_c) and the top of the window
     integral_up_a: list
     integral_down_a: list
     integral_offset_c: list
@@ -60,6 +67,7 @@ class Parameters:
     # Ci current in hold at the corner's temperature, positive when it charges Ci
     hold_leakage_a: float
     overlap_s: float
+    integral_offset_high_c: list = field(default_factory=list)
     # restarted oscillator: relative frequency error against time from osc_enable
     restart_time_s: list = field(default_factory=list)
     restart_error: list = field(default_factory=list)
@@ -69,11 +77,19 @@ class Parameters:
     reference_hz: float = REFERENCE_HZ
     window_v: tuple = WINDOW_V
     preset_v: tuple = (0.5, 0.85, 1.2)
+    generated_by: str = ""
     notes: dict = field(default_factory=dict)
 
     def check(self):
-        if len(self.bands) != BANDS:
-            raise ParameterError(f"{len(self.bands)} bands, {BANDS} expected")
+        for item in fields(self):
+            value = getattr(self, item.name)
+            if item.type is float and not number(value):
+                raise ParameterError(f"{item.name} is not a finite number")
+        if not isinstance(self.bands, list) or len(self.bands) != BANDS:
+            raise ParameterError(f"{BANDS} bands expected")
+        for name, value in self.lists():
+            if not isinstance(value, list) or not all(number(item) for item in value):
+                raise ParameterError(f"{name} must be a list of finite numbers")
         for index, band in enumerate(self.bands):
             band.check(f"band {index}")
         for name, size in (("proportional_ratio", ALPHA_CODES), ("proportional_mismatch", ALPHA_CODES),
@@ -82,15 +98,59 @@ class Parameters:
             values = getattr(self, name)
             if len(values) != size:
                 raise ParameterError(f"{name}: {len(values)} values, {size} expected")
-        for item in fields(self):
-            value = getattr(self, item.name)
-            if isinstance(value, float) and not math.isfinite(value):
-                raise ParameterError(f"{item.name} is not a finite number")
-        if self.ci_f <= 0 or min(self.integral_up_a) <= 0 or min(self.integral_down_a) <= 0:
-            raise ParameterError("Ci and the integral pump currents must be positive")
+        if self.integral_offset_high_c and len(self.integral_offset_high_c) != ICODES:
+            raise ParameterError(f"integral_offset_high_c: {len(self.integral_offset_high_c)} values, "
+                                 f"{ICODES} expected")
+
+        # ranges wide enough for every corner, narrow enough to catch a unit slip
+        for name, value, low, high in (
+                ("ci_f", self.ci_f, 1e-12, 100e-12),
+                ("overlap_s", self.overlap_s, 1e-12, 2e-9),
+                ("hold_leakage_a", abs(self.hold_leakage_a), 0, 1e-6),
+                ("reference_hz", self.reference_hz, 1e6, 1e9),
+                ("first_comparison_s", abs(self.first_comparison_s), 0, 20e-9),
+                ("first_vctrl_step_v", abs(self.first_vctrl_step_v), 0, 0.5)):
+            if not low <= value <= high:
+                raise ParameterError(f"{name} = {value:g} lies outside {low:g} to {high:g}")
+        for name, values, low, high in (
+                ("proportional_ratio", self.proportional_ratio, 0.02, 1.0),
+                ("proportional_mismatch", [abs(value) for value in self.proportional_mismatch], 0, 0.5),
+                ("integral_up_a", self.integral_up_a, 0.1e-6, 100e-6),
+                ("integral_down_a", self.integral_down_a, 0.1e-6, 100e-6),
+                ("integral_offset_c", [abs(value) for value in self.integral_offset_c], 0, 100e-15),
+                ("integral_offset_high_c", [abs(value) for value in self.integral_offset_high_c], 0, 100e-15)):
+            if values and not low <= min(values) <= max(values) <= high:
+                raise ParameterError(f"{name} lies outside {low:g} to {high:g}")
+        for index, band in enumerate(self.bands):
+            if not (0.1e-3 <= band.iin_a[0] and band.iin_a[-1] <= 10e-3
+                    and 10e6 <= band.f_hz[0] and band.f_hz[-1] <= 5e9):
+                raise ParameterError(f"band {index}: iin or frequency outside any plausible range")
+
         if len(self.restart_time_s) != len(self.restart_error):
             raise ParameterError("restart curve columns differ in length")
+        if any(b <= a for a, b in zip(self.restart_time_s, self.restart_time_s[1:])):
+            raise ParameterError("restart times must ascend")
         return self
+
+    def lists(self):
+        yield from ((name, getattr(self, name)) for name in (
+            "proportional_ratio", "proportional_mismatch", "integral_up_a", "integral_down_a",
+            "integral_offset_c", "integral_offset_high_c", "restart_time_s", "restart_error"))
+        for index, band in enumerate(self.bands):
+            if not isinstance(band, Band):
+                raise ParameterError(f"band {index} is not a tuning table")
+            for name in ("vctrl_v", "iin_a", "f_hz"):
+                yield f"band {index} {name}", getattr(band, name)
+
+    def integral_offset(self, code, vctrl_v):
+        """Net charge a cycle of equal pulses at icode, linear in vctrl between the window ends."""
+        low = self.integral_offset_c[code]
+        if not self.integral_offset_high_c:
+            return low
+        high = self.integral_offset_high_c[code]
+        bottom, top = self.window_v
+        share = min(max((vctrl_v - bottom) / (top - bottom), 0.0), 1.0)
+        return low + share * (high - low)
 
     def to_json(self, path):
         with open(path, "w") as handle:
@@ -98,12 +158,31 @@ class Parameters:
 
     @classmethod
     def from_json(cls, path):
-        with open(path) as handle:
-            data = json.load(handle)
+        try:
+            with open(path) as handle:
+                data = json.load(handle)
+        except (OSError, json.JSONDecodeError) as error:
+            raise ParameterError(f"{path}: {error}") from None
         try:
             data["bands"] = [Band(**band) for band in data["bands"]]
             data["window_v"] = tuple(data.get("window_v", WINDOW_V))
             data["preset_v"] = tuple(data.get("preset_v", (0.5, 0.85, 1.2)))
             return cls(**data).check()
-        except (KeyError, TypeError) as error:
+        except (KeyError, TypeError, AttributeError) as error:
             raise ParameterError(f"{path}: {error}") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Copy a parameter set, checked, with a note of what made it.")
+    parser.add_argument("source")
+    parser.add_argument("destination")
+    parser.add_argument("--generated-by", required=True)
+    args = parser.parse_args(argv)
+    parameters = Parameters.from_json(args.source)
+    parameters.generated_by = args.generated_by
+    parameters.to_json(args.destination)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,157 @@
+"""Loop model at one corner: block decks through the corner's header and netlist, then the sampled loop,
+the phase noise and the logic's cold lock and relock around the per-cycle loop."""
+
+import importlib
+import importlib.util
+import os
+import resource
+import sys
+import time
+import traceback
+from pathlib import Path
+
+from model import registers, zdomain
+from model.characterise import LOOP_PARTS, STANDBY_DECK, CharacterisationError, characterise
+from model.parameters import ParameterError
+from model.spice import SimulationError
+
+JITTER_BAND_HZ = (10e3, 15e6)
+NOISE_RATIO = 16
+STANDBY_FIGURES = ("first_comparison_ps", "vctrl_step_mv", "restart_time_ns_", "restart_error_pct_")
+
+FAILURES = (CharacterisationError, SimulationError, ParameterError, zdomain.ModelError,
+            registers.RegisterError, OSError, KeyError)
+
+
+def cpu_s():
+    """CPU time of this process and of every simulator it has waited for."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.process_time() + children.ru_utime + children.ru_stime
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise KeyError(f"environment lacks {', '.join(missing)}")
+    return {name: os.environ[name] for name in names}
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def absent(what, figures):
+    print(f"model bench: {what}, so {figures} stay unmeasured", file=sys.stderr)
+
+
+def optional(module, figures):
+    """model.module, or None when this tree does not hold it yet."""
+    if importlib.util.find_spec(f"model.{module}") is None:
+        absent(f"model/{module}.py is not in this tree", figures)
+        return None
+    return importlib.import_module(f"model.{module}")
+
+
+def standby_deck_ready():
+    text = STANDBY_DECK.read_text() if STANDBY_DECK.is_file() else ""
+    return all(name in text for name in STANDBY_FIGURES)
+
+
+def loop_figures(parameters, defaults):
+    figures = zdomain.evaluate(parameters, defaults)
+    for figure in figures:
+        tag = f"n{figure.ratio}_band{figure.band}"
+        report(f"{tag}_bandwidth_mhz", figure.bandwidth_hz / 1e6)
+        report(f"{tag}_phase_margin_deg", figure.phase_margin_deg)
+        report(f"{tag}_crossover_mhz", figure.crossover_hz / 1e6)
+        report(f"{tag}_kinc_over_kavg", figure.point.linearity)
+        report(f"{tag}_vctrl_v", figure.point.vctrl_v)
+        report(f"{tag}_proportional_gain", figure.proportional_gain)
+        report(f"{tag}_integral_gain", figure.integral_gain)
+    for ratio, (alpha_code, icode) in sorted(defaults.items()):
+        report(f"n{ratio}_alpha_code", alpha_code)
+        report(f"n{ratio}_icode", icode)
+    bandwidth_min, bandwidth_max, margin_min = zdomain.summary(figures)
+    report("bandwidth_min_mhz", bandwidth_min / 1e6)
+    report("bandwidth_max_mhz", bandwidth_max / 1e6)
+    report("phase_margin_min_deg", margin_min)
+
+
+def jitter(noise, parameters, defaults, env, folder):
+    band = zdomain.searched_band(parameters, NOISE_RATIO)
+    alpha_code, icode = defaults[NOISE_RATIO]
+    loop = zdomain.Loop.from_parameters(parameters, band, NOISE_RATIO, alpha_code, icode)
+    started = cpu_s()
+    sources = noise.characterise(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder / "noise",
+                                 float(env["SIGNOFF_VDD"]), band, loop.point.vctrl_v)
+    spectra = noise.closed_loop(sources, loop.open_loop, NOISE_RATIO)
+    output_hz = NOISE_RATIO * parameters.reference_hz
+    corner = env["SIGNOFF_CORNER"]
+    noise.plot(spectra, folder / "phase_noise.png",
+               f"Phase noise at 600 MHz, band {band}, {corner}, model estimate from .noise and the ISF\n"
+               f"signoff sim signoff/pll.toml model --corner {corner}")
+    print("jitter_ps is an estimate from simulated sensitivities and device noise (.noise at the "
+          "oscillator's bias points and its impulse sensitivity), not from a noisy run")
+    report("jitter_ps", noise.jitter_s(spectra, output_hz, *JITTER_BAND_HZ) * 1e12)
+    report("jitter_band", band)
+    report("jitter_vctrl_v", loop.point.vctrl_v)
+    return cpu_s() - started
+
+
+def lock(rtl_loop, parameters_path, folder, standby_ready):
+    started = cpu_s()
+    lock_us, relock_us = rtl_loop.lock_times(parameters_path, folder / "rtl")
+    for ratio in sorted(lock_us):
+        report(f"n{ratio}_lock_us", lock_us[ratio])
+    report("lock_us", max(lock_us.values()))
+    if standby_ready:
+        report("relock_us", relock_us)
+    else:
+        absent("benches/standby_exit.sp does not print the restart curve and the first comparison",
+               "relock_us")
+    return cpu_s() - started
+
+
+def run():
+    started = cpu_s()
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    standby_ready = standby_deck_ready()
+    parts = LOOP_PARTS + (("standby",) if standby_ready else ())
+    parameters = characterise(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder / "characterisation",
+                              env["SIGNOFF_CORNER"], env["SIGNOFF_VDD"], env["SIGNOFF_TEMP"], parts=parts)
+    parameters_path = folder / "parameters.json"
+    parameters.to_json(parameters_path)
+    print("figures below are from the loop model, with parameters from block decks on the schematic at this corner")
+
+    defaults = registers.read_defaults()
+    loop_figures(parameters, defaults)
+
+    cpu = dict(parameters.notes["cpu_s"])
+    noise = optional("noise", "jitter_ps")
+    if noise:
+        cpu["noise"] = jitter(noise, parameters, defaults, env, folder)
+    rtl_loop = optional("rtl_loop", "lock_us and relock_us")
+    if rtl_loop:
+        cpu["rtl"] = lock(rtl_loop, parameters_path, folder, standby_ready)
+
+    for name, seconds in cpu.items():
+        report(f"cpu_{name}_s", seconds)
+    report("cpu_model_s", cpu_s() - started)
+
+
+def main():
+    try:
+        run()
+    except FAILURES as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+    except Exception:
+        traceback.print_exc()
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,139 @@
+"""Register defaults of the loop codes, read from the logic's package, and their choice."""
+
+import math
+import re
+from pathlib import Path
+
+from .parameters import ALPHA_CODES, ICODES, RATIOS
+from .spice import ROOT
+from .zdomain import ModelError, evaluate, operating_point, serving_bands, summary
+
+PACKAGE = ROOT / "rtl" / "pll_pkg.sv"
+NAMES = {"alpha": "ALPHA_DEFAULT", "icode": "ICODE_DEFAULT"}
+LIMITS = {"alpha": ALPHA_CODES, "icode": ICODES}
+
+BANDWIDTH_HZ = (1e6, 3e6)
+BANDWIDTH_TARGET_HZ = 2.8e6
+PHASE_MARGIN_DEG = 55
+BASE_ALPHA_CODE = 1
+ALPHA_GAIN_LIMIT = 0.30
+ZERO_RATIO = 0.25
+
+LITERAL = re.compile(r"^(\d+)'([dbh])([0-9a-fA-F_]+)$")
+
+
+class RegisterError(ValueError):
+    pass
+
+
+def literal(text):
+    text = text.strip()
+    match = LITERAL.match(text)
+    if match:
+        width, base, digits = int(match.group(1)), match.group(2), match.group(3).replace("_", "")
+        value = int(digits, {"d": 10, "b": 2, "h": 16}[base])
+        if value >= 2 ** width:
+            raise RegisterError(f"{text}: value exceeds its width")
+        return value
+    if re.fullmatch(r"\d+", text):
+        return int(text)
+    raise RegisterError(f"unparsed literal '{text}'")
+
+
+def array(text, name):
+    """Values of the localparam name, indexed by ratio code."""
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", " ", text, flags=re.S)
+    matches = list(re.finditer(r"\blocalparam\b([^;=]*?)\b" + name + r"\b\s*(\[[^\]]*\])?\s*=\s*([^;]*);", text))
+    if len(matches) != 1:
+        raise RegisterError(f"{name}: {len(matches)} declarations, one expected")
+    _, unpacked, value = matches[0].groups()
+    value = value.strip()
+    if value.startswith("'{") and value.endswith("}"):
+        items = [literal(item) for item in value[2:-1].split(",")]
+        if unpacked is None:
+            raise RegisterError(f"{name}: an unpacked list needs an unpacked range")
+        bounds = [int(bound) for bound in re.findall(r"\d+", unpacked)]
+        descending = len(bounds) == 2 and bounds[0] > bounds[1]
+        if descending:
+            items.reverse()
+    elif value.startswith("{") and value.endswith("}"):
+        if unpacked is not None:
+            raise RegisterError(f"{name}: a concatenation cannot fill an unpacked array")
+        # leftmost item of a packed concatenation holds the most significant bits
+        items = [literal(item) for item in value[1:-1].split(",")][::-1]
+    else:
+        raise RegisterError(f"{name}: unparsed value '{value}'")
+    if len(items) != len(RATIOS):
+        raise RegisterError(f"{name}: {len(items)} values, {len(RATIOS)} ratio codes expected")
+    return items
+
+
+def read_defaults(path=PACKAGE):
+    """{N: (alpha code, icode)} at every ratio, from the logic's package."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise RegisterError(f"{path}: {error}") from None
+    values = {kind: array(text, name) for kind, name in NAMES.items()}
+    for kind, items in values.items():
+        if not all(0 <= item < LIMITS[kind] for item in items):
+            raise RegisterError(f"{NAMES[kind]}: a code outside 0 to {LIMITS[kind] - 1}")
+    return {ratio: (values["alpha"][code], values["icode"][code]) for code, ratio in enumerate(RATIOS)}
+
+
+def alpha_allowed(parameter_sets, ratio, alpha_code):
+    """alpha above 4/16 only where alpha Kinc/Kavg stays at most 0.30 at every corner and serving band."""
+    if alpha_code <= BASE_ALPHA_CODE:
+        return True
+    alpha = (3 + alpha_code) / 16
+    return all(alpha * operating_point(parameters, band, ratio).linearity <= ALPHA_GAIN_LIMIT
+               for parameters in parameter_sets for band in serving_bands(parameters, ratio))
+
+
+def margins(parameter_sets, ratio, alpha_code, icode):
+    """Least and greatest bandwidth and least phase margin of one code pair over every corner and band."""
+    figures = []
+    for parameters in parameter_sets:
+        figures += evaluate(parameters, {ratio: (alpha_code, icode)}, ratios=[ratio])
+    return summary(figures)
+
+
+def zero_ratio(parameter_sets, ratio, alpha_code, icode):
+    """Geometric mean over every corner and band of a / g^2, the integral zero over the crossover."""
+    values = []
+    for parameters in parameter_sets:
+        figures = evaluate(parameters, {ratio: (alpha_code, icode)}, ratios=[ratio])
+        values += [figure.integral_gain / figure.proportional_gain ** 2 for figure in figures]
+    return math.exp(sum(math.log(value) for value in values) / len(values))
+
+
+def choose(parameter_sets):
+    """Per ratio, the alpha and icode defaults.
+
+    Every pair considered meets the bounds at every corner given and every band
+    that serves the ratio there: bandwidth 1 to 2.8 MHz, phase margin 55
+    degrees, and the alpha rule. alpha stays at 4/16 where that leaves a pair,
+    because the reference spur grows with alpha, and icode then sets the zero
+    nearest a quarter of the crossover (critical damping).
+    """
+    chosen = {}
+    for ratio in RATIOS:
+        candidates = []
+        for alpha_code in range(ALPHA_CODES):
+            if not alpha_allowed(parameter_sets, ratio, alpha_code):
+                continue
+            for icode in range(ICODES):
+                try:
+                    low, high, margin = margins(parameter_sets, ratio, alpha_code, icode)
+                    zero = zero_ratio(parameter_sets, ratio, alpha_code, icode)
+                except ModelError:
+                    continue
+                if low >= BANDWIDTH_HZ[0] and high <= BANDWIDTH_TARGET_HZ and margin >= PHASE_MARGIN_DEG:
+                    rank = (abs(alpha_code - BASE_ALPHA_CODE), abs(math.log(zero / ZERO_RATIO)))
+                    candidates.append((rank, alpha_code, icode, low, high, margin, zero))
+        if not candidates:
+            raise RegisterError(f"no alpha and icode meet the bounds at N = {ratio}")
+        _, alpha_code, icode, low, high, margin, zero = min(candidates)
+        chosen[ratio] = {"alpha_code": alpha_code, "icode": icode, "bandwidth_min_hz": low,
+                         "bandwidth_max_hz": high, "phase_margin_min_deg": margin, "zero_ratio": zero}
+    return chosen

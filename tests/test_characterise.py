@@ -1,0 +1,157 @@
+import pytest
+
+from model import characterise
+from model.characterise import CharacterisationError, prepare_deck, read_figures
+from model.spice import ROOT
+
+NETLIST = """\
+.subckt pll_detector ref fb enable up upb dn dnb vdd vss
+.ends pll_detector
+.subckt pll_bias a b vdd vss
+.ends pll_bias
+"""
+
+
+@pytest.fixture
+def corner_files(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(NETLIST)
+    return header, netlist
+
+
+def test_prepare_deck_swaps_the_spice_includes(corner_files):
+    header, netlist = corner_files
+    deck = "title line\n.include ../spice/pll_detector.spice\n.include ../spice/pll_bias.spice\nvdd vdd 0 {vdd}\n"
+    lines = prepare_deck(deck, header, netlist).splitlines()
+    assert lines[0] == "title line"
+    assert lines[1:3] == [f".include {header}", f".include {netlist}"]
+    assert lines[3] == "vdd vdd 0 {vdd}"
+    assert not any("../spice" in line for line in lines)
+
+
+def test_prepare_deck_keeps_a_level_that_the_netlist_lacks(corner_files):
+    header, netlist = corner_files
+    deck = "title\n.include ../spice/pll_detector.spice\n.include ../spice/pll_core.spice\n"
+    lines = prepare_deck(deck, header, netlist).splitlines()
+    assert lines[-1] == f".include {ROOT / 'spice' / 'pll_core.spice'}"
+
+
+@pytest.mark.parametrize("deck", [
+    ".include ../spice/pll_detector.spice\nx1 a b c\n",
+    "title\n.lib /somewhere/models.lib tt\n.include ../spice/pll_detector.spice\n",
+    "title\n.include ../spice/pll_nothing.spice\n",
+    "title\n.include /elsewhere/cells.spice\n",
+    "title\nx1 a b c\n",
+])
+def test_prepare_deck_refuses_a_deck_it_cannot_place(corner_files, deck):
+    header, netlist = corner_files
+    with pytest.raises(CharacterisationError):
+        prepare_deck(deck, header, netlist)
+
+
+LOG = """\
+first_edge_s        =  3.019e-08
+ratio_alpha0 = 0.1875
+ratio_alpha1 = 0.25
+ Reference value :  0.00000e+00
+overlap_ps = 183.1
+"""
+
+
+def test_read_figures_takes_echo_lines_only():
+    assert read_figures(LOG, ["ratio_alpha1", "overlap_ps"]) == {"ratio_alpha1": 0.25, "overlap_ps": 183.1}
+    with pytest.raises(CharacterisationError):
+        read_figures(LOG, ["first_edge_s"])
+
+
+@pytest.mark.parametrize("text", [
+    "ratio_alpha0 = 0.1875\n",
+    "ratio_alpha0 = 0.1875\nratio_alpha1 = 0.25x\n",
+    "ratio_alpha0 = 0.1875\nratio_alpha1 = nan\n",
+    "ratio_alpha0 = 0.1875\nratio_alpha1 = 0.25\nratio_alpha1 = 0.26\n",
+    "",
+])
+def test_read_figures_refuses_missing_garbled_or_doubled(text):
+    with pytest.raises(CharacterisationError):
+        read_figures(text, ["ratio_alpha0", "ratio_alpha1"])
+
+
+class CannedRunner:
+    def __init__(self, text):
+        self.text = text
+        self.cpu_s = {}
+
+    def run(self, name, deck):
+        self.cpu_s[name] = 1.0
+        return self.text
+
+
+def tuning_log(points=8, skip=None):
+    lines = []
+    for k in range(points):
+        if k != skip:
+            lines.append(f"vctrl_p{k}_v = {0.5 + 0.1 * k}")
+    for band in range(4):
+        for k in range(points):
+            lines.append(f"f_band{band}_p{k}_mhz = {200 * (band + 1) + 10 * k}")
+            lines.append(f"iin_band{band}_p{k}_ma = {0.45 + 0.05 * k}")
+    return "\n".join(lines) + "\n"
+
+
+def test_tuning_converts_units_and_keeps_the_order():
+    bands = characterise.tuning(CannedRunner(tuning_log()))["bands"]
+    assert bands[2].f_hz[0] == pytest.approx(600e6)
+    assert bands[2].f_hz[-1] == pytest.approx(670e6)
+    assert bands[0].iin_a[1] == pytest.approx(0.5e-3)
+    assert bands[3].vctrl_v[-1] == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("log", [tuning_log(points=5), tuning_log(skip=3),
+                                 tuning_log().replace("f_band3_p7_mhz", "f_band3_p7_ghz")])
+def test_tuning_refuses_short_or_broken_tables(log):
+    with pytest.raises(CharacterisationError):
+        characterise.tuning(CannedRunner(log))
+
+
+def test_pump_figures_in_si_units():
+    log = "".join(f"ratio_alpha{a} = {(3 + a) / 16}\nmismatch_alpha{a}_pct = {a - 1.5}\n" for a in range(4))
+    values = characterise.proportional(CannedRunner(log))
+    assert values["proportional_ratio"][3] == pytest.approx(6 / 16)
+    assert values["proportional_mismatch"][0] == pytest.approx(-0.015)
+
+    log = "leak_hold_na = -0.02\nci_pf = 10.5\n" + "".join(
+        f"i_up_code{c}_ua = {2 * (c + 1)}\ni_dn_code{c}_ua = {2 * (c + 1) + 0.1}\n"
+        f"net_charge_code{c}_low_fc = -0.1\nnet_charge_code{c}_high_fc = 0.2\n" for c in range(8))
+    values = characterise.integral(CannedRunner(log))
+    assert values["integral_up_a"][7] == pytest.approx(16e-6)
+    assert values["integral_down_a"][0] == pytest.approx(2.1e-6)
+    assert values["integral_offset_c"][0] == pytest.approx(-0.1e-15)
+    assert values["integral_offset_high_c"][0] == pytest.approx(0.2e-15)
+    assert values["ci_f"] == pytest.approx(10.5e-12)
+    assert values["hold_leakage_a"] == pytest.approx(-0.02e-9)
+
+
+def test_standby_figures_in_si_units():
+    log = "first_comparison_ps = -120\nvctrl_step_mv = 0.4\n" + "".join(
+        f"restart_time_ns_{k} = {2 * (k + 1)}\nrestart_error_pct_{k} = {-10 / (k + 1)}\n" for k in range(8))
+    values = characterise.standby(CannedRunner(log))
+    assert values["first_comparison_s"] == pytest.approx(-120e-12)
+    assert values["first_vctrl_step_v"] == pytest.approx(0.4e-3)
+    assert values["restart_time_s"][7] == pytest.approx(16e-9)
+    assert values["restart_error"][0] == pytest.approx(-0.1)
+
+
+def test_characterise_needs_every_loop_part(tmp_path, corner_files):
+    header, netlist = corner_files
+    with pytest.raises(CharacterisationError):
+        characterise.characterise(header, netlist, tmp_path, "tt", 1.8, 27, parts=("tuning", "detector"))
+    with pytest.raises(CharacterisationError):
+        characterise.characterise(header, netlist, tmp_path, "tt", 1.8, 27,
+                                  parts=characterise.LOOP_PARTS + ("noise",))
+
+
+def test_runner_refuses_missing_corner_files(tmp_path):
+    with pytest.raises(CharacterisationError):
+        characterise.Runner(tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path)
