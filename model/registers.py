@@ -18,6 +18,7 @@ PHASE_MARGIN_DEG = 55
 BASE_ALPHA_CODE = 1
 ALPHA_GAIN_LIMIT = 0.30
 ZERO_RATIO = 0.25
+JITTER_RATIO = 16
 
 LITERAL = re.compile(r"^(\d+)'([dbh])([0-9a-fA-F_]+)$")
 
@@ -112,9 +113,11 @@ def choose(parameter_sets):
 
     Every pair considered meets the bounds at every corner given and every band
     that serves the ratio there: bandwidth 1 to 2.8 MHz, phase margin 55
-    degrees, and the alpha rule. alpha stays at 4/16 where that leaves a pair,
-    because the reference spur grows with alpha, and icode then sets the zero
-    nearest a quarter of the crossover (critical damping).
+    degrees, and the alpha rule. At N = 16, where the jitter is specified, alpha
+    is the largest that leaves a pair, because a wider loop suppresses more of
+    the oscillator's noise. At the other ratios alpha stays at 4/16 where that
+    leaves a pair, because the reference spur grows with alpha. icode then puts
+    the zero nearest a quarter of the crossover (critical damping).
     """
     chosen = {}
     for ratio in RATIOS:
@@ -129,7 +132,8 @@ def choose(parameter_sets):
                 except ModelError:
                     continue
                 if low >= BANDWIDTH_HZ[0] and high <= BANDWIDTH_TARGET_HZ and margin >= PHASE_MARGIN_DEG:
-                    rank = (abs(alpha_code - BASE_ALPHA_CODE), abs(math.log(zero / ZERO_RATIO)))
+                    preference = -alpha_code if ratio == JITTER_RATIO else abs(alpha_code - BASE_ALPHA_CODE)
+                    rank = (preference, abs(math.log(zero / ZERO_RATIO)))
                     candidates.append((rank, alpha_code, icode, low, high, margin, zero))
         if not candidates:
             raise RegisterError(f"no alpha and icode meet the bounds at N = {ratio}")

@@ -74,3 +74,11 @@ def test_alpha_above_four_sixteenths_needs_the_linearity(make_parameters, make_b
     assert registers.alpha_allowed([bent], 16, 2)
     assert not registers.alpha_allowed([bent, linear], 16, 2)
     assert not registers.alpha_allowed([linear, bent], 16, 2)
+
+
+def test_alpha_widens_at_sixteen_only(make_parameters, make_band):
+    bent = make_parameters(bands=[make_band(centre, offset_a=0.1e-3) for centre in (260e6, 330e6, 470e6, 640e6)])
+    chosen = registers.choose([bent])
+    assert chosen[16]["alpha_code"] == 2
+    assert all(chosen[ratio]["alpha_code"] == 1 for ratio in (8, 10, 12, 14))
+    assert registers.choose([make_parameters()])[16]["alpha_code"] == 1
