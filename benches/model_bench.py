@@ -69,6 +69,10 @@ def loop_figures(parameters, defaults):
         report(f"{tag}_vctrl_v", figure.point.vctrl_v)
         report(f"{tag}_proportional_gain", figure.proportional_gain)
         report(f"{tag}_integral_gain", figure.integral_gain)
+    for band in range(len(parameters.bands)):
+        low, high = zdomain.linearity_range(parameters, band)
+        report(f"band{band}_kinc_over_kavg_min", low)
+        report(f"band{band}_kinc_over_kavg_max", high)
     for ratio, (alpha_code, icode) in sorted(defaults.items()):
         report(f"n{ratio}_alpha_code", alpha_code)
         report(f"n{ratio}_icode", icode)

@@ -58,6 +58,38 @@ oscillator bends most. The model fits cubic splines of f against iin and of
 iin against vctrl, solves for the current and voltage at N fref, and takes
 Kinc and Gm as the splines' slopes there. Kavg is f0/iin.
 
+Over each band's whole window Kinc/Kavg ranges as below (from the
+parameter sets of the corner runs in Figures at the corners, through
+zdomain.linearity_range, which the bench prints as
+band{b}_kinc_over_kavg_min and _max). Band 3 at ss_hot falls to 0.836 at
+the bottom of its window, under the 0.85 that the architecture allows.
+Every operating point that serves a ratio there still lies above 0.84, and
+the bandwidth rows hold with it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - tt
+     - ss_hot
+     - ff_cold
+   * - 0
+     - 0.942 to 0.980
+     - 0.876 to 1.001
+     - 0.907 to 1.019
+   * - 1
+     - 0.939 to 0.969
+     - 0.879 to 0.991
+     - 0.920 to 0.975
+   * - 2
+     - 0.933 to 0.941
+     - 0.864 to 0.942
+     - 0.925 to 0.940
+   * - 3
+     - 0.865 to 0.905
+     - 0.836 to 0.863
+     - 0.859 to 0.911
+
 A band serves a ratio at a corner when its measured range, from vctrl 0.5
 to 1.2 V, contains N fref. The bandwidth and phase margin rows are judged
 over every ratio and every band that serves it. The phase noise is taken in

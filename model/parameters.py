@@ -158,11 +158,11 @@ class Parameters:
 
     @classmethod
     def from_json(cls, path):
-        try:
-            with open(path) as handle:
+        with open(path) as handle:
+            try:
                 data = json.load(handle)
-        except (OSError, json.JSONDecodeError) as error:
-            raise ParameterError(f"{path}: {error}") from None
+            except json.JSONDecodeError as error:
+                raise ParameterError(f"{path}: {error}") from None
         try:
             data["bands"] = [Band(**band) for band in data["bands"]]
             data["window_v"] = tuple(data.get("window_v", WINDOW_V))

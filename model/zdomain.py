@@ -61,6 +61,15 @@ def band_range_hz(parameters, band):
     return table.f_hz[0], table.f_hz[-1]
 
 
+def linearity_range(parameters, band, points=200):
+    """Least and greatest Kinc/Kavg over the band's whole window."""
+    table = parameters.bands[band]
+    frequency = CubicSpline(table.iin_a, table.f_hz)
+    current = np.linspace(table.iin_a[0], table.iin_a[-1], points)
+    ratio = frequency(current, 1) * current / frequency(current)
+    return float(ratio.min()), float(ratio.max())
+
+
 def serving_bands(parameters, ratio):
     """Bands whose measured range at the corner contains N fref."""
     target = ratio * parameters.reference_hz

@@ -48,7 +48,7 @@ def test_unreadable_file_fails(tmp_path):
     path.write_text("{ not json")
     with pytest.raises(ParameterError):
         Parameters.from_json(path)
-    with pytest.raises(ParameterError):
+    with pytest.raises(FileNotFoundError):
         Parameters.from_json(tmp_path / "absent.json")
 
 

@@ -72,6 +72,16 @@ def test_linearity_is_resolved_from_a_bent_table(make_parameters, make_band):
     assert Loop.from_parameters(parameters, 3, 16, 1, 3).g == pytest.approx(0.25 * point.linearity, rel=2e-3)
 
 
+def test_linearity_over_the_window(make_parameters, make_band):
+    offset = 0.1e-3
+    band = make_band(640e6, offset_a=offset)
+    parameters = make_parameters(bands=[band] * 4)
+    low, high = zdomain.linearity_range(parameters, 3)
+    assert low == pytest.approx(band.iin_a[0] / (band.iin_a[0] + offset), rel=1e-3)
+    assert high == pytest.approx(band.iin_a[-1] / (band.iin_a[-1] + offset), rel=1e-3)
+    assert zdomain.linearity_range(make_parameters(), 0) == pytest.approx((1, 1), rel=1e-6)
+
+
 def test_serving_bands(parameters):
     assert serving_bands(parameters, 16) == [2, 3]
     assert serving_bands(parameters, 8) == [0, 1]
