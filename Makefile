@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: venv test pytest signoff lock-plot deck clean
+.PHONY: venv test lint pytest signoff lock-plot deck clean
 
 venv: $(VENV)/.done
 
@@ -13,7 +13,12 @@ $(VENV)/.done: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
-test: pytest signoff
+test: lint pytest signoff
+
+RTL := rtl/pll_pkg.sv $(filter-out rtl/pll_pkg.sv,$(sort $(wildcard rtl/*.sv)))
+
+lint:
+	verilator --lint-only -Wall --top-module pll_control $(RTL)
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests

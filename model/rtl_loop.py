@@ -1,0 +1,119 @@
+"""pll_control in Icarus under cocotb, closed around the per-cycle loop model."""
+
+import json
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl"
+COCOTB_TESTS = ROOT / "tests" / "cocotb"
+TOP = "pll_control"
+SEED = 11
+RATIO_CODES = (0, 1, 2, 3, 4)
+
+
+class RtlError(RuntimeError):
+    pass
+
+
+def sources():
+    package = RTL / "pll_pkg.sv"
+    others = sorted(path for path in RTL.glob("*.sv") if path != package)
+    if not package.is_file() or not others:
+        raise RtlError(f"RTL missing in {RTL}")
+    return [package] + others
+
+
+def build(folder):
+    from cocotb_tools.runner import get_runner
+
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=folder / "sim_build",
+                     build_args=["-g2012"], timescale=("1ps", "1ps"), always=True,
+                     log_file=folder / "build.log")
+    except (SystemExit, Exception) as error:
+        raise RtlError(f"the RTL did not build: {error}") from None
+    return runner
+
+
+def run_module(runner, folder, module, testcase=None, extra_env=None):
+    """Run one cocotb module of tests/cocotb; returns {test name: passed}."""
+    folder = Path(folder).resolve()
+    results = folder / f"{module}.xml"
+    results.unlink(missing_ok=True)
+
+    # the runner hands this process's path to the simulator's Python
+    for path in (str(ROOT), str(COCOTB_TESTS)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    try:
+        runner.test(test_module=module, hdl_toplevel=TOP, build_dir=folder / "sim_build",
+                    test_dir=folder, results_xml=str(results), seed=SEED, testcase=testcase,
+                    extra_env=extra_env or {}, log_file=folder / f"{module}.log")
+    except (SystemExit, Exception) as error:
+        raise RtlError(f"{module} did not run: {error}") from None
+    return outcomes(results)
+
+
+def outcomes(results):
+    """{test name: passed} from a cocotb results file."""
+    try:
+        root = ElementTree.parse(results).getroot()
+    except (OSError, ElementTree.ParseError) as error:
+        raise RtlError(f"no readable results in {results}: {error}") from None
+    passed = {}
+    for case in root.iter("testcase"):
+        name = case.get("name")
+        if not name:
+            raise RtlError(f"a test without a name in {results}")
+        passed[name] = case.find("failure") is None and case.find("error") is None
+    if not passed:
+        raise RtlError(f"no test ran in {results}")
+    return passed
+
+
+def read_figures(path):
+    """The figure records that the cocotb tests append, one JSON object a line."""
+    path = Path(path)
+    if not path.is_file():
+        return []
+    try:
+        records = [json.loads(line) for line in path.read_text().splitlines()]
+    except json.JSONDecodeError as error:
+        raise RtlError(f"garbled figures in {path}: {error}") from None
+    if any(not isinstance(record, dict) or "case" not in record for record in records):
+        raise RtlError(f"a figure without its case in {path}")
+    return records
+
+
+def lock_times(parameters_json, folder, ratio_codes=RATIO_CODES, relock_ratio_code=4):
+    """Cold lock in us per ratio N (reset release to the lock flag), and the relock
+    in us after 50 us of standby (standby release to the first reference cycle from
+    which the output stays within 1 % of N fref)."""
+    parameters_json = Path(parameters_json).resolve()
+    if not parameters_json.is_file():
+        raise RtlError(f"no parameter set at {parameters_json}")
+    folder = Path(folder).resolve()
+    figures_path = folder / "loop_times.jsonl"
+    figures_path.unlink(missing_ok=True)
+
+    runner = build(folder)
+    tests = [f"cold_lock_time_{code}" for code in ratio_codes] + ["relock_time"]
+    environment = {"LOGIC_RESULTS": str(figures_path), "PLL_PARAMETERS": str(parameters_json),
+                   "PLL_RELOCK_RATIO_CODE": str(relock_ratio_code)}
+    passed = run_module(runner, folder, "loop_times", testcase=tests, extra_env=environment)
+    failed = [name for name in tests if not passed.get(name)]
+    if failed:
+        raise RtlError(f"loop_times: {', '.join(failed)} failed, see {folder / 'loop_times.log'}")
+
+    figures = read_figures(figures_path)
+    lock_us = {record["ratio"]: record["lock_us"] for record in figures if record["case"] == "cold_lock"}
+    relock = [record["relock_us"] for record in figures if record["case"] == "relock"]
+    wanted = {8 + 2 * code for code in ratio_codes}
+    if set(lock_us) != wanted or len(relock) != 1:
+        raise RtlError(f"loop_times left {sorted(lock_us)} and {len(relock)} relock figures")
+    return lock_us, relock[0]

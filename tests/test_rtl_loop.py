@@ -1,0 +1,98 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from benches.logic_bench import expected_cases
+from model import logic_harness
+from model.logic_harness import expected_band
+from model.parameters import Parameters
+from model.rtl_loop import RtlError, outcomes, read_figures
+
+ROOT = Path(__file__).resolve().parents[1]
+PACKAGE = (ROOT / "rtl" / "pll_pkg.sv").read_text()
+RESULTS = """<testsuites><testsuite name="all" tests="3">
+<testcase name="first" classname="logic_cases"/>
+<testcase name="second" classname="logic_cases"><failure message="assert"/></testcase>
+<testcase name="third" classname="logic_cases"><error message="crash"/></testcase>
+</testsuite></testsuites>"""
+
+
+def test_outcomes_known_answer(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text(RESULTS)
+    assert outcomes(path) == {"first": True, "second": False, "third": False}
+
+
+@pytest.mark.parametrize("text", [None, "<testsuites><testsuite", "<testsuites/>",
+                                  "<testsuites><testsuite><testcase/></testsuite></testsuites>"])
+def test_missing_or_garbled_results_fail(tmp_path, text):
+    path = tmp_path / "results.xml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(RtlError):
+        outcomes(path)
+
+
+def test_garbled_figures_fail(tmp_path):
+    path = tmp_path / "figures.jsonl"
+    path.write_text('{"case": "reset", "unknown_outputs": 0}\n')
+    assert read_figures(path) == [{"case": "reset", "unknown_outputs": 0}]
+    path.write_text('{"case": "reset", "unknown_outputs": 0\n')
+    with pytest.raises(RtlError):
+        read_figures(path)
+    path.write_text('{"unknown_outputs": 0}\n')
+    with pytest.raises(RtlError):
+        read_figures(path)
+
+
+def test_bench_lists_every_case():
+    names = expected_cases("logic_cases")
+    assert len(names) == 18 and len(set(names)) == 18
+    assert "synchroniser_near_edge" in names and "unreachable_target_flags" in names
+    assert expected_cases("reset_check") == ["unknown_outputs_after_reset"]
+
+
+def package_value(name):
+    match = re.search(rf"localparam logic \[3:0\] {name} = 4'h([0-9a-f]);", PACKAGE)
+    assert match, f"{name} not in the package"
+    return int(match.group(1), 16)
+
+
+def test_register_map_matches_the_package():
+    for name in ("ADDRESS_RATIO", "ADDRESS_CONTROL", "ADDRESS_LOOP0", "ADDRESS_STATUS", "ADDRESS_STATE"):
+        assert getattr(logic_harness, name) == package_value(name)
+
+
+def test_package_defaults_cover_every_ratio():
+    for name, width, largest in (("ALPHA_DEFAULT", 2, 3), ("ICODE_DEFAULT", 3, 7)):
+        match = re.search(rf"{name} = \{{([^}}]*)\}};", PACKAGE)
+        assert match, f"{name} not in the package"
+        items = [item.strip() for item in match.group(1).split(",")]
+        assert len(items) == 5
+        for item in items:
+            size, value = item.split("'d")
+            assert int(size) == width and 0 <= int(value) <= largest
+
+
+def with_counts(counts):
+    """The tt set with each band scaled to give the stated mid-window count at N = 16."""
+    parameters = Parameters.from_json(ROOT / "tests" / "cases" / "corner_tt.json")
+    for band, count in zip(parameters.bands, counts):
+        mid_hz = (band.f_hz[3] + band.f_hz[4]) / 2
+        band.f_hz = [f * count / 64 * 600e6 / mid_hz for f in band.f_hz]
+    return parameters
+
+
+def test_expected_band_is_the_nearest_count():
+    parameters = Parameters.from_json(ROOT / "tests" / "cases" / "corner_tt.json")
+    # straight-line tables at tt: N = 8 counts 56 in band 0 and 69 in band 1
+    assert expected_band(parameters, 0) == 1
+    # N = 16 counts 52 in band 2 and 77 in band 3
+    assert expected_band(parameters, 4) == 2
+
+
+def test_expected_band_in_both_orders_and_on_a_tie():
+    assert expected_band(with_counts([30, 60, 67, 90]), 4) == 2
+    assert expected_band(with_counts([30, 61, 68, 90]), 4) == 1
+    assert expected_band(with_counts([30, 60, 68, 90]), 4) == 1
