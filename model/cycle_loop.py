@@ -1,7 +1,7 @@
 """Per-reference-cycle loop around the logic: oscillator, dividers, detector and pumps."""
 
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
@@ -16,9 +16,10 @@ TABLE_POINTS = 141
 GRAY_MODULUS = 8
 JITTER_SEED = 7
 
-# The divider member's model/counter.py replaces the three definitions below:
-# the register is q0 (bit 0) to q3, fb is q0, and reset loads the state just
-# after the fb rise, so the first rise comes M counter clocks after release.
+# Counter of the present schematic, stray cycles included, until
+# model/counter.py takes its place. The register is q0 (bit 0) to q3, fb is
+# q0, and reset loads the state just after the fb rise, so the first rise
+# comes M counter clocks after the release.
 COUNTER_RESET_STATE = 0b0001
 
 
@@ -334,10 +335,6 @@ class CycleLoop:
     def lock_vctrl(self, band, ratio_code):
         return self.tables[band].vctrl_for(ratio_of(ratio_code) * self.parameters.reference_hz)
 
-    def kinc_over_f(self, band):
-        iin_a, f_hz, kinc = self.tables[band].lookup(self.vctrl_v)
-        return kinc / f_hz
-
 
 def locked_codes(band, ratio_code, alpha=1, icode=3):
     return Codes(osc_enable=1, pump_enable=1, hold_n=1, div_reset=0, band=band,
@@ -348,5 +345,17 @@ def run_codes(loop, codes, cycles):
     return [loop.step(codes, codes) for _ in range(cycles)]
 
 
-def with_codes(codes, **changes):
-    return replace(codes, **changes)
+def step_response(parameters, band, ratio_code, vctrl_v, step_s, cycles, alpha=1, icode=3,
+                  settle_cycles=40):
+    """Detector errors (fb minus ref) per comparison after the reference is delayed by step_s.
+
+    The loop starts at vctrl_v with the counter released on a reference edge and
+    runs settle_cycles before the step.
+    """
+    loop = CycleLoop(parameters, vctrl_v=vctrl_v)
+    run_codes(loop, Codes(osc_enable=1, band=band, ratio=ratio_code, alpha=alpha, icode=icode), 3)
+    running = locked_codes(band, ratio_code, alpha, icode)
+    run_codes(loop, running, settle_cycles)
+    loop.phase_cycles += step_s * loop.frequency_hz()
+    errors = [error for cycle in run_codes(loop, running, cycles) for error in cycle.errors_s]
+    return np.array(errors[:cycles])

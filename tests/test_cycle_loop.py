@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from model.cycle_loop import (COUNTER_RESET_STATE, Codes, CycleLoop, counter_fb, counter_next,
-                              gray_encode, locked_codes, run_codes)
+                              gray_encode, locked_codes, run_codes, step_response)
 from model.parameters import ParameterError, Parameters
 
 CASES = Path(__file__).parent / "cases"
@@ -90,6 +90,16 @@ def test_late_feedback_is_pulled_in():
     assert errors[0] == pytest.approx(2e-9, rel=1e-3)
     assert errors[1] < errors[0]
     assert abs(errors[-1]) < 5e-12
+
+
+def test_step_response_starts_at_minus_the_step():
+    parameters = quiet(tt())
+    vctrl_v = CycleLoop(parameters).lock_vctrl(2, 4)
+    errors = step_response(parameters, 2, 4, vctrl_v, 2e-9, 60)
+    assert errors.size == 60
+    assert errors[0] == pytest.approx(-2e-9, rel=1e-3)
+    assert -2e-9 < errors[1] < 0
+    assert abs(errors[-1]) < 0.05e-9
 
 
 def test_hold_leakage_moves_vctrl_by_ileak_tref_over_ci():

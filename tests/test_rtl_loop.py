@@ -48,7 +48,7 @@ def test_garbled_figures_fail(tmp_path):
 
 def test_bench_lists_every_case():
     names = expected_cases("logic_cases")
-    assert len(names) == 18 and len(set(names)) == 18
+    assert len(names) == 20 and len(set(names)) == 20
     assert "synchroniser_near_edge" in names and "unreachable_target_flags" in names
     assert expected_cases("reset_check") == ["unknown_outputs_after_reset"]
 

@@ -237,6 +237,41 @@ async def synchroniser_near_edge(dut):
     assert loop.records[-1].lost_lock, "a removed divided edge did not set lost-lock"
 
 
+@cocotb.test()
+async def lost_lock_without_research(dut):
+    loop = await locked_loop(dut)
+    await loop.write(ADDRESS_CONTROL, 0)
+    upset = len(loop.records)
+    loop.model.removed_edges = 1
+    index = await loop.wait_for(lambda record: record.lost_lock, 100)
+    assert index is not None, "a removed divided edge did not set lost-lock"
+    relocked = await loop.wait_for(lambda record: record.locked, LOCK_LIMIT)
+    assert relocked is not None, "no lock after the lost-lock"
+    after = loop.since(upset)
+    assert any(record.codes.div_reset for record in after), "div_reset not pulsed at lost-lock"
+    assert not any(record.state in ("search_start", "search") for record in after), "searched"
+    await loop.write(ADDRESS_STATUS, STATUS_LOST_LOCK)
+    await loop.cycles(2)
+    assert not await loop.read(ADDRESS_STATUS) & STATUS_LOST_LOCK, "lost-lock not cleared"
+    assert loop.records[-1].locked
+
+
+@cocotb.test()
+async def ratio_written_in_standby(dut):
+    loop = await locked_loop(dut, 1)
+    await loop.write(ADDRESS_CONTROL, RESEARCH_ENABLE | STANDBY)
+    await loop.cycles(20)
+    await loop.write(ADDRESS_RATIO, 3)
+    await loop.cycles(20)
+    assert loop.records[-1].codes.ratio == 1, "ratio moved in standby"
+    release = await loop.write(ADDRESS_CONTROL, RESEARCH_ENABLE)
+    index = await loop.wait_for(lambda record: record.locked, LOCK_LIMIT)
+    assert index is not None, "no lock after the standby"
+    assert any(record.state == "search" for record in loop.since(release)), "no band search"
+    await loop.cycles(32)
+    assert_clean(loop, 3, expected_band(loop.parameters, 3))
+
+
 # FL3: a counter upset into a stray state comes back through div_reset
 
 @cocotb.test()
