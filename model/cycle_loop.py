@@ -16,10 +16,11 @@ TABLE_POINTS = 141
 GRAY_MODULUS = 8
 JITTER_SEED = 7
 
-# Counter of the present schematic, stray cycles included, until
-# model/counter.py takes its place. The register is q0 (bit 0) to q3, fb is
-# q0, and reset loads the state just after the fb rise, so the first rise
-# comes M counter clocks after the release.
+# Next-state logic of the present counter schematic, stray cycles included,
+# with the reset state that the aligned release needs, until model/counter.py
+# takes its place. The register is q0 (bit 0) to q3 and fb is q0. Reset loads
+# the state just after the fb rise, so the first rise comes M counter clocks
+# after the release.
 COUNTER_RESET_STATE = 0b0001
 
 
