@@ -2,9 +2,9 @@ import math
 
 import numpy as np
 import pytest
-from scipy.interpolate import CubicSpline
 
 from model import zdomain
+from model.cycle_loop import step_response
 from model.zdomain import Figure, Loop, ModelError, operating_point, serving_bands
 
 REFERENCE_HZ = 37.5e6
@@ -108,39 +108,18 @@ def test_evaluate_covers_every_ratio_and_serving_band(parameters):
     assert all(1e6 < figure.bandwidth_hz < 3e6 for figure in figures)
 
 
-def cycle_loop(parameters, band, ratio, alpha_code, icode, step_s, cycles):
-    """The per-cycle equations, not linearised, for a reference that moves later by step_s."""
-    table = parameters.bands[band]
-    frequency = CubicSpline(table.iin_a, table.f_hz)
-    current = CubicSpline(table.vctrl_v, table.iin_a)
-    period = 1 / parameters.reference_hz
-    vctrl = operating_point(parameters, band, ratio).vctrl_v
-    up_a, down_a = parameters.integral_up_a[icode], parameters.integral_down_a[icode]
-    overlap = parameters.overlap_s
-    feedback = 0.0
-    errors = []
-    for k in range(cycles):
-        error = feedback - (k * period + step_s)
-        errors.append(error)
-        pulse_a = parameters.proportional_ratio[alpha_code] * current(vctrl)
-        vctrl += (up_a * (max(error, 0) + overlap) - down_a * (max(-error, 0) + overlap)) / parameters.ci_f
-        iin = current(vctrl)
-        feedback += (ratio - frequency(iin, 1) * pulse_a * error) / frequency(iin)
-    return np.array(errors)
-
-
 @pytest.mark.parametrize("offset", [0.0, 0.15e-3])
 def test_linear_model_follows_the_per_cycle_loop(make_parameters, make_band, offset):
-    parameters = make_parameters(bands=[make_band(640e6, offset_a=offset) for _ in range(4)])
+    parameters = make_parameters(bands=[make_band(centre, offset_a=offset) for centre in (260e6, 330e6, 470e6, 640e6)])
     step = 20e-12
     cycles = 60
     loop = Loop.from_parameters(parameters, 3, 16, 1, 3)
     linear = loop.step_errors(step, cycles)
-    stepped = cycle_loop(parameters, 3, 16, 1, 3, step, cycles)
-    assert stepped[0] == pytest.approx(-step, rel=1e-6)
+    stepped = step_response(parameters, 3, 4, operating_point(parameters, 3, 16).vctrl_v, step, cycles,
+                            alpha=1, icode=3)
     assert linear[0] == pytest.approx(-step, rel=1e-6)
-    assert stepped[1] == pytest.approx(-step * (1 - loop.g) - loop.a * -step, rel=0.02)
-    assert np.max(np.abs(linear - stepped)) < 0.02 * step
+    assert linear[1] == pytest.approx(-step * (1 - loop.g - loop.a), rel=1e-6)
+    assert np.max(np.abs(linear - stepped)) < 0.01 * step
 
 
 def test_half_the_proportional_gain_is_seen_by_the_comparison(parameters):
