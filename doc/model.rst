@@ -41,6 +41,10 @@ integral zero lies at a/g^2 of it. The proportional term carries the
 half-period delay of the sample, which takes about 7 degrees from the
 phase margin at g = 0.25.
 
+For a 20 ps reference step the linear model follows the logic's per-cycle
+loop (model/cycle_loop.py) within 1 % of the step over 60 cycles, on a
+linear and on a bent tuning table (tests/test_zdomain.py).
+
 The closed-loop bandwidth is the lowest frequency at which
 \|L/(1+L)\| falls to -3 dB. The phase margin is 180 degrees plus the phase
 of L where \|L\| = 1, the worst over the crossings. Both are evaluated at
@@ -148,6 +152,9 @@ only once benches/standby_exit.sp prints the restart curve and the first
 comparison, and relock_us stays unmeasured until then. The bench also
 leaves jitter_ps unmeasured where model/noise.py is missing, and lock_us and
 relock_us where model/rtl_loop.py is, and says so on its error output.
+lock_us and relock_us come from model/rtl_loop.py, which runs the logic in
+Icarus under cocotb around the per-cycle loop with the corner's parameter
+set, so the logic's own sequence sets both.
 
 The bench writes the parameter set to parameters.json in its run folder.
 ``make corner-cases`` runs the bench at tt, ss_hot and ff_cold and copies
@@ -188,6 +195,9 @@ above, without the noise estimate and the logic).
      - 45.4
      - 45.3
      - 41.1
+
+With alpha code 1 and icode 3 at every ratio, the same patched parameter
+sets give a least phase margin of 39.0, 40.1 and 36.2 degrees.
 
 The halved pulse current lowers the crossover, but the integral gain is
 unchanged, so the zero moves up to the crossover and the closed loop peaks.
@@ -307,6 +317,12 @@ the model alone were identical.
      - 11.76, 233, -0.19
      - 9.32, 147, 0.0004
      -
+
+The bench reads whatever the package holds. With alpha code 1 and icode 3
+at every ratio, the logic's starting values, the same command on the model
+alone gave a bandwidth of 2.14 to 2.34, 1.98 to 2.19 and 2.20 to 2.51 MHz
+and a least phase margin of 62.2, 63.4 and 59.3 degrees at tt, ss_hot and
+ff_cold, with lock_us of 13.0, 13.2 and 13.0.
 
 jitter_ps is an estimate from simulated sensitivities and device noise
 (.noise at the oscillator's bias points and its impulse sensitivity), not
