@@ -159,56 +159,20 @@ set, so the logic's own sequence sets both.
 The bench writes the parameter set to parameters.json in its run folder.
 ``make corner-cases`` runs the bench at tt, ss_hot and ff_cold and copies
 each set to tests/cases/corner_CORNER.json with generated_by set to
-"make corner-cases". Those files are generated and are not kept in the
-repository.
+"make corner-cases".
 
 Register defaults
 -----------------
 
 The register block holds an alpha code and an icode for each ratio, and
-model/registers.py reads their defaults from rtl/pll_pkg.sv (ALPHA_DEtests/faults/tracking_mirror_half.patch draws the transconductor's
-tracking mirror at half its ratio (itrack = iosc/16). The table gives bench
-model on the patched tree at each corner
-(``signoff sim signoff/pll.toml model --corner CORNER``, with the defaults
-above, without the noise estimate and the logic).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_hot
-     - ff_cold
-   * - ratio_alpha1 (0.252 without the fault)
-     - 0.125
-     - 0.126
-     - 0.126
-   * - bandwidth_min_mhz
-     - 1.24
-     - 1.18
-     - 1.37
-   * - bandwidth_max_mhz
-     - 1.59
-     - 1.39
-     - 1.76
-   * - phase_margin_min_deg
-     - 45.4
-     - 45.3
-     - 41.1
-
-With alpha code 1 and icode 3 at every ratio, the same patched parameter
-sets give a least phase margin of 39.0, 40.1 and 36.2 degrees.
-
-The halved pulse current lowers the crossover, but the integral gain is
-unchanged, so the zero moves up to the crossover and the closed loop peaks.
-The bandwidth stays above 1 MHz at every corner and the phase margin row
-is the one that fails, so the fault entry in signoff/pll.toml names
-phase_margin.
+model/registers.py reads their defaults from rtl/pll_pkg.sv (ALPHA_DEFAULT
 and ICODE_DEFAULT, indexed by ratio code). The defaults were chosen by
-registers.choose over the parameter sets of tt, ss_hot and ff_cold. Every
-pair considered keeps the bandwidth within 1 to 2.8 MHz and the phase margin
-at 55 degrees or more at every corner and serving band, and uses an alpha
-above 4/16 only where alpha Kinc/Kavg stays at most 0.30 there. At N = 16,
+registers.choose over the parameter sets that the corner runs in Figures at
+the corners wrote at tt, ss_hot and ff_cold, and the table gives its
+figures. Every pair considered keeps the bandwidth within 1 to 2.8 MHz and
+the phase margin at 55 degrees or more at every corner and serving band,
+and uses an alpha above 4/16 only where alpha Kinc/Kavg stays at most 0.30
+there. At N = 16,
 where the jitter is specified, alpha is the largest that leaves such a pair,
 because a wider loop suppresses more of the oscillator's noise. At the other
 ratios alpha stays at 4/16, because the reference spur grows with alpha.
@@ -255,8 +219,9 @@ icode then places the integral zero nearest a quarter of the crossover.
      - 0.19
 
 At N = 16, 5/16 is allowed because alpha Kinc/Kavg is at most 0.294 there
-(ff_cold, band 2). With alpha at 4/16 the jitter at tt was 14.5 ps, and
-with 5/16 it is 12.8 ps (table below).
+(ff_cold, band 2). A run of the same bench at tt with alpha code 1 and
+icode 2 at N = 16 gave 14.5 ps of jitter, and the default gives 12.8 ps
+(table below).
 
 Figures at the corners
 ----------------------
@@ -615,6 +580,9 @@ above, without the noise estimate and the logic).
      - 45.4
      - 45.3
      - 41.1
+
+With alpha code 1 and icode 3 at every ratio, the same patched parameter
+sets give a least phase margin of 39.0, 40.1 and 36.2 degrees.
 
 The halved pulse current lowers the crossover, but the integral gain is
 unchanged, so the zero moves up to the crossover and the closed loop peaks.
