@@ -111,9 +111,10 @@ def operating_point(parameters, band, ratio):
 class Loop:
     """The sampled loop from the per-cycle gains g and a, at reference frequency fref."""
 
-    def __init__(self, proportional_gain, integral_gain, reference_hz, ratio):
+    def __init__(self, proportional_gain, integral_gain, reference_hz, ratio, point=None):
         if not (proportional_gain > 0 and integral_gain > 0 and reference_hz > 0 and ratio > 0):
             raise ModelError("loop gains, reference and ratio must be positive")
+        self.point = point
         self.g = proportional_gain
         self.a = integral_gain
         self.reference_hz = reference_hz
@@ -123,16 +124,16 @@ class Loop:
 
     @classmethod
     def from_parameters(cls, parameters, band, ratio, alpha_code, icode):
+        if not (0 <= alpha_code < len(parameters.proportional_ratio) and 0 <= icode < len(parameters.integral_up_a)):
+            raise ModelError(f"alpha code {alpha_code} or icode {icode} is not a code of the pumps")
         point = operating_point(parameters, band, ratio)
         pulse_a = parameters.proportional_ratio[alpha_code] * point.iin_a
         integral_a = (parameters.integral_up_a[icode] + parameters.integral_down_a[icode]) / 2
         period = 1 / parameters.reference_hz
-        loop = cls(proportional_gain=point.kinc_hz_per_a * pulse_a / point.f_hz,
+        return cls(proportional_gain=point.kinc_hz_per_a * pulse_a / point.f_hz,
                    integral_gain=period * point.kinc_hz_per_a * point.gm_s * integral_a
                    / (point.f_hz * parameters.ci_f),
-                   reference_hz=parameters.reference_hz, ratio=ratio)
-        loop.point = point
-        return loop
+                   reference_hz=parameters.reference_hz, ratio=ratio, point=point)
 
     def open_loop(self, frequency_hz):
         """L at offset frequency f, complex, from the feedback error to the feedback time."""

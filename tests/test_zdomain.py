@@ -5,6 +5,7 @@ import pytest
 
 from model import zdomain
 from model.cycle_loop import step_response
+from model.parameters import ParameterError, Parameters
 from model.zdomain import Figure, Loop, ModelError, operating_point, serving_bands
 
 REFERENCE_HZ = 37.5e6
@@ -127,3 +128,18 @@ def test_half_the_proportional_gain_is_seen_by_the_comparison(parameters):
     weak = Loop(loop.g / 2, loop.a, REFERENCE_HZ, 16)
     difference = weak.step_errors(20e-12, 20) - loop.step_errors(20e-12, 20)
     assert np.max(np.abs(difference)) > 0.1 * 20e-12
+
+
+def test_garbled_parameters_fail(tmp_path, parameters, make_parameters, make_band):
+    path = tmp_path / "set.json"
+    parameters.to_json(path)
+    path.write_text(path.read_text().replace('"ci_f": 1e-11', '"ci_f": 10'))
+    with pytest.raises(ParameterError):
+        Parameters.from_json(path)
+    with pytest.raises(ModelError):
+        Loop.from_parameters(parameters, 3, 16, alpha_code=4, icode=3)
+    with pytest.raises(ModelError):
+        Loop.from_parameters(parameters, 3, 16, alpha_code=1, icode=-1)
+    slow = make_parameters(bands=[make_band(centre) for centre in (200e6, 210e6, 220e6, 230e6)])
+    with pytest.raises(ModelError):
+        zdomain.evaluate(slow, {ratio: (1, 2) for ratio in (8, 10, 12, 14, 16)})
