@@ -15,6 +15,8 @@ FAILURE_PATTERNS = (
     "could not find",
 )
 
+FIGURE_LINE = re.compile(r"^\w+ = [-+0-9.e]+$")
+
 
 class SimulationError(RuntimeError):
     pass
@@ -103,11 +105,24 @@ def run_ngspice(deck, log):
             env={**os.environ, "OMP_NUM_THREADS": "1"},
         )
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    text = Path(log).read_text(errors="replace").lower()
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited with {result.returncode}, see {log}")
-    for pattern in FAILURE_PATTERNS:
-        for line in text.splitlines():
-            if pattern in line and "no error" not in line:
-                raise SimulationError(f"ngspice reported '{line.strip()}', see {log}")
+    failure = failure_in(Path(log).read_text(errors="replace"))
+    if failure:
+        raise SimulationError(f"ngspice reported '{failure}', see {log}")
     return seconds
+
+
+def failure_in(text):
+    """The first log line that shows a failed simulation, or None.
+
+    A figure line (name = number) is skipped, because names such as
+    restart_error_pct_0 hold the word error.
+    """
+    for line in text.lower().splitlines():
+        if FIGURE_LINE.match(line.strip()):
+            continue
+        for pattern in FAILURE_PATTERNS:
+            if pattern in line and "no error" not in line:
+                return line.strip()
+    return None

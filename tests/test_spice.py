@@ -1,6 +1,6 @@
 import pytest
 
-from model.spice import SimulationError, count_mosfets, strip_subcircuits
+from model.spice import SimulationError, count_mosfets, failure_in, strip_subcircuits
 
 NETLIST = """\
 .subckt inverter a y vdd vss
@@ -42,3 +42,18 @@ xn a b 0 0
 .ends pair
 """
     assert count_mosfets(netlist)("pair") == 2
+
+
+def test_figure_lines_named_error_are_not_failures():
+    log = "restart_error_pct_0 = -5.48884\nfrequency_error_ppm = 12\nNo errors\n"
+    assert failure_in(log) is None
+
+
+@pytest.mark.parametrize("line", [
+    "Error: no such vector v(out)",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-9",
+    "restart_error_pct_0 = nan error",
+    "Warning: singular matrix:  check node out",
+])
+def test_failure_lines_are_found(line):
+    assert failure_in("ratio_alpha0 = 0.19\n" + line + "\n") == line.lower()
