@@ -631,4 +631,8 @@ are listed for the budget.
 
 The characterisation alone takes about 5 minutes a corner. The noise
 estimate at ff_cold takes the whole bench over the 12 minutes that the
-planted fault's three corners allow.
+planted fault's three corners allow. The standby exit deck with the restart
+curve and the pulsed pump decks, tried at tt on copies of the tree before
+they were merged, took about 280 s and 190 s (the pump decks run alone
+through the characterisation's parts), so with every deck in place the
+bench needs about 16 minutes at tt.
