@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: venv test pytest signoff lock-plot deck clean
+.PHONY: venv test pytest signoff lock-plot noise-plot deck clean
 
 venv: $(VENV)/.done
 
@@ -30,6 +30,13 @@ lock-plot: venv
 	-signoff sim signoff/pll.toml loop --corner tt
 	$(PYTHON) -m model.plot_lock $(LOOP_TT)/loop_cycles.csv doc/lock_transient.png \
 		--run "loop bench, tt, transistors (schematic)"
+
+NOISE_TT := build/signoff/pll.sim.oscillator_noise/spec/oscillator_noise/tt
+
+noise-plot: venv
+	rm -f $(NOISE_TT)/phase_noise.png
+	signoff sim signoff/pll.toml oscillator_noise --corner tt
+	cp $(NOISE_TT)/phase_noise.png doc/phase_noise.png
 
 # a block bench with no row, e.g. make deck BENCH=detector CORNER=ss_hot
 BENCH ?= detector
