@@ -26,10 +26,10 @@ renable enable_source enable 500
 
 * oscillator input mirror, with its sinks and load branch returned to 1 V
 vsense_osc iosc osc_in 0
-xosc_in osc_in osc_in vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
-xosc_sinkp osc_drain osc_in vss vss sky130_fd_pr__nfet_01v8 w=180 l=1 nf=18 ad=26.1 as=29 pd=185.2 ps=205.8
-xosc_sinkn osc_drain osc_in vss vss sky130_fd_pr__nfet_01v8 w=180 l=1 nf=18 ad=26.1 as=29 pd=185.2 ps=205.8
-xosc_load osc_drain osc_in vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+xosc_in osc_in osc_in vss vss sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+xosc_sinkp osc_drain osc_in vss vss sky130_fd_pr__nfet_01v8 w=360 l=2 nf=36 ad=52.2 as=55.1 pd=370.44 ps=391.02
+xosc_sinkn osc_drain osc_in vss vss sky130_fd_pr__nfet_01v8 w=360 l=2 nf=36 ad=52.2 as=55.1 pd=370.44 ps=391.02
+xosc_load osc_drain osc_in vss vss sky130_fd_pr__nfet_01v8 w=360 l=2 nf=36 ad=52.2 as=55.1 pd=370.44 ps=391.02
 vosc_drain osc_drain 0 1
 cwire_osc osc_in 0 15f
 vsense_track itrack track_in 0

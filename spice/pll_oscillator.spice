@@ -1,25 +1,25 @@
 .subckt pll_oscillator iin band1 band0 enable outp outn vdd vss
 
 * input mirror
-XMN0 iin iin vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ 6 unit fingers of 10/1, long for flicker
-XMN1 sp iin vss vss sky130_fd_pr__nfet_01v8 w=180 l=1 nf=18 ad=26.1 as=29 pd=185.2 ps=205.8 $ sink M = 3, wide to keep vdsat low at ss
-XMN2 sn iin vss vss sky130_fd_pr__nfet_01v8 w=180 l=1 nf=18 ad=26.1 as=29 pd=185.2 ps=205.8 $ sink M = 3, wide to keep vdsat low at ss
-XMN3 pbias iin vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ load bias branch carries iin
+XMN0 iin iin vss vss sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06 $ 12 unit fingers of 10/2, l=2 for a quarter of the flicker of l=1
+XMN1 sp iin vss vss sky130_fd_pr__nfet_01v8 w=360 l=2 nf=36 ad=52.2 as=55.1 pd=370.44 ps=391.02 $ sink M = 3, same length as the diode so the ratio holds over the window
+XMN2 sn iin vss vss sky130_fd_pr__nfet_01v8 w=360 l=2 nf=36 ad=52.2 as=55.1 pd=370.44 ps=391.02 $ sink M = 3, same length as the diode so the ratio holds over the window
+XMN3 pbias iin vss vss sky130_fd_pr__nfet_01v8 w=360 l=2 nf=36 ad=52.2 as=55.1 pd=370.44 ps=391.02 $ load bias branch at 3 iin, for a third of the relative noise that reaches both loads
 
 * active loads
-XMP0 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ same 4 um fingers and length as the loads
-XMP1 outp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=24 ad=13.92 as=15.08 pd=103 ps=111.5 $ 6 times the diode so r = 2, minimum length
-XMP2 outn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=24 ad=13.92 as=15.08 pd=103 ps=111.5 $ 6 times the diode so r = 2, minimum length
+XMP0 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ same 4 um fingers and length as the loads
+XMP1 outp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=24 ad=13.92 as=15.08 pd=103 ps=111.5 $ twice the diode at 3 iin so r = 2, minimum length
+XMP2 outn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=24 ad=13.92 as=15.08 pd=103 ps=111.5 $ twice the diode at 3 iin so r = 2, minimum length
 
 * cross-coupled pair
 XMA outp outn sp vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 $ low ron when on, sets the swing with its turn-on vgs
 XMB outn outp sn vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 $ low ron when on, sets the swing with its turn-on vgs
 
 * fixed capacitor, split so that each source node carries one bottom plate
-XCF1 sp sn sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ band 3, 630 MHz at 0.81 mA at ss, 1.71 V, -40 C
-XCF2 sn sp sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ band 3, 630 MHz at 0.81 mA at ss, 1.71 V, -40 C
-CBF1 sn vss 5.6f $ bottom plate, 12.4 aF/um2 and 41 aF/um of metal3
-CBF2 sp vss 5.6f $ bottom plate
+XCF1 sp sn sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ band 3, 705 MHz at 0.93 mA at ss, 1.71 V, -40 C
+XCF2 sn sp sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ band 3, 705 MHz at 0.93 mA at ss, 1.71 V, -40 C
+CBF1 sn vss 5.3f $ bottom plate, 12.4 aF/um2 and 41 aF/um of metal3
+CBF2 sp vss 5.3f $ bottom plate
 
 * band bit 0, two arms in series through the switch
 XC0A sp b0a sky130_fd_pr__cap_mim_m3_1 w=25.9 l=25.9 $ band 2 about 1.5 times slower than band 3
