@@ -62,7 +62,9 @@ Standby exit
 
 Bench standby_exit (second review, case R3): pll_bias, pll_transconductor
 and pll_oscillator in band 3 at vctrl = 1 V, enable low for some
-microseconds and then high.
+microseconds and then high. The oscillator has its l = 2 input mirror,
+whose larger gate area slows the restart, as the note Noise of the input
+and load-gate mirrors describes.
 
 .. list-table::
    :header-rows: 1
@@ -70,10 +72,10 @@ microseconds and then high.
    * - Figure
      - tt
    * - restart_ns (enable edge to a period within 1 % of final)
-     - 5.39
+     - 33.0
    * - iosc_error_pct (107 ns after the enable edge)
-     - -0.025
+     - -0.010
    * - gate_shift_mv (filtered fixed-current gate, across standby)
-     - 0.029
+     - 0.028
    * - f_final_mhz
-     - 811.4
+     - 835.1

@@ -15,6 +15,7 @@ Fix, in part: the mirror devices are l=1 (diode w=60, sinks w=180), which
 gives 3.8e-15 /Hz, or about -92 dBc/Hz from the mirror alone. l=1.5 would
 give 1.9e-15 /Hz, but the sink saturation voltage then slows the ramp at
 ss_hot (Kinc/Kavg of 0.71 at the top of band 3), so it was not taken. The
-budget is not met by the mirror alone. The phase noise of the whole
-oscillator, from the impulse sensitivity and .noise at the switching
-points, has not been run.
+budget is not met by the mirror alone. The estimate of the whole
+oscillator later put this mirror and the load-gate branch at the top of the
+jitter budget, and every device of the mirror is now at l = 2, as described
+in the note Noise of the input and load-gate mirrors.

@@ -1,0 +1,323 @@
+Phase noise and jitter
+======================
+
+The specification's jitter row is judged on an estimate. ngspice has no
+periodic noise analysis and its devices are silent in transient, so
+model/noise.py builds the open-loop phase noise of every source from .noise
+runs at frozen bias points and from sensitivities that transient runs
+measure, and the loop then shapes it. The noiseless transient runs give sensitivities only, never
+a jitter figure. Every figure on this page is an estimate on the schematic.
+
+The estimate is made at 600 MHz, at the band and control voltage that the
+caller gives. The oscillator_noise bench (``signoff sim signoff/pll.toml
+oscillator_noise --corner X``, no row) finds them itself, band 3 unless
+600 MHz lies below its window, and closes the loop with its own loop gain
+until the model's z-domain loop gain takes its place. ``make noise-plot``
+runs it at tt and copies its plot to doc/phase_noise.png.
+
+Sources
+-------
+
+Each source is a group of devices. A current that enters the oscillator
+is taken as a relative noise, the current's density over its dc value
+squared, and turned into frequency noise by the gain that a transient step
+of that current measures. The devices of the oscillator core go through
+the impulse sensitivity instead.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Devices
+     - Path to the output
+   * - fixed current, gm path, transconductor steering
+     - pll_transconductor, grouped by branch
+     - relative noise of iin, times the input gain
+   * - bias
+     - pll_bias
+     - relative noise of iin, times the input gain
+   * - proportional pump idle
+     - pll_proportional_pump with up and dn low
+     - relative noise of iin, times the input gain
+   * - proportional pump overlap
+     - pll_proportional_pump with up and dn high, times 300 ps over the
+       reference period
+     - relative noise of iin, times the input gain
+   * - input mirror
+     - XMN0 and the standby device on iin
+     - relative noise of iin, times the input gain
+   * - load gate
+     - XMN3, XMP0 and the standby device on pbias
+     - relative noise of the load-gate current, times twice the swing gain
+   * - sinks, loads, pair
+     - XMN1 and XMN2, XMP1 and XMP2, XMA and XMB
+     - impulse sensitivity of the drain and source nodes
+   * - oscillator other
+     - bank switches and arm resistors, standby devices on the drains
+     - impulse sensitivity of all four core nodes, taken as uncorrelated
+   * - bias users, estimated
+     - the diodes that stand for the integral pump's and the buffer's bias
+       inputs
+     - relative noise of iin, times the input gain
+   * - reference
+     - none
+     - noiseless, a datasheet condition
+   * - divider and detector
+     - the detector's ref receiver, as a unit stage
+     - per-edge timing noise at the reference input
+
+Method
+------
+
+A nominal transient of bias, transconductor, oscillator, buffer and
+prescaler load, as in the tuning bench, gives the frequency f0 and the
+mean input current. Two more runs of the same length give the input gain
+K = dln f / dln iin, from a 10 mV step of vctrl, and the swing gain G, the
+relative frequency change over a 1 % step of XMP1's width. Both loads
+together count twice G.
+
+The impulse sensitivity comes from 24 triangular kicks of 2 fC on sp and
+24 on outp, three cycles apart, in one transient of 200 steps a cycle, run
+once with positive and once with negative kicks. A kick's sensitivity
+Γ (s/C) is half the difference of the two runs' edge shifts over the two
+edges of the third cycle after it, less the same over the two edges before
+it, per unit charge. The phase of each kick is read from the edges. The
+sensitivity of sn and outn is that of sp and outp one falling crossing
+later. A run of characterise that kicked all four nodes, at tt with the
+bench's header and netlist and its control voltage, agreed with this within
+0.5 dB for every source (the pair, the largest difference, gave
+-110.3 dBc/Hz against -109.9 dBc/Hz). The bench prints kick_nonlinearity, the
+even part of the responses over the odd part, from the kicks that the
+nominal run also covers.
+
+For the .noise runs the oscillator is held at 48 points evenly spread over
+its last nominal cycle. Sources hold outp, outn, sp, sn, iin and pbias at
+their values there, and one .noise run for each core node reads the noise
+current in its source, device by device. A device's white density is its
+density at 1 GHz less its flicker part, and its flicker density at each
+offset is its 1/f component there. iin and pbias are read the same way
+once, at the cycle's mean voltages, with the transconductor, the bias and
+the proportional pump in the deck.
+
+The spectra, with f the offset, are
+
+* a relative current noise S_I/I^2: S_phi(f) = (f0 K)^2 S_I/I^2 / f^2, with
+  2G in place of K for the load gate;
+* white noise through the impulse sensitivity:
+  S_phi(f) = f0^2 mean(Γ^2 S_w) / f^2, the mean taken over the cycle;
+* flicker noise through the impulse sensitivity:
+  S_phi(f) = f0^2 mean(Γ sqrt(S_f(f)))^2 / f^2.
+
+For a device, Γ is that of its source node less that of its drain node
+for an nfet, the reverse for a pfet, and zero at a supply.
+
+The loop shapes oscillator sources by |1/(1+L)|^2 and input sources by
+|N L/(1+L)|^2. The bench uses a sampled type-II loop with one cycle of
+delay, L(z) = g z^-1/(1 - z^-1) (1 + (g/4)/(1 - z^-1)) with g = 0.25, which
+has its 3 dB bandwidth near 2.2 MHz. Jitter is the total integrated from
+10 kHz to 15 MHz. The plot stops at half the reference frequency.
+
+The divider and detector figure is a stated estimate. A .noise run of the
+ref receiver at its dc trip point gives the rms noise on its sense node,
+and a transient with the 0.5 ns reference edge gives the slew there. Their
+ratio is the timing noise of one stage. Every comparison is taken to hold
+eight such stages (two receivers, and six for the prescaler and the
+counter), white and independent from edge to edge, so the input-referred
+density is (2π fref)^2 2 σ^2 / fref.
+
+Every deck sets ``.options sparse``. ngspice 45 on this machine is built
+with KLU but reports the sparse solver for these decks. With
+``.options klu`` a .noise run at tt left its output vectors empty, so the
+code fails any run whose log names KLU or lacks the sparse solver's line.
+The decks also need the kit's ``ngbehavior=hsa``, which the .spiceinit
+that signoff writes sets. Run without it, the bench's own nominal deck at
+tt gave 583.8 MHz instead of 600.0 MHz, so the code also fails a run whose
+log does not show that compatibility mode.
+
+Results
+-------
+
+Each column is one run of ``signoff sim signoff/pll.toml oscillator_noise
+--corner X`` on the schematic with this revision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - band, vctrl_v
+     - 3, 0.659
+     - 3, 0.853
+     - 2, 0.753
+   * - f0_mhz
+     - 600.0
+     - 600.0
+     - 600.0
+   * - k_input (k_input_isf)
+     - 0.886 (1.004)
+     - 0.831 (1.059)
+     - 0.926 (1.013)
+   * - swing_gain (swing_gain_isf)
+     - 0.680 (0.708)
+     - 1.289 (1.347)
+     - 0.444 (0.423)
+   * - kick_nonlinearity
+     - 0.017
+     - 0.046
+     - 0.011
+   * - oscillator_l1m_dbc
+     - -93.1
+     - -89.7
+     - -95.4
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - tt, L(1 MHz) dBc/Hz, jitter ps
+     - ss_hot, L(1 MHz) dBc/Hz, jitter ps
+     - ff_cold, L(1 MHz) dBc/Hz, jitter ps
+   * - load gate
+     - -97.0, 5.26
+     - -91.9, 9.57
+     - -102.1, 2.91
+   * - input mirror
+     - -97.4, 5.06
+     - -98.3, 4.63
+     - -97.7, 4.81
+   * - sinks
+     - -105.5, 2.09
+     - -99.1, 4.27
+     - -109.2, 1.37
+   * - loads
+     - -105.7, 1.99
+     - -100.5, 3.63
+     - -110.2, 1.19
+   * - pair
+     - -109.9, 1.28
+     - -105.9, 2.01
+     - -111.2, 1.09
+   * - oscillator other
+     - -128.6, 0.15
+     - -123.3, 0.27
+     - -124.3, 0.24
+   * - gm path
+     - -106.7, 1.83
+     - -104.8, 2.26
+     - -108.1, 1.55
+   * - fixed current
+     - -108.4, 1.64
+     - -109.7, 1.38
+     - -109.4, 1.51
+   * - transconductor steering
+     - -155.5, 0.01
+     - -151.5, 0.01
+     - -158.6, 0.01
+   * - bias
+     - -119.7, 0.60
+     - -121.4, 0.47
+     - -120.2, 0.59
+   * - proportional pump idle
+     - -167.0, 0.01
+     - -164.0, 0.01
+     - -171.1, 0.00
+   * - proportional pump overlap
+     - -115.6, 0.65
+     - -115.5, 0.65
+     - -116.8, 0.55
+   * - divider and detector (input)
+     - 0.50
+     - 0.64
+     - 0.39
+   * - reference (input)
+     - 0
+     - 0
+     - 0
+   * - jitter_ps, total
+     - 8.39
+     - 12.52
+     - 6.46
+
+k_input_isf and swing_gain_isf are the same gains predicted from the
+impulse sensitivity and the device currents at the frozen points, a check
+on the kicks. swing_gain_isf agrees within 5 %. k_input_isf reads 8 to 27 %
+above k_input, so the input-current sources use the measured k_input. The table below sums the jitter of each part of the budget
+in quadrature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Budget
+     - tt
+     - ss_hot
+     - ff_cold
+   * - oscillator's own sources (input mirror, load gate, sinks, loads,
+       pair, oscillator other)
+     - 7 ps, L(1 MHz) at most -96 dBc/Hz
+     - 7.96 ps, -93.1 dBc/Hz
+     - 12.19 ps, -89.7 dBc/Hz
+     - 6.01 ps, -95.4 dBc/Hz
+   * - input currents (transconductor, bias, proportional pump)
+     - 4 ps
+     - 2.61 ps
+     - 2.77 ps
+     - 2.31 ps
+   * - divider and detector
+     - 3 ps
+     - 0.49 ps
+     - 0.64 ps
+     - 0.39 ps
+   * - total
+     - 8.6 ps, specification 15 ps
+     - 8.39 ps
+     - 12.52 ps
+     - 6.46 ps
+
+Every corner meets the specification's 15 ps. The oscillator's own
+sources miss their budget at tt and ss_hot, and its L(1 MHz) misses
+-96 dBc/Hz at all three corners. The input currents and the divider meet
+theirs.
+
+One run of the bench took 2.8 to 3.2 minutes of ngspice CPU time with the
+stock build at these three corners, the search for the control voltage
+included.
+
+What the estimate leaves out
+----------------------------
+
+* The integral pump. A hand calculation at icode 3 (8 uA) takes its
+  sources' channel noise during the overlap as about 2.6e-24 A^2/Hz for
+  1 % of the time, which gives about -116 dBc/Hz inside the loop bandwidth
+  at N = 16 and about 0.6 ps.
+* The buffer's and the prescaler's own noise on the output edge. A
+  per-edge estimate of 50 fs gives a floor near -162 dBc/Hz and about
+  10 fs.
+* Supply and substrate noise, which the specification leaves to later
+  work.
+* Layout. The decks run the schematic with its estimated wire loads.
+* Mismatch. No sample was run.
+* Ratios other than N = 16, and other points of the band.
+* The bias-line sources are taken at the cycle's mean bias, and both loads
+  are given twice the one-load swing gain.
+* The bank devices' noise is summed over the four core nodes as if
+  uncorrelated.
+* The proportional pump's overlap noise uses the 300 ps top of the
+  detector's window and is counted as white over the overlap.
+* The divider's flicker noise, and its stage count, which is a guess.
+* Above half the reference frequency the sampled loop gain repeats, so the
+  closed-loop spectra there mean nothing.
+* The oscillator's frequency still drifts after start-up. At ss_hot it is
+  0.7 % higher at the end of the kick runs (280 ns) than in the window
+  from 30 to 70 ns that gives f0, against 0.1 % at tt.
+
+Design changes
+--------------
+
+The first estimate missed the specification at ss_hot (20.0 ps) and the
+budget at every corner, so the oscillator's input mirror and load-gate
+branch were changed. The notes Noise of the input and
+load-gate mirrors, Band 3 top lost to the longer sinks and Load-gate noise
+at ss_hot give the runs, the results and what remains.
