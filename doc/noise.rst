@@ -242,9 +242,10 @@ Each column is one run of ``signoff sim signoff/pll.toml oscillator_noise
 
 k_input_isf and swing_gain_isf are the same gains predicted from the
 impulse sensitivity and the device currents at the frozen points, a check
-on the kicks. swing_gain_isf agrees within 5 %. k_input_isf reads 8 to 27 %
-above k_input, so the input-current sources use the measured k_input. The table below sums the jitter of each part of the budget
-in quadrature.
+on the kicks. swing_gain_isf agrees within 5 %. k_input_isf reads 9 to 27 %
+above k_input, so the input-current sources use the measured k_input.
+
+The table below sums the jitter of each part of the budget in quadrature.
 
 .. list-table::
    :header-rows: 1
@@ -267,7 +268,7 @@ in quadrature.
      - 2.31 ps
    * - divider and detector
      - 3 ps
-     - 0.49 ps
+     - 0.50 ps
      - 0.64 ps
      - 0.39 ps
    * - total
