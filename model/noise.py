@@ -589,6 +589,23 @@ def _kick_windows(edges, centre):
     return slice(first - 2, first), slice(first + 4, first + 6)
 
 
+def _paired(first, second):
+    """Edges of two kicked runs, pair by pair.
+
+    The kicks move the last edge by a few picoseconds, so a run may end just
+    after an edge that the other run has not reached. One unpaired edge at the
+    end is dropped; more, or pairs further apart than a quarter cycle, fail.
+    """
+    count = min(first.size, second.size)
+    if abs(first.size - second.size) > 1 or count < 2:
+        raise WaveformError("the kicked runs differ in their edge counts")
+    first, second = first[:count], second[:count]
+    spacing = np.median(np.diff(first))
+    if np.max(np.abs(first - second)) > spacing / 4:
+        raise WaveformError("the kicked runs' edges do not pair up")
+    return first, second
+
+
 def isf_from_kicks(plus, minus, kicks, charge=KICK_CHARGE_C):
     """Edge delay per unit charge (s/C) and the measured phase of every kick.
 
@@ -596,10 +613,8 @@ def isf_from_kicks(plus, minus, kicks, charge=KICK_CHARGE_C):
     after it less that of the two edges before it, taken as half the
     difference of a run with positive kicks and one with negative kicks.
     """
-    edges_plus, edges_minus = _both_edges(plus), _both_edges(minus)
-    rising_plus, rising_minus = plus.edges(), minus.edges()
-    if edges_plus.size != edges_minus.size or rising_plus.size != rising_minus.size:
-        raise WaveformError("the kicked runs differ in their edge counts")
+    edges_plus, edges_minus = _paired(_both_edges(plus), _both_edges(minus))
+    rising_plus, rising_minus = _paired(plus.edges(), minus.edges())
     shift = (edges_plus - edges_minus) / 2
     mean_edges = (edges_plus + edges_minus) / 2
     rising = (rising_plus + rising_minus) / 2

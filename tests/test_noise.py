@@ -124,6 +124,19 @@ def test_kicks_with_swapped_runs_reverse_the_sign():
     assert measured == pytest.approx([-delay for delay in delays], rel=1e-3)
 
 
+def test_kicks_with_one_extra_edge_at_the_end_still_pair():
+    delays = [4.5e2, -7.9e2, 1.2e2]
+    waves, kicks = kicked_waveforms(delays, noise.KICK_CHARGE_C)
+    longer = waves[1]
+    last_edge = max(waves[-1].edges()[-1], waves[-1].edges(False)[-1])
+    cut = waves[-1].time < last_edge - 0.01e-9
+    shorter = noise.Waveform(waves[-1].time[cut], {name: wave[cut] for name, wave in waves[-1].waves.items()})
+    assert abs(longer.edges().size + longer.edges(False).size
+               - shorter.edges().size - shorter.edges(False).size) == 1
+    _, measured = noise.isf_from_kicks(longer, shorter, kicks)["sp"]
+    assert measured == pytest.approx(delays, rel=1e-3)
+
+
 def test_kicks_with_a_lost_edge_fail():
     waves, kicks = kicked_waveforms([4.5e2, -7.9e2], noise.KICK_CHARGE_C)
     cut = waves[-1].time < kicks[-1][1] + 1.5e-9
