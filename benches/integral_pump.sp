@@ -1,12 +1,31 @@
-integral pump: current through the hold gate across the control window, code steps, leakage and preset paths
+integral pump: net charge of equal detector pulses, currents through the hold gate, leakage and Ci
 .include ../spice/pll_integral_pump.spice
 .include ../spice/pll_bias.spice
+.include ../spice/pll_transconductor.spice
+.include ../spice/pll_detector.spice
+
+.param tref = {1/37.5meg}
+.param t0 = 2n
+.param ramp = {0.5n/0.8}
+.csparam tref = {tref}
+.csparam t0 = {t0}
 
 vdd vdd 0 {vdd}
 
-* bias block, its other two sinks loaded by diode-connected lvt pmos like their users
+* time points every 20 ps through each detector pulse, so that a long step between pulses
+* cannot jump an edge
+vmarks marks 0 pwl(0 0 {t0-0.4n} 0
++ {t0-0.4n+20p} 1 {t0-0.4n+40p} 0 {t0-0.4n+60p} 1 {t0-0.4n+80p} 0 {t0-0.4n+100p} 1 {t0-0.4n+120p} 0 {t0-0.4n+140p} 1 {t0-0.4n+160p} 0 {t0-0.4n+180p} 1 {t0-0.4n+200p} 0
++ {t0-0.4n+220p} 1 {t0-0.4n+240p} 0 {t0-0.4n+260p} 1 {t0-0.4n+280p} 0 {t0-0.4n+300p} 1 {t0-0.4n+320p} 0 {t0-0.4n+340p} 1 {t0-0.4n+360p} 0 {t0-0.4n+380p} 1 {t0-0.4n+400p} 0
++ {t0-0.4n+420p} 1 {t0-0.4n+440p} 0 {t0-0.4n+460p} 1 {t0-0.4n+480p} 0 {t0-0.4n+500p} 1 {t0-0.4n+520p} 0 {t0-0.4n+540p} 1 {t0-0.4n+560p} 0 {t0-0.4n+580p} 1 {t0-0.4n+600p} 0
++ {t0-0.4n+620p} 1 {t0-0.4n+640p} 0 {t0-0.4n+660p} 1 {t0-0.4n+680p} 0 {t0-0.4n+700p} 1 {t0-0.4n+720p} 0 {t0-0.4n+740p} 1 {t0-0.4n+760p} 0 {t0-0.4n+780p} 1 {t0-0.4n+800p} 0
++ {t0-0.4n+820p} 1 {t0-0.4n+840p} 0 {t0-0.4n+860p} 1 {t0-0.4n+880p} 0 {t0-0.4n+900p} 1 {t0-0.4n+920p} 0 {t0-0.4n+940p} 1 {t0-0.4n+960p} 0 {t0-0.4n+980p} 1 {t0-0.4n+1000p} 0
++ {t0-0.4n+1020p} 1 {t0-0.4n+1040p} 0 {t0-0.4n+1060p} 1 {t0-0.4n+1080p} 0 {t0-0.4n+1100p} 1 {t0-0.4n+1120p} 0 {t0-0.4n+1140p} 1 {t0-0.4n+1160p} 0 {t0-0.4n+1180p} 1 {t0-0.4n+1200p} 0
++ {tref} 0) r=0
+rmarks marks 0 1k
+
+* static copy: bias, pump driven by sources, transconductor on vctrl
 xbias iref_osc iref iref_buf vpreset_low vpreset_mid vpreset_high vdd 0 pll_bias
-xload_osc iref_osc iref_osc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 xload_buf iref_buf iref_buf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 cwire_iref iref 0 20f
 cwire_low vpreset_low 0 50f
@@ -26,24 +45,61 @@ vpreset1 preset1 0 0
 vpreset0 preset0 0 0
 
 * vctrl forced behind the hold gate, the current into vforce is the pump output
-vforce vctrl 0 0.85
+vforce vctrl 0 dc 0.85 ac 1
 
 xpump up upb dn dnb iref icode2 icode1 icode0 enable hold_n preset1 preset0
 + vpreset_low vpreset_mid vpreset_high vctrl vdd 0 pll_integral_pump
 
+vfast fast_settle 0 0
+xtransconductor vctrl iref_osc fast_settle enable iosc itrack vdd 0 pll_transconductor
+xosc_in iosc iosc 0 0 sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+xtrack_in itrack itrack 0 0 sky130_fd_pr__nfet_01v8 w=64 l=3 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+cwire_vctrl vctrl 0 10f
+
+* pulsed copy with its own bias, driven by the detector with ref and fb from identical sources
+xbias_pulsed pulsed_iref_osc pulsed_iref pulsed_iref_buf pulsed_low pulsed_mid pulsed_high vdd 0 pll_bias
+xload_pulsed_osc pulsed_iref_osc pulsed_iref_osc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.6 l=3 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
+xload_pulsed_buf pulsed_iref_buf pulsed_iref_buf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+cwire_pulsed_iref pulsed_iref 0 20f
+
+vref ref_source 0 pulse(0 {vdd} {t0-ramp/2} {ramp} {ramp} {tref/2-ramp} {tref})
+rref ref_source ref 50
+vfb fb_source 0 pulse(0 {vdd} {t0-ramp/2} {ramp} {ramp} {tref/2-ramp} {tref})
+rfb fb_source fb 50
+cwire_ref ref 0 20f
+cwire_fb fb 0 20f
+xdetector ref fb enable pulsed_up pulsed_upb pulsed_dn pulsed_dnb vdd 0 pll_detector
+
+* proportional pump switch gates, about 25 fF, and 8 fF of wire
+cload_up pulsed_up 0 33f
+cload_upb pulsed_upb 0 33f
+cload_dn pulsed_dn 0 33f
+cload_dnb pulsed_dnb 0 33f
+
+vforce_pulsed pulsed_vctrl 0 0.5
+xpump_pulsed pulsed_up pulsed_upb pulsed_dn pulsed_dnb pulsed_iref icode2 icode1 icode0 enable hold_n
++ preset1 preset0 pulsed_low pulsed_mid pulsed_high pulsed_vctrl vdd 0 pll_integral_pump
+
+.option method=trap
 .control
 set num_threads=1
 let vsupply = @vdd[dc]
-let result = vector(24)
+let result = vector(16)
+let up_code = vector(8)
+let dn_code = vector(8)
+let charge_low = vector(8)
+let charge_high = vector(8)
+let start = t0 + 0.5 * tref
+let stop = t0 + 1.5 * tref
 
 * up held on, then down held on, across the window at icode 3
 alter vup dc = vsupply
 alter vupb dc = 0
-dc vforce 0.5 1.2 0.01
+dc vforce 0.5 1.2 0.05
 let current = i(vforce) * 1e6
 let gate = (v(xpump.pump) - v(vctrl)) / i(vforce)
 let result[0] = current[0]
-let result[1] = current[70]
+let result[1] = current[14]
 let result[2] = vecmin(current)
 let result[3] = vecmax(gate)
 alter vup dc = 0
@@ -51,60 +107,101 @@ alter vupb dc = vsupply
 
 alter vdn dc = vsupply
 alter vdnb dc = 0
-dc vforce 0.5 1.2 0.01
+dc vforce 0.5 1.2 0.05
 let current = -i(vforce) * 1e6
 let gate = (v(vctrl) - v(xpump.pump)) / -i(vforce)
 let result[4] = current[0]
-let result[5] = current[70]
+let result[5] = current[14]
 let result[6] = vecmin(current)
 let result[7] = vecmax(gate)
 alter vdn dc = 0
 alter vdnb dc = vsupply
 
-* up current at every icode, mid window
+* currents at every icode, mid window, codes 0 to 3 and then 4 to 7 in each sweep
 alter vup dc = vsupply
 alter vupb dc = 0
-foreach step 0 1 2 3 4 5 6 7
-  let bit2 = floor($step / 4)
-  let bit1 = floor(($step - 4 * bit2) / 2)
-  let bit0 = $step - 4 * bit2 - 2 * bit1
-  alter vicode2 dc = bit2 * vsupply
-  alter vicode1 dc = bit1 * vsupply
-  alter vicode0 dc = bit0 * vsupply
-  op
-  let result[8 + $step] = i(vforce) * 1e6
+foreach bit2 0 1
+  alter vicode2 dc = $bit2 * vsupply
+  dc vicode0 0 $&vsupply $&vsupply vicode1 0 $&vsupply $&vsupply
+  let current = i(vforce) * 1e6
+  foreach low 0 1 2 3
+    let up_code[4 * $bit2 + $low] = current[$low]
+  end
 end
+alter vup dc = 0
+alter vupb dc = vsupply
+alter vdn dc = vsupply
+alter vdnb dc = 0
+foreach bit2 0 1
+  alter vicode2 dc = $bit2 * vsupply
+  dc vicode0 0 $&vsupply $&vsupply vicode1 0 $&vsupply $&vsupply
+  let current = -i(vforce) * 1e6
+  foreach low 0 1 2 3
+    let dn_code[4 * $bit2 + $low] = current[$low]
+  end
+end
+alter vdn dc = 0
+alter vdnb dc = vsupply
 alter vicode2 dc = 0
 alter vicode1 dc = vsupply
 alter vicode0 dc = vsupply
-alter vup dc = 0
-alter vupb dc = vsupply
 
-* leakage out of vctrl with hold_n low, pump running and then in standby
+* ci with the gate closed and both switches off
+ac lin 1 1meg 1meg
+let result[8] = abs(imag(i(vforce))) / (2 * pi * 1e6) * 1e12
+
+* hold leakage, positive into ci: standby at mid window, then the worst over the window and states
 alter vhold dc = 0
-dc vforce 0.5 1.2 0.35
-let leak = abs(i(vforce)) * 1e9
-let result[20] = vecmax(leak)
 alter venable dc = 0
+op
+let result[9] = i(vforce) * 1e9
 dc vforce 0.5 1.2 0.35
 let leak = abs(i(vforce)) * 1e9
-let result[16] = max(vecmax(leak), result[20])
+let result[10] = vecmax(leak)
+alter venable dc = vsupply
+dc vforce 0.5 1.2 0.35
+let leak = abs(i(vforce)) * 1e9
+let result[10] = max(vecmax(leak), result[10])
+alter vhold dc = vsupply
 
 * preset paths, vctrl held 50 mV off each level, resistance of the switch alone
 alter vpreset1 dc = 0
 alter vpreset0 dc = vsupply
 alter vforce dc = 0.55
 op
-let result[17] = (v(vctrl) - v(vpreset_low)) / -i(vforce) / 1000
+let result[11] = (v(vctrl) - v(vpreset_low)) / -i(vforce) / 1000
 alter vpreset1 dc = vsupply
 alter vpreset0 dc = 0
 alter vforce dc = 0.9
 op
-let result[18] = (v(vctrl) - v(vpreset_mid)) / -i(vforce) / 1000
+let result[12] = (v(vctrl) - v(vpreset_mid)) / -i(vforce) / 1000
 alter vpreset0 dc = vsupply
 alter vforce dc = 1.15
 op
-let result[19] = (v(vctrl) - v(vpreset_high)) / -i(vforce) / 1000
+let result[13] = (v(vctrl) - v(vpreset_high)) / -i(vforce) / 1000
+alter vpreset1 dc = 0
+alter vpreset0 dc = 0
+alter vforce dc = 0.85
+
+* net charge a cycle of equal detector pulses, second cycle, at both ends of the window
+* a switched node off by 1 mV already moves 15 aC, so the default tolerance is too coarse here
+option reltol=1e-5
+foreach code 0 1 2 3 4 5 6 7
+  let bit2 = floor($code / 4)
+  let bit1 = floor(($code - 4 * bit2) / 2)
+  let bit0 = $code - 4 * bit2 - 2 * bit1
+  alter vicode2 dc = bit2 * vsupply
+  alter vicode1 dc = bit1 * vsupply
+  alter vicode0 dc = bit0 * vsupply
+  alter vforce_pulsed dc = 0.5
+  tran 2p $&stop $&start 1n
+  let charge = integ(i(vforce_pulsed))
+  let charge_low[$code] = charge[length(charge) - 1] * 1e15
+  alter vforce_pulsed dc = 1.2
+  tran 2p $&stop $&start 1n
+  let charge = integ(i(vforce_pulsed))
+  let charge_high[$code] = charge[length(charge) - 1] * 1e15
+end
 
 let i_up_0p5_ua = result[0]
 let i_up_1p2_ua = result[1]
@@ -114,18 +211,12 @@ let i_dn_1p2_ua = result[5]
 let i_dn_min_ua = result[6]
 let mismatch_top_pct = 100 * (result[1] - result[5]) / result[5]
 let r_gate_max_kohm = max(result[3], result[7]) / 1000
-let i_code0_ua = result[8]
-let i_code1_ua = result[9]
-let i_code2_ua = result[10]
-let i_code3_ua = result[11]
-let i_code4_ua = result[12]
-let i_code5_ua = result[13]
-let i_code6_ua = result[14]
-let i_code7_ua = result[15]
-let leak_max_na = result[16]
-let r_preset_low_kohm = result[17]
-let r_preset_mid_kohm = result[18]
-let r_preset_high_kohm = result[19]
+let ci_pf = result[8]
+let leak_hold_na = result[9]
+let leak_max_na = result[10]
+let r_preset_low_kohm = result[11]
+let r_preset_mid_kohm = result[12]
+let r_preset_high_kohm = result[13]
 echo "i_up_0p5_ua = $&i_up_0p5_ua"
 echo "i_up_1p2_ua = $&i_up_1p2_ua"
 echo "i_up_min_ua = $&i_up_min_ua"
@@ -134,14 +225,18 @@ echo "i_dn_1p2_ua = $&i_dn_1p2_ua"
 echo "i_dn_min_ua = $&i_dn_min_ua"
 echo "mismatch_top_pct = $&mismatch_top_pct"
 echo "r_gate_max_kohm = $&r_gate_max_kohm"
-echo "i_code0_ua = $&i_code0_ua"
-echo "i_code1_ua = $&i_code1_ua"
-echo "i_code2_ua = $&i_code2_ua"
-echo "i_code3_ua = $&i_code3_ua"
-echo "i_code4_ua = $&i_code4_ua"
-echo "i_code5_ua = $&i_code5_ua"
-echo "i_code6_ua = $&i_code6_ua"
-echo "i_code7_ua = $&i_code7_ua"
+foreach code 0 1 2 3 4 5 6 7
+  let value = up_code[$code]
+  echo "i_up_code{$code}_ua = $&value"
+  let value = dn_code[$code]
+  echo "i_dn_code{$code}_ua = $&value"
+  let value = charge_low[$code]
+  echo "net_charge_code{$code}_low_fc = $&value"
+  let value = charge_high[$code]
+  echo "net_charge_code{$code}_high_fc = $&value"
+end
+echo "ci_pf = $&ci_pf"
+echo "leak_hold_na = $&leak_hold_na"
 echo "leak_max_na = $&leak_max_na"
 echo "r_preset_low_kohm = $&r_preset_low_kohm"
 echo "r_preset_mid_kohm = $&r_preset_mid_kohm"

@@ -24,18 +24,35 @@ xsink sink_node sink_bias vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=4.64 
 cwire_pbias pbias vss 15f
 
 * steering
-xup_out source_node upb pump vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small for charge injection
-xup_dummy source_node up dummy vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches up_out
-xdown_out sink_node dn pump vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small for charge injection
-xdown_dummy sink_node dnb dummy vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches down_out
+* each switch gate has its own inverter, so its edge does not depend on the detector's load
+* and the complement timing of up and upb survives to the gates
+xgate_up_out_n gate_up_out up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one switch gate
+xgate_up_out_p gate_up_out up vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ four times the nmos, evens the up and dn pulse widths
+xgate_up_dummy_n gate_up_dummy upb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches gate_up_out_n
+xgate_up_dummy_p gate_up_dummy upb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ matches gate_up_out_p
+xgate_down_out_n gate_down_out dnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches gate_up_out_n
+xgate_down_out_p gate_down_out dnb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ matches gate_up_out_p
+xgate_down_dummy_n gate_down_dummy dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches gate_up_out_n
+xgate_down_dummy_p gate_down_dummy dn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ matches gate_up_out_p
+xup_out source_node gate_up_out pump vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low on-resistance, so switch mismatch moves the switched node little
+xup_dummy source_node gate_up_dummy dummy vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches up_out
+xdown_out sink_node gate_down_out pump vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt for gate drive with its source near 1.2 V, low on-resistance as up_out
+xdown_dummy sink_node gate_down_dummy dummy vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches down_out
 cwire_pump pump vss 10f
 
 * dummy follower
+* the second stage holds dummy on pump to within the pair offset across the window, because every
+* millivolt between them leaves about 15 aC a pulse through the switched nodes
 xfollower_tail follower_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ half the pump current
-xfollower_plus follower_mirror pump follower_tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ weak inversion for 1.2 V at 1.71 V, long for a flat offset over the window
-xfollower_minus dummy dummy follower_tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ matches follower_plus
-xfollower_diode follower_mirror follower_mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low vgs so dummy reaches 0.5 V
-xfollower_load dummy follower_mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches follower_diode
+xfollower_plus follower_mirror dummy follower_tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ weak inversion for 1.2 V at 1.71 V
+xfollower_minus follower_out pump follower_tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ matches follower_plus
+xfollower_diode follower_mirror follower_mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low vgs leaves the pair drain room at 0.5 V
+xfollower_load follower_out follower_mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches follower_diode
+xdummy_source dummy pbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ one pump current, so the sink below can hold a lone up or dn pulse
+xdummy_sink dummy follower_out vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ four follower_diode fingers, carries one pump current when balanced
+xcompensation follower_out compensation_bottom sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.24 pF miller capacitor
+ccompensation_bottom compensation_bottom vss 5f
+xzero compensation_bottom dummy vss sky130_fd_pr__res_high_po_0p35 l=8 $ about 9 kohm in series with the miller capacitor
 xdummy_cap dummy vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF, bottom plate on vss
 
 * gate to ci, closed with hold_n and enable both high
