@@ -134,7 +134,7 @@ let lock_v[0] = 0.5
 * oscillator runs with the pumps off and vctrl stepped through 1 ohm: four points across the
 * window in band 3, or in band 2 when band 3 already runs above 600 MHz at the bottom, then
 * 20 mV either side of the lock point for the gain; about 55 steps a cycle, which reads the
-* frequency slightly high but leaves the gain, a difference, alone
+* frequency slightly high and hardly moves the gain, a difference
 alter rforce = 1
 alter vpump_enable dc = 0
 while attempt[0] < 2
@@ -195,7 +195,7 @@ let currents[6] = currents[4] + fraction * (currents[5] - currents[4])
 
 * pump runs at the lock point with the oscillator clamped: fb about 150 ps behind, about 150 ps
 * ahead, at the zero of the integral pump's net charge interpolated from those two, and at the
-* zero found from the third run and the first two on its side, where the spur is taken
+* zero found from the third run and the outer run on its side, where the spur is taken
 let centre = lock_v[0]
 alter @vforce[pwl] = [ 0 $&centre 1 $&centre ]
 alter rforce = 1k
