@@ -4,12 +4,13 @@ import math
 import re
 from pathlib import Path
 
-from . import interim_decks
 from .parameters import ALPHA_CODES, BANDS, ICODES, Band, ParameterError, Parameters
 from .spice import ROOT, SimulationError, defined_subcircuits, run_ngspice
 
 TUNING_DECK = ROOT / "benches" / "tuning_curve.sp"
 DETECTOR_DECK = ROOT / "benches" / "detector.sp"
+PROPORTIONAL_DECK = ROOT / "benches" / "proportional_pump.sp"
+INTEGRAL_DECK = ROOT / "benches" / "integral_pump.sp"
 STANDBY_DECK = ROOT / "benches" / "standby_exit.sp"
 RESTART_POINTS = 8
 MIN_TUNING_POINTS = 6
@@ -126,7 +127,7 @@ def tuning(runner):
 
 
 def proportional(runner):
-    text = runner.run("proportional_pump", interim_decks.PROPORTIONAL)
+    text = runner.run("proportional_pump", PROPORTIONAL_DECK.read_text())
     names = [f"ratio_alpha{a}" for a in range(ALPHA_CODES)]
     names += [f"mismatch_alpha{a}_pct" for a in range(ALPHA_CODES)]
     figures = read_figures(text, names)
@@ -135,7 +136,7 @@ def proportional(runner):
 
 
 def integral(runner):
-    text = runner.run("integral_pump", interim_decks.INTEGRAL)
+    text = runner.run("integral_pump", INTEGRAL_DECK.read_text())
     names = ["leak_hold_na", "ci_pf"]
     for c in range(ICODES):
         names += [f"i_up_code{c}_ua", f"i_dn_code{c}_ua",
@@ -165,6 +166,18 @@ def standby(runner):
             "restart_error": [figures[f"restart_error_pct_{k}"] / 100 for k in range(RESTART_POINTS)]}
 
 
+def switch_charge(values):
+    """Take the DC mismatch out of the pulsed net charge, which the loop equations carry on their own.
+
+    The integral deck's equal pulses last one detector overlap, so their net
+    charge holds (Iup - Idn) tr besides the switch charge Qoff.
+    """
+    overlap = values["overlap_s"]
+    for name in ("integral_offset_c", "integral_offset_high_c"):
+        values[name] = [charge - (up - down) * overlap for charge, up, down
+                        in zip(values[name], values["integral_up_a"], values["integral_down_a"])]
+
+
 STEPS = {"tuning": tuning, "proportional": proportional, "integral": integral,
          "detector": detector, "standby": standby}
 
@@ -186,6 +199,7 @@ def characterise(header, netlist, folder, corner, vdd_v, temp_c, parts=PARTS):
     for part in PARTS:
         if part in parts:
             values.update(STEPS[part](runner))
+    switch_charge(values)
     try:
         parameters = Parameters(corner=corner, vdd_v=float(vdd_v), temp_c=float(temp_c), **values)
         parameters.notes["cpu_s"] = dict(runner.cpu_s)

@@ -133,6 +133,14 @@ def test_pump_figures_in_si_units():
     assert values["hold_leakage_a"] == pytest.approx(-0.02e-9)
 
 
+def test_switch_charge_leaves_out_the_dc_mismatch():
+    values = {"overlap_s": 200e-12, "integral_up_a": [8e-6, 2e-6], "integral_down_a": [7e-6, 3e-6],
+              "integral_offset_c": [0.5e-15, -0.1e-15], "integral_offset_high_c": [0.0, 0.3e-15]}
+    characterise.switch_charge(values)
+    assert values["integral_offset_c"] == pytest.approx([0.3e-15, 0.1e-15])
+    assert values["integral_offset_high_c"] == pytest.approx([-0.2e-15, 0.5e-15])
+
+
 def test_standby_figures_in_si_units():
     log = "first_comparison_ps = -120\nvctrl_step_mv = 0.4\n" + "".join(
         f"restart_time_ns_{k} = {2 * (k + 1)}\nrestart_error_pct_{k} = {-10 / (k + 1)}\n" for k in range(8))
