@@ -19,7 +19,6 @@ xr2n_p ratio2_n ratio2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1
 xr2n_n ratio2_n ratio2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static select, minimum
 
 * shift register, four rising-edge stages
-* ratios 2 and 4 have stray cycles that never return, so ratio may change only while reset is high
 xmaster0 feedback clk_n clk master0 master0_q vdd vss pll_counter_latch
 xslave0 master0_q clk clk_n slave0 q0 vdd vss pll_counter_latch
 xmaster1 q0 clk_n clk master1 master1_q vdd vss pll_counter_latch
@@ -29,11 +28,12 @@ xslave2 master2_q clk clk_n slave2 q2 vdd vss pll_counter_latch
 xmaster3 q2 clk_n clk master3 master3_q vdd vss pll_counter_latch
 xslave3 master3_q clk clk_n slave3 q3 vdd vss pll_counter_latch
 
-* the prescaler holds clk low in reset, so only the closed slaves need clearing
-xrst0 q0 reset vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ overrides the forward pmos, the feedback then agrees
-xrst1 q1 reset vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xrst0
-xrst2 q2 reset vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xrst0
-xrst3 q3 reset vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xrst0
+* reset to 1000, the state just after the fb rise
+* The prescaler holds clk low in reset, so only the closed slaves need setting.
+xrst0 slave0 reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sets q0 through the store node, only the weak keeper pmos opposes
+xrst1 q1 reset vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ overrides the forward pmos, the keeper then agrees
+xrst2 q2 reset vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xrst1
+xrst3 q3 reset vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xrst1
 
 * tap select
 xlow2_n tap_low ratio1 q2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static mux, drives one gate
@@ -49,22 +49,27 @@ xnext3_p tap_next ratio1_n q3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=
 xnext2_n tap_next ratio1_n q2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static mux, drives one gate
 xnext2_p tap_next ratio1 q2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static mux, drives one gate
 
-* feedback = not (tap or (ratio0 and tap_next))
+* feedback = not (tap or tap_next and (ratio0 or not q0 and q1))
+* The q0 q1 term only acts off the wanted cycle, where it returns the register from every state.
 xfb_tap_p feedback_p tap vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ two-high pmos stack, doubled
-xfb_odd_p feedback ratio0 feedback_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ in series with xfb_tap_p
+xfb_odd_p stray_p ratio0 feedback_p vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ three-high stack, tripled
+xfb_q0_p feedback slave0 stray_p vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ in series with xfb_odd_p
+xfb_q1_p feedback q1 stray_p vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ in series with xfb_odd_p
 xfb_next_p feedback tap_next feedback_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ in series with xfb_tap_p
 xfb_tap_n feedback tap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ single pull-down, minimum
 xfb_odd_n feedback ratio0 feedback_n vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ two-high stack, widened
-xfb_next_n feedback_n tap_next vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ in series with xfb_odd_n
+xfb_q0_n feedback slave0 stray_n vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ three-high stack, off the wanted cycle only
+xfb_q1_n stray_n q1 feedback_n vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ in series with xfb_q0_n
+xfb_next_n feedback_n tap_next vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ shared by both upper branches, widened
 
-* fb output, rising on the first rising clk edge after reset falls
+* fb output, high in reset and rising next on the Mth clk edge after release
 xout_p fb slave0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ drives the detector receiver and 20 fF of wire
 xout_n fb slave0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ half the pmos width
 
 * parity toggles on the falling edge of q0, which is fb
 xparity_m parity_slave q0 slave0 parity_master parity_master_q vdd vss pll_counter_latch
 xparity_s parity_master_q slave0 q0 parity_slave parity vdd vss pll_counter_latch
-xparity_rst parity_master reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ q0 is low in reset, so this latch is closed
+xparity_rst parity reset vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ q0 is high in reset, so this slave is closed, as xrst1
 
 * gray0 toggles as parity rises, quarter as it falls
 xgray0 quarter_store parity parity_slave gray0_store gray0 vdd vss pll_counter_latch
