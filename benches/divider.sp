@@ -43,18 +43,22 @@ xprescaler4 clock0 reset div4 vddmeasure 0 pll_prescaler
 xcounter4 div4 vdd 0 0 reset fb4 gray2_4 gray1_4 gray0_4 vddmeasure 0 pll_counter
 
 * stray instance s starts off the wanted cycle with its counter never reset
-* The slaves are closed until the first clock, so .ic on their outputs sets the start state.
+* Its prescaler holds clk high until it is released, so the masters are closed and the open
+* slaves copy them, and .ic on both sets the start state.
 xstrayprescaler0 clock1 strayreset straydiv0 vdd 0 pll_prescaler
 xstray0 straydiv0 0 vdd 0 0 strayfb0 straygray2_0 straygray1_0 straygray0_0 vdd 0 pll_counter
 xstrayprescaler1 clock1 strayreset straydiv1 vdd 0 pll_prescaler
 xstray1 straydiv1 0 vdd 0 0 strayfb1 straygray2_1 straygray1_1 straygray0_1 vdd 0 pll_counter
 xstrayprescaler2 clock1 strayreset straydiv2 vdd 0 pll_prescaler
 xstray2 straydiv2 vdd 0 0 0 strayfb2 straygray2_2 straygray1_2 straygray0_2 vdd 0 pll_counter
-.ic v(xstray0.q0)=0 v(xstray0.q1)={vdd} v(xstray0.q2)=0 v(xstray0.q3)=0
+.ic v(xstray0.master0)=0 v(xstray0.master1)={vdd} v(xstray0.master2)=0 v(xstray0.master3)=0
++ v(xstray0.q0)=0 v(xstray0.q1)={vdd} v(xstray0.q2)=0 v(xstray0.q3)=0
 + v(xstray0.parity)=0 v(straygray0_0)=0 v(straygray1_0)=0 v(straygray2_0)=0
-.ic v(xstray1.q0)={vdd} v(xstray1.q1)=0 v(xstray1.q2)={vdd} v(xstray1.q3)={vdd}
+.ic v(xstray1.master0)={vdd} v(xstray1.master1)=0 v(xstray1.master2)={vdd} v(xstray1.master3)={vdd}
++ v(xstray1.q0)={vdd} v(xstray1.q1)=0 v(xstray1.q2)={vdd} v(xstray1.q3)={vdd}
 + v(xstray1.parity)=0 v(straygray0_1)=0 v(straygray1_1)=0 v(straygray2_1)=0
-.ic v(xstray2.q0)={vdd} v(xstray2.q1)=0 v(xstray2.q2)={vdd} v(xstray2.q3)={vdd}
+.ic v(xstray2.master0)={vdd} v(xstray2.master1)=0 v(xstray2.master2)={vdd} v(xstray2.master3)={vdd}
++ v(xstray2.q0)={vdd} v(xstray2.q1)=0 v(xstray2.q2)={vdd} v(xstray2.q3)={vdd}
 + v(xstray2.parity)=0 v(straygray0_2)=0 v(straygray1_2)=0 v(straygray2_2)=0
 
 * fb into a copy of the detector's fb receiver input pair and 20 fF of wire
@@ -134,7 +138,7 @@ meas tran divider_current avg i(vmeasure) from=40n to=135n
 let divider_power_uw = -1e6 * divider_current * supply
 echo "divider_power_uw = $&divider_power_uw"
 
-* fb is high in reset, falls once and then rises M counter clocks after release
+* fb is high in reset, falls once and then rises on the Mth counter clock after release
 let gray_delay_max = 0
 foreach k 0 1 2 3 4
   meas tran rise_start when v(fb$k)=$&half rise=2
@@ -143,7 +147,7 @@ foreach k 0 1 2 3 4
   let ratio = (rise_end - rise_start) / (4 * period)
   let high = (fall_start - rise_start) / (2 * period)
 
-  * clock input edges from reset release to the first fb rise
+  * clock input edges from reset release to the first fb rise, N with the prescaler's extra edge
   meas tran first_fb when v(fb$k)=$&half rise=1
   let input_high = v(clock0) gt half
   let input_rises = (input_high[1,$&last] - input_high[0,$&before]) gt 0.5

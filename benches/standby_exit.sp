@@ -1,80 +1,371 @@
-standby exit: bias, transconductor, oscillator in band 3 and buffer
+standby exit: pll_core at N = 16 from lock-like operation through standby and the aligned exit
 
-.include ../spice/pll_bias.spice
-.include ../spice/pll_transconductor.spice
-.include ../spice/pll_oscillator.spice
-.include ../spice/pll_buffer.spice
+.include ../spice/pll_core.spice
+.option method=trap klu
+
+* controls of one run, each signal starting at its level and toggling at its two times
+.param vctrl_start=0.5 band1_level=1 band0_level=1 reference_delay=5n
+.param osc_level=0 osc_first=2n osc_second=2
+.param reset_level=1 reset_first=40n reset_second=2
+.param pump_level=0 pump_first=1 pump_second=2
 
 vsupply vdd 0 {vdd}
-vground vss 0 0
-xbias iref_osc iref_pump iref_buf vpreset_low vpreset_mid vpreset_high vdd vss pll_bias
-xtransconductor vctrl iref_osc fast_settle enable iosc itrack vdd vss pll_transconductor
-xoscillator iin band1 band0 enable outp outn vdd vss pll_oscillator
-xbuffer outp outn enable iref_buf clk_out vdd vss pll_buffer
 
-* integral pump input, estimated as a diode-connected lvt pmos
-xload_pump iref_pump iref_pump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* reference, 0.5 ns edges (10 to 90 %) behind 50 ohm
+vreference reference_source 0 pulse(0 {vdd} {reference_delay - 0.3125n} 0.625n 0.625n 12.7083n 26.6667n)
+rreference reference_source ref 50
 
-* proportional pump input, estimated as a copy of its itrack diode
-xtrack_in itrack itrack vss vss sky130_fd_pr__nfet_01v8 w=64 l=3 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+* logic outputs, an inverter stage behind each pwl, edges centred 0.3 ns after the launching
+* reference edge
+.subckt logic_driver in out vdd vss
+xdrive_p out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 100 to 200 ps edges into 20 to 60 fF
+xdrive_n out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pmos width
+.ends logic_driver
 
-* vctrl held near 1 V on the integral capacitor
-vcontrol vctrl_source 0 1.0
-rcontrol vctrl_source vctrl 1k
-ccontrol vctrl 0 10p
+vosc osc_in 0 pwl(0 {vdd * (1 - osc_level)} {osc_first - 0.15n} {vdd * (1 - osc_level)}
++ {osc_first - 0.05n} {vdd * osc_level} {osc_second - 0.15n} {vdd * osc_level}
++ {osc_second - 0.05n} {vdd * (1 - osc_level)})
+vreset reset_in 0 pwl(0 {vdd * (1 - reset_level)} {reset_first - 0.15n} {vdd * (1 - reset_level)}
++ {reset_first - 0.05n} {vdd * reset_level} {reset_second - 0.15n} {vdd * reset_level}
++ {reset_second - 0.05n} {vdd * (1 - reset_level)})
+vpump pump_in 0 pwl(0 {vdd * (1 - pump_level)} {pump_first - 0.15n} {vdd * (1 - pump_level)}
++ {pump_first - 0.05n} {vdd * pump_level} {pump_second - 0.15n} {vdd * pump_level}
++ {pump_second - 0.05n} {vdd * (1 - pump_level)})
+rosc osc_in osc_gate 200
+rreset reset_in reset_gate 200
+rpump pump_in pump_gate 200
+xosc osc_gate osc_enable vdd 0 logic_driver
+xreset reset_gate div_reset vdd 0 logic_driver
+xpump pump_gate pump_enable vdd 0 logic_driver
+xhold pump_gate hold_n vdd 0 logic_driver
 
-* band 3, fast_settle for the bias wait, standby from 2 us to 4 us
-vband1 band1 0 {vdd}
-vband0 band0 0 {vdd}
-vfast fast_source 0 pwl(0 {vdd} 1.28u {vdd} 1.2803u 0)
-rfast fast_source fast_settle 500
-venable enable_source 0 pwl(0 {vdd} 2u {vdd} 2.0001u 0 4u 0 4.0001u {vdd})
-renable enable_source enable 500
+* static codes: band from the search, ratio 4 (N = 16), alpha code 1, icode 3, no preset
+vband1 band1_in 0 {vdd * (1 - band1_level)}
+vband0 band0_in 0 {vdd * (1 - band0_level)}
+vhigh code_high 0 0
+vlow code_low 0 {vdd}
+xband1 band1_in band1 vdd 0 logic_driver
+xband0 band0_in band0 vdd 0 logic_driver
+xratio2 code_high ratio2 vdd 0 logic_driver
+xratio1 code_low ratio1 vdd 0 logic_driver
+xratio0 code_low ratio0 vdd 0 logic_driver
+xalpha1 code_low alpha1 vdd 0 logic_driver
+xalpha0 code_high alpha0 vdd 0 logic_driver
+xicode2 code_low icode2 vdd 0 logic_driver
+xicode1 code_high icode1 vdd 0 logic_driver
+xicode0 code_high icode0 vdd 0 logic_driver
+xpreset1 code_low preset1 vdd 0 logic_driver
+xpreset0 code_low preset0 vdd 0 logic_driver
+xfast code_low fast_settle vdd 0 logic_driver
 
-* wiring and the prescaler input
-vsense_osc iosc iin 0
-cwire_iin iin 0 15f
-cwire_iref iref_osc 0 20f
-cwire_buf iref_buf 0 20f
-cclock clk_out 0 30f
+xcore ref fast_settle osc_enable pump_enable hold_n preset1 preset0 band1 band0
++ ratio2 ratio1 ratio0 alpha1 alpha0 icode2 icode1 icode0 div_reset clk_out gray2 gray1 gray0
++ vdd 0 pll_core
 
-.option method=trap
+* clk_out line and the synchronisers on the gray count
+cclock clk_out 0 50f
+cgray2 gray2 0 5f
+cgray1 gray1 0 5f
+cgray0 gray0 0 5f
+
+.ic v(xcore.vctrl)={vctrl_start}
+.save v(vdd) v(ref) v(clk_out) v(osc_enable) v(div_reset) v(pump_enable) v(xcore.fb) v(xcore.vctrl)
++ v(xcore.outp) v(xcore.outn) v(xcore.up) v(xcore.dn)
+
 .control
 set num_threads=1
-tran 10p 5.2u 0 10p
 
-* iosc carries oscillator ripple, so it is averaged over about 14 cycles
-let enable_edge = 4.0u
-meas tran iosc_before avg i(vsense_osc) from=1.98u to=2u
-meas tran iosc_restart avg i(vsense_osc) from=4.107u to=4.127u
-meas tran gate_before find v(xtransconductor.fixed_gate) at=1.99u
-meas tran gate_restart find v(xtransconductor.fixed_gate) at=4.107u
-meas tran final_start when v(outp)=v(outn) rise=1 td=5.05u
-meas tran final_stop when v(outp)=v(outn) rise=101 td=5.05u
-let final_period = (final_stop - final_start) / 100
+* Vectors made before the first run live in the constant plot and keep their values from
+* run to run, so every one that the runs share is made here.
+let period = 1 / 37.5e6
+let target = 600e6
+let window_low = 0.5
+let window_high = 1.2
+let half = 0.9
+let runs = 0
+let search_runs = 6
+let band = 3
+let vctrl = window_low
+let converged = 0
+let f_previous = 0
+let v_previous = 0
+let frequency = 0
+let slope = 0
+let fb_edge = 0
+let lock_error = 0
+let f_lock = 0
+let vctrl_before = 0
+let vctrl_entry = 0
+let vctrl_end = 0
+let droop_rate = 0
+let lock_phase_ps = 0
+let vctrl_entry_step_mv = 0
+let errors = vector(3)
+let tuned_frequency_mhz = 0
+let entry = 0
+let pumps_on = 0
+let stop = 0
+let lock_end = 0
+let before = 0
+let k0 = 0
+let osc_on = 0
+let release = 0
+let final_from = 0
+let f_final = 0
+let restart_offset_pct = 0
+let settled = 0
+let count = 0
+let next = 0
+let restart_ns = 0
+let periods = 0
+let after = 0
+let curve_time = 0
+let curve_error = 0
+let first_comparison_ps = 0
+let up_width_ps = 0
+let dn_width_ps = 0
+let early = 0
+let late = 0
+let gate_before = 0
+let gate_after = 0
+let compared_after = 0
+let vctrl_gate_step_mv = 0
+let vctrl_step_mv = 0
+let vctrl_standby_change_mv = 0
+let vctrl_droop_rate_uv_us = 0
+let vctrl_droop_50us_mv = 0
+let from = 0
+let comparison = 0
+let release_delay_ps = 0
+let release_to_clock_ps = 0
+let f_lock_mhz = 0
+let f_final_mhz = 0
+compose curve_periods values 1 2 3 4 6 8 12 16
 
-* end of the first period after the enable edge from which every period is within 1 %
-let count = 1
-meas tran edge_prev when v(outp)=v(outn) rise=1 td=4u
-meas tran settled_at when v(outp)=v(outn) rise=2 td=4u
-while count < 300
-  let next = count + 1
-  meas tran edge_next when v(outp)=v(outn) rise=$&next td=4u
-  let period = edge_next - edge_prev
-  if abs(period / final_period - 1) > 0.01
-    let settled_at = edge_next
+* tuning runs: oscillator on at 2 ns, counter released at 40 ns, pumps off
+* Band 3 is used unless 600 MHz lies below its window, as the band search would then choose
+* band 2. A secant search from the window bottom and middle finds vctrl within 0.1 %. The
+* frequency is read from 45 ns, because the restarted oscillator overshoots by about 2 % and
+* takes some 35 ns to settle within 0.1 %.
+while runs lt search_runs
+  alterparam vctrl_start=$&vctrl
+  reset
+  tran 25p 70n
+  let runs = runs + 1
+  meas tran supply avg v(vdd) from=0 to=2n
+  let half = supply / 2
+  meas tran clock_first when v(clk_out)=$&half rise=1 td=45n
+  meas tran clock_last when v(clk_out)=$&half rise=11 td=45n
+  let frequency = 10 / (clock_last - clock_first)
+  if runs eq 1
+    if frequency gt target
+      if band eq 3
+        let band = 2
+        alterparam band0_level=0
+        let runs = 0
+        let search_runs = search_runs - 1
+      else
+        let runs = search_runs
+      end
+    else
+      let f_previous = frequency
+      let v_previous = vctrl
+      let vctrl = (window_low + window_high) / 2
+    end
+  else
+    if abs(frequency / target - 1) lt 1e-3
+      let converged = 1
+      meas tran fb_first when v(xcore.fb)=$&half rise=1 td=40n
+      let fb_edge = fb_first
+      let runs = search_runs
+    else
+      let slope = (frequency - f_previous) / (vctrl - v_previous)
+      let f_previous = frequency
+      let v_previous = vctrl
+      let vctrl = vctrl + (target - frequency) / slope
+      if vctrl lt window_low
+        let runs = search_runs
+      end
+      if vctrl gt window_high
+        let runs = search_runs
+      end
+    end
   end
-  let edge_prev = edge_next
+end
+if converged lt 0.5
+  echo "standby exit: no control voltage for 600 MHz within the window and the run count"
+  quit 1
+end
+let tuned_frequency_mhz = frequency / 1e6
+echo "band = $&band"
+echo "vctrl_lock_v = $&vctrl"
+echo "tuned_frequency_mhz = $&tuned_frequency_mhz"
+
+* lock-like run: the reference edges fall on the fb rises of the last tuning run, the pumps
+* start on the falling reference edge before the first of them, and standby is entered on the
+* fourth, which the logic launches 0.3 ns after the edge
+let entry = fb_edge + 3 * period + 0.3e-9
+let pumps_on = fb_edge - period / 2 + 0.3e-9
+let stop = entry + 40e-9
+alterparam reference_delay=$&fb_edge
+alterparam pump_first=$&pumps_on
+alterparam pump_second=$&entry
+alterparam osc_second=$&entry
+alterparam reset_second=$&entry
+reset
+tran 25p $&stop
+let lock_error = 0
+foreach k 0 1 2
+  let edge = fb_edge + $k * period
+  let from = edge - period / 2
+  meas tran reference_rise when v(ref)=$&half rise=1 td=$&from
+  meas tran fb_rise when v(xcore.fb)=$&half rise=1 td=$&from
+  let lock_error = lock_error + (fb_rise - reference_rise) / 3
+end
+let lock_phase_ps = lock_error * 1e12
+let lock_end = fb_edge + 3 * period
+meas tran lock_first when v(clk_out)=$&half rise=1 td=$&fb_edge
+meas tran lock_last when v(clk_out)=$&half rise=41 td=$&fb_edge
+let f_lock = 40 / (lock_last - lock_first)
+let before = lock_end - 2e-9
+meas tran vctrl_lock find v(xcore.vctrl) at=$&before
+meas tran vctrl_held find v(xcore.vctrl) at=$&stop
+let vctrl_before = vctrl_lock
+let vctrl_entry = vctrl_held
+let vctrl_entry_step_mv = (vctrl_held - vctrl_lock) * 1e3
+
+* standby: 3 us from the standby operating point with vctrl carried over
+* Nothing switches but the reference receiver, so a 1 ns step suffices.
+alterparam vctrl_start=$&vctrl_entry
+alterparam osc_first=1
+alterparam reset_first=1
+alterparam pump_first=1
+alterparam osc_second=2
+alterparam reset_second=2
+alterparam pump_second=2
+alterparam reference_delay=5n
+reset
+tran 1n 3.1u 0 1n
+meas tran droop_start find v(xcore.vctrl) at=0.1u
+meas tran droop_end find v(xcore.vctrl) at=3.1u
+let droop_rate = (droop_end - droop_start) / 3e-6
+let vctrl_end = droop_end
+
+* exit: osc_enable on reference edge k0 = 5 ns, div_reset falls on k0 + 4, hold_n and
+* pump_enable rise on the falling edge after it, all 0.3 ns after their edges
+let k0 = 5e-9
+let osc_on = k0 + 0.3e-9
+let release = k0 + 4 * period + 0.3e-9
+let pumps_on = k0 + 4.5 * period + 0.3e-9
+let stop = k0 + 7 * period + 3e-9
+alterparam vctrl_start=$&vctrl_end
+alterparam osc_first=$&osc_on
+alterparam reset_first=$&release
+alterparam pump_first=$&pumps_on
+reset
+tran 25p $&stop
+
+* restarted oscillator against its frequency over the cycles before the counter is released
+* The running divider raises the oscillator frequency by a few tenths of a percent within some
+* 40 ns, so the restart is judged up to the release.
+meas tran enable_time when v(osc_enable)=$&half rise=1
+meas tran release_time when v(div_reset)=$&half fall=1
+meas tran pump_time when v(pump_enable)=$&half rise=1
+let final_from = k0 + 2.5 * period
+meas tran final_first when v(clk_out)=$&half rise=1 td=$&final_from
+meas tran final_last when v(clk_out)=$&half rise=21 td=$&final_from
+let f_final = 20 / (final_last - final_first)
+let restart_offset_pct = (f_final / f_lock - 1) * 100
+
+* end of the first period from which every period up to the release is within 1 %
+let settled = enable_time
+let count = 1
+meas tran edge_previous when v(xcore.outp)=v(xcore.outn) rise=1 td=$&enable_time
+while count lt 200
+  let next = count + 1
+  meas tran edge_next when v(xcore.outp)=v(xcore.outn) rise=$&next td=$&enable_time
+  if edge_next gt release_time
+    break
+  end
+  if abs((edge_next - edge_previous) * f_final - 1) gt 0.01
+    let settled = edge_next
+  end
+  let edge_previous = edge_next
   let count = count + 1
 end
+let restart_ns = (settled - enable_time) * 1e9
 
-let restart_ns = (settled_at - enable_edge) * 1e9
-let iosc_error_pct = (iosc_restart / iosc_before - 1) * 100
-let gate_shift_mv = (gate_restart - gate_before) * 1e3
-let f_final_mhz = 1e-6 / final_period
-echo "restart_ns = $&restart_ns"
-echo "iosc_error_pct = $&iosc_error_pct"
-echo "gate_shift_mv = $&gate_shift_mv"
+* restart curve for the model: the middle of period P after osc_enable and its frequency error
+foreach k 0 1 2 3 4 5 6 7
+  let periods = curve_periods[$k]
+  let after = periods + 1
+  meas tran curve_start when v(xcore.outp)=v(xcore.outn) rise=$&periods td=$&enable_time
+  meas tran curve_stop when v(xcore.outp)=v(xcore.outn) rise=$&after td=$&enable_time
+  let curve_time = ((curve_start + curve_stop) / 2 - enable_time) * 1e9
+  let curve_error = (1 / ((curve_stop - curve_start) * f_final) - 1) * 100
+  echo "restart_time_ns_$k = $&curve_time"
+  echo "restart_error_pct_$k = $&curve_error"
+end
+
+* first comparison: the first reference and fb rises after pump_enable, at the detector inputs
+meas tran compared_ref when v(ref)=$&half rise=1 td=$&pump_time
+meas tran compared_fb when v(xcore.fb)=$&half rise=1 td=$&pump_time
+let first_comparison_ps = (compared_fb - compared_ref) * 1e12
+meas tran up_width trig v(xcore.up) val=$&half rise=1 td=$&pump_time targ v(xcore.up) val=$&half fall=1 td=$&pump_time
+meas tran dn_width trig v(xcore.dn) val=$&half rise=1 td=$&pump_time targ v(xcore.dn) val=$&half fall=1 td=$&pump_time
+let up_width_ps = up_width * 1e12
+let dn_width_ps = dn_width * 1e12
+
+* vctrl across the hold gate closing, across the first comparison and across standby
+let early = compared_ref
+if compared_fb lt early
+  let early = compared_fb
+end
+let late = compared_ref + compared_fb - early
+let gate_before = pump_time - 0.5e-9
+let gate_after = early - 0.5e-9
+let compared_after = late + 3e-9
+meas tran vctrl_gate_before find v(xcore.vctrl) at=$&gate_before
+meas tran vctrl_gate_after find v(xcore.vctrl) at=$&gate_after
+meas tran vctrl_compared find v(xcore.vctrl) at=$&compared_after
+let vctrl_gate_step_mv = (vctrl_gate_after - vctrl_gate_before) * 1e3
+let vctrl_step_mv = (vctrl_compared - vctrl_gate_after) * 1e3
+let vctrl_standby_change_mv = (vctrl_gate_before - vctrl_before) * 1e3
+let vctrl_droop_rate_uv_us = droop_rate
+let vctrl_droop_50us_mv = droop_rate * 50e-6 * 1e3
+
+* the next two comparisons
+foreach k 6 7
+  let from = k0 + ($k - 0.5) * period
+  meas tran next_ref when v(ref)=$&half rise=1 td=$&from
+  meas tran next_fb when v(xcore.fb)=$&half rise=1 td=$&from
+  let comparison = (next_fb - next_ref) * 1e12
+  echo "comparison_ps_$k = $&comparison"
+end
+
+* where the release falls in the oscillator cycle, which moves the first comparison by up to
+* one oscillator period
+meas tran release_clock when v(clk_out)=$&half rise=1 td=$&release_time
+let release_to_clock_ps = (release_clock - release_time) * 1e12
+let release_delay_ps = (release_time - k0 - 4 * period) * 1e12
+let f_lock_mhz = f_lock / 1e6
+let f_final_mhz = f_final / 1e6
+echo "lock_phase_ps = $&lock_phase_ps"
+echo "f_lock_mhz = $&f_lock_mhz"
+echo "vctrl_lock_end_v = $&vctrl_before"
+echo "vctrl_entry_step_mv = $&vctrl_entry_step_mv"
+echo "vctrl_droop_rate_uv_us = $&vctrl_droop_rate_uv_us"
+echo "vctrl_droop_50us_mv = $&vctrl_droop_50us_mv"
+echo "vctrl_standby_change_mv = $&vctrl_standby_change_mv"
 echo "f_final_mhz = $&f_final_mhz"
+echo "restart_offset_pct = $&restart_offset_pct"
+echo "restart_ns = $&restart_ns"
+echo "release_delay_ps = $&release_delay_ps"
+echo "release_to_clock_ps = $&release_to_clock_ps"
+echo "first_comparison_ps = $&first_comparison_ps"
+echo "up_width_ps = $&up_width_ps"
+echo "dn_width_ps = $&dn_width_ps"
+echo "vctrl_gate_step_mv = $&vctrl_gate_step_mv"
+echo "vctrl_step_mv = $&vctrl_step_mv"
 .endc
 .end

@@ -15,7 +15,7 @@ RESET_STATE = (1, 0, 0, 0)
 GRAY_RESET = (0, 0, 0, 0, 0)
 
 # the prescaler's output first rises on this oscillator rising edge after div_reset falls
-PRESCALER_FIRST_EDGE = 1
+PRESCALER_FIRST_EDGE = 2
 
 
 class CounterError(ValueError):

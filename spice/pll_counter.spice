@@ -29,11 +29,11 @@ xmaster3 q2 clk_n clk master3 master3_q vdd vss pll_counter_latch
 xslave3 master3_q clk clk_n slave3 q3 vdd vss pll_counter_latch
 
 * reset to 1000, the state just after the fb rise
-* The prescaler holds clk low in reset, so only the closed slaves need setting.
-xrst0 slave0 reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sets q0 through the store node, only the weak keeper pmos opposes
-xrst1 q1 reset vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ overrides the forward pmos, the keeper then agrees
-xrst2 q2 reset vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xrst1
-xrst3 q3 reset vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xrst1
+* The prescaler holds clk high in reset, so the masters are closed and the open slaves copy them.
+xrst0 master0_q reset vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ overrides the forward pmos, the keeper then agrees
+xrst1 master1 reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clears the store node, only the weak keeper pmos opposes
+xrst2 master2 reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xrst1
+xrst3 master3 reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xrst1
 
 * tap select
 xlow2_n tap_low ratio1 q2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static mux, drives one gate
