@@ -145,18 +145,18 @@ compose curve_periods values 1 2 3 4 6 8 12 16
 * tuning runs: oscillator on at 2 ns, counter released at 40 ns, pumps off
 * Band 3 is used unless 600 MHz lies below its window, as the band search would then choose
 * band 2. A secant search from the window bottom and middle finds vctrl within 0.1 %. The
-* frequency is read from 45 ns, because the restarted oscillator overshoots by about 2 % and
-* takes some 35 ns to settle within 0.1 %.
+* frequency is read over eight periods from 45 ns, down to 270 MHz, because the restarted
+* oscillator is 2 % off for some 20 ns and takes some 35 ns to settle within 0.1 %.
 while runs lt search_runs
   alterparam vctrl_start=$&vctrl
   reset
-  tran 25p 70n
+  tran 25p 75n
   let runs = runs + 1
   meas tran supply avg v(vdd) from=0 to=2n
   let half = supply / 2
   meas tran clock_first when v(clk_out)=$&half rise=1 td=45n
-  meas tran clock_last when v(clk_out)=$&half rise=11 td=45n
-  let frequency = 10 / (clock_last - clock_first)
+  meas tran clock_last when v(clk_out)=$&half rise=9 td=45n
+  let frequency = 8 / (clock_last - clock_first)
   if runs eq 1
     if frequency gt target
       if band eq 3

@@ -4,8 +4,8 @@ Block bench records
 The design review asked for three block runs before the corners are closed.
 Each figure below is printed by the named bench of signoff/pll.toml, run by
 ``make deck BENCH=name CORNER=tt`` (signoff sim) on the schematic at tt.
-These benches carry no row, so CI does not run them. The corners and the
-mismatch samples of these benches are not recorded here.
+These benches carry no row, so CI does not run them. Corners, crossings
+and mismatch samples are recorded only where a section gives them.
 
 Detector
 --------
@@ -57,23 +57,338 @@ icode 3, vctrl forced across the window behind the hold gate.
    * - i_code0_ua to i_code7_ua
      - 2.09, 4.16, 6.23, 8.30, 10.35, 12.41, 14.46, 16.51
 
-Standby exit
-------------
+Divider
+-------
 
-Bench standby_exit (second review, case R3): pll_bias, pll_transconductor
-and pll_oscillator in band 3 at vctrl = 1 V, enable low for some
-microseconds and then high.
+Bench divider (design review FL3 and DR2): five pll_prescaler and
+pll_counter pairs at ratios 0 to 4, clocked at 1.1 GHz (550 MHz into the
+counter) from 100 ps edges behind 50 ohm and an inverter pair like the
+buffer's output stage. fb drives a copy of the detector's fb receiver and
+20 fF, each Gray bit 25 fF. Three more pairs are never reset and start by
+.ic in stray states of the earlier counter: 0100 and 1011 at ratio 2 and
+1011 at ratio 4. On their way back these runs pass through all twelve stray
+states (four at ratio 2, eight at ratio 4), and each state is credited with
+the counter clocks from its visit to the return. Run by ``signoff sim
+signoff/pll.toml divider --corner X`` on the schematic, the crossings with
+``--at temp=-40`` and ``--at temp=125 --at vdd=1.71``.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
-   * - restart_ns (enable edge to a period within 1 % of final)
-     - 5.39
-   * - iosc_error_pct (107 ns after the enable edge)
-     - -0.025
-   * - gate_shift_mv (filtered fixed-current gate, across standby)
-     - 0.029
-   * - f_final_mhz
-     - 811.4
+     - ss_hot
+     - ff_cold
+     - ss_hot, -40 C
+     - ff_cold, 125 C, 1.71 V
+   * - divide_ratio0 to 4
+     - 8, 10, 12, 14, 16
+     - 8, 10, 12, 14, 16
+     - 8, 10, 12, 14, 16
+     - 8, 10, 12, 14, 16
+     - 8, 10, 12, 14, 16
+   * - fb_high_cycles, ratio 0 and 4 (counter clocks)
+     - 2.028, 4.029
+     - 2.021, 4.023
+     - 2.020, 4.021
+     - 2.040, 4.041
+     - 2.028, 4.030
+   * - release_to_fb_cycles0 to 4 (input edges)
+     - 8 to 16
+     - 8 to 16
+     - 8 to 16
+     - 8 to 16
+     - 8 to 16
+   * - gray_errors, every ratio
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - gray_delay_max_ps (fb fall to the Gray bit)
+     - 493
+     - 708
+     - 374
+     - 741
+     - 408
+   * - divider_power_uw (ratio 4 at 1.1 GHz)
+     - 132
+     - 122
+     - 143
+     - 116
+     - 127
+   * - stray_never_returned, stray_missing, stray_start_errors
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+   * - CPU time of the run (s)
+     - 264
+     - 296
+     - 289
+     - 271
+     - 273
+
+release_to_fb_cycles equals N at every ratio, so the first fb rise after
+release comes on the Nth oscillator edge. fb is high for floor(M/2) counter
+clocks and 20 to 41 ps more, the difference between the counter's rising
+and falling delays. In lock fb falls floor(M/2)/M of a reference period
+after the reference edge (10.7 ns at N = 10, 13.3 ns at N = 16), and the
+Gray count follows at most 0.74 ns later, so it changes at least 10.7 ns
+from either reference edge.
+
+The counter clocks to return were the same at every corner and crossing
+and equal those of model/counter.py:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stray state (q0 to q3)
+     - ratio 2
+     - ratio 4
+   * - 0010
+     - on the cycle
+     - 6
+   * - 0100
+     - 4
+     - 4
+   * - 0101
+     - 2
+     - 7
+   * - 0110
+     - on the cycle
+     - 1
+   * - 1001
+     - on the cycle
+     - 5
+   * - 1010
+     - 3
+     - 3
+   * - 1011
+     - 3
+     - 8
+   * - 1101
+     - on the cycle
+     - 2
+
+Standby exit
+------------
+
+Bench standby_exit (design review FL4 and R3): pll_core at N = 16, alpha
+code 1, icode 3, band 3 (band 2 where 600 MHz lies below band 3's window, as
+at ff_cold). Every control and code input is driven by an inverter from a
+pwl or a level, with its edge 0.3 ns after the launching reference edge; the
+reference has 0.5 ns edges (10 to 90 %) behind 50 ohm. The deck makes four
+kinds of run in one ngspice session:
+
+1. Tuning runs with the pumps off find the band and vctrl for 600 MHz by a
+   secant search, at most six runs, reading eight periods from 43 ns after
+   osc_enable.
+2. A lock-like run places the reference edges on the fb rises of the last
+   tuning run, turns hold_n and pump_enable on at the falling reference
+   edge before the first, compares three edges and enters standby on the
+   fourth.
+3. A standby run of 3 us starts from the standby operating point with the
+   vctrl that the lock-like run left, and gives the droop rate.
+4. The exit run starts from the standby operating point with the vctrl that
+   the standby run left. osc_enable rises on reference edge k0, div_reset
+   falls on k0 + 4, and hold_n and pump_enable rise on the falling edge
+   after it. The run ends three reference periods after the first
+   comparison.
+
+Runs 3 and 4 start from an operating point, so every node other than vctrl
+is at its standby value, which stands for a long standby. The droop over
+50 us is the standby run's rate times 50 us. Run by ``signoff sim
+signoff/pll.toml standby_exit --corner X`` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - band, vctrl_lock_v
+     - 3, 0.694
+     - 3, 0.908
+     - 2, 0.761
+   * - lock_phase_ps (mean of the three lock-like comparisons)
+     - 228
+     - 651
+     - 90
+   * - vctrl_entry_step_mv
+     - -0.87
+     - 0.16
+     - -1.05
+   * - vctrl_droop_rate_uv_us, vctrl_droop_50us_mv
+     - 0.07, 0.003
+     - -16.5, -0.83
+     - 0.07, 0.003
+   * - vctrl_standby_change_mv (lock-like end to the exit's hold_n rise)
+     - -0.87
+     - 0.11
+     - -1.05
+   * - restart_ns (osc_enable to the period after which all are within 1 %)
+     - 25.1
+     - 20.6
+     - 12.4
+   * - f_final_mhz (restarted oscillator before the release)
+     - 602.9
+     - 595.8
+     - 600.1
+   * - release_delay_ps (reference edge k0 + 4 to div_reset at vdd/2)
+     - 259
+     - 276
+     - 248
+   * - release_to_clock_ps (release to the next clk_out rise)
+     - 182
+     - 136
+     - 1109
+   * - first_comparison_ps (fb minus ref at the detector inputs)
+     - -843
+     - -334
+     - 71
+   * - up_width_ps, dn_width_ps at the first comparison
+     - 181, 1041
+     - 228, 584
+     - 210, 137
+   * - vctrl_gate_step_mv (hold_n and pump_enable rising)
+     - 2.37
+     - -7.33
+     - 2.57
+   * - vctrl_step_mv (across the first comparison)
+     - -0.54
+     - -2.24
+     - 0.14
+   * - comparison_ps_6, comparison_ps_7
+     - -870, -874
+     - 56, 332
+     - -16, -44
+   * - CPU time of the run (s)
+     - 204
+     - 183
+     - 270
+
+The first comparison depends on where the release falls in the oscillator
+cycle. A release that falls later in the cycle, so that the next clk_out
+rise comes too soon for the prescaler, moves the first fb rise one
+oscillator period (1667 ps) later. Taking the shortest release_to_clock_ps
+that the prescaler accepts as 0.1 ns (an estimate, not swept), the runs
+above place the first comparison between about -0.9 and +0.7 ns at tt and
+ff_cold and between -0.4 and +1.3 ns at ss_hot, within one oscillator
+period of the reference edge. At ss_hot the step that hold_n and
+pump_enable make on vctrl (-7.3 mV) is three times that of the first
+comparison.
+
+The restart curve for the model is the relative frequency error of the
+oscillator period that ends at each time after osc_enable, against
+f_final_mhz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - K
+     - tt (ns, %)
+     - ss_hot (ns, %)
+     - ff_cold (ns, %)
+   * - 0
+     - 6.17, -5.61
+     - 7.11, -19.15
+     - 5.06, 0.39
+   * - 1
+     - 7.89, -1.44
+     - 9.10, -12.59
+     - 6.71, 1.92
+   * - 2
+     - 9.56, 0.47
+     - 10.98, -8.74
+     - 8.34, 2.24
+   * - 3
+     - 11.20, 1.28
+     - 12.80, -6.15
+     - 9.97, 1.74
+   * - 4
+     - 14.47, 1.94
+     - 16.31, -3.07
+     - 13.26, 0.87
+   * - 5
+     - 17.72, 1.85
+     - 19.74, -1.38
+     - 16.58, 0.21
+   * - 6
+     - 24.26, 1.06
+     - 26.50, -0.07
+     - 23.22, -0.11
+   * - 7
+     - 30.85, 0.54
+     - 33.21, 0.04
+     - 29.88, 0.04
+
+The earlier record of this bench (bias, transconductor and oscillator
+alone at vctrl = 1 V, 811 MHz) gave a restart of 5.39 ns at tt. With the
+buffer, the dividers and the rest of pll_core at 600 MHz the oscillator
+overshoots by about 2 % at tt and takes 25 ns to stay within 1 %.
+
+Duty cycle
+----------
+
+Bench duty carries the row duty_cycle and runs in CI with ten mismatch
+samples at each corner. It holds bias, transconductor, oscillator and
+buffer, with the prescaler and 20 fF for the counter's clock input as the
+buffer's load and 50 fF on clk_out. A secant search of at most six runs
+puts clk_out within 1 % of 600 MHz (band 3, or band 2 where 600 MHz lies
+below band 3's window), and the duty cycle is read at vdd/2 over 20 whole
+periods of the last run. Run by ``signoff sim -j 2 signoff/pll.toml duty
+--corner X`` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - duty_pct, ten samples
+     - 48.86 to 50.83
+     - 48.14 to 50.38
+     - 49.58 to 51.13
+   * - band
+     - 3
+     - 3
+     - 2
+   * - CPU time of one sample (s)
+     - 21
+     - 16
+     - 27
+
+Buffer at the crossings
+-----------------------
+
+Bench buffer (pll_buffer behind pll_oscillator at 600 MHz, into the
+prescaler and clk_out) at the two crossings, by ``signoff sim
+signoff/pll.toml buffer --corner ss_hot --at temp=-40`` and ``--corner
+ff_cold --at temp=125 --at vdd=1.71``, on the schematic. Each run took
+about 18 s of CPU.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot, -40 C
+     - ff_cold, 125 C, 1.71 V
+   * - frequency_mhz
+     - 598.8
+     - 601.9
+   * - duty_pct
+     - 50.54
+     - 50.48
+   * - delay_ps
+     - 366
+     - 284
+   * - power_mw
+     - 0.79
+     - 1.14
+   * - standby_current_ua
+     - 0.0001
+     - 3.10
