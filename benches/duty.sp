@@ -71,7 +71,9 @@ let cycles = 20
 
 * one run: 30 ns for the oscillator and its bank to settle, then 20 whole periods at 600 MHz
 * Band 3 is used unless 600 MHz lies below its window, as the band search would then choose
-* band 2, and a secant search from the window bottom and middle brings clk_out within 1 %.
+* band 2, and steps along the secant through the window bottom and middle bring clk_out
+* within 1 %. The slope is kept from those two runs, because the frequency read near the
+* target wanders by a few MHz.
 while runs lt run_limit
   alter vcontrol dc = $&control_voltage
   tran 20p 66n 0 20p
@@ -98,6 +100,9 @@ while runs lt run_limit
       let control_voltage = (window_low + window_high) / 2
     end
   else
+    if runs eq 2
+      let slope = (frequency - f_previous) / (control_voltage - v_previous)
+    end
     if abs(frequency / target - 1) lt 0.01
       let converged = 1
 
@@ -115,9 +120,6 @@ while runs lt run_limit
       let duty = 100 * high / (last_rise - first_rise)
       let runs = run_limit
     else
-      let slope = (frequency - f_previous) / (control_voltage - v_previous)
-      let f_previous = frequency
-      let v_previous = control_voltage
       let control_voltage = control_voltage + (target - frequency) / slope
       if control_voltage lt window_low
         let runs = run_limit

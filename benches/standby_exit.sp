@@ -6,7 +6,7 @@ standby exit: pll_core at N = 16 from lock-like operation through standby and th
 * controls of one run, each signal starting at its level and toggling at its two times
 .param vctrl_start=0.5 band1_level=1 band0_level=1 reference_delay=5n
 .param osc_level=0 osc_first=2n osc_second=2
-.param reset_level=1 reset_first=40n reset_second=2
+.param reset_level=1 reset_first=2n reset_second=2
 .param pump_level=0 pump_first=1 pump_second=2
 
 vsupply vdd 0 {vdd}
@@ -100,7 +100,6 @@ let vctrl_end = 0
 let droop_rate = 0
 let lock_phase_ps = 0
 let vctrl_entry_step_mv = 0
-let errors = vector(3)
 let tuned_frequency_mhz = 0
 let entry = 0
 let pumps_on = 0
@@ -119,6 +118,7 @@ let next = 0
 let restart_ns = 0
 let periods = 0
 let after = 0
+let held_at = 0
 let curve_time = 0
 let curve_error = 0
 let first_comparison_ps = 0
@@ -140,22 +140,24 @@ let release_delay_ps = 0
 let release_to_clock_ps = 0
 let f_lock_mhz = 0
 let f_final_mhz = 0
-compose curve_periods values 1 2 3 4 6 8 12 16
+compose curve_periods values 1 2 4 6 8 12 16 24
 
-* tuning runs: oscillator on at 2 ns, counter released at 40 ns, pumps off
+* tuning runs: oscillator on and counter released at 2 ns, pumps off
 * Band 3 is used unless 600 MHz lies below its window, as the band search would then choose
-* band 2. A secant search from the window bottom and middle finds vctrl within 0.1 %. The
-* frequency is read over eight periods from 45 ns, down to 270 MHz, because the restarted
-* oscillator is 2 % off for some 20 ns and takes some 35 ns to settle within 0.1 %.
+* band 2. Steps along the secant through the window bottom and middle find vctrl within
+* 0.25 %. The frequency is read over eight periods from 60 ns, down to 320 MHz, because the
+* restarted oscillator is several percent off for its first 30 ns, and the running divider
+* raises it by some 0.4 % over the 90 ns after its release. A release inside the window made
+* the readings wander by a few MHz from run to run, and the secant steps with them.
 while runs lt search_runs
   alterparam vctrl_start=$&vctrl
   reset
-  tran 25p 75n
+  tran 33p 85n
   let runs = runs + 1
   meas tran supply avg v(vdd) from=0 to=2n
   let half = supply / 2
-  meas tran clock_first when v(clk_out)=$&half rise=1 td=45n
-  meas tran clock_last when v(clk_out)=$&half rise=9 td=45n
+  meas tran clock_first when v(clk_out)=$&half rise=1 td=60n
+  meas tran clock_last when v(clk_out)=$&half rise=9 td=60n
   let frequency = 8 / (clock_last - clock_first)
   if runs eq 1
     if frequency gt target
@@ -173,15 +175,15 @@ while runs lt search_runs
       let vctrl = (window_low + window_high) / 2
     end
   else
-    if abs(frequency / target - 1) lt 1e-3
+    if runs eq 2
+      let slope = (frequency - f_previous) / (vctrl - v_previous)
+    end
+    if abs(frequency / target - 1) lt 2.5e-3
       let converged = 1
-      meas tran fb_first when v(xcore.fb)=$&half rise=1 td=40n
+      meas tran fb_first when v(xcore.fb)=$&half rise=1 td=60n
       let fb_edge = fb_first
       let runs = search_runs
     else
-      let slope = (frequency - f_previous) / (vctrl - v_previous)
-      let f_previous = frequency
-      let v_previous = vctrl
       let vctrl = vctrl + (target - frequency) / slope
       if vctrl lt window_low
         let runs = search_runs
@@ -206,14 +208,14 @@ echo "tuned_frequency_mhz = $&tuned_frequency_mhz"
 * fourth, which the logic launches 0.3 ns after the edge
 let entry = fb_edge + 3 * period + 0.3e-9
 let pumps_on = fb_edge - period / 2 + 0.3e-9
-let stop = entry + 40e-9
+let stop = entry + 20e-9
 alterparam reference_delay=$&fb_edge
 alterparam pump_first=$&pumps_on
 alterparam pump_second=$&entry
 alterparam osc_second=$&entry
 alterparam reset_second=$&entry
 reset
-tran 25p $&stop
+tran 30p $&stop
 let lock_error = 0
 foreach k 0 1 2
   let edge = fb_edge + $k * period
@@ -228,8 +230,9 @@ meas tran lock_first when v(clk_out)=$&half rise=1 td=$&fb_edge
 meas tran lock_last when v(clk_out)=$&half rise=41 td=$&fb_edge
 let f_lock = 40 / (lock_last - lock_first)
 let before = lock_end - 2e-9
+let held_at = stop - 1e-9
 meas tran vctrl_lock find v(xcore.vctrl) at=$&before
-meas tran vctrl_held find v(xcore.vctrl) at=$&stop
+meas tran vctrl_held find v(xcore.vctrl) at=$&held_at
 let vctrl_before = vctrl_lock
 let vctrl_entry = vctrl_held
 let vctrl_entry_step_mv = (vctrl_held - vctrl_lock) * 1e3
@@ -257,13 +260,13 @@ let k0 = 5e-9
 let osc_on = k0 + 0.3e-9
 let release = k0 + 4 * period + 0.3e-9
 let pumps_on = k0 + 4.5 * period + 0.3e-9
-let stop = k0 + 7 * period + 3e-9
+let stop = k0 + 6 * period + 5e-9
 alterparam vctrl_start=$&vctrl_end
 alterparam osc_first=$&osc_on
 alterparam reset_first=$&release
 alterparam pump_first=$&pumps_on
 reset
-tran 25p $&stop
+tran 30p $&stop
 
 * restarted oscillator against its frequency over the cycles before the counter is released
 * The running divider raises the oscillator frequency by a few tenths of a percent within some
@@ -334,14 +337,12 @@ let vctrl_standby_change_mv = (vctrl_gate_before - vctrl_before) * 1e3
 let vctrl_droop_rate_uv_us = droop_rate
 let vctrl_droop_50us_mv = droop_rate * 50e-6 * 1e3
 
-* the next two comparisons
-foreach k 6 7
-  let from = k0 + ($k - 0.5) * period
-  meas tran next_ref when v(ref)=$&half rise=1 td=$&from
-  meas tran next_fb when v(xcore.fb)=$&half rise=1 td=$&from
-  let comparison = (next_fb - next_ref) * 1e12
-  echo "comparison_ps_$k = $&comparison"
-end
+* the second comparison
+let from = k0 + 5.5 * period
+meas tran next_ref when v(ref)=$&half rise=1 td=$&from
+meas tran next_fb when v(xcore.fb)=$&half rise=1 td=$&from
+let comparison = (next_fb - next_ref) * 1e12
+echo "second_comparison_ps = $&comparison"
 
 * where the release falls in the oscillator cycle, which moves the first comparison by up to
 * one oscillator period

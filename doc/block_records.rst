@@ -182,9 +182,9 @@ pwl or a level, with its edge 0.3 ns after the launching reference edge; the
 reference has 0.5 ns edges (10 to 90 %) behind 50 ohm. The deck makes four
 kinds of run in one ngspice session:
 
-1. Tuning runs with the pumps off find the band and vctrl for 600 MHz by a
-   secant search, at most six runs, reading eight periods from 43 ns after
-   osc_enable.
+1. Tuning runs with the pumps off find the band and vctrl for 600 MHz
+   within 0.25 % by a secant search of at most six runs, reading eight
+   periods from 58 ns after osc_enable.
 2. A lock-like run places the reference edges on the fb rises of the last
    tuning run, turns hold_n and pump_enable on at the falling reference
    edge before the first, compares three edges and enters standby on the
@@ -194,7 +194,7 @@ kinds of run in one ngspice session:
 4. The exit run starts from the standby operating point with the vctrl that
    the standby run left. osc_enable rises on reference edge k0, div_reset
    falls on k0 + 4, and hold_n and pump_enable rise on the falling edge
-   after it. The run ends three reference periods after the first
+   after it. The run ends 5 ns after the reference edge of the second
    comparison.
 
 Runs 3 and 4 start from an operating point, so every node other than vctrl
@@ -210,76 +210,80 @@ signoff/pll.toml standby_exit --corner X`` on the schematic.
      - ss_hot
      - ff_cold
    * - band, vctrl_lock_v
-     - 3, 0.694
-     - 3, 0.908
-     - 2, 0.761
+     - 3, 0.658
+     - 3, 0.858
+     - 2, 0.747
+   * - tuned_frequency_mhz, f_lock_mhz
+     - 601.1, 599.8
+     - 600.1, 596.9
+     - 600.1, 604.4
    * - lock_phase_ps (mean of the three lock-like comparisons)
-     - 228
-     - 651
-     - 90
+     - 217
+     - 558
+     - -7
    * - vctrl_entry_step_mv
-     - -0.87
-     - 0.16
-     - -1.05
+     - -0.97
+     - -0.02
+     - -1.52
    * - vctrl_droop_rate_uv_us, vctrl_droop_50us_mv
-     - 0.07, 0.003
-     - -16.5, -0.83
-     - 0.07, 0.003
+     - 0.1, 0.005
+     - -16.3, -0.82
+     - 0.1, 0.005
    * - vctrl_standby_change_mv (lock-like end to the exit's hold_n rise)
-     - -0.87
-     - 0.11
-     - -1.05
+     - -0.97
+     - -0.08
+     - -1.52
    * - restart_ns (osc_enable to the period after which all are within 1 %)
-     - 25.1
-     - 20.6
-     - 12.4
+     - 28.7
+     - 54.1
+     - 53.8
    * - f_final_mhz (restarted oscillator before the release)
-     - 602.9
-     - 595.8
-     - 600.1
+     - 602.6
+     - 597.1
+     - 606.4
    * - release_delay_ps (reference edge k0 + 4 to div_reset at vdd/2)
      - 259
      - 276
-     - 248
+     - 249
    * - release_to_clock_ps (release to the next clk_out rise)
-     - 182
-     - 136
-     - 1109
+     - 652
+     - 1640
+     - 285
    * - first_comparison_ps (fb minus ref at the detector inputs)
-     - -843
-     - -334
-     - 71
+     - -371
+     - 965
+     - -1047
    * - up_width_ps, dn_width_ps at the first comparison
-     - 181, 1041
-     - 228, 584
-     - 210, 137
+     - 185, 567
+     - 1173, 220
+     - 145, 1192
    * - vctrl_gate_step_mv (hold_n and pump_enable rising)
-     - 2.37
-     - -7.33
-     - 2.57
+     - 2.84
+     - -6.68
+     - 2.82
    * - vctrl_step_mv (across the first comparison)
-     - -0.54
-     - -2.24
-     - 0.14
-   * - comparison_ps_6, comparison_ps_7
-     - -870, -874
-     - 56, 332
-     - -16, -44
-   * - CPU time of the run (s)
-     - 204
-     - 183
-     - 270
+     - -0.13
+     - -0.73
+     - -0.89
+   * - second_comparison_ps
+     - -539
+     - 837
+     - -1105
+   * - tuning runs, CPU time of the run (s)
+     - 4, 177
+     - 3, 240
+     - 6, 321
 
 The first comparison depends on where the release falls in the oscillator
 cycle. A release that falls later in the cycle, so that the next clk_out
 rise comes too soon for the prescaler, moves the first fb rise one
 oscillator period (1667 ps) later. Taking the shortest release_to_clock_ps
 that the prescaler accepts as 0.1 ns (an estimate, not swept), the runs
-above place the first comparison between about -0.9 and +0.7 ns at tt and
-ff_cold and between -0.4 and +1.3 ns at ss_hot, within one oscillator
-period of the reference edge. At ss_hot the step that hold_n and
-pump_enable make on vctrl (-7.3 mV) is three times that of the first
-comparison.
+above place the first comparison between about -0.9 and +0.7 ns at tt,
+between -0.6 and +1.1 ns at ss_hot and between -1.2 and +0.4 ns at
+ff_cold, within one oscillator period of the reference edge. At ss_hot the
+step that hold_n and pump_enable make on vctrl (-6.7 mV) is nine times
+that of the first comparison.
 
 The restart curve for the model is the relative frequency error of the
 oscillator period that ends at each time after osc_enable, against
@@ -293,42 +297,47 @@ f_final_mhz:
      - ss_hot (ns, %)
      - ff_cold (ns, %)
    * - 0
-     - 6.17, -5.61
-     - 7.11, -19.15
-     - 5.06, 0.39
+     - 17.02, -26.63
+     - 18.80, -43.53
+     - 12.48, -22.31
    * - 1
-     - 7.89, -1.44
-     - 9.10, -12.59
-     - 6.71, 1.92
+     - 19.12, -14.34
+     - 21.42, -26.57
+     - 14.46, -10.76
    * - 2
-     - 9.56, 0.47
-     - 10.98, -8.74
-     - 8.34, 2.24
+     - 22.78, -4.83
+     - 25.55, -12.49
+     - 18.00, -3.12
    * - 3
-     - 11.20, 1.28
-     - 12.80, -6.15
-     - 9.97, 1.74
+     - 26.20, -1.79
+     - 29.25, -6.90
+     - 21.36, -2.01
    * - 4
-     - 14.47, 1.94
-     - 16.31, -3.07
-     - 13.26, 0.87
+     - 29.57, -0.80
+     - 32.79, -4.26
+     - 24.68, 0.35
    * - 5
-     - 17.72, 1.85
-     - 19.74, -1.38
-     - 16.58, 0.21
+     - 36.24, -0.40
+     - 39.69, -1.96
+     - 31.34, -1.50
    * - 6
-     - 24.26, 1.06
-     - 26.50, -0.07
-     - 23.22, -0.11
+     - 42.90, -0.28
+     - 46.49, -1.22
+     - 38.03, -1.42
    * - 7
-     - 30.85, 0.54
-     - 33.21, 0.04
-     - 29.88, 0.04
+     - 56.23, -0.34
+     - 60.01, -0.75
+     - 51.28, 0.54
 
 The earlier record of this bench (bias, transconductor and oscillator
 alone at vctrl = 1 V, 811 MHz) gave a restart of 5.39 ns at tt. With the
-buffer, the dividers and the rest of pll_core at 600 MHz the oscillator
-overshoots by about 2 % at tt and takes 25 ns to stay within 1 %.
+buffer, the dividers and the rest of pll_core at 600 MHz, and the present
+oscillator, the first period after osc_enable ends 12 to 19 ns later and
+runs 22 to 44 % slow, and the oscillator stays within 1 % only after 29 ns
+at tt and 54 ns at ss_hot and ff_cold. At ff_cold single periods still
+wander by 1.5 % up to 40 ns. The tuning runs read eight periods and find a
+frequency that differs from the lock-like run's by up to 0.7 %, which
+stays an open point of the bench.
 
 Duty cycle
 ----------
@@ -336,10 +345,11 @@ Duty cycle
 Bench duty carries the row duty_cycle and runs in CI with ten mismatch
 samples at each corner. It holds bias, transconductor, oscillator and
 buffer, with the prescaler and 20 fF for the counter's clock input as the
-buffer's load and 50 fF on clk_out. A secant search of at most six runs
-puts clk_out within 1 % of 600 MHz (band 3, or band 2 where 600 MHz lies
-below band 3's window), and the duty cycle is read at vdd/2 over 20 whole
-periods of the last run. Run by ``signoff sim -j 2 signoff/pll.toml duty
+buffer's load and 50 fF on clk_out. A search of at most six runs, stepping
+along the secant through the window bottom and middle, puts clk_out within
+1 % of 600 MHz (band 3, or band 2 where 600 MHz lies below band 3's
+window), and the duty cycle is read at vdd/2 over 20 whole periods of the
+last run. Run by ``signoff sim -j 2 signoff/pll.toml duty
 --corner X`` on the schematic.
 
 .. list-table::
@@ -350,17 +360,17 @@ periods of the last run. Run by ``signoff sim -j 2 signoff/pll.toml duty
      - ss_hot
      - ff_cold
    * - duty_pct, ten samples
-     - 48.86 to 50.83
-     - 48.14 to 50.38
-     - 49.58 to 51.13
+     - 48.84 to 50.88
+     - 48.12 to 50.42
+     - 49.55 to 51.17
    * - band
      - 3
      - 3
      - 2
    * - CPU time of one sample (s)
-     - 21
-     - 16
-     - 27
+     - 23
+     - 10 to 17
+     - 20 to 33
 
 Buffer at the crossings
 -----------------------
@@ -369,7 +379,7 @@ Bench buffer (pll_buffer behind pll_oscillator at 600 MHz, into the
 prescaler and clk_out) at the two crossings, by ``signoff sim
 signoff/pll.toml buffer --corner ss_hot --at temp=-40`` and ``--corner
 ff_cold --at temp=125 --at vdd=1.71``, on the schematic. Each run took
-about 18 s of CPU.
+about 26 s of CPU.
 
 .. list-table::
    :header-rows: 1
@@ -378,16 +388,16 @@ about 18 s of CPU.
      - ss_hot, -40 C
      - ff_cold, 125 C, 1.71 V
    * - frequency_mhz
-     - 598.8
-     - 601.9
+     - 597.7
+     - 602.4
    * - duty_pct
-     - 50.54
-     - 50.48
+     - 50.69
+     - 50.46
    * - delay_ps
      - 366
      - 284
    * - power_mw
-     - 0.79
+     - 0.78
      - 1.14
    * - standby_current_ua
      - 0.0001

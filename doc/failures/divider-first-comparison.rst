@@ -22,6 +22,7 @@ whether its clock runs or not. After release the output falls on the first
 oscillator edge and rises on the second, and the first fb rise comes on the
 Nth edge. Because the counter's clock is then high in reset, its reset
 devices moved from the slave latches to the closed master latches. The same
-bench then gave -896 ps at tt. The residue depends on where the release
-falls in the oscillator cycle and spans one oscillator period, which the
-logic cannot remove, because it knows only reference edges.
+bench then gave about -0.85 ns at tt (block bench records, Standby exit).
+The residue depends on where the release falls in the oscillator cycle and
+spans one oscillator period, which the logic cannot remove, because it
+knows only reference edges.

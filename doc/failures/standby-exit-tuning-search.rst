@@ -1,0 +1,26 @@
+Standby exit tuning search wandered at ff_cold
+==============================================
+
+The standby exit bench finds vctrl for 600 MHz with tuning runs before its
+lock-like run. With the counter released at 36 to 52 ns and the frequency
+read over eight periods from 45 or 60 ns, the search at ff_cold
+(``signoff sim signoff/pll.toml standby_exit --corner ff_cold``, schematic)
+ran out of its six runs twice. Band 2 read 591.9, 593.96 and 621.6 MHz at
+vctrl 0.723, 0.736 and 0.772 V, and at tt a later version read 598.1,
+602.2 and 598.1 MHz while it stepped across the target.
+
+Cause: once the prescaler and counter run, the oscillator speeds up by
+about 0.4 % over the next 90 ns (scratch runs of the same deck at tt, with
+the counter released at 40 ns and at 112 ns). A release shortly before the
+reading window put part of that drift into each reading, so the readings
+wandered by a few MHz, and a secant through the last two runs turned that
+into large wrong steps.
+
+Fix: the tuning runs release the counter at 2 ns with the oscillator, so
+the drift is mostly over by the window from 60 ns, and every step uses the
+slope of the secant through the window bottom and middle. The search then
+met 0.25 % in four runs at tt, three at ss_hot and six at ff_cold (one
+of them to pick the band). The duty bench, whose prescaler runs from the
+start, steps along the same fixed secant. Where the drift comes from was not
+traced. The bias block feeds both the buffer and the oscillator's fixed
+current, which would make one path.
