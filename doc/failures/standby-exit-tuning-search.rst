@@ -2,7 +2,7 @@ Standby exit tuning search wandered at ff_cold
 ==============================================
 
 The standby exit bench finds vctrl for 600 MHz with tuning runs before its
-lock-like run. With the counter released at 36 to 52 ns and the frequency
+lock-like run. With the counter released at 40 or 52 ns and the frequency
 read over eight periods from 45 or 60 ns, the search at ff_cold
 (``signoff sim signoff/pll.toml standby_exit --corner ff_cold``, schematic)
 ran out of its six runs twice. Band 2 read 591.9, 593.96 and 621.6 MHz at
