@@ -1,8 +1,6 @@
 """Loop model at one corner: block decks through the corner's header and netlist, then the sampled loop,
 the phase noise and the logic's cold lock and relock around the per-cycle loop."""
 
-import importlib
-import importlib.util
 import os
 import resource
 import sys
@@ -10,14 +8,13 @@ import time
 import traceback
 from pathlib import Path
 
-from model import registers, zdomain
-from model.characterise import LOOP_PARTS, STANDBY_DECK, CharacterisationError, characterise
+from model import noise, registers, rtl_loop, zdomain
+from model.characterise import PARTS, CharacterisationError, characterise
 from model.parameters import ParameterError
 from model.spice import SimulationError
 
 JITTER_BAND_HZ = (10e3, 15e6)
 NOISE_RATIO = 16
-STANDBY_FIGURES = ("first_comparison_ps", "vctrl_step_mv", "restart_time_ns_", "restart_error_pct_")
 
 FAILURES = (CharacterisationError, SimulationError, ParameterError, zdomain.ModelError,
             registers.RegisterError, OSError, KeyError)
@@ -39,23 +36,6 @@ def environment():
 
 def report(name, value):
     print(f"{name} = {value:.6g}")
-
-
-def absent(what, figures):
-    print(f"model bench: {what}, so {figures} stay unmeasured", file=sys.stderr)
-
-
-def optional(module, figures):
-    """model.module, or None when this tree does not hold it yet."""
-    if importlib.util.find_spec(f"model.{module}") is None:
-        absent(f"model/{module}.py is not in this tree", figures)
-        return None
-    return importlib.import_module(f"model.{module}")
-
-
-def standby_deck_ready():
-    text = STANDBY_DECK.read_text() if STANDBY_DECK.is_file() else ""
-    return all(name in text for name in STANDBY_FIGURES)
 
 
 def loop_figures(parameters, defaults):
@@ -82,7 +62,7 @@ def loop_figures(parameters, defaults):
     report("phase_margin_min_deg", margin_min)
 
 
-def jitter(noise, parameters, defaults, env, folder):
+def jitter(parameters, defaults, env, folder):
     band = zdomain.searched_band(parameters, NOISE_RATIO)
     alpha_code, icode = defaults[NOISE_RATIO]
     loop = zdomain.Loop.from_parameters(parameters, band, NOISE_RATIO, alpha_code, icode)
@@ -103,17 +83,13 @@ def jitter(noise, parameters, defaults, env, folder):
     return cpu_s() - started
 
 
-def lock(rtl_loop, parameters_path, folder, standby_ready):
+def lock(parameters_path, folder):
     started = cpu_s()
     lock_us, relock_us = rtl_loop.lock_times(parameters_path, folder / "rtl")
     for ratio in sorted(lock_us):
         report(f"n{ratio}_lock_us", lock_us[ratio])
     report("lock_us", max(lock_us.values()))
-    if standby_ready:
-        report("relock_us", relock_us)
-    else:
-        absent("benches/standby_exit.sp does not print the restart curve and the first comparison",
-               "relock_us")
+    report("relock_us", relock_us)
     return cpu_s() - started
 
 
@@ -121,10 +97,8 @@ def run():
     started = cpu_s()
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
-    standby_ready = standby_deck_ready()
-    parts = LOOP_PARTS + (("standby",) if standby_ready else ())
     parameters = characterise(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder / "characterisation",
-                              env["SIGNOFF_CORNER"], env["SIGNOFF_VDD"], env["SIGNOFF_TEMP"], parts=parts)
+                              env["SIGNOFF_CORNER"], env["SIGNOFF_VDD"], env["SIGNOFF_TEMP"], parts=PARTS)
     parameters_path = folder / "parameters.json"
     parameters.to_json(parameters_path)
     print("figures below are from the loop model, with parameters from block decks on the schematic at this corner")
@@ -133,12 +107,8 @@ def run():
     loop_figures(parameters, defaults)
 
     cpu = dict(parameters.notes["cpu_s"])
-    noise = optional("noise", "jitter_ps")
-    if noise:
-        cpu["noise"] = jitter(noise, parameters, defaults, env, folder)
-    rtl_loop = optional("rtl_loop", "lock_us and relock_us")
-    if rtl_loop:
-        cpu["rtl"] = lock(rtl_loop, parameters_path, folder, standby_ready)
+    cpu["noise"] = jitter(parameters, defaults, env, folder)
+    cpu["rtl"] = lock(parameters_path, folder)
 
     for name, seconds in cpu.items():
         report(f"cpu_{name}_s", seconds)

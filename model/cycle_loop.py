@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
+from . import counter
 from .parameters import ParameterError, Parameters
 
 LOGIC_DELAY_S = 0.3e-9
@@ -16,22 +17,17 @@ TABLE_POINTS = 141
 GRAY_MODULUS = 8
 JITTER_SEED = 7
 
-# Next-state logic of the present counter schematic, stray cycles included,
-# with the reset state that the aligned release needs, until model/counter.py
-# takes its place. The register is q0 (bit 0) to q3 and fb is q0. Reset loads
-# the state just after the fb rise, so the first rise comes M counter clocks
-# after the release.
-COUNTER_RESET_STATE = 0b0001
+# The register is kept as an integer, q0 in bit 0 to q3 in bit 3, and fb is q0.
+COUNTER_RESET_STATE = sum(bit << index for index, bit in enumerate(counter.RESET_STATE))
+
+
+def counter_bits(state):
+    return tuple((state >> index) & 1 for index in range(4))
 
 
 def counter_next(state, ratio_code):
-    q = [(state >> index) & 1 for index in range(4)]
-    ratio2, ratio1, ratio0 = (ratio_code >> 2) & 1, (ratio_code >> 1) & 1, ratio_code & 1
-    tap_low = q[2] if ratio1 else q[1]
-    tap = q[3] if ratio2 else tap_low
-    tap_next = q[3] if ratio1 else q[2]
-    feedback = 0 if (tap or (ratio0 and tap_next)) else 1
-    return ((state << 1) & 0b1110) | feedback
+    bits = counter.next_state(counter_bits(state), ratio_code)
+    return sum(bit << index for index, bit in enumerate(bits))
 
 
 def counter_fb(state):
@@ -266,7 +262,7 @@ class CycleLoop:
         if self.codes.hold_n:
             up_c = p.integral_up_a[self.codes.icode] * (max(error_s, 0.0) + overlap_s)
             down_c = p.integral_down_a[self.codes.icode] * (max(-error_s, 0.0) + overlap_s)
-            charge_c = up_c - down_c + p.integral_offset_c[self.codes.icode]
+            charge_c = up_c - down_c + p.integral_offset(self.codes.icode, self.vctrl_v)
             self.vctrl_v = min(max(self.vctrl_v + charge_c / p.ci_f, 0.0), p.vdd_v)
         self._cycle.errors_s.append(error_s)
 

@@ -116,18 +116,22 @@ def test_preset_settles_vctrl_to_its_level():
     assert loop.vctrl_v == pytest.approx(1.2, abs=1e-4)
 
 
-def test_stray_state_returns_through_div_reset():
+def test_stray_state_returns_by_itself():
     parameters = quiet(tt())
     loop = CycleLoop(parameters, vctrl_v=0.85, counter_state=0b0100)
     free = Codes(osc_enable=1, div_reset=0, band=2, ratio=4)
-    stray = run_codes(loop, free, 20)
-    rises = np.concatenate([cycle.fb_rise_s for cycle in stray[5:]])
-    # from 0100 at ratio 4 the counter repeats 11010010, three rises in eight clocks
-    assert np.mean(np.diff(rises)) == pytest.approx(16 / 3 / loop.frequency_hz(), rel=0.02)
-    run_codes(loop, Codes(osc_enable=1, band=2, ratio=4), 2)
-    wanted = run_codes(loop, free, 20)
-    rises = np.concatenate([cycle.fb_rise_s for cycle in wanted[5:]])
+    # the earlier counter repeated 11010010 from 0100 at ratio 4; the added term
+    # brings it back to the wanted cycle within eight counter clocks
+    cycles = run_codes(loop, free, 20)
+    rises = np.concatenate([cycle.fb_rise_s for cycle in cycles[3:]])
     assert np.mean(np.diff(rises)) == pytest.approx(16 / loop.frequency_hz(), rel=1e-6)
+
+
+def test_div_reset_loads_the_state_after_the_fb_rise():
+    loop = CycleLoop(quiet(tt()), vctrl_v=0.85, counter_state=0b0110)
+    run_codes(loop, Codes(osc_enable=1, div_reset=0, band=2, ratio=4), 1)
+    run_codes(loop, Codes(osc_enable=1, band=2, ratio=4), 2)
+    assert loop.counter_state == 0b0001
 
 
 def test_removed_edge_skips_one_gray_step():

@@ -22,8 +22,3 @@ def test_missing_corner_files_fail(monkeypatch, tmp_path, capsys):
 def test_report_prints_a_figure_line(capsys):
     model_bench.report("bandwidth_min_mhz", 1.96796123)
     assert re.fullmatch(r"bandwidth_min_mhz = 1\.96796\n", capsys.readouterr().out)
-
-
-def test_an_absent_module_is_said_aloud(capsys):
-    assert model_bench.optional("no_such_module", "jitter_ps") is None
-    assert "jitter_ps" in capsys.readouterr().err
