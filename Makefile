@@ -21,13 +21,12 @@ pytest: venv
 signoff: venv
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-LOOP_TT := build/signoff/pll.sim.loop/spec/loop/tt
+LOOP_TT := build/signoff/pll.sim.lock_plot/spec/lock_plot/tt
 
-# signoff sim exits non-zero while a row of the bench is unmeasured, so the
-# plot step alone decides, from a file that the run must write afresh
+# lock_plot is the loop bench under a name that no row reads, so signoff sim
+# fails when the bench fails and not on a row that is still pending
 lock-plot: venv
-	rm -f $(LOOP_TT)/loop_cycles.csv
-	-signoff sim signoff/pll.toml loop --corner tt
+	signoff sim signoff/pll.toml lock_plot --corner tt
 	$(PYTHON) -m model.plot_lock $(LOOP_TT)/loop_cycles.csv doc/lock_transient.png \
 		--run "loop bench, tt, transistors (schematic)"
 

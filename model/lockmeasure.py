@@ -59,3 +59,25 @@ def mean_power(time, supply_current, supply_voltage, start, stop):
     window_current = current[inside]
     charge = np.sum(0.5 * (window_current[1:] + window_current[:-1]) * np.diff(window_time))
     return -supply_voltage * charge / (window_time[-1] - window_time[0])
+
+
+def residual(errors, cycles=10):
+    """Magnitude of the mean of the last cycles errors."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < cycles:
+        raise WaveformError(f"{errors.size} phase errors, {cycles} needed")
+    return float(abs(np.mean(errors[-cycles:])))
+
+
+def edge_distance(reference_edges, transitions, start, stop):
+    """Least distance of a transition between start and stop from its nearest reference edge."""
+    reference = np.sort(np.asarray(reference_edges, dtype=float))
+    transitions = np.asarray(transitions, dtype=float)
+    inside = transitions[(transitions >= start) & (transitions <= stop)]
+    if reference.size < 2:
+        raise WaveformError("too few reference edges")
+    if inside.size == 0:
+        raise WaveformError(f"no transition between {start:.6g} and {stop:.6g} s")
+    index = np.clip(np.searchsorted(reference, inside), 1, reference.size - 1)
+    nearest = np.minimum(np.abs(inside - reference[index - 1]), np.abs(inside - reference[index]))
+    return float(nearest.min())

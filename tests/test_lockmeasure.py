@@ -110,3 +110,48 @@ def test_read_wrdata_refuses_garbled_files(tmp_path, text):
 def test_read_wrdata_refuses_a_missing_file(tmp_path):
     with pytest.raises(FileNotFoundError):
         read_wrdata(tmp_path / "absent.txt")
+
+
+def test_residual_is_the_magnitude_of_the_mean_in_both_signs():
+    early = [2e-9] * 5
+    late = list(np.linspace(100e-12, 140e-12, 10))
+    assert lockmeasure.residual(early + late) == pytest.approx(120e-12)
+    assert lockmeasure.residual([-value for value in early + late]) == pytest.approx(120e-12)
+    assert lockmeasure.residual(early + late[::-1]) == pytest.approx(120e-12)
+
+
+def test_residual_sees_an_offset_that_the_wander_misses():
+    errors = [300e-12] * 10
+    assert lockmeasure.wander(errors) == 0
+    assert lockmeasure.residual(errors) == pytest.approx(300e-12)
+
+
+def test_residual_needs_ten_cycles():
+    with pytest.raises(WaveformError):
+        lockmeasure.residual([0.0] * 9)
+
+
+def test_edge_distance_takes_the_nearest_reference_edge_on_either_side():
+    reference = 5e-9 + PERIOD * np.arange(12)
+    transitions = reference[:-1] + PERIOD / 2
+    assert lockmeasure.edge_distance(reference, transitions, 0, 1) == pytest.approx(PERIOD / 2)
+    late = np.r_[transitions, reference[6] + 3e-9]
+    early = np.r_[transitions, reference[6] - 2e-9]
+    assert lockmeasure.edge_distance(reference, late, 0, 1) == pytest.approx(3e-9)
+    assert lockmeasure.edge_distance(reference, early, 0, 1) == pytest.approx(2e-9)
+    assert lockmeasure.edge_distance(reference, np.r_[late, early[-1]], 0, 1) == pytest.approx(2e-9)
+
+
+def test_edge_distance_keeps_to_its_window():
+    reference = 5e-9 + PERIOD * np.arange(12)
+    transitions = np.r_[reference[2] + 0.1e-9, reference[:-1] + PERIOD / 2]
+    assert lockmeasure.edge_distance(reference, transitions, reference[2], reference[-1]) == pytest.approx(0.1e-9)
+    assert lockmeasure.edge_distance(reference, transitions, reference[3], reference[-1]) == pytest.approx(PERIOD / 2)
+
+
+def test_edge_distance_fails_with_no_transition():
+    reference = 5e-9 + PERIOD * np.arange(12)
+    with pytest.raises(WaveformError):
+        lockmeasure.edge_distance(reference, [], 0, 1)
+    with pytest.raises(WaveformError):
+        lockmeasure.edge_distance(reference, [reference[1] + 1e-9], reference[3], 1)
