@@ -271,9 +271,9 @@ def model_response(parameters, band, ratio, vctrl, step, cycles):
                                     vctrl_v=vctrl, step_s=step, cycles=cycles)
 
 
-def corner_parameters(header, netlist, folder, vdd):
-    return characterise.characterise(header, netlist, folder / "characterise", vdd,
-                                     parts=("tuning", "pumps", "detector"))
+def corner_parameters(header, netlist, folder, corner, vdd, temp):
+    folder.mkdir(exist_ok=True)
+    return characterise.characterise(header, netlist, folder, corner, vdd, temp, parts=characterise.LOOP_PARTS)
 
 
 def write_cycles(path, result, edges, first_edge):
@@ -290,6 +290,8 @@ def main(argv=None):
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", ""))
+    parser.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "nan")))
     parser.add_argument("--standins", default="", help="comma-separated cells replaced by bench stand-ins")
     parser.add_argument("--start-offset", type=float, default=START_OFFSET,
                         help="start frequency over 16 fref, less one")
@@ -352,10 +354,10 @@ def main(argv=None):
         print("agreement_pct is not printed: the per-cycle loop model is not in this tree", file=sys.stderr)
         return 0
     try:
-        parameters = corner_parameters(header, netlist, folder, args.vdd)
+        parameters = corner_parameters(header, netlist, folder / "characterise", args.corner, args.vdd, args.temp)
         model = model_response(parameters, band, RATIO, locked, STEP_S, args.step_cycles)
         compared = agreement(model, result["step_response"])
-    except (SimulationError, WaveformError, AgreementError) as error:
+    except (RuntimeError, ValueError) as error:
         print(f"loop bench failed in the model comparison: {error}", file=sys.stderr)
         return 1
     for name in ("model_gain", "trace_pct", "gain_pct", "agreement_pct"):

@@ -62,9 +62,10 @@ def main(argv=None):
     control.set_xlabel("time after the first reference edge (us)")
     if step is not None:
         shift_ns = (data[step, 3] - data[step - 1, 3]) * 1e9
+        label = f"reference {'delayed' if shift_ns > 0 else 'advanced'} {abs(shift_ns):.2g} ns"
         for axis in (phase, control):
             axis.axvline(time_us[step], color="tab:red", linewidth=0.8, linestyle="--")
-        phase.annotate(f"reference step {shift_ns:+.2g} ns", (time_us[step], 0), xytext=(4, 6),
+        phase.annotate(label, (time_us[step], 0), xytext=(4, 6),
                        textcoords="offset points", color="tab:red", fontsize=8)
     phase.set_title(f"Closed loop from a start 1 % off and 2 ns late, {args.run}", fontsize=9)
     figure.tight_layout()
