@@ -40,9 +40,9 @@ WINDOW_V = (0.5, 1.2)
 
 START_OFFSET = 0.01
 START_DELAY_S = 2e-9
-SETTLE_CYCLES = 30
+SETTLE_CYCLES = 50
 STEP_S = 2e-9
-STEP_CYCLES = 42
+STEP_CYCLES = 60
 FIGURE_CYCLES = 10
 
 REFERENCE_RAMP_S = 0.625e-9
@@ -53,7 +53,7 @@ TUNING_WINDOW_S = (45e-9, 100e-9)
 TUNING_RUNS = 9
 LOCK_TOLERANCE = 2e-4
 START_TOLERANCE = 1e-3
-MAX_STEP_S = 10e-12
+MAX_STEP_S = 20e-12
 SAVED = ("v(ref)", "v(xcore.fb)", "v(clk_out)", "i(vsupply)", "v(xcore.vctrl)",
          "v(gray2)", "v(gray1)", "v(gray0)")
 NAMES = ("ref", "fb", "clk_out", "supply", "vctrl", "gray2", "gray1", "gray0")
@@ -262,13 +262,17 @@ def measure(waves, vdd, edges, step_cycle):
 
 
 def model_response(parameters, band, ratio, vctrl, step, cycles):
-    """Per-cycle phase error of the loop model, from the last comparison before a reference step.
+    """Phase errors of the per-cycle loop model from the last comparison before the reference is delayed by step.
 
-    Returns cycles + 1 errors in seconds, positive when fb is late, for the
-    loop started in lock at vctrl with the bench's alpha code and icode.
+    The model settles from vctrl with the bench's codes before the step. Its
+    undisturbed error at the step's comparison stands for the comparison
+    before it, so that both responses start alike.
     """
-    return cycle_loop.step_response(parameters, band=band, ratio=ratio, alpha_code=ALPHA_CODE, icode=ICODE,
-                                    vctrl_v=vctrl, step_s=step, cycles=cycles)
+    ratio_code = ratio // 2 - 4
+    settled = cycle_loop.step_response(parameters, band, ratio_code, vctrl, 0.0, 1, alpha=ALPHA_CODE, icode=ICODE)
+    stepped = cycle_loop.step_response(parameters, band, ratio_code, vctrl, step, cycles, alpha=ALPHA_CODE,
+                                       icode=ICODE)
+    return np.concatenate([settled[:1], stepped])
 
 
 def corner_parameters(header, netlist, folder, corner, vdd, temp):
