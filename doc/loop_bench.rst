@@ -1,75 +1,279 @@
 Closed-loop bench
 =================
 
-The loop bench (model/loop_bench.py, bench loop of signoff/pll.toml) runs
-pll_core with every leaf block as transistors at one corner. It reads the
-corner's models and the leaf netlists that signoff writes, and works in the
-run folder that signoff gives it.
+The loop bench (benches/loop_bench.py, run as ``.venv/bin/python -m
+benches.loop_bench`` by bench loop of signoff/pll.toml) runs pll_core with
+every leaf block as transistors at one corner. It reads the corner's models
+and the leaf netlists that signoff writes, and works in the run folder that
+signoff gives it. The loop starts 1 % away from lock in frequency with the
+reference 2 ns late and settles. A 2 ns reference step then follows, and
+its response is the one compared with the loop model.
 
 Sequence
 --------
 
 The codes are fixed logic levels: N = 16 (ratio 4), alpha code 1 (4/16),
-icode 3 (8 uA), hold_n high, preset off, fast_settle low. The band is 3
-unless 600 MHz lies below band 3's window at the corner, as at ff_cold,
-where band 2 is used because the band search would choose it. osc_enable
-rises at 2 ns and div_reset falls at 12 ns. The reference comes from a
-pulse source with 0.625 ns ramps (0.5 ns from 10 to 90 %) through 50 ohm,
-and clk_out drives 50 fF.
+icode 3 (8 uA), hold_n high, preset off, fast_settle low. Alpha code and
+icode are the register defaults for N = 16 and are constants of the bench
+until the logic's package is in the tree. The band is 3 unless 600 MHz lies
+below band 3's window at the corner, as at ff_cold, where band 2 is used
+because the band search would choose it. osc_enable rises at 2 ns and
+div_reset falls at 12 ns. The reference comes from a piecewise-linear
+source with 0.625 ns ramps (0.5 ns from 10 to 90 %) through 50 ohm, and
+clk_out drives 50 fF.
 
-1. Tuning runs find the band and the locked control voltage. Each run
-   presets vctrl by .ic, holds the detector and pumps off and measures
-   clk_out from 60 to 130 ns. A run at the window bottom (0.5 V) picks the
-   band, and a secant search from there and the window middle stops within
-   200 ppm of 600 MHz. It fails after seven runs or when the voltage leaves
-   the window.
-2. The loop run presets vctrl to that value, turns the pumps on from the
-   start, and places the first reference edge 2 ns after the first divided
-   edge of the last tuning run. It runs for 1.5 us after that edge.
+1. Tuning runs preset vctrl by .ic, hold the detector and pumps off and
+   measure clk_out from 45 to 100 ns. A run at the window bottom (0.5 V)
+   picks the band. A secant search from there and the window middle finds
+   the start point, the vctrl at which the oscillator runs at 1.01 times
+   16 fref to within 0.1 % of 16 fref. Where that point lies outside the
+   window the search takes 0.99 times 16 fref instead. The locked vctrl is
+   interpolated between the two tuning points nearest 16 fref. The search
+   fails after nine runs or when the voltage leaves the window.
+2. The loop run presets vctrl to the start point and turns the pumps on
+   from the start. The first reference edge comes 2 ns after the first
+   divided edge of the start point's tuning run. From the 51st reference
+   edge on, every edge is 2 ns later (the step), and the run goes on for
+   60 reference cycles after it.
 
-Figures
--------
+The lock figures are taken over the last 10 reference cycles of the run,
+when the step has settled. Phase errors are fb minus ref, rising edges at
+vdd/2 on the detector's inputs, positive when fb is late. Every missing
+edge, short run or ngspice error makes the bench exit non-zero. The
+per-cycle phase error, vctrl and reference shift go to loop_cycles.csv in
+the run folder, which ``make lock-plot`` draws as doc/lock_transient.png.
+That target runs the same script as bench lock_plot, which no row reads,
+so that only a failed run stops it.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Definition
+   * - residual_phase_ps
+     - Magnitude of the mean phase error
    * - phase_wander_ps
-     - Peak-to-peak of fb minus ref, rising edges at vdd/2 on the detector's
-       inputs, over the last 10 reference cycles
+     - Peak-to-peak of the phase error
    * - frequency_error_ppm
-     - Magnitude of the mean clk_out frequency over the last 10 reference
-       cycles against 16 fref (frequency_offset_ppm keeps the sign)
+     - Magnitude of the mean clk_out frequency against 16 fref
+       (frequency_offset_ppm keeps the sign)
    * - power_mw
-     - Mean power from the vdd source over the same cycles
-   * - initial_phase_ps
-     - fb minus ref at the first reference edge
-   * - band, vctrl_lock_v
-     - The band and preset found by the tuning runs
+     - Mean power from the vdd source
+   * - gray_delay_ns
+     - Least distance of a transition of gray2, gray1 or gray0 from the
+       nearest reference rising edge
+   * - agreement_pct
+     - Agreement of the loop model with the step response (see Model
+       comparison)
+   * - step_gain
+     - Per-cycle proportional gain fitted to the step response
+   * - pre_step_residual_ps, pre_step_wander_ps, pre_step_vctrl_v
+     - The same over the 10 cycles before the step, and the mean vctrl
+   * - initial_phase_ps, peak_phase_ps
+     - Phase error at the first reference edge, and the largest one before
+       the step
+   * - band, vctrl_lock_v, vctrl_start_v, start_offset_ppm
+     - Results of the tuning runs, with the start point's frequency against
+       16 fref
    * - loop_mosfets
      - MOSFETs in pll_core, counted through the hierarchy
 
-Every missing edge, short run or ngspice error makes the bench exit
-non-zero. The per-cycle phase error and vctrl go to loop_cycles.csv in the
-run folder, which make lock-plot draws as doc/lock_transient.png.
+Time step
+---------
 
-The maximum time step is 10 ps, about 170 points a cycle at 600 MHz. At
-33 ps (50 points a cycle) the oscillator's period varied 0.19 % from cycle
-to cycle and its frequency read 0.8 % high, against 0.07 % at 10 ps, in
-tuning runs of the same deck at tt.
+The maximum time step is 20 ps, about 83 points a cycle at 600 MHz. A
+tuning run at ss_hot near 600 MHz, repeated with maximum steps of 5, 10,
+15 and 20 ps, gave 603.3, 606.0, 604.1 and 604.8 MHz, a scatter of 0.45 %
+with no trend in the step, and the same cycle-to-cycle period spread of
+0.10 %. Over the first 30 cycles of the loop run at ss_hot the phase errors
+at 10 and 20 ps differed by 15 ps at most, although the two tuning
+searches had picked start points 2 mV apart. The settled phase error
+varies by about 4 ps from cycle to cycle at 20 ps. The tuning runs and
+the loop run use the same step, so their frequency error is common to
+both.
+
+Model comparison
+----------------
+
+The step response runs from the last comparison before the step to the
+end of the run (61 phase errors). agreement_pct is the larger of two
+figures, both taken against the transistors:
+
+* the largest difference between the model's and the transistors' phase
+  error over the cycles after the step, as a percentage of the largest
+  transistor error after the step;
+* the relative difference of the per-cycle proportional gain g fitted to
+  each response.
+
+g is fitted by least squares over the first six cycles after the step to
+e(k+1) - e(k) = -g e(k) - h S(k), with e measured from the last error
+before the step and S the running sum of e since the step. The h term
+takes up the pull of the integral path, which would otherwise be charged
+to g. A fit that gives g outside 0 to 2, a response with no step or
+responses of unequal length make the comparison fail. model/agreement.py
+holds the figure.
+
+The model's response comes from the per-cycle loop model with the
+parameters that the characterisation decks measure at the same corner in
+the bench's own run folder. The model settles from the locked vctrl of
+the tuning runs with the bench's codes, and its reference is then delayed
+2 ns. Until the per-cycle loop and the characterisation are in the tree
+the bench prints no agreement_pct and says so on its error output, and
+the row model_agreement stays pending.
+
+Results
+-------
+
+Each corner was run once with ``signoff sim signoff/pll.toml loop
+--corner X`` on the transistor schematics. tt and ff_cold ran together in
+one command and ss_hot in another, with the same deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - residual_phase_ps
+     - 19.4
+     - 12.4
+     - 15.9
+     - at most 200
+   * - phase_wander_ps
+     - 9.7
+     - 5.8
+     - 6.1
+     - at most 50
+   * - frequency_offset_ppm
+     - -35.7
+     - +4.5
+     - -1.8
+     - magnitude at most 500
+   * - power_mw
+     - 10.55
+     - 9.92
+     - 14.60
+     - at most 20 at tt
+   * - gray_delay_ns
+     - 12.90
+     - 12.73
+     - 13.02
+     -
+   * - step_gain
+     - 0.210
+     - 0.197
+     - 0.215
+     -
+   * - pre_step_residual_ps
+     - 31.7
+     - 20.2
+     - 14.0
+     -
+   * - pre_step_wander_ps
+     - 5.8
+     - 32.2
+     - 3.7
+     -
+   * - initial_phase_ps
+     - -1775
+     - -1732
+     - -1849
+     -
+   * - peak_phase_ps
+     - -2281
+     - -1732
+     - -2079
+     -
+   * - band
+     - 3
+     - 3
+     - 2
+     -
+   * - vctrl_lock_v
+     - 0.6937
+     - 0.9070
+     - 0.7659
+     -
+   * - pre_step_vctrl_v
+     - 0.6925
+     - 0.9011
+     - 0.7667
+     -
+   * - vctrl_start_v
+     - 0.7022
+     - 0.9174
+     - 0.7750
+     -
+   * - start_offset_ppm
+     - 9132
+     - 9951
+     - 10312
+     -
+   * - loop_mosfets
+     - 335
+     - 335
+     - 335
+     -
+
+Every lock row holds at the three corners, and the Gray count changes at
+least 12.7 ns from a reference edge. The residual phase is the static
+offset of the loop (fb late by 14 to 32 ps before the step) less what is
+left of the step's slow tail. ``make lock-plot`` at tt, with the same
+deck, printed the same figures, and doc/lock_transient.png is drawn from
+that run.
+
+Start with no step
+------------------
+
+ZEROSTEP
+
+Loop with the pumps off
+-----------------------
+
+OPENLOOP
 
 CPU time
 --------
 
-Before the first full run a 100 ns slice of the transistor deck at tt
-(332 MOSFETs) was timed. The machine's session build of ngspice 45 took
-11.9 s of CPU and the stock build, which CI runs, 53.9 s. Extrapolated to
-the 1.6 us of the loop run, that is 3.2 and 14.4 minutes. The whole bench
-at tt, four tuning runs and the loop run, then took 3.6 and 15.5 minutes of
-CPU, with equal figures from both builds.
+A 100 ns slice of the loop deck at tt, with the piecewise-linear
+reference and a 10 ps maximum step, took 48.6 s of CPU with the stock
+ngspice before the first full run. The first full run at 10 ps, with six
+tuning runs of 130 ns and 72 loop cycles, then took 28.3 minutes of CPU
+(Loop bench too short after the mid-run step). The lengths in use come
+from the settling measured in the runs at 10 ps (Loop bench too short at
+ss_hot).
 
-A whole run of .ci/run on a clean clone with the stock build and an empty
-HOME took 21.3 minutes of wall time and 68.4 minutes of CPU. Its sign-off
-step ran the loop bench at the three corners in parallel and took 1262 s,
-and printed the same figures as the session build.
+The CPU times of the runs in the results table, as the bench prints them
+for its ngspice runs, are below. tt and ff_cold ran together, each beside
+two other ngspice runs on the shared machine, and ss_hot ran beside none
+of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tuning runs
+     - Tuning (min)
+     - Loop, 110 cycles (min)
+     - Total (min)
+   * - tt
+     - 4
+     - 2.7
+     - 18.5
+     - 21.2
+   * - ss_hot
+     - 4
+     - 2.3
+     - 16.4
+     - 18.7
+   * - ff_cold
+     - 5
+     - 3.5
+     - 20.6
+     - 24.0
+
+The characterisation that the model comparison needs will add its own
+decks to these times. The bench has minutes = 45. A whole run of .ci/run
+was not made with these lengths.

@@ -17,4 +17,5 @@ tuning runs of 130 ns took 8 minutes of the CPU time.
 Fix: 30 cycles before the step and 42 after it, with the run length
 unchanged. The tuning runs stop at 100 ns and search for the start point
 only, and the locked control voltage is interpolated from the tuning
-points, which takes four runs at tt.
+points, which takes four runs at tt. The lengths were raised again for
+ss_hot (Loop bench too short at ss_hot).
