@@ -62,9 +62,9 @@ STANDINS = ROOT / "benches" / "standins"
 
 def codes(band):
     return {"band1": band >> 1, "band0": band & 1,
-              "ratio2": RATIO_CODE >> 2, "ratio1": RATIO_CODE >> 1 & 1, "ratio0": RATIO_CODE & 1,
-              "alpha1": ALPHA_CODE >> 1, "alpha0": ALPHA_CODE & 1,
-              "icode2": ICODE >> 2, "icode1": ICODE >> 1 & 1, "icode0": ICODE & 1}
+            "ratio2": RATIO_CODE >> 2, "ratio1": RATIO_CODE >> 1 & 1, "ratio0": RATIO_CODE & 1,
+            "alpha1": ALPHA_CODE >> 1, "alpha0": ALPHA_CODE & 1,
+            "icode2": ICODE >> 2, "icode1": ICODE >> 1 & 1, "icode0": ICODE & 1}
 
 
 def reference_edges(first_edge, cycles, step_cycle, step):
@@ -222,6 +222,8 @@ class Bench:
                 # start on the other side of lock where this one leaves the window
                 started = self.search(band, TARGET_HZ * (1 - offset), START_TOLERANCE, points)
         (v0, f0, _), (v1, f1, _) = sorted(points, key=lambda point: abs(point[1] - TARGET_HZ))[:2]
+        if f1 == f0:
+            raise SimulationError("the oscillator does not tune with vctrl")
         return band, started, v0 + (TARGET_HZ - f0) * (v1 - v0) / (f1 - f0)
 
 

@@ -227,19 +227,104 @@ that run.
 Start with no step
 ------------------
 
-ZEROSTEP
+The loop does not start in a steady state, which is why the model is
+compared on a step taken once the loop has settled. A one-off run at tt
+started at the locked vctrl with no frequency offset, and with the first
+reference edge on the first divided edge of the tuning run. It used the
+bench's options ``--start-offset 0 --start-delay 0 --settle-cycles 30
+--step-cycles 11``, outside signoff, with the header, cell netlist and
+ngspice start-up file that signoff wrote for the tt run of the results
+table. Its tuning search stopped at 0.6938 V, 8 ppm from 16 fref and 0.1 mV
+from the interpolated locked vctrl of that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reference cycle
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 6
+     - 8
+     - 10
+     - 15
+     - 20
+     - 25
+     - 29
+   * - Phase error (ps)
+     - +227
+     - -28
+     - +386
+     - +777
+     - +772
+     - +334
+     - +42
+     - -148
+     - -304
+     - -231
+     - -114
+     - -36
+
+vctrl rose 2.4 mV over the first eight cycles and then fell to 692.6 mV,
+1.2 mV below the locked vctrl of the tuning runs, so the oscillator with
+the pumps running settles away from its free-running tuning point. After
+30 cycles the error was still moving 15 ps a cycle. The 2 ns step taken
+there gave a step_gain of 0.213, against 0.210 from the settled step at
+tt. The run took 12.9 minutes of CPU.
+
+A run outside signoff must set SPICE_USERINIT_DIR to the spice folder that
+signoff writes (build/signoff/NAME/spice), because the PDK's models are
+read with ngbehavior=hsa. Without it the same run found the locked vctrl
+at 0.717 V.
 
 Loop with the pumps off
 -----------------------
 
-OPENLOOP
+A run with the loop open shows that the lock rows fail when the loop does
+not work. A copy of the tree was patched so that the loop run holds
+pump_enable at 0 V (the tuning runs already hold it low), and was run once
+outside CI with ``signoff sim signoff/pll.toml loop --corner tt`` on the
+transistor schematics. The tuning runs and the start point are the same as
+in the results table. The oscillator then runs free from the start point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Pumps off, tt
+     - Row
+   * - residual_phase_ps
+     - 7670
+     - lock_residual fails
+   * - phase_wander_ps
+     - 2562
+     - lock_phase and lock_typical_phase fail
+   * - frequency_offset_ppm
+     - +10793
+     - lock_frequency and lock_typical_frequency fail
+   * - power_mw
+     - 10.63
+     - power holds
+   * - gray_delay_ns
+     - 4.93
+     -
+
+No proportional gain fits its step response (the fit gives -0.13), so
+the model comparison would fail as well. The divided clock gains about
+262 ps on the reference a cycle early in the run and 285 ps at its end, so
+the free-running oscillator still drifts upward after its start. Over the last
+10 cycles it runs 1.08 % above 16 fref, against 0.91 % in the start
+point's tuning run. The run took 19.4 minutes of CPU.
 
 CPU time
 --------
 
 A 100 ns slice of the loop deck at tt, with the piecewise-linear
 reference and a 10 ps maximum step, took 48.6 s of CPU with the stock
-ngspice before the first full run. The first full run at 10 ps, with six
+ngspice before the first full run (run by hand, without signoff's
+start-up file). The first full run at 10 ps, with six
 tuning runs of 130 ns and 72 loop cycles, then took 28.3 minutes of CPU
 (Loop bench too short after the mid-run step). The lengths in use come
 from the settling measured in the runs at 10 ps (Loop bench too short at

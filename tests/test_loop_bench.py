@@ -85,3 +85,25 @@ def test_start_fails_when_no_band_reaches():
         LinearOscillator(900e6, 400e6).start(0.01)
     with pytest.raises(SimulationError):
         LinearOscillator(100e6, 100e6).start(0.01)
+
+
+class StubLoop:
+    """Stands in for the per-cycle loop: a settled error of 30 ps and a (1 - g) decay after the step."""
+
+    def __init__(self):
+        self.calls = []
+
+    def step_response(self, parameters, band, ratio_code, vctrl_v, step_s, cycles, alpha, icode):
+        self.calls.append((band, ratio_code, vctrl_v, step_s, cycles, alpha, icode))
+        return 30e-12 - step_s * 0.8 ** np.arange(cycles)
+
+
+def test_model_response_leads_with_the_settled_comparison(monkeypatch):
+    stub = StubLoop()
+    monkeypatch.setattr(loop_bench, "cycle_loop", stub)
+    response = loop_bench.model_response(None, 3, 16, 0.69, 2e-9, 12)
+    assert response.size == 13
+    assert response[0] == pytest.approx(30e-12)
+    assert response[1] == pytest.approx(30e-12 - 2e-9)
+    assert {call[1] for call in stub.calls} == {4}
+    assert {(call[5], call[6]) for call in stub.calls} == {(loop_bench.ALPHA_CODE, loop_bench.ICODE)}
