@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import lockmeasure
+from model import lockmeasure, registers
 from model.agreement import AgreementError, agreement, proportional_gain
 from model.spice import ROOT, SimulationError, count_mosfets, run_ngspice, strip_subcircuits
 from model.waveform import WaveformError, crossings, read_wrdata
@@ -32,9 +32,6 @@ RATIO_CODE = 4
 RATIO = 2 * (4 + RATIO_CODE)
 TARGET_HZ = RATIO * REFERENCE_HZ
 
-# register defaults for N = 16 until the logic's package is in the tree
-ALPHA_CODE = 1
-ICODE = 3
 BANDS = (3, 2)
 WINDOW_V = (0.5, 1.2)
 
@@ -60,11 +57,11 @@ NAMES = ("ref", "fb", "clk_out", "supply", "vctrl", "gray2", "gray1", "gray0")
 STANDINS = ROOT / "benches" / "standins"
 
 
-def codes(band):
+def codes(band, alpha_code, icode):
     return {"band1": band >> 1, "band0": band & 1,
             "ratio2": RATIO_CODE >> 2, "ratio1": RATIO_CODE >> 1 & 1, "ratio0": RATIO_CODE & 1,
-            "alpha1": ALPHA_CODE >> 1, "alpha0": ALPHA_CODE & 1,
-            "icode2": ICODE >> 2, "icode1": ICODE >> 1 & 1, "icode0": ICODE & 1}
+            "alpha1": alpha_code >> 1, "alpha0": alpha_code & 1,
+            "icode2": icode >> 2, "icode1": icode >> 1 & 1, "icode0": icode & 1}
 
 
 def reference_edges(first_edge, cycles, step_cycle, step):
@@ -90,9 +87,9 @@ def reference_source(vdd, edges):
     return lines
 
 
-def stimulus(vdd, band, vctrl, stop, edges, pumps_on):
+def stimulus(vdd, levels, vctrl, stop, edges, pumps_on):
     lines = [f"vsupply vdd 0 {vdd}"]
-    for name, level in codes(band).items():
+    for name, level in levels.items():
         lines.append(f"v{name} {name} 0 {vdd * level}")
     lines += [
         "vfast fast_settle 0 0",
@@ -124,10 +121,10 @@ def stimulus(vdd, band, vctrl, stop, edges, pumps_on):
     return lines
 
 
-def write_deck(path, title, header, netlist, vdd, band, vctrl, stop, edges, pumps_on):
+def write_deck(path, title, header, netlist, vdd, levels, vctrl, stop, edges, pumps_on):
     lines = [f"* {title}", f".include {header}", f".include {netlist}",
              f".include {ROOT / 'spice' / 'pll_core.spice'}"]
-    lines += stimulus(vdd, band, vctrl, stop, edges, pumps_on)
+    lines += stimulus(vdd, levels, vctrl, stop, edges, pumps_on)
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=12", "run", f"wrdata {path.with_suffix('.txt').name} " + " ".join(SAVED),
               ".endc", ".end"]
@@ -146,8 +143,10 @@ def load(path, stop):
 
 
 class Bench:
-    def __init__(self, header, netlist, folder, vdd, standins):
+    def __init__(self, header, netlist, folder, vdd, standins, alpha_code, icode):
         self.header = header
+        self.alpha_code = alpha_code
+        self.icode = icode
         self.folder = folder
         self.vdd = vdd
         self.cpu_s = 0.0
@@ -163,7 +162,8 @@ class Bench:
 
     def run(self, name, band, vctrl, stop, edges, pumps_on):
         deck = self.folder / f"{name}.sp"
-        write_deck(deck, name, self.header, self.netlist, self.vdd, band, vctrl, stop, edges, pumps_on)
+        levels = codes(band, self.alpha_code, self.icode)
+        write_deck(deck, name, self.header, self.netlist, self.vdd, levels, vctrl, stop, edges, pumps_on)
         self.cpu_s += run_ngspice(deck, self.folder / f"{name}.log")
         return load(deck.with_suffix(".txt"), stop)
 
@@ -263,17 +263,17 @@ def measure(waves, vdd, edges, step_cycle):
     }
 
 
-def model_response(parameters, band, ratio, vctrl, step, cycles):
+def model_response(parameters, band, ratio, vctrl, step, cycles, alpha_code, icode):
     """Phase errors of the per-cycle loop model from the last comparison before the reference is delayed by step.
 
-    The model settles from vctrl with the bench's codes before the step. Its
-    undisturbed error at the step's comparison stands for the comparison
-    before it, so that both responses start alike.
+    The model settles from vctrl before the step. Its undisturbed error at
+    the step's comparison stands for the comparison before it, so that both
+    responses start alike.
     """
     ratio_code = ratio // 2 - 4
-    settled = cycle_loop.step_response(parameters, band, ratio_code, vctrl, 0.0, 1, alpha=ALPHA_CODE, icode=ICODE)
-    stepped = cycle_loop.step_response(parameters, band, ratio_code, vctrl, step, cycles, alpha=ALPHA_CODE,
-                                       icode=ICODE)
+    settled = cycle_loop.step_response(parameters, band, ratio_code, vctrl, 0.0, 1, alpha=alpha_code, icode=icode)
+    stepped = cycle_loop.step_response(parameters, band, ratio_code, vctrl, step, cycles, alpha=alpha_code,
+                                       icode=icode)
     return np.concatenate([settled[:1], stepped])
 
 
@@ -316,7 +316,8 @@ def main(argv=None):
     header, netlist = Path(args.header).resolve(), Path(args.netlist).resolve()
 
     try:
-        bench = Bench(header, netlist, folder, args.vdd, standins)
+        alpha_code, icode = registers.read_defaults()[RATIO]
+        bench = Bench(header, netlist, folder, args.vdd, standins, alpha_code, icode)
         band, started, locked = bench.start(args.start_offset)
         first_edge = started[2] + args.start_delay
         cycles = args.settle_cycles + args.step_cycles
@@ -324,13 +325,15 @@ def main(argv=None):
         stop = edges[-1] + REFERENCE_PERIOD_S / 2
         waves = bench.run("loop", band, started[0], stop, edges, True)
         result = measure(waves, args.vdd, edges, args.settle_cycles)
-    except (SimulationError, WaveformError, AgreementError) as error:
+    except (SimulationError, WaveformError, registers.RegisterError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
     write_cycles(folder / "loop_cycles.csv", result, edges, first_edge)
 
     figures = {
         "band": band,
+        "alpha_code": alpha_code,
+        "icode": icode,
         "vctrl_lock_v": locked,
         "vctrl_start_v": started[0],
         "start_offset_ppm": (started[1] / TARGET_HZ - 1) * 1e6,
@@ -361,11 +364,15 @@ def main(argv=None):
         return 0
     try:
         parameters = corner_parameters(header, netlist, folder / "characterise", args.corner, args.vdd, args.temp)
-        model = model_response(parameters, band, RATIO, locked, STEP_S, args.step_cycles)
+        # the model starts at its own lock, because the transistors' locked vctrl
+        # would leave it off lock by the error of its tuning table
+        model_vctrl = cycle_loop.CycleLoop(parameters).lock_vctrl(band, RATIO_CODE)
+        model = model_response(parameters, band, RATIO, model_vctrl, STEP_S, args.step_cycles, alpha_code, icode)
         compared = agreement(model, result["step_response"])
     except (RuntimeError, ValueError) as error:
         print(f"loop bench failed in the model comparison: {error}", file=sys.stderr)
         return 1
+    print(f"model_vctrl_lock_v = {model_vctrl:.6g}")
     for name in ("model_gain", "trace_pct", "gain_pct", "agreement_pct"):
         print(f"{name} = {compared[name]:.6g}")
     return 0

@@ -101,9 +101,9 @@ class StubLoop:
 def test_model_response_leads_with_the_settled_comparison(monkeypatch):
     stub = StubLoop()
     monkeypatch.setattr(loop_bench, "cycle_loop", stub)
-    response = loop_bench.model_response(None, 3, 16, 0.69, 2e-9, 12)
+    response = loop_bench.model_response(None, 3, 16, 0.69, 2e-9, 12, 2, 5)
     assert response.size == 13
     assert response[0] == pytest.approx(30e-12)
     assert response[1] == pytest.approx(30e-12 - 2e-9)
     assert {call[1] for call in stub.calls} == {4}
-    assert {(call[5], call[6]) for call in stub.calls} == {(loop_bench.ALPHA_CODE, loop_bench.ICODE)}
+    assert {(call[5], call[6]) for call in stub.calls} == {(2, 5)}
