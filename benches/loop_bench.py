@@ -372,6 +372,7 @@ def main(argv=None):
     except (RuntimeError, ValueError) as error:
         print(f"loop bench failed in the model comparison: {error}", file=sys.stderr)
         return 1
+    print(f"characterisation cpu time: {sum(parameters.notes.get('cpu_s', {}).values()) / 60:.2f} min")
     print(f"model_vctrl_lock_v = {model_vctrl:.6g}")
     for name in ("model_gain", "trace_pct", "gain_pct", "agreement_pct"):
         print(f"{name} = {compared[name]:.6g}")

@@ -12,10 +12,10 @@ its response is the one compared with the loop model.
 Sequence
 --------
 
-The codes are fixed logic levels: N = 16 (ratio 4), alpha code 1 (4/16),
-icode 3 (8 uA), hold_n high, preset off, fast_settle low. Alpha code and
-icode are the register defaults for N = 16 and are constants of the bench
-until the logic's package is in the tree. The band is 3 unless 600 MHz lies
+The codes are fixed logic levels: N = 16 (ratio 4), hold_n high, preset
+off, fast_settle low, and the alpha code and icode that the register block
+resets to at N = 16, read from rtl/pll_pkg.sv (alpha code 2, 5/16, and
+icode 2, 6 uA, at present). The band is 3 unless 600 MHz lies
 below band 3's window at the corner, as at ff_cold, where band 2 is used
 because the band search would choose it. osc_enable rises at 2 ns and
 div_reset falls at 12 ns. The reference comes from a piecewise-linear
@@ -82,7 +82,8 @@ Time step
 ---------
 
 The maximum time step is 20 ps, about 83 points a cycle at 600 MHz. A
-tuning run at ss_hot near 600 MHz, repeated with maximum steps of 5, 10,
+tuning run at ss_hot near 600 MHz, on the oscillator as it was before its
+input mirror went to l = 2, repeated with maximum steps of 5, 10,
 15 and 20 ps, gave 603.3, 606.0, 604.1 and 604.8 MHz, a scatter of 0.45 %
 with no trend in the step, and the same cycle-to-cycle period spread of
 0.10 %. Over the first 30 cycles of the loop run at ss_hot the phase errors
@@ -113,20 +114,24 @@ to g. A fit that gives g outside 0 to 2, a response with no step or
 responses of unequal length make the comparison fail. model/agreement.py
 holds the figure.
 
-The model's response comes from the per-cycle loop model with the
-parameters that the characterisation decks measure at the same corner in
-the bench's own run folder. The model settles from the locked vctrl of
-the tuning runs with the bench's codes, and its reference is then delayed
-2 ns. Until the per-cycle loop and the characterisation are in the tree
-the bench prints no agreement_pct and says so on its error output, and
-the row model_agreement stays pending.
+The model's response comes from the per-cycle loop model
+(model/cycle_loop.py) with the parameters that the characterisation decks
+measure at the same corner in the bench's own run folder (the tuning,
+pump and detector parts of model/characterise.py). The model starts at
+its own locked vctrl, found from its tuning table, with the bench's codes,
+settles for 40 cycles, and then has its reference delayed 2 ns. Its
+undisturbed error at the step's comparison stands for the comparison
+before the step. The bench prints model_vctrl_lock_v, model_gain,
+trace_pct and gain_pct beside agreement_pct. When the per-cycle loop or
+the characterisation is missing from the tree, the bench prints no
+agreement_pct and says so on its error output.
 
 Results
 -------
 
-Each corner was run once with ``signoff sim signoff/pll.toml loop
---corner X`` on the transistor schematics. tt and ff_cold ran together in
-one command and ss_hot in another, with the same deck.
+The three corners were run together with ``signoff sim signoff/pll.toml
+loop --corner tt,ss_hot,ff_cold`` on the transistor schematics, with the
+loop model and its characterisation in the tree.
 
 .. list-table::
    :header-rows: 1
@@ -137,79 +142,109 @@ one command and ss_hot in another, with the same deck.
      - ff_cold
      - Limit
    * - residual_phase_ps
-     - 19.4
-     - 12.4
-     - 15.9
+     - 34.2
+     - 40.8
+     - 24.5
      - at most 200
    * - phase_wander_ps
-     - 9.7
-     - 5.8
-     - 6.1
+     - 7.5
+     - 13.1
+     - 5.9
      - at most 50
    * - frequency_offset_ppm
-     - -35.7
-     - +4.5
-     - -1.8
+     - +26.0
+     - +43.7
+     - +5.1
      - magnitude at most 500
    * - power_mw
-     - 10.55
-     - 9.92
-     - 14.60
+     - 12.16
+     - 11.22
+     - 17.23
      - at most 20 at tt
-   * - gray_delay_ns
-     - 12.90
-     - 12.73
-     - 13.02
+   * - agreement_pct
+     - 6.0
+     - 13.1
+     - 6.9
+     - at most 20
+   * - trace_pct
+     - 3.2
+     - 13.1
+     - 3.2
+     -
+   * - gain_pct
+     - 6.0
+     - 4.6
+     - 6.9
      -
    * - step_gain
-     - 0.210
-     - 0.197
-     - 0.215
+     - 0.261
+     - 0.246
+     - 0.271
+     -
+   * - model_gain
+     - 0.277
+     - 0.258
+     - 0.290
+     -
+   * - gray_delay_ns
+     - 12.88
+     - 12.70
+     - 13.02
      -
    * - pre_step_residual_ps
-     - 31.7
-     - 20.2
-     - 14.0
+     - 40.5
+     - 427.9
+     - 6.9
      -
    * - pre_step_wander_ps
-     - 5.8
-     - 32.2
-     - 3.7
+     - 64.4
+     - 292.2
+     - 6.2
      -
    * - initial_phase_ps
-     - -1775
-     - -1732
-     - -1849
+     - -1839
+     - -1809
+     - -1884
      -
    * - peak_phase_ps
-     - -2281
-     - -1732
-     - -2079
+     - -1839
+     - -2407
+     - -1884
      -
    * - band
      - 3
      - 3
      - 2
      -
+   * - alpha_code, icode
+     - 2, 2
+     - 2, 2
+     - 2, 2
+     -
    * - vctrl_lock_v
-     - 0.6937
-     - 0.9070
-     - 0.7659
+     - 0.6612
+     - 0.8621
+     - 0.7499
+     -
+   * - model_vctrl_lock_v
+     - 0.6588
+     - 0.8483
+     - 0.7504
      -
    * - pre_step_vctrl_v
-     - 0.6925
-     - 0.9011
-     - 0.7667
+     - 0.6569
+     - 0.8464
+     - 0.7499
      -
    * - vctrl_start_v
-     - 0.7022
-     - 0.9174
-     - 0.7750
+     - 0.6705
+     - 0.8726
+     - 0.7577
      -
    * - start_offset_ppm
-     - 9132
-     - 9951
-     - 10312
+     - 9950
+     - 10030
+     - 9733
      -
    * - loop_mosfets
      - 335
@@ -217,12 +252,14 @@ one command and ss_hot in another, with the same deck.
      - 335
      -
 
-Every lock row holds at the three corners, and the Gray count changes at
-least 12.7 ns from a reference edge. The residual phase is the static
-offset of the loop (fb late by 14 to 32 ps before the step) less what is
-left of the step's slow tail. ``make lock-plot`` at tt, with the same
-deck, printed the same figures, and doc/lock_transient.png is drawn from
-that run.
+Every lock row and the model agreement hold at the three corners, and the
+Gray count changes at least 12.7 ns from a reference edge. The residual
+phase is the static offset of the loop less what is left of the step's
+slow tail. At ss_hot the start had not settled when the step came (phase
+error -293 ps and moving about 25 ps a cycle), so the comparison there
+includes the tail of the start transient (Start transient not settled
+before the step at ss_hot). doc/lock_transient.png is drawn by the plot
+step of ``make lock-plot`` from the tt run above.
 
 Start with no step
 ------------------
@@ -233,9 +270,13 @@ started at the locked vctrl with no frequency offset, and with the first
 reference edge on the first divided edge of the tuning run. It used the
 bench's options ``--start-offset 0 --start-delay 0 --settle-cycles 30
 --step-cycles 11``, outside signoff, with the header, cell netlist and
-ngspice start-up file that signoff wrote for the tt run of the results
-table. Its tuning search stopped at 0.6938 V, 8 ppm from 16 fref and 0.1 mV
-from the interpolated locked vctrl of that run.
+ngspice start-up file that signoff had written for a tt run of the loop
+bench. Its tuning search stopped at 0.6938 V, 8 ppm from 16 fref and 0.1 mV
+from the interpolated locked vctrl of that run. This run and the one with
+the pumps off below were made on the design as it was before the
+oscillator's input mirror went to l = 2 and the register defaults at
+N = 16 moved to alpha code 2 and icode 2, so with alpha code 1 (4/16) and
+icode 3 (8 uA). Neither was repeated on the present design.
 
 .. list-table::
    :header-rows: 1
@@ -286,8 +327,8 @@ A run with the loop open shows that the lock rows fail when the loop does
 not work. A copy of the tree was patched so that the loop run holds
 pump_enable at 0 V (the tuning runs already hold it low), and was run once
 outside CI with ``signoff sim signoff/pll.toml loop --corner tt`` on the
-transistor schematics. The tuning runs and the start point are the same as
-in the results table. The oscillator then runs free from the start point.
+transistor schematics. Its tuning runs chose the same start point as the
+bench did on that design at tt (0.7022 V, 0.91 % above 16 fref). The oscillator then runs free from the start point.
 
 .. list-table::
    :header-rows: 1
@@ -331,9 +372,10 @@ from the settling measured in the runs at 10 ps (Loop bench too short at
 ss_hot).
 
 The CPU times of the runs in the results table, as the bench prints them
-for its ngspice runs, are below. tt and ff_cold ran together, each beside
-two other ngspice runs on the shared machine, and ss_hot ran beside none
-of its own.
+for its own ngspice runs, are below. The three corners ran together beside
+other work on the shared machine. The whole command took 91.0 minutes of
+CPU and 33.4 minutes of wall time, so the characterisation decks and the
+model took about 4.5 minutes a corner on top of the table.
 
 .. list-table::
    :header-rows: 1
@@ -344,21 +386,22 @@ of its own.
      - Loop, 110 cycles (min)
      - Total (min)
    * - tt
-     - 4
-     - 2.7
-     - 18.5
-     - 21.2
+     - 5
+     - 3.1
+     - 21.8
+     - 24.9
    * - ss_hot
      - 4
-     - 2.3
-     - 16.4
-     - 18.7
+     - 2.6
+     - 22.3
+     - 24.9
    * - ff_cold
-     - 5
-     - 3.5
-     - 20.6
-     - 24.0
+     - 6
+     - 3.9
+     - 23.9
+     - 27.8
 
-The characterisation that the model comparison needs will add its own
-decks to these times. The bench has minutes = 45. A whole run of .ci/run
-was not made with these lengths.
+With the characterisation the bench takes about 29 to 32 minutes of CPU a
+corner, over the 28 minutes that keep CI near 30 minutes, and it is the
+longest bench of the run. The bench has minutes = 45. A whole run of
+.ci/run was not made with these lengths.
