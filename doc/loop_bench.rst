@@ -258,8 +258,9 @@ phase is the static offset of the loop less what is left of the step's
 slow tail. At ss_hot the start had not settled when the step came (phase
 error -293 ps and moving about 25 ps a cycle), so the comparison there
 includes the tail of the start transient (Start transient not settled
-before the step at ss_hot). doc/lock_transient.png is drawn by the plot
-step of ``make lock-plot`` from the tt run above.
+before the step at ss_hot). ``make lock-plot``, run alone at tt afterwards,
+printed the same figures, ran through with no error in 28.0 minutes of
+CPU, and drew doc/lock_transient.png.
 
 Start with no step
 ------------------
