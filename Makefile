@@ -36,14 +36,16 @@ lock-plot: venv
 		--run "loop bench, tt, transistors (schematic)"
 
 MODEL_RUNS := build/signoff/pll.sim.model/spec/model
+space := $(subst ,, )
+comma := ,
 CORNER_CASES := tt ss_hot ff_cold
 
-# signoff sim exits non-zero while a row of the bench is unmet, so each step
-# after it checks a file that the run must write afresh
+# signoff sim exits non-zero while a row of the bench is unmet, so the step
+# after it checks the files that the run must write afresh
 corner-cases: venv
+	rm -f $(foreach corner,$(CORNER_CASES),$(MODEL_RUNS)/$(corner)/parameters.json)
+	-signoff sim signoff/pll.toml model --corner $(subst $(space),$(comma),$(CORNER_CASES))
 	@for corner in $(CORNER_CASES); do \
-		rm -f $(MODEL_RUNS)/$$corner/parameters.json; \
-		signoff sim signoff/pll.toml model --corner $$corner; \
 		$(PYTHON) -m model.parameters $(MODEL_RUNS)/$$corner/parameters.json \
 			tests/cases/corner_$$corner.json --generated-by "make corner-cases" || exit 1; \
 	done
