@@ -1,30 +1,16 @@
 """Closed loop on transistors: a start 1 % off in frequency and 2 ns late, then a 2 ns reference step once settled."""
 
 import argparse
-import importlib
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from model import lockmeasure, registers
+from model import characterise, cycle_loop, lockmeasure, registers
 from model.agreement import AgreementError, agreement, proportional_gain
 from model.spice import ROOT, SimulationError, count_mosfets, run_ngspice, strip_subcircuits
 from model.waveform import WaveformError, crossings, read_wrdata
-
-
-def optional(name):
-    try:
-        return importlib.import_module(name)
-    except ModuleNotFoundError as error:
-        if error.name != name:
-            raise
-        return None
-
-
-characterise = optional("model.characterise")
-cycle_loop = optional("model.cycle_loop")
 
 REFERENCE_HZ = 37.5e6
 REFERENCE_PERIOD_S = 1 / REFERENCE_HZ
@@ -359,9 +345,6 @@ def main(argv=None):
     except AgreementError as error:
         print(f"no proportional gain fits the step response: {error}", file=sys.stderr)
 
-    if cycle_loop is None or characterise is None:
-        print("agreement_pct is not printed: the per-cycle loop model is not in this tree", file=sys.stderr)
-        return 0
     try:
         parameters = corner_parameters(header, netlist, folder / "characterise", args.corner, args.vdd, args.temp)
         # the model starts at its own lock, because the transistors' locked vctrl

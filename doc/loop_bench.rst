@@ -122,9 +122,7 @@ its own locked vctrl, found from its tuning table, with the bench's codes,
 settles for 40 cycles, and then has its reference delayed 2 ns. Its
 undisturbed error at the step's comparison stands for the comparison
 before the step. The bench prints model_vctrl_lock_v, model_gain,
-trace_pct and gain_pct beside agreement_pct. When the per-cycle loop or
-the characterisation is missing from the tree, the bench prints no
-agreement_pct and says so on its error output.
+trace_pct and gain_pct beside agreement_pct.
 
 Results
 -------
