@@ -3,6 +3,7 @@
 import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -73,14 +74,21 @@ def reference_source(vdd, edges):
     return lines
 
 
-def stimulus(vdd, levels, vctrl, stop, edges, pumps_on):
+def pump_source(vdd, release):
+    """pump_enable low, which holds the detector in reset and both pumps off, until release (None: never)."""
+    if release is None:
+        return "vpump pump_enable 0 0"
+    return f"vpump pump_enable 0 pwl(0 0 {release:.6e} 0 {release + 0.1e-9:.6e} {vdd})"
+
+
+def stimulus(vdd, levels, vctrl, stop, edges, release):
     lines = [f"vsupply vdd 0 {vdd}"]
     for name, level in levels.items():
         lines.append(f"v{name} {name} 0 {vdd * level}")
     lines += [
         "vfast fast_settle 0 0",
         f"vosc osc_enable 0 pwl(0 0 {OSCILLATOR_START_S} 0 {OSCILLATOR_START_S + 0.1e-9} {vdd})",
-        f"vpump pump_enable 0 {vdd if pumps_on else 0}",
+        pump_source(vdd, release),
         f"vhold hold_n 0 {vdd}",
         "vpreset1 preset1 0 0",
         "vpreset0 preset0 0 0",
@@ -107,10 +115,10 @@ def stimulus(vdd, levels, vctrl, stop, edges, pumps_on):
     return lines
 
 
-def write_deck(path, title, header, netlist, vdd, levels, vctrl, stop, edges, pumps_on):
+def write_deck(path, title, header, netlist, vdd, levels, vctrl, stop, edges, release):
     lines = [f"* {title}", f".include {header}", f".include {netlist}",
              f".include {ROOT / 'spice' / 'pll_core.spice'}"]
-    lines += stimulus(vdd, levels, vctrl, stop, edges, pumps_on)
+    lines += stimulus(vdd, levels, vctrl, stop, edges, release)
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=12", "run", f"wrdata {path.with_suffix('.txt').name} " + " ".join(SAVED),
               ".endc", ".end"]
@@ -146,10 +154,10 @@ class Bench:
         self.netlist.write_text(text)
         self.mosfets = count_mosfets(text + Path(ROOT / "spice" / "pll_core.spice").read_text())("pll_core")
 
-    def run(self, name, band, vctrl, stop, edges, pumps_on):
+    def run(self, name, band, vctrl, stop, edges, release):
         deck = self.folder / f"{name}.sp"
         levels = codes(band, self.alpha_code, self.icode)
-        write_deck(deck, name, self.header, self.netlist, self.vdd, levels, vctrl, stop, edges, pumps_on)
+        write_deck(deck, name, self.header, self.netlist, self.vdd, levels, vctrl, stop, edges, release)
         self.cpu_s += run_ngspice(deck, self.folder / f"{name}.log")
         return load(deck.with_suffix(".txt"), stop)
 
@@ -158,7 +166,7 @@ class Bench:
         if self.tuning_runs >= TUNING_RUNS:
             raise SimulationError(f"no tuning found in {TUNING_RUNS} runs")
         before = self.cpu_s
-        waves = self.run(f"tuning{self.tuning_runs}", band, vctrl, TUNING_STOP_S, None, False)
+        waves = self.run(f"tuning{self.tuning_runs}", band, vctrl, TUNING_STOP_S, None, None)
         self.tuning_runs += 1
         self.tuning_cpu_s += self.cpu_s - before
         threshold = self.vdd / 2
@@ -301,6 +309,18 @@ def main(argv=None):
     standins = [name for name in args.standins.split(",") if name]
     header, netlist = Path(args.header).resolve(), Path(args.netlist).resolve()
 
+    # the model's characterisation decks run beside the transistor runs, as neither needs the other
+    pool = ThreadPoolExecutor(max_workers=1)
+    characterising = pool.submit(corner_parameters, header, netlist, folder / "characterise",
+                                 args.corner, args.vdd, args.temp)
+    try:
+        status = compare(args, header, netlist, folder, standins, characterising)
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+    return status
+
+
+def compare(args, header, netlist, folder, standins, characterising):
     try:
         alpha_code, icode = registers.read_defaults()[RATIO]
         bench = Bench(header, netlist, folder, args.vdd, standins, alpha_code, icode)
@@ -309,7 +329,12 @@ def main(argv=None):
         cycles = args.settle_cycles + args.step_cycles
         edges = reference_edges(first_edge, cycles, args.settle_cycles, STEP_S)
         stop = edges[-1] + REFERENCE_PERIOD_S / 2
-        waves = bench.run("loop", band, started[0], stop, edges, True)
+        # the pumps are released a quarter period before the first divided edge,
+        # as the sequencer releases them aligned (standby exit); released at
+        # time zero, the detector would start with a stray down state that the
+        # divided clock, high through the divider reset, leaves it in
+        release = started[2] - REFERENCE_PERIOD_S / 4
+        waves = bench.run("loop", band, started[0], stop, edges, release)
         result = measure(waves, args.vdd, edges, args.settle_cycles)
     except (SimulationError, WaveformError, registers.RegisterError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
@@ -346,7 +371,7 @@ def main(argv=None):
         print(f"no proportional gain fits the step response: {error}", file=sys.stderr)
 
     try:
-        parameters = corner_parameters(header, netlist, folder / "characterise", args.corner, args.vdd, args.temp)
+        parameters = characterising.result()
         # the model starts at its own lock, because the transistors' locked vctrl
         # would leave it off lock by the error of its tuning table
         model_vctrl = cycle_loop.CycleLoop(parameters).lock_vctrl(band, RATIO_CODE)

@@ -6,6 +6,7 @@ import resource
 import sys
 import time
 import traceback
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from model import noise, registers, rtl_loop, zdomain
@@ -17,11 +18,11 @@ JITTER_BAND_HZ = (10e3, 15e6)
 NOISE_RATIO = 16
 
 FAILURES = (CharacterisationError, SimulationError, ParameterError, zdomain.ModelError,
-            registers.RegisterError, OSError, KeyError)
+            registers.RegisterError, rtl_loop.RtlError, noise.NoiseError, OSError, KeyError)
 
 
 def cpu_s():
-    """CPU time of this process and of every simulator it has waited for."""
+    """CPU time of this process and of every simulator and Icarus run it has waited for."""
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return time.process_time() + children.ru_utime + children.ru_stime
 
@@ -66,7 +67,6 @@ def jitter(parameters, defaults, env, folder):
     band = zdomain.searched_band(parameters, NOISE_RATIO)
     alpha_code, icode = defaults[NOISE_RATIO]
     loop = zdomain.Loop.from_parameters(parameters, band, NOISE_RATIO, alpha_code, icode)
-    started = cpu_s()
     sources = noise.characterise(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder / "noise",
                                  float(env["SIGNOFF_VDD"]), band, loop.point.vctrl_v)
     spectra = noise.closed_loop(sources, loop.open_loop, NOISE_RATIO)
@@ -80,17 +80,14 @@ def jitter(parameters, defaults, env, folder):
     report("jitter_ps", noise.jitter_s(spectra, output_hz, *JITTER_BAND_HZ) * 1e12)
     report("jitter_band", band)
     report("jitter_vctrl_v", loop.point.vctrl_v)
-    return cpu_s() - started
+    return sources.operating_point["cpu_s"]
 
 
-def lock(parameters_path, folder):
-    started = cpu_s()
-    lock_us, relock_us = rtl_loop.lock_times(parameters_path, folder / "rtl")
+def lock(lock_us, relock_us):
     for ratio in sorted(lock_us):
         report(f"n{ratio}_lock_us", lock_us[ratio])
     report("lock_us", max(lock_us.values()))
     report("relock_us", relock_us)
-    return cpu_s() - started
 
 
 def run():
@@ -107,8 +104,12 @@ def run():
     loop_figures(parameters, defaults)
 
     cpu = dict(parameters.notes["cpu_s"])
-    cpu["noise"] = jitter(parameters, defaults, env, folder)
-    cpu["rtl"] = lock(parameters_path, folder)
+    # the logic's lock in Icarus runs beside the noise decks, as neither needs the other
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        locking = pool.submit(rtl_loop.lock_times, parameters_path, folder / "rtl")
+        cpu["noise"] = jitter(parameters, defaults, env, folder)
+        lock(*locking.result())
+    cpu["rtl_and_python"] = cpu_s() - started - sum(cpu.values())
 
     for name, seconds in cpu.items():
         report(f"cpu_{name}_s", seconds)

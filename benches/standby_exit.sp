@@ -83,7 +83,7 @@ let window_low = 0.5
 let window_high = 1.2
 let half = 0.9
 let runs = 0
-let search_runs = 6
+let search_runs = 8
 let band = 3
 let vctrl = window_low
 let converged = 0
@@ -91,6 +91,8 @@ let f_previous = 0
 let v_previous = 0
 let frequency = 0
 let slope = 0
+let v_middle = 0
+let f_middle = 0
 let fb_edge = 0
 let lock_error = 0
 let f_lock = 0
@@ -144,8 +146,10 @@ compose curve_periods values 1 2 4 6 8 12 16 24
 
 * tuning runs: oscillator on and counter released at 2 ns, pumps off
 * Band 3 is used unless 600 MHz lies below its window, as the band search would then choose
-* band 2. Steps along the secant through the window bottom and middle find vctrl within
-* 0.25 %. The frequency is read over eight periods from 60 ns, down to 320 MHz, because the
+* band 2. The first step follows the secant through the window bottom and middle, each later
+* one the secant through the middle and the last run once they lie 50 mV apart or more, which
+* follows the bent curve and is too wide for a few MHz of reading wander to turn; at most
+* eight runs find vctrl within 0.25 %. The frequency is read over eight periods from 60 ns, down to 320 MHz, because the
 * restarted oscillator is several percent off for its first 30 ns, and the running divider
 * raises it by some 0.4 % over the 90 ns after its release. A release inside the window made
 * the readings wander by a few MHz from run to run, and the secant steps with them.
@@ -177,6 +181,13 @@ while runs lt search_runs
   else
     if runs eq 2
       let slope = (frequency - f_previous) / (vctrl - v_previous)
+      let v_middle = vctrl
+      let f_middle = frequency
+    end
+    if runs gt 2
+      if abs(vctrl - v_middle) gt 0.05
+        let slope = (frequency - f_middle) / (vctrl - v_middle)
+      end
     end
     if abs(frequency / target - 1) lt 2.5e-3
       let converged = 1

@@ -2,6 +2,7 @@
 
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .parameters import ALPHA_CODES, BANDS, ICODES, Band, ParameterError, Parameters
@@ -195,10 +196,14 @@ def characterise(header, netlist, folder, corner, vdd_v, temp_c, parts=PARTS):
     if missing:
         raise CharacterisationError(f"the loop parts are all needed, {', '.join(sorted(missing))} left out")
     runner = Runner(header, netlist, folder)
-    values = {}
-    for part in PARTS:
-        if part in parts:
-            values.update(STEPS[part](runner))
+    chosen = [part for part in PARTS if part in parts]
+    # the decks share nothing, so they run side by side, one ngspice thread each;
+    # the first to fail raises here
+    with ThreadPoolExecutor(max_workers=len(chosen)) as pool:
+        results = [pool.submit(STEPS[part], runner) for part in chosen]
+        values = {}
+        for result in results:
+            values.update(result.result())
     switch_charge(values)
     try:
         parameters = Parameters(corner=corner, vdd_v=float(vdd_v), temp_c=float(temp_c), **values)

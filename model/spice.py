@@ -1,6 +1,5 @@
 import os
 import re
-import resource
 import subprocess
 from pathlib import Path
 
@@ -94,23 +93,27 @@ def count_mosfets(netlist):
 
 
 def run_ngspice(deck, log):
-    """Run one deck in batch mode; raise on any sign of a failed simulation."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    """Run one deck in batch mode; raise on any sign of a failed simulation.
+
+    Returns the run's own user CPU seconds, read from its exit status, so that
+    runs made side by side from threads each count only their own time.
+    """
     with open(log, "w") as output:
-        result = subprocess.run(
+        process = subprocess.Popen(
             ["ngspice", "-b", str(deck)],
             cwd=Path(deck).parent,
             stdout=output,
             stderr=subprocess.STDOUT,
             env={**os.environ, "OMP_NUM_THREADS": "1"},
         )
-    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited with {result.returncode}, see {log}")
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    if process.returncode != 0:
+        raise SimulationError(f"ngspice exited with {process.returncode}, see {log}")
     failure = failure_in(Path(log).read_text(errors="replace"))
     if failure:
         raise SimulationError(f"ngspice reported '{failure}', see {log}")
-    return seconds
+    return usage.ru_utime
 
 
 def failure_in(text):

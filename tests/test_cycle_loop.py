@@ -13,7 +13,7 @@ REFERENCE_HZ = 37.5e6
 
 
 def tt():
-    return Parameters.from_json(CASES / "corner_tt.json")
+    return Parameters.from_json(CASES / "straight_line_tt.json")
 
 
 def quiet(parameters):
@@ -155,7 +155,7 @@ def test_stopped_oscillator_gives_no_divided_edge():
 
 
 def garbled(change):
-    data = json.loads((CASES / "corner_tt.json").read_text())
+    data = json.loads((CASES / "straight_line_tt.json").read_text())
     change(data)
     return data
 

@@ -77,7 +77,7 @@ def test_package_defaults_cover_every_ratio():
 
 def with_counts(counts):
     """The tt set with each band scaled to give the stated mid-window count at N = 16."""
-    parameters = Parameters.from_json(ROOT / "tests" / "cases" / "corner_tt.json")
+    parameters = Parameters.from_json(ROOT / "tests" / "cases" / "straight_line_tt.json")
     for band, count in zip(parameters.bands, counts):
         mid_hz = (band.f_hz[3] + band.f_hz[4]) / 2
         band.f_hz = [f * count / 64 * 600e6 / mid_hz for f in band.f_hz]
@@ -85,7 +85,7 @@ def with_counts(counts):
 
 
 def test_expected_band_is_the_nearest_count():
-    parameters = Parameters.from_json(ROOT / "tests" / "cases" / "corner_tt.json")
+    parameters = Parameters.from_json(ROOT / "tests" / "cases" / "straight_line_tt.json")
     # straight-line tables at tt: N = 8 counts 56 in band 0 and 69 in band 1
     assert expected_band(parameters, 0) == 1
     # N = 16 counts 52 in band 2 and 77 in band 3
