@@ -15,12 +15,12 @@ pump: detector and both pumps at lock at 600 MHz, static phase error and referen
 
 vdd vdd 0 {vdd}
 
-* register defaults for N = 16 (the logic's package): alpha code 2, icode 2
+* register defaults for N = 16 (the logic's package): alpha code 2, icode 3
 valpha1 alpha1 0 {vdd}
 valpha0 alpha0 0 0
 vicode2 icode2 0 0
 vicode1 icode1 0 {vdd}
-vicode0 icode0 0 0
+vicode0 icode0 0 {vdd}
 vband1 band1 0 {vdd}
 vband0 band0 0 {vdd}
 vfast fast_settle 0 0

@@ -4,9 +4,10 @@ import math
 import re
 from pathlib import Path
 
+from .cycle_loop import Codes, CycleLoop, locked_codes, run_codes
 from .parameters import ALPHA_CODES, ICODES, RATIOS
 from .spice import ROOT
-from .zdomain import ModelError, evaluate, operating_point, serving_bands, summary
+from .zdomain import ModelError, evaluate, operating_point, searched_band, serving_bands, summary
 
 PACKAGE = ROOT / "rtl" / "pll_pkg.sv"
 NAMES = {"alpha": "ALPHA_DEFAULT", "icode": "ICODE_DEFAULT"}
@@ -19,6 +20,8 @@ BASE_ALPHA_CODE = 1
 ALPHA_GAIN_LIMIT = 0.30
 ZERO_RATIO = 0.25
 JITTER_RATIO = 16
+SETTLE_TOLERANCE = 1e-3
+SETTLE_RUN_CYCLES = 200
 
 LITERAL = re.compile(r"^(\d+)'([dbh])([0-9a-fA-F_]+)$")
 
@@ -83,12 +86,17 @@ def read_defaults(path=PACKAGE):
 
 
 def alpha_allowed(parameter_sets, ratio, alpha_code):
-    """alpha above 4/16 only where alpha Kinc/Kavg stays at most 0.30 at every corner and serving band."""
+    """alpha above 4/16 only where alpha Kinc/Kavg stays at most 0.30 at every corner, in the band that
+    the search keeps there.
+
+    The other bands that serve the ratio run only under a band override; the
+    bandwidth and phase margin bounds hold the pair in every one of them.
+    """
     if alpha_code <= BASE_ALPHA_CODE:
         return True
     alpha = (3 + alpha_code) / 16
-    return all(alpha * operating_point(parameters, band, ratio).linearity <= ALPHA_GAIN_LIMIT
-               for parameters in parameter_sets for band in serving_bands(parameters, ratio))
+    return all(alpha * operating_point(parameters, searched_band(parameters, ratio), ratio).linearity
+               <= ALPHA_GAIN_LIMIT for parameters in parameter_sets)
 
 
 def margins(parameter_sets, ratio, alpha_code, icode):
@@ -97,6 +105,31 @@ def margins(parameter_sets, ratio, alpha_code, icode):
     for parameters in parameter_sets:
         figures += evaluate(parameters, {ratio: (alpha_code, icode)}, ratios=[ratio])
     return summary(figures)
+
+
+def lock_cycles(path=PACKAGE):
+    """LOCK_CYCLES of the logic's package: reference cycles of good increments before the lock flag."""
+    text = re.sub(r"//[^\n]*", " ", Path(path).read_text())
+    matches = re.findall(r"\blocalparam\s+int\s+LOCK_CYCLES\s*=\s*(\d+)\s*;", text)
+    if len(matches) != 1:
+        raise RegisterError(f"LOCK_CYCLES: {len(matches)} declarations in {path}, one expected")
+    return int(matches[0])
+
+
+def settle_cycles(parameters, ratio, alpha_code, icode):
+    """Reference cycles from the end of band search, with vctrl at the middle preset in the band that the
+    search keeps, to the last cycle whose output lies over SETTLE_TOLERANCE from N fref (the per-cycle loop)."""
+    band = searched_band(parameters, ratio)
+    ratio_code = RATIOS.index(ratio)
+    loop = CycleLoop(parameters)
+    loop.vctrl_v = parameters.preset_v[1]
+    run_codes(loop, Codes(osc_enable=1, band=band, ratio=ratio_code), 3)
+    cycles = run_codes(loop, locked_codes(band, ratio_code, alpha=alpha_code, icode=icode), SETTLE_RUN_CYCLES)
+    target = ratio * parameters.reference_hz
+    outside = [index for index, cycle in enumerate(cycles) if abs(cycle.frequency_hz / target - 1) > SETTLE_TOLERANCE]
+    if outside and outside[-1] == len(cycles) - 1:
+        raise ModelError(f"N = {ratio} has not settled within {SETTLE_RUN_CYCLES} cycles at {parameters.corner}")
+    return outside[-1] + 1 if outside else 0
 
 
 def zero_ratio(parameter_sets, ratio, alpha_code, icode):
@@ -117,9 +150,13 @@ def choose(parameter_sets):
     is the largest that leaves a pair, because a wider loop suppresses more of
     the oscillator's noise. At the other ratios alpha stays at 4/16 where that
     leaves a pair, because the reference spur grows with alpha. icode then puts
-    the zero nearest a quarter of the crossover (critical damping).
+    the zero nearest a quarter of the crossover (critical damping), among the
+    icodes that bring the output within 0.1 % of N fref, from the middle preset
+    in the band that the search keeps, before the lock detector's 64 cycles can
+    end, so that the lock flag never rises on a loop still pulling in.
     """
     chosen = {}
+    earliest_lock = lock_cycles()
     for ratio in RATIOS:
         candidates = []
         for alpha_code in range(ALPHA_CODES):
@@ -129,15 +166,18 @@ def choose(parameter_sets):
                 try:
                     low, high, margin = margins(parameter_sets, ratio, alpha_code, icode)
                     zero = zero_ratio(parameter_sets, ratio, alpha_code, icode)
+                    settle = max(settle_cycles(parameters, ratio, alpha_code, icode) for parameters in parameter_sets)
                 except ModelError:
                     continue
-                if low >= BANDWIDTH_HZ[0] and high <= BANDWIDTH_TARGET_HZ and margin >= PHASE_MARGIN_DEG:
+                if (low >= BANDWIDTH_HZ[0] and high <= BANDWIDTH_TARGET_HZ and margin >= PHASE_MARGIN_DEG
+                        and settle <= earliest_lock):
                     preference = -alpha_code if ratio == JITTER_RATIO else abs(alpha_code - BASE_ALPHA_CODE)
                     rank = (preference, abs(math.log(zero / ZERO_RATIO)))
-                    candidates.append((rank, alpha_code, icode, low, high, margin, zero))
+                    candidates.append((rank, alpha_code, icode, low, high, margin, zero, settle))
         if not candidates:
             raise RegisterError(f"no alpha and icode meet the bounds at N = {ratio}")
-        _, alpha_code, icode, low, high, margin, zero = min(candidates)
+        _, alpha_code, icode, low, high, margin, zero, settle = min(candidates)
         chosen[ratio] = {"alpha_code": alpha_code, "icode": icode, "bandwidth_min_hz": low,
-                         "bandwidth_max_hz": high, "phase_margin_min_deg": margin, "zero_ratio": zero}
+                         "bandwidth_max_hz": high, "phase_margin_min_deg": margin, "zero_ratio": zero,
+                         "settle_cycles": settle}
     return chosen

@@ -24,3 +24,14 @@ of them to pick the band). The duty bench, whose prescaler runs from the
 start, steps along the same fixed secant. Where the drift comes from was not
 traced. The bias block feeds both the buffer and the oscillator's fixed
 current, which would make one path.
+
+It failed again at ff_cold in a whole sign-off run of .ci/run, inside the
+model bench's characterisation: the run after the band pick read 724.5 MHz
+in band 3, then band 2 read 467.8, 675.2, 591.7, 596.6 and 598.0 MHz, each
+step along the fixed secant falling short on the bent curve, and the six
+runs ran out 0.33 % from 600 MHz. The deck now steps along the secant
+through the window middle and the last run once the two lie 50 mV apart or
+more, which follows the bend and is still too wide for a few MHz of
+reading wander to turn, and allows eight runs. ``signoff sim
+signoff/pll.toml standby_exit --corner ff_cold`` then met 0.25 % with
+599.65 MHz at vctrl 0.744 V in band 2, in six runs with the band pick.
