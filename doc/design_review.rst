@@ -2,13 +2,20 @@ Design review
 =============
 
 The plan was reviewed against the specification before design work began,
-by hand calculation with kit data and no simulation. A second reading of the
-plan added cases R1 to R5. Each finding below was taken into the design. The
-last column names the test or run that covers it, or the part that will.
+by hand calculation with kit data and no simulation (DR1 to DR12). A second
+reading of the plan added cases R1 to R5, and the review of the first
+closed loop on transistors added FL1 to FL6. Every finding was taken into
+the design. The last column names the test, bench or run that covers it,
+and says plainly where coverage is partial or a figure misses its budget.
+
+Benches named here are those of signoff/pll.toml. "Every corner" means tt,
+ss_hot and ff_cold. Block bench figures are in the Block bench records, the
+closed loop in the Closed-loop bench document, the model in the Loop model
+document and the phase noise in the Phase noise estimate.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 8 26 26
+   :widths: 6 30 8 26 30
 
    * - ID
      - Failing case
@@ -21,129 +28,212 @@ last column names the test or run that covers it, or the part that will.
      - major
      - Keep the nearest count, then recount the chosen band at the window
        edge toward the target and flag failure only beyond it.
-     - Not yet covered. The logic bench will hold the cases.
+     - Logic bench cases reach_n8_tt, reach_n8_ff_cold and reach_n16_ss_hot
+       lock with no flag, and unreachable_target_flags (bands scaled to
+       0.6) flags a calibration failure. The planted fault
+       band_choice_reversed fails row logic_bench.
    * - DR2
      - In lock the Gray count changes inside the synchronisers' aperture,
        so increments read 0 or 2 and a good lock reports slips.
      - major
      - The Gray count advances on the falling edge of fb, at least 10 ns
        from the reference edge in lock.
-     - The counter advances on the falling edge of fb (divider bench).
-       The synchroniser case waits for the logic bench.
+     - Divider bench: the Gray count changes at least 10.7 ns from the
+       reference edge. Loop bench prints gray_delay_ns on transistors at
+       every corner. Logic case synchroniser_near_edge holds fb within
+       0.2 ns of ref for 10,000 cycles through a synchroniser model that
+       returns old or new at random, with no lost-lock, and then a removed
+       fb edge sets lost-lock.
    * - DR3
      - Kit reset flip-flops give an up/down overlap of 0.7 to 0.85 ns at
        ss_hot, so the spur and static offset miss.
      - major
      - Transistor-level resettable flip-flops, overlap 100 to 300 ps at
        every corner.
-     - Detector bench, overlap 183 ps at tt (block bench records). The
-       corners and the pump bench are not yet in CI.
+     - Detector bench: overlap 183, 233 and 147 ps at tt, ss_hot and
+       ff_cold, and 234 and 183 ps at the two crossings. Pump bench prints
+       the overlap (tr_ps) beside spur_dbc and static_phase_error_ps with
+       ten samples at every corner, as rows reference_spur and
+       static_phase_error. The planted fault integral_up_source_finger_width
+       fails static_phase_error.
    * - DR4
      - A kit buffer on ref has a slope-dependent delay, so the ref-to-fb
        skew reaches 0.25 to 0.44 ns at ss_hot.
      - major
      - Identical slope-insensitive receivers on ref and fb.
-     - Detector bench, skew at most 8.2 ps for edges up to 1 ns at tt
-       (block bench records).
+     - Detector bench, edges from 0.1 to 2 ns: skew at most 15 ps at every
+       corner for edges up to 1 ns, and 39.8 ps at the slow, cold
+       crossing. The pump bench uses a 0.5 ns reference edge.
    * - DR5
      - The fixed current mirrored up from a small bias branch keeps its
        relative noise, about 35 ps of jitter alone.
      - blocker
      - A 50 kHz RC filter on the fixed-current mirror gate, shorted by
        fast_settle during the bias wait.
-     - Transconductor bench prints the fixed current's relative noise at
-       1 MHz. The oscillator's own input mirror measured 3.8e-15 /Hz in a
-       hand run at tt, over the 5e-16 budget, and is still open. The
-       model's noise table is not yet built.
+     - The model bench's noise estimate runs .noise of every current into
+       the oscillator at the cycle's bias points and prints the phase
+       noise by source (doc/phase_noise.png). The fixed current gives
+       1.4 to 1.6 ps at every corner. Partly open: the oscillator's own
+       input mirror gives 4.6 to 5.1 ps and misses the 5e-16 /Hz
+       budget, although row jitter holds at every corner.
    * - DR6
      - Long loads give a swing gain G near 10, so load flicker alone gives
        about 14 ps.
      - major
      - Loads short enough that lambda Vsw is at least 0.5.
-     - Not yet covered. A hand run at tt gave G = 0.58. The model's
-       characterisation will print it at each corner.
+     - The noise estimate steps one load's width by 1 % and prints the
+       swing gain at each corner: 0.68, 1.29 and 0.44 at tt, ss_hot and
+       ff_cold (bench oscillator_noise), all under 2. The load gate is
+       still the largest source at ss_hot (9.6 ps).
    * - DR7
      - The loop deck holds 420 to 490 MOSFETs and overruns 30 minutes a
        corner.
      - major
-     - At most 350 MOSFETs, a 1.5 us run, minutes = 45.
-     - Loop bench prints loop_mosfets (335). A 100 ns slice was timed
-       before the first full run (closed-loop bench, CPU time).
+     - At most 350 MOSFETs, a short run, minutes = 45.
+     - Loop bench prints loop_mosfets (350 with the self-correcting
+       counter). A 100 ns slice was timed before the first full run. The
+       loop run of 110 reference cycles takes about 15 minutes of CPU at
+       tt, and the wall time of CI is recorded in the README.
    * - DR8
      - The plan's bandwidth left out the half-period delay. The sampled
        loop gives 2.2 MHz at alpha = 4/16.
      - major
      - Kinc/Kavg 0.85 to 1.15, alpha above 4/16 only where the model allows.
-     - Not yet covered. The model will sweep every ratio, band and corner.
+     - Model bench evaluates every ratio and every band that serves it at
+       every corner with the register defaults (rows bandwidth_low,
+       bandwidth_high and phase_margin) and prints Kinc/Kavg per band.
+       Partly open: band 3 reads 0.79 to 0.90 and band 0 at ff_cold 0.78
+       at the bottom of its window (Kinc/Kavg under 0.85 in band 3 at
+       ss_hot); the bandwidth and margin rows hold.
    * - DR9
      - Reference edges during standby accumulate into a false lost-lock.
      - major
      - The lock accumulator is held clear from standby entry until the
        first divided edge after release.
-     - Not yet covered. The logic bench will hold the case.
+     - Logic case standby_relock: lock, 50 us of standby and exit with no
+       lost-lock, no search, and within 1 % in under 1 us.
    * - DR10
      - A short bias wait and a slow preset make band 0's first count low.
      - minor
      - 48-cycle bias wait with fast_settle, preset levels under 2 kohm.
-     - Bias bench prints the preset source impedance (at most 1.76 kohm
-       over the corners and crossings). The power-up run of bias and
-       integral pump at ss_hot and ff_cold is not yet done.
+     - Bias bench from power-up with the transconductor and integral pump
+       as loads, at every corner and both crossings: preset source at
+       most 1.76 kohm, vctrl within 0.052 mV of the middle preset at cycle
+       56, the first count of band search.
    * - DR11
      - At vctrl = 1.2 V and 1.71 V the hold gate's NMOS is off, so a small
        gate pushes the integral pump out of compliance.
      - minor
      - The gate stays under 5 kohm over the window at ss_hot.
-     - Integral pump bench, pump current across the window at tt, at
-       least 8.17 uA at icode 3 and a gate of 0.69 kohm (block bench
-       records). ss_hot is not yet recorded.
+     - Integral pump bench: gate at most 0.94 kohm at ss_hot and 2.23 kohm
+       at the slow, cold crossing, and the pump current across the window
+       at every corner.
    * - DR12
      - The spur budget's fixed charge limit already failed at tt.
      - minor
      - The spur is budgeted as alpha f (offset + mismatch overlap + skew).
-     - Not yet covered. The pump bench will print the terms.
+     - Pump bench prints the terms (pump_offset_ps, eps_p, tr_ps, tskew_ps,
+       spur_terms) beside spur_dbc for each of its ten samples at every
+       corner.
    * - R1
      - A constant-gm fixed current is proportional to absolute
-       temperature, so with high R and C at -40 C band 3 tops out below
-       600 MHz and with low R and C at 125 C band 0 bottoms out above
-       300 MHz. The signed corners cancel and hide it.
+       temperature, so band 3 tops out below 600 MHz at the slow, cold
+       crossing and band 0 bottoms out above 300 MHz at the fast, hot one.
      - major
-     - A complementary share makes the fixed current flat over
-       temperature. The tuning bench then still missed both crossings,
-       because the oscillator itself runs about 31 % faster at 125 C than
-       at -40 C. The fixed current now falls with temperature and is lower
-       at ff than at ss, which holds the frequency window.
-     - Tuning bench at both crossings, as rows range_high_cold,
-       range_low_hot and band_overlap_crossings of signoff/pll.toml.
+     - A complementary share makes the fixed current fall with
+       temperature and lower at ff than at ss.
+     - Tuning bench at both crossings, rows range_high_cold,
+       range_low_hot and band_overlap_crossings.
    * - R2
      - After standby with vctrl near the rail the prescaler can stop, and
-       with the accumulator held clear until a divided edge the logic
-       reports lock with no clock.
+       the logic reports lock with no clock.
      - major
      - Release the accumulator a fixed number of reference cycles after
        the counter, edge or not.
-     - Not yet covered. The logic bench will hold a case with no divided
-       clock after standby.
+     - Logic case standby_no_divided_clock: lost-lock and never lock.
    * - R3
-     - Switching the fixed current at its filtered gate or its drain
-       makes the restart take over 10 us, and the model assumed four
-       cycles.
+     - Switching the fixed current at its filtered gate or drain makes the
+       restart take over 10 us.
      - major
-     - The transconductor steers its outputs into a dump in standby, so
-       the filtered gate never moves.
-     - Standby exit bench at tt, restart within 1 % in 5.4 ns (block bench
-       records). The corners and the model's restart curve are not yet
-       done.
+     - The transconductor steers its outputs into a dump in standby.
+     - Standby exit bench at every corner prints the restart curve, which
+       the model's relock reads (rows relock and relock_fast).
    * - R4
-     - A ratio change pulls in without a slip, so no band search runs and
-       the loop can sit at a band edge, or never lock from 8 to 16.
+     - A ratio change pulls in without a slip, so no band search runs.
      - major
      - Every ratio change starts a band search.
-     - Not yet covered. The logic bench will hold the 12 to 14 and 8 to
-       16 changes.
+     - Logic cases ratio_change_n12_to_n14 and ratio_change_n8_to_n16
+       with re-search disabled, and ratio_written_in_standby.
    * - R5
      - Normalising the agreement by the imposed step lets a proportional
        gain wrong by more than half pass.
      - major
      - Fit the per-cycle proportional gain from both responses and report
        the larger relative difference.
-     - Not yet covered. The model's comparison will print it.
+     - Loop bench prints gain_pct and trace_pct, and agreement_pct is the
+       larger (row model_agreement at every corner). A unit test of the
+       agreement reads a gain wrong by half as 50 %.
+   * - FL1
+     - The lock rows do not prove that the step was removed. A dead loop
+       around a settled oscillator would pass wander and frequency.
+     - major
+     - Row lock_residual on the mean phase error of the last ten cycles,
+       and a start 1 % away in frequency as well as 2 ns late.
+     - Loop bench prints residual_phase_ps at every corner. One run with
+       pump_enable held low through a patch on a copy, outside CI, gave
+       7670 ps and 10793 ppm, so lock_residual and lock_frequency fail.
+       That run was made on the design before the input mirror went to
+       l = 2 and the present register defaults, and was not repeated.
+   * - FL2
+     - The integral pump's switch charge, not its DC mismatch, sets the
+       static phase error.
+     - major
+     - Balanced up and down switch charge, and the pump measured with
+       pulses.
+     - Integral pump bench prints the net charge a cycle at every icode
+       at both ends of the window at every corner and both crossings.
+       The model reads it. Pump bench prints static_phase_error_ps with
+       ten samples at every corner.
+   * - FL3
+     - The counter has stray cycles at ratios 2 and 4 with no way back.
+     - major
+     - A self-correcting counter within 150 MOSFETs. The logic pulses
+       div_reset at every search start, lost-lock and ratio write.
+     - Divider bench starts from every stray state at ratios 2 and 4 and
+       prints the clocks to return (135 MOSFETs). Logic case
+       counter_stray_state upsets the counter model and locks. Unit tests
+       of model/counter.py walk every state at every ratio.
+   * - FL4
+     - On standby exit fb rises 1 to 4 ns after the releasing reference
+       edge, so the detector misses it and vctrl moves 21 mV.
+     - major
+     - The counter is reset into the state just after the fb rise and the
+       pumps are released on the falling reference edge.
+     - Standby exit bench of bias, transconductor, oscillator, buffer,
+       prescaler, counter, detector and both pumps prints
+       first_comparison_ps and vctrl_step_mv at every corner, and the
+       model's relock starts from them.
+   * - FL5
+     - The proportional pump bench drove a stand-in mirror. With the real
+       mirror the pulsed charge differs by 3 % and a 2 ns pulse swings
+       the dummy node by 0.4 V.
+     - major
+     - Bench the pump into the oscillator's own mirror over the window and
+       every alpha code, with a 2 ns case.
+     - Proportional pump bench at every corner and both crossings, and the
+       pump bench with ten samples on the spur row. Partly open: the pump
+       misses its own block budgets of 5 % mismatch and 10 ps skew (up to
+       17.8 % and 59 ps over the window and codes), although rows
+       reference_spur and static_phase_error hold.
+   * - FL6
+     - The loop bench's start is not a steady state, so a model fed the
+       step alone cannot agree with it.
+     - major
+     - Compare on a step applied once the loop has settled, or give the
+       model the same start, and say which.
+     - The step is applied once the loop has settled (50 reference cycles
+       after the start), and the model starts at its own lock and takes
+       the same 2 ns step. The zero-step start transient is recorded in
+       the Closed-loop bench document, on the design before the present
+       register defaults. ``make lock-plot`` runs through with no ignored
+       error.
