@@ -6,9 +6,12 @@ run with signoff sim on the schematic, by ``make deck BENCH=name CORNER=...``
 or with ``--at`` for the crossings. The crossings are the slow corner at
 -40 C (``--corner ss_hot --at temp=-40``) and the fast corner at 125 C and
 1.71 V (``--corner ff_cold --at temp=125 --at vdd=1.71``). Of these benches
-only pump and duty carry rows, so CI runs none of the others. Block benches
-ran without mismatch unless a section says otherwise. CPU times are for one
-run with the stock ngspice, model loading included.
+only pump and duty carry rows. CI also runs the detector, integral_pump,
+proportional_pump and standby_exit decks at tt, ss_hot and ff_cold, inside
+the characterisation of bench model (Loop model document), and runs the
+others only by hand. Block benches ran without mismatch unless a section
+says otherwise. CPU times are for one run with the stock ngspice, model
+loading included.
 
 Detector
 --------
@@ -182,6 +185,11 @@ oscillator's ripple from each charge. Each window point (vctrl 0.5, 0.85 and
 and down pulse currents over iosc, and the skew is the charge of coincident
 edges over the pulse current, less the part that the mismatch explains.
 
+The corner figures come from this deck as the characterisation of bench
+model ran it in ``make corner-cases`` (``signoff sim signoff/pll.toml model
+--corner tt,ss_hot,ff_cold``, schematic), with the deck unchanged but for
+its includes.
+
 .. list-table::
    :header-rows: 1
 
@@ -189,67 +197,88 @@ edges over the pulse current, less the part that the mismatch explains.
      - tt
      - ss_hot
      - ff_cold
+   * - ratio_alpha0 to 3, mid window
+     - 0.189, 0.254, 0.313, 0.370
+     - 0.199, 0.264, 0.332, 0.399
+     - 0.190, 0.247, 0.310, 0.367
+   * - ratio_alpha1_low, _high
+     - 0.250, 0.257
+     - 0.256, 0.267
+     - 0.253, 0.244
+   * - mismatch_alpha0 to 3 (%), mid window
+     - 6.6, 5.9, 5.8, 5.0
+     - 8.1, 6.1, 4.2, 2.3
+     - 0.9, 2.7, 0.2, -1.0
+   * - mismatch_worst_pct (window and codes)
+     - 9.5
+     - 8.1
+     - -4.5
+   * - skew_ps (alpha code 1, mid window), skew_worst_ps
+     - -33.3, -44.2
+     - -46.6, -56.8
+     - -18.7, -18.7
+   * - overlap_net_fc (alpha code 1, mid window)
+     - -3.75
+     - -4.38
+     - -2.96
+   * - dummy_swing_mv (2 ns pulses, alpha code 3)
+     - 1353
+     - 1009
+     - 1618
+   * - iosc_low_ma, iosc_high_ma
+     - 0.446, 0.934
+     - 0.335, 0.737
+     - 0.556, 1.143
+   * - CPU (s)
+     - 167
+     - 157
+     - 190
+
+The crossings were run earlier, by ``signoff sim`` with ``--at``, and were
+not repeated. That earlier run's corner figures differ from the table
+above (ratio_alpha1 0.260, 0.264 and 0.244, mismatch_worst_pct 13.7, 10.3
+and 8.9 at tt, ss_hot and ff_cold), and the cause was not traced, so its
+crossing figures describe that earlier state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
      - ss, -40 C
      - ff, 1.71 V, 125 C
    * - ratio_alpha0 to 3, mid window
-     - 0.196, 0.260, 0.320, 0.380
-     - 0.198, 0.264, 0.327, 0.397
-     - 0.188, 0.244, 0.298, 0.354
      - 0.190, 0.248, 0.313, 0.370
      - 0.191, 0.255, 0.321, 0.383
    * - ratio_alpha1_low, _high
-     - 0.245, 0.258
-     - 0.263, 0.265
-     - 0.248, 0.242
      - 0.255, 0.247
      - 0.246, 0.264
    * - mismatch_alpha0 to 3 (%), mid window
-     - 3.6, 0.1, 1.0, -1.4
-     - 10.3, 7.8, 3.0, 4.1
-     - 8.9, 7.6, 8.0, 0.8
      - 14.5, 10.3, 12.7, 11.3
      - 16.6, 13.0, 10.7, 8.6
    * - mismatch_worst_pct (window and codes)
-     - 13.7
-     - 10.3
-     - 8.9
      - 14.5
      - 17.8
    * - skew_ps (alpha code 1, mid window), skew_worst_ps
-     - -17.8, -53.1
-     - -44.8, -54.8
-     - -29.6, -30.5
      - -46.6, -56.6
      - -46.2, -58.6
    * - overlap_net_fc (alpha code 1, mid window)
-     - -3.03
-     - -3.57
-     - -3.65
      - -3.70
      - -3.39
    * - dummy_swing_mv (2 ns pulses, alpha code 3)
-     - 1390
-     - 1049
-     - 1659
      - 1171
      - 1342
    * - iosc_low_ma, iosc_high_ma
-     - 0.446, 0.932
-     - 0.335, 0.735
-     - 0.556, 1.142
      - 0.513, 0.931
      - 0.338, 0.869
    * - CPU (s)
-     - 171
-     - 132
-     - 146
      - 168
      - 177
 
-The pump misses its budgets of 5 % and 10 ps on this bench at every corner
-(see the failure notes on the proportional pump). The pump bench, whose
-pulses repeat every reference period, finds a smaller mismatch of the
-opposite sign at the lock point.
+The pump misses its skew budget of 10 ps at every corner and its mismatch
+budget of 5 % at tt and ss_hot (see the failure notes on the proportional
+pump). The earlier run missed both at the two crossings as well. The pump
+bench, whose pulses repeat every reference period, finds a smaller
+mismatch of the opposite sign at the lock point.
 
 Bias
 ----
@@ -322,9 +351,9 @@ Pump bench
 Bench pump (rows reference_spur and static_phase_error, design review FL2,
 DR3 and DR12). It holds the blocks of pll_core other than the dividers:
 pll_detector with its receivers, both pumps, pll_bias, pll_transconductor,
-pll_oscillator and pll_buffer, at N = 16 with alpha code 1 and icode 3, the
-register defaults. The reference comes from 50 ohm with a 0.5 ns edge, and
-fb from an inverter of the counter's output size.
+pll_oscillator and pll_buffer, at N = 16 with alpha code 2 and icode 3, the
+register defaults at N = 16. The reference comes from 50 ohm with a 0.5 ns
+edge, and fb from an inverter of the counter's output size.
 
 The oscillator first runs with the pumps off. Four vctrl steps across the
 window find the band (3, or 2 where band 3 is above 600 MHz at the window
@@ -341,7 +370,10 @@ tr and tskew from a fit of the proportional pump's charge to the up and
 down widths, and alpha f (dt + eps_p tr + tskew) as spur_terms, with dt the
 width difference that the pumps see.
 
-Ten samples at each corner (signoff sim, ``--samples 10 -j 2``):
+Ten samples at each corner (signoff sim, ``--samples 10 -j 2``). These
+figures were run with alpha code 1 and icode 3, which the deck then held
+in place of the register defaults, and predate the present defaults. They
+were not repeated at alpha code 2.
 
 .. list-table::
    :header-rows: 1
@@ -512,16 +544,20 @@ and equal those of model/counter.py:
 Standby exit
 ------------
 
-Bench standby_exit (design review FL4 and R3): pll_core at N = 16, alpha
-code 1, icode 3, band 3 (band 2 where 600 MHz lies below band 3's window, as
-at ff_cold). Every control and code input is driven by an inverter from a
-pwl or a level, with its edge 0.3 ns after the launching reference edge; the
-reference has 0.5 ns edges (10 to 90 %) behind 50 ohm. The deck makes four
-kinds of run in one ngspice session:
+Bench standby_exit (design review FL4 and R3): pll_core at N = 16 with
+alpha code 2 and icode 3, the register defaults at N = 16, in band 3 (band 2
+where 600 MHz lies below band 3's window, as at ff_cold). Every control and
+code input is driven by an inverter from a pwl or a level, with its edge
+0.3 ns after the launching reference edge; the reference has 0.5 ns edges
+(10 to 90 %) behind 50 ohm. The deck makes four kinds of run in one ngspice
+session:
 
 1. Tuning runs with the pumps off find the band and vctrl for 600 MHz
-   within 0.25 % by a secant search of at most six runs, reading eight
-   periods from 58 ns after osc_enable.
+   within 0.25 %, reading eight periods from 58 ns after osc_enable. The
+   first step follows the secant through the window bottom and middle.
+   Each later step follows the secant through the middle and the last run
+   once the two lie 50 mV apart or more, which follows the bend of the
+   tuning curve. The search allows eight runs, the band pick included.
 2. A lock-like run places the reference edges on the fb rises of the last
    tuning run, turns hold_n and pump_enable on at the falling reference
    edge before the first, compares three edges and enters standby on the
@@ -536,8 +572,12 @@ kinds of run in one ngspice session:
 
 Runs 3 and 4 start from an operating point, so every node other than vctrl
 is at its standby value, which stands for a long standby. The droop over
-50 us is the standby run's rate times 50 us. Run by ``signoff sim
-signoff/pll.toml standby_exit --corner X`` on the schematic.
+50 us is the standby run's rate times 50 us.
+
+The figures below come from this deck as the characterisation of bench
+model ran it in ``make corner-cases`` (``signoff sim signoff/pll.toml model
+--corner tt,ss_hot,ff_cold``, schematic), with the deck unchanged but for
+its includes.
 
 .. list-table::
    :header-rows: 1
@@ -549,67 +589,72 @@ signoff/pll.toml standby_exit --corner X`` on the schematic.
    * - band, vctrl_lock_v
      - 3, 0.658
      - 3, 0.858
-     - 2, 0.747
+     - 2, 0.742
    * - tuned_frequency_mhz, f_lock_mhz
-     - 601.1, 599.8
-     - 600.1, 596.9
-     - 600.1, 604.4
+     - 599.5, 601.0
+     - 600.3, 597.4
+     - 601.3, 602.4
    * - lock_phase_ps (mean of the three lock-like comparisons)
-     - 217
-     - 558
-     - -7
+     - 170
+     - 555
+     - -196
    * - vctrl_entry_step_mv
-     - -0.97
-     - -0.02
-     - -1.52
+     - -0.96
+     - -0.04
+     - -1.48
    * - vctrl_droop_rate_uv_us, vctrl_droop_50us_mv
      - 0.1, 0.005
-     - -16.3, -0.82
+     - -16.2, -0.81
      - 0.1, 0.005
    * - vctrl_standby_change_mv (lock-like end to the exit's hold_n rise)
-     - -0.97
-     - -0.08
-     - -1.52
-   * - restart_ns (osc_enable to the period after which all are within 1 %)
+     - -0.96
+     - -0.09
+     - -1.48
+   * - restart_ns (osc_enable to the period after which all are within 1 %
+       up to the release)
      - 28.7
-     - 54.1
-     - 53.8
+     - 52.6
+     - 103.6
    * - f_final_mhz (restarted oscillator before the release)
      - 602.6
-     - 597.1
-     - 606.4
+     - 594.6
+     - 603.4
+   * - restart_offset_pct (f_final against f_lock)
+     - 0.28
+     - -0.46
+     - 0.17
    * - release_delay_ps (reference edge k0 + 4 to div_reset at vdd/2)
      - 259
      - 276
      - 249
    * - release_to_clock_ps (release to the next clk_out rise)
-     - 652
-     - 1640
-     - 285
+     - 622
+     - 407
+     - 712
    * - first_comparison_ps (fb minus ref at the detector inputs)
-     - -371
-     - 965
-     - -1047
+     - -403
+     - -174
+     - -494
    * - up_width_ps, dn_width_ps at the first comparison
-     - 185, 567
-     - 1173, 220
-     - 145, 1192
+     - 178, 601
+     - 221, 420
+     - 141, 643
    * - vctrl_gate_step_mv (hold_n and pump_enable rising)
      - 2.84
-     - -6.68
-     - 2.82
+     - -6.73
+     - 2.85
    * - vctrl_step_mv (across the first comparison)
-     - -0.13
-     - -0.73
-     - -0.89
+     - -0.14
+     - -3.96
+     - -0.46
    * - second_comparison_ps
-     - -539
-     - 837
-     - -1105
-   * - tuning runs, CPU time of the run (s)
-     - 4, 177
-     - 3, 240
-     - 6, 321
+     - -556
+     - 62
+     - -488
+   * - tuning runs, CPU time of the deck (s)
+     - 5, 244
+     - 3, 204
+     - 6, 273
 
 The first comparison depends on where the release falls in the oscillator
 cycle. A release that falls later in the cycle, so that the next clk_out
@@ -617,10 +662,13 @@ rise comes too soon for the prescaler, moves the first fb rise one
 oscillator period (1667 ps) later. Taking the shortest release_to_clock_ps
 that the prescaler accepts as 0.1 ns (an estimate, not swept), the runs
 above place the first comparison between about -0.9 and +0.7 ns at tt,
-between -0.6 and +1.1 ns at ss_hot and between -1.2 and +0.4 ns at
-ff_cold, within one oscillator period of the reference edge. At ss_hot the
-step that hold_n and pump_enable make on vctrl (-6.7 mV) is nine times
-that of the first comparison.
+between -0.5 and +1.2 ns at ss_hot and between -1.1 and +0.6 ns at
+ff_cold, within one oscillator period of the reference edge.
+
+At ss_hot vctrl moves by -4.0 mV across the first comparison, although the
+200 ps by which dn outlasts up there carries only about 0.13 mV at icode 3
+by calculation, and by -6.7 mV as hold_n and pump_enable rise. The cause was not traced.
+The model's relock takes the measured step as it is.
 
 The restart curve for the model is the relative frequency error of the
 oscillator period that ends at each time after osc_enable, against
@@ -634,46 +682,47 @@ f_final_mhz:
      - ss_hot (ns, %)
      - ff_cold (ns, %)
    * - 0
-     - 17.02, -26.63
-     - 18.80, -43.53
-     - 12.48, -22.31
+     - 17.02, -26.62
+     - 18.88, -43.58
+     - 12.53, -22.30
    * - 1
-     - 19.12, -14.34
-     - 21.42, -26.57
-     - 14.46, -10.76
+     - 19.11, -14.22
+     - 21.51, -26.56
+     - 14.53, -10.89
    * - 2
-     - 22.78, -4.83
-     - 25.55, -12.49
-     - 18.00, -3.12
+     - 22.76, -5.00
+     - 25.66, -12.53
+     - 18.05, -2.92
    * - 3
-     - 26.20, -1.79
-     - 29.25, -6.90
-     - 21.36, -2.01
+     - 26.20, -2.01
+     - 29.37, -6.90
+     - 21.44, -1.55
    * - 4
-     - 29.57, -0.80
-     - 32.79, -4.26
-     - 24.68, 0.35
+     - 29.56, -0.88
+     - 32.93, -4.13
+     - 24.79, -1.44
    * - 5
-     - 36.24, -0.40
-     - 39.69, -1.96
-     - 31.34, -1.50
+     - 36.23, -0.44
+     - 39.86, -1.94
+     - 31.47, 0.45
    * - 6
-     - 42.90, -0.28
-     - 46.49, -1.22
-     - 38.03, -1.42
+     - 42.90, -0.34
+     - 46.69, -1.23
+     - 38.13, -0.76
    * - 7
-     - 56.23, -0.34
-     - 60.01, -0.75
-     - 51.28, 0.54
+     - 56.21, 0.08
+     - 60.26, -0.59
+     - 51.45, 0.23
 
 The earlier record of this bench (bias, transconductor and oscillator
 alone at vctrl = 1 V, 811 MHz) gave a restart of 5.39 ns at tt. With the
 buffer, the dividers and the rest of pll_core at 600 MHz, and the present
-oscillator, the first period after osc_enable ends 12 to 19 ns later and
-runs 22 to 44 % slow, and the oscillator stays within 1 % only after 29 ns
-at tt and 54 ns at ss_hot and ff_cold. At ff_cold single periods still
-wander by 1.5 % up to 40 ns. The tuning runs read eight periods and find a
-frequency that differs from the lock-like run's by up to 0.7 %, which
+oscillator, the first period after osc_enable ends 12.5 to 18.9 ns later
+and runs 22 to 44 % slow, and the oscillator stays within 1 % after 29 ns
+at tt and 53 ns at ss_hot. At ff_cold single periods still stray beyond
+1 % until 104 ns, shortly before the release at 112 ns, although the
+restart curve lies within 1.6 % from 21 ns on. The tuning runs find a
+frequency that differs from the lock-like run's by up to 0.5 %, which
 stays an open point of the bench.
 
 Duty cycle
@@ -739,3 +788,65 @@ about 26 s of CPU.
    * - standby_current_ua
      - 0.0001
      - 3.10
+
+Transconductor at the crossings
+-------------------------------
+
+Bench transconductor: pll_bias and pll_transconductor from a 100 ns supply
+ramp, with fast_settle high for the 48-cycle bias wait, vctrl on 10 pF
+through 1 kohm, and a copy of the oscillator's input mirror and of the
+tracking mirror input as the loads of iosc and itrack. A second copy with
+its output held by a source gives the output compliance. Run by ``signoff
+sim signoff/pll.toml transconductor --corner tt``, ``--corner ss_hot --at
+temp=-40`` and ``--corner ff_cold --at temp=125 --at vdd=1.71``, on the
+schematic. The logs date from before the oscillator's input mirror went to
+l = 2, when the bench loaded iosc with a copy of the earlier l = 1 mirror.
+The bias and the transconductor themselves are unchanged since. The logs
+give no CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss, -40 C
+     - ff, 1.71 V, 125 C
+   * - iosc_0p5_ma, iosc_0p85_ma, iosc_1p2_ma
+     - 0.446, 0.665, 0.932
+     - 0.514, 0.691, 0.931
+     - 0.338, 0.589, 0.869
+   * - itrack_0p85_ma, track_ratio (iosc over itrack)
+     - 0.0835, 7.96
+     - 0.0865, 7.98
+     - 0.0743, 7.93
+   * - gm_ms (mean over the window)
+     - 0.695
+     - 0.596
+     - 0.759
+   * - fixed_ma (vctrl at 0 V)
+     - 0.413
+     - 0.506
+     - 0.257
+   * - iosc_compliance_pct (window top, output from 0.85 to 1.03 V)
+     - 1.01
+     - 1.07
+     - 3.00
+   * - settle_error_pct (end of the bias wait), release_error_pct
+       (1.2 us after it)
+     - 0.0003, 0.040
+     - 0.0005, 0.050
+     - -0.004, 0.018
+   * - fixed_noise_1mhz, iosc_noise_1mhz (relative, /Hz)
+     - 1.78e-16, 2.29e-16
+     - 1.14e-16, 1.70e-16
+     - 3.70e-16, 3.45e-16
+   * - power_mw, overhead_mw (mid window)
+     - 1.89, 0.55
+     - 1.76, 0.43
+     - 1.76, 0.62
+
+The relative noise of iosc and of the fixed current stays under the
+5e-16 /Hz at 1 MHz that every current into the oscillator is allowed, at tt
+and at both crossings. The fixed current falls with temperature, as the
+bias block intends, so the bottom of the window rises at the slow, cold
+crossing and the whole window falls at the fast, hot one.

@@ -15,7 +15,7 @@ Sequence
 The codes are fixed logic levels: N = 16 (ratio 4), hold_n high, preset
 off, fast_settle low, and the alpha code and icode that the register block
 resets to at N = 16, read from rtl/pll_pkg.sv (alpha code 2, 5/16, and
-icode 2, 6 uA, at present). The band is 3 unless 600 MHz lies
+icode 3, 8 uA, at present). The band is 3 unless 600 MHz lies
 below band 3's window at the corner, as at ff_cold, where band 2 is used
 because the band search would choose it. osc_enable rises at 2 ns and
 div_reset falls at 12 ns. The reference comes from a piecewise-linear
@@ -30,11 +30,18 @@ clk_out drives 50 fF.
    window the search takes 0.99 times 16 fref instead. The locked vctrl is
    interpolated between the two tuning points nearest 16 fref. The search
    fails after nine runs or when the voltage leaves the window.
-2. The loop run presets vctrl to the start point and turns the pumps on
-   from the start. The first reference edge comes 2 ns after the first
-   divided edge of the start point's tuning run. From the 51st reference
-   edge on, every edge is 2 ns later (the step), and the run goes on for
-   60 reference cycles after it.
+2. The loop run presets vctrl to the start point. The first reference
+   edge comes 2 ns after the first divided edge of the start point's
+   tuning run. pump_enable stays low, which holds the detector in reset and
+   both pumps off, until a quarter of a reference period before that
+   divided edge, as the sequencer releases the pumps aligned on standby
+   exit. From the 51st reference edge on, every edge is 2 ns later (the
+   step), and the run goes on for 60 reference cycles after it.
+
+The pumps must not be enabled from time zero. The divided clock is high
+through the divider reset, and the detector then starts in a stray down
+state that makes it count the divided clock a cycle early (Loop bench start
+with the detector in a stray down state).
 
 The lock figures are taken over the last 10 reference cycles of the run,
 when the step has settled. Phase errors are fb minus ref, rising edges at
@@ -117,7 +124,9 @@ holds the figure.
 The model's response comes from the per-cycle loop model
 (model/cycle_loop.py) with the parameters that the characterisation decks
 measure at the same corner in the bench's own run folder (the tuning,
-pump and detector parts of model/characterise.py). The model starts at
+pump and detector parts of model/characterise.py). The characterisation
+runs beside the transistor runs, because neither needs the other. The
+model starts at
 its own locked vctrl, found from its tuning table, with the bench's codes,
 settles for 40 cycles, and then has its reference delayed 2 ns. Its
 undisturbed error at the step's comparison stands for the comparison
@@ -129,7 +138,10 @@ Results
 
 The three corners were run together with ``signoff sim signoff/pll.toml
 loop --corner tt,ss_hot,ff_cold`` on the transistor schematics, with the
-loop model and its characterisation in the tree.
+loop model and its characterisation in the tree. These runs predate the
+self-correcting counter (loop_mosfets now reads 350), the aligned pump
+release of step 2 and icode 3 at N = 16. They were made with icode 2 and
+with the pumps enabled from time zero.
 
 .. list-table::
    :header-rows: 1
@@ -256,9 +268,10 @@ phase is the static offset of the loop less what is left of the step's
 slow tail. At ss_hot the start had not settled when the step came (phase
 error -293 ps and moving about 25 ps a cycle), so the comparison there
 includes the tail of the start transient (Start transient not settled
-before the step at ss_hot). ``make lock-plot``, run alone at tt afterwards,
-printed the same figures, ran through with no error in 28.0 minutes of
-CPU, and drew doc/lock_transient.png.
+before the step at ss_hot). The jump of its first phase error came from
+the detector's stray down state at that start. ``make lock-plot``, run
+alone at tt afterwards, printed the same figures, ran through with no
+error in 28.0 minutes of CPU, and drew doc/lock_transient.png.
 
 Start with no step
 ------------------
@@ -273,9 +286,9 @@ ngspice start-up file that signoff had written for a tt run of the loop
 bench. Its tuning search stopped at 0.6938 V, 8 ppm from 16 fref and 0.1 mV
 from the interpolated locked vctrl of that run. This run and the one with
 the pumps off below were made on the design as it was before the
-oscillator's input mirror went to l = 2 and the register defaults at
-N = 16 moved to alpha code 2 and icode 2, so with alpha code 1 (4/16) and
-icode 3 (8 uA). Neither was repeated on the present design.
+oscillator's input mirror went to l = 2, with alpha code 1 (4/16) and
+icode 3 (8 uA) at N = 16. This run enabled the pumps from time zero.
+Neither was repeated on the present design.
 
 .. list-table::
    :header-rows: 1
@@ -400,7 +413,9 @@ model took about 4.5 minutes a corner on top of the table.
      - 23.9
      - 27.8
 
-With the characterisation the bench takes about 29 to 32 minutes of CPU a
-corner, over the 28 minutes that keep CI near 30 minutes, and it is the
-longest bench of the run. The bench has minutes = 45. A whole run of
-.ci/run was not made with these lengths.
+With the characterisation the bench took about 29 to 32 minutes of CPU a
+corner in these runs, over the 28 minutes that keep CI near 30 minutes,
+and it is the longest bench of the run. The bench has minutes = 45. The
+characterisation now runs beside the transistor runs, which shortens the
+wall time but not the CPU time. A whole run of .ci/run was not made with
+these lengths.

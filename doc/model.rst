@@ -65,10 +65,12 @@ Kinc and Gm as the splines' slopes there. Kavg is f0/iin.
 Over each band's whole window Kinc/Kavg ranges as below (from the
 parameter sets of the corner runs in Figures at the corners, through
 zdomain.linearity_range, which the bench prints as
-band{b}_kinc_over_kavg_min and _max). Band 3 at ss_hot falls to 0.836 at
-the bottom of its window, under the 0.85 that the architecture allows.
-Every operating point that serves a ratio there still lies above 0.84, and
-the bandwidth rows hold with it.
+band{b}_kinc_over_kavg_min and _max). Band 3 falls under the 0.85 that the
+architecture allows at the bottom of its window at every corner, and band 0
+does at ff_cold. Of the operating points that serve a ratio, only those of
+band 3 at ss_hot lie under 0.85 (0.823 to 0.826 at N = 12, 14 and 16), and
+the bandwidth and phase margin rows hold with them (Kinc/Kavg under 0.85 in
+band 3 at ss_hot).
 
 .. list-table::
    :header-rows: 1
@@ -78,36 +80,42 @@ the bandwidth rows hold with it.
      - ss_hot
      - ff_cold
    * - 0
-     - 0.942 to 0.980
-     - 0.876 to 1.001
-     - 0.907 to 1.019
+     - 0.933 to 0.982
+     - 0.874 to 0.973
+     - 0.776 to 1.003
    * - 1
-     - 0.939 to 0.969
-     - 0.879 to 0.991
-     - 0.920 to 0.975
+     - 0.939 to 0.960
+     - 0.876 to 0.962
+     - 0.895 to 0.986
    * - 2
-     - 0.933 to 0.941
-     - 0.864 to 0.942
-     - 0.925 to 0.940
+     - 0.885 to 0.928
+     - 0.855 to 0.903
+     - 0.901 to 0.930
    * - 3
-     - 0.865 to 0.905
-     - 0.836 to 0.863
-     - 0.859 to 0.911
+     - 0.807 to 0.897
+     - 0.787 to 0.829
+     - 0.827 to 0.903
 
 A band serves a ratio at a corner when its measured range, from vctrl 0.5
 to 1.2 V, contains N fref. The bandwidth and phase margin rows are judged
 over every ratio and every band that serves it. The phase noise is taken in
 the band that the band search keeps at N = 16, the one whose frequency at
-the mid preset lies nearest 600 MHz.
+the mid preset lies nearest 600 MHz. At tt that is band 2 (481 MHz at the
+mid preset against 730 MHz in band 3), although band 3 also reaches
+600 MHz there and the block benches at N = 16 run in band 3 at tt.
 
 Characterisation
 ----------------
 
 model/characterise.py replaces the ``.include ../spice/...`` lines of each
-deck with the corner's header and netlist, runs it with one ngspice thread,
-and reads its ``name = number`` lines strictly. A missing, doubled or
-unparsed figure fails the bench. The loop bench can ask for the parts that
-the loop needs alone (tuning, pumps, Ci and the overlap).
+block bench deck with the corner's header and netlist and reads its
+``name = number`` lines strictly. A missing, doubled or unparsed figure
+fails the bench. The decks share nothing, so they run side by side, each
+as its own ngspice process with one thread, and a failure of any of them
+fails the bench. Each run's CPU time is taken from its own process, so runs
+made side by side are counted apart. The model bench runs every part. The
+loop bench asks only for the parts that the loop needs (tuning, both pumps
+and the detector).
 
 .. list-table::
    :header-rows: 1
@@ -122,13 +130,15 @@ the loop needs alone (tuning, pumps, Ci and the overlap).
      - vctrl_p{k}_v, f_band{b}_p{k}_mhz, iin_band{b}_p{k}_ma
      - bands (vctrl_v, iin_a, f_hz)
    * - proportional
-     - interim deck in the run folder: bias, transconductor with its real
-       itrack, oscillator input, pump held up and down at vctrl 0.85 V
-     - ratio_alpha{a}, mismatch_alpha{a}_pct
+     - benches/proportional_pump.sp: bias, transconductor with its real
+       itrack, the running oscillator in band 3 with its buffer, pulses
+       from pll_detector, every alpha code
+     - ratio_alpha{a}, mismatch_alpha{a}_pct (mid window)
      - proportional_ratio, proportional_mismatch
    * - integral
-     - interim deck in the run folder: bias, transconductor and integral
-       pump, equal 180 ps pulses from detector output stages
+     - benches/integral_pump.sp: static copy for the currents, Ci and
+       leakage, and a pulsed copy driven by pll_detector with equal ref and
+       fb for the net charge at vctrl 0.5 and 1.2 V
      - i_up_code{c}_ua, i_dn_code{c}_ua, net_charge_code{c}_low_fc,
        net_charge_code{c}_high_fc, leak_hold_na, ci_pf
      - integral_up_a, integral_down_a, integral_offset_c,
@@ -144,39 +154,59 @@ the loop needs alone (tuning, pumps, Ci and the overlap).
      - first_comparison_s, first_vctrl_step_v, restart_time_s,
        restart_error
 
-The interim pump decks are written by model/interim_decks.py and serve
-until benches/proportional_pump.sp and benches/integral_pump.sp print the
-same figures. Both take itrack and vctrl from the real transconductor, so
-the tracking mirror's ratio shows in ratio_alpha. The standby part runs
-only once benches/standby_exit.sp prints the restart curve and the first
-comparison, and relock_us stays unmeasured until then. The bench also
-leaves jitter_ps unmeasured where model/noise.py is missing, and lock_us and
-relock_us where model/rtl_loop.py is, and says so on its error output.
-lock_us and relock_us come from model/rtl_loop.py, which runs the logic in
-Icarus under cocotb around the per-cycle loop with the corner's parameter
-set, so the logic's own sequence sets both.
+The proportional deck takes itrack from the real transconductor, so the
+tracking mirror's ratio shows in ratio_alpha. The integral deck's equal
+pulses last one detector overlap, so their net charge also holds
+(Iup - Idn) times the overlap. That part is taken out, because the loop
+equations carry the DC mismatch on their own, and the rest is the switch
+charge Qoff.
+
+Every part of the bench is needed. A missing deck, figure or module, a
+failed noise estimate or a failed Icarus run fails the bench, and no figure
+is left unmeasured. jitter_ps comes from model/noise.py, and lock_us and
+relock_us from model/rtl_loop.py, which runs the logic in Icarus under
+cocotb around the per-cycle loop with the corner's parameter set, so the
+logic's own sequence sets both. The logic runs in Icarus beside the noise
+decks, because neither needs the other.
 
 The bench writes the parameter set to parameters.json in its run folder.
 ``make corner-cases`` runs the bench at tt, ss_hot and ff_cold and copies
 each set to tests/cases/corner_CORNER.json with generated_by set to
-"make corner-cases".
+"make corner-cases". The logic bench and the choice of register defaults
+use these sets. tests/cases/straight_line_tt.json, written by
+tests/cases/straight_line_tt.py, holds straight tuning lines between band
+ends from an earlier tuning bench run at tt. It serves only the unit tests
+of the per-cycle loop and of the expected band, whose figures are worked
+out by hand.
 
 Register defaults
 -----------------
 
 The register block holds an alpha code and an icode for each ratio, and
 model/registers.py reads their defaults from rtl/pll_pkg.sv (ALPHA_DEFAULT
-and ICODE_DEFAULT, indexed by ratio code). The defaults were chosen by
-registers.choose over the parameter sets that the corner runs in Figures at
-the corners wrote at tt, ss_hot and ff_cold, and the table gives its
-figures. Every pair considered keeps the bandwidth within 1 to 2.8 MHz and
-the phase margin at 55 degrees or more at every corner and serving band,
-and uses an alpha above 4/16 only where alpha Kinc/Kavg stays at most 0.30
-there. At N = 16,
-where the jitter is specified, alpha is the largest that leaves such a pair,
+and ICODE_DEFAULT, indexed by ratio code). registers.choose picks them over
+the parameter sets of tt, ss_hot and ff_cold. A pair is considered only if
+it meets these bounds:
+
+* The bandwidth lies within 1 to 2.8 MHz and the phase margin is 55 degrees
+  or more at every corner and in every band that serves the ratio.
+* An alpha above 4/16 keeps alpha Kinc/Kavg at most 0.30 at every corner in
+  the band that the search keeps.
+* The per-cycle loop (model/cycle_loop.py), started at the middle preset in
+  the band that the search keeps, brings the output within 0.1 % of N fref
+  within LOCK_CYCLES (64) of the logic's package at every corner.
+
+The last bound keeps the lock flag from rising on a loop that is still
+pulling in (Lock flag before the loop had settled at N = 10). At N = 16,
+where the jitter is specified, alpha is the largest that leaves a pair,
 because a wider loop suppresses more of the oscillator's noise. At the other
 ratios alpha stays at 4/16, because the reference spur grows with alpha.
 icode then places the integral zero nearest a quarter of the crossover.
+
+The table gives the figures that registers.choose returns over the corner
+sets that ``make corner-cases`` wrote (tests/cases/corner_CORNER.json), in
+pure Python with no simulation. The settle column is the worst corner's
+count of reference cycles in the per-cycle loop.
 
 .. list-table::
    :header-rows: 1
@@ -187,52 +217,65 @@ icode then places the integral zero nearest a quarter of the crossover.
      - Bandwidth over corners and bands (MHz)
      - Least phase margin (deg)
      - a/g^2, geometric mean
+     - Settle (cycles)
    * - 8
      - 1 (4/16)
-     - 2 (6 uA)
-     - 1.98 to 2.31
-     - 64.0
-     - 0.28
+     - 3 (8 uA)
+     - 2.16 to 2.36
+     - 58.2
+     - 0.37
+     - 47
    * - 10
      - 1 (4/16)
-     - 1 (4 uA)
-     - 1.86 to 2.13
-     - 69.5
-     - 0.21
+     - 2 (6 uA)
+     - 2.04 to 2.32
+     - 63.7
+     - 0.31
+     - 54
    * - 12
      - 1 (4/16)
      - 2 (6 uA)
-     - 1.89 to 2.23
-     - 65.2
-     - 0.29
+     - 1.91 to 2.24
+     - 64.8
+     - 0.30
+     - 64
    * - 14
      - 1 (4/16)
      - 2 (6 uA)
-     - 1.88 to 2.25
-     - 63.9
+     - 1.91 to 2.21
+     - 63.6
      - 0.29
+     - 54
    * - 16
      - 2 (5/16)
-     - 2 (6 uA)
-     - 2.24 to 2.67
-     - 68.4
-     - 0.19
+     - 3 (8 uA)
+     - 2.38 to 2.78
+     - 64.4
+     - 0.26
+     - 55
 
-At N = 16, 5/16 is allowed because alpha Kinc/Kavg is at most 0.294 there
-(ff_cold, band 2). A run of the same bench at tt with alpha code 1 and
-icode 2 at N = 16 gave 14.5 ps of jitter, and the default gives 12.8 ps
-(table below).
+The settling bound moves icode up at N = 8 and N = 10, where the zero
+alone would choose icode 2 (a/g^2 of 0.28) and icode 1 (0.21). Those take
+67 cycles at ss_hot and 89 cycles at tt. At N = 12 the default takes 64
+cycles at ss_hot, the bound itself.
+
+At N = 16, 5/16 is allowed because alpha Kinc/Kavg in the band that the
+search keeps is at most 0.290 (band 2 at ff_cold). Band 1 also serves
+N = 16 at ff_cold, but only under a band override, and gives 0.304 there.
+Its bandwidth (2.73 MHz) and phase margin (68.6 degrees) still meet the
+bounds. 6/16 would give up to 0.35 (band 2 at ff_cold). On the earlier
+parameter sets of the interim pump decks, bench model at tt gave 14.5 ps of
+jitter with alpha code 1 and icode 2 at N = 16, against 12.8 ps with alpha
+code 2.
 
 Figures at the corners
 ----------------------
 
-The figures below come from bench model, run as
-``signoff sim signoff/pll.toml model --corner CORNER`` at each corner, and are
-from the model with parameters measured on the schematic. These runs were
-made on a copy of the tree that also held the logic's package with the
-defaults above, model/rtl_loop.py and model/noise.py as they stood before
-being merged with the model. The parameter sets from the same command on
-the model alone were identical.
+The figures below come from bench model as ``make corner-cases`` ran it
+(``signoff sim signoff/pll.toml model --corner tt,ss_hot,ff_cold``), with
+the register defaults above. They are from the model, with parameters
+measured on the schematic by the block decks of the same run, which also
+wrote the corner sets in tests/cases.
 
 .. list-table::
    :header-rows: 1
@@ -243,63 +286,70 @@ the model alone were identical.
      - ff_cold
      - Specification
    * - bandwidth_min_mhz
-     - 1.97
-     - 1.86
-     - 2.01
+     - 2.00
+     - 1.91
+     - 2.10
      - at least 1
    * - bandwidth_max_mhz
-     - 2.47
-     - 2.24
-     - 2.67
+     - 2.57
+     - 2.38
+     - 2.78
      - at most 3 (2.8 as the design target)
    * - phase_margin_min_deg
-     - 67.5
-     - 67.6
-     - 63.9
+     - 63.8
+     - 64.9
+     - 58.2
      - at least 55
    * - jitter_ps, 10 kHz to 15 MHz at 600 MHz
-     - 12.8
-     - 19.7 (missed)
-     - 9.5
+     - 6.7 (band 2)
+     - 11.9 (band 3)
+     - 5.6 (band 2)
      - at most 15
    * - lock_us, worst over the five ratios
-     - 13.0
-     - 13.2
-     - 13.0
+     - 13.17
+     - 13.01
+     - 13.01
      - at most 40
    * - relock_us
-     - not measured
-     - not measured
-     - not measured
-     - at most 1
+     - 0.053
+     - 0.080
+     - 0.053
+     - at most 1 (0.5 as a stretch)
    * - proportional_ratio at alpha codes 0 to 3
-     - 0.189, 0.252, 0.314, 0.376
-     - 0.190, 0.252, 0.314, 0.376
-     - 0.189, 0.252, 0.314, 0.376
+     - 0.189, 0.254, 0.313, 0.370
+     - 0.199, 0.264, 0.332, 0.399
+     - 0.190, 0.247, 0.310, 0.367
      -
    * - Ci (pF), overlap (ps), hold leakage (nA)
      - 10.51, 183, 0.0001
      - 11.76, 233, -0.19
      - 9.32, 147, 0.0004
      -
+   * - first comparison (ps), vctrl step across it (mV)
+     - -403, -0.14
+     - -174, -3.96
+     - -494, -0.46
+     -
 
-The bench reads whatever the package holds. With alpha code 1 and icode 3
-at every ratio, the logic's starting values, the same command on the model
-alone gave a bandwidth of 2.14 to 2.34, 1.98 to 2.19 and 2.20 to 2.51 MHz
-and a least phase margin of 62.2, 63.4 and 59.3 degrees at tt, ss_hot and
-ff_cold, with lock_us of 13.0, 13.2 and 13.0.
+lock_us is 13.01 us at every ratio and corner except N = 16 at tt
+(13.17 us), where the lock flag came six reference cycles later.
 
 jitter_ps is an estimate from simulated sensitivities and device noise
 (.noise at the oscillator's bias points and its impulse sensitivity), not
-from a noisy run. It is taken in band 3 at tt and ss_hot and in band 2 at
-ff_cold. Its sources are given by the noise estimate's own document, and
-the plot of the tt run is doc/phase_noise.png once ``make noise-plot`` has
-been run on the merged tree. At ss_hot the load-gate noise of the
-oscillator dominates and the estimate misses the specification's 15 ps.
-relock_us needs the restart curve and the first comparison of the standby
-exit deck and stays unmeasured until that deck prints them.
+from a noisy run. It is taken at the register defaults for N = 16 in the
+band that the search keeps, at vctrl 1.090, 0.848 and 0.750 V. Its sources
+and method are given in the Phase noise and jitter document. Its bench
+(oscillator_noise) closes the loop with a fixed gain and runs in band 3
+wherever band 3 reaches 600 MHz, so its totals differ from these.
+``make noise-plot`` runs this bench at tt and copies its plot to
+doc/phase_noise.png. The plot in doc/ was drawn by the oscillator_noise
+bench at tt in band 3, and the runs above did not replace it.
 
-Every ratio and serving band at the register defaults:
+relock_us comes from the restart curve and the first comparison that the
+standby exit deck prints at the corner, through the logic's own standby
+exit in Icarus.
+
+Every ratio and serving band at the register defaults, from the same run:
 
 .. list-table::
    :header-rows: 1
@@ -316,246 +366,256 @@ Every ratio and serving band at the register defaults:
    * - tt
      - 8
      - 0
-     - 1.010
-     - 0.969
-     - 0.244
-     - 0.0150
-     - 2.12
-     - 69.7
+     - 1.004
+     - 0.948
+     - 0.240
+     - 0.0196
+     - 2.23
+     - 65.9
    * - tt
      - 8
      - 1
-     - 0.813
-     - 0.968
+     - 0.803
+     - 0.959
      - 0.244
-     - 0.0174
-     - 2.19
-     - 67.8
+     - 0.0232
+     - 2.34
+     - 63.8
    * - tt
      - 10
      - 1
-     - 1.033
-     - 0.964
-     - 0.242
-     - 0.0098
-     - 1.97
-     - 73.9
+     - 1.024
+     - 0.957
+     - 0.243
+     - 0.0147
+     - 2.11
+     - 69.9
    * - tt
      - 10
      - 2
-     - 0.642
-     - 0.937
-     - 0.236
-     - 0.0120
-     - 1.98
-     - 71.7
+     - 0.621
+     - 0.927
+     - 0.235
+     - 0.0176
+     - 2.14
+     - 67.0
    * - tt
      - 12
      - 2
-     - 0.806
-     - 0.940
-     - 0.237
+     - 0.786
+     - 0.924
+     - 0.235
      - 0.0170
-     - 2.13
-     - 67.5
+     - 2.12
+     - 67.4
    * - tt
      - 14
      - 2
-     - 0.958
-     - 0.936
-     - 0.236
-     - 0.0151
-     - 2.07
-     - 69.0
-   * - tt
-     - 14
-     - 3
-     - 0.569
-     - 0.904
-     - 0.228
-     - 0.0161
+     - 0.939
+     - 0.915
+     - 0.232
+     - 0.0150
      - 2.05
-     - 67.5
+     - 68.8
+   * - tt
+     - 14
+     - 3
+     - 0.528
+     - 0.895
+     - 0.227
+     - 0.0144
+     - 2.00
+     - 68.9
    * - tt
      - 16
      - 2
-     - 1.107
-     - 0.934
-     - 0.293
-     - 0.0133
-     - 2.45
-     - 73.0
+     - 1.090
+     - 0.905
+     - 0.284
+     - 0.0175
+     - 2.48
+     - 70.2
    * - tt
      - 16
      - 3
-     - 0.694
-     - 0.900
-     - 0.283
-     - 0.0172
-     - 2.47
-     - 70.3
+     - 0.659
+     - 0.887
+     - 0.278
+     - 0.0226
+     - 2.57
+     - 66.9
    * - ss_hot
      - 8
      - 1
-     - 1.019
-     - 0.979
-     - 0.247
-     - 0.0127
-     - 2.08
-     - 71.7
+     - 0.996
+     - 0.957
+     - 0.253
+     - 0.0169
+     - 2.24
+     - 68.9
    * - ss_hot
      - 8
      - 2
-     - 0.639
-     - 0.883
-     - 0.223
-     - 0.0149
-     - 1.98
-     - 68.0
+     - 0.603
+     - 0.872
+     - 0.230
+     - 0.0196
+     - 2.16
+     - 64.9
    * - ss_hot
      - 10
      - 2
-     - 0.837
-     - 0.912
-     - 0.230
-     - 0.0092
-     - 1.86
-     - 73.8
+     - 0.802
+     - 0.891
+     - 0.235
+     - 0.0140
+     - 2.04
+     - 69.9
    * - ss_hot
      - 12
      - 2
-     - 1.018
-     - 0.935
-     - 0.236
+     - 0.982
+     - 0.902
+     - 0.238
      - 0.0121
-     - 1.99
-     - 71.5
+     - 2.01
+     - 71.7
    * - ss_hot
      - 12
      - 3
-     - 0.629
-     - 0.842
-     - 0.212
-     - 0.0143
-     - 1.89
-     - 67.6
+     - 0.573
+     - 0.824
+     - 0.218
+     - 0.0137
+     - 1.91
+     - 68.7
    * - ss_hot
      - 14
      - 2
-     - 1.198
-     - 0.942
+     - 1.162
+     - 0.897
      - 0.237
      - 0.0100
-     - 1.94
+     - 1.93
      - 73.5
    * - ss_hot
      - 14
      - 3
-     - 0.771
-     - 0.849
-     - 0.214
-     - 0.0135
-     - 1.88
-     - 68.5
+     - 0.716
+     - 0.826
+     - 0.218
+     - 0.0137
+     - 1.91
+     - 68.8
    * - ss_hot
      - 16
      - 3
-     - 0.904
-     - 0.857
-     - 0.269
-     - 0.0123
-     - 2.24
-     - 73.0
+     - 0.848
+     - 0.823
+     - 0.273
+     - 0.0165
+     - 2.38
+     - 70.3
    * - ff_cold
      - 8
      - 0
-     - 0.690
-     - 0.960
-     - 0.242
-     - 0.0226
-     - 2.31
-     - 64.0
+     - 0.683
+     - 0.912
+     - 0.226
+     - 0.0286
+     - 2.36
+     - 58.2
    * - ff_cold
      - 10
      - 0
-     - 0.894
-     - 0.930
-     - 0.234
-     - 0.0132
-     - 2.01
-     - 70.5
+     - 0.886
+     - 0.937
+     - 0.232
+     - 0.0200
+     - 2.18
+     - 64.8
    * - ff_cold
      - 10
      - 1
-     - 0.711
-     - 0.964
-     - 0.243
-     - 0.0152
-     - 2.13
-     - 69.5
-   * - ff_cold
-     - 12
-     - 0
-     - 1.091
-     - 0.972
-     - 0.245
-     - 0.0177
-     - 2.21
-     - 67.7
-   * - ff_cold
-     - 12
-     - 1
-     - 0.878
-     - 0.947
-     - 0.239
-     - 0.0203
-     - 2.23
-     - 65.2
-   * - ff_cold
-     - 14
-     - 1
-     - 1.038
-     - 0.957
+     - 0.701
+     - 0.975
      - 0.241
-     - 0.0182
-     - 2.19
+     - 0.0230
+     - 2.32
+     - 63.7
+   * - ff_cold
+     - 12
+     - 0
+     - 1.086
+     - 0.938
+     - 0.232
+     - 0.0172
+     - 2.10
      - 67.0
    * - ff_cold
+     - 12
+     - 1
+     - 0.870
+     - 0.961
+     - 0.238
+     - 0.0208
+     - 2.24
+     - 64.8
+   * - ff_cold
+     - 14
+     - 1
+     - 1.030
+     - 0.925
+     - 0.229
+     - 0.0177
+     - 2.10
+     - 66.3
+   * - ff_cold
      - 14
      - 2
-     - 0.645
-     - 0.933
-     - 0.235
-     - 0.0217
-     - 2.25
-     - 63.9
+     - 0.627
+     - 0.929
+     - 0.230
+     - 0.0214
+     - 2.21
+     - 63.6
    * - ff_cold
      - 16
      - 1
-     - 1.197
-     - 0.921
-     - 0.289
-     - 0.0154
-     - 2.48
-     - 71.7
+     - 1.188
+     - 0.973
+     - 0.302
+     - 0.0219
+     - 2.73
+     - 68.6
    * - ff_cold
      - 16
      - 2
-     - 0.767
-     - 0.940
-     - 0.295
-     - 0.0216
-     - 2.67
-     - 68.4
+     - 0.750
+     - 0.927
+     - 0.287
+     - 0.0286
+     - 2.78
+     - 64.4
 
 Planted fault
 -------------
 
 tests/faults/tracking_mirror_half.patch draws the transconductor's
-tracking mirror at half its ratio (itrack = iosc/16). The table gives bench
-model on the patched tree at each corner
-(``signoff sim signoff/pll.toml model --corner CORNER``, with the defaults
-above, without the noise estimate and the logic).
+tracking mirror at half its ratio (itrack = iosc/16), so the proportional
+pump delivers half its current. Its entry in signoff/pll.toml names row
+phase_margin, not the bandwidth rows. The halved pulse current lowers the
+crossover, but the integral gain is unchanged, so the zero moves up to the
+crossover and the closed loop peaks. In the runs below the bandwidth
+stayed above 1 MHz at every corner, while the phase margin fell under
+55 degrees (Halved tracking mirror keeps the bandwidth above 1 MHz).
+
+The table gives bench model on the patched tree at each corner
+(``signoff sim signoff/pll.toml model --corner CORNER``, without the noise
+estimate and the logic). These runs were made on the earlier
+characterisation with the interim pump decks, and with the earlier defaults
+(alpha as now, icode 2 at N = 8, 12, 14 and 16 and icode 1 at N = 10).
+They were not repeated with the present decks and defaults.
 
 .. list-table::
    :header-rows: 1
@@ -564,7 +624,7 @@ above, without the noise estimate and the logic).
      - tt
      - ss_hot
      - ff_cold
-   * - ratio_alpha1 (0.252 without the fault)
+   * - ratio_alpha1 (0.252 without the fault on those decks)
      - 0.125
      - 0.126
      - 0.126
@@ -582,20 +642,14 @@ above, without the noise estimate and the logic).
      - 41.1
 
 With alpha code 1 and icode 3 at every ratio, the same patched parameter
-sets give a least phase margin of 39.0, 40.1 and 36.2 degrees.
-
-The halved pulse current lowers the crossover, but the integral gain is
-unchanged, so the zero moves up to the crossover and the closed loop peaks.
-The bandwidth stays above 1 MHz at every corner and the phase margin row
-is the one that fails, so the fault entry in signoff/pll.toml names
-phase_margin.
+sets gave a least phase margin of 39.0, 40.1 and 36.2 degrees.
 
 CPU time
 --------
 
 CPU seconds of each part of bench model with the stock ngspice, from the
-runs above. The noise estimate and the logic belong to their own modules and
-are listed for the budget.
+runs of Figures at the corners. Each deck's time is that of its own
+ngspice process.
 
 .. list-table::
    :header-rows: 1
@@ -605,34 +659,39 @@ are listed for the budget.
      - ss_hot
      - ff_cold
    * - tuning_curve
-     - 230
-     - 249
-     - 265
-   * - proportional and integral pumps (interim decks)
-     - 11
-     - 17
-     - 17
-   * - detector
-     - 46
-     - 41
-     - 52
-   * - noise estimate
-     - 189
+     - 235
+     - 234
+     - 248
+   * - proportional_pump
      - 167
-     - 762
-   * - logic in Icarus (cold lock)
-     - 15
-     - 15
-     - 13
-   * - whole bench
-     - 493
-     - 492
-     - 1113
+     - 157
+     - 190
+   * - integral_pump
+     - 143
+     - 129
+     - 167
+   * - detector
+     - 48
+     - 49
+     - 47
+   * - standby_exit
+     - 244
+     - 204
+     - 273
+   * - noise estimate
+     - 114
+     - 113
+     - 109
+   * - logic in Icarus and the Python model
+     - 21
+     - 19
+     - 18
+   * - whole bench (cpu_model_s)
+     - 971
+     - 906
+     - 1052
 
-The characterisation alone takes about 5 minutes a corner. The noise
-estimate at ff_cold takes the whole bench over the 12 minutes that the
-planted fault's three corners allow. The standby exit deck with the restart
-curve and the pulsed pump decks, tried at tt on copies of the tree before
-they were merged, took about 280 s and 190 s (the pump decks run alone
-through the characterisation's parts), so with every deck in place the
-bench needs about 16 minutes at tt.
+The characterisation decks take 774 to 924 s of CPU a corner and the whole
+bench 15 to 18 minutes. The decks run side by side, and the logic runs
+beside the noise decks, so the wall time is shorter than the CPU time. The
+wall time of these runs was not recorded.

@@ -11,9 +11,12 @@ a jitter figure. Every figure on this page is an estimate on the schematic.
 The estimate is made at 600 MHz, at the band and control voltage that the
 caller gives. The oscillator_noise bench (``signoff sim signoff/pll.toml
 oscillator_noise --corner X``, no row) finds them itself, band 3 unless
-600 MHz lies below its window, and closes the loop with its own loop gain
-until the model's z-domain loop gain takes its place. ``make noise-plot``
-runs it at tt and copies its plot to doc/phase_noise.png.
+600 MHz lies below its window, and closes the loop with its own fixed loop
+gain. Bench model runs the same estimate at the register defaults for
+N = 16, in the band that the search keeps, closes it with the model's
+z-domain loop and prints the jitter row (Loop model document).
+doc/phase_noise.png was drawn by the oscillator_noise bench at tt.
+``make noise-plot`` redraws it from bench model at tt.
 
 Sources
 -------
@@ -111,8 +114,8 @@ The spectra, with f the offset, are
 For a device, Γ is that of its source node less that of its drain node
 for an nfet, the reverse for a pfet, and zero at a supply.
 
-The loop shapes oscillator sources by |1/(1+L)|^2 and input sources by
-|N L/(1+L)|^2. The bench uses a sampled type-II loop with one cycle of
+The loop shapes oscillator sources by \|1/(1+L)\|^2 and input sources by
+\|N L/(1+L)\|^2. The bench uses a sampled type-II loop with one cycle of
 delay, L(z) = g z^-1/(1 - z^-1) (1 + (g/4)/(1 - z^-1)) with g = 0.25, which
 has its 3 dB bandwidth near 2.2 MHz. Jitter is the total integrated from
 10 kHz to 15 MHz. The plot stops at half the reference frequency.

@@ -45,3 +45,10 @@ ss_hot (alpha Kinc/Kavg = 0.32).
 Not fixed in the loop. The oscillator's noise must come down, and the
 defaults are kept at the widest pair that the bandwidth target and the
 alpha rule allow.
+
+The oscillator's input mirror and load-gate branch were changed afterwards
+(Noise of the input and load-gate mirrors). Bench model as ``make
+corner-cases`` ran it on that design (``signoff sim signoff/pll.toml model
+--corner tt,ss_hot,ff_cold``, model with schematic parameters, alpha 5/16
+and icode 3 at N = 16) gave 11.9 ps at ss_hot in band 3, and 6.7 ps at tt
+and 5.6 ps at ff_cold, both in band 2.
