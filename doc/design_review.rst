@@ -102,9 +102,14 @@ document and the phase noise in the Phase noise estimate.
      - Model bench evaluates every ratio and every band that serves it at
        every corner with the register defaults (rows bandwidth_low,
        bandwidth_high and phase_margin) and prints Kinc/Kavg per band.
-       Partly open: band 3 reads 0.79 to 0.90 and band 0 at ff_cold 0.78
-       at the bottom of its window (Kinc/Kavg under 0.85 in band 3 at
-       ss_hot); the bandwidth and margin rows hold.
+       The bound on alpha Kinc/Kavg is applied in the band that the search
+       keeps. Band 1 at ff_cold, which serves N = 16 only under a band
+       override, reads 0.304 at alpha 5/16, and the bandwidth and margin
+       rows hold the pair there too (Lock flag before the loop had
+       settled at N = 10). Partly open: band 3 reads 0.79 to 0.90 and
+       band 0 at ff_cold 0.78 at the bottom of its window (Kinc/Kavg under
+       0.85 in band 3 at ss_hot), although the bandwidth and margin rows
+       hold.
    * - DR9
      - Reference edges during standby accumulate into a false lost-lock.
      - major
