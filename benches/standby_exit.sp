@@ -153,10 +153,13 @@ compose curve_periods values 1 2 4 6 8 12 16 24
 * restarted oscillator is several percent off for its first 30 ns, and the running divider
 * raises it by some 0.4 % over the 90 ns after its release. A release inside the window made
 * the readings wander by a few MHz from run to run, and the secant steps with them.
+* Every run that has the oscillator on takes steps of 10 ps at most: with the trapezoidal rule
+* and the default step of 33 ps the period rang by up to 2.5 % from one cycle to the next, so
+* that eight periods read several MHz apart at one vctrl; 10 ps reads within 0.06 % of 5 ps.
 while runs lt search_runs
   alterparam vctrl_start=$&vctrl
   reset
-  tran 33p 85n
+  tran 10p 85n 0 10p
   let runs = runs + 1
   meas tran supply avg v(vdd) from=0 to=2n
   let half = supply / 2
@@ -226,7 +229,7 @@ alterparam pump_second=$&entry
 alterparam osc_second=$&entry
 alterparam reset_second=$&entry
 reset
-tran 30p $&stop
+tran 10p $&stop 0 10p
 let lock_error = 0
 foreach k 0 1 2
   let edge = fb_edge + $k * period
@@ -277,7 +280,7 @@ alterparam osc_first=$&osc_on
 alterparam reset_first=$&release
 alterparam pump_first=$&pumps_on
 reset
-tran 30p $&stop
+tran 10p $&stop 0 10p
 
 * restarted oscillator against its frequency over the cycles before the counter is released
 * The running divider raises the oscillator frequency by a few tenths of a percent within some

@@ -136,12 +136,10 @@ trace_pct and gain_pct beside agreement_pct.
 Results
 -------
 
-The three corners were run together with ``signoff sim signoff/pll.toml
-loop --corner tt,ss_hot,ff_cold`` on the transistor schematics, with the
-loop model and its characterisation in the tree. These runs predate the
-self-correcting counter (loop_mosfets now reads 350), the aligned pump
-release of step 2 and icode 3 at N = 16. They were made with icode 2 and
-with the pumps enabled from time zero.
+The figures below come from the whole sign-off run of .ci/run on a clean
+clone (``signoff run signoff/pll.toml``, bench loop at tt, ss_hot and
+ff_cold, transistor schematics), with the aligned pump release, the
+self-correcting counter and the register defaults of this release.
 
 .. list-table::
    :header-rows: 1
@@ -152,126 +150,120 @@ with the pumps enabled from time zero.
      - ff_cold
      - Limit
    * - residual_phase_ps
-     - 34.2
-     - 40.8
-     - 24.5
+     - 17.5
+     - 15.9
+     - 4.6
      - at most 200
    * - phase_wander_ps
-     - 7.5
-     - 13.1
-     - 5.9
+     - 5.0
+     - 11.3
+     - 4.9
      - at most 50
    * - frequency_offset_ppm
-     - +26.0
-     - +43.7
-     - +5.1
+     - -6.6
+     - +44.9
+     - +1.3
      - magnitude at most 500
    * - power_mw
-     - 12.16
-     - 11.22
-     - 17.23
+     - 12.19
+     - 11.25
+     - 17.27
      - at most 20 at tt
    * - agreement_pct
      - 6.0
-     - 13.1
-     - 6.9
+     - 11.7
+     - 3.9
      - at most 20
    * - trace_pct
-     - 3.2
-     - 13.1
-     - 3.2
+     - 2.6
+     - 6.0
+     - 2.9
      -
    * - gain_pct
      - 6.0
-     - 4.6
-     - 6.9
+     - 11.7
+     - 3.9
      -
    * - step_gain
      - 0.261
-     - 0.246
-     - 0.271
+     - 0.244
+     - 0.275
      -
    * - model_gain
      - 0.277
-     - 0.258
-     - 0.290
+     - 0.273
+     - 0.286
      -
    * - gray_delay_ns
-     - 12.88
-     - 12.70
-     - 13.02
+     - 12.91
+     - 12.74
+     - 13.04
      -
    * - pre_step_residual_ps
-     - 40.5
-     - 427.9
-     - 6.9
+     - 9.7
+     - 50.0
+     - 4.7
      -
    * - pre_step_wander_ps
-     - 64.4
-     - 292.2
-     - 6.2
+     - 10.2
+     - 64.9
+     - 5.4
      -
    * - initial_phase_ps
-     - -1839
-     - -1809
-     - -1884
-     -
-   * - peak_phase_ps
-     - -1839
-     - -2407
-     - -1884
+     - -1949
+     - -1913
+     - -1996
      -
    * - band
      - 3
      - 3
      - 2
      -
-   * - alpha_code, icode
-     - 2, 2
-     - 2, 2
-     - 2, 2
-     -
    * - vctrl_lock_v
      - 0.6612
-     - 0.8621
-     - 0.7499
+     - 0.8620
+     - 0.7500
      -
    * - model_vctrl_lock_v
      - 0.6588
      - 0.8483
-     - 0.7504
+     - 0.7503
      -
    * - pre_step_vctrl_v
-     - 0.6569
-     - 0.8464
-     - 0.7499
+     - 0.6565
+     - 0.8436
+     - 0.7501
      -
    * - vctrl_start_v
      - 0.6705
      - 0.8726
-     - 0.7577
+     - 0.7578
      -
    * - start_offset_ppm
-     - 9950
-     - 10030
-     - 9733
+     - 9931
+     - 10039
+     - 9784
      -
    * - loop_mosfets
-     - 335
-     - 335
-     - 335
+     - 350
+     - 350
+     - 350
+     -
+   * - alpha_code, icode
+     - 2, 3
+     - 2, 3
+     - 2, 3
      -
 
 Every lock row and the model agreement hold at the three corners, and the
 Gray count changes at least 12.7 ns from a reference edge. The residual
 phase is the static offset of the loop less what is left of the step's
-slow tail. At ss_hot the start had not settled when the step came (phase
-error -293 ps and moving about 25 ps a cycle), so the comparison there
-includes the tail of the start transient (Start transient not settled
-before the step at ss_hot). The jump of its first phase error came from
-the detector's stray down state at that start. ``make lock-plot``, run
-alone at tt afterwards, printed the same figures, ran through with no
-error in 28.0 minutes of CPU, and drew doc/lock_transient.png.
+slow tail. The start transient has settled at tt and ff_cold by the step
+(under 10 ps before it). At ss_hot it is 50 ps and still moving a few
+picoseconds a cycle, so the comparison there includes a small part of the
+start's tail, which shows in its larger gain_pct. doc/lock_transient.png
+is drawn by model/plot_lock.py from the tt run's loop_cycles.csv, as
+``make lock-plot`` draws it from its own run.
 
 Start with no step
 ------------------
@@ -384,10 +376,12 @@ from the settling measured in the runs at 10 ps (Loop bench too short at
 ss_hot).
 
 The CPU times of the runs in the results table, as the bench prints them
-for its own ngspice runs, are below. The three corners ran together beside
-other work on the shared machine. The whole command took 91.0 minutes of
-CPU and 33.4 minutes of wall time, so the characterisation decks and the
-model took about 4.5 minutes a corner on top of the table.
+for its own ngspice runs, are below. The characterisation decks of the
+model comparison run beside the tuning and loop runs, so they add CPU time
+but little wall time. In the sign-off run the three loop benches ran
+beside the other benches of CI on 8 cores, and the loop bench, about 30
+minutes of wall time a corner, was the longest. The bench has
+minutes = 45.
 
 .. list-table::
    :header-rows: 1
@@ -396,26 +390,19 @@ model took about 4.5 minutes a corner on top of the table.
      - Tuning runs
      - Tuning (min)
      - Loop, 110 cycles (min)
-     - Total (min)
+     - Characterisation (min)
    * - tt
      - 5
-     - 3.1
-     - 21.8
-     - 24.9
+     - 4.5
+     - 16.4
+     - 11.0
    * - ss_hot
      - 4
-     - 2.6
-     - 22.3
-     - 24.9
+     - 3.6
+     - 16.1
+     - 10.3
    * - ff_cold
      - 6
-     - 3.9
-     - 23.9
-     - 27.8
-
-With the characterisation the bench took about 29 to 32 minutes of CPU a
-corner in these runs, over the 28 minutes that keep CI near 30 minutes,
-and it is the longest bench of the run. The bench has minutes = 45. The
-characterisation now runs beside the transistor runs, which shortens the
-wall time but not the CPU time. A whole run of .ci/run was not made with
-these lengths.
+     - 5.1
+     - 17.0
+     - 12.0

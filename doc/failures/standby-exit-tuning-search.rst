@@ -35,3 +35,7 @@ more, which follows the bend and is still too wide for a few MHz of
 reading wander to turn, and allows eight runs. ``signoff sim
 signoff/pll.toml standby_exit --corner ff_cold`` then met 0.25 % with
 599.65 MHz at vctrl 0.744 V in band 2, in six runs with the band pick.
+
+A later failure, in the note on standby exit readings that rang with the
+trapezoidal rule at 33 ps, showed the period alternating by up to 2.5 %
+at the deck's old time step; the deck now steps at 10 ps at most.
