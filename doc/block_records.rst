@@ -575,9 +575,12 @@ is at its standby value, which stands for a long standby. The droop over
 50 us is the standby run's rate times 50 us.
 
 The figures below come from this deck as the characterisation of bench
-model ran it in ``make corner-cases`` (``signoff sim signoff/pll.toml model
---corner tt,ss_hot,ff_cold``, schematic), with the deck unchanged but for
-its includes.
+model ran it in the whole sign-off run of .ci/run on a clean clone of main
+at 20c7103 (``signoff run signoff/pll.toml``, bench model at tt, ss_hot and
+ff_cold, schematic), with the deck unchanged but for its includes. Every
+run with the oscillator on steps at 10 ps at most; the figures that an
+earlier record gave at the deck's old 33 and 30 ps steps rang with the
+trapezoidal rule (the note on standby exit readings that rang at 33 ps).
 
 .. list-table::
    :header-rows: 1
@@ -587,74 +590,75 @@ its includes.
      - ss_hot
      - ff_cold
    * - band, vctrl_lock_v
-     - 3, 0.658
-     - 3, 0.858
-     - 2, 0.742
+     - 3, 0.662
+     - 3, 0.868
+     - 2, 0.752
    * - tuned_frequency_mhz, f_lock_mhz
-     - 599.5, 601.0
-     - 600.3, 597.4
-     - 601.3, 602.4
+     - 599.4, 600.9
+     - 601.0, 598.5
+     - 599.8, 600.8
    * - lock_phase_ps (mean of the three lock-like comparisons)
-     - 170
-     - 555
-     - -196
+     - 177
+     - 405
+     - -32
    * - vctrl_entry_step_mv
-     - -0.96
-     - -0.04
-     - -1.48
+     - -0.92
+     - -0.01
+     - -1.14
    * - vctrl_droop_rate_uv_us, vctrl_droop_50us_mv
      - 0.1, 0.005
      - -16.2, -0.81
      - 0.1, 0.005
    * - vctrl_standby_change_mv (lock-like end to the exit's hold_n rise)
-     - -0.96
-     - -0.09
-     - -1.48
+     - -0.92
+     - -0.06
+     - -1.14
    * - restart_ns (osc_enable to the period after which all are within 1 %
        up to the release)
      - 28.7
-     - 52.6
-     - 103.6
+     - 50.6
+     - 20.5
    * - f_final_mhz (restarted oscillator before the release)
-     - 602.6
-     - 594.6
-     - 603.4
+     - 602.0
+     - 596.7
+     - 600.8
    * - restart_offset_pct (f_final against f_lock)
-     - 0.28
-     - -0.46
-     - 0.17
+     - 0.18
+     - -0.30
+     - -0.01
    * - release_delay_ps (reference edge k0 + 4 to div_reset at vdd/2)
-     - 259
+     - 260
      - 276
      - 249
    * - release_to_clock_ps (release to the next clk_out rise)
-     - 622
-     - 407
-     - 712
+     - 681
+     - 1584
+     - 823
    * - first_comparison_ps (fb minus ref at the detector inputs)
-     - -403
-     - -174
-     - -494
+     - -360
+     - 932
+     - -283
    * - up_width_ps, dn_width_ps at the first comparison
-     - 178, 601
-     - 221, 420
-     - 141, 643
+     - 178, 558
+     - 1131, 218
+     - 145, 435
    * - vctrl_gate_step_mv (hold_n and pump_enable rising)
-     - 2.84
-     - -6.73
-     - 2.85
+     - 2.79
+     - -6.85
+     - 2.69
    * - vctrl_step_mv (across the first comparison)
-     - -0.14
-     - -3.96
-     - -0.46
+     - -0.11
+     - -3.03
+     - -0.27
    * - second_comparison_ps
-     - -556
-     - 62
-     - -488
-   * - tuning runs, CPU time of the deck (s)
-     - 5, 244
-     - 3, 204
-     - 6, 273
+     - -529
+     - 780
+     - -291
+   * - tuning runs, CPU time of the deck (s, with the other benches of
+       the run beside it)
+     - 4, 400
+     - 3, 352
+     - 5, 437
 
 The first comparison depends on where the release falls in the oscillator
 cycle. A release that falls later in the cycle, so that the next clk_out
@@ -662,12 +666,13 @@ rise comes too soon for the prescaler, moves the first fb rise one
 oscillator period (1667 ps) later. Taking the shortest release_to_clock_ps
 that the prescaler accepts as 0.1 ns (an estimate, not swept), the runs
 above place the first comparison between about -0.9 and +0.7 ns at tt,
-between -0.5 and +1.2 ns at ss_hot and between -1.1 and +0.6 ns at
+between -0.6 and +1.1 ns at ss_hot and between -1.0 and +0.7 ns at
 ff_cold, within one oscillator period of the reference edge.
 
-At ss_hot vctrl moves by -4.0 mV across the first comparison, although the
-200 ps by which dn outlasts up there carries only about 0.13 mV at icode 3
-by calculation, and by -6.7 mV as hold_n and pump_enable rise. The cause was not traced.
+At ss_hot vctrl moves by -3.0 mV across the first comparison, which
+carries 913 ps more up than down there, and by -6.8 mV as hold_n and
+pump_enable rise; the sign of the first is against the net up charge.
+The cause was not traced.
 The model's relock takes the measured step as it is.
 
 The restart curve for the model is the relative frequency error of the

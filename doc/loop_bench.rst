@@ -137,9 +137,10 @@ Results
 -------
 
 The figures below come from the whole sign-off run of .ci/run on a clean
-clone (``signoff run signoff/pll.toml``, bench loop at tt, ss_hot and
-ff_cold, transistor schematics), with the aligned pump release, the
-self-correcting counter and the register defaults of this release.
+clone of main at 20c7103 (``signoff run signoff/pll.toml``, bench loop at
+tt, ss_hot and ff_cold, transistor schematics), with the aligned pump
+release, the self-correcting counter and the register defaults of this
+release. The run before it, at c030aec, printed the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -375,8 +376,8 @@ tuning runs of 130 ns and 72 loop cycles, then took 28.3 minutes of CPU
 from the settling measured in the runs at 10 ps (Loop bench too short at
 ss_hot).
 
-The CPU times of the runs in the results table, as the bench prints them
-for its own ngspice runs, are below. The characterisation decks of the
+The CPU times of the runs in the results table, as the bench printed them
+for its own ngspice runs in the run at 20c7103, are below. The characterisation decks of the
 model comparison run beside the tuning and loop runs, so they add CPU time
 but little wall time. In the sign-off run the three loop benches ran
 beside the other benches of CI on 8 cores, and the loop bench, about 30
@@ -393,16 +394,16 @@ minutes = 45.
      - Characterisation (min)
    * - tt
      - 5
-     - 4.5
-     - 16.4
-     - 11.0
+     - 3.5
+     - 15.5
+     - 8.7
    * - ss_hot
      - 4
-     - 3.6
-     - 16.1
-     - 10.3
+     - 2.9
+     - 15.3
+     - 8.2
    * - ff_cold
      - 6
-     - 5.1
-     - 17.0
-     - 12.0
+     - 4.2
+     - 16.0
+     - 9.1

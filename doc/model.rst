@@ -275,7 +275,12 @@ The figures below come from bench model as ``make corner-cases`` ran it
 (``signoff sim signoff/pll.toml model --corner tt,ss_hot,ff_cold``), with
 the register defaults above. They are from the model, with parameters
 measured on the schematic by the block decks of the same run, which also
-wrote the corner sets in tests/cases.
+wrote the corner sets in tests/cases. The whole sign-off run of .ci/run on
+a clean clone of main at 20c7103 printed the same figures for every row.
+Its standby exit deck stepped at 10 ps at most (the note on standby exit
+readings that rang at 33 ps), and the first comparison and vctrl step in
+the last row are from that run; ``make corner-cases`` gave -403, -0.14;
+-174, -3.96 and -494, -0.46 with the deck at its old steps.
 
 .. list-table::
    :header-rows: 1
@@ -326,9 +331,9 @@ wrote the corner sets in tests/cases.
      - 9.32, 147, 0.0004
      -
    * - first comparison (ps), vctrl step across it (mV)
-     - -403, -0.14
-     - -174, -3.96
-     - -494, -0.46
+     - -360, -0.11
+     - 932, -3.03
+     - -283, -0.27
      -
 
 lock_us is 13.01 us at every ratio and corner except N = 16 at tt
@@ -341,9 +346,9 @@ band that the search keeps, at vctrl 1.090, 0.848 and 0.750 V. Its sources
 and method are given in the Phase noise and jitter document. Its bench
 (oscillator_noise) closes the loop with a fixed gain and runs in band 3
 wherever band 3 reaches 600 MHz, so its totals differ from these.
-``make noise-plot`` runs this bench at tt and copies its plot to
-doc/phase_noise.png. The plot in doc/ was drawn by the oscillator_noise
-bench at tt in band 3, and the runs above did not replace it.
+``make noise-plot`` runs bench model at tt and copies its plot to
+doc/phase_noise.png; the plot in doc/ was drawn that way, at the register
+defaults for N = 16 in the band that the search keeps (band 2 at tt).
 
 relock_us comes from the restart curve and the first comparison that the
 standby exit deck prints at the corner, through the logic's own standby

@@ -15,8 +15,8 @@ oscillator_noise --corner X``, no row) finds them itself, band 3 unless
 gain. Bench model runs the same estimate at the register defaults for
 N = 16, in the band that the search keeps, closes it with the model's
 z-domain loop and prints the jitter row (Loop model document).
-doc/phase_noise.png was drawn by the oscillator_noise bench at tt.
-``make noise-plot`` redraws it from bench model at tt.
+doc/phase_noise.png was drawn by ``make noise-plot`` from bench model at
+tt, at the register defaults for N = 16 in the band that the search keeps.
 
 Sources
 -------
