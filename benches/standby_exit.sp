@@ -154,7 +154,7 @@ compose curve_periods values 1 2 4 6 8 12 16 24
 * raises it by some 0.4 % over the 90 ns after its release. A release inside the window made
 * the readings wander by a few MHz from run to run, and the secant steps with them.
 * Every run that has the oscillator on takes steps of 10 ps at most: with the trapezoidal rule
-* and the default step of 33 ps the period rang by up to 2.5 % from one cycle to the next, so
+* and the 33 ps step that these runs took before, the period rang by up to 2.5 % from cycle to cycle, so
 * that eight periods read several MHz apart at one vctrl; 10 ps reads within 0.06 % of 5 ps.
 while runs lt search_runs
   alterparam vctrl_start=$&vctrl
