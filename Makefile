@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: venv test lint pytest signoff lock-plot deck clean corner-cases noise-plot
+.PHONY: venv test lint pytest signoff layout layout-plot lock-plot deck clean corner-cases noise-plot
 
 venv: $(VENV)/.done
 
@@ -23,8 +23,25 @@ lint:
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv
+signoff: venv layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_GDS := build/layout/pll_oscillator.gds
+
+layout: $(LAYOUT_GDS)
+
+# The folder is emptied first, because the script's load would pick up an old
+# .mag. Magic exits 0 after a Tcl error in the script, so the GDS must also come
+# back newer than the script.
+$(LAYOUT_GDS): layout/pll_oscillator.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pll_oscillator.tcl < /dev/null
+	@test -s $@ && test $@ -nt $< || { echo "$@ was not written by $<"; rm -f $@; exit 1; }
+
+layout-plot: $(LAYOUT_GDS)
+	klayout -zz -r layout/plot_layout.py -rd gds=$(LAYOUT_GDS) -rd png=doc/layout_oscillator.png
 
 LOOP_TT := build/signoff/pll.sim.lock_plot/spec/lock_plot/tt
 
