@@ -202,7 +202,9 @@ alter rforce = 1k
 alter rclamp_p = 1
 alter rclamp_n = 1
 alter vpump_enable dc = $&vsupply
-option reltol=1e-5
+* the pump runs use the gear rule: with the drawn oscillator clamped, the trapezoidal rule
+* failed with "timestep too small" at one ss_hot mismatch sample
+option reltol=1e-5 method=gear
 foreach run 0 1 2 3
   let start = t0 - 50p + requested[$run]
   alter @vfb[pulse] = [ $&vsupply 0 $&start 100p 100p $&fb_high $&tref ]

@@ -205,8 +205,9 @@ icode then places the integral zero nearest a quarter of the crossover.
 
 The table gives the figures that registers.choose returns over the corner
 sets that ``make corner-cases`` wrote (tests/cases/corner_CORNER.json), in
-pure Python with no simulation. The settle column is the worst corner's
-count of reference cycles in the per-cycle loop.
+pure Python with no simulation. Those sets were characterised on the drawn
+oscillator's extraction. The settle column
+is the worst corner's count of reference cycles in the per-cycle loop.
 
 .. list-table::
    :header-rows: 1
@@ -221,55 +222,57 @@ count of reference cycles in the per-cycle loop.
    * - 8
      - 1 (4/16)
      - 3 (8 uA)
-     - 2.16 to 2.36
-     - 58.2
-     - 0.37
-     - 47
+     - 2.12 to 2.43
+     - 59.3
+     - 0.38
+     - 53
    * - 10
      - 1 (4/16)
      - 2 (6 uA)
-     - 2.04 to 2.32
-     - 63.7
-     - 0.31
-     - 54
+     - 1.96 to 2.26
+     - 64.3
+     - 0.30
+     - 46
    * - 12
      - 1 (4/16)
-     - 2 (6 uA)
-     - 1.91 to 2.24
-     - 64.8
-     - 0.30
-     - 64
+     - 3 (8 uA)
+     - 2.00 to 2.46
+     - 59.9
+     - 0.38
+     - 53
    * - 14
      - 1 (4/16)
      - 2 (6 uA)
-     - 1.91 to 2.21
+     - 1.83 to 2.22
      - 63.6
-     - 0.29
-     - 54
+     - 0.31
+     - 56
    * - 16
      - 2 (5/16)
      - 3 (8 uA)
-     - 2.38 to 2.78
-     - 64.4
-     - 0.26
-     - 55
+     - 2.24 to 2.70
+     - 65.1
+     - 0.27
+     - 57
 
-The settling bound moves icode up at N = 8 and N = 10, where the zero
-alone would choose icode 2 (a/g^2 of 0.28) and icode 1 (0.21). Those take
-67 cycles at ss_hot and 89 cycles at tt. At N = 12 the default takes 64
-cycles at ss_hot, the bound itself.
+The settling bound moves icode up at N = 8 and N = 12, where the zero alone
+would choose icode 2 (a/g^2 of 0.28), which takes 77 cycles at ss_hot, and
+at N = 14, where it would choose icode 1 (0.21), which takes 93 cycles at
+tt. The schematic's sets had chosen icode 2 at N = 12. The drawn oscillator
+is about 10 % slower for the same input current, which lowers the integral
+path's gain, so icode 2 no longer settled within 64 cycles at ss_hot there
+and the default at N = 12 became icode 3.
 
 At N = 16, 5/16 is allowed because alpha Kinc/Kavg in the band that the
-search keeps is at most 0.290 (band 2 at ff_cold). Band 1 also serves
-N = 16 at ff_cold, but only under a band override, and gives 0.304 there.
-Its bandwidth (2.73 MHz) and phase margin (68.6 degrees) still meet the
-bounds. 6/16 would give up to 0.35 (band 2 at ff_cold). On the earlier
-parameter sets of the interim pump decks, bench model at tt gave 14.5 ps of
-jitter with alpha code 1 and icode 2 at N = 16, against 12.8 ps with alpha
-code 2.
+search keeps is at most 0.287 (band 2 at ff_cold, the only band that serves
+N = 16 there). 6/16 would give up to 0.344 there.
 
 Figures at the corners
 ----------------------
+
+These figures are from the schematic, before the oscillator was drawn and
+before the default icode at N = 12 became 3. The README's Results table
+gives the rows with the drawn oscillator.
 
 The figures below come from bench model as ``make corner-cases`` ran it
 (``signoff sim signoff/pll.toml model --corner tt,ss_hot,ff_cold``), with

@@ -6,7 +6,16 @@ periodic noise analysis and its devices are silent in transient, so
 model/noise.py builds the open-loop phase noise of every source from .noise
 runs at frozen bias points and from sensitivities that transient runs
 measure, and the loop then shapes it. The noiseless transient runs give sensitivities only, never
-a jitter figure. Every figure on this page is an estimate on the schematic.
+a jitter figure. Every figure on this page is an estimate on the schematic,
+made before the oscillator was drawn.
+
+The estimate probes the oscillator's devices by their schematic names. When
+the oscillator is the extracted layout, model/noise.py first writes a copy
+of the netlist (cells_named.spice in the run folder) in which the drawn
+units of each schematic MOSFET, found by model, gate, drain and source,
+bulk and length, are merged into one device under the schematic's name, with
+the widths, finger counts and junction areas summed. The shorted dummies
+of the input mirror are dropped and the extracted capacitances are kept.
 
 The estimate is made at 600 MHz, at the band and control voltage that the
 caller gives. The oscillator_noise bench (``signoff sim signoff/pll.toml

@@ -1,5 +1,4 @@
-# pll_oscillator drawn from the kit's device generators, wiring by hand.
-# run from build/layout: magic -dnull -noconsole -rcfile <kit magicrc> pll_oscillator.tcl
+# run from build/layout by make layout (magic -dnull -noconsole -rcfile <kit magicrc>)
 
 snap internal
 drc off

@@ -385,6 +385,112 @@ def subcircuit(netlist_text, name):
     raise NoiseError(f"no complete subcircuit {name} in the netlist")
 
 
+SCHEMATIC = Path(__file__).resolve().parents[1] / "spice" / "pll_oscillator.spice"
+NAMED_DEVICES = ("xmn0", "xmp0", "xmp1", "xmp2", "xmn1", "xmn2", LOAD_DEVICE)
+SUMMED = ("w", "nf", "ad", "as", "pd", "ps")
+
+
+def _parameters(line):
+    return {word.split("=", 1)[0].lower(): word.split("=", 1)[1] for word in line.split() if "=" in word}
+
+
+def _match_key(device):
+    model = re.sub(r"_\dp\d+$", "", device.model)
+    if device.polarity:
+        drain, gate, source, bulk = device.nodes[:4]
+        return model, gate, frozenset((drain, source)), bulk
+    if model.startswith("sky130_fd_pr__res"):
+        return model, frozenset(device.nodes[:2])
+    return None
+
+
+def named_after_schematic(netlist_text, schematic_text):
+    """The netlist with a drawn pll_oscillator's parallel units merged under the schematic's names.
+
+    The noise decks probe devices by their schematic names, which an extracted
+    netlist lacks. Units of one MOSFET (same model, gate, drain and source,
+    bulk and length) become one device with the widths, finger counts and
+    junction areas summed, shorted dummies are dropped, and a resistor takes
+    the line of the one schematic resistor across the same nodes.
+    Capacitors and everything else are kept as they are.
+    """
+    _, drawn, drawn_lines = subcircuit(netlist_text, "pll_oscillator")
+    if all(name in {device.name for device in drawn} for name in NAMED_DEVICES):
+        return netlist_text
+    _, schematic, schematic_lines = subcircuit(schematic_text, "pll_oscillator")
+    settings_of = {line.split()[0].lower(): _parameters(line) for line in schematic_lines[1:-1]}
+    names, reference = {}, {}
+    for device in schematic:
+        key = _match_key(device)
+        if key is not None:
+            if key in names:
+                raise NoiseError(f"{device.name} and {names[key]} of the schematic cannot be told apart")
+            names[key] = device.name
+            reference[device.name] = device
+
+    groups, kept = {}, [drawn_lines[0]]
+    for line in drawn_lines[1:-1]:
+        words = line.split()
+        if not words[0].lower().startswith("x"):
+            kept.append(line)
+            continue
+        nodes = [word.lower() for word in words[1:] if "=" not in word]
+        device = Device(words[0].lower(), nodes[:-1], nodes[-1])
+        if device.polarity and len(set(device.nodes[:4])) == 1:
+            continue
+        key = _match_key(device)
+        if key not in names:
+            kept.append(line)
+            continue
+        groups.setdefault(key, []).append((device, _parameters(line)))
+
+    for key, units in groups.items():
+        name = names[key]
+        device, first = units[0]
+        if not device.polarity:
+            # the kit's fixed-width resistors wrap the schematic's model, so the schematic's line serves
+            if len(units) > 1:
+                raise NoiseError(f"{len(units)} drawn resistors match {name}")
+            schematic_settings = dict(settings_of[name], l=first.get("l", settings_of[name].get("l")))
+            settings = " ".join(f"{item}={value}" for item, value in schematic_settings.items())
+            kept.append(f"{name} {' '.join(reference[name].nodes)} {reference[name].model} {settings}")
+            continue
+        lengths = {float(parameters["l"]) for _, parameters in units}
+        if len(lengths) > 1:
+            raise NoiseError(f"the units of {name} differ in length")
+
+        # drain and source as the schematic has them, so that currents keep their sign
+        drain = reference[name].nodes[0]
+        totals = dict.fromkeys(SUMMED, 0.0)
+        for unit, parameters in units:
+            swapped = unit.nodes[0] != drain
+            for item in SUMMED:
+                source_item = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}.get(item, item) if swapped else item
+                totals[item] += float(parameters.get(source_item, 1 if item == "nf" else 0))
+        settings = " ".join(f"{item}={totals[item]:.6g}" for item in SUMMED)
+        nodes = reference[name].nodes[:4]
+        kept.append(f"{name} {' '.join(nodes)} {device.model} l={lengths.pop():g} {settings}")
+
+    present = {names[key] for key in groups}
+    missing = [name for name in NAMED_DEVICES if name not in present]
+    if missing:
+        raise NoiseError(f"the drawn oscillator has no units of {', '.join(missing)}")
+    kept.append(drawn_lines[-1])
+
+    out, inside = [], False
+    for line in logical_lines(netlist_text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == "pll_oscillator":
+            inside = True
+            out.extend(kept)
+        elif inside and head == ".ends":
+            inside = False
+        elif not inside:
+            out.append(line)
+    return "\n".join(out) + "\n"
+
+
 def stepped_oscillator(lines, device, factor, name):
     """The oscillator's text under a new name, with one device's width scaled."""
     out, found = [], False
@@ -869,6 +975,11 @@ def characterise(header, netlist, folder, vdd, band, vctrl_v):
             raise NoiseError(f"{item} is missing")
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    text = netlist.read_text()
+    named = named_after_schematic(text, SCHEMATIC.read_text())
+    if named != text:
+        netlist = folder / "cells_named.spice"
+        netlist.write_text(named)
     run = Run(header, netlist, folder, vdd)
     _, devices, oscillator_text = subcircuit(netlist.read_text(), "pll_oscillator")
     models = {device.name: device.model for device in devices}

@@ -15,7 +15,8 @@ XMP2 outn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=24 ad=13.92 as=15
 XMA outp outn sp vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 $ low ron when on, sets the swing with its turn-on vgs
 XMB outn outp sn vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 $ low ron when on, sets the swing with its turn-on vgs
 
-* fixed capacitor, split so that each source node carries one bottom plate
+* fixed capacitor, split so that each source node carries one bottom plate.
+* the MIM model has no bottom-plate capacitance, which the extracted layout gives
 XCF1 sp sn sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ band 3, 705 MHz at 0.93 mA at ss, 1.71 V, -40 C
 XCF2 sn sp sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ band 3, 705 MHz at 0.93 mA at ss, 1.71 V, -40 C
 

@@ -354,3 +354,55 @@ def test_setup_problem_needs_the_sparse_solver_and_hsa():
     assert "sparse" in noise.setup_problem(good.replace("SPARSE 1.3", "KLU"))
     assert "hsa" in noise.setup_problem("Note: No compatibility mode selected!\nUsing SPARSE 1.3 as Direct Linear Solver\n")
     assert "hsa" in noise.setup_problem("Note: Compatibility modes selected: a\nUsing SPARSE 1.3 as Direct Linear Solver\n")
+
+
+# drawn oscillator names
+
+SCHEMATIC_CASE = """
+.subckt pll_oscillator iin band1 band0 enable outp outn vdd vss
+XMN0 iin iin vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2
+XMN1 sp iin vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 nf=6
+XMN2 sn iin vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 nf=6
+XMP0 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
+XMP1 outp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4
+XMP2 outn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4
+XR0A b0a vdd vss sky130_fd_pr__res_high_po w=0.35 l=12
+.ends
+"""
+
+DRAWN_CASE = """
+.subckt pll_oscillator iin band1 band0 enable outp outn vdd vss
+X0 vss iin iin vss sky130_fd_pr__nfet_01v8 ad=2.9 pd=20.58 as=1.45 ps=10.29 w=10 l=2
+X1 iin iin vss vss sky130_fd_pr__nfet_01v8 ad=1.45 pd=10.29 as=2.9 ps=20.58 w=10 l=2
+X2 vss vss vss vss sky130_fd_pr__nfet_01v8 ad=2.9 pd=20.58 as=2.9 ps=20.58 w=10 l=2
+X3 sp iin vss vss sky130_fd_pr__nfet_01v8 w=60 l=2
+X4 sn iin vss vss sky130_fd_pr__nfet_01v8 w=60 l=2
+X5 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
+X6 vdd pbias outp vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15
+X7 outn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15
+X8 vdd b0a vss sky130_fd_pr__res_high_po_0p35 l=12
+C0 outp vss 3f
+.ends
+"""
+
+
+def test_drawn_units_merge_under_the_schematic_names():
+    named = noise.named_after_schematic(".include other.spice\n" + DRAWN_CASE, SCHEMATIC_CASE)
+    lines = {line.split()[0]: line for line in named.splitlines()}
+    assert lines["xmn0"].split()[1:5] == ["iin", "iin", "vss", "vss"]
+    assert "w=20 " in lines["xmn0"] and "nf=2 " in lines["xmn0"]
+    assert "ad=2.9 " in lines["xmn0"] and "as=5.8 " in lines["xmn0"]
+    assert lines["xmp1"].split()[1:4] == ["outp", "pbias", "vdd"]
+    assert lines["xr0a"].split()[1:5] == ["b0a", "vdd", "vss", "sky130_fd_pr__res_high_po"]
+    assert "C0" in lines and ".include" in lines
+    assert "X2" not in named
+
+
+def test_schematic_netlist_passes_unchanged():
+    assert noise.named_after_schematic(SCHEMATIC_CASE, SCHEMATIC_CASE) == SCHEMATIC_CASE
+
+
+def test_drawn_oscillator_lacking_a_needed_device_is_refused():
+    drawn = "\n".join(line for line in DRAWN_CASE.splitlines() if not line.startswith("X7"))
+    with pytest.raises(NoiseError, match="xmp2"):
+        noise.named_after_schematic(drawn, SCHEMATIC_CASE)

@@ -34,7 +34,9 @@ map and loop equations are described in `doc/architecture.rst`.
 
 ## Results
 
-Every figure below is from one run: the sign-off run `signoff run
+The table below predates the drawn oscillator: every bench now simulates
+its extraction, and `doc/oscillator_layout.rst` compares the two. Every
+figure below is from one run: the sign-off run `signoff run
 signoff/pll.toml` that `.ci/run` made on a clean clone of main at 20c7103
 (its `build/signoff/pll/spec/table.md`), which ended SIGNOFF OPEN with 25 of
 28 rows met and the three flow rows pending, and whose fault stage caught
@@ -77,9 +79,9 @@ logic rows come from the RTL in Icarus around the model.
 | worst hold slack, logic flow | at least 0 ns | | | | | not built: pending |
 | routing and DRC violations, logic flow | at most 0 | | | | | not built: pending |
 
-No row of the specification is missed. The three flow rows, the layout,
-its extraction, the datasheet and the planted bank-switch fault are not
-built yet and stand in `signoff/pending`, which CI prints. The loop bench
+No row of the specification is missed. The three flow rows and the
+datasheet are not built yet and stand in `signoff/pending`, which CI
+prints. The loop bench
 runs the whole transistor deck (350 MOSFETs) for 110 reference cycles: a
 start 1 % off in frequency and 2 ns late, then a 2 ns step once settled.
 Its lock transient at tt is `doc/lock_transient.png`, and the phase noise
@@ -93,8 +95,10 @@ width failed the static phase error (508 ps at ss_hot sample 7).
 
 ## Tools
 
-The project needs ngspice 45, the SKY130 PDK under `$PDK_ROOT`, Icarus
-Verilog, Verilator, GNU make, Python 3 with venv (numpy, scipy, control,
+The project needs ngspice 45, the SKY130 PDK under `$PDK_ROOT`, Magic
+(which draws the oscillator and, with Netgen, extracts and matches it for
+the sign-off), KLayout for the layout plot, Icarus Verilog, Verilator, GNU
+make, Python 3 with venv (numpy, scipy, control,
 matplotlib, pytest and cocotb come from PyPI into `.venv`), and `signoff`,
 the sign-off command installed on the design machine. `signoff` judges
 every row of the specification. Only a run whose last line is SIGNOFF PASS
@@ -105,7 +109,10 @@ pending list.
 
 ```
 make lock-plot      # closed loop at tt on transistors, writes doc/lock_transient.png
-make test           # the test command: Verilator lint of rtl/, pytest, then signoff run on signoff/pll.toml
+make test           # the test command: Verilator lint of rtl/, pytest, the layout, then signoff run on
+                    # signoff/oscillator.toml and signoff/pll.toml
+make layout         # Magic draws pll_oscillator from layout/pll_oscillator.tcl into build/layout/
+make layout-plot    # writes doc/layout_oscillator.png from that GDS with KLayout
 make noise-plot     # model bench at tt, writes doc/phase_noise.png
 make corner-cases   # model bench at tt, ss_hot and ff_cold, writes tests/cases/corner_*.json
 make deck BENCH=standby_exit CORNER=ff_cold   # one block bench that carries no row
@@ -131,6 +138,8 @@ of CPU a corner); the loop bench's breakdown is in `doc/loop_bench.rst`. No long
 - `doc/model.rst`: the loop model, its characterisation decks and how each
   model row is made.
 - `doc/noise.rst`: the noise sources, the ISF and the jitter estimate.
+- `doc/oscillator_layout.rst`: the drawn oscillator, its floorplan and its
+  extracted frequency against the schematic.
 - `doc/loop_bench.rst`: the closed-loop bench on transistors, its results
   and CPU time.
 - `doc/block_records.rst`: the block benches' figures at the corners and
