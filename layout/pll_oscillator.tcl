@@ -346,8 +346,8 @@ foreach {name layer x y} {
     outp metal3 -3.4 99.7
     outn metal3 3.4 99.7
     enable metal3 34.0 99.2
-    vdd metal1 0 96.55
-    vss metal1 0 -6.25
+    vdd metal1 0 96.68
+    vss metal1 0 -6.12
     band0 metal2 -11.8 108.5
     band1 metal2 -11.8 116.5
 } {
