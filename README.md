@@ -34,64 +34,76 @@ map and loop equations are described in `doc/architecture.rst`.
 
 ## Results
 
-The table below predates the drawn oscillator: every bench now simulates
-its extraction, and `doc/oscillator_layout.rst` compares the two. Every
-figure below is from one run: the sign-off run `signoff run
-signoff/pll.toml` that `.ci/run` made on a clean clone of main at 20c7103
+Every figure below is from one run: the sign-off run `signoff run
+signoff/pll.toml` that `.ci/run` made on a clean clone of main at f38d467
 (its `build/signoff/pll/spec/table.md`), which ended SIGNOFF OPEN with 25 of
-28 rows met and the three flow rows pending, and whose fault stage caught
-all three planted faults. The corners are tt, ss_hot (ss, 1.71 V, 125 C,
-high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C); the crossing
-rows add ss_hot at -40 C and ff_cold at 125 C. "Schematic" means
-transistors with junction areas and estimated wire loads, no layout yet;
-"model" means the sampled loop model with its parameters characterised from
-the schematic at that corner by the model bench's own ngspice decks; the
-logic rows come from the RTL in Icarus around the model.
+28 rows met and the three flow rows pending. The corners are tt, ss_hot (ss,
+1.71 V, 125 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C);
+the crossing rows add ss_hot at -40 C and ff_cold at 125 C. "Drawn" means
+transistors with the oscillator simulated from the extraction of its layout
+(Magic, capacitance only) and every other block from its schematic with
+junction areas; signoff's table calls all of these "met on the schematic",
+and its notes list the blocks that have no layout. "Model" means the
+sampled loop model with its parameters characterised in that way at that
+corner by the model bench's own ngspice decks; the logic rows come from the
+RTL in Icarus around the model. The same run's `signoff run
+signoff/oscillator.toml` gave SIGNOFF PASS: no DRC error, an LVS match, and
+the oscillator alone reaching 709.49 MHz at the top of band 3 at ss_hot (at
+least 600 MHz).
 
 | Row | Limit | Worst | Where | Bench of the run | Made by | Status |
 |---|---|---|---|---|---|---|
-| lowest frequency, band 0 | at most 300 MHz | 250.67 MHz | ff_cold | tuning | schematic | met |
-| highest frequency, band 3 | at least 600 MHz | 797.12 MHz | ss_hot | tuning | schematic | met |
-| least overlap of adjacent bands | at least 5 % | 26.85 % | ff_cold | tuning | schematic | met |
-| highest frequency, band 3, slow at -40 C | at least 600 MHz | 705.43 MHz | ss_hot at -40 C | tuning | schematic | met |
-| lowest frequency, band 0, fast at 125 C, both supplies | at most 300 MHz | 230.67 MHz | ff_cold at 125 C, 1.89 V | tuning | schematic | met |
-| least band overlap at both crossings | at least 5 % | 12.65 % | ss_hot at -40 C | tuning | schematic | met |
-| reference spur at 600 MHz, ten mismatch samples | at most -35 dBc | -48.43 dBc | ss_hot sample 6 | pump | schematic | met |
-| static phase error before trim, ten mismatch samples | at most 200 ps | 35.9 ps | ss_hot sample 7 | pump | schematic | met |
-| duty cycle at 600 MHz, ten mismatch samples | 45 to 55 % | 48.12 % (48.12 to 51.17) | ss_hot sample 7 | duty | schematic | met |
-| least closed-loop bandwidth, every ratio and band | at least 1 MHz | 1.912 MHz | ss_hot | model | model | met |
-| greatest closed-loop bandwidth, every ratio and band | at most 3 MHz | 2.779 MHz | ff_cold | model | model | met |
-| least phase margin, every ratio and band | at least 55 deg | 58.25 deg | ff_cold | model | model | met |
-| jitter 10 kHz to 15 MHz at 600 MHz, an estimate from .noise and the ISF | at most 15 ps | 11.86 ps | ss_hot | model | model | met |
-| cold lock with band search, worst of five ratios | at most 40 us | 13.17 us | tt | model (RTL in Icarus around the model) | model | met |
+| lowest frequency, band 0 | at most 300 MHz | 229.28 MHz | ff_cold | tuning | drawn | met |
+| highest frequency, band 3 | at least 600 MHz | 709.49 MHz | ss_hot | tuning | drawn | met |
+| least overlap of adjacent bands | at least 5 % | 29.74 % | ss_hot | tuning | drawn | met |
+| highest frequency, band 3, slow at -40 C | at least 600 MHz | 624.57 MHz | ss_hot at -40 C | tuning | drawn | met |
+| lowest frequency, band 0, fast at 125 C, both supplies | at most 300 MHz | 214.95 MHz | ff_cold at 125 C, 1.89 V | tuning | drawn | met |
+| least band overlap at both crossings | at least 5 % | 15.18 % | ss_hot at -40 C | tuning | drawn | met |
+| reference spur at 600 MHz, ten mismatch samples | at most -35 dBc | -43.98 dBc | ss_hot sample 6 | pump | drawn | met |
+| static phase error before trim, ten mismatch samples | at most 200 ps | 33.14 ps | ss_hot sample 7 | pump | drawn | met |
+| duty cycle at 600 MHz, ten mismatch samples | 45 to 55 % | 51.59 % (48.97 to 51.59) | ff_cold sample 8 | duty | drawn | met |
+| least closed-loop bandwidth, every ratio and band | at least 1 MHz | 1.829 MHz | ss_hot | model | model | met |
+| greatest closed-loop bandwidth, every ratio and band | at most 3 MHz | 2.696 MHz | ff_cold | model | model | met |
+| least phase margin, every ratio and band | at least 55 deg | 59.34 deg | ff_cold | model | model | met |
+| jitter 10 kHz to 15 MHz at 600 MHz, an estimate from .noise and the ISF | at most 15 ps | 11.88 ps | ss_hot | model | model | met |
+| cold lock with band search, worst of five ratios | at most 40 us | 13.23 us | tt | model (RTL in Icarus around the model) | model | met |
 | relock to 1 % after 50 us of standby | at most 1 us | 0.08 us | ss_hot | model | model | met, and the 0.5 us stretch |
-| phase wander, last 10 cycles, tt | at most 50 ps | 5.04 ps | tt | loop | schematic | met |
-| frequency error, last 10 cycles, tt | at most 500 ppm | 6.55 ppm | tt | loop | schematic | met |
-| phase wander, last 10 cycles, every corner | at most 50 ps | 11.34 ps | ss_hot | loop | schematic | met |
-| frequency error, last 10 cycles, every corner | at most 500 ppm | 44.93 ppm | ss_hot | loop | schematic | met |
-| residual mean phase error after the step from 1 % off | at most 200 ps | 17.54 ps | tt | loop | schematic | met |
-| supply power in lock at 600 MHz, tt | at most 20 mW | 12.19 mW | tt | loop | schematic | met |
-| model against transistors on a phase step | at most 20 % | 11.71 % | ss_hot | loop | model and schematic | met |
+| phase wander, last 10 cycles, tt | at most 50 ps | 4.27 ps | tt | loop | drawn | met |
+| frequency error, last 10 cycles, tt | at most 500 ppm | 10.78 ppm | tt | loop | drawn | met |
+| phase wander, last 10 cycles, every corner | at most 50 ps | 14.47 ps | ss_hot | loop | drawn | met |
+| frequency error, last 10 cycles, every corner | at most 500 ppm | 55.06 ppm | ss_hot | loop | drawn | met |
+| residual mean phase error after the step from 1 % off | at most 200 ps | 14.47 ps | ss_hot | loop | drawn | met |
+| supply power in lock at 600 MHz, tt | at most 20 mW | 13.94 mW | tt | loop | drawn | met |
+| model against transistors on a phase step | at most 20 % | 11.96 % | ss_hot | loop | model and drawn | met |
 | failed cases of the logic bench | at most 0 | 0 | tt | logic | RTL around the model | met |
 | cases of the logic bench | at least 8 | 21 | tt | logic | RTL around the model | met |
 | outputs unknown after reset | at most 0 | 0 | tt | logic | RTL in Icarus | met |
+| oscillator alone, band 3 at the top of the window | at least 600 MHz | 709.49 MHz | ss_hot | oscillator (signoff/oscillator.toml) | drawn | met |
 | worst setup slack, logic flow | at least 0 ns | | | | | not built: pending |
 | worst hold slack, logic flow | at least 0 ns | | | | | not built: pending |
 | routing and DRC violations, logic flow | at most 0 | | | | | not built: pending |
 
 No row of the specification is missed. The three flow rows and the
 datasheet are not built yet and stand in `signoff/pending`, which CI
-prints. The loop bench
-runs the whole transistor deck (350 MOSFETs) for 110 reference cycles: a
-start 1 % off in frequency and 2 ns late, then a 2 ns step once settled.
-Its lock transient at tt is `doc/lock_transient.png`, and the phase noise
-by source at tt, from the model bench, is `doc/phase_noise.png`.
+prints. The tightest range row is band 3 at ss and -40 C, 4 % above its
+limit with the drawn oscillator (18 % on the schematic). Against the
+schematic run at 20c7103, the drawn oscillator raised the power at tt from
+12.19 to 13.94 mW and left the loop rows within a few ps; the default
+icode at N = 12 moved from 2 to 3 (Loop model document, Register defaults).
+The loop bench runs the whole transistor deck (581 MOSFETs, the drawn
+oscillator's fingers counted one by one) for 110 reference cycles: a start 1 % off in frequency
+and 2 ns late, then a 2 ns step once settled. Its lock transient at tt,
+`doc/lock_transient.png`, and the phase noise by source at tt,
+`doc/phase_noise.png`, were drawn before the oscillator was drawn and were
+not redrawn. `doc/layout_oscillator.png` shows the drawn oscillator.
 
-The same run's fault stage applied each planted fault to a copy: the band
+The same run's fault stages applied each planted fault to a copy: the band
 choice reversed in the logic failed the logic bench (18 failed cases), the
-tracking mirror at half its ratio failed the phase margin (34.8 deg at
-ff_cold), and the integral pump's up source at a quarter of its finger
-width failed the static phase error (508 ps at ss_hot sample 7).
+tracking mirror at half its ratio failed the phase margin (36.5 deg at
+ff_cold), the integral pump's up source at a quarter of its finger width
+failed the static phase error (524 ps at ss_hot sample 7), and the metal3
+strip that shorts the band 0 switch in the layout failed LVS of
+signoff/oscillator.toml.
 
 ## Tools
 
@@ -124,12 +136,13 @@ installs the apt packages it uses, runs `make test` and prints
 `signoff/pending`.
 
 CI time was aimed at 30 minutes on 8 cores and misses it: the whole
-`.ci/run` of the Results took 48 min of wall time (256 min of CPU), of
-which the sign-off's spec stage took 1937 s and its fault stage 895 s. The
-long parts are the loop bench (19 to 20 min of ngspice CPU a corner for
-its tuning and loop runs, the three corners side by side) and the model
-bench's characterisation decks (the standby exit deck alone 352 to 437 s
-of CPU a corner); the loop bench's breakdown is in `doc/loop_bench.rst`. No longer sweep is run outside CI yet.
+`.ci/run` of the Results took 60 min of wall time (336 min of CPU), of
+which the sign-off of signoff/pll.toml took 2281 s in its spec stage and
+1237 s in its fault stage, and that of signoff/oscillator.toml under a
+minute. The long parts are the loop bench (its tuning and loop runs, the
+three corners side by side) and the model bench's characterisation decks;
+the loop bench's breakdown on the schematic is in `doc/loop_bench.rst`. No
+longer sweep is run outside CI yet.
 
 ## Documents
 
