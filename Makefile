@@ -5,6 +5,7 @@ CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: venv test lint pytest signoff layout layout-plot lock-plot deck clean corner-cases noise-plot
+.PHONY: flow flow-plot
 
 venv: $(VENV)/.done
 
@@ -70,6 +71,18 @@ corner-cases: venv
 noise-plot: venv
 	rm -f $(MODEL_RUNS)/tt/phase_noise.png
 	signoff sim signoff/pll.toml model --corner tt; cp $(MODEL_RUNS)/tt/phase_noise.png doc/phase_noise.png
+
+flow:
+	flow/run_flow.sh
+
+FLOW_REPORTS := build/flow/reports/sky130hd/pll_control/base
+
+# the flow's own picture of the routed block, shrunk to keep the PNG small
+flow-plot: venv
+	test -s $(FLOW_REPORTS)/final_routing.webp.png || $(MAKE) flow
+	$(PYTHON) -c "import sys; from PIL import Image; \
+		Image.open(sys.argv[1]).convert('RGB').resize((800, 800)).quantize(64).save(sys.argv[2], optimize=True)" \
+		$(FLOW_REPORTS)/final_routing.webp.png doc/flow_routed.png
 
 # a block bench with no row, e.g. make deck BENCH=detector CORNER=ss_hot
 BENCH ?= detector

@@ -1,5 +1,6 @@
 """cocotb coupling of pll_control with the per-cycle loop model."""
 
+import os
 from dataclasses import dataclass, field
 
 import cocotb
@@ -10,6 +11,10 @@ from .cycle_loop import Codes, CycleLoop, ratio_of
 from .synchroniser import Synchroniser
 
 PERIOD_PS = 26666
+
+# A routed netlist's flip-flops switch one unit delay after the clock edge, so
+# its outputs are read that much later than the RTL's.
+OUTPUT_SETTLE_PS = int(os.environ.get("PLL_OUTPUT_SETTLE_PS", "0"))
 
 # register map, as in rtl/pll_pkg.sv
 ADDRESS_RATIO = 0x0
@@ -59,6 +64,14 @@ def expected_band(parameters, ratio_code, window_count=64):
     return distances.index(min(distances))
 
 
+async def settled(edge):
+    """Wait for a clock edge and then until the outputs it moves have settled."""
+    await edge
+    if OUTPUT_SETTLE_PS:
+        await Timer(OUTPUT_SETTLE_PS, unit="ps")
+    await ReadOnly()
+
+
 class ClosedLoop:
     def __init__(self, dut, parameters, seed=1, **model_options):
         self.dut = dut
@@ -104,11 +117,9 @@ class ClosedLoop:
         clock = self.dut.ref_clk
         previous = None
         while True:
-            await RisingEdge(clock)
-            await ReadOnly()
+            await settled(RisingEdge(clock))
             rising = Codes(**self._read(CODE_PORTS))
-            await FallingEdge(clock)
-            await ReadOnly()
+            await settled(FallingEdge(clock))
             falling = Codes(**self._read(CODE_PORTS))
             status = self._read(STATUS_PORTS)
 
@@ -158,7 +169,7 @@ class ClosedLoop:
         start = len(self.records)
         for _ in range(limit):
             await FallingEdge(self.dut.ref_clk)
-            await Timer(2, unit="ps")
+            await Timer(OUTPUT_SETTLE_PS + 2, unit="ps")
             if len(self.records) > start and condition(self.records[-1]):
                 return self.records[-1].index
         return None

@@ -1,6 +1,7 @@
 """pll_control in Icarus under cocotb, closed around the per-cycle loop model."""
 
 import json
+import os
 import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
@@ -11,6 +12,10 @@ COCOTB_TESTS = ROOT / "tests" / "cocotb"
 TOP = "pll_control"
 SEED = 11
 RATIO_CODES = (0, 1, 2, 3, 4)
+
+# the kit's functional cell models, flip-flops switching 1 ns after their edge
+CELL_DEFINES = {"FUNCTIONAL": 1, "UNIT_DELAY": "#1"}
+GATE_ENV = {"PLL_OUTPUT_SETTLE_PS": "2000"}
 
 
 class RtlError(RuntimeError):
@@ -25,18 +30,37 @@ def sources():
     return [package] + others
 
 
-def build(folder):
+def cell_models():
+    if not os.environ.get("PDK_ROOT"):
+        raise RtlError("PDK_ROOT is not set, so the kit's cell models can't be found")
+    folder = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    models = [folder / "primitives.v", folder / "sky130_fd_sc_hd.v"]
+    missing = [str(path) for path in models if not path.is_file()]
+    if missing:
+        raise RtlError(f"cell models missing: {', '.join(missing)}")
+    return models
+
+
+def build(folder, netlist=None):
+    """Build the RTL, or with netlist a gate-level Verilog netlist on the kit's cell models."""
     from cocotb_tools.runner import get_runner
 
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    if netlist is None:
+        files, defines = sources(), {}
+    else:
+        netlist = Path(netlist).resolve()
+        if not netlist.is_file():
+            raise RtlError(f"no netlist at {netlist}")
+        files, defines = cell_models() + [netlist], CELL_DEFINES
     runner = get_runner("icarus")
     try:
-        runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=folder / "sim_build",
-                     build_args=["-g2012"], timescale=("1ps", "1ps"), always=True,
-                     log_file=folder / "build.log")
+        runner.build(sources=files, hdl_toplevel=TOP, build_dir=folder / "sim_build",
+                     build_args=["-g2012"], defines=defines, timescale=("1ps", "1ps"),
+                     always=True, log_file=folder / "build.log")
     except (SystemExit, Exception) as error:
-        raise RtlError(f"the RTL did not build: {error}") from None
+        raise RtlError(f"{netlist or 'the RTL'} did not build: {error}") from None
     return runner
 
 

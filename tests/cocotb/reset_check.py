@@ -3,10 +3,10 @@ import os
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.types import LogicArray
 
-from model.logic_harness import PERIOD_PS
+from model.logic_harness import PERIOD_PS, settled
 from model.logic_measure import unknown_bits
 
 INPUTS = ("ref_clk", "rst_n", "reg_write", "reg_address", "reg_write_data", "gray")
@@ -47,11 +47,9 @@ async def unknown_outputs_after_reset(dut):
 
     dut.rst_n.value = 1
     for _ in range(CHECKED_CYCLES):
-        await RisingEdge(dut.ref_clk)
-        await ReadOnly()
+        await settled(RisingEdge(dut.ref_clk))
         count += unknown_bits(sample(dut))
-        await FallingEdge(dut.ref_clk)
-        await ReadOnly()
+        await settled(FallingEdge(dut.ref_clk))
         count += unknown_bits(sample(dut))
         await Timer(1, unit="ps")
 
