@@ -125,6 +125,8 @@ make test           # the test command: Verilator lint of rtl/, pytest, the layo
                     # signoff/oscillator.toml and signoff/pll.toml
 make layout         # Magic draws pll_oscillator from layout/pll_oscillator.tcl into build/layout/
 make layout-plot    # writes doc/layout_oscillator.png from that GDS with KLayout
+make flow           # rtl/ through the stock OpenROAD flow into build/flow/, then derated timing
+make flow-plot      # writes doc/flow_routed.png from the flow's own picture of the routed block
 make noise-plot     # model bench at tt, writes doc/phase_noise.png
 make corner-cases   # model bench at tt, ss_hot and ff_cold, writes tests/cases/corner_*.json
 make deck BENCH=standby_exit CORNER=ff_cold   # one block bench that carries no row
