@@ -97,8 +97,10 @@ slack reported covers setup, hold, recovery, removal and the two bounds.
 Results
 -------
 
-Run ``signoff sim signoff/pll.toml flow`` on 2 cores (NUM_CORES = 2), from
-build/signoff/pll.sim.flow/spec. The flow took 3.7 minutes of wall time.
+Run ``signoff sim signoff/pll.toml flow`` at commit 30cf618 on 2 cores
+(NUM_CORES = 2), in build/signoff/pll.sim.flow/spec. The flow took 3.1
+minutes of wall time and the whole bench 3.5. An earlier run of the same
+design gave the same figures in 3.7 minutes.
 
 .. list-table::
    :header-rows: 1
