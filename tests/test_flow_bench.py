@@ -1,6 +1,7 @@
 import pytest
 
 from benches.flow_bench import STAGE, ReportError, flow_figures
+from model.rtl_loop import RtlError, build, cell_models
 
 ROUTE_LOG = """[INFO DRT-0199]   Number of violations = 280.
     Completing 100% with 0 violations.
@@ -85,3 +86,14 @@ def test_missing_or_garbled_reports_fail(tmp_path, damage):
         (results / "6_final.v").write_text("module pll_control ();\nendmodule\n")
     with pytest.raises(ReportError):
         flow_figures(tmp_path)
+
+
+def test_gate_level_build_needs_its_files(tmp_path, monkeypatch):
+    with pytest.raises(RtlError):
+        build(tmp_path, netlist=tmp_path / "6_final.v")
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(RtlError):
+        cell_models()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(RtlError):
+        cell_models()
