@@ -277,11 +277,10 @@ bench's options ``--start-offset 0 --start-delay 0 --settle-cycles 30
 --step-cycles 11``, outside signoff, with the header, cell netlist and
 ngspice start-up file that signoff had written for a tt run of the loop
 bench. Its tuning search stopped at 0.6938 V, 8 ppm from 16 fref and 0.1 mV
-from the interpolated locked vctrl of that run. This run and the one with
-the pumps off below were made on the design as it was before the
-oscillator's input mirror went to l = 2, with alpha code 1 (4/16) and
-icode 3 (8 uA) at N = 16. This run enabled the pumps from time zero.
-Neither was repeated on the present design.
+from the interpolated locked vctrl of that run. The run was made on the
+design as it was before the oscillator's input mirror went to l = 2, with
+alpha code 1 (4/16) and icode 3 (8 uA) at N = 16, and enabled the pumps
+from time zero. It was not repeated on the present design.
 
 .. list-table::
    :header-rows: 1
@@ -328,41 +327,57 @@ at 0.717 V.
 Loop with the pumps off
 -----------------------
 
-A run with the loop open shows that the lock rows fail when the loop does
-not work. A copy of the tree was patched so that the loop run holds
-pump_enable at 0 V (the tuning runs already hold it low), and was run once
-outside CI with ``signoff sim signoff/pll.toml loop --corner tt`` on the
-transistor schematics. Its tuning runs chose the same start point as the
-bench did on that design at tt (0.7022 V, 0.91 % above 16 fref). The oscillator then runs free from the start point.
+A run with the loop open shows that the lock figures leave their rows when
+the loop does not work. tests/faults/pumps_held_low.patch holds pump_enable
+at 0 V through the loop run (the tuning runs already hold it low). It is
+not a fault of signoff/pll.toml, so CI never applies it. The patch was
+applied to a copy of the tree at fd2ffa0, with pll_oscillator drawn and
+extracted, and run once with ``signoff sim signoff/pll.toml loop --corner
+tt``. Its tuning runs chose the same band and start point as the
+clean-clone CI run at f38d467 did at tt (band 3, 0.7973 V, 0.99 % above
+16 fref), and the oscillator then runs free from the start point.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Pumps off, tt
-     - Row
+     - Row and limit
    * - residual_phase_ps
-     - 7670
-     - lock_residual fails
+     - 4414
+     - lock_residual, at most 200
    * - phase_wander_ps
-     - 2562
-     - lock_phase and lock_typical_phase fail
+     - 3834
+     - lock_phase and lock_typical_phase, at most 50
    * - frequency_offset_ppm
-     - +10793
-     - lock_frequency and lock_typical_frequency fail
+     - +16251
+     - lock_frequency and lock_typical_frequency, magnitude at most 500
    * - power_mw
-     - 10.63
-     - power holds
+     - 14.14
+     - power, at most 20
    * - gray_delay_ns
-     - 4.93
+     - 6.56
      -
 
-No proportional gain fits its step response (the fit gives -0.13), so
-the model comparison would fail as well. The divided clock gains about
-262 ps on the reference a cycle early in the run and 285 ps at its end, so
-the free-running oscillator still drifts upward after its start. Over the last
-10 cycles it runs 1.08 % above 16 fref, against 0.91 % in the start
-point's tuning run. The run took 19.4 minutes of CPU.
+No proportional gain fits its step response (the fit gives -0.19), so the
+bench exits non-zero at the model comparison after it has printed the
+figures above. signoff sim then reports every row of the bench as not
+measured, instead of judging the figures against their limits, and exits
+non-zero. Every lock figure is many times its limit, and the power would
+hold.
+
+The divided clock gains 195 ps on the reference in the first cycle and 416
+to 432 ps a cycle from the sixth on, so the phase error passes through
+half a reference period twice in the run, and the residual is smaller
+than the largest error (13.1 ns). Over the last 10 cycles the oscillator
+runs 1.63 % above 16 fref, against 0.99 % in the start point's tuning run,
+so the free-running oscillator settles about 0.6 % above the frequency
+that the tuning runs read from 45 to 100 ns. The tuning and loop runs took
+2.5 and 13.9 minutes of CPU, and the whole bench 19.0 minutes of wall time
+with the characterisation beside it.
+
+The same test on the schematic oscillator, before its input mirror went to
+l = 2 and with alpha code 1 at N = 16, gave 7670 ps and +10793 ppm.
 
 CPU time
 --------
