@@ -9,9 +9,15 @@ the design. The last column names the test, bench or run that covers it,
 and says plainly where coverage is partial or a figure misses its budget.
 
 Benches named here are those of signoff/pll.toml. "Every corner" means tt,
-ss_hot and ff_cold. Block bench figures are in the Block bench records, the
-closed loop in the Closed-loop bench document, the model in the Loop model
-document and the phase noise in the Phase noise estimate.
+ss_hot and ff_cold. Figures credited to the clean-clone CI run at f38d467
+come from the whole sign-off run of .ci/run on a clean clone of main at
+f38d467, with pll_oscillator drawn and extracted into every bench. That run
+also ran the detector, integral pump, proportional pump and standby exit
+decks at every corner, inside the characterisation of bench model. A figure
+of a bench that CI does not run names its own run, and where that run was on
+the schematic the row says so. Block bench figures are in the Block bench
+records, the closed loop in the Closed-loop bench document, the model in
+the Loop model document and the phase noise in the Phase noise estimate.
 
 .. list-table::
    :header-rows: 1
@@ -31,16 +37,19 @@ document and the phase noise in the Phase noise estimate.
      - Logic bench cases reach_n8_tt, reach_n8_ff_cold and reach_n16_ss_hot
        lock with no flag, and unreachable_target_flags (bands scaled to
        0.6) flags a calibration failure. The planted fault
-       band_choice_reversed fails row logic_bench.
+       band_choice_reversed fails row logic_bench. In the clean-clone CI
+       run at f38d467 every case passed and the fault gave 18 failures.
    * - DR2
      - In lock the Gray count changes inside the synchronisers' aperture,
        so increments read 0 or 2 and a good lock reports slips.
      - major
      - The Gray count advances on the falling edge of fb, at least 10 ns
        from the reference edge in lock.
-     - Divider bench: the Gray count changes at least 10.7 ns from the
-       reference edge. Loop bench prints gray_delay_ns on transistors at
-       every corner. Logic case synchroniser_near_edge holds fb within
+     - Divider bench, run on the schematic (Block bench records): the Gray
+       count changes at least 10.7 ns from the reference edge. The divider
+       bench holds no oscillator. Loop bench prints gray_delay_ns on
+       transistors at every corner, 12.92, 12.75 and 13.05 ns at tt,
+       ss_hot and ff_cold in the clean-clone CI run at f38d467. Logic case synchroniser_near_edge holds fb within
        0.2 ns of ref for 10,000 cycles through a synchroniser model that
        returns old or new at random, with no lost-lock, and then a removed
        fb edge sets lost-lock.
@@ -51,19 +60,26 @@ document and the phase noise in the Phase noise estimate.
      - Transistor-level resettable flip-flops, overlap 100 to 300 ps at
        every corner.
      - Detector bench: overlap 183, 233 and 147 ps at tt, ss_hot and
-       ff_cold, and 234 and 183 ps at the two crossings. Pump bench prints
+       ff_cold, the same in the clean-clone CI run at f38d467, and 234 and
+       183 ps at the two crossings from the schematic run (Block bench
+       records). The detector bench holds no oscillator. Pump bench prints
        the overlap (tr_ps) beside spur_dbc and static_phase_error_ps with
        ten samples at every corner, as rows reference_spur and
-       static_phase_error. The planted fault integral_up_source_finger_width
-       fails static_phase_error.
+       static_phase_error. In the clean-clone CI run at f38d467 tr_ps lay
+       within 177 to 193, 221 to 247 and 142 to 153 ps at tt, ss_hot and
+       ff_cold, and the worst samples gave -44.0 dBc and 33.1 ps, both at
+       ss_hot. The planted fault integral_up_source_finger_width fails
+       static_phase_error there (175 to 524 ps).
    * - DR4
      - A kit buffer on ref has a slope-dependent delay, so the ref-to-fb
        skew reaches 0.25 to 0.44 ns at ss_hot.
      - major
      - Identical slope-insensitive receivers on ref and fb.
      - Detector bench, edges from 0.1 to 2 ns: skew at most 15 ps at every
-       corner for edges up to 1 ns, and 39.8 ps at the slow, cold
-       crossing. The pump bench uses a 0.5 ns reference edge.
+       corner for edges up to 1 ns (8.2, 13.2 and 15.0 ps, the same in the
+       clean-clone CI run at f38d467), and 39.8 ps at the slow, cold
+       crossing from the schematic run (Block bench records). The pump
+       bench uses a 0.5 ns reference edge.
    * - DR5
      - The fixed current mirrored up from a small bias branch keeps its
        relative noise, about 35 ps of jitter alone.
@@ -90,10 +106,15 @@ document and the phase noise in the Phase noise estimate.
        corner.
      - major
      - At most 350 MOSFETs, a short run, minutes = 45.
-     - Loop bench prints loop_mosfets (350 with the self-correcting
-       counter). A 100 ns slice was timed before the first full run. The
-       loop run of 110 reference cycles takes about 15 minutes of CPU at
-       tt, and the wall time of CI is recorded in the README.
+     - Loop bench prints loop_mosfets, 350 on the schematics with the
+       self-correcting counter. With the drawn oscillator it reads 581 in
+       the clean-clone CI run at f38d467, because the extraction lists
+       every finger and dummy of pll_oscillator as a device (248 against
+       17 in its schematic). A 100 ns slice was timed before the first
+       full run. In that CI run the loop run of 110 reference cycles took
+       17.2, 17.9 and 17.4 minutes of CPU at tt, ss_hot and ff_cold, and
+       the wall time of CI is recorded in the README. Partly open: the
+       count is over 350, although the bench finishes within minutes = 45.
    * - DR8
      - The plan's bandwidth left out the half-period delay. The sampled
        loop gives 2.2 MHz at alpha = 4/16.
@@ -103,12 +124,15 @@ document and the phase noise in the Phase noise estimate.
        every corner with the register defaults (rows bandwidth_low,
        bandwidth_high and phase_margin) and prints Kinc/Kavg per band.
        The bound on alpha Kinc/Kavg is applied in the band that the search
-       keeps. Band 1 at ff_cold, which serves N = 16 only under a band
-       override, reads 0.304 at alpha 5/16, and the bandwidth and margin
-       rows hold the pair there too (Lock flag before the loop had
-       settled at N = 10). Partly open: band 3 reads 0.79 to 0.90 and
-       band 0 at ff_cold 0.78 at the bottom of its window (Kinc/Kavg under
-       0.85 in band 3 at ss_hot), although the bandwidth and margin rows
+       keeps. At N = 16 and alpha 5/16 it reads 0.273, 0.248 and 0.287 at
+       tt, ss_hot and ff_cold (band 2 at ff_cold) in the clean-clone CI
+       run at f38d467, where the bandwidth lay within 1.83 to 2.70 MHz and
+       the least phase margin was 59.3 degrees. Band 1 at ff_cold, which
+       serves N = 16 only under a band override, reads at most 0.954 over
+       its window there, 0.298 at alpha 5/16. Partly open: over the whole
+       window Kinc/Kavg falls to 0.80 in band 3 at tt, 0.76 in band 3 at
+       ss_hot, 0.83 in band 3 at ff_cold and 0.84 in band 2 at ss_hot,
+       under the 0.85 of the fix, although the bandwidth and margin rows
        hold.
    * - DR9
      - Reference edges during standby accumulate into a false lost-lock.
@@ -116,7 +140,8 @@ document and the phase noise in the Phase noise estimate.
      - The lock accumulator is held clear from standby entry until the
        first divided edge after release.
      - Logic case standby_relock: lock, 50 us of standby and exit with no
-       lost-lock, no search, and within 1 % in under 1 us.
+       lost-lock, no search, and within 1 % in under 1 us (0.053 us in the
+       clean-clone CI run at f38d467).
    * - DR10
      - A short bias wait and a slow preset make band 0's first count low.
      - minor
@@ -124,22 +149,30 @@ document and the phase noise in the Phase noise estimate.
      - Bias bench from power-up with the transconductor and integral pump
        as loads, at every corner and both crossings: preset source at
        most 1.76 kohm, vctrl within 0.052 mV of the middle preset at cycle
-       56, the first count of band search.
+       56, the first count of band search. These figures are from the
+       schematic run (Block bench records), and the bias bench holds no
+       oscillator.
    * - DR11
      - At vctrl = 1.2 V and 1.71 V the hold gate's NMOS is off, so a small
        gate pushes the integral pump out of compliance.
      - minor
      - The gate stays under 5 kohm over the window at ss_hot.
-     - Integral pump bench: gate at most 0.94 kohm at ss_hot and 2.23 kohm
-       at the slow, cold crossing, and the pump current across the window
-       at every corner.
+     - Integral pump bench: gate at most 0.69, 0.94 and 0.45 kohm at tt,
+       ss_hot and ff_cold in the clean-clone CI run at f38d467, and
+       2.23 kohm at the slow, cold crossing from the schematic run (Block
+       bench records). The bench holds no oscillator. It prints the pump
+       current across the window at every corner, at least 8.18, 7.48 and
+       9.12 uA at icode 3 in that CI run.
    * - DR12
      - The spur budget's fixed charge limit already failed at tt.
      - minor
      - The spur is budgeted as alpha f (offset + mismatch overlap + skew).
      - Pump bench prints the terms (pump_offset_ps, eps_p, tr_ps, tskew_ps,
        spur_terms) beside spur_dbc for each of its ten samples at every
-       corner.
+       corner. Partly open: in the clean-clone CI run at f38d467
+       spur_terms reached 0.0113 in magnitude (ss_hot sample 5) and passed
+       the review's 0.01 at two ss_hot samples, although their spurs of
+       -44.2 and -44.0 dBc hold row reference_spur.
    * - R1
      - A constant-gm fixed current is proportional to absolute
        temperature, so band 3 tops out below 600 MHz at the slow, cold
@@ -148,7 +181,10 @@ document and the phase noise in the Phase noise estimate.
      - A complementary share makes the fixed current fall with
        temperature and lower at ff than at ss.
      - Tuning bench at both crossings, rows range_high_cold,
-       range_low_hot and band_overlap_crossings.
+       range_low_hot and band_overlap_crossings. In the clean-clone CI run
+       at f38d467 band 3 reached 624.6 MHz at the slow, cold crossing, band
+       0 came down to 215.0 MHz at the fast, hot one at both supplies, and
+       the least overlap was 15.2 %.
    * - R2
      - After standby with vctrl near the rail the prescaler can stop, and
        the logic reports lock with no clock.
@@ -162,7 +198,9 @@ document and the phase noise in the Phase noise estimate.
      - major
      - The transconductor steers its outputs into a dump in standby.
      - Standby exit bench at every corner prints the restart curve, which
-       the model's relock reads (rows relock and relock_fast).
+       the model's relock reads (rows relock and relock_fast). Bench model
+       runs the same deck, and in the clean-clone CI run at f38d467 the
+       relock took 0.053, 0.080 and 0.053 us at tt, ss_hot and ff_cold.
    * - R4
      - A ratio change pulls in without a slip, so no band search runs.
      - major
@@ -176,19 +214,26 @@ document and the phase noise in the Phase noise estimate.
      - Fit the per-cycle proportional gain from both responses and report
        the larger relative difference.
      - Loop bench prints gain_pct and trace_pct, and agreement_pct is the
-       larger (row model_agreement at every corner). A unit test of the
-       agreement reads a gain wrong by half as 50 %.
+       larger (row model_agreement at every corner). In the clean-clone CI
+       run at f38d467 agreement_pct read 7.0, 12.0 and 3.1 % at tt, ss_hot
+       and ff_cold, set by gain_pct at every corner (trace_pct 3.2, 7.1 and
+       2.1 %). A unit test of the agreement reads a gain wrong by half as
+       50 %.
    * - FL1
      - The lock rows do not prove that the step was removed. A dead loop
        around a settled oscillator would pass wander and frequency.
      - major
      - Row lock_residual on the mean phase error of the last ten cycles,
        and a start 1 % away in frequency as well as 2 ns late.
-     - Loop bench prints residual_phase_ps at every corner. One run with
-       pump_enable held low through a patch on a copy, outside CI, gave
-       7670 ps and 10793 ppm, so lock_residual and lock_frequency fail.
-       That run was made on the design before the input mirror went to
-       l = 2 and the present register defaults, and was not repeated.
+     - Loop bench prints residual_phase_ps at every corner. With
+       pump_enable held low by tests/faults/pumps_held_low.patch on a copy
+       of the tree at fd2ffa0 (drawn oscillator, tt, outside CI), the bench
+       printed 4414 ps residual, 3834 ps wander and +16251 ppm, against
+       200 ps, 50 ps and 500 ppm for lock_residual, lock_phase and
+       lock_frequency (Closed-loop bench document). Partly covered: no
+       gain fits that step response, so the bench exits non-zero and
+       signoff sim reports the lock rows as not measured instead of
+       judging them.
    * - FL2
      - The integral pump's switch charge, not its DC mismatch, sets the
        static phase error.
@@ -197,17 +242,22 @@ document and the phase noise in the Phase noise estimate.
        pulses.
      - Integral pump bench prints the net charge a cycle at every icode
        at both ends of the window at every corner and both crossings.
-       The model reads it. Pump bench prints static_phase_error_ps with
-       ten samples at every corner.
+       The model reads it. In the clean-clone CI run at f38d467 the net
+       charge at icode 3 lay within -0.22 to +0.08 fC at the corners. The
+       crossings are from the schematic run (Block bench records), and the
+       bench holds no oscillator. Pump bench prints static_phase_error_ps
+       with ten samples at every corner, at most 33.1 ps in that CI run.
    * - FL3
      - The counter has stray cycles at ratios 2 and 4 with no way back.
      - major
      - A self-correcting counter within 150 MOSFETs. The logic pulses
        div_reset at every search start, lost-lock and ratio write.
      - Divider bench starts from every stray state at ratios 2 and 4 and
-       prints the clocks to return (135 MOSFETs). Logic case
-       counter_stray_state upsets the counter model and locks. Unit tests
-       of model/counter.py walk every state at every ratio.
+       prints the clocks to return (135 MOSFETs), run on the schematic
+       (Block bench records). The divider bench holds no oscillator. Logic
+       case counter_stray_state upsets the counter model and locks, and
+       passed in the clean-clone CI run at f38d467. Unit tests of
+       model/counter.py walk every state at every ratio.
    * - FL4
      - On standby exit fb rises 1 to 4 ns after the releasing reference
        edge, so the detector misses it and vctrl moves 21 mV.
@@ -217,7 +267,9 @@ document and the phase noise in the Phase noise estimate.
      - Standby exit bench of bias, transconductor, oscillator, buffer,
        prescaler, counter, detector and both pumps prints
        first_comparison_ps and vctrl_step_mv at every corner, and the
-       model's relock starts from them.
+       model's relock starts from them. Bench model runs the same deck,
+       and in the clean-clone CI run at f38d467 it gave 369, 341 and
+       -283 ps and 0.32, -3.56 and -0.30 mV at tt, ss_hot and ff_cold.
    * - FL5
      - The proportional pump bench drove a stand-in mirror. With the real
        mirror the pulsed charge differs by 3 % and a 2 ns pulse swings
@@ -238,7 +290,8 @@ document and the phase noise in the Phase noise estimate.
        model the same start, and say which.
      - The step is applied once the loop has settled (50 reference cycles
        after the start), and the model starts at its own lock and takes
-       the same 2 ns step. The zero-step start transient is recorded in
-       the Closed-loop bench document, on the design before the present
-       register defaults. ``make lock-plot`` runs through with no ignored
-       error.
+       the same 2 ns step. ``make lock-plot`` runs through with no ignored
+       error. Partly covered: the zero-step start transient in the
+       Closed-loop bench document is from a run on the schematic
+       oscillator, before its input mirror went to l = 2 and with alpha
+       code 1 at N = 16, and was not repeated with the drawn oscillator.
