@@ -49,10 +49,11 @@ the Loop model document and the phase noise in the Phase noise estimate.
        count changes at least 10.7 ns from the reference edge. The divider
        bench holds no oscillator. Loop bench prints gray_delay_ns on
        transistors at every corner, 12.92, 12.75 and 13.05 ns at tt,
-       ss_hot and ff_cold in the clean-clone CI run at f38d467. Logic case synchroniser_near_edge holds fb within
-       0.2 ns of ref for 10,000 cycles through a synchroniser model that
-       returns old or new at random, with no lost-lock, and then a removed
-       fb edge sets lost-lock.
+       ss_hot and ff_cold in the clean-clone CI run at f38d467. Logic case
+       synchroniser_near_edge holds fb within 0.2 ns of ref for 10,000
+       cycles through a synchroniser model that returns old or new at
+       random, with no lost-lock, and then a removed fb edge sets
+       lost-lock.
    * - DR3
      - Kit reset flip-flops give an up/down overlap of 0.7 to 0.85 ns at
        ss_hot, so the spur and static offset miss.
@@ -88,19 +89,27 @@ the Loop model document and the phase noise in the Phase noise estimate.
        fast_settle during the bias wait.
      - The model bench's noise estimate runs .noise of every current into
        the oscillator at the cycle's bias points and prints the phase
-       noise by source (doc/phase_noise.png). The fixed current gives
-       1.4 to 1.6 ps at every corner. Partly open: the oscillator's own
-       input mirror gives 4.6 to 5.1 ps and misses the 5e-16 /Hz
-       budget, although row jitter holds at every corner.
+       noise by source (doc/phase_noise.png). Bench oscillator_noise, run
+       at every corner at fd2ffa0 with the drawn oscillator, gives 1.4,
+       1.1 and 1.3 ps for the fixed current at tt, ss_hot and ff_cold.
+       Partly open: the oscillator's own input mirror gives 4.7, 4.0 and
+       4.4 ps from a relative noise of about 1e-15 /Hz at 1 MHz, and misses
+       the 5e-16 /Hz budget,
+       although row jitter holds at every corner (7.6, 11.9 and 5.5 ps in
+       the clean-clone CI run at f38d467).
    * - DR6
      - Long loads give a swing gain G near 10, so load flicker alone gives
        about 14 ps.
      - major
      - Loads short enough that lambda Vsw is at least 0.5.
      - The noise estimate steps one load's width by 1 % and prints the
-       swing gain at each corner: 0.68, 1.29 and 0.44 at tt, ss_hot and
-       ff_cold (bench oscillator_noise), all under 2. The load gate is
-       still the largest source at ss_hot (9.6 ps).
+       swing gain at each corner. Bench oscillator_noise, run at every
+       corner at fd2ffa0 with the drawn oscillator, gives 0.78, 1.41 and
+       0.51 at tt, ss_hot and ff_cold, all under 2. The load gate is
+       still the largest source at tt and ss_hot (5.5 and 9.7 ps).
+       Partly open: the oscillator's own sources give -93.3, -89.9 and
+       -95.8 dBc/Hz at 1 MHz, above the oscillator's budget of -96 dBc/Hz
+       at every corner, although row jitter holds.
    * - DR7
      - The loop deck holds 420 to 490 MOSFETs and overruns 30 minutes a
        corner.
@@ -183,8 +192,8 @@ the Loop model document and the phase noise in the Phase noise estimate.
      - Tuning bench at both crossings, rows range_high_cold,
        range_low_hot and band_overlap_crossings. In the clean-clone CI run
        at f38d467 band 3 reached 624.6 MHz at the slow, cold crossing, band
-       0 came down to 215.0 MHz at the fast, hot one at both supplies, and
-       the least overlap was 15.2 %.
+       0 came down to 214.5 and 215.0 MHz at the fast, hot one at 1.71 and
+       1.89 V, and the least overlap was 15.2 %.
    * - R2
      - After standby with vctrl near the rail the prescaler can stop, and
        the logic reports lock with no clock.
@@ -278,9 +287,13 @@ the Loop model document and the phase noise in the Phase noise estimate.
      - Bench the pump into the oscillator's own mirror over the window and
        every alpha code, with a 2 ns case.
      - Proportional pump bench at every corner and both crossings, and the
-       pump bench with ten samples on the spur row. Partly open: the pump
-       misses its own block budgets of 5 % mismatch and 10 ps skew (up to
-       17.8 % and 59 ps over the window and codes), although rows
+       pump bench with ten samples on the spur row. The corner figures are
+       from the clean-clone CI run at f38d467 and the crossings from runs
+       at fd2ffa0, all with the drawn oscillator. Partly open: the pump
+       misses its own block budgets of 5 % mismatch and 10 ps skew over
+       the window and codes, with up to 7.5, 7.4 and 7.8 % and 46, 56 and
+       28 ps at tt, ss_hot and ff_cold, and 11.7 and 11.3 % and 49 and
+       45 ps at the slow, cold and the fast, hot crossing. Rows
        reference_spur and static_phase_error hold.
    * - FL6
      - The loop bench's start is not a steady state, so a model fed the
