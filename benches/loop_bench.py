@@ -377,6 +377,11 @@ def compare(args, header, netlist, folder, standins, characterising):
         model_vctrl = cycle_loop.CycleLoop(parameters).lock_vctrl(band, RATIO_CODE)
         model = model_response(parameters, band, RATIO, model_vctrl, STEP_S, args.step_cycles, alpha_code, icode)
         compared = agreement(model, result["step_response"])
+    except AgreementError as error:
+        # a loop that doesn't answer the step keeps its lock figures, and the
+        # missing agreement_pct fails its row as not measured
+        print(f"agreement not measured: {error}", file=sys.stderr)
+        return 0
     except (RuntimeError, ValueError) as error:
         print(f"loop bench failed in the model comparison: {error}", file=sys.stderr)
         return 1
