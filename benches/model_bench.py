@@ -1,7 +1,9 @@
 """Loop model at one corner: block decks through the corner's header and netlist, then the sampled loop,
 the phase noise and the logic's cold lock and relock around the per-cycle loop."""
 
+import json
 import os
+import re
 import resource
 import sys
 import time
@@ -11,8 +13,8 @@ from pathlib import Path
 
 from model import noise, registers, rtl_loop, zdomain
 from model.characterise import PARTS, CharacterisationError, characterise
-from model.parameters import ParameterError
-from model.spice import SimulationError
+from model.parameters import RATIOS, ParameterError
+from model.spice import SimulationError, describe_sources, netlist_sources
 
 JITTER_BAND_HZ = (10e3, 15e6)
 NOISE_RATIO = 16
@@ -61,33 +63,83 @@ def loop_figures(parameters, defaults):
     report("bandwidth_min_mhz", bandwidth_min / 1e6)
     report("bandwidth_max_mhz", bandwidth_max / 1e6)
     report("phase_margin_min_deg", margin_min)
+    return figures
 
 
-def jitter(parameters, defaults, env, folder):
-    band = zdomain.searched_band(parameters, NOISE_RATIO)
-    alpha_code, icode = defaults[NOISE_RATIO]
-    loop = zdomain.Loop.from_parameters(parameters, band, NOISE_RATIO, alpha_code, icode)
-    sources = noise.characterise(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder / "noise",
-                                 float(env["SIGNOFF_VDD"]), band, loop.point.vctrl_v)
-    spectra = noise.closed_loop(sources, loop.open_loop, NOISE_RATIO)
-    output_hz = NOISE_RATIO * parameters.reference_hz
+def source_name(source):
+    return re.sub(r"[^a-z0-9]+", "_", source.lower()).strip("_")
+
+
+def chosen_figures(parameters, figures):
+    """The loop figures of the band that the band search keeps at each ratio."""
+    chosen = {}
+    for ratio in RATIOS:
+        band = zdomain.searched_band(parameters, ratio)
+        matches = [figure for figure in figures if figure.ratio == ratio and figure.band == band]
+        if len(matches) != 1:
+            raise zdomain.ModelError(f"no loop figure for N = {ratio} in band {band}")
+        chosen[ratio] = matches[0]
+    return chosen
+
+
+def jitter(parameters, defaults, chosen, env, folder):
+    """Phase noise and jitter by source at each ratio, in its chosen band; returns the simulator's CPU time."""
     corner = env["SIGNOFF_CORNER"]
-    noise.plot(spectra, folder / "phase_noise.png",
-               f"Phase noise at 600 MHz, band {band}, {corner}, model estimate from .noise and the ISF\n"
-               f"signoff sim signoff/pll.toml model --corner {corner}")
-    print("jitter_ps is an estimate from simulated sensitivities and device noise (.noise at the "
-          "oscillator's bias points and its impulse sensitivity), not from a noisy run")
-    report("jitter_ps", noise.jitter_s(spectra, output_hz, *JITTER_BAND_HZ) * 1e12)
-    report("jitter_band", band)
-    report("jitter_vctrl_v", loop.point.vctrl_v)
-    return sources.operating_point["cpu_s"]
+    cpu, saved = 0.0, {}
+    for ratio in RATIOS:
+        band = chosen[ratio].band
+        alpha_code, icode = defaults[ratio]
+        loop = zdomain.Loop.from_parameters(parameters, band, ratio, alpha_code, icode)
+        sources = noise.characterise(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder / "noise" / f"n{ratio}",
+                                     float(env["SIGNOFF_VDD"]), band, loop.point.vctrl_v)
+        cpu += sources.operating_point["cpu_s"]
+        spectra = noise.closed_loop(sources, loop.open_loop, ratio)
+        output_hz = ratio * parameters.reference_hz
+        total = noise.jitter_s(spectra, output_hz, *JITTER_BAND_HZ)
+        parts = noise.jitter_by_source(spectra, output_hz, *JITTER_BAND_HZ)
+        names = {source: source_name(source) for source in parts}
+        if len(set(names.values())) != len(names):
+            raise noise.NoiseError(f"two noise sources share a figure name: {sorted(names.values())}")
+        saved[f"n{ratio}"] = {"band": band, "vctrl_v": loop.point.vctrl_v, "output_hz": output_hz,
+                              "frequency_hz": list(spectra.frequency_hz), "note": spectra.note,
+                              "by_source": {source: list(density) for source, density in spectra.by_source.items()}}
+
+        if ratio == NOISE_RATIO:
+            noise.plot(spectra, folder / "phase_noise.png",
+                       f"Phase noise at 600 MHz, band {band}, {corner}, model estimate from .noise and the ISF\n"
+                       f"signoff sim signoff/pll.toml model --corner {corner}")
+            print("jitter_ps is an estimate from simulated sensitivities and device noise (.noise at the "
+                  "oscillator's bias points and its impulse sensitivity), not from a noisy run")
+            report("jitter_ps", total * 1e12)
+            report("jitter_band", band)
+            report("jitter_vctrl_v", loop.point.vctrl_v)
+        saved[f"n{ratio}"]["jitter_s"] = total
+        saved[f"n{ratio}"]["jitter_by_source_s"] = {names[source]: seconds for source, seconds in parts.items()}
+
+    (folder / "phase_noise.json").write_text(json.dumps(saved))
+    return cpu, saved
+
+
+def ratio_report(chosen, noise_figures, lock_us, relock_us):
+    print("nN figures are at the band that the band search keeps at this corner; nN_jitter_ps and its parts by "
+          "source are estimates from .noise and the impulse sensitivity, integrated from 10 kHz to 15 MHz")
+    for ratio in RATIOS:
+        figure = chosen[ratio]
+        report(f"n{ratio}_chosen_band", figure.band)
+        report(f"n{ratio}_vctrl_v", figure.point.vctrl_v)
+        report(f"n{ratio}_bandwidth_mhz", figure.bandwidth_hz / 1e6)
+        report(f"n{ratio}_phase_margin_deg", figure.phase_margin_deg)
+        report(f"n{ratio}_jitter_ps", noise_figures[f"n{ratio}"]["jitter_s"] * 1e12)
+        for name, seconds in noise_figures[f"n{ratio}"]["jitter_by_source_s"].items():
+            report(f"n{ratio}_jitter_{name}_ps", seconds * 1e12)
+        report(f"n{ratio}_relock_us", relock_us[ratio])
 
 
 def lock(lock_us, relock_us):
     for ratio in sorted(lock_us):
         report(f"n{ratio}_lock_us", lock_us[ratio])
     report("lock_us", max(lock_us.values()))
-    report("relock_us", relock_us)
+    report("relock_us", relock_us[NOISE_RATIO])
 
 
 def run():
@@ -98,17 +150,21 @@ def run():
                               env["SIGNOFF_CORNER"], env["SIGNOFF_VDD"], env["SIGNOFF_TEMP"], parts=PARTS)
     parameters_path = folder / "parameters.json"
     parameters.to_json(parameters_path)
-    print("figures below are from the loop model, with parameters from block decks on the schematic at this corner")
+    used = describe_sources(netlist_sources(Path(env["SIGNOFF_NETLIST"]).read_text()))
+    print(f"figures below are from the loop model, with parameters from block decks {used} at this corner")
 
     defaults = registers.read_defaults()
-    loop_figures(parameters, defaults)
+    figures = loop_figures(parameters, defaults)
+    chosen = chosen_figures(parameters, figures)
 
     cpu = dict(parameters.notes["cpu_s"])
     # the logic's lock in Icarus runs beside the noise decks, as neither needs the other
     with ThreadPoolExecutor(max_workers=1) as pool:
         locking = pool.submit(rtl_loop.lock_times, parameters_path, folder / "rtl")
-        cpu["noise"] = jitter(parameters, defaults, env, folder)
-        lock(*locking.result())
+        cpu["noise"], noise_figures = jitter(parameters, defaults, chosen, env, folder)
+        lock_us, relock_us = locking.result()
+    lock(lock_us, relock_us)
+    ratio_report(chosen, noise_figures, lock_us, relock_us)
     cpu["rtl_and_python"] = cpu_s() - started - sum(cpu.values())
 
     for name, seconds in cpu.items():

@@ -90,10 +90,10 @@ def read_figures(path):
     return records
 
 
-def lock_times(parameters_json, folder, ratio_codes=RATIO_CODES, relock_ratio_code=4):
+def lock_times(parameters_json, folder, ratio_codes=RATIO_CODES):
     """Cold lock in us per ratio N (reset release to the lock flag), and the relock
-    in us after 50 us of standby (standby release to the first reference cycle from
-    which the output stays within 1 % of N fref)."""
+    in us per ratio after 50 us of standby (standby release to the first reference
+    cycle from which the output stays within 1 % of N fref)."""
     parameters_json = Path(parameters_json).resolve()
     if not parameters_json.is_file():
         raise RtlError(f"no parameter set at {parameters_json}")
@@ -102,18 +102,20 @@ def lock_times(parameters_json, folder, ratio_codes=RATIO_CODES, relock_ratio_co
     figures_path.unlink(missing_ok=True)
 
     runner = build(folder)
-    tests = [f"cold_lock_time_{code}" for code in ratio_codes] + ["relock_time"]
-    environment = {"LOGIC_RESULTS": str(figures_path), "PLL_PARAMETERS": str(parameters_json),
-                   "PLL_RELOCK_RATIO_CODE": str(relock_ratio_code)}
+    tests = ([f"cold_lock_time_{code}" for code in ratio_codes]
+             + [f"relock_time_{code}" for code in ratio_codes])
+    environment = {"LOGIC_RESULTS": str(figures_path), "PLL_PARAMETERS": str(parameters_json)}
     passed = run_module(runner, folder, "loop_times", testcase=tests, extra_env=environment)
     failed = [name for name in tests if not passed.get(name)]
     if failed:
         raise RtlError(f"loop_times: {', '.join(failed)} failed, see {folder / 'loop_times.log'}")
 
     figures = read_figures(figures_path)
-    lock_us = {record["ratio"]: record["lock_us"] for record in figures if record["case"] == "cold_lock"}
-    relock = [record["relock_us"] for record in figures if record["case"] == "relock"]
     wanted = {8 + 2 * code for code in ratio_codes}
-    if set(lock_us) != wanted or len(relock) != 1:
-        raise RtlError(f"loop_times left {sorted(lock_us)} and {len(relock)} relock figures")
-    return lock_us, relock[0]
+    times = {}
+    for case, name in (("cold_lock", "lock_us"), ("relock", "relock_us")):
+        records = [record for record in figures if record["case"] == case]
+        times[case] = {record["ratio"]: record[name] for record in records}
+        if len(records) != len(wanted) or set(times[case]) != wanted:
+            raise RtlError(f"loop_times left {case} figures at {sorted(times[case])}")
+    return times["cold_lock"], times["relock"]

@@ -129,3 +129,37 @@ def failure_in(text):
             if pattern in line and "no error" not in line:
                 return line.strip()
     return None
+
+
+NETLIST_LABEL = re.compile(r"^\*\s*(\w+)(?:,\s*(.+?))?\s*$")
+
+
+def netlist_sources(netlist):
+    """{cell: None for its schematic, or how it was extracted} from the labels that head each cell of a bench netlist.
+
+    signoff writes '* pll_bias' above a schematic and '* pll_oscillator,
+    extracted by Magic' above a drawn cell, before the cell's subcircuits.
+    """
+    defined = defined_subcircuits(netlist)
+    sources, labelled = {}, False
+    for line in netlist.splitlines():
+        match = NETLIST_LABEL.match(line.strip())
+        if match and match.group(1).lower() in defined:
+            sources[match.group(1).lower()] = match.group(2)
+            labelled = True
+        elif re.match(r"^\s*\.subckt\s", line, re.I) and not labelled:
+            raise SimulationError(f"no cell label above '{line.strip()}' in the netlist")
+    if not sources:
+        raise SimulationError("the netlist labels no cell")
+    return sources
+
+
+def describe_sources(sources):
+    """'the schematic', or the drawn cells by name and the schematic of the rest."""
+    drawn = sorted(cell for cell, how in sources.items() if how)
+    if not drawn:
+        return "on the schematic"
+    parts = [f"{cell} {sources[cell]}" for cell in drawn]
+    rest = "every other cell" if len(drawn) < len(sources) else None
+    text = " and ".join(parts)
+    return f"on {text} and the schematic of {rest}" if rest else f"on {text}"

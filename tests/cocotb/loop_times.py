@@ -60,9 +60,7 @@ async def cold_lock_time_4(dut):
     await cold_lock_time(dut, 4)
 
 
-@cocotb.test()
-async def relock_time(dut):
-    ratio_code = int(os.environ.get("PLL_RELOCK_RATIO_CODE", "4"))
+async def relock_time(dut, ratio_code):
     loop, _ = await lock(dut, ratio_code)
     await loop.cycles(64)
     await loop.write(ADDRESS_CONTROL, RESEARCH_ENABLE | STANDBY)
@@ -73,3 +71,28 @@ async def relock_time(dut):
     settled = first_settled_cycle(frequencies, loop.target_hz(ratio_code), 0.01)
     assert settled is not None, "the output never stays within 1 % after standby"
     report(case="relock", ratio=8 + 2 * ratio_code, relock_us=loop.time_us(settled))
+
+
+@cocotb.test()
+async def relock_time_0(dut):
+    await relock_time(dut, 0)
+
+
+@cocotb.test()
+async def relock_time_1(dut):
+    await relock_time(dut, 1)
+
+
+@cocotb.test()
+async def relock_time_2(dut):
+    await relock_time(dut, 2)
+
+
+@cocotb.test()
+async def relock_time_3(dut):
+    await relock_time(dut, 3)
+
+
+@cocotb.test()
+async def relock_time_4(dut):
+    await relock_time(dut, 4)
