@@ -79,3 +79,10 @@ deck:
 
 clean:
 	rm -rf build $(VENV)
+
+# the page names its run, e.g. make datasheet RUN="clean-clone CI run at 1a2b3c4"
+DATASHEET_RUN := build/signoff/pll
+.PHONY: datasheet
+datasheet: venv
+	@test -n "$(RUN)" || { echo "make datasheet needs RUN, the sign-off run the page names"; exit 1; }
+	$(PYTHON) -m model.datasheet $(DATASHEET_RUN) --run "$(RUN)"

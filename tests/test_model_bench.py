@@ -22,3 +22,8 @@ def test_missing_corner_files_fail(monkeypatch, tmp_path, capsys):
 def test_report_prints_a_figure_line(capsys):
     model_bench.report("bandwidth_min_mhz", 1.96796123)
     assert re.fullmatch(r"bandwidth_min_mhz = 1\.96796\n", capsys.readouterr().out)
+
+
+def test_source_names_are_figure_names():
+    assert model_bench.source_name("bias users, estimated") == "bias_users_estimated"
+    assert model_bench.source_name("divider and detector") == "divider_and_detector"

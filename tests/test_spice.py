@@ -1,6 +1,7 @@
 import pytest
 
-from model.spice import SimulationError, count_mosfets, failure_in, strip_subcircuits
+from model.spice import (SimulationError, count_mosfets, describe_sources, failure_in, netlist_sources,
+                         strip_subcircuits)
 
 NETLIST = """\
 .subckt inverter a y vdd vss
@@ -57,3 +58,28 @@ def test_figure_lines_named_error_are_not_failures():
 ])
 def test_failure_lines_are_found(line):
     assert failure_in("ratio_alpha0 = 0.19\n" + line + "\n") == line.lower()
+
+
+LABELLED = """* The cells of bench model
+* pll_oscillator, extracted by Magic
+.subckt pll_oscillator a b
+.ends
+* pll_counter
+.subckt pll_counter_latch d q
+.ends
+.subckt pll_counter clk fb
+.ends
+"""
+
+
+def test_netlist_labels_tell_drawn_from_schematic():
+    sources = netlist_sources(LABELLED)
+    assert sources == {"pll_oscillator": "extracted by Magic", "pll_counter": None}
+    assert describe_sources(sources) == (
+        "on pll_oscillator extracted by Magic and the schematic of every other cell")
+    assert describe_sources({"pll_counter": None}) == "on the schematic"
+
+
+def test_unlabelled_netlist_fails():
+    with pytest.raises(SimulationError, match="label"):
+        netlist_sources(LABELLED.split("\n", 2)[2].replace("* pll_counter\n", ""))

@@ -1,0 +1,618 @@
+"""Datasheet of the PLL from a sign-off run: doc/datasheet.rst and its plots.
+
+    python -m model.datasheet build/signoff/pll --run "clean-clone CI run at <commit>"
+"""
+
+import argparse
+import csv
+import json
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from . import noise, plot_lock, registers
+from .parameters import RATIOS, ParameterError, Parameters
+from .spice import ROOT, SimulationError, netlist_sources
+
+CORNERS = ("tt", "ss_hot", "ff_cold")
+LIMITS = ROOT / "signoff" / "pll.limits.toml"
+PACKAGE = ROOT / "rtl" / "pll_pkg.sv"
+CONTROL = ROOT / "rtl" / "pll_control.sv"
+CORE = ROOT / "spice" / "pll_core.spice"
+NOISE_RATIO = 16
+IMAGE_LIMIT_BYTES = 150_000
+GENERATOR = "python -m model.datasheet"
+
+FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$")
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+# label, unit, bench, figure at ratio N, format
+RATIO_FIGURES = (
+    ("band kept by the band search", "", "model", "n{n}_chosen_band", "{:.0f}"),
+    ("control voltage in that band", "V", "model", "n{n}_vctrl_v", "{:.3f}"),
+    ("band of the transistor loop", "", "ratios", "n{n}_band", "{:.0f}"),
+    ("control voltage of the transistor loop", "V", "ratios", "n{n}_vctrl_v", "{:.3f}"),
+    ("output frequency of the transistor loop", "MHz", "ratios", "n{n}_frequency_mhz", "{:.2f}"),
+    ("closed-loop bandwidth", "MHz", "model", "n{n}_bandwidth_mhz", "{:.3g}"),
+    ("phase margin", "deg", "model", "n{n}_phase_margin_deg", "{:.3g}"),
+    ("jitter, 10 kHz to 15 MHz, estimate", "ps rms", "model", "n{n}_jitter_ps", "{:.3g}"),
+    ("reference spur", "dBc", "ratios", "n{n}_spur_dbc", "{:.3g}"),
+    ("static phase error", "ps", "ratios", "n{n}_static_phase_error_ps", "{:.3g}"),
+    ("output duty cycle", "%", "ratios", "n{n}_duty_pct", "{:.3g}"),
+    ("cold lock, band search included", "us", "model", "n{n}_lock_us", "{:.3g}"),
+    ("relock after 50 us of standby", "us", "model", "n{n}_relock_us", "{:.3g}"),
+    ("supply power in lock", "mW", "ratios", "n{n}_power_mw", "{:.3g}"),
+)
+STANDBY_FIGURE = ("ratios", "standby_power_mw")
+FLOW_FIGURES = (
+    ("worst setup slack", "ns", "setup_slack_ns", "{:.3g}"),
+    ("worst hold slack", "ns", "hold_slack_ns", "{:.3g}"),
+    ("routing and DRC violations", "", "violations", "{:.0f}"),
+    ("gate-level cases run", "", "gate_cases", "{:.0f}"),
+    ("gate-level cases failed", "", "gate_failures", "{:.0f}"),
+    ("unknown outputs in gate-level simulation", "", "gate_unknown_outputs", "{:.0f}"),
+)
+JITTER_PART = re.compile(r"^n(\d+)_jitter_(\w+)_ps$")
+
+PINS = (
+    ("ref_clk", "in", 1, "37.5 MHz reference, to the logic and to the detector (pll_core ref)"),
+    ("rst_n", "in", 1, "reset, active low, asserted asynchronously and released through a two-flop synchroniser"),
+    ("reg_write", "in", 1, "register write strobe, taken on the rising reference edge"),
+    ("reg_address", "in", 4, "register address"),
+    ("reg_write_data", "in", 8, "register write data"),
+    ("reg_read_data", "out", 8, "the register at reg_address, one cycle later"),
+    ("locked", "out", 1, "lock flag, as STATUS bit 0"),
+    ("lost_lock", "out", 1, "sticky lost-lock flag, as STATUS bit 1"),
+    ("calibration_failure", "out", 1, "the band search found no band that reaches N fref, as STATUS bit 2"),
+    ("refused_write", "out", 1, "sticky refused-write flag, as STATUS bit 3"),
+    ("state", "out", 4, "sequencer state, as the STATE register"),
+    ("clk_out", "out", 1, "300 to 600 MHz output clock (pll_core)"),
+    ("vdd", "supply", 1, "1.8 V supply of every block"),
+    ("vss", "supply", 1, "ground"),
+)
+CORE_PINS = ("ref", "clk_out", "vdd", "vss")
+
+# address parameter in the package, name, bits, function
+REGISTERS = (
+    ("ADDRESS_RATIO", "RATIO", "[2:0] ratio code r, N = 8 + 2r",
+     "Codes 5 to 7 are refused. Every accepted write starts a band search."),
+    ("ADDRESS_CONTROL", "CONTROL", "[0] standby, [1] research_enable, [2] override_enable, [5:4] band",
+     "With override_enable set the band field drives the band code and the search is skipped."),
+    ("ADDRESS_LOOP0", "LOOP0 to LOOP4", "[1:0] alpha code, [6:4] icode",
+     "Loop codes for ratio codes 0 to 4. Alpha codes 4 to 7, icodes 8 to 15 and bits 3 and 7 are refused."),
+    ("ADDRESS_STATUS", "STATUS",
+     "[0] locked, [1] lost-lock, [2] calibration failure, [3] refused write, [5:4] band driven",
+     "Lost-lock and refused write are sticky and cleared by writing one to their bits."),
+    ("ADDRESS_STATE", "STATE", "[3:0] sequencer state", "Read only. Writes are refused."),
+)
+CONTROL_RESET = 0x02
+
+
+class DatasheetError(ValueError):
+    pass
+
+
+# reading the run
+
+def parse_number(text, where):
+    if not NUMBER.match(text):
+        raise DatasheetError(f"{where}: unparsed value '{text}'")
+    value = float(text)
+    if not math.isfinite(value):
+        raise DatasheetError(f"{where}: value {text} is not finite")
+    return value
+
+
+def read_figures(path, names):
+    """{name: value} for every name, each printed once as 'name = number' in the log at path."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    wanted, found = set(names), {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        match = FIGURE_LINE.match(line)
+        if not match or match.group(1) not in wanted:
+            continue
+        name = match.group(1)
+        if name in found:
+            raise DatasheetError(f"{path}:{number}: {name} printed twice")
+        found[name] = parse_number(match.group(2), f"{path}:{number}")
+    missing = sorted(wanted - set(found))
+    if missing:
+        raise DatasheetError(f"{path} lacks {', '.join(missing)}")
+    return found
+
+
+def figure_names(path, pattern):
+    """Names printed in the log at path that match pattern."""
+    names = set()
+    for line in Path(path).read_text().splitlines():
+        match = FIGURE_LINE.match(line)
+        if match and pattern.match(match.group(1)):
+            names.add(match.group(1))
+    return names
+
+
+def run_folder(spec, where):
+    """The folder of one run: 'tt' is tt, 'tt sample 3' is tt_sample_3, 'ss_hot temp=-40' is ss_hot_temp_-40."""
+    return Path(spec) / re.sub(r"[ =]", "_", where)
+
+
+def bench_log(spec, bench, corner):
+    folder = run_folder(Path(spec) / bench, corner)
+    logs = [folder / name for name in ("command.log", "run.log") if (folder / name).is_file()]
+    if len(logs) != 1:
+        raise DatasheetError(f"{folder} holds {len(logs)} of command.log and run.log, one expected")
+    return logs[0]
+
+
+def read_values(path):
+    """The rows of spec/values.csv as (row, where, value, unit, netlist)."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    with open(path, newline="") as handle:
+        lines = list(csv.reader(handle))
+    if not lines or lines[0] != ["row", "where", "value", "unit", "netlist"]:
+        raise DatasheetError(f"{path}: unexpected header {lines[0] if lines else 'none'}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        if len(line) != 5 or not line[0] or not line[1]:
+            raise DatasheetError(f"{path}:{number}: unparsed line {','.join(line)}")
+        rows.append((line[0], line[1], parse_number(line[2], f"{path}:{number}"), line[3], line[4]))
+    return rows
+
+
+def worst(values, low=None, high=None):
+    """(value, where) of the entry nearest its limit: the greatest under a maximum alone,
+    the least under a minimum alone, and the least margin to either between both."""
+    if not values:
+        raise DatasheetError("no values to judge")
+    if low is None and high is None:
+        raise DatasheetError("a row needs a minimum or a maximum")
+
+    def margin(item):
+        value = item[0]
+        margins = [value - low] if low is not None else []
+        margins += [high - value] if high is not None else []
+        return min(margins)
+
+    return min(values, key=margin)
+
+
+def limit_text(row):
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}"
+    if "min" in row:
+        return f"at least {row['min']:g}"
+    return f"at most {row['max']:g}"
+
+
+def netlist_kind(folder):
+    """'model' is not decided here: the netlist that a transistor run used, from its cells.spice."""
+    path = Path(folder) / "cells.spice"
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    try:
+        sources = netlist_sources(path.read_text())
+    except SimulationError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    drawn = sorted(cell for cell, how in sources.items() if how)
+    if not drawn:
+        return "schematic"
+    return f"schematic, {', '.join(drawn)} extracted"
+
+
+# design sources
+
+def package_values(path=PACKAGE):
+    text = Path(path).read_text()
+    values = {}
+    for match in re.finditer(r"localparam\s+(?:int|logic\s*\[[^\]]*\])\s+(\w+)\s*=\s*([^;{]+);", text):
+        try:
+            values[match.group(1)] = registers.literal(match.group(2))
+        except registers.RegisterError:
+            continue
+    return values
+
+
+def width_of(declaration, package):
+    match = re.search(r"\[\s*(\w+)\s*(-\s*1)?\s*:\s*0\s*\]", declaration)
+    if declaration.strip().startswith("state_t"):
+        return 4
+    if not match:
+        return 1
+    top = match.group(1)
+    top = int(top) if top.isdigit() else package.get(top)
+    if top is None:
+        raise DatasheetError(f"unknown width in '{declaration.strip()}'")
+    return top if match.group(2) else top + 1
+
+
+def control_ports(path=CONTROL, package=None):
+    """{port: (direction, width)} of pll_control."""
+    package = package_values() if package is None else package
+    text = Path(path).read_text()
+    header = re.search(r"module\s+pll_control\b.*?\((.*?)\);", text, re.S)
+    if not header:
+        raise DatasheetError(f"{path}: no port list of pll_control")
+    ports = {}
+    for match in re.finditer(r"^\s*(input|output)\s+logic\s*(.*?)\b(\w+)\s*,?\s*$|^\s*(input|output)\s+(state_t)\s+(\w+)",
+                             header.group(1), re.M):
+        if match.group(1):
+            ports[match.group(3)] = ("in" if match.group(1) == "input" else "out",
+                                     width_of(match.group(2), package))
+        else:
+            ports[match.group(6)] = ("in" if match.group(4) == "input" else "out", 4)
+    return ports
+
+
+def core_ports(path=CORE):
+    lines = Path(path).read_text().splitlines()
+    text = ""
+    for index, line in enumerate(lines):
+        if line.lower().startswith(".subckt pll_core"):
+            text = line
+            for following in lines[index + 1:]:
+                if not following.startswith("+"):
+                    break
+                text += " " + following[1:]
+            break
+    if not text:
+        raise DatasheetError(f"{path}: no pll_core")
+    return text.split()[2:]
+
+
+def check_pins(pins=PINS):
+    """Every typed pin agrees with the RTL or pll_core, and every outer port of pll_control is typed."""
+    rtl = control_ports()
+    core = core_ports()
+    typed = {name for name, *_ in pins}
+    for name, direction, width, _ in pins:
+        if name in rtl:
+            if rtl[name] != (direction, width):
+                raise DatasheetError(f"pin {name}: {direction} {width} typed, {rtl[name]} in pll_control")
+        elif name not in core and not (name == "ref_clk" and "ref" in core):
+            raise DatasheetError(f"pin {name} is neither a port of pll_control nor of pll_core")
+    inner = set(core)
+    inner.update({"preset", "band", "ratio", "alpha", "icode", "gray"})
+    outer = {name for name in rtl if name not in inner}
+    if outer - typed:
+        raise DatasheetError(f"pins of pll_control missing from the table: {', '.join(sorted(outer - typed))}")
+
+
+def register_rows():
+    """(address, name, bits, reset, function) for every register, from the package where it holds them."""
+    package = package_values()
+    defaults = registers.read_defaults(PACKAGE)
+    rows = []
+    for parameter, name, bits, function in REGISTERS:
+        if parameter not in package:
+            raise DatasheetError(f"{parameter} is not in the package")
+        address = package[parameter]
+        if parameter == "ADDRESS_LOOP0":
+            last = package.get("ADDRESS_LOOP4")
+            if last != address + len(RATIOS) - 1:
+                raise DatasheetError("LOOP0 to LOOP4 are not consecutive in the package")
+            codes = [defaults[ratio][1] << 4 | defaults[ratio][0] for ratio in RATIOS]
+            reset = ", ".join(f"0x{code:02x}" for code in codes)
+            rows.append((f"0x{address:x} to 0x{last:x}", name, bits, reset, function))
+            continue
+        reset = {"ADDRESS_RATIO": package["RATIO_DEFAULT"], "ADDRESS_CONTROL": CONTROL_RESET}.get(parameter, 0)
+        rows.append((f"0x{address:x}", name, bits, f"0x{reset:02x}", function))
+    return rows
+
+
+# plots
+
+def check_image(path):
+    size = Path(path).stat().st_size
+    if size > IMAGE_LIMIT_BYTES:
+        raise DatasheetError(f"{path} is {size} bytes, over {IMAGE_LIMIT_BYTES}")
+
+
+def plot_tuning(parameter_sets, reference_hz, path, run):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, len(parameter_sets), sharey=True, figsize=(9, 3.4), dpi=90)
+    for axis, (corner, parameters) in zip(np.atleast_1d(axes), parameter_sets.items()):
+        for band, table in enumerate(parameters.bands):
+            axis.plot(table.vctrl_v, np.asarray(table.f_hz) / 1e6, marker=".", markersize=3, linewidth=1,
+                      label=f"band {band}")
+        for ratio in RATIOS:
+            axis.axhline(ratio * reference_hz / 1e6, color="grey", linewidth=0.5, linestyle=":")
+        axis.set_title(corner, fontsize=9)
+        axis.set_xlabel("vctrl (V)")
+        axis.grid(True, linewidth=0.3)
+    first = np.atleast_1d(axes)[0]
+    first.set_ylabel("frequency (MHz)")
+    first.legend(fontsize=7)
+    figure.suptitle(f"Tuning curves of every band, dotted at N fref ({run})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, metadata={"Software": f"generated by {GENERATOR}", "Description": run})
+    plt.close(figure)
+
+
+def read_spectra(path, ratio):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    try:
+        entry = json.loads(path.read_text())[f"n{ratio}"]
+        frequency = np.asarray(entry["frequency_hz"], dtype=float)
+        by_source = {name: np.asarray(values, dtype=float) for name, values in entry["by_source"].items()}
+        band = int(entry["band"])
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise DatasheetError(f"{path}: {error!r}") from None
+    if not by_source or any(values.shape != frequency.shape for values in by_source.values()):
+        raise DatasheetError(f"{path}: spectra do not match their frequencies")
+    return noise.Spectra(frequency, by_source, entry.get("note", "")), band
+
+
+# the page
+
+def table(header, rows, widths=None):
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append(f"   :widths: {' '.join(str(width) for width in widths)}")
+    lines.append("")
+    for row in [header] + rows:
+        for index, cell in enumerate(row):
+            if cell is None or str(cell).strip() == "":
+                raise DatasheetError(f"blank cell in the row {row}")
+            lines.append(f"   {'*' if index == 0 else ' '} - {cell}")
+    return "\n".join(lines) + "\n"
+
+
+def collect(run_path):
+    """Every figure of the page, read from the run folder; fails on the first one missing."""
+    spec = Path(run_path) / "spec"
+    if not spec.is_dir():
+        raise DatasheetError(f"{spec} is missing")
+    limits = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}
+    data = {"spec": spec, "limits": limits, "values": read_values(spec / "values.csv"), "corners": {}}
+
+    for corner in CORNERS:
+        logs = {bench: bench_log(spec, bench, corner) for bench in ("model", "ratios")}
+        names = {bench: {template.format(n=ratio) for _, _, figure_bench, template, _ in RATIO_FIGURES
+                         if figure_bench == bench for ratio in RATIOS} for bench in logs}
+        names["ratios"].add(STANDBY_FIGURE[1])
+        parts = figure_names(logs["model"], JITTER_PART)
+        names["model"] |= parts
+        figures = {bench: read_figures(logs[bench], names[bench]) for bench in logs}
+        sources = {}
+        for name in parts:
+            ratio, source = JITTER_PART.match(name).groups()
+            sources.setdefault(source, set()).add(int(ratio))
+        if not sources or any(ratios != set(RATIOS) for ratios in sources.values()):
+            raise DatasheetError(f"{logs['model']}: jitter by source is not printed at every ratio")
+        parameters_path = logs["model"].parent / "parameters.json"
+        if not parameters_path.is_file():
+            raise DatasheetError(f"{parameters_path} is missing")
+        try:
+            parameters = Parameters.from_json(parameters_path)
+        except (ParameterError, KeyError, TypeError, ValueError) as error:
+            raise DatasheetError(f"{parameters_path}: {error}") from None
+        data["corners"][corner] = {"logs": logs, "figures": figures, "sources": sorted(sources),
+                                   "parameters": parameters,
+                                   "ratios_netlist": netlist_kind(logs["ratios"].parent),
+                                   "model_netlist": netlist_kind(logs["model"].parent)}
+
+    known = {source for corner in data["corners"].values() for source in corner["sources"]}
+    for corner, entry in data["corners"].items():
+        if set(entry["sources"]) != known:
+            raise DatasheetError(f"{corner}: jitter sources differ from the other corners'")
+    data["flow_log"] = bench_log(spec, "flow", "tt")
+    data["flow"] = read_figures(data["flow_log"], [name for _, _, name, _ in FLOW_FIGURES])
+    data["cycles"] = spec / "loop" / "tt" / "loop_cycles.csv"
+    data["spectra"] = spec / "model" / "tt" / "phase_noise.json"
+    return data
+
+
+def summary_rows(data):
+    """Worst value of every row in values.csv, in the order of the limits file."""
+    grouped = {}
+    for row, where, value, unit, _ in data["values"]:
+        grouped.setdefault(row, []).append((value, where, unit))
+    unknown = sorted(set(grouped) - set(data["limits"]))
+    if unknown:
+        raise DatasheetError(f"values.csv holds rows with no limit: {', '.join(unknown)}")
+    rows = []
+    for name, limit in data["limits"].items():
+        if name not in grouped:
+            raise DatasheetError(f"values.csv has no value of row {name}")
+        value, where, unit = worst(grouped[name], limit.get("min"), limit.get("max"))
+        bench = limit["figure"].split(".")[0]
+        if bench == "model":
+            source = "model"
+        elif bench in ("logic", "flow"):
+            source = "logic" if bench == "logic" else "routed logic"
+        else:
+            source = netlist_kind(run_folder(data["spec"] / bench, where))
+        about = limit.get("about", name) + (" (stretch)" if limit.get("stretch") else "")
+        rows.append([about, limit_text(limit), f"{value:.4g}", unit or "-", where, f"{bench}, {source}"])
+    return rows
+
+
+def ratio_table(entry):
+    header = ["Figure", "Unit", "From"] + [f"N = {ratio}" for ratio in RATIOS]
+    rows = []
+    for label, unit, bench, template, style in RATIO_FIGURES:
+        source = "model" if bench == "model" else entry["ratios_netlist"]
+        cells = [style.format(entry["figures"][bench][template.format(n=ratio)]) for ratio in RATIOS]
+        rows.append([label, unit or "-", f"{bench}, {source}"] + cells)
+    return table(header, rows)
+
+
+def jitter_table(entry):
+    figures = entry["figures"]["model"]
+    ranked = sorted(entry["sources"], key=lambda source: -figures[f"n{NOISE_RATIO}_jitter_{source}_ps"])
+    rows = [[source.replace("_", " ")] + [f"{figures[f'n{ratio}_jitter_{source}_ps']:.3g}" for ratio in RATIOS]
+            for source in ranked]
+    rows.append(["total"] + [f"{figures[f'n{ratio}_jitter_ps']:.3g}" for ratio in RATIOS])
+    return table(["Source (ps rms)"] + [f"N = {ratio}" for ratio in RATIOS], rows)
+
+
+def relative(path, spec):
+    return Path(path).relative_to(Path(spec).parent).as_posix()
+
+
+def render(data, run, images):
+    spec = data["spec"]
+    corners = data["corners"]
+    netlists = {entry["model_netlist"] for entry in corners.values()} | {entry["ratios_netlist"]
+                                                                       for entry in corners.values()}
+    limits = data["limits"]
+    out = []
+    add = out.append
+
+    add("Transmit clock PLL datasheet\n============================\n")
+    add("The IP is a transmit clock PLL for a multi-rate serial-link transmitter in SKY130 at 1.8 V. From a "
+        "37.5 MHz reference it delivers 300, 375, 450, 525 or 600 MHz (N = 8, 10, 12, 14 or 16). The "
+        "oscillator is a source-coupled relaxation oscillator in four bands, tuned by current. A dual-path "
+        "type-II loop adds proportional current pulses at the oscillator input and integrates on a 10 pF "
+        "capacitor read by a transconductor. The logic runs a start-up sequence and a band search, detects "
+        "lock and loss of lock, and holds its codes through a standby state that relocks within a few "
+        "reference cycles.\n")
+    add(f"This page was generated by ``{GENERATOR} {Path(spec).parent} --run \"{run}\"`` from the sign-off "
+        f"run {run}. The figures come from spec/values.csv and from the logs of the benches at each corner "
+        "(spec/BENCH/CORNER/command.log). Each figure names its bench and whether it comes from the loop "
+        "model or from transistors. pll_oscillator is drawn and its extraction is simulated. Every other "
+        "cell is simulated as its schematic. The netlists used were: "
+        f"{'; '.join(sorted(netlists))}.\n")
+
+    add("Pins\n----\n")
+    check_pins()
+    add(table(["Pin", "Direction", "Width", "Function"],
+              [[name, direction, str(width), function] for name, direction, width, function in PINS]))
+    add("\nThe logic (pll_control) and the analog top level (pll_core) are connected inside the IP by the "
+        "codes fast_settle, osc_enable, pump_enable, hold_n, preset, band, ratio, alpha, icode and div_reset, "
+        "and by the Gray count gray[2:0].\n")
+
+    add("Registers\n---------\n")
+    add("Registers are 8 bits wide and written on the rising reference edge. A write that holds an "
+        "unsupported code, sets a reserved bit or addresses STATE or an unmapped address is refused. It "
+        "sets the sticky refused flag and changes nothing.\n")
+    add(table(["Address", "Register", "Bits", "Reset", "Function"], [list(row) for row in register_rows()]))
+    add("\nThe LOOP resets are the package defaults for ratio codes 0 to 4 (N = 8 to 16).\n")
+
+    add("Operating conditions\n--------------------\n")
+    add(table(["Condition", "Value"], [
+        ["supply vdd", "1.8 V +-5 % (1.71 to 1.89 V)"],
+        ["junction temperature", "-40 to 125 C"],
+        ["reference frequency", "37.5 MHz"],
+        ["reference edge", "0.5 ns (10 to 90 %) through 50 ohm, as in the benches"],
+        ["output frequency", "N times the reference, N = 8, 10, 12, 14 or 16"],
+    ]))
+    corner_rows = []
+    for corner in limits_corners():
+        corner_rows.append([corner["name"], corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}",
+                            corner.get("res", "typical"), corner.get("cap", "typical")])
+    add("\nThe figures are given at three corners.\n")
+    add(table(["Corner", "Devices", "vdd (V)", "Temperature (C)", "Resistors", "Capacitors"], corner_rows))
+
+    add("Performance at each ratio\n-------------------------\n")
+    add("The model bench evaluates the sampled loop at the band that the band search keeps at the corner, "
+        "with parameters from the block benches at that corner, and runs the logic around the per-cycle "
+        "model for cold lock and relock. Its jitter is an estimate from .noise at the oscillator's bias "
+        "points and its impulse sensitivity, not a noisy transient. The ratios bench runs the transistor "
+        "loop and the detector and pump deck at each ratio with nominal devices. The figures with mismatch "
+        "are in the sign-off summary below.\n")
+    for corner in CORNERS:
+        entry = corners[corner]
+        title = f"Corner {corner}"
+        add(f"{title}\n{'~' * len(title)}\n")
+        add(f"From {relative(entry['logs']['model'], spec)} and {relative(entry['logs']['ratios'], spec)}.\n")
+        add(ratio_table(entry))
+        standby = entry["figures"]["ratios"][STANDBY_FIGURE[1]]
+        add(f"\nIn standby the supply power is {standby:.3g} mW (ratios bench, {entry['ratios_netlist']}).\n")
+        add("Jitter by source, integrated from 10 kHz to 15 MHz (model bench, estimate):\n")
+        add(jitter_table(entry))
+        add("")
+
+    add("Standby power\n-------------\n")
+    add(table(["Corner", "Standby power (mW)", "From"],
+              [[corner, f"{corners[corner]['figures']['ratios'][STANDBY_FIGURE[1]]:.3g}",
+                f"ratios, {corners[corner]['ratios_netlist']}"] for corner in CORNERS]))
+
+    add("Sign-off summary\n----------------\n")
+    add("Each row gives the value nearest its limit over the corners, samples and conditions of the run. "
+        "The mismatch rows (reference spur, static phase error, duty cycle) run ten fixed-seed samples at "
+        "each corner at 600 MHz.\n")
+    add(table(["Row", "Limit", "Worst", "Unit", "Where", "From"], summary_rows(data)))
+
+    add("Logic implementation\n--------------------\n")
+    add(f"From {relative(data['flow_log'], spec)} (the logic's OpenROAD flow at its own slow and fast "
+        "corners, and gate-level simulation of the routed netlist).\n")
+    add(table(["Figure", "Unit", "Value"],
+              [[label, unit or "-", style.format(data["flow"][name])] for label, unit, name, style in FLOW_FIGURES]))
+
+    add("Plots\n-----\n")
+    for image, caption in images:
+        add(f".. figure:: {image}\n\n   {caption}\n")
+    return "\n".join(out)
+
+
+def limits_corners():
+    return tomllib.loads(LIMITS.read_text())["corner"]
+
+
+def generate(run_path, run, doc=ROOT / "doc"):
+    doc = Path(doc)
+    data = collect(run_path)
+    for name in ("layout_oscillator.png", "flow_routed.png"):
+        if not (doc / name).is_file():
+            raise DatasheetError(f"{doc / name} is missing")
+
+    # plots
+    parameter_sets = {corner: data["corners"][corner]["parameters"] for corner in CORNERS}
+    reference_hz = parameter_sets["tt"].reference_hz
+    plot_tuning(parameter_sets, reference_hz, doc / "tuning_curves.png", f"model bench, {run}")
+    try:
+        cycles = plot_lock.read_cycles(data["cycles"])
+    except (OSError, plot_lock.CycleFileError) as error:
+        raise DatasheetError(str(error)) from None
+    plot_lock.plot(cycles, doc / "lock_transient.png", f"loop bench, tt, {run}",
+                   software=f"generated by {GENERATOR}")
+    spectra, band = read_spectra(data["spectra"], NOISE_RATIO)
+    noise.plot(spectra, doc / "phase_noise.png",
+               f"Phase noise at 600 MHz by source, band {band}, tt, model estimate from .noise and the ISF\n{run}")
+    for name in ("tuning_curves.png", "lock_transient.png", "phase_noise.png"):
+        check_image(doc / name)
+
+    images = [
+        ("tuning_curves.png", "Frequency against vctrl in every band at each corner, from the model bench's "
+         "tuning decks (dotted lines at the five output frequencies)."),
+        ("lock_transient.png", "Lock transient of the transistor loop at tt (loop bench, loop_cycles.csv)."),
+        ("phase_noise.png", "Phase noise at 600 MHz by source at tt (model bench, estimate)."),
+        ("layout_oscillator.png", "Layout of pll_oscillator."),
+        ("flow_routed.png", "The logic after routing in the OpenROAD flow."),
+    ]
+    text = render(data, run, images)
+    (doc / "datasheet.rst").write_text(text)
+    return doc / "datasheet.rst"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write doc/datasheet.rst and its plots from a sign-off run.")
+    parser.add_argument("run_folder", help="the sign-off run's folder, e.g. build/signoff/pll")
+    parser.add_argument("--run", required=True, help="the run, as the page names it")
+    parser.add_argument("--doc", default=str(ROOT / "doc"), help="folder of the page and its plots")
+    args = parser.parse_args(argv)
+    try:
+        path = generate(args.run_folder, args.run, args.doc)
+    except (DatasheetError, registers.RegisterError, noise.NoiseError, OSError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,132 @@
+"""Writes tests/cases/datasheet_run/, a sign-off run folder for the datasheet tests.
+
+Every figure in it is made up to exercise the generator and is no result of
+the design. The tuning tables are the corner sets tests/cases/corner_*.json.
+Run from the project root: python tests/cases/datasheet_run.py
+"""
+
+import json
+import math
+import shutil
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from model.parameters import RATIOS  # noqa: E402
+
+FOLDER = ROOT / "tests" / "cases" / "datasheet_run"
+CORNERS = ("tt", "ss_hot", "ff_cold")
+SOURCES = ("input mirror", "loads", "divider and detector")
+MADE_UP = "made-up figures for the datasheet tests, not a result of the design"
+
+CELLS = """* The cells of bench {bench}
+* pll_oscillator, extracted by Magic
+.subckt pll_oscillator iin band1 band0 enable outp outn vdd vss
+.ends
+* pll_bias
+.subckt pll_bias iref_osc iref_pump iref_buf vpreset_low vpreset_mid vpreset_high vdd vss
+.ends
+"""
+
+
+def write(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+
+def run(spec, bench, where, lines, log="command.log"):
+    folder = spec / bench / where.replace(" ", "_").replace("=", "_")
+    write(folder / "cells.spice", CELLS.format(bench=bench))
+    if lines is not None:
+        write(folder / log, "\n".join([MADE_UP] + lines) + "\n")
+    return folder
+
+
+def model_lines(offset):
+    lines = ["figures below are from the loop model, with parameters from block decks on the schematic"]
+    for index, ratio in enumerate(RATIOS):
+        tag = f"n{ratio}"
+        parts = [1.0 + index + offset, 2.0 + offset, 0.5 * (index + 1)]
+        lines += [f"{tag}_chosen_band = {min(3, index)}", f"{tag}_vctrl_v = {0.6 + 0.1 * index:.3f}",
+                  f"{tag}_bandwidth_mhz = {2.0 + 0.1 * index + offset:.4f}",
+                  f"{tag}_phase_margin_deg = {60 + index + offset:.4f}",
+                  f"{tag}_jitter_ps = {math.sqrt(sum(part ** 2 for part in parts)):.6g}"]
+        lines += [f"{tag}_jitter_{source.replace(' ', '_')}_ps = {part:.6g}" for source, part in zip(SOURCES, parts)]
+        lines += [f"{tag}_lock_us = {13.0 + 0.1 * index:.4f}", f"{tag}_relock_us = {0.05 + 0.01 * index:.4f}"]
+    return lines
+
+
+def ratios_lines(offset):
+    lines = []
+    for index, ratio in enumerate(RATIOS):
+        tag = f"n{ratio}"
+        lines += [f"{tag}_power_mw = {8 + index + offset:.3f}", f"{tag}_duty_pct = {50 + 0.1 * index:.3f}",
+                  f"{tag}_spur_dbc = {-50 - index:.3f}", f"{tag}_static_phase_error_ps = {5 + index:.3f}",
+                  f"{tag}_band = {min(3, index)}", f"{tag}_vctrl_v = {0.62 + 0.1 * index:.3f}",
+                  f"{tag}_frequency_mhz = {37.5 * ratio:.3f}"]
+    return lines + [f"standby_power_mw = {1.5 + offset:.3f}"]
+
+
+def spectra():
+    frequency = [10 ** (3 + 0.1 * step) for step in range(51)]
+    by_source = {source: [level * (1e5 / value) ** 2 / (1 + (value / 2e6) ** 2) for value in frequency]
+                 for source, level in zip(SOURCES, (1e-10, 3e-11, 1e-12))}
+    return {"n16": {"band": 3, "vctrl_v": 0.78, "output_hz": 600e6, "frequency_hz": frequency,
+                    "by_source": by_source, "note": MADE_UP}}
+
+
+def cycles():
+    rows = ["time_s,phase_error_s,vctrl_v,reference_shift_s"]
+    for step in range(60):
+        shift = 2e-9 if step >= 30 else 0.0
+        error = -1e-9 * 0.8 ** (step % 30)
+        rows.append(f"{40e-9 + step / 37.5e6:.12e},{error:.6e},{0.7 + 1e-3 * 0.9 ** step:.6f},{shift:.6e}")
+    return "\n".join(rows) + "\n"
+
+
+def values(rows):
+    """One made-up value per row and place, two samples where the row has samples."""
+    lines = ["row,where,value,unit,netlist"]
+    places = []
+    for row in rows:
+        low, high = row.get("min"), row.get("max")
+        if low is not None and high is not None:
+            value = (low + high) / 2
+        elif low is not None:
+            value = low + abs(low) * 0.5 + 1
+        else:
+            value = high - abs(high) * 0.5 - 1
+        corner = row.get("corners", ["tt"])[0]
+        wheres = [f"{corner} sample 1", f"{corner} sample 2"] if row.get("samples") else [corner]
+        for index, where in enumerate(wheres):
+            lines.append(f"{row['name']},{where},{value + index * 0.5:g},{row.get('unit', '')},schematic")
+            places.append((row["figure"].split(".")[0], where))
+    return "\n".join(lines) + "\n", places
+
+
+def main():
+    if FOLDER.exists():
+        shutil.rmtree(FOLDER)
+    spec = FOLDER / "spec"
+    limits = tomllib.loads((ROOT / "signoff" / "pll.limits.toml").read_text())
+    text, places = values(limits["spec"])
+    write(spec / "values.csv", text)
+    for bench, where in sorted(set(places)):
+        if bench not in ("model", "ratios", "flow"):
+            run(spec, bench, where, None)
+
+    for offset, corner in enumerate(CORNERS):
+        model = run(spec, "model", corner, model_lines(offset))
+        shutil.copy(ROOT / "tests" / "cases" / f"corner_{corner}.json", model / "parameters.json")
+        run(spec, "ratios", corner, ratios_lines(offset))
+    write(spec / "model" / "tt" / "phase_noise.json", json.dumps(spectra()))
+    write(spec / "loop" / "tt" / "loop_cycles.csv", cycles())
+    run(spec, "flow", "tt", ["setup_slack_ns = 1.25", "hold_slack_ns = 0.125", "violations = 0",
+                             "gate_cases = 12", "gate_failures = 0", "gate_unknown_outputs = 0"])
+
+
+if __name__ == "__main__":
+    main()

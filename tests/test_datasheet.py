@@ -1,0 +1,158 @@
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from model import datasheet
+from model.parameters import RATIOS
+
+CASE = Path(__file__).resolve().parent / "cases" / "datasheet_run"
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture
+def run(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(CASE, folder)
+    return folder
+
+
+@pytest.fixture
+def doc(tmp_path):
+    folder = tmp_path / "doc"
+    folder.mkdir()
+    for name in ("layout_oscillator.png", "flow_routed.png"):
+        shutil.copy(ROOT / "doc" / "layout_oscillator.png", folder / name)
+    return folder
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+
+
+def test_every_cell_is_filled(run, doc):
+    page = datasheet.generate(run, "made-up case", doc).read_text()
+    cells = re.findall(r"^\s+\*? ?- (.*)$", page, re.M)
+    assert cells and all(cell.strip() for cell in cells)
+    for corner in datasheet.CORNERS:
+        assert f"Corner {corner}" in page
+    assert "input mirror" in page and "divider and detector" in page
+    assert "made-up case" in page
+    for name in ("tuning_curves.png", "lock_transient.png", "phase_noise.png"):
+        assert 0 < (doc / name).stat().st_size < datasheet.IMAGE_LIMIT_BYTES
+
+
+def test_ratio_figures_reach_their_columns(run, doc):
+    page = datasheet.generate(run, "made-up case", doc).read_text()
+    tt = page[page.index("Corner tt"):page.index("Corner ss_hot")]
+    power = tt[tt.index("supply power in lock"):].split("\n")[:9]
+    assert [cell.strip(" -") for cell in power[3:8]] == ["8", "9", "10", "11", "12"]
+    assert "In standby the supply power is 1.5 mW" in tt
+    ff_cold = page[page.index("Corner ff_cold"):]
+    assert "In standby the supply power is 3.5 mW" in ff_cold
+
+
+def test_missing_figure_fails(run, doc):
+    edit(run / "spec" / "ratios" / "ss_hot" / "command.log", "n12_spur_dbc = -52.000\n", "")
+    with pytest.raises(datasheet.DatasheetError, match="n12_spur_dbc"):
+        datasheet.generate(run, "made-up case", doc)
+
+
+def test_missing_jitter_part_fails(run, doc):
+    edit(run / "spec" / "model" / "tt" / "command.log", "n10_jitter_loads_ps = 2\n", "")
+    with pytest.raises(datasheet.DatasheetError, match="every ratio"):
+        datasheet.generate(run, "made-up case", doc)
+
+
+def test_garbled_figure_fails(run, doc):
+    edit(run / "spec" / "ratios" / "tt" / "command.log", "n8_power_mw = 8.000", "n8_power_mw = 8.0.0")
+    with pytest.raises(datasheet.DatasheetError, match="unparsed"):
+        datasheet.generate(run, "made-up case", doc)
+
+
+def test_figure_printed_twice_fails(run, doc):
+    log = run / "spec" / "model" / "ff_cold" / "command.log"
+    log.write_text(log.read_text() + "n16_lock_us = 1\n")
+    with pytest.raises(datasheet.DatasheetError, match="twice"):
+        datasheet.generate(run, "made-up case", doc)
+
+
+def test_garbled_values_line_fails(run, doc):
+    edit(run / "spec" / "values.csv", "jitter,tt,", "jitter,tt,x")
+    with pytest.raises(datasheet.DatasheetError, match="unparsed"):
+        datasheet.generate(run, "made-up case", doc)
+
+
+def test_row_without_value_fails(run, doc):
+    values = run / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(True) if not line.startswith("relock,")))
+    with pytest.raises(datasheet.DatasheetError, match="row relock"):
+        datasheet.generate(run, "made-up case", doc)
+
+
+def test_missing_bench_folder_fails(run, doc):
+    shutil.rmtree(run / "spec" / "flow")
+    with pytest.raises(datasheet.DatasheetError, match="flow"):
+        datasheet.generate(run, "made-up case", doc)
+
+
+def test_missing_routed_plot_fails(run, doc):
+    (doc / "flow_routed.png").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="flow_routed.png"):
+        datasheet.generate(run, "made-up case", doc)
+
+
+def test_unlabelled_netlist_fails(run, doc):
+    (run / "spec" / "ratios" / "tt" / "cells.spice").write_text(".subckt pll_bias a\n.ends\n")
+    with pytest.raises(datasheet.DatasheetError, match="label"):
+        datasheet.generate(run, "made-up case", doc)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_in_both_orders(order):
+    assert datasheet.worst([(1.0, "a"), (3.0, "b")][::order], high=5) == (3.0, "b")
+    assert datasheet.worst([(1.0, "a"), (3.0, "b")][::order], low=0) == (1.0, "a")
+    assert datasheet.worst([(-50.0, "a"), (-44.0, "b")][::order], high=-35) == (-44.0, "b")
+    assert datasheet.worst([(46.0, "a"), (54.5, "b")][::order], low=45, high=55) == (54.5, "b")
+    assert datasheet.worst([(45.3, "a"), (54.5, "b")][::order], low=45, high=55) == (45.3, "a")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_takes_the_worst_sample_in_both_orders(run, doc, order):
+    values = run / "spec" / "values.csv"
+    lines = values.read_text().splitlines(True)
+    spur = [line for line in lines if line.startswith("reference_spur,")]
+    assert len(spur) == 2
+    spur = [spur[0].replace(",-53.5,", ",-40.5,"), spur[1]][::order]
+    values.write_text("".join([line for line in lines if not line.startswith("reference_spur,")] + spur))
+    rows = datasheet.summary_rows(datasheet.collect(run))
+    row = next(row for row in rows if row[0].startswith("reference spur"))
+    assert row[2:5] == ["-40.5", "dBc", "tt sample 1"]
+
+
+def test_register_map_agrees_with_the_rtl():
+    text = (ROOT / "rtl" / "pll_registers.sv").read_text()
+    control = re.search(r"// control.*?if \(!rst_n\) begin(.*?)end", text, re.S).group(1)
+    bits = {"standby": 0, "research_enable": 1, "override_enable": 2}
+    reset = sum(int(value) << bits[name] for name, value in re.findall(r"(\w+) <= 1'b(\d)", control))
+    assert re.search(r"override_band <= '0", control)
+    rows = {row[1]: row for row in datasheet.register_rows()}
+    assert rows["CONTROL"][3] == f"0x{reset:02x}"
+    package = (ROOT / "rtl" / "pll_pkg.sv").read_text()
+    for name, address in re.findall(r"ADDRESS_(\w+) = 4'h(\w)", package):
+        key = {"LOOP0": "LOOP0 to LOOP4", "LOOP4": "LOOP0 to LOOP4"}.get(name, name)
+        assert f"0x{address}" in rows[key][0]
+    assert rows["RATIO"][3] == "0x04"
+    assert len(rows["LOOP0 to LOOP4"][3].split(", ")) == len(RATIOS)
+
+
+def test_pins_agree_with_the_rtl():
+    datasheet.check_pins()
+    wrong = [pin if pin[0] != "reg_address" else ("reg_address", "in", 3, "") for pin in datasheet.PINS]
+    with pytest.raises(datasheet.DatasheetError, match="reg_address"):
+        datasheet.check_pins(wrong)
+    with pytest.raises(datasheet.DatasheetError, match="locked"):
+        datasheet.check_pins([pin for pin in datasheet.PINS if pin[0] != "locked"])

@@ -127,6 +127,8 @@ make layout         # Magic draws pll_oscillator from layout/pll_oscillator.tcl 
 make layout-plot    # writes doc/layout_oscillator.png from that GDS with KLayout
 make noise-plot     # model bench at tt, writes doc/phase_noise.png
 make corner-cases   # model bench at tt, ss_hot and ff_cold, writes tests/cases/corner_*.json
+make datasheet RUN="clean-clone CI run at 1a2b3c4"   # doc/datasheet.rst and its plots from
+                    # build/signoff/pll after signoff run signoff/pll.toml
 make deck BENCH=standby_exit CORNER=ff_cold   # one block bench that carries no row
 ```
 
