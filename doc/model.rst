@@ -2,11 +2,12 @@ Loop model
 ==========
 
 The loop model describes the PLL once per reference cycle. Its parameters
-are measured at each corner by block decks on the schematic, run through the
-corner's header and netlist. From them the model gives the closed-loop
+are measured at each corner by block decks run through the corner's header
+and netlist, which holds the extraction of the drawn pll_oscillator and the
+schematic of every other cell. From them the model gives the closed-loop
 bandwidth and phase margin at every ratio and band that serves it, the
-phase noise and jitter at 600 MHz, and, through the logic in Icarus, the cold
-lock and the relock. Bench model of signoff/pll.toml
+phase noise and jitter at every ratio, and, through the logic in Icarus, the
+cold lock and the relock at every ratio. Bench model of signoff/pll.toml
 (``.venv/bin/python -m benches.model_bench``) does all of this at one corner,
 characterising afresh on every run.
 

@@ -193,7 +193,7 @@ def limit_text(row):
 
 
 def netlist_kind(folder):
-    """'model' is not decided here: the netlist that a transistor run used, from its cells.spice."""
+    """The netlist of a transistor run, from the cell labels in its cells.spice."""
     path = Path(folder) / "cells.spice"
     if not path.is_file():
         raise DatasheetError(f"{path} is missing")
@@ -357,11 +357,8 @@ def read_spectra(path, ratio):
 
 # the page
 
-def table(header, rows, widths=None):
-    lines = [".. list-table::", "   :header-rows: 1"]
-    if widths:
-        lines.append(f"   :widths: {' '.join(str(width) for width in widths)}")
-    lines.append("")
+def table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
     for row in [header] + rows:
         for index, cell in enumerate(row):
             if cell is None or str(cell).strip() == "":
@@ -532,7 +529,8 @@ def render(data, run, images):
         add(ratio_table(entry))
         standby = entry["figures"]["ratios"][STANDBY_FIGURE[1]]
         add(f"\nIn standby the supply power is {standby:.3g} mW (ratios bench, {entry['ratios_netlist']}).\n")
-        add("Jitter by source, integrated from 10 kHz to 15 MHz (model bench, estimate):\n")
+        add("Jitter by source, integrated from 10 kHz to 15 MHz (model bench, estimate). The reference is "
+            "taken as noiseless.\n")
         add(jitter_table(entry))
         add("")
 
