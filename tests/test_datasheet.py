@@ -48,11 +48,13 @@ def test_every_cell_is_filled(run, doc):
 def test_ratio_figures_reach_their_columns(run, doc):
     page = datasheet.generate(run, "made-up case", doc).read_text()
     tt = page[page.index("Corner tt"):page.index("Corner ss_hot")]
-    power = tt[tt.index("supply power in lock"):].split("\n")[:9]
-    assert [cell.strip(" -") for cell in power[3:8]] == ["8", "9", "10", "11", "12"]
-    assert "In standby the supply power is 1.5 mW" in tt
-    ff_cold = page[page.index("Corner ff_cold"):]
-    assert "In standby the supply power is 3.5 mW" in ff_cold
+    power = tt[tt.index("supply power in lock"):].split("\n")[:8]
+    assert [cell.strip(" -") for cell in power[3:8]] == ["8.00", "9.00", "10.00", "11.00", "12.00"]
+    standby = page[page.index("Standby power\n"):page.index("Sign-off summary")]
+    cells = [cell.strip() for cell in re.findall(r"- (.*)", standby)]
+    assert cells[3:] == ["tt", "1.50", "ratios bench, transistors, schematic with pll_oscillator extracted",
+                         "ss_hot", "2.50", "ratios bench, transistors, schematic with pll_oscillator extracted",
+                         "ff_cold", "3.50", "ratios bench, transistors, schematic with pll_oscillator extracted"]
 
 
 def test_missing_figure_fails(run, doc):
@@ -126,7 +128,7 @@ def test_summary_takes_the_worst_sample_in_both_orders(run, doc, order):
     lines = values.read_text().splitlines(True)
     spur = [line for line in lines if line.startswith("reference_spur,")]
     assert len(spur) == 2
-    spur = [spur[0].replace(",-53.5,", ",-40.5,"), spur[1]][::order]
+    spur = [spur[0].replace(",-52.5,", ",-40.5,"), spur[1]][::order]
     values.write_text("".join([line for line in lines if not line.startswith("reference_spur,")] + spur))
     rows = datasheet.summary_rows(datasheet.collect(run))
     row = next(row for row in rows if row[0].startswith("reference spur"))

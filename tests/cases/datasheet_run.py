@@ -98,8 +98,10 @@ def values(rows):
         elif low is not None:
             value = low + abs(low) * 0.5 + 1
         else:
-            value = high - abs(high) * 0.5 - 1
+            value = high - abs(high) * 0.5
         corner = row.get("corners", ["tt"])[0]
+        for name, settings in row.get("at", {}).items():
+            corner += f" {name}={settings[0] if isinstance(settings, list) else settings}"
         wheres = [f"{corner} sample 1", f"{corner} sample 2"] if row.get("samples") else [corner]
         for index, where in enumerate(wheres):
             lines.append(f"{row['name']},{where},{value + index * 0.5:g},{row.get('unit', '')},schematic")
@@ -111,8 +113,9 @@ def main():
     if FOLDER.exists():
         shutil.rmtree(FOLDER)
     spec = FOLDER / "spec"
-    limits = tomllib.loads((ROOT / "signoff" / "pll.limits.toml").read_text())
-    text, places = values(limits["spec"])
+    rows = [row for name in ("pll.limits.toml", "pll.toml")
+            for row in tomllib.loads((ROOT / "signoff" / name).read_text()).get("spec", [])]
+    text, places = values(rows)
     write(spec / "values.csv", text)
     for bench, where in sorted(set(places)):
         if bench not in ("model", "ratios", "flow"):
