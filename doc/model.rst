@@ -607,6 +607,183 @@ Every ratio and serving band at the register defaults, from the same run:
      - 2.78
      - 64.4
 
+Figures at each ratio
+---------------------
+
+At every ratio the bench also prints the figures of the band that the band
+search keeps (zdomain.searched_band, as for jitter_ps): nN_chosen_band,
+nN_vctrl_v, nN_bandwidth_mhz, nN_phase_margin_deg, nN_jitter_ps with its
+parts nN_jitter_SOURCE_ps (the source groups of the Phase noise and jitter
+document, in lower case with underscores), and nN_relock_us. The noise
+estimate runs once for each ratio in that band and at its control voltage,
+and the logic runs its relock case at each ratio. The run folder keeps the
+closed-loop spectra by source in phase_noise.json, from which the datasheet
+draws its phase noise plot. The figures that rows read are unchanged:
+jitter_ps is n16_jitter_ps and relock_us is n16_relock_us.
+
+The table gives ``signoff sim signoff/pll.toml model --corner
+tt,ss_hot,ff_cold`` on the extracted pll_oscillator and the schematic of
+every other cell, with the register defaults above. Every figure that the
+bench printed before matched the clean-clone CI run at f38d467 exactly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - N
+     - Band
+     - vctrl (V)
+     - Bandwidth (MHz)
+     - Phase margin (deg)
+     - Jitter (ps)
+     - Cold lock (us)
+     - Relock (us)
+   * - tt
+     - 8
+     - 1
+     - 0.884
+     - 2.28
+     - 64.7
+     - 7.56
+     - 13.01
+     - 0.053
+   * - tt
+     - 10
+     - 2
+     - 0.712
+     - 2.13
+     - 67.0
+     - 8.75
+     - 13.01
+     - 0.053
+   * - tt
+     - 12
+     - 2
+     - 0.887
+     - 2.20
+     - 64.4
+     - 8.01
+     - 13.01
+     - 0.053
+   * - tt
+     - 14
+     - 2
+     - 1.056
+     - 1.98
+     - 69.9
+     - 7.82
+     - 13.23
+     - 0.053
+   * - tt
+     - 16
+     - 3
+     - 0.784
+     - 2.53
+     - 67.6
+     - 7.61
+     - 13.01
+     - 0.053
+   * - ss_hot
+     - 8
+     - 1
+     - 1.081
+     - 2.15
+     - 69.7
+     - 11.18
+     - 13.15
+     - 0.080
+   * - ss_hot
+     - 10
+     - 2
+     - 0.885
+     - 1.96
+     - 70.5
+     - 13.73
+     - 13.01
+     - 0.080
+   * - ss_hot
+     - 12
+     - 2
+     - 1.088
+     - 2.00
+     - 69.4
+     - 11.99
+     - 13.15
+     - 0.080
+   * - ss_hot
+     - 14
+     - 3
+     - 0.821
+     - 1.83
+     - 69.4
+     - 15.26
+     - 13.01
+     - 0.080
+   * - ss_hot
+     - 16
+     - 3
+     - 0.971
+     - 2.24
+     - 71.3
+     - 11.88
+     - 13.01
+     - 0.080
+   * - ff_cold
+     - 8
+     - 0
+     - 0.763
+     - 2.43
+     - 59.3
+     - 6.27
+     - 13.01
+     - 0.053
+   * - ff_cold
+     - 10
+     - 1
+     - 0.792
+     - 2.26
+     - 64.3
+     - 6.29
+     - 13.01
+     - 0.053
+   * - ff_cold
+     - 12
+     - 1
+     - 0.971
+     - 2.33
+     - 61.6
+     - 5.72
+     - 13.01
+     - 0.053
+   * - ff_cold
+     - 14
+     - 2
+     - 0.736
+     - 2.22
+     - 63.6
+     - 6.57
+     - 13.01
+     - 0.053
+   * - ff_cold
+     - 16
+     - 2
+     - 0.865
+     - 2.70
+     - 65.1
+     - 5.46
+     - 13.01
+     - 0.053
+
+The jitter estimate at N = 14 at ss_hot (15.26 ps) is above the 15 ps that
+the specification gives at 600 MHz. The row judges N = 16 alone, so no row
+fails on it. The largest part there is the load gate (11.98 ps), as at
+600 MHz.
+
+The noise estimate at five ratios raised cpu_noise_s to 448, 449 and
+446 s at tt, ss_hot and ff_cold (83, 91 and 71 s at N = 16 alone in the CI
+run at f38d467), and cpu_model_s to 1555, 1509 and 1635 s (1342, 1294 and
+1425 s). The three corners side by side took 20 minutes of wall time.
+
 Planted fault
 -------------
 
