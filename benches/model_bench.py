@@ -83,7 +83,7 @@ def chosen_figures(parameters, figures):
 
 
 def jitter(parameters, defaults, chosen, env, folder):
-    """Phase noise and jitter by source at each ratio, in its chosen band; returns the simulator's CPU time."""
+    """Phase noise and jitter by source at each ratio in its chosen band, with the simulator's CPU time."""
     corner = env["SIGNOFF_CORNER"]
     cpu, saved = 0.0, {}
     for ratio in RATIOS:
