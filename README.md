@@ -129,6 +129,8 @@ make flow           # rtl/ through the stock OpenROAD flow into build/flow/, the
 make flow-plot      # writes doc/flow_routed.png from the flow's own picture of the routed block
 make noise-plot     # model bench at tt, writes doc/phase_noise.png
 make corner-cases   # model bench at tt, ss_hot and ff_cold, writes tests/cases/corner_*.json
+make datasheet RUN="clean-clone CI run at 1a2b3c4"   # doc/datasheet.rst and its plots from
+                    # build/signoff/pll after signoff run signoff/pll.toml
 make deck BENCH=standby_exit CORNER=ff_cold   # one block bench that carries no row
 ```
 
