@@ -198,11 +198,11 @@ it meets these bounds:
   within LOCK_CYCLES (64) of the logic's package at every corner.
 
 The last bound keeps the lock flag from rising on a loop that is still
-pulling in (Lock flag before the loop had settled at N = 10). At N = 16,
-where the jitter is specified, alpha is the largest that leaves a pair,
-because a wider loop suppresses more of the oscillator's noise. At the other
-ratios alpha stays at 4/16, because the reference spur grows with alpha.
-icode then places the integral zero nearest a quarter of the crossover.
+pulling in (Lock flag before the loop had settled at N = 10). alpha is the
+largest that leaves a pair at every ratio, because a wider loop suppresses
+more of the oscillator's noise. The reference spur grows with alpha, and
+the ratio bench measures it at every ratio on transistors. icode then places
+the integral zero nearest a quarter of the crossover.
 
 The table gives the figures that registers.choose returns over the corner
 sets that ``make corner-cases`` wrote (tests/cases/corner_CORNER.json), in
@@ -228,12 +228,12 @@ is the worst corner's count of reference cycles in the per-cycle loop.
      - 0.38
      - 53
    * - 10
-     - 1 (4/16)
+     - 2 (5/16)
      - 2 (6 uA)
-     - 1.96 to 2.26
-     - 64.3
-     - 0.30
-     - 46
+     - 2.40 to 2.65
+     - 68.3
+     - 0.19
+     - 53
    * - 12
      - 1 (4/16)
      - 3 (8 uA)
@@ -242,12 +242,12 @@ is the worst corner's count of reference cycles in the per-cycle loop.
      - 0.38
      - 53
    * - 14
-     - 1 (4/16)
-     - 2 (6 uA)
-     - 1.83 to 2.22
-     - 63.6
-     - 0.31
-     - 56
+     - 2 (5/16)
+     - 3 (8 uA)
+     - 2.32 to 2.76
+     - 64.1
+     - 0.27
+     - 53
    * - 16
      - 2 (5/16)
      - 3 (8 uA)
@@ -257,16 +257,20 @@ is the worst corner's count of reference cycles in the per-cycle loop.
      - 57
 
 The settling bound moves icode up at N = 8 and N = 12, where the zero alone
-would choose icode 2 (a/g^2 of 0.28), which takes 77 cycles at ss_hot, and
-at N = 14, where it would choose icode 1 (0.21), which takes 93 cycles at
-tt. The schematic's sets had chosen icode 2 at N = 12. The drawn oscillator
+would choose icode 2 (a/g^2 of 0.28), which takes 77 cycles at ss_hot. The
+schematic's sets had chosen icode 2 at N = 12. The drawn oscillator
 is about 10 % slower for the same input current, which lowers the integral
 path's gain, so icode 2 no longer settled within 64 cycles at ss_hot there
 and the default at N = 12 became icode 3.
 
-At N = 16, 5/16 is allowed because alpha Kinc/Kavg in the band that the
-search keeps is at most 0.287 (band 2 at ff_cold, the only band that serves
-N = 16 there). 6/16 would give up to 0.344 there.
+At N = 10, 14 and 16, 5/16 is allowed by alpha Kinc/Kavg in the band that
+the search keeps (at N = 16 at most 0.287, band 2 at ff_cold, the only band
+that serves N = 16 there; 6/16 would give up to 0.344). At N = 8 and 12 no
+pair at 5/16 meets the bandwidth and margin bounds. Until the model bench's
+estimate of the jitter at every ratio, alpha widened at N = 16 alone; that
+estimate gave 15.26 ps at N = 14 at ss_hot with 4/16 and icode 2, and 13.27 ps
+with the present pair (a run of the noise estimate at that point alone,
+outside CI, on the model bench's parameters at ss_hot).
 
 Figures at the corners
 ----------------------
@@ -622,9 +626,13 @@ draws its phase noise plot. The figures that rows read are unchanged:
 jitter_ps is n16_jitter_ps and relock_us is n16_relock_us.
 
 The table gives ``signoff sim signoff/pll.toml model --corner
-tt,ss_hot,ff_cold`` on the extracted pll_oscillator and the schematic of
-every other cell, with the register defaults above. Every figure that the
+tt,ss_hot,ff_cold`` at commit 0978696 on the extracted pll_oscillator and
+the schematic of every other cell, with the register defaults of that
+commit (alpha 4/16 and icode 2 at N = 10 and 14). Every figure that the
 bench printed before matched the clean-clone CI run at f38d467 exactly.
+The defaults at N = 10 and 14 then moved to 5/16 (Register defaults), so
+the rows of N = 10 and 14 below are those of the earlier pairs; the
+datasheet gives the figures of the present defaults.
 
 .. list-table::
    :header-rows: 1
@@ -774,10 +782,11 @@ bench printed before matched the clean-clone CI run at f38d467 exactly.
      - 13.01
      - 0.053
 
-The jitter estimate at N = 14 at ss_hot (15.26 ps) is above the 15 ps that
-the specification gives at 600 MHz. The row judges N = 16 alone, so no row
-fails on it. The largest part there is the load gate (11.98 ps), as at
-600 MHz.
+With those earlier pairs the jitter estimate at N = 14 at ss_hot (15.26 ps)
+was above the 15 ps that the specification gives at 600 MHz. The row judges
+N = 16 alone, so no row failed on it. The largest part there is the load
+gate (11.98 ps), as at 600 MHz. The wider pair at N = 14 brings it to
+13.27 ps (Register defaults).
 
 The noise estimate at five ratios raised cpu_noise_s to 448, 449 and
 446 s at tt, ss_hot and ff_cold (83, 91 and 71 s at N = 16 alone in the CI

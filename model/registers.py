@@ -19,7 +19,6 @@ PHASE_MARGIN_DEG = 55
 BASE_ALPHA_CODE = 1
 ALPHA_GAIN_LIMIT = 0.30
 ZERO_RATIO = 0.25
-JITTER_RATIO = 16
 SETTLE_TOLERANCE = 1e-3
 SETTLE_RUN_CYCLES = 200
 
@@ -146,10 +145,10 @@ def choose(parameter_sets):
 
     Every pair considered meets the bounds at every corner given and every band
     that serves the ratio there: bandwidth 1 to 2.8 MHz, phase margin 55
-    degrees, and the alpha rule. At N = 16, where the jitter is specified, alpha
-    is the largest that leaves a pair, because a wider loop suppresses more of
-    the oscillator's noise. At the other ratios alpha stays at 4/16 where that
-    leaves a pair, because the reference spur grows with alpha. icode then puts
+    degrees, and the alpha rule. alpha is the largest that leaves a pair,
+    because a wider loop suppresses more of the oscillator's noise at every
+    ratio; the reference spur that grows with it is measured at every ratio
+    on transistors. icode then puts
     the zero nearest a quarter of the crossover (critical damping), among the
     icodes that bring the output within 0.1 % of N fref, from the middle preset
     in the band that the search keeps, before the lock detector's 64 cycles can
@@ -171,8 +170,7 @@ def choose(parameter_sets):
                     continue
                 if (low >= BANDWIDTH_HZ[0] and high <= BANDWIDTH_TARGET_HZ and margin >= PHASE_MARGIN_DEG
                         and settle <= earliest_lock):
-                    preference = -alpha_code if ratio == JITTER_RATIO else abs(alpha_code - BASE_ALPHA_CODE)
-                    rank = (preference, abs(math.log(zero / ZERO_RATIO)))
+                    rank = (-alpha_code, abs(math.log(zero / ZERO_RATIO)))
                     candidates.append((rank, alpha_code, icode, low, high, margin, zero, settle))
         if not candidates:
             raise RegisterError(f"no alpha and icode meet the bounds at N = {ratio}")

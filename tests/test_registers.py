@@ -76,9 +76,22 @@ def test_alpha_above_four_sixteenths_needs_the_linearity(make_parameters, make_b
     assert not registers.alpha_allowed([linear, bent], 16, 2)
 
 
-def test_alpha_widens_at_sixteen_only(make_parameters, make_band):
+def meets_bounds(parameters, ratio, alpha_code, icode):
+    try:
+        low, high, margin = registers.margins([parameters], ratio, alpha_code, icode)
+        settle = registers.settle_cycles(parameters, ratio, alpha_code, icode)
+    except registers.ModelError:
+        return False
+    return low >= 1e6 and high <= 2.8e6 and margin >= 55 and settle <= registers.lock_cycles()
+
+
+def test_alpha_is_the_widest_that_the_bounds_leave(make_parameters, make_band):
     bent = make_parameters(bands=[make_band(centre, offset_a=0.1e-3) for centre in (260e6, 330e6, 470e6, 640e6)])
     chosen = registers.choose([bent])
+    for ratio, choice in chosen.items():
+        wider = [alpha_code for alpha_code in range(choice["alpha_code"] + 1, 4)
+                 if registers.alpha_allowed([bent], ratio, alpha_code)
+                 and any(meets_bounds(bent, ratio, alpha_code, icode) for icode in range(8))]
+        assert not wider, (ratio, wider)
     assert chosen[16]["alpha_code"] == 2
-    assert all(chosen[ratio]["alpha_code"] == 1 for ratio in (8, 10, 12, 14))
-    assert registers.choose([make_parameters()])[16]["alpha_code"] == 1
+    assert all(choice["alpha_code"] == 1 for choice in registers.choose([make_parameters()]).values())
