@@ -239,10 +239,11 @@ the Loop model document and the phase noise in the Phase noise estimate.
        of the tree at fd2ffa0 (drawn oscillator, tt, outside CI), the bench
        printed 4414 ps residual, 3834 ps wander and +16251 ppm, against
        200 ps, 50 ps and 500 ppm for lock_residual, lock_phase and
-       lock_frequency (Closed-loop bench document). Partly covered: no
-       gain fits that step response, so the bench exits non-zero and
-       signoff sim reports the lock rows as not measured instead of
-       judging them.
+       lock_frequency (Closed-loop bench document). No gain fits that step
+       response, and the bench now keeps its lock figures and leaves
+       agreement_pct out. Run again on a copy at 3990e01, signoff sim
+       judged lock_residual, lock_phase and lock_frequency (and the
+       typical rows) missed and model_agreement not measured.
    * - FL2
      - The integral pump's switch charge, not its DC mismatch, sets the
        static phase error.

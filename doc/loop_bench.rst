@@ -359,12 +359,15 @@ clean-clone CI run at f38d467 did at tt (band 3, 0.7973 V, 0.99 % above
      - 6.56
      -
 
-No proportional gain fits its step response (the fit gives -0.19), so the
-bench exits non-zero at the model comparison after it has printed the
-figures above. signoff sim then reports every row of the bench as not
-measured, instead of judging the figures against their limits, and exits
-non-zero. Every lock figure is many times its limit, and the power would
-hold.
+No proportional gain fits its step response (the fit gives -0.19). In that
+first run the bench then exited non-zero at the model comparison, after it
+had printed the figures above, and signoff sim reported every row of the
+bench as not measured. The bench now keeps its lock figures when the
+comparison finds no gain and prints no agreement_pct. The patch was run
+again on a copy of the tree at commit 3990e01 in the same way: the same
+figures to the last digit, and signoff sim judged lock_residual,
+lock_phase, lock_typical_phase, lock_frequency and lock_typical_frequency
+missed, model_agreement not measured, and power met at 14.14 mW.
 
 The divided clock gains 195 ps on the reference in the first cycle and 416
 to 432 ps a cycle from the sixth on, so the phase error passes through
