@@ -15,14 +15,22 @@ pump: detector and both pumps at lock at 600 MHz, static phase error and referen
 
 vdd vdd 0 {vdd}
 
-* register defaults for N = 16 (the logic's package): alpha code 2, icode 3
-valpha1 alpha1 0 {vdd}
-valpha0 alpha0 0 0
-vicode2 icode2 0 0
-vicode1 icode1 0 {vdd}
-vicode0 icode0 0 {vdd}
-vband1 band1 0 {vdd}
-vband0 band0 0 {vdd}
+* ratio, first band tried and the register defaults for N = 16 (the logic's package); the
+* ratio bench sets them for the other ratios
+.param ratio = 16
+.param band_code = 3
+.param alpha_code = 2
+.param icode = 3
+.csparam ratio = {ratio}
+.csparam band_code = {band_code}
+
+valpha1 alpha1 0 {vdd * floor(alpha_code / 2)}
+valpha0 alpha0 0 {vdd * (alpha_code - 2 * floor(alpha_code / 2))}
+vicode2 icode2 0 {vdd * floor(icode / 4)}
+vicode1 icode1 0 {vdd * (floor(icode / 2) - 2 * floor(icode / 4))}
+vicode0 icode0 0 {vdd * (icode - 2 * floor(icode / 2))}
+vband1 band1 0 {vdd * floor(band_code / 2)}
+vband0 band0 0 {vdd * (band_code - 2 * floor(band_code / 2))}
 vfast fast_settle 0 0
 vosc_enable osc_enable 0 {vdd}
 vpump_enable pump_enable 0 {vdd}
@@ -101,7 +109,7 @@ rmarks marks 0 1k
 set num_threads=1
 let vsupply = @vdd[dc]
 let vhalf = vsupply / 2
-let target = 16 * 37.5e6
+let target = ratio * 37.5e6
 let dwell = 18n
 let levels = vector(4)
 let levels[0] = 0.5
@@ -126,13 +134,14 @@ let window_start = t0 + 1.5 * tref
 let window_stop = t0 + 3.5 * tref
 let edge_after = t0 + 1.9 * tref
 let band = vector(2)
-let band[0] = 3
+let band[0] = band_code
 let attempt = vector(2)
 let lock_v = vector(2)
 let lock_v[0] = 0.5
 
 * oscillator runs with the pumps off and vctrl stepped through 1 ohm: four points across the
-* window in band 3, or in band 2 when band 3 already runs above 600 MHz at the bottom, then
+* window in the first band, or in the band below when the first already runs above the target
+* at the bottom, then
 * 20 mV either side of the lock point for the gain; about 55 steps a cycle, which reads the
 * frequency slightly high and hardly moves the gain, a difference
 alter rforce = 1
@@ -149,15 +158,20 @@ while attempt[0] < 2
     let currents[$point] = in_mean
   end
   let attempt[0] = attempt[0] + 1
-  if band[0] eq 3
+  if attempt[0] eq 1
     if frequencies[0] > target
-      let band[0] = 2
-      alter vband0 dc = 0
+      if band[0] > 0
+        let band[0] = band[0] - 1
+        let band_high = vsupply * floor(band[0] / 2)
+        let band_low = vsupply * (band[0] - 2 * floor(band[0] / 2))
+        alter vband1 dc = $&band_high
+        alter vband0 dc = $&band_low
+      else
+        let attempt[0] = 2
+      end
     else
       let attempt[0] = 2
     end
-  else
-    let attempt[0] = 2
   end
 end
 
