@@ -44,9 +44,9 @@ NAMES = ("ref", "fb", "clk_out", "supply", "vctrl", "gray2", "gray1", "gray0")
 STANDINS = ROOT / "benches" / "standins"
 
 
-def codes(band, alpha_code, icode):
+def codes(band, alpha_code, icode, ratio_code=RATIO_CODE):
     return {"band1": band >> 1, "band0": band & 1,
-            "ratio2": RATIO_CODE >> 2, "ratio1": RATIO_CODE >> 1 & 1, "ratio0": RATIO_CODE & 1,
+            "ratio2": ratio_code >> 2, "ratio1": ratio_code >> 1 & 1, "ratio0": ratio_code & 1,
             "alpha1": alpha_code >> 1, "alpha0": alpha_code & 1,
             "icode2": icode >> 2, "icode1": icode >> 1 & 1, "icode0": icode & 1}
 
@@ -137,8 +137,9 @@ def load(path, stop):
 
 
 class Bench:
-    def __init__(self, header, netlist, folder, vdd, standins, alpha_code, icode):
+    def __init__(self, header, netlist, folder, vdd, standins, alpha_code, icode, ratio_code=RATIO_CODE):
         self.header = header
+        self.ratio_code = ratio_code
         self.alpha_code = alpha_code
         self.icode = icode
         self.folder = folder
@@ -156,7 +157,7 @@ class Bench:
 
     def run(self, name, band, vctrl, stop, edges, release):
         deck = self.folder / f"{name}.sp"
-        levels = codes(band, self.alpha_code, self.icode)
+        levels = codes(band, self.alpha_code, self.icode, self.ratio_code)
         write_deck(deck, name, self.header, self.netlist, self.vdd, levels, vctrl, stop, edges, release)
         self.cpu_s += run_ngspice(deck, self.folder / f"{name}.log")
         return load(deck.with_suffix(".txt"), stop)
