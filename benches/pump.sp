@@ -110,7 +110,17 @@ set num_threads=1
 let vsupply = @vdd[dc]
 let vhalf = vsupply / 2
 let target = ratio * 37.5e6
-let dwell = 18n
+* the dwell at each vctrl step grows as (16/N)^2, so that five periods at the bottom of
+* the band still fit after its 5 ns of settling at N = 8
+let dwell = 18n * (16 / ratio)^2
+let step_a = dwell
+let step_b = dwell + 0.1n
+let step_c = 2 * dwell
+let step_d = 2 * dwell + 0.1n
+let step_e = 3 * dwell
+let step_f = 3 * dwell + 0.1n
+let sweep_stop = 4 * dwell
+let gain_stop = 2 * dwell
 let levels = vector(4)
 let levels[0] = 0.5
 let levels[1] = 0.7333
@@ -147,8 +157,8 @@ let lock_v[0] = 0.5
 alter rforce = 1
 alter vpump_enable dc = 0
 while attempt[0] < 2
-  alter @vforce[pwl] = [ 0 0.5 18n 0.5 18.1n 0.7333 36n 0.7333 36.1n 0.9667 54n 0.9667 54.1n 1.2 ]
-  tran 30p 72n 0 30p
+  alter @vforce[pwl] = [ 0 0.5 $&step_a 0.5 $&step_b 0.7333 $&step_c 0.7333 $&step_d 0.9667 $&step_e 0.9667 $&step_f 1.2 ]
+  tran 30p $&sweep_stop 0 30p
   foreach point 0 1 2 3
     let from = $point * dwell + 5n
     meas tran cycle_start when v(outp)=v(outn) rise=1 td=$&from
@@ -191,8 +201,8 @@ end
 
 let below = lock_v[0] - 0.02
 let above = lock_v[0] + 0.02
-alter @vforce[pwl] = [ 0 $&below 18n $&below 18.1n $&above ]
-tran 30p 36n 0 30p
+alter @vforce[pwl] = [ 0 $&below $&step_a $&below $&step_b $&above ]
+tran 30p $&gain_stop 0 30p
 foreach point 0 1
   let from = $point * dwell + 5n
   meas tran cycle_start when v(outp)=v(outn) rise=1 td=$&from
