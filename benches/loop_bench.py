@@ -81,13 +81,21 @@ def pump_source(vdd, release):
     return f"vpump pump_enable 0 pwl(0 0 {release:.6e} 0 {release + 0.1e-9:.6e} {vdd})"
 
 
-def stimulus(vdd, levels, vctrl, stop, edges, release):
+def stimulus(vdd, levels, vctrl, stop, edges, release, running=False):
+    """Sources and the core. running enables the oscillator from the operating point, with its outputs
+    pulled apart there to start it, in place of at 2 ns."""
     lines = [f"vsupply vdd 0 {vdd}"]
     for name, level in levels.items():
         lines.append(f"v{name} {name} 0 {vdd * level}")
+    if running:
+        oscillator = f"vosc osc_enable 0 {vdd}"
+        start = f" v(xcore.outp)={vdd - 0.1:.6f} v(xcore.outn)=1.0"
+    else:
+        oscillator = f"vosc osc_enable 0 pwl(0 0 {OSCILLATOR_START_S} 0 {OSCILLATOR_START_S + 0.1e-9} {vdd})"
+        start = ""
     lines += [
         "vfast fast_settle 0 0",
-        f"vosc osc_enable 0 pwl(0 0 {OSCILLATOR_START_S} 0 {OSCILLATOR_START_S + 0.1e-9} {vdd})",
+        oscillator,
         pump_source(vdd, release),
         f"vhold hold_n 0 {vdd}",
         "vpreset1 preset1 0 0",
@@ -107,7 +115,7 @@ def stimulus(vdd, levels, vctrl, stop, edges, release):
         "cgray2 gray2 0 5f",
         "cgray1 gray1 0 5f",
         "cgray0 gray0 0 5f",
-        f".ic v(xcore.vctrl)={vctrl:.6f}",
+        f".ic v(xcore.vctrl)={vctrl:.6f}" + start,
         ".options method=trap",
         f".tran 10p {stop:.6e} 0 {MAX_STEP_S:.6e}",
         ".save " + " ".join(SAVED),
@@ -115,10 +123,10 @@ def stimulus(vdd, levels, vctrl, stop, edges, release):
     return lines
 
 
-def write_deck(path, title, header, netlist, vdd, levels, vctrl, stop, edges, release):
+def write_deck(path, title, header, netlist, vdd, levels, vctrl, stop, edges, release, running=False):
     lines = [f"* {title}", f".include {header}", f".include {netlist}",
              f".include {ROOT / 'spice' / 'pll_core.spice'}"]
-    lines += stimulus(vdd, levels, vctrl, stop, edges, release)
+    lines += stimulus(vdd, levels, vctrl, stop, edges, release, running)
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=12", "run", f"wrdata {path.with_suffix('.txt').name} " + " ".join(SAVED),
               ".endc", ".end"]
@@ -137,9 +145,11 @@ def load(path, stop):
 
 
 class Bench:
-    def __init__(self, header, netlist, folder, vdd, standins, alpha_code, icode, ratio_code=RATIO_CODE):
+    def __init__(self, header, netlist, folder, vdd, standins, alpha_code, icode, ratio_code=RATIO_CODE,
+                 running=False):
         self.header = header
         self.ratio_code = ratio_code
+        self.running = running
         self.alpha_code = alpha_code
         self.icode = icode
         self.folder = folder
@@ -158,7 +168,8 @@ class Bench:
     def run(self, name, band, vctrl, stop, edges, release):
         deck = self.folder / f"{name}.sp"
         levels = codes(band, self.alpha_code, self.icode, self.ratio_code)
-        write_deck(deck, name, self.header, self.netlist, self.vdd, levels, vctrl, stop, edges, release)
+        write_deck(deck, name, self.header, self.netlist, self.vdd, levels, vctrl, stop, edges, release,
+                   self.running)
         self.cpu_s += run_ngspice(deck, self.folder / f"{name}.log")
         return load(deck.with_suffix(".txt"), stop)
 
