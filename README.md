@@ -157,6 +157,8 @@ longer sweep is run outside CI yet.
   and CPU time.
 - `doc/block_records.rst`: the block benches' figures at the corners and
   crossings.
+- `doc/ratio_bench.rst`: every ratio on transistors at each corner (power,
+  duty cycle, spur, static phase error and standby power) and its CPU time.
 - `doc/design_review.rst`: every finding of the design review with what
   covers it.
 - `doc/failures/`: one note for each design failure met, with its cause and
