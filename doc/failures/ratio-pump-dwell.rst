@@ -13,5 +13,5 @@ starts at 199 MHz at the bottom of the window, where five periods take
 Fix: the dwell is 18 ns times (16/N) squared (72 ns at N = 8), so that five
 periods down to 75 MHz fit at N = 8 and the deck is unchanged at N = 16.
 The variant at N = 8 then gave a static phase error of 1.34 ps and a spur
-of -55.7 dBc at tt. The pump bench at tt, samples 1 and 2, printed the same
-figures as before the change.
+of -55.7 dBc at tt. The pump bench at tt printed the same
+figures in all ten mismatch samples as before the change.
