@@ -12,6 +12,6 @@ starts at 199 MHz at the bottom of the window, where five periods take
 
 Fix: the dwell is 18 ns times (16/N) squared (72 ns at N = 8), so that five
 periods down to 75 MHz fit at N = 8 and the deck is unchanged at N = 16.
-The variant at N = 8 then gave a static phase error of 1.34 ps and a spur
-of -55.7 dBc at tt. The pump bench at tt printed the same
+The variant at N = 8 then ran to the end, and in the ratio bench at tt it
+gave a static phase error of 3.09 ps and a spur of -56.4 dBc. The pump bench at tt printed the same
 figures in all ten mismatch samples as before the change.
