@@ -15,14 +15,22 @@ pump: detector and both pumps at lock at 600 MHz, static phase error and referen
 
 vdd vdd 0 {vdd}
 
-* register defaults for N = 16 (the logic's package): alpha code 2, icode 3
-valpha1 alpha1 0 {vdd}
-valpha0 alpha0 0 0
-vicode2 icode2 0 0
-vicode1 icode1 0 {vdd}
-vicode0 icode0 0 {vdd}
-vband1 band1 0 {vdd}
-vband0 band0 0 {vdd}
+* ratio, first band tried and the register defaults for N = 16 (the logic's package); the
+* ratio bench sets them for the other ratios
+.param ratio = 16
+.param band_code = 3
+.param alpha_code = 2
+.param icode = 3
+.csparam ratio = {ratio}
+.csparam band_code = {band_code}
+
+valpha1 alpha1 0 {vdd * floor(alpha_code / 2)}
+valpha0 alpha0 0 {vdd * (alpha_code - 2 * floor(alpha_code / 2))}
+vicode2 icode2 0 {vdd * floor(icode / 4)}
+vicode1 icode1 0 {vdd * (floor(icode / 2) - 2 * floor(icode / 4))}
+vicode0 icode0 0 {vdd * (icode - 2 * floor(icode / 2))}
+vband1 band1 0 {vdd * floor(band_code / 2)}
+vband0 band0 0 {vdd * (band_code - 2 * floor(band_code / 2))}
 vfast fast_settle 0 0
 vosc_enable osc_enable 0 {vdd}
 vpump_enable pump_enable 0 {vdd}
@@ -101,8 +109,18 @@ rmarks marks 0 1k
 set num_threads=1
 let vsupply = @vdd[dc]
 let vhalf = vsupply / 2
-let target = 16 * 37.5e6
-let dwell = 18n
+let target = ratio * 37.5e6
+* the dwell at each vctrl step grows as (16/N)^2, so that five periods at the bottom of
+* the band still fit after its 5 ns of settling at N = 8
+let dwell = 18n * (16 / ratio)^2
+let step_a = dwell
+let step_b = dwell + 0.1n
+let step_c = 2 * dwell
+let step_d = 2 * dwell + 0.1n
+let step_e = 3 * dwell
+let step_f = 3 * dwell + 0.1n
+let sweep_stop = 4 * dwell
+let gain_stop = 2 * dwell
 let levels = vector(4)
 let levels[0] = 0.5
 let levels[1] = 0.7333
@@ -126,20 +144,21 @@ let window_start = t0 + 1.5 * tref
 let window_stop = t0 + 3.5 * tref
 let edge_after = t0 + 1.9 * tref
 let band = vector(2)
-let band[0] = 3
+let band[0] = band_code
 let attempt = vector(2)
 let lock_v = vector(2)
 let lock_v[0] = 0.5
 
 * oscillator runs with the pumps off and vctrl stepped through 1 ohm: four points across the
-* window in band 3, or in band 2 when band 3 already runs above 600 MHz at the bottom, then
+* window in the first band, or in the band below when the first already runs above the target
+* at the bottom, then
 * 20 mV either side of the lock point for the gain; about 55 steps a cycle, which reads the
 * frequency slightly high and hardly moves the gain, a difference
 alter rforce = 1
 alter vpump_enable dc = 0
 while attempt[0] < 2
-  alter @vforce[pwl] = [ 0 0.5 18n 0.5 18.1n 0.7333 36n 0.7333 36.1n 0.9667 54n 0.9667 54.1n 1.2 ]
-  tran 30p 72n 0 30p
+  alter @vforce[pwl] = [ 0 0.5 $&step_a 0.5 $&step_b 0.7333 $&step_c 0.7333 $&step_d 0.9667 $&step_e 0.9667 $&step_f 1.2 ]
+  tran 30p $&sweep_stop 0 30p
   foreach point 0 1 2 3
     let from = $point * dwell + 5n
     meas tran cycle_start when v(outp)=v(outn) rise=1 td=$&from
@@ -149,15 +168,20 @@ while attempt[0] < 2
     let currents[$point] = in_mean
   end
   let attempt[0] = attempt[0] + 1
-  if band[0] eq 3
+  if attempt[0] eq 1
     if frequencies[0] > target
-      let band[0] = 2
-      alter vband0 dc = 0
+      if band[0] > 0
+        let band[0] = band[0] - 1
+        let band_high = vsupply * floor(band[0] / 2)
+        let band_low = vsupply * (band[0] - 2 * floor(band[0] / 2))
+        alter vband1 dc = $&band_high
+        alter vband0 dc = $&band_low
+      else
+        let attempt[0] = 2
+      end
     else
       let attempt[0] = 2
     end
-  else
-    let attempt[0] = 2
   end
 end
 
@@ -177,8 +201,8 @@ end
 
 let below = lock_v[0] - 0.02
 let above = lock_v[0] + 0.02
-alter @vforce[pwl] = [ 0 $&below 18n $&below 18.1n $&above ]
-tran 30p 36n 0 30p
+alter @vforce[pwl] = [ 0 $&below $&step_a $&below $&step_b $&above ]
+tran 30p $&gain_stop 0 30p
 foreach point 0 1
   let from = $point * dwell + 5n
   meas tran cycle_start when v(outp)=v(outn) rise=1 td=$&from
