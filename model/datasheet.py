@@ -84,7 +84,7 @@ REGISTERS = (
     ("ADDRESS_CONTROL", "CONTROL", "[0] standby, [1] research_enable, [2] override_enable, [5:4] band",
      "With override_enable set the band field drives the band code and the search is skipped."),
     ("ADDRESS_LOOP0", "LOOP0 to LOOP4", "[1:0] alpha code, [6:4] icode",
-     "Loop codes for ratio codes 0 to 4. Alpha codes 4 to 7, icodes 8 to 15 and bits 3 and 7 are refused."),
+     "Loop codes for ratio codes 0 to 4. Bits 2, 3 and 7 are reserved, and a write that sets one is refused."),
     ("ADDRESS_STATUS", "STATUS",
      "[0] locked, [1] lost-lock, [2] calibration failure, [3] refused write, [5:4] band driven",
      "Lost-lock and refused write are sticky and cleared by writing one to their bits."),
