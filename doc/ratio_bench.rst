@@ -72,8 +72,12 @@ Results
 -------
 
 From ``signoff sim signoff/pll.toml ratios --corner tt,ss_hot,ff_cold``
-(transistors, extracted oscillator, nominal devices). ratio_power holds at
-tt only, as the specification states power at the typical corner.
+at commit 4d5cce3 (transistors, extracted oscillator, nominal devices),
+with the register defaults of that commit: alpha 4/16 and icode 2 at
+N = 10 and 14, which have since moved to 5/16 with icodes 2 and 3 (Loop
+model document, Register defaults). The datasheet gives the figures of the
+present defaults from the sign-off run. ratio_power holds at tt only, as
+the specification states power at the typical corner.
 
 .. list-table::
    :header-rows: 1

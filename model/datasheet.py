@@ -542,6 +542,11 @@ def render(data, run, images):
         add("")
 
     add("Standby power\n-------------\n")
+    add("In standby the oscillator, the pumps and the divider stop, but the bias stays on and the "
+        "transconductor steers its output currents into a dump, so that its filtered gate and Gm device "
+        "stay settled and the loop restarts within a few reference cycles. By the transconductor bench, "
+        "that steered current accounts for 0.9 to 1.9 mW at tt over the control window. The figures "
+        "below are the whole of pll_core in standby at N = 16.\n")
     add(table(["Corner", "Standby power (mW)", "From"],
               [[corner, f"{corners[corner]['figures']['ratios'][STANDBY_FIGURE[1]]:.2f}",
                 f"ratios bench, {corners[corner]['ratios_netlist']}"] for corner in CORNERS]))
