@@ -66,7 +66,7 @@ register nearest the tree's mean arrival (the sign-off's at_mean_arrival).
    * - fast_settle, osc_enable, pump_enable, hold_n, preset, band, ratio,
        alpha, icode, div_reset
      - output 0 to 4.0
-     - pll_core takes its codes through wire and level shifting before the
+     - pll_core takes its codes through wire and buffering before the
        next reference edge.
    * - gray
      - max 2.0 to the first stage, no hold

@@ -28,7 +28,7 @@ set_input_delay {*}$outside -min 0.5 $host_inputs
 set_output_delay {*}$outside -max 9.0 $host_outputs
 set_output_delay {*}$outside -min 0.0 $host_outputs
 
-# pll_core takes its codes through 4 ns of wire and level shifting before the
+# pll_core takes its codes through 4 ns of wire and buffering before the
 # next reference edge, and holds them for no time after it
 set_output_delay {*}$outside -max 4.0 $core_outputs
 set_output_delay {*}$outside -min 0.0 $core_outputs
