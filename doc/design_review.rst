@@ -138,7 +138,11 @@ the Loop model document and the phase noise in the Phase noise estimate.
        run at f38d467, where the bandwidth lay within 1.83 to 2.70 MHz and
        the least phase margin was 59.3 degrees. Band 1 at ff_cold, which
        serves N = 16 only under a band override, reads at most 0.954 over
-       its window there, 0.298 at alpha 5/16. Partly open: over the whole
+       its window there, 0.298 at alpha 5/16. N = 10 and 14 moved to
+       alpha 5/16 after the jitter estimate at every ratio; in the
+       clean-clone CI run at a59a31b alpha Kinc/Kavg in the band that the
+       search keeps reads at most 0.296 at N = 10 (band 1 at ff_cold) and
+       0.288 at N = 14 (band 2 at ff_cold). Partly open: over the whole
        window Kinc/Kavg falls to 0.80 in band 3 at tt, 0.76 in band 3 at
        ss_hot, 0.83 in band 3 at ff_cold and 0.84 in band 2 at ss_hot,
        under the 0.85 of the fix, although the bandwidth and margin rows

@@ -487,7 +487,9 @@ def render(data, run, images):
         "capacitor read by a transconductor. The logic runs a start-up sequence and a band search, detects "
         "lock and loss of lock, and holds its codes through a standby state that relocks within a few "
         "reference cycles.\n")
-    add(f"This page was generated from the sign-off run {run} by ``{GENERATOR} {Path(spec).parent}``. Its "
+    folder = Path(spec).parent
+    shown = "/".join(folder.parts[-3:]) if folder.parts[-3:-1] == ("build", "signoff") else folder
+    add(f"This page was generated from the sign-off run {run} by ``{GENERATOR} {shown}``. Its "
         "figures come from spec/values.csv and from the bench logs at each corner (spec/BENCH/CORNER/command.log "
         "or run.log). Every figure names its bench and whether it comes from the loop model or from "
         "transistors. The model takes its parameters from block decks at the same corner. The transistor runs "
@@ -601,8 +603,10 @@ def generate(run_path, run, doc=ROOT / "doc"):
          "tuning decks (dotted lines at the five output frequencies)."),
         ("lock_transient.png", "Lock transient of the transistor loop at tt (loop bench, loop_cycles.csv)."),
         ("phase_noise.png", "Phase noise at 600 MHz by source at tt (model bench, estimate)."),
-        ("layout_oscillator.png", "Layout of pll_oscillator."),
-        ("flow_routed.png", "The logic after routing in the OpenROAD flow."),
+        ("layout_oscillator.png", "Layout of pll_oscillator, drawn by layout/pll_oscillator.tcl "
+         "(make layout-plot)."),
+        ("flow_routed.png", "The logic after routing, the flow's own picture (make flow-plot) from the run "
+         "that the Logic flow document names. The flow figures above are from the sign-off run."),
     ]
     text = render(data, run, images)
     (doc / "datasheet.rst").write_text(text)

@@ -35,21 +35,21 @@ map and loop equations are described in `doc/architecture.rst`.
 ## Results
 
 Every figure below is from one run: the sign-off run `signoff run
-signoff/pll.toml` that `.ci/run` made on a clean clone of main at f38d467
-(its `build/signoff/pll/spec/table.md`), which ended SIGNOFF OPEN with 25 of
-28 rows met and the three flow rows pending. The corners are tt, ss_hot (ss,
-1.71 V, 125 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C);
-the crossing rows add ss_hot at -40 C and ff_cold at 125 C. "Drawn" means
-transistors with the oscillator simulated from the extraction of its layout
-(Magic, capacitance only) and every other block from its schematic with
-junction areas; signoff's table calls all of these "met on the schematic",
-and its notes list the blocks that have no layout. "Model" means the
-sampled loop model with its parameters characterised in that way at that
-corner by the model bench's own ngspice decks; the logic rows come from the
-RTL in Icarus around the model. The same run's `signoff run
-signoff/oscillator.toml` gave SIGNOFF PASS: no DRC error, an LVS match, and
-the oscillator alone reaching 709.49 MHz at the top of band 3 at ss_hot (at
-least 600 MHz).
+signoff/pll.toml` that `.ci/run` made on a clean clone of main at a59a31b
+(its `build/signoff/pll/spec/table.md`), in which every row was met
+(35 of 35 spec items, 3703 s) and every planted fault was caught (1703 s), so it ended SIGNOFF PASS. The corners are tt, ss_hot (ss, 1.71 V, 125 C, high R and C)
+and ff_cold (ff, 1.89 V, -40 C, low R and C); the crossing rows add ss_hot
+at -40 C and ff_cold at 125 C. "Drawn" means transistors with the
+oscillator simulated from the extraction of its layout (Magic, capacitance
+only) and every other block from its schematic with junction areas;
+signoff's table calls all of these "met on the schematic", and its notes
+list the blocks that have no layout. "Model" means the sampled loop model
+with its parameters characterised in that way at that corner by the model
+bench's own ngspice decks; the logic rows come from the RTL in Icarus
+around the model. The same run's `signoff run signoff/oscillator.toml` gave
+SIGNOFF PASS: no DRC error, an LVS match, and the oscillator alone reaching
+709.49 MHz at the top of band 3 at ss_hot. The datasheet (`doc/datasheet.rst`)
+was generated from this run and gives every ratio at each corner.
 
 | Row | Limit | Worst | Where | Bench of the run | Made by | Status |
 |---|---|---|---|---|---|---|
@@ -62,11 +62,11 @@ least 600 MHz).
 | reference spur at 600 MHz, ten mismatch samples | at most -35 dBc | -43.98 dBc | ss_hot sample 6 | pump | drawn | met |
 | static phase error before trim, ten mismatch samples | at most 200 ps | 33.14 ps | ss_hot sample 7 | pump | drawn | met |
 | duty cycle at 600 MHz, ten mismatch samples | 45 to 55 % | 51.59 % (48.97 to 51.59) | ff_cold sample 8 | duty | drawn | met |
-| least closed-loop bandwidth, every ratio and band | at least 1 MHz | 1.829 MHz | ss_hot | model | model | met |
-| greatest closed-loop bandwidth, every ratio and band | at most 3 MHz | 2.696 MHz | ff_cold | model | model | met |
+| least closed-loop bandwidth, every ratio and band | at least 1 MHz | 2.000 MHz | ss_hot | model | model | met |
+| greatest closed-loop bandwidth, every ratio and band | at most 3 MHz | 2.759 MHz | ff_cold | model | model | met |
 | least phase margin, every ratio and band | at least 55 deg | 59.34 deg | ff_cold | model | model | met |
 | jitter 10 kHz to 15 MHz at 600 MHz, an estimate from .noise and the ISF | at most 15 ps | 11.88 ps | ss_hot | model | model | met |
-| cold lock with band search, worst of five ratios | at most 40 us | 13.23 us | tt | model (RTL in Icarus around the model) | model | met |
+| cold lock with band search, worst of five ratios | at most 40 us | 13.15 us | ss_hot | model (RTL in Icarus around the model) | model | met |
 | relock to 1 % after 50 us of standby | at most 1 us | 0.08 us | ss_hot | model | model | met, and the 0.5 us stretch |
 | phase wander, last 10 cycles, tt | at most 50 ps | 4.27 ps | tt | loop | drawn | met |
 | frequency error, last 10 cycles, tt | at most 500 ppm | 10.78 ppm | tt | loop | drawn | met |
@@ -78,24 +78,34 @@ least 600 MHz).
 | failed cases of the logic bench | at most 0 | 0 | tt | logic | RTL around the model | met |
 | cases of the logic bench | at least 8 | 21 | tt | logic | RTL around the model | met |
 | outputs unknown after reset | at most 0 | 0 | tt | logic | RTL in Icarus | met |
+| worst setup slack, slow and fast, 5 % derate | at least 0 ns | 1.387 ns | flow's slow corner | flow | routed logic | met |
+| worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.116 ns | flow's fast corner | flow | routed logic | met |
+| routing and DRC violations after detailed routing | at most 0 | 0 | | flow | routed logic | met |
+| failed logic bench cases on the routed netlist (own row) | at most 0 | 0 of 21 | | flow | routed netlist, kit cell models in Icarus | met |
+| unknown outputs after reset on the routed netlist (own row) | at most 0 | 0 | | flow | routed netlist, kit cell models in Icarus | met |
+| reference spur, worst of five ratios (own row) | at most -35 dBc | -48.96 dBc | tt, N = 14 | ratios | drawn, nominal devices | met |
+| static phase error, worst of five ratios (own row) | at most 200 ps | 17.07 ps | tt, N = 10 | ratios | drawn, nominal devices | met |
+| duty cycle, five ratios in the closed loop (own rows) | 45 to 55 % | 50.03 to 50.96 % | ss_hot N = 16, ff_cold N = 16 | ratios | drawn, nominal devices | met |
+| supply power in lock, worst of five ratios, tt (own row) | at most 20 mW | 18.02 mW | tt, N = 14 | ratios | drawn | met |
 | oscillator alone, band 3 at the top of the window | at least 600 MHz | 709.49 MHz | ss_hot | oscillator (signoff/oscillator.toml) | drawn | met |
-| worst setup slack, logic flow | at least 0 ns | | | | | not built: pending |
-| worst hold slack, logic flow | at least 0 ns | | | | | not built: pending |
-| routing and DRC violations, logic flow | at most 0 | | | | | not built: pending |
 
-No row of the specification is missed. The three flow rows and the
-datasheet are not built yet and stand in `signoff/pending`, which CI
-prints. The tightest range row is band 3 at ss and -40 C, 4 % above its
-limit with the drawn oscillator (18 % on the schematic). Against the
-schematic run at 20c7103, the drawn oscillator raised the power at tt from
-12.19 to 13.94 mW and left the loop rows within a few ps; the default
-icode at N = 12 moved from 2 to 3 (Loop model document, Register defaults).
-The loop bench runs the whole transistor deck (581 MOSFETs, the drawn
-oscillator's fingers counted one by one) for 110 reference cycles: a start 1 % off in frequency
-and 2 ns late, then a 2 ns step once settled. Its lock transient at tt,
-`doc/lock_transient.png`, and the phase noise by source at tt,
-`doc/phase_noise.png`, were drawn before the oscillator was drawn and were
-not redrawn. `doc/layout_oscillator.png` shows the drawn oscillator.
+No row of the specification is missed, and `signoff/pending` is empty.
+The tightest rows are band 3 at ss and -40 C, 4 % above its limit with the
+drawn oscillator, the greatest bandwidth (2.76 MHz at N = 14 at ff_cold,
+8 % under 3 MHz) and the power at N = 14 at tt (18.02 mW, 10 % under
+20 mW). Power depends on where the target lies in its band rather than on
+N: at tt it is 15.17, 12.80, 15.28, 18.02 and 13.94 mW at N = 8 to 16, and
+at ff_cold it reaches 21.32 mW at N = 12, which no row judges because the
+specification states power at the typical corner. Standby takes 2.42 mW
+at tt (2.26 at ss_hot, 3.37 at ff_cold), because the bias stays on and the
+transconductor steers its current into a dump, so that the loop restarts
+at once. The
+jitter estimate is 13.27 ps at worst over the five ratios (N = 14 at
+ss_hot); the jitter row judges 600 MHz only. The loop bench runs the whole
+transistor deck (581 MOSFETs, the drawn oscillator's fingers counted one by
+one) for 110 reference cycles: a start 1 % off in frequency and 2 ns late,
+then a 2 ns step once settled (`doc/lock_transient.png`, drawn from this
+run).
 
 The same run's fault stages applied each planted fault to a copy: the band
 choice reversed in the logic failed the logic bench (18 failed cases), the
@@ -109,13 +119,24 @@ signoff/oscillator.toml.
 
 The project needs ngspice 45, the SKY130 PDK under `$PDK_ROOT`, Magic
 (which draws the oscillator and, with Netgen, extracts and matches it for
-the sign-off), KLayout for the layout plot, Icarus Verilog, Verilator, GNU
-make, Python 3 with venv (numpy, scipy, control,
+the sign-off), KLayout for the layout plot, OpenROAD with
+OpenROAD-flow-scripts and Yosys (read_slang built in) for the logic's flow,
+Icarus Verilog, Verilator, GNU make, Python 3 with venv (numpy, scipy, control,
 matplotlib, pytest and cocotb come from PyPI into `.venv`), and `signoff`,
 the sign-off command installed on the design machine. `signoff` judges
 every row of the specification. Only a run whose last line is SIGNOFF PASS
 is signed off; SIGNOFF OPEN means that everything that failed is on the
 pending list.
+
+## Set-up
+
+The kit and the flow scripts are found through two variables, and the
+Python packages go into `.venv`:
+
+```
+export PDK_ROOT=/opt/pdk FLOW_HOME=/opt/orfs/flow   # sky130A and OpenROAD-flow-scripts
+make venv                                           # numpy, scipy, control, matplotlib, pytest, cocotb
+```
 
 ## Commands
 
@@ -129,7 +150,7 @@ make flow           # rtl/ through the stock OpenROAD flow into build/flow/, the
 make flow-plot      # writes doc/flow_routed.png from the flow's own picture of the routed block
 make noise-plot     # model bench at tt, writes doc/phase_noise.png
 make corner-cases   # model bench at tt, ss_hot and ff_cold, writes tests/cases/corner_*.json
-make datasheet RUN="clean-clone CI run at 1a2b3c4"   # doc/datasheet.rst and its plots from
+make datasheet RUN="in .ci/run on a clean clone at 1a2b3c4"   # doc/datasheet.rst and plots from
                     # build/signoff/pll after signoff run signoff/pll.toml
 make deck BENCH=standby_exit CORNER=ff_cold   # one block bench that carries no row
 ```
@@ -140,16 +161,19 @@ installs the apt packages it uses, runs `make test` and prints
 `signoff/pending`.
 
 CI time was aimed at 30 minutes on 8 cores and misses it: the whole
-`.ci/run` of the Results took 60 min of wall time (336 min of CPU), of
-which the sign-off of signoff/pll.toml took 2281 s in its spec stage and
-1237 s in its fault stage, and that of signoff/oscillator.toml under a
-minute. The long parts are the loop bench (its tuning and loop runs, the
-three corners side by side) and the model bench's characterisation decks;
-the loop bench's breakdown on the schematic is in `doc/loop_bench.rst`. No
-longer sweep is run outside CI yet.
+`.ci/run` of the Results took 92.5 min of wall time (445 min of CPU), of
+which the sign-off of signoff/pll.toml took 3703 s in its spec stage and
+1703 s in its fault stage, and that of signoff/oscillator.toml about two
+minutes. The long parts are the ratio bench (every ratio on transistors,
+28 to 32 min of CPU a corner, which started about 28 minutes into the
+stage), the loop bench, and the model bench's characterisation decks and
+its noise estimate at five ratios. No longer sweep is run outside CI.
 
 ## Documents
 
+- `doc/datasheet.rst`: the product datasheet, generated by `make datasheet`
+  from a sign-off run: pins, registers, operating conditions, the figures of
+  every ratio at each corner, standby power and the plots.
 - `doc/architecture.rst`: blocks, ports, frequency plan, register map, loop
   equations and the logic's sequence.
 - `doc/model.rst`: the loop model, its characterisation decks and how each
@@ -161,6 +185,8 @@ longer sweep is run outside CI yet.
   and CPU time.
 - `doc/block_records.rst`: the block benches' figures at the corners and
   crossings.
+- `doc/logic_flow.rst`: the logic through the stock OpenROAD flow, its
+  constraints, derated timing and the gate-level run.
 - `doc/ratio_bench.rst`: every ratio on transistors at each corner (power,
   duty cycle, spur, static phase error and standby power) and its CPU time.
 - `doc/design_review.rst`: every finding of the design review with what
