@@ -51,7 +51,7 @@ LOOP_TT := build/signoff/pll.sim.lock_plot/spec/lock_plot/tt
 lock-plot: venv
 	signoff sim signoff/pll.toml lock_plot --corner tt
 	$(PYTHON) -m model.plot_lock $(LOOP_TT)/loop_cycles.csv doc/lock_transient.png \
-		--run "loop bench, tt, transistors (schematic)"
+		--run "loop bench, tt, transistors (pll_oscillator extracted)"
 
 MODEL_RUNS := build/signoff/pll.sim.model/spec/model
 space := $(subst ,, )

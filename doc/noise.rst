@@ -149,8 +149,11 @@ log does not show that compatibility mode.
 Results
 -------
 
-Each column is one run of ``signoff sim signoff/pll.toml oscillator_noise
---corner X`` on the schematic with this revision.
+Each column of the first two tables is one run of ``signoff sim
+signoff/pll.toml oscillator_noise --corner X`` on the schematic, before
+pll_oscillator was drawn. The third table is the same bench at fd2ffa0,
+with pll_oscillator extracted from its layout, run once at each corner
+outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -251,6 +254,38 @@ Each column is one run of ``signoff sim signoff/pll.toml oscillator_noise
      - 8.39
      - 12.52
      - 6.46
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, extracted pll_oscillator at fd2ffa0
+     - tt
+     - ss_hot
+     - ff_cold
+   * - band, vctrl_v
+     - 3, 0.784
+     - 3, 0.976
+     - 2, 0.867
+   * - swing_gain (swing_gain_isf)
+     - 0.780 (0.817)
+     - 1.410 (1.491)
+     - 0.509 (0.483)
+   * - kick_nonlinearity
+     - 0.018
+     - 0.072
+     - 0.014
+   * - oscillator_l1m_dbc
+     - -93.3
+     - -89.9
+     - -95.8
+   * - jitter of the load gate, input mirror and sinks (ps)
+     - 5.49, 4.66, 2.05
+     - 9.66, 3.98, 4.18
+     - 3.12, 4.40, 1.21
+   * - jitter_ps, every source
+     - 8.23
+     - 12.20
+     - 6.13
 
 k_input_isf and swing_gain_isf are the same gains predicted from the
 impulse sensitivity and the device currents at the frozen points, a check
