@@ -36,10 +36,11 @@ map and loop equations are described in `doc/architecture.rst`.
 
 Every figure below is from one run: the sign-off run `signoff run
 signoff/pll.toml` that `.ci/run` made on a clean clone of main at a59a31b
-(its `build/signoff/pll/spec/table.md`), in which every row was met
-(35 of 35 spec items, 3703 s) and every planted fault was caught (1703 s), so it ended SIGNOFF PASS. The corners are tt, ss_hot (ss, 1.71 V, 125 C, high R and C)
-and ff_cold (ff, 1.89 V, -40 C, low R and C); the crossing rows add ss_hot
-at -40 C and ff_cold at 125 C. "Drawn" means transistors with the
+(its `build/signoff/pll/spec/table.md`), in which every row was met (35 of
+35 spec items, 3703 s) and every planted fault was caught (1703 s), so it
+ended SIGNOFF PASS. The corners are tt, ss_hot (ss, 1.71 V, 125 C, high R
+and C) and ff_cold (ff, 1.89 V, -40 C, low R and C); the crossing rows add
+ss_hot at -40 C and ff_cold at 125 C. "Drawn" means transistors with the
 oscillator simulated from the extraction of its layout (Magic, capacitance
 only) and every other block from its schematic with junction areas;
 signoff's table calls all of these "met on the schematic", and its notes
@@ -48,8 +49,9 @@ with its parameters characterised in that way at that corner by the model
 bench's own ngspice decks; the logic rows come from the RTL in Icarus
 around the model. The same run's `signoff run signoff/oscillator.toml` gave
 SIGNOFF PASS: no DRC error, an LVS match, and the oscillator alone reaching
-709.49 MHz at the top of band 3 at ss_hot. The datasheet (`doc/datasheet.rst`)
-was generated from this run and gives every ratio at each corner.
+709.49 MHz at the top of band 3 at ss_hot. The datasheet
+(`doc/datasheet.rst`) was generated from this run and gives every ratio at
+each corner.
 
 | Row | Limit | Worst | Where | Bench of the run | Made by | Status |
 |---|---|---|---|---|---|---|
@@ -89,23 +91,22 @@ was generated from this run and gives every ratio at each corner.
 | supply power in lock, worst of five ratios, tt (own row) | at most 20 mW | 18.02 mW | tt, N = 14 | ratios | drawn | met |
 | oscillator alone, band 3 at the top of the window | at least 600 MHz | 709.49 MHz | ss_hot | oscillator (signoff/oscillator.toml) | drawn | met |
 
-No row of the specification is missed, and `signoff/pending` is empty.
-The tightest rows are band 3 at ss and -40 C, 4 % above its limit with the
-drawn oscillator, the greatest bandwidth (2.76 MHz at N = 14 at ff_cold,
-8 % under 3 MHz) and the power at N = 14 at tt (18.02 mW, 10 % under
-20 mW). Power depends on where the target lies in its band rather than on
-N: at tt it is 15.17, 12.80, 15.28, 18.02 and 13.94 mW at N = 8 to 16, and
-at ff_cold it reaches 21.32 mW at N = 12, which no row judges because the
-specification states power at the typical corner. Standby takes 2.42 mW
-at tt (2.26 at ss_hot, 3.37 at ff_cold), because the bias stays on and the
-transconductor steers its current into a dump, so that the loop restarts
-at once. The
-jitter estimate is 13.27 ps at worst over the five ratios (N = 14 at
-ss_hot); the jitter row judges 600 MHz only. The loop bench runs the whole
-transistor deck (581 MOSFETs, the drawn oscillator's fingers counted one by
-one) for 110 reference cycles: a start 1 % off in frequency and 2 ns late,
-then a 2 ns step once settled (`doc/lock_transient.png`, drawn from this
-run).
+No row of the specification is missed, and `signoff/pending` is empty. The
+tightest rows are band 3 at ss and -40 C, 4 % above its limit with the
+drawn oscillator, the greatest bandwidth (2.76 MHz at N = 14 at ff_cold, 8
+% under 3 MHz) and the power at N = 14 at tt (18.02 mW, 10 % under 20 mW).
+Power depends on where the target lies in its band rather than on N: at tt
+it is 15.17, 12.80, 15.28, 18.02 and 13.94 mW at N = 8 to 16, and at
+ff_cold it reaches 21.32 mW at N = 12, which no row judges because the
+specification states power at the typical corner. Standby takes 2.42 mW at
+tt (2.26 at ss_hot, 3.37 at ff_cold), because the bias stays on and the
+transconductor steers its current into a dump, so that the loop restarts at
+once. The jitter estimate is 13.27 ps at worst over the five ratios (N = 14
+at ss_hot); the jitter row judges 600 MHz only. The loop bench runs the
+whole transistor deck (581 MOSFETs, the drawn oscillator's fingers counted
+one by one) for 110 reference cycles: a start 1 % off in frequency and 2 ns
+late, then a 2 ns step once settled (`doc/lock_transient.png`, drawn from
+this run).
 
 The same run's fault stages applied each planted fault to a copy: the band
 choice reversed in the logic failed the logic bench (18 failed cases), the
