@@ -175,7 +175,7 @@ its noise estimate at five ratios. No longer sweep is run outside CI.
 `signoff run --release` was tried on each configuration on a clean clone at
 9181ec3, the commit that added the datasheet and emptied the pending list.
 On signoff/oscillator.toml it printed `SIGNOFF PASS oscillator: 6 passed;
-not applicable: lef, rebuilt, goals` (2 min). On signoff/pll.toml the release run was started at the same commit and had not finished when this README was written; its verdict is not recorded here.
+not applicable: lef, rebuilt, goals` (2 min). On signoff/pll.toml the release run printed `PASS  spec         35 of 35 items passed, 3918 s`; its fault stage was still running when this README was written, so its last line is not recorded here.
 
 ## Documents
 
