@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import signoff_env
 from model import characterise, cycle_loop, lockmeasure, registers
 from model.agreement import AgreementError, agreement, proportional_gain
 from model.spice import ROOT, SimulationError, count_mosfets, run_ngspice, strip_subcircuits
@@ -236,12 +237,7 @@ class Bench:
 def measure(waves, vdd, edges, step_cycle):
     threshold = vdd / 2
     time = waves["time"]
-    reference = crossings(time, waves["ref"], threshold)
-    if reference.size != edges.size:
-        raise WaveformError(f"{reference.size} reference edges at the detector, {edges.size} in the source")
-    feedback = crossings(time, waves["fb"], threshold)
-    clock = crossings(time, waves["clk_out"], threshold)
-    errors = lockmeasure.phase_errors(reference, feedback)
+    reference, errors, clock = lockmeasure.loop_edges(waves, vdd, edges)
     if errors.size <= step_cycle + FIGURE_CYCLES:
         raise WaveformError(f"{errors.size} reference edges, more than {step_cycle + FIGURE_CYCLES} needed")
     start, stop = reference[-FIGURE_CYCLES - 1], reference[-1]
@@ -298,10 +294,7 @@ def write_cycles(path, result, edges, first_edge):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    signoff_env.add_arguments(parser)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", ""))
     parser.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "nan")))
     parser.add_argument("--standins", default="", help="comma-separated cells replaced by bench stand-ins")
@@ -312,8 +305,7 @@ def main(argv=None):
     parser.add_argument("--settle-cycles", type=int, default=SETTLE_CYCLES)
     parser.add_argument("--step-cycles", type=int, default=STEP_CYCLES)
     args = parser.parse_args(argv)
-    if not (args.header and args.netlist and args.dir) or np.isnan(args.vdd):
-        parser.error("header, netlist, folder and vdd are needed (signoff sets them)")
+    signoff_env.require(parser, args)
     if args.settle_cycles < FIGURE_CYCLES + 1 or args.step_cycles < FIGURE_CYCLES + 1:
         parser.error(f"the settle and step runs need {FIGURE_CYCLES + 1} cycles or more")
     folder = Path(args.dir).resolve()

@@ -1,12 +1,12 @@
 """Phase noise by source and jitter at 600 MHz, with a sampled type-II loop of g = 0.25 a cycle."""
 
 import argparse
-import math
 import os
 import re
 import sys
 from pathlib import Path
 
+from benches import signoff_env
 from model import noise
 from model.spice import SimulationError
 from model.waveform import WaveformError
@@ -23,14 +23,10 @@ def label(name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    signoff_env.add_arguments(parser)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "unnamed"))
     args = parser.parse_args(argv)
-    if not (args.header and args.netlist and args.dir) or math.isnan(args.vdd):
-        parser.error("header, netlist, folder and vdd are needed (signoff sets them)")
+    signoff_env.require(parser, args)
     folder = Path(args.dir).resolve()
 
     try:

@@ -1,7 +1,6 @@
 """Every ratio on transistors at one corner: the loop started in lock, the detector and pump bench, and standby."""
 
 import argparse
-import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -9,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import loop_bench
+from benches import loop_bench, signoff_env
 from benches.model_bench import cpu_s
 from model import characterise, lockmeasure, registers, zdomain
 from model.parameters import RATIOS, REFERENCE_HZ, Parameters, ParameterError
@@ -113,12 +112,8 @@ def locked_start(bench, band, target, table):
 def measure_lock(waves, vdd, edges, target):
     threshold = vdd / 2
     time = waves["time"]
-    reference = crossings(time, waves["ref"], threshold)
-    if reference.size != edges.size:
-        raise WaveformError(f"{reference.size} reference edges at the detector, {edges.size} in the source")
-    errors = lockmeasure.phase_errors(reference, crossings(time, waves["fb"], threshold))
+    reference, errors, clock = lockmeasure.loop_edges(waves, vdd, edges)
     start, stop = reference[-FIGURE_CYCLES - 1], reference[-1]
-    clock = crossings(time, waves["clk_out"], threshold)
     frequency = lockmeasure.mean_frequency(clock, start, stop)
     # enabling the pumps moves the oscillator by up to about 1 % from its tuning
     # run, so the short run ends still pulling in; the guard refuses only a loop
@@ -255,14 +250,10 @@ def run(args):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    signoff_env.add_arguments(parser)
     parser.add_argument("--jobs", type=int, default=1, help="ratios simulated side by side")
     args = parser.parse_args(argv)
-    if not (args.header and args.netlist and args.dir) or np.isnan(args.vdd):
-        parser.error("header, netlist, folder and vdd are needed (signoff sets them)")
+    signoff_env.require(parser, args)
     try:
         run(args)
     except FAILURES as error:

@@ -1,6 +1,6 @@
 import numpy as np
 
-from .waveform import WaveformError
+from .waveform import WaveformError, crossings
 
 
 def phase_errors(reference_edges, feedback_edges):
@@ -24,6 +24,21 @@ def phase_errors(reference_edges, feedback_edges):
             raise WaveformError(f"no feedback edge near the reference edge at {edge:.6g} s")
         errors.append(best - edge)
     return np.array(errors)
+
+
+def loop_edges(waves, vdd, source_edges):
+    """Reference edges at the detector, the phase errors and the output clock's edges of a loop run.
+
+    Every edge is read at mid-supply. The detector must see every edge of the
+    reference source, so that no dropped edge shifts the cycle count.
+    """
+    threshold = vdd / 2
+    time = waves["time"]
+    reference = crossings(time, waves["ref"], threshold)
+    if reference.size != source_edges.size:
+        raise WaveformError(f"{reference.size} reference edges at the detector, {source_edges.size} in the source")
+    errors = phase_errors(reference, crossings(time, waves["fb"], threshold))
+    return reference, errors, crossings(time, waves["clk_out"], threshold)
 
 
 def wander(errors, cycles=10):

@@ -155,3 +155,24 @@ def test_edge_distance_fails_with_no_transition():
         lockmeasure.edge_distance(reference, [], 0, 1)
     with pytest.raises(WaveformError):
         lockmeasure.edge_distance(reference, [reference[1] + 1e-9], reference[3], 1)
+
+
+def loop_waves(time, delay, vdd=1.8):
+    return {"time": time, "ref": square(time, PERIOD, 3e-9, vdd), "fb": square(time, PERIOD, 3e-9 + delay, vdd),
+            "clk_out": square(time, PERIOD / 16, 1e-9, vdd)}
+
+
+def test_loop_edges_give_the_reference_the_errors_and_the_clock():
+    time = np.linspace(0, 12 * PERIOD, 400001)
+    source = 3e-9 + PERIOD * np.arange(12)
+    reference, errors, clock = lockmeasure.loop_edges(loop_waves(time, 20e-12), 1.8, source)
+    assert np.max(np.abs(reference - source)) < 1e-12
+    assert np.max(np.abs(errors - 20e-12)) < 1e-12
+    assert clock.size == 12 * 16
+
+
+def test_loop_edges_refuse_a_reference_edge_lost_at_the_detector():
+    time = np.linspace(0, 12 * PERIOD, 400001)
+    source = 3e-9 + PERIOD * np.arange(13)
+    with pytest.raises(WaveformError, match="12 reference edges at the detector, 13 in the source"):
+        lockmeasure.loop_edges(loop_waves(time, 0.0), 1.8, source)
