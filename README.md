@@ -173,9 +173,15 @@ its noise estimate at five ratios. No longer sweep is run outside CI.
 ## Release
 
 `signoff run --release` was tried on each configuration on a clean clone at
-9181ec3, the commit that added the datasheet and emptied the pending list.
-On signoff/oscillator.toml it printed `SIGNOFF PASS oscillator: 6 passed;
-not applicable: lef, rebuilt, goals` (2 min). On signoff/pll.toml the release run printed `PASS  spec         35 of 35 items passed, 3918 s`; its fault stage was still running when this README was written, so its last line is not recorded here.
+4ce6af6, after the datasheet was added and the pending list emptied, with
+`make venv layout` run first. On signoff/oscillator.toml it printed
+`SIGNOFF PASS oscillator: 6 passed; not applicable: lef, rebuilt, goals`
+(about 2 min). On signoff/pll.toml it printed `PASS spec 35 of 35 items
+passed, 4111 s`, `PASS faults 3 of 3 items passed, 2180 s` and last
+`SIGNOFF PASS pll: 3 passed; not applicable: logic, liberty, arcs,
+reference, rebuilt, goals`. The commit after it (9f04f92) moved the
+command benches' option parsing and the reading of the loop's edges into
+shared helpers; the release check was not run again on that commit.
 
 ## Documents
 
