@@ -193,9 +193,7 @@ def run_standby(ratio, band, vctrl, defaults, header, netlist, folder, vdd):
     standby_deck(deck, header, netlist, vdd, levels, vctrl, stop, edges)
     cpu = run_ngspice(deck, folder / "standby.log")
     waves = loop_bench.load(deck.with_suffix(".txt"), stop)
-    reference = crossings(waves["time"], waves["ref"], vdd / 2)
-    if reference.size != edges.size:
-        raise WaveformError(f"{reference.size} reference edges at the detector, {edges.size} in the source")
+    reference = lockmeasure.detector_reference(waves, vdd, edges)
     start, stop = reference[-STANDBY_FIGURE_CYCLES - 1], reference[-1]
     if crossings(waves["time"], waves["clk_out"], vdd / 2).size:
         raise WaveformError("clk_out toggles in standby")

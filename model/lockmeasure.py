@@ -26,19 +26,23 @@ def phase_errors(reference_edges, feedback_edges):
     return np.array(errors)
 
 
-def loop_edges(waves, vdd, source_edges):
-    """Reference edges at the detector, the phase errors and the output clock's edges of a loop run.
+def detector_reference(waves, vdd, source_edges):
+    """Reference edges at the detector, read at mid-supply.
 
-    Every edge is read at mid-supply. The detector must see every edge of the
-    reference source, so that no dropped edge shifts the cycle count.
+    The detector must see every edge of the reference source, so that no
+    dropped edge shifts the cycle count.
     """
-    threshold = vdd / 2
-    time = waves["time"]
-    reference = crossings(time, waves["ref"], threshold)
+    reference = crossings(waves["time"], waves["ref"], vdd / 2)
     if reference.size != source_edges.size:
         raise WaveformError(f"{reference.size} reference edges at the detector, {source_edges.size} in the source")
-    errors = phase_errors(reference, crossings(time, waves["fb"], threshold))
-    return reference, errors, crossings(time, waves["clk_out"], threshold)
+    return reference
+
+
+def loop_edges(waves, vdd, source_edges):
+    """Reference edges at the detector, the phase errors and the output clock's edges of a loop run, at mid-supply."""
+    reference = detector_reference(waves, vdd, source_edges)
+    errors = phase_errors(reference, crossings(waves["time"], waves["fb"], vdd / 2))
+    return reference, errors, crossings(waves["time"], waves["clk_out"], vdd / 2)
 
 
 def wander(errors, cycles=10):

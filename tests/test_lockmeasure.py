@@ -176,3 +176,10 @@ def test_loop_edges_refuse_a_reference_edge_lost_at_the_detector():
     source = 3e-9 + PERIOD * np.arange(13)
     with pytest.raises(WaveformError, match="12 reference edges at the detector, 13 in the source"):
         lockmeasure.loop_edges(loop_waves(time, 0.0), 1.8, source)
+
+
+def test_detector_reference_needs_no_feedback_or_clock():
+    time = np.linspace(0, 12 * PERIOD, 400001)
+    source = 3e-9 + PERIOD * np.arange(12)
+    reference = lockmeasure.detector_reference({"time": time, "ref": square(time, PERIOD, 3e-9)}, 1.8, source)
+    assert np.max(np.abs(reference - source)) < 1e-12
