@@ -140,15 +140,26 @@ class ClosedLoop:
 
     async def write(self, address, data):
         """Write one register; returns the cycle whose edge takes it."""
+        indices = await self.write_sequence([(address, data)])
+        return indices[0]
+
+    async def write_sequence(self, writes):
+        """Writes in consecutive cycles, None for a cycle without one; returns the
+        cycle whose edge takes each write (None for an empty cycle)."""
         dut = self.dut
+        indices = []
         await FallingEdge(dut.ref_clk)
-        dut.reg_write.value = 1
-        dut.reg_address.value = address
-        dut.reg_write_data.value = data
-        index = len(self.records) + 1
-        await FallingEdge(dut.ref_clk)
+        for item in writes:
+            if item is None:
+                dut.reg_write.value = 0
+                indices.append(None)
+            else:
+                dut.reg_write.value = 1
+                dut.reg_address.value, dut.reg_write_data.value = item
+                indices.append(len(self.records) + 1)
+            await FallingEdge(dut.ref_clk)
         dut.reg_write.value = 0
-        return index
+        return indices
 
     async def read(self, address):
         dut = self.dut

@@ -85,7 +85,8 @@ module pll_sequencer
       STATE_WAKE:
         if (standby) state_next = STATE_STANDBY;
         else if (cycles == 7'(WAKE_CYCLES - 1)) begin
-          if (search_needed) state_next = STATE_SEARCH_START;
+          // a ratio written in this last cycle has not reached search_needed yet
+          if (search_needed || ratio_written) state_next = STATE_SEARCH_START;
           else state_next = STATE_ACQUIRE;
         end
       default:

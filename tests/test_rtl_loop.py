@@ -48,7 +48,7 @@ def test_garbled_figures_fail(tmp_path):
 
 def test_bench_lists_every_case():
     names = expected_cases("logic_cases")
-    assert len(names) == 20 and len(set(names)) == 20
+    assert len(names) == 24 and len(set(names)) == 24
     assert "synchroniser_near_edge" in names and "unreachable_target_flags" in names
     assert expected_cases("reset_check") == ["unknown_outputs_after_reset"]
 
@@ -96,3 +96,4 @@ def test_expected_band_in_both_orders_and_on_a_tie():
     assert expected_band(with_counts([30, 60, 67, 90]), 4) == 2
     assert expected_band(with_counts([30, 61, 68, 90]), 4) == 1
     assert expected_band(with_counts([30, 60, 68, 90]), 4) == 1
+

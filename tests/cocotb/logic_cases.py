@@ -18,10 +18,18 @@ CASES = ROOT / "tests" / "cases"
 LOCK_LIMIT = 1500
 STANDBY_50US = 1875
 SEARCH_LIMIT = 600
+WAKE_CYCLES = 4
+
+
+class CaseError(RuntimeError):
+    """The case could not set up the condition that it checks."""
 
 
 def corner(name):
-    return Parameters.from_json(CASES / f"corner_{name}.json")
+    path = CASES / f"corner_{name}.json"
+    if not path.is_file():
+        raise CaseError(f"no parameter set for corner {name}: {path} is missing")
+    return Parameters.from_json(path)
 
 
 def report(case, **figures):
@@ -270,6 +278,50 @@ async def ratio_written_in_standby(dut):
     assert any(record.state == "search" for record in loop.since(release)), "no band search"
     await loop.cycles(32)
     assert_clean(loop, 3, expected_band(loop.parameters, 3))
+
+
+# BR5: a ratio written in any cycle of the wake state is taken. One run for each
+# wake cycle, the write following the standby release by that many cycles.
+
+async def ratio_written_in_wake(dut, offset):
+    loop = await locked_loop(dut, 1)
+    await loop.write(ADDRESS_CONTROL, RESEARCH_ENABLE | STANDBY)
+    await loop.cycles(20)
+    indices = await loop.write_sequence([(ADDRESS_CONTROL, RESEARCH_ENABLE)] + [None] * (offset - 1)
+                                        + [(ADDRESS_RATIO, 3)])
+    release, written = indices[0], indices[-1]
+    await loop.cycles(WAKE_CYCLES + 2)
+    wake = [record.index for record in loop.since(release) if record.state == "wake"]
+    if wake != list(range(release + 1, release + 1 + WAKE_CYCLES)):
+        raise CaseError(f"wake in cycles {wake}, {WAKE_CYCLES} cycles from {release + 1} expected")
+    if written != wake[offset - 1]:
+        raise CaseError(f"the ratio write lands in cycle {written}, not in wake cycle {offset}")
+
+    index = await loop.wait_for(lambda record: record.locked, LOCK_LIMIT)
+    assert index is not None, "no lock after the wake"
+    assert any(record.state == "search" for record in loop.since(written)), "no band search"
+    await loop.cycles(32)
+    assert_clean(loop, 3, expected_band(loop.parameters, 3))
+
+
+@cocotb.test()
+async def ratio_written_in_wake_1(dut):
+    await ratio_written_in_wake(dut, 1)
+
+
+@cocotb.test()
+async def ratio_written_in_wake_2(dut):
+    await ratio_written_in_wake(dut, 2)
+
+
+@cocotb.test()
+async def ratio_written_in_wake_3(dut):
+    await ratio_written_in_wake(dut, 3)
+
+
+@cocotb.test()
+async def ratio_written_in_wake_4(dut):
+    await ratio_written_in_wake(dut, 4)
 
 
 # FL3: a counter upset into a stray state comes back through div_reset
