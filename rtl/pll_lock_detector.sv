@@ -18,13 +18,13 @@ module pll_lock_detector
 
   // one reference edge in, the divided cycles seen out
   assign sum_next = sum + 5'sd1 - $signed({2'b00, increment});
-  assign outside = sum_next > 5'sd1 || sum_next < -5'sd1;
 
-  // A slip is reported only when armed, that is in lock or on the way back
-  // from standby after lock. During acquisition the sum just restarts.
-  // In lock the sum rests at +1, because the loop recovers a lost divided
-  // edge within a few cycles and a lone missing edge must still leave the
-  // band.
+  // Armed, that is in lock or on the way back from standby after lock, the sum
+  // must hold at +1, so one divided edge gained or lost is a slip. The loop
+  // makes up a lost or extra edge within a few cycles, so a wider band would
+  // hide it. During acquisition a sum beyond +-1 just restarts the count.
+  assign outside = armed ? sum_next != 5'sd1 : (sum_next > 5'sd1 || sum_next < -5'sd1);
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       sum <= '0;

@@ -18,3 +18,6 @@ lost_lock_without_research. An extra divided edge is still recovered
 without a flag, and only a third one is caught. Note that the rest value
 relies on the counter's first fb fall coming half a divided period after
 its release.
+
+A later change holds the sum at exactly +1 once armed, so an extra divided
+edge is caught as well (A counter upset into a stray state went unflagged).

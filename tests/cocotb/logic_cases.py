@@ -324,23 +324,27 @@ async def ratio_written_in_wake_4(dut):
     await ratio_written_in_wake(dut, 4)
 
 
-# FL3: a counter upset into a stray state comes back through div_reset
+# FL3: a counter upset into a stray state slips the count, and the logic restarts
+# the counter through div_reset. From (q0..q3) = 1011 at ratio 4 fb gives two short
+# pulses and then returns to its cycle half a divided period late.
 
 @cocotb.test()
 async def counter_stray_state(dut):
     loop = await locked_loop(dut)
     upset = len(loop.records)
-    loop.model.counter_state = 0b0100
-    await loop.cycles(20)
-    index = await loop.wait_for(lambda record: record.locked, LOCK_LIMIT)
-    assert index is not None, "no lock after the counter upset"
-    after = loop.since(upset)
-    if any(record.lost_lock for record in after):
-        assert any(record.codes.div_reset for record in after), "lost-lock without div_reset"
+    loop.model.counter_state = 0b1101
+    index = await loop.wait_for(lambda record: record.lost_lock, 100)
+    assert index is not None, "the upset did not set lost-lock"
+    await loop.cycles(4)
+    assert any(record.codes.div_reset for record in loop.since(index)[:4]), "no div_reset after lost-lock"
+    assert not any(record.codes.div_reset for record in loop.records[upset:index]), "div_reset before the slip"
+    relocked = await loop.wait_for(lambda record: record.locked, LOCK_LIMIT)
+    assert relocked is not None, "no lock after the counter upset"
     await loop.cycles(64)
     record = loop.records[-1]
     assert record.locked
     assert abs(record.frequency_hz / loop.target_hz(4) - 1) < 1e-3
+    assert not loop.ratio_violations
 
 
 # refused writes
