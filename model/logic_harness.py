@@ -1,5 +1,6 @@
 """cocotb coupling of pll_control with the per-cycle loop model."""
 
+import copy
 import os
 from dataclasses import dataclass, field
 
@@ -62,6 +63,45 @@ def expected_band(parameters, ratio_code, window_count=64):
     counts = [window_count * table.lookup(mid_v)[1] / target_hz for table in loop.tables]
     distances = [abs(round(count) - window_count) for count in counts]
     return distances.index(min(distances))
+
+
+def reach_edge(parameters, ratio_code, band, window_count=64):
+    """The window edge that the reach check presets in band, "low" or "high"."""
+    loop = CycleLoop(parameters)
+    target_hz = ratio_of(ratio_code) * parameters.reference_hz
+    count = window_count * loop.tables[band].lookup(parameters.preset_v[1])[1] / target_hz
+    if abs(count - window_count) < 0.5:
+        raise ValueError(f"band {band} counts {count:.2f} at mid window, too near the target to tell the edge")
+    return "low" if count > window_count else "high"
+
+
+def reach_count(parameters, ratio_code, band, edge, window_count=64):
+    """Divided cycles that band gives in the count window with vctrl preset to a window edge."""
+    if edge not in ("low", "high"):
+        raise ValueError(f"edge {edge!r} is neither low nor high")
+    loop = CycleLoop(parameters)
+    level_v = parameters.preset_v[0 if edge == "low" else 2]
+    target_hz = ratio_of(ratio_code) * parameters.reference_hz
+    return window_count * loop.tables[band].lookup(level_v)[1] / target_hz
+
+
+def scaled_to_reach(parameters, ratio_code, band, edge, count, window_count=64):
+    """A copy whose bands are all scaled in frequency so that band counts count with vctrl
+    preset to edge; fails unless the search would keep band and check it at that edge."""
+    if not 0 < count < 4 * window_count:
+        raise ValueError(f"a reach count of {count} is not credible")
+    scale = count / reach_count(parameters, ratio_code, band, edge, window_count)
+    scaled = copy.deepcopy(parameters)
+    for item in scaled.bands:
+        item.f_hz = [f * scale for f in item.f_hz]
+    scaled.check()
+
+    kept = expected_band(scaled, ratio_code, window_count)
+    if kept != band:
+        raise ValueError(f"scaled by {scale:.3f} the search keeps band {kept}, not {band}")
+    if reach_edge(scaled, ratio_code, band, window_count) != edge:
+        raise ValueError(f"scaled by {scale:.3f} band {band} is checked at its other edge")
+    return scaled
 
 
 async def settled(edge):

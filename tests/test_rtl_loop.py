@@ -5,7 +5,7 @@ import pytest
 
 from benches.logic_bench import expected_cases
 from model import logic_harness
-from model.logic_harness import expected_band
+from model.logic_harness import expected_band, reach_count, reach_edge, scaled_to_reach
 from model.parameters import Parameters
 from model.rtl_loop import RtlError, outcomes, read_figures
 
@@ -48,7 +48,7 @@ def test_garbled_figures_fail(tmp_path):
 
 def test_bench_lists_every_case():
     names = expected_cases("logic_cases")
-    assert len(names) == 24 and len(set(names)) == 24
+    assert len(names) == 25 and len(set(names)) == 25
     assert "synchroniser_near_edge" in names and "unreachable_target_flags" in names
     assert expected_cases("reset_check") == ["unknown_outputs_after_reset"]
 
@@ -97,3 +97,58 @@ def test_expected_band_in_both_orders_and_on_a_tie():
     assert expected_band(with_counts([30, 61, 68, 90]), 4) == 1
     assert expected_band(with_counts([30, 60, 68, 90]), 4) == 1
 
+
+def straight_lines():
+    return Parameters.from_json(ROOT / "tests" / "cases" / "straight_line_tt.json")
+
+
+def test_reach_count_known_answer():
+    parameters = straight_lines()
+    # band 1 starts at 212.64 MHz and band 2 ends at 646.63 MHz on the straight lines
+    assert reach_count(parameters, 0, 1, "low") == pytest.approx(64 * 212.64 / 300)
+    assert reach_count(parameters, 4, 2, "high") == pytest.approx(64 * 646.63 / 600)
+
+
+def test_reach_count_reads_the_preset_levels():
+    parameters = straight_lines()
+    parameters.preset_v = (0.6, 0.85, 1.1)
+    low_hz = 212.64e6 + (432.91e6 - 212.64e6) * 0.1 / 0.7
+    assert reach_count(parameters, 0, 1, "low") == pytest.approx(64 * low_hz / 300e6)
+
+
+def test_reach_edge_toward_the_target_both_ways():
+    parameters = straight_lines()
+    assert reach_edge(parameters, 0, 1) == "low"
+    assert reach_edge(parameters, 4, 2) == "high"
+
+
+def test_scaled_to_reach_puts_the_count_at_the_edge():
+    parameters = straight_lines()
+    first = list(parameters.bands[0].f_hz)
+    scaled = scaled_to_reach(parameters, 0, 0, "low", 63)
+    assert reach_count(scaled, 0, 0, "low") == pytest.approx(63)
+    assert expected_band(scaled, 0) == 0
+    assert parameters.bands[0].f_hz == first
+    scaled = scaled_to_reach(parameters, 4, 3, "high", 65)
+    assert reach_count(scaled, 4, 3, "high") == pytest.approx(65)
+
+
+@pytest.mark.parametrize("ratio_code, band, edge, count", [
+    (0, 1, "low", 63),    # band 0 becomes the nearer one
+    (4, 2, "low", 63),    # band 1 becomes the nearer one
+    (0, 0, "middle", 63),
+    (0, 0, "low", 0),
+])
+def test_scaled_to_reach_refuses_what_it_cannot_build(ratio_code, band, edge, count):
+    with pytest.raises(ValueError):
+        scaled_to_reach(straight_lines(), ratio_code, band, edge, count)
+
+
+def test_reach_edge_refuses_a_mid_count_at_the_target():
+    parameters = straight_lines()
+    # band 1 at mid window is 322.775 MHz on the straight lines
+    scale = 300 / 322.775
+    for band in parameters.bands:
+        band.f_hz = [f * scale for f in band.f_hz]
+    with pytest.raises(ValueError):
+        reach_edge(parameters, 0, 1)

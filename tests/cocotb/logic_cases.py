@@ -7,7 +7,7 @@ import cocotb
 from model.logic_harness import (ADDRESS_CONTROL, ADDRESS_LOOP0, ADDRESS_RATIO, ADDRESS_STATE,
                                  ADDRESS_STATUS, OVERRIDE_ENABLE, RESEARCH_ENABLE, STANDBY,
                                  STATUS_CALIBRATION_FAILURE, STATUS_LOCKED, STATUS_LOST_LOCK,
-                                 STATUS_REFUSED, ClosedLoop, expected_band)
+                                 STATUS_REFUSED, ClosedLoop, expected_band, scaled_to_reach)
 from model.logic_measure import first_settled_cycle
 from model.parameters import Parameters
 
@@ -113,21 +113,46 @@ async def cold_lock_n16(dut):
     await cold_lock_case(dut, "cold_lock_n16", 4)
 
 
-# DR1: targets far from mid window but inside their band's reach
+# DR1: the band search's reach check at the window edge. Every band of the corner's
+# set is scaled so that the band kept counts one count beyond the target at the
+# edge toward it, so the target lies one count inside that band's reach.
+
+async def reach_case(dut, case, ratio_code, name, band, edge):
+    parameters = scaled_to_reach(corner(name), ratio_code, band, edge, 63 if edge == "low" else 65)
+    loop, lock_us = await cold_lock(dut, parameters, ratio_code)
+    await loop.cycles(32)
+    assert_clean(loop, ratio_code, band)
+    report(case, lock_us=lock_us)
+
 
 @cocotb.test()
 async def reach_n8_tt(dut):
-    await cold_lock_case(dut, "reach_n8_tt", 0, "tt")
+    await reach_case(dut, "reach_n8_tt", 0, "tt", 0, "low")
 
 
 @cocotb.test()
 async def reach_n8_ff_cold(dut):
-    await cold_lock_case(dut, "reach_n8_ff_cold", 0, "ff_cold")
+    await reach_case(dut, "reach_n8_ff_cold", 0, "ff_cold", 0, "low")
 
 
 @cocotb.test()
 async def reach_n16_ss_hot(dut):
-    await cold_lock_case(dut, "reach_n16_ss_hot", 4, "ss_hot")
+    await reach_case(dut, "reach_n16_ss_hot", 4, "ss_hot", 3, "high")
+
+
+# The count at the low edge lies between one and two counts above the target, so
+# a count that falls either side of a divided edge is still above it.
+@cocotb.test()
+async def below_band0_reach_flags(dut):
+    parameters = scaled_to_reach(corner("tt"), 0, 0, "low", 65.5)
+    loop = ClosedLoop(dut, parameters)
+    await loop.start()
+    await loop.write(ADDRESS_RATIO, 0)
+    index = await loop.wait_for(lambda record: record.calibration_failure, SEARCH_LIMIT)
+    assert index is not None, "no calibration failure for a target below band 0's reach"
+    await loop.cycles(100)
+    assert all(record.calibration_failure for record in loop.since(index)), "flag not held"
+    assert loop.records[index].codes.band == 0
 
 
 @cocotb.test()
