@@ -5,14 +5,26 @@ from pathlib import Path
 from model.rtl_loop import COCOTB_TESTS, ROOT, RtlError, build, read_figures, run_module
 
 
+def declared_cases(module):
+    """(name, listed miss) for each cocotb test that a module defines, in order."""
+    lines = (COCOTB_TESTS / f"{module}.py").read_text().splitlines()
+    cases = []
+    for previous, line in zip(lines, lines[1:]):
+        decorator = previous.strip()
+        if decorator in ("@cocotb.test()", "@cocotb.test(expect_fail=True)") and line.startswith("async def "):
+            name = line.split("(")[0].removeprefix("async def ").strip()
+            cases.append((name, decorator.endswith("(expect_fail=True)")))
+    return cases
+
+
 def expected_cases(module):
     """Names of the cocotb tests that a module defines."""
-    lines = (COCOTB_TESTS / f"{module}.py").read_text().splitlines()
-    names = []
-    for previous, line in zip(lines, lines[1:]):
-        if previous.strip() == "@cocotb.test()" and line.startswith("async def "):
-            names.append(line.split("(")[0].removeprefix("async def ").strip())
-    return names
+    return [name for name, _ in declared_cases(module)]
+
+
+def listed_misses(module):
+    """Tests that are known to fail. cocotb counts one as passed only when it fails an assertion."""
+    return [name for name, missed in declared_cases(module) if missed]
 
 
 def main():
@@ -41,6 +53,9 @@ def main():
     failed = [name for name, passed in {**cases, **reset}.items() if not passed]
     for name in failed:
         print(f"failed case: {name}", file=sys.stderr)
+    misses = [name for name in listed_misses("logic_cases") if cases.get(name)]
+    for name in misses:
+        print(f"listed miss, failed as known: {name}", file=sys.stderr)
 
     for record in figures:
         for key, value in record.items():
@@ -48,6 +63,7 @@ def main():
                 print(f"{record['case']}_{key} = {value:.4g}")
     print(f"cases = {len(cases) + len(reset)}")
     print(f"failures = {len(failed)}")
+    print(f"listed_misses = {len(misses)}")
     print(f"unknown_outputs = {unknown[0]}")
     return 0
 

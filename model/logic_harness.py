@@ -53,6 +53,7 @@ class Record:
     frequency_hz: float
     vctrl_v: float
     errors_s: list = field(default_factory=list)
+    gray_changes_s: list = field(default_factory=list)
 
 
 def expected_band(parameters, ratio_code, window_count=64):
@@ -121,6 +122,8 @@ class ClosedLoop:
         self.records = []
         self.ratio_violations = []
         self.release_index = None
+        # a Gray path delay that a case may add, to move the changes against the reference edge
+        self.gray_delay_s = 0.0
         self._task = None
 
     # simulation
@@ -164,10 +167,13 @@ class ClosedLoop:
             status = self._read(STATUS_PORTS)
 
             cycle = self.model.step(rising, falling)
-            captured = self.synchroniser.capture(self.model.gray_history, cycle.reference_s)
+            history = [(time_s + self.gray_delay_s, value) for time_s, value in self.model.gray_history]
+            captured = self.synchroniser.capture(history, cycle.reference_s)
             status["state"] = STATES[status["state"]] if status["state"] < len(STATES) else "unknown"
+            changes_s = [time_s + self.gray_delay_s for time_s, _ in cycle.gray_changes]
             self.records.append(Record(len(self.records), falling, frequency_hz=cycle.frequency_hz,
-                                       vctrl_v=cycle.vctrl_v, errors_s=cycle.errors_s, **status))
+                                       vctrl_v=cycle.vctrl_v, errors_s=cycle.errors_s,
+                                       gray_changes_s=changes_s, **status))
             if previous is not None and rising.ratio != previous.ratio:
                 if not (previous.div_reset and rising.div_reset):
                     self.ratio_violations.append(len(self.records) - 1)

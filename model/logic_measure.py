@@ -25,3 +25,18 @@ def unknown_bits(values):
             raise ValueError(f"{value!r} is not a logic value")
         count += sum(text.count(letter) for letter in "xzuw-")
     return count
+
+
+def nearest_edge_distance(times_s, period_s):
+    """Smallest distance of any time from a reference edge, the edges falling at whole periods."""
+    if not period_s > 0:
+        raise ValueError("the period must be positive")
+    if not times_s:
+        raise ValueError("no times to judge")
+    distances = []
+    for time_s in times_s:
+        if time_s != time_s:
+            raise ValueError("a time is not a number")
+        offset = time_s % period_s
+        distances.append(min(offset, period_s - offset))
+    return min(distances)

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from model.logic_measure import first_settled_cycle, unknown_bits
+from model.logic_measure import first_settled_cycle, nearest_edge_distance, unknown_bits
 
 TARGET = 600e6
 
@@ -43,3 +43,24 @@ def test_unknown_bits_refuses_other_text():
         unknown_bits(["01a1"])
     with pytest.raises(ValueError):
         unknown_bits([""])
+
+
+PERIOD = 26.666e-9
+
+
+def test_nearest_edge_distance_known_answer():
+    assert nearest_edge_distance([3 * PERIOD + 13.5e-9], PERIOD) == pytest.approx(13.166e-9)
+    assert nearest_edge_distance([3 * PERIOD - 0.2e-9], PERIOD) == pytest.approx(0.2e-9)
+    assert nearest_edge_distance([5 * PERIOD + 0.1e-9], PERIOD) == pytest.approx(0.1e-9)
+
+
+def test_nearest_edge_distance_takes_the_least_in_both_orders():
+    early, late = 2 * PERIOD + 10.7e-9, 4 * PERIOD + 1.5e-9
+    assert nearest_edge_distance([early, late], PERIOD) == pytest.approx(1.5e-9)
+    assert nearest_edge_distance([late, early], PERIOD) == pytest.approx(1.5e-9)
+
+
+@pytest.mark.parametrize("times, period", [([], PERIOD), ([math.nan], PERIOD), ([1e-9], 0.0)])
+def test_nearest_edge_distance_garbled_input_fails(times, period):
+    with pytest.raises(ValueError):
+        nearest_edge_distance(times, period)

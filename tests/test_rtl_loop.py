@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from benches.logic_bench import expected_cases
+from benches import logic_bench
+from benches.logic_bench import expected_cases, listed_misses
 from model import logic_harness
 from model.logic_harness import expected_band, reach_count, reach_edge, scaled_to_reach
 from model.parameters import Parameters
@@ -48,9 +49,45 @@ def test_garbled_figures_fail(tmp_path):
 
 def test_bench_lists_every_case():
     names = expected_cases("logic_cases")
-    assert len(names) == 25 and len(set(names)) == 25
+    assert len(names) == 26 and len(set(names)) == 26
     assert "synchroniser_near_edge" in names and "unreachable_target_flags" in names
+    assert listed_misses("logic_cases") == ["gray_change_in_aperture"]
     assert expected_cases("reset_check") == ["unknown_outputs_after_reset"]
+
+
+MODULE = """import cocotb
+
+@cocotb.test()
+async def first(dut):
+    pass
+
+
+@cocotb.test(expect_fail=True)
+async def known(dut):
+    pass
+
+
+async def helper(dut):
+    pass
+
+
+@cocotb.test()
+async def last(dut):
+    pass
+"""
+
+
+def test_declared_cases_known_answer(tmp_path, monkeypatch):
+    (tmp_path / "cases.py").write_text(MODULE)
+    monkeypatch.setattr(logic_bench, "COCOTB_TESTS", tmp_path)
+    assert expected_cases("cases") == ["first", "known", "last"]
+    assert listed_misses("cases") == ["known"]
+
+
+def test_declared_cases_of_a_missing_module_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic_bench, "COCOTB_TESTS", tmp_path)
+    with pytest.raises(OSError):
+        expected_cases("absent")
 
 
 def package_value(name):

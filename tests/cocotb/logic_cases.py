@@ -8,7 +8,7 @@ from model.logic_harness import (ADDRESS_CONTROL, ADDRESS_LOOP0, ADDRESS_RATIO, 
                                  ADDRESS_STATUS, OVERRIDE_ENABLE, RESEARCH_ENABLE, STANDBY,
                                  STATUS_CALIBRATION_FAILURE, STATUS_LOCKED, STATUS_LOST_LOCK,
                                  STATUS_REFUSED, ClosedLoop, expected_band, scaled_to_reach)
-from model.logic_measure import first_settled_cycle
+from model.logic_measure import first_settled_cycle, nearest_edge_distance
 from model.parameters import Parameters
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -19,6 +19,9 @@ LOCK_LIMIT = 1500
 STANDBY_50US = 1875
 SEARCH_LIMIT = 600
 WAKE_CYCLES = 4
+
+# the Gray change in lock must keep clear of the reference edge by this much
+GRAY_CLEARANCE_S = 10e-9
 
 
 class CaseError(RuntimeError):
@@ -250,11 +253,18 @@ async def standby_relock(dut):
     dut._log.info("relock after %.3f us", relock_us)
 
 
-# DR2: fb near the reference through the random synchroniser, then a lost edge
+# DR2: fb near the reference through the random synchroniser, then a lost edge. The
+# Gray changes cross the synchroniser's aperture while the search counts, and in
+# lock they stay clear of it.
 
 @cocotb.test()
 async def synchroniser_near_edge(dut):
-    loop = await locked_loop(dut)
+    parameters = corner("tt")
+    loop, _ = await cold_lock(dut, parameters, 4)
+    searched = loop.synchroniser.ambiguous
+    assert searched > 0, "no Gray change fell in the aperture during the search"
+    assert_clean(loop, 4, expected_band(parameters, 4))
+
     start = len(loop.records)
     loop.model.jitter_s = 0.1e-9
     await loop.cycles(10000)
@@ -262,12 +272,45 @@ async def synchroniser_near_edge(dut):
     window = loop.since(start + 2)
     errors = [abs(error) for record in window for error in record.errors_s]
     assert len(errors) >= 9990 and max(errors) <= 0.2e-9, f"fb up to {max(errors) * 1e9:.3f} ns from ref"
+    changes = [time_s for record in window for time_s in record.gray_changes_s]
+    clearance = nearest_edge_distance(changes, loop.model.period_s)
+    assert clearance >= GRAY_CLEARANCE_S, f"a Gray change {clearance * 1e9:.2f} ns from the reference edge"
+    assert loop.synchroniser.ambiguous == searched, "an ambiguous capture in lock"
     assert all(record.locked and not record.lost_lock for record in window), "lock lost near the edge"
+    dut._log.info("%d ambiguous captures in the search, Gray changes %.2f ns clear in lock",
+                  searched, clearance * 1e9)
 
     await loop.cycles(50)
     loop.model.removed_edges = 1
     await loop.cycles(200)
     assert loop.records[-1].lost_lock, "a removed divided edge did not set lost-lock"
+
+
+# A listed miss. A Gray change held in the aperture in lock defers a count by one
+# cycle at random, which the lock detector can't tell from a removed divided edge,
+# so lost-lock follows. The counter keeps the change half a cycle away instead.
+# A set-up that fails raises CaseError, which cocotb never takes as the expected
+# failure.
+@cocotb.test(expect_fail=True)
+async def gray_change_in_aperture(dut):
+    loop = await locked_loop(dut)
+    changes = [time_s for record in loop.since(len(loop.records) - 32) for time_s in record.gray_changes_s]
+    if len(changes) < 30:
+        raise CaseError("too few Gray changes in lock to place them")
+    period_s = loop.model.period_s
+    loop.gray_delay_s = period_s - sum(time_s % period_s for time_s in changes) / len(changes)
+    loop.model.jitter_s = 0.1e-9
+
+    start = len(loop.records)
+    before = loop.synchroniser.ambiguous
+    await loop.cycles(2000)
+    window = loop.since(start + 2)
+    moved = [time_s for record in window for time_s in record.gray_changes_s]
+    if nearest_edge_distance(moved, period_s) > 0.25e-9 or loop.synchroniser.ambiguous == before:
+        raise CaseError("the Gray changes did not reach the aperture")
+    dut._log.info("%d ambiguous captures in %d cycles", loop.synchroniser.ambiguous - before, len(window))
+    lost = [record.index for record in window if record.lost_lock]
+    assert not lost, f"lost-lock {lost[0] - start} cycles after the Gray change moved into the aperture"
 
 
 @cocotb.test()
