@@ -49,7 +49,7 @@ def test_garbled_figures_fail(tmp_path):
 
 def test_bench_lists_every_case():
     names = expected_cases("logic_cases")
-    assert len(names) == 26 and len(set(names)) == 26
+    assert len(names) == 27 and len(set(names)) == 27
     assert "synchroniser_near_edge" in names and "unreachable_target_flags" in names
     assert listed_misses("logic_cases") == ["gray_change_in_aperture"]
     assert expected_cases("reset_check") == ["unknown_outputs_after_reset"]

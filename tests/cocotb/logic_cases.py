@@ -158,6 +158,16 @@ async def below_band0_reach_flags(dut):
     assert loop.records[index].codes.band == 0
 
 
+# BR2: the slow cold crossing with its measured preset levels
+
+@cocotb.test()
+async def cold_lock_n16_fs_cold(dut):
+    parameters = corner("fs_cold")
+    loop, lock_us = await cold_lock(dut, parameters, 4)
+    assert_clean(loop, 4, expected_band(parameters, 4))
+    report("cold_lock_n16_fs_cold", lock_us=lock_us)
+
+
 @cocotb.test()
 async def unreachable_target_flags(dut):
     parameters = corner("tt")
