@@ -163,6 +163,8 @@ async def below_band0_reach_flags(dut):
 @cocotb.test()
 async def cold_lock_n16_fs_cold(dut):
     parameters = corner("fs_cold")
+    if parameters.corner != "fs_cold" or tuple(parameters.preset_v) == (0.5, 0.85, 1.2):
+        raise CaseError("the fs_cold set does not carry its corner's measured preset levels")
     loop, lock_us = await cold_lock(dut, parameters, 4)
     assert_clean(loop, 4, expected_band(parameters, 4))
     report("cold_lock_n16_fs_cold", lock_us=lock_us)
