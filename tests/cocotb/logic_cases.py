@@ -305,7 +305,11 @@ async def synchroniser_near_edge(dut):
 # failure.
 @cocotb.test(expect_fail=True)
 async def gray_change_in_aperture(dut):
-    loop = await locked_loop(dut)
+    try:
+        loop = await locked_loop(dut)
+        assert_clean(loop, 4, expected_band(loop.parameters, 4))
+    except AssertionError as error:
+        raise CaseError(f"no clean lock to start from: {error}") from None
     changes = [time_s for record in loop.since(len(loop.records) - 32) for time_s in record.gray_changes_s]
     if len(changes) < 30:
         raise CaseError("too few Gray changes in lock to place them")
