@@ -25,3 +25,19 @@ report_checks -path_delay min -group_path_count 5 -format full_clock_expanded -d
 
 puts [format "derated %s setup_slack_ns %.4f" $corner [sta::time_sta_ui [sta::worst_slack_cmd max]]]
 puts [format "derated %s hold_slack_ns %.4f" $corner [sta::time_sta_ui [sta::worst_slack_cmd min]]]
+
+# Release delay of each bounded port, from the reference edge that launched it.
+# A max_delay path's arrival counts from its launching edge, rising or falling.
+foreach port {div_reset hold_n pump_enable} {
+    set worst ""
+    foreach end [find_timing_paths -to [get_ports $port] -path_delay max -group_path_count 8 \
+                     -endpoint_path_count 8] {
+        if {![$end is_path_delay]} {
+            error "$port has a path outside its release bound"
+        }
+        set delay [sta::time_sta_ui [$end data_arrival_time]]
+        if {$worst eq "" || $delay > $worst} { set worst $delay }
+    }
+    if {$worst eq ""} { error "no timed path to $port" }
+    puts [format "derated %s release_delay_ns %s %.4f" $corner $port $worst]
+}

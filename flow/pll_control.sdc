@@ -7,8 +7,8 @@ set_clock_uncertainty -hold 0.05 [get_clocks ref_clk]
 
 set host_inputs [get_ports {reg_write reg_address[*] reg_write_data[*]}]
 set host_outputs [get_ports {reg_read_data[*] locked lost_lock calibration_failure refused_write state[*]}]
-set core_outputs [get_ports {fast_settle osc_enable pump_enable hold_n preset[*] band[*] ratio[*] alpha[*]
-                             icode[*] div_reset}]
+set core_outputs [get_ports {fast_settle osc_enable preset[*] band[*] ratio[*] alpha[*] icode[*]}]
+set release_outputs [get_ports {div_reset hold_n pump_enable}]
 set crossing_inputs [get_ports {gray[*] rst_n}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 [all_inputs]
@@ -32,6 +32,16 @@ set_output_delay {*}$outside -min 0.0 $host_outputs
 # next reference edge, and holds them for no time after it
 set_output_delay {*}$outside -max 4.0 $core_outputs
 set_output_delay {*}$outside -min 0.0 $core_outputs
+
+# div_reset's fall places the first divided edge and the pumps' start the first
+# comparison, one for one, so these three are bounded from the reference edge at
+# ref_clk, the clock tree's latency included. The bound stays inside the 4 ns
+# release error that the relock estimate allows. It takes no latency at its far
+# end, and the zero output delays keep it as written and give hold the same
+# check as the other codes.
+set_output_delay {*}$outside -max 0.0 $release_outputs
+set_output_delay {*}$outside -min 0.0 $release_outputs
+set_max_delay 3.0 -from [get_clocks ref_clk] -to $release_outputs
 
 # The Gray count comes from the divided clock and rst_n from the host's reset,
 # both asynchronous to ref_clk. Their zero input delay, with no reference pin,
