@@ -63,11 +63,17 @@ register nearest the tree's mean arrival (the sign-off's at_mean_arrival).
        refused_write, state
      - output 0 to 9.0
      - The host samples them on the next ref_clk edge.
-   * - fast_settle, osc_enable, pump_enable, hold_n, preset, band, ratio,
-       alpha, icode, div_reset
+   * - fast_settle, osc_enable, preset, band, ratio, alpha, icode
      - output 0 to 4.0
      - pll_core takes its codes through wire and buffering before the
        next reference edge.
+   * - div_reset, hold_n, pump_enable
+     - max 3.0 from ref_clk, output 0
+     - The release codes. div_reset's fall places the first divided edge
+       and the pumps' start the first comparison, one for one, so their
+       delay from the reference edge at ref_clk is bounded, the clock
+       tree's latency included. 3 ns stays inside the 4 ns release error
+       that the relock estimate allows.
    * - gray
      - max 2.0 to the first stage, no hold
      - The divided clock's Gray count, asynchronous to ref_clk. The bound
@@ -79,8 +85,13 @@ register nearest the tree's mean arrival (the sign-off's at_mean_arrival).
 
 The two crossings are bounded with ``set_max_delay -ignore_clock_latency``
 and ``set_false_path -hold``, and their zero input delay has no reference
-pin, so the bound measures only the wire and buffers. No other exception is
-set.
+pin, so the bound measures only the wire and buffers. The release codes
+take ``set_max_delay -from [get_clocks ref_clk]`` without that option, so
+the bound starts at the reference edge at the port and counts the tree.
+OpenSTA takes no clock latency at the far end of a max_delay path and
+subtracts the output delay there, which is why their maximum output delay
+is zero. Their minimum output delay keeps the reference register's mean
+arrival, as for the other codes. No other exception is set.
 
 Timing after routing
 --------------------
@@ -92,15 +103,20 @@ one set of RC rules for both corners), sets ``set_timing_derate`` of 0.95
 early and 1.05 late on cells and nets, and reads the SDC with the tree
 counted as built. The SPEF is read again after the SDC, because a later
 set_load would otherwise be timed without the annotated parasitics. The
-slack reported covers setup, hold, recovery, removal and the two bounds.
+slack reported covers setup, hold, recovery, removal and the three bounds.
+The same session prints each release code's delay, the latest data arrival
+over its max_delay paths. Such an arrival counts from the edge that
+launched it, so the pumps' rise is timed from the falling edge. A path to
+one of the three ports outside its bound stops the script.
 
 Results
 -------
 
-Run ``signoff sim signoff/pll.toml flow`` at commit 30cf618 on 2 cores
+Run ``signoff sim signoff/pll.toml flow`` at commit 064b29d on 2 cores
 (NUM_CORES = 2), in build/signoff/pll.sim.flow/spec. The flow took 3.1
-minutes of wall time and the whole bench 3.5. An earlier run of the same
-design gave the same figures in 3.7 minutes.
+minutes of wall time and the whole bench 3.6 (4.6 CPU-minutes). At 3a68599,
+before the release bound, the same bench took 4.9 minutes of wall time and
+6.1 CPU-minutes.
 
 .. list-table::
    :header-rows: 1
@@ -110,33 +126,48 @@ design gave the same figures in 3.7 minutes.
      - Value
      - Path
    * - setup slack, slow
-     - 1.391 ns
-     - gray[1] to the first synchroniser stage, against the 2 ns bound
+     - 0.305 ns
+     - div_reset against its 3 ns release bound
    * - setup slack, fast
-     - 1.810 ns
-     - the same
+     - 1.809 ns
+     - gray[0] to the first synchroniser stage, against the 2 ns bound
    * - hold slack, slow
-     - 0.327 ns
-     - removal of the synchronised reset
+     - 0.272 ns
+     - removal of the synchronised reset at registers.read_data[4]
    * - hold slack, fast
-     - 0.126 ns
-     - removal of the synchronised reset at band_search
+     - 0.097 ns
+     - the same
+   * - release delay, slow
+     - 2.495 ns
+     - div_reset (hold_n 2.479, pump_enable 2.480)
+   * - release delay, fast
+     - 0.867 ns
+     - pump_enable (div_reset 0.855, hold_n 0.867)
    * - detailed route violations
      - 0
-     - 280 after the first pass, 0 after the fourth
+     - 319 after the first pass, 0 after the fourth
    * - KLayout DRC markers
      - 0
      - the flow's sky130hd deck
+   * - antenna, slew, capacitance and fanout violations
+     - 0 each
+     - the antenna check after detailed routing, and the final report
    * - cells
-     - 783
-     - 144 flip-flops, 17 clock buffers, 64 repair buffers; fill and taps
-       aside
+     - 804
+     - 144 flip-flops, fill and taps aside
    * - die
-     - 22,995 um2
-     - 9,195 um2 of cells
+     - 22,596 um2
+     - 9,125 um2 of cells
+
+The release delays include the 5 % late derate. The loop model and the
+standby exit deck take the codes 0.3 ns after their edge, so the slow
+corner's 2.5 ns is the figure for them to take.
 
 The rows flow_setup_slack, flow_hold_slack and flow_routing take the worst
-of the two corners and the sum of the two violation counts.
+of the two corners and the sum of the six violation counts (detailed route,
+DRC, antenna, slew, capacitance and fanout). The flow bench fails when any
+of these report lines is missing or does not parse, and when a release
+delay is not within half a reference period.
 
 Gate-level run
 --------------
@@ -148,7 +179,10 @@ UNIT_DELAY of 1 ns) through every case of the logic bench and the reset
 test. model/rtl_loop.py builds it in place of rtl/, and the harness reads
 the outputs 2 ns after each edge so that the flip-flops' unit delay has
 passed. Every case uses the top-level ports alone, so none is left out. In
-the run above all 21 cases passed (gate_failures 0) and no output bit was
-unknown after reset (gate_unknown_outputs 0). The rows gate_logic and
-gate_reset hold these figures. A case that does not run is printed and
-counted as a failure.
+the run above 27 of the 28 cases passed and no output bit was unknown after
+reset (gate_unknown_outputs 0). The one failure (gate_failures 1) is
+cold_lock_n16_fs_cold, whose parameter set tests/cases/corner_fs_cold.json
+did not exist at that commit, and gray_change_in_aperture failed as its
+listed miss (gate_listed_misses 1). The rows gate_logic and gate_reset hold
+these figures. A case that does not run is printed and counted as a
+failure.
