@@ -4,9 +4,10 @@ A Gray change held in the synchroniser's aperture sets lost-lock
 The logic bench case gray_change_in_aperture locks at N = 16 at tt, then
 delays the Gray count in the testbench by the mean distance of its changes
 from the next reference edge, so that with 0.1 ns of divided-clock jitter
-they land at that edge, inside the synchroniser model's 0.25 ns aperture. Lost-lock was set 6 cycles later, and 311 of the next 1998
-captures were ambiguous (1593 of 1998 with the earlier +-1 band, which
-set lost-lock as well).
+they land at that edge, inside the synchroniser model's 0.25 ns aperture.
+Lost-lock was set 6 cycles later, and 311 of the next 1998 captures were
+ambiguous (1593 of 1998 with the earlier +-1 band, which set lost-lock as
+well).
 
 Cause: an ambiguous capture that returns the old value defers one count to
 the next cycle, which takes the sum from its rest at +1 to +2. A removed
