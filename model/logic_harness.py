@@ -1,5 +1,6 @@
 """cocotb coupling of pll_control with the per-cycle loop model."""
 
+import copy
 import os
 from dataclasses import dataclass, field
 
@@ -52,6 +53,7 @@ class Record:
     frequency_hz: float
     vctrl_v: float
     errors_s: list = field(default_factory=list)
+    gray_changes_s: list = field(default_factory=list)
 
 
 def expected_band(parameters, ratio_code, window_count=64):
@@ -62,6 +64,45 @@ def expected_band(parameters, ratio_code, window_count=64):
     counts = [window_count * table.lookup(mid_v)[1] / target_hz for table in loop.tables]
     distances = [abs(round(count) - window_count) for count in counts]
     return distances.index(min(distances))
+
+
+def reach_edge(parameters, ratio_code, band, window_count=64):
+    """The window edge that the reach check presets in band, "low" or "high"."""
+    loop = CycleLoop(parameters)
+    target_hz = ratio_of(ratio_code) * parameters.reference_hz
+    count = window_count * loop.tables[band].lookup(parameters.preset_v[1])[1] / target_hz
+    if abs(count - window_count) < 0.5:
+        raise ValueError(f"band {band} counts {count:.2f} at mid window, too near the target to tell the edge")
+    return "low" if count > window_count else "high"
+
+
+def reach_count(parameters, ratio_code, band, edge, window_count=64):
+    """Divided cycles that band gives in the count window with vctrl preset to a window edge."""
+    if edge not in ("low", "high"):
+        raise ValueError(f"edge {edge!r} is neither low nor high")
+    loop = CycleLoop(parameters)
+    level_v = parameters.preset_v[0 if edge == "low" else 2]
+    target_hz = ratio_of(ratio_code) * parameters.reference_hz
+    return window_count * loop.tables[band].lookup(level_v)[1] / target_hz
+
+
+def scaled_to_reach(parameters, ratio_code, band, edge, count, window_count=64):
+    """A copy whose bands are all scaled in frequency so that band counts count with vctrl
+    preset to edge; fails unless the search would keep band and check it at that edge."""
+    if not 0 < count < 4 * window_count:
+        raise ValueError(f"a reach count of {count} is not credible")
+    scale = count / reach_count(parameters, ratio_code, band, edge, window_count)
+    scaled = copy.deepcopy(parameters)
+    for item in scaled.bands:
+        item.f_hz = [f * scale for f in item.f_hz]
+    scaled.check()
+
+    kept = expected_band(scaled, ratio_code, window_count)
+    if kept != band:
+        raise ValueError(f"scaled by {scale:.3f} the search keeps band {kept}, not {band}")
+    if reach_edge(scaled, ratio_code, band, window_count) != edge:
+        raise ValueError(f"scaled by {scale:.3f} band {band} is checked at its other edge")
+    return scaled
 
 
 async def settled(edge):
@@ -81,6 +122,8 @@ class ClosedLoop:
         self.records = []
         self.ratio_violations = []
         self.release_index = None
+        # a Gray path delay that a case may add, to move the changes against the reference edge
+        self.gray_delay_s = 0.0
         self._task = None
 
     # simulation
@@ -124,10 +167,13 @@ class ClosedLoop:
             status = self._read(STATUS_PORTS)
 
             cycle = self.model.step(rising, falling)
-            captured = self.synchroniser.capture(self.model.gray_history, cycle.reference_s)
+            history = [(time_s + self.gray_delay_s, value) for time_s, value in self.model.gray_history]
+            captured = self.synchroniser.capture(history, cycle.reference_s)
             status["state"] = STATES[status["state"]] if status["state"] < len(STATES) else "unknown"
+            changes_s = [time_s + self.gray_delay_s for time_s, _ in cycle.gray_changes]
             self.records.append(Record(len(self.records), falling, frequency_hz=cycle.frequency_hz,
-                                       vctrl_v=cycle.vctrl_v, errors_s=cycle.errors_s, **status))
+                                       vctrl_v=cycle.vctrl_v, errors_s=cycle.errors_s,
+                                       gray_changes_s=changes_s, **status))
             if previous is not None and rising.ratio != previous.ratio:
                 if not (previous.div_reset and rising.div_reset):
                     self.ratio_violations.append(len(self.records) - 1)
@@ -140,15 +186,26 @@ class ClosedLoop:
 
     async def write(self, address, data):
         """Write one register; returns the cycle whose edge takes it."""
+        indices = await self.write_sequence([(address, data)])
+        return indices[0]
+
+    async def write_sequence(self, writes):
+        """Writes in consecutive cycles, None for a cycle without one; returns the
+        cycle whose edge takes each write (None for an empty cycle)."""
         dut = self.dut
+        indices = []
         await FallingEdge(dut.ref_clk)
-        dut.reg_write.value = 1
-        dut.reg_address.value = address
-        dut.reg_write_data.value = data
-        index = len(self.records) + 1
-        await FallingEdge(dut.ref_clk)
+        for item in writes:
+            if item is None:
+                dut.reg_write.value = 0
+                indices.append(None)
+            else:
+                dut.reg_write.value = 1
+                dut.reg_address.value, dut.reg_write_data.value = item
+                indices.append(len(self.records) + 1)
+            await FallingEdge(dut.ref_clk)
         dut.reg_write.value = 0
-        return index
+        return indices
 
     async def read(self, address):
         dut = self.dut

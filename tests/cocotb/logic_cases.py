@@ -7,8 +7,8 @@ import cocotb
 from model.logic_harness import (ADDRESS_CONTROL, ADDRESS_LOOP0, ADDRESS_RATIO, ADDRESS_STATE,
                                  ADDRESS_STATUS, OVERRIDE_ENABLE, RESEARCH_ENABLE, STANDBY,
                                  STATUS_CALIBRATION_FAILURE, STATUS_LOCKED, STATUS_LOST_LOCK,
-                                 STATUS_REFUSED, ClosedLoop, expected_band)
-from model.logic_measure import first_settled_cycle
+                                 STATUS_REFUSED, ClosedLoop, expected_band, scaled_to_reach)
+from model.logic_measure import first_settled_cycle, nearest_edge_distance
 from model.parameters import Parameters
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -18,10 +18,21 @@ CASES = ROOT / "tests" / "cases"
 LOCK_LIMIT = 1500
 STANDBY_50US = 1875
 SEARCH_LIMIT = 600
+WAKE_CYCLES = 4
+
+# the Gray change in lock must keep clear of the reference edge by this much
+GRAY_CLEARANCE_S = 10e-9
+
+
+class CaseError(RuntimeError):
+    """The case could not set up the condition that it checks."""
 
 
 def corner(name):
-    return Parameters.from_json(CASES / f"corner_{name}.json")
+    path = CASES / f"corner_{name}.json"
+    if not path.is_file():
+        raise CaseError(f"no parameter set for corner {name}: {path} is missing")
+    return Parameters.from_json(path)
 
 
 def report(case, **figures):
@@ -105,21 +116,58 @@ async def cold_lock_n16(dut):
     await cold_lock_case(dut, "cold_lock_n16", 4)
 
 
-# DR1: targets far from mid window but inside their band's reach
+# DR1: the band search's reach check at the window edge. Every band of the corner's
+# set is scaled so that the band kept counts one count beyond the target at the
+# edge toward it, so the target lies one count inside that band's reach.
+
+async def reach_case(dut, case, ratio_code, name, band, edge):
+    parameters = scaled_to_reach(corner(name), ratio_code, band, edge, 63 if edge == "low" else 65)
+    loop, lock_us = await cold_lock(dut, parameters, ratio_code)
+    await loop.cycles(32)
+    assert_clean(loop, ratio_code, band)
+    report(case, lock_us=lock_us)
+
 
 @cocotb.test()
 async def reach_n8_tt(dut):
-    await cold_lock_case(dut, "reach_n8_tt", 0, "tt")
+    await reach_case(dut, "reach_n8_tt", 0, "tt", 0, "low")
 
 
 @cocotb.test()
 async def reach_n8_ff_cold(dut):
-    await cold_lock_case(dut, "reach_n8_ff_cold", 0, "ff_cold")
+    await reach_case(dut, "reach_n8_ff_cold", 0, "ff_cold", 0, "low")
 
 
 @cocotb.test()
 async def reach_n16_ss_hot(dut):
-    await cold_lock_case(dut, "reach_n16_ss_hot", 4, "ss_hot")
+    await reach_case(dut, "reach_n16_ss_hot", 4, "ss_hot", 3, "high")
+
+
+# The count at the low edge lies between one and two counts above the target, so
+# a count that falls either side of a divided edge is still above it.
+@cocotb.test()
+async def below_band0_reach_flags(dut):
+    parameters = scaled_to_reach(corner("tt"), 0, 0, "low", 65.5)
+    loop = ClosedLoop(dut, parameters)
+    await loop.start()
+    await loop.write(ADDRESS_RATIO, 0)
+    index = await loop.wait_for(lambda record: record.calibration_failure, SEARCH_LIMIT)
+    assert index is not None, "no calibration failure for a target below band 0's reach"
+    await loop.cycles(100)
+    assert all(record.calibration_failure for record in loop.since(index)), "flag not held"
+    assert loop.records[index].codes.band == 0
+
+
+# BR2: the slow cold crossing with its measured preset levels
+
+@cocotb.test()
+async def cold_lock_n16_fs_cold(dut):
+    parameters = corner("fs_cold")
+    if parameters.corner != "fs_cold" or tuple(parameters.preset_v) == (0.5, 0.85, 1.2):
+        raise CaseError("the fs_cold set does not carry its corner's measured preset levels")
+    loop, lock_us = await cold_lock(dut, parameters, 4)
+    assert_clean(loop, 4, expected_band(parameters, 4))
+    report("cold_lock_n16_fs_cold", lock_us=lock_us)
 
 
 @cocotb.test()
@@ -217,11 +265,18 @@ async def standby_relock(dut):
     dut._log.info("relock after %.3f us", relock_us)
 
 
-# DR2: fb near the reference through the random synchroniser, then a lost edge
+# DR2: fb near the reference through the random synchroniser, then a lost edge. The
+# Gray changes cross the synchroniser's aperture while the search counts, and in
+# lock they stay clear of it.
 
 @cocotb.test()
 async def synchroniser_near_edge(dut):
-    loop = await locked_loop(dut)
+    parameters = corner("tt")
+    loop, _ = await cold_lock(dut, parameters, 4)
+    searched = loop.synchroniser.ambiguous
+    assert searched > 0, "no Gray change fell in the aperture during the search"
+    assert_clean(loop, 4, expected_band(parameters, 4))
+
     start = len(loop.records)
     loop.model.jitter_s = 0.1e-9
     await loop.cycles(10000)
@@ -229,12 +284,49 @@ async def synchroniser_near_edge(dut):
     window = loop.since(start + 2)
     errors = [abs(error) for record in window for error in record.errors_s]
     assert len(errors) >= 9990 and max(errors) <= 0.2e-9, f"fb up to {max(errors) * 1e9:.3f} ns from ref"
+    changes = [time_s for record in window for time_s in record.gray_changes_s]
+    clearance = nearest_edge_distance(changes, loop.model.period_s)
+    assert clearance >= GRAY_CLEARANCE_S, f"a Gray change {clearance * 1e9:.2f} ns from the reference edge"
+    assert loop.synchroniser.ambiguous == searched, "an ambiguous capture in lock"
     assert all(record.locked and not record.lost_lock for record in window), "lock lost near the edge"
+    dut._log.info("%d ambiguous captures in the search, Gray changes %.2f ns clear in lock",
+                  searched, clearance * 1e9)
 
     await loop.cycles(50)
     loop.model.removed_edges = 1
     await loop.cycles(200)
     assert loop.records[-1].lost_lock, "a removed divided edge did not set lost-lock"
+
+
+# A listed miss. A Gray change held in the aperture in lock defers a count by one
+# cycle at random, which the lock detector can't tell from a removed divided edge,
+# so lost-lock follows. The counter keeps the change half a cycle away instead.
+# A set-up that fails raises CaseError, which cocotb never takes as the expected
+# failure.
+@cocotb.test(expect_fail=True)
+async def gray_change_in_aperture(dut):
+    try:
+        loop = await locked_loop(dut)
+        assert_clean(loop, 4, expected_band(loop.parameters, 4))
+    except AssertionError as error:
+        raise CaseError(f"no clean lock to start from: {error}") from None
+    changes = [time_s for record in loop.since(len(loop.records) - 32) for time_s in record.gray_changes_s]
+    if len(changes) < 30:
+        raise CaseError("too few Gray changes in lock to place them")
+    period_s = loop.model.period_s
+    loop.gray_delay_s = period_s - sum(time_s % period_s for time_s in changes) / len(changes)
+    loop.model.jitter_s = 0.1e-9
+
+    start = len(loop.records)
+    before = loop.synchroniser.ambiguous
+    await loop.cycles(2000)
+    window = loop.since(start + 2)
+    moved = [time_s for record in window for time_s in record.gray_changes_s]
+    if nearest_edge_distance(moved, period_s) > 0.25e-9 or loop.synchroniser.ambiguous == before:
+        raise CaseError("the Gray changes did not reach the aperture")
+    dut._log.info("%d ambiguous captures in %d cycles", loop.synchroniser.ambiguous - before, len(window))
+    lost = [record.index for record in window if record.lost_lock]
+    assert not lost, f"lost-lock {lost[0] - start} cycles after the Gray change moved into the aperture"
 
 
 @cocotb.test()
@@ -272,23 +364,71 @@ async def ratio_written_in_standby(dut):
     assert_clean(loop, 3, expected_band(loop.parameters, 3))
 
 
-# FL3: a counter upset into a stray state comes back through div_reset
+# BR5: a ratio written in any cycle of the wake state is taken. One run for each
+# wake cycle, the write following the standby release by that many cycles.
+
+async def ratio_written_in_wake(dut, offset):
+    loop = await locked_loop(dut, 1)
+    await loop.write(ADDRESS_CONTROL, RESEARCH_ENABLE | STANDBY)
+    await loop.cycles(20)
+    indices = await loop.write_sequence([(ADDRESS_CONTROL, RESEARCH_ENABLE)] + [None] * (offset - 1)
+                                        + [(ADDRESS_RATIO, 3)])
+    release, written = indices[0], indices[-1]
+    await loop.cycles(WAKE_CYCLES + 2)
+    wake = [record.index for record in loop.since(release) if record.state == "wake"]
+    if wake != list(range(release + 1, release + 1 + WAKE_CYCLES)):
+        raise CaseError(f"wake in cycles {wake}, {WAKE_CYCLES} cycles from {release + 1} expected")
+    if written != wake[offset - 1]:
+        raise CaseError(f"the ratio write lands in cycle {written}, not in wake cycle {offset}")
+
+    index = await loop.wait_for(lambda record: record.locked, LOCK_LIMIT)
+    assert index is not None, "no lock after the wake"
+    assert any(record.state == "search" for record in loop.since(written)), "no band search"
+    await loop.cycles(32)
+    assert_clean(loop, 3, expected_band(loop.parameters, 3))
+
+
+@cocotb.test()
+async def ratio_written_in_wake_1(dut):
+    await ratio_written_in_wake(dut, 1)
+
+
+@cocotb.test()
+async def ratio_written_in_wake_2(dut):
+    await ratio_written_in_wake(dut, 2)
+
+
+@cocotb.test()
+async def ratio_written_in_wake_3(dut):
+    await ratio_written_in_wake(dut, 3)
+
+
+@cocotb.test()
+async def ratio_written_in_wake_4(dut):
+    await ratio_written_in_wake(dut, 4)
+
+
+# FL3: a counter upset into a stray state slips the count, and the logic restarts
+# the counter through div_reset. From (q0..q3) = 1011 at ratio 4 fb gives two short
+# pulses and then returns to its cycle half a divided period late.
 
 @cocotb.test()
 async def counter_stray_state(dut):
     loop = await locked_loop(dut)
     upset = len(loop.records)
-    loop.model.counter_state = 0b0100
-    await loop.cycles(20)
-    index = await loop.wait_for(lambda record: record.locked, LOCK_LIMIT)
-    assert index is not None, "no lock after the counter upset"
-    after = loop.since(upset)
-    if any(record.lost_lock for record in after):
-        assert any(record.codes.div_reset for record in after), "lost-lock without div_reset"
+    loop.model.counter_state = 0b1101
+    index = await loop.wait_for(lambda record: record.lost_lock, 100)
+    assert index is not None, "the upset did not set lost-lock"
+    await loop.cycles(4)
+    assert any(record.codes.div_reset for record in loop.since(index)[:4]), "no div_reset after lost-lock"
+    assert not any(record.codes.div_reset for record in loop.records[upset:index]), "div_reset before the slip"
+    relocked = await loop.wait_for(lambda record: record.locked, LOCK_LIMIT)
+    assert relocked is not None, "no lock after the counter upset"
     await loop.cycles(64)
     record = loop.records[-1]
     assert record.locked
     assert abs(record.frequency_hz / loop.target_hz(4) - 1) < 1e-3
+    assert not loop.ratio_violations
 
 
 # refused writes
