@@ -1,4 +1,4 @@
-tuning curve: frequency and input current of every band at eight points across the vctrl window
+tuning curve: frequency and input current of every band at eight points between the preset taps
 
 .include ../spice/pll_bias.spice
 .include ../spice/pll_transconductor.spice
@@ -47,40 +47,57 @@ ccounter prescaled 0 20f
 * unstable equilibrium that a noiseless transient can take long to leave.
 .ic v(outp)=1.7 v(outn)=1.0
 
+.save v(vdd) v(vpreset_low) v(vpreset_mid) v(vpreset_high) v(outp) v(outn) i(vsense_osc)
 .option method=trap
 .control
 set num_threads=1
 
+* preset taps of the deck's own bias, which divides vdd
 op
 let level = v(vdd)
 set supply = "$&level"
+let level = v(vpreset_low)
+set tap_low = "$&level"
+let level = v(vpreset_mid)
+set tap_mid = "$&level"
+let level = v(vpreset_high)
+set tap_high = "$&level"
 destroy all
+echo "vpreset_low_v = $tap_low"
+echo "vpreset_mid_v = $tap_mid"
+echo "vpreset_high_v = $tap_high"
 
 * points closer at both ends of the window, where the curve bends most
-let vctrl_points = vector(8)
-let vctrl_points[0] = 0.5
-let vctrl_points[1] = 0.55
-let vctrl_points[2] = 0.62
-let vctrl_points[3] = 0.71
-let vctrl_points[4] = 0.82
-let vctrl_points[5] = 0.95
-let vctrl_points[6] = 1.08
-let vctrl_points[7] = 1.2
+let share = vector(8)
+let share[0] = 0
+let share[1] = 0.05 / 0.7
+let share[2] = 0.12 / 0.7
+let share[3] = 0.21 / 0.7
+let share[4] = 0.32 / 0.7
+let share[5] = 0.45 / 0.7
+let share[6] = 0.58 / 0.7
+let share[7] = 1
+let vctrl_points = $tap_low + share * ($tap_high - $tap_low)
 let f_mhz = vector(32)
 let iin_ma = vector(32)
 
-* The step gives 50 points a cycle at the top of each band at ff and 125 C, and
-* the stop time leaves nine cycles after 30 ns at the bottom at ss and -40 C.
+* The steps are kept from the longer runs, because the frequency moves with
+* the step (0.4 % from 13 to 24 ps at the top of band 3). Six periods are
+* counted after 12 ns, where the slow drift of the bank arms leaves under
+* 0.15 % against a count from 30 ns.
 let step_ps = vector(4)
 let step_ps[0] = 30
 let step_ps[1] = 25
 let step_ps[2] = 18
 let step_ps[3] = 13
-let stop_ns = vector(4)
-let stop_ns[0] = 125
-let stop_ns[1] = 110
-let stop_ns[2] = 90
-let stop_ns[3] = 75
+let settle_s = 12e-9
+let periods = 6
+
+* Each stop leaves 1.5 periods spare at the period of the point below (or of
+* the band below), which is never shorter. The first run stops at 125 ns,
+* which holds the count down to about 66 MHz.
+let first_period_s = (125e-9 - settle_s) / (periods + 1.5)
+let period_s = first_period_s
 
 let band = 0
 while band < 4
@@ -92,25 +109,26 @@ while band < 4
   alter vband0 dc = $&level0
   let point = 0
   while point < 8
+    let index = 8 * band + point
     let level = vctrl_points[point]
     alter vcontrol dc = $&level
     let tstep = step_ps[band] * 1e-12
-    let tstop = stop_ns[band] * 1e-9
+    let tstop = settle_s + (periods + 1.5) * period_s
     tran $&tstep $&tstop 0 $&tstep
 
-    * every whole period after start-up and the bank nodes have settled, counted
-    * from a two-period estimate, which is safe while periods vary under 1 %
-    meas tran first_edge_s when v(outp)=v(outn) rise=1 td=30n
-    meas tran third_edge_s when v(outp)=v(outn) rise=3 td=30n
-    meas tran last_edge_s when v(outp)=v(outn) rise=last
-    let periods = floor((last_edge_s - first_edge_s) / ((third_edge_s - first_edge_s) / 2) + 0.5)
+    meas tran first_edge_s when v(outp)=v(outn) rise=1 td=$&settle_s
+    meas tran last_edge_s when v(outp)=v(outn) rise=7 td=$&settle_s
     meas tran iin_average_a avg i(vsense_osc) from=$&first_edge_s to=$&last_edge_s
-    let index = 8 * band + point
     let f_mhz[index] = periods / (last_edge_s - first_edge_s) / 1e6
     let iin_ma[index] = iin_average_a * 1e3
     destroy all
+    let period_s = 1e-6 / f_mhz[index]
+    if point = 0
+      let first_period_s = period_s
+    end
     let point = point + 1
   end
+  let period_s = first_period_s
   let band = band + 1
 end
 

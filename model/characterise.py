@@ -5,7 +5,7 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .parameters import ALPHA_CODES, BANDS, ICODES, Band, ParameterError, Parameters
+from .parameters import ALPHA_CODES, BANDS, ICODES, WINDOW_TOLERANCE_V, Band, ParameterError, Parameters
 from .spice import ROOT, SimulationError, defined_subcircuits, run_ngspice
 
 TUNING_DECK = ROOT / "benches" / "tuning_curve.sp"
@@ -15,6 +15,7 @@ INTEGRAL_DECK = ROOT / "benches" / "integral_pump.sp"
 STANDBY_DECK = ROOT / "benches" / "standby_exit.sp"
 RESTART_POINTS = 8
 MIN_TUNING_POINTS = 6
+TAPS = ("vpreset_low_v", "vpreset_mid_v", "vpreset_high_v")
 
 PARTS = ("tuning", "proportional", "integral", "detector", "standby")
 LOOP_PARTS = ("tuning", "proportional", "integral", "detector")
@@ -112,19 +113,26 @@ class Runner:
 
 
 def tuning(runner):
+    """Every band's table from the preset taps of the deck's own bias, the window between the outer taps."""
     text = runner.run("tuning_curve", TUNING_DECK.read_text())
     points = indexed_names(text, "vctrl_p{}_v")
     if points < MIN_TUNING_POINTS:
         raise CharacterisationError(f"{points} tuning points, {MIN_TUNING_POINTS} needed")
-    names = [f"vctrl_p{k}_v" for k in range(points)]
+    names = list(TAPS) + [f"vctrl_p{k}_v" for k in range(points)]
     names += [f"{kind}_band{b}_p{k}_{unit}" for b in range(BANDS) for k in range(points)
               for kind, unit in (("f", "mhz"), ("iin", "ma"))]
     figures = read_figures(text, names)
     vctrl = [figures[f"vctrl_p{k}_v"] for k in range(points)]
+    presets = tuple(figures[name] for name in TAPS)
+    if abs(vctrl[0] - presets[0]) > WINDOW_TOLERANCE_V or abs(vctrl[-1] - presets[2]) > WINDOW_TOLERANCE_V:
+        raise CharacterisationError(f"tuning points {vctrl[0]:.4f} to {vctrl[-1]:.4f} V do not end at the "
+                                    f"preset taps {presets[0]:.4f} and {presets[2]:.4f} V")
     return {"bands": [Band(vctrl_v=list(vctrl),
                            iin_a=[figures[f"iin_band{b}_p{k}_ma"] * 1e-3 for k in range(points)],
                            f_hz=[figures[f"f_band{b}_p{k}_mhz"] * 1e6 for k in range(points)])
-                      for b in range(BANDS)]}
+                      for b in range(BANDS)],
+            "preset_v": presets,
+            "window_v": (presets[0], presets[2])}
 
 
 def proportional(runner):

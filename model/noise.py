@@ -19,7 +19,6 @@ from .waveform import WaveformError, crossings, read_wrdata
 OFFSETS_HZ = np.logspace(3, 8, 51)
 NOISE_SWEEP = "dec 10 1k 1g"
 REFERENCE_HZ = 37.5e6
-WINDOW_V = (0.5, 1.2)
 
 START_S = 30e-9
 NOMINAL_STOP_S = 70e-9
@@ -1105,14 +1104,30 @@ def characterise(header, netlist, folder, vdd, band, vctrl_v):
     return Characterisation(OFFSETS_HZ.copy(), oscillator, inputs, point, note)
 
 
+def preset_window(run):
+    """The outer preset taps of the bench's own bias, from an operating point."""
+    deck = run.folder / "preset_taps.sp"
+    control = ["op"]
+    for node in ("vpreset_low", "vpreset_high"):
+        control += [f"let tap = v({node})", f'echo "{node}_v = $&tap"']
+    write_deck(deck, "preset taps of the bias", run, bench_lines(run.vdd, 0, 0.5), control)
+    figures = parse_figures(run.ngspice(deck), ("vpreset_low_v", "vpreset_high_v"))
+    low, high = figures["vpreset_low_v"], figures["vpreset_high_v"]
+    if not 0 < low < high < run.vdd:
+        raise NoiseError(f"preset taps {low:.4f} and {high:.4f} V do not make a window")
+    return low, high
+
+
 def find_control(header, netlist, folder, vdd, target_hz, bands=(3, 2), runs=7, tolerance=2e-4):
     """Band and control voltage for target_hz, band 3 unless the target lies below its window.
 
-    A secant search from the window bottom and middle stops within tolerance
-    and fails after the given number of runs or outside the window.
+    The window runs between the preset taps of the bench's own bias. A secant
+    search from the window bottom and middle stops within tolerance and fails
+    after the given number of runs or outside the window.
     """
     run = Run(Path(header).resolve(), Path(netlist).resolve(), Path(folder).resolve(), vdd)
     run.folder.mkdir(parents=True, exist_ok=True)
+    window = preset_window(run)
     count = 0
 
     def frequency(band, vctrl):
@@ -1122,13 +1137,13 @@ def find_control(header, netlist, folder, vdd, target_hz, bands=(3, 2), runs=7, 
         return oscillation(wave)[0]
 
     for band in bands:
-        bottom = frequency(band, WINDOW_V[0])
+        bottom = frequency(band, window[0])
         if bottom <= target_hz:
             break
     else:
         raise NoiseError(f"{target_hz:.4g} Hz lies below the window in every band tried")
-    points = [(WINDOW_V[0], bottom)]
-    vctrl = sum(WINDOW_V) / 2
+    points = [(window[0], bottom)]
+    vctrl = sum(window) / 2
     while count < runs:
         points.append((vctrl, frequency(band, vctrl)))
         if abs(points[-1][1] / target_hz - 1) < tolerance:
@@ -1137,6 +1152,6 @@ def find_control(header, netlist, folder, vdd, target_hz, bands=(3, 2), runs=7, 
         if f1 == f0:
             raise NoiseError("the oscillator does not tune with vctrl")
         vctrl = v1 + (target_hz - f1) * (v1 - v0) / (f1 - f0)
-        if not WINDOW_V[0] <= vctrl <= WINDOW_V[1]:
+        if not window[0] <= vctrl <= window[1]:
             raise NoiseError(f"{target_hz:.4g} Hz needs vctrl = {vctrl:.3f} V, outside the window in band {band}")
     raise NoiseError(f"no control voltage within {tolerance:g} of {target_hz:.4g} Hz in {runs} runs")

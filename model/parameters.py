@@ -12,11 +12,12 @@ import sys
 from dataclasses import asdict, dataclass, field, fields
 
 REFERENCE_HZ = 37.5e6
-WINDOW_V = (0.5, 1.2)
 RATIOS = (8, 10, 12, 14, 16)
 BANDS = 4
 ALPHA_CODES = 4
 ICODES = 8
+# preset taps and the tuning points that stand on them are printed to about 1 uV
+WINDOW_TOLERANCE_V = 1e-4
 
 
 class ParameterError(ValueError):
@@ -67,6 +68,10 @@ class Parameters:
     # Ci current in hold at the corner's temperature, positive when it charges Ci
     hold_leakage_a: float
     overlap_s: float
+    # control window (the preset taps, or the integral pump's compliance where
+    # narrower) and the low, mid and high preset taps, all measured at the corner
+    window_v: tuple
+    preset_v: tuple
     integral_offset_high_c: list = field(default_factory=list)
     # restarted oscillator: relative frequency error against time from osc_enable
     restart_time_s: list = field(default_factory=list)
@@ -75,8 +80,6 @@ class Parameters:
     first_comparison_s: float = 0.0
     first_vctrl_step_v: float = 0.0
     reference_hz: float = REFERENCE_HZ
-    window_v: tuple = WINDOW_V
-    preset_v: tuple = (0.5, 0.85, 1.2)
     generated_by: str = ""
     notes: dict = field(default_factory=dict)
 
@@ -126,11 +129,26 @@ class Parameters:
                     and 10e6 <= band.f_hz[0] and band.f_hz[-1] <= 5e9):
                 raise ParameterError(f"band {index}: iin or frequency outside any plausible range")
 
+        self.check_window()
+
         if len(self.restart_time_s) != len(self.restart_error):
             raise ParameterError("restart curve columns differ in length")
         if any(b <= a for a, b in zip(self.restart_time_s, self.restart_time_s[1:])):
             raise ParameterError("restart times must ascend")
         return self
+
+    def check_window(self):
+        for name, values, size in (("window_v", self.window_v, 2), ("preset_v", self.preset_v, 3)):
+            if not isinstance(values, tuple) or len(values) != size or not all(number(v) for v in values):
+                raise ParameterError(f"{name} must hold {size} finite numbers")
+            if any(b <= a for a, b in zip(values, values[1:])) or not 0 < values[0] < values[-1] < self.vdd_v:
+                raise ParameterError(f"{name} = {values} must ascend inside the supply")
+        low, high = self.window_v
+        if low < self.preset_v[0] - WINDOW_TOLERANCE_V or high > self.preset_v[2] + WINDOW_TOLERANCE_V:
+            raise ParameterError(f"window {low:.4f} to {high:.4f} V lies outside the preset taps")
+        for index, band in enumerate(self.bands):
+            if band.vctrl_v[0] > low + WINDOW_TOLERANCE_V or band.vctrl_v[-1] < high - WINDOW_TOLERANCE_V:
+                raise ParameterError(f"band {index}: the tuning table does not span the window")
 
     def lists(self):
         yield from ((name, getattr(self, name)) for name in (
@@ -165,8 +183,8 @@ class Parameters:
                 raise ParameterError(f"{path}: {error}") from None
         try:
             data["bands"] = [Band(**band) for band in data["bands"]]
-            data["window_v"] = tuple(data.get("window_v", WINDOW_V))
-            data["preset_v"] = tuple(data.get("preset_v", (0.5, 0.85, 1.2)))
+            data["window_v"] = tuple(data["window_v"])
+            data["preset_v"] = tuple(data["preset_v"])
             return cls(**data).check()
         except (KeyError, TypeError, AttributeError) as error:
             raise ParameterError(f"{path}: {error}") from None

@@ -27,7 +27,8 @@ def synthetic(**changes):
         integral_up_a=[2e-6 * (code + 1) for code in range(8)],
         integral_down_a=[2e-6 * (code + 1) for code in range(8)],
         integral_offset_c=[0.0] * 8,
-        ci_f=10e-12, hold_leakage_a=0.1e-12, overlap_s=180e-12)
+        ci_f=10e-12, hold_leakage_a=0.1e-12, overlap_s=180e-12,
+        window_v=(VCTRL_V[0], VCTRL_V[-1]), preset_v=(VCTRL_V[0], 0.85, VCTRL_V[-1]))
     values.update(changes)
     return Parameters(**values).check()
 

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from model import characterise
@@ -88,11 +90,15 @@ class CannedRunner:
         return self.text
 
 
-def tuning_log(points=8, skip=None):
-    lines = []
+CASES = Path(__file__).parent / "cases"
+TAPS = (0.475, 0.81, 1.14)
+
+
+def tuning_log(points=8, skip=None, taps=TAPS, drop_tap=None):
+    lines = [f"{name} = {value}" for name, value in zip(characterise.TAPS, taps) if name != drop_tap]
     for k in range(points):
         if k != skip:
-            lines.append(f"vctrl_p{k}_v = {0.5 + 0.1 * k}")
+            lines.append(f"vctrl_p{k}_v = {TAPS[0] + (TAPS[2] - TAPS[0]) * k / (points - 1):.6f}")
     for band in range(4):
         for k in range(points):
             lines.append(f"f_band{band}_p{k}_mhz = {200 * (band + 1) + 10 * k}")
@@ -101,15 +107,24 @@ def tuning_log(points=8, skip=None):
 
 
 def test_tuning_converts_units_and_keeps_the_order():
-    bands = characterise.tuning(CannedRunner(tuning_log()))["bands"]
+    values = characterise.tuning(CannedRunner(tuning_log()))
+    bands = values["bands"]
     assert bands[2].f_hz[0] == pytest.approx(600e6)
     assert bands[2].f_hz[-1] == pytest.approx(670e6)
     assert bands[0].iin_a[1] == pytest.approx(0.5e-3)
-    assert bands[3].vctrl_v[-1] == pytest.approx(1.2)
+    assert bands[3].vctrl_v[-1] == pytest.approx(1.14)
+
+
+def test_tuning_takes_the_window_from_the_taps():
+    values = characterise.tuning(CannedRunner(tuning_log()))
+    assert values["preset_v"] == pytest.approx(TAPS)
+    assert values["window_v"] == pytest.approx((0.475, 1.14))
 
 
 @pytest.mark.parametrize("log", [tuning_log(points=5), tuning_log(skip=3),
-                                 tuning_log().replace("f_band3_p7_mhz", "f_band3_p7_ghz")])
+                                 tuning_log().replace("f_band3_p7_mhz", "f_band3_p7_ghz"),
+                                 tuning_log(drop_tap="vpreset_mid_v"), tuning_log(taps=(0.5, 0.85, 1.2)),
+                                 tuning_log(taps=(0.475, 0.81, 1.2))])
 def test_tuning_refuses_short_or_broken_tables(log):
     with pytest.raises(CharacterisationError):
         characterise.tuning(CannedRunner(log))

@@ -37,6 +37,13 @@ def garble(tmp_path, parameters, change):
     lambda data: data["bands"].pop(),
     lambda data: data.update(restart_time_s=[1e-9, 2e-9], restart_error=[0.1]),
     lambda data: data.update(unknown_field=1),
+    lambda data: data.pop("window_v"),
+    lambda data: data.pop("preset_v"),
+    lambda data: data.update(preset_v=[0.5, 1.2, 0.85]),
+    lambda data: data.update(preset_v=[0.5, 0.85]),
+    lambda data: data.update(window_v=[0.45, 1.2]),
+    lambda data: data.update(window_v=[0.5, 1.25], preset_v=[0.5, 0.85, 1.25]),
+    lambda data: data.update(window_v=[500, 1200], preset_v=[500, 850, 1200]),
 ])
 def test_garbled_sets_fail(tmp_path, parameters, change):
     with pytest.raises(ParameterError):

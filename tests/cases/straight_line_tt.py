@@ -21,6 +21,7 @@ from model.parameters import Band, Parameters  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 WINDOW_V = (0.5, 1.2)
+PRESET_V = (0.5, 0.85, 1.2)
 POINTS = 8
 
 # band ends in MHz, band 0 first, and the window currents in mA
@@ -44,6 +45,7 @@ NOTES = {
     "overlap": "183.1 ps from the detector bench at tt, at every corner",
     "restart": "oscillator taken as stopped until the 5.39 ns restart of the standby_exit bench at tt",
     "first_comparison": "not yet measured, taken as zero",
+    "presets": "the ladder's design taps at 1.8 V",
 }
 
 
@@ -64,6 +66,7 @@ def corner(name):
         proportional_mismatch=[0.0] * 4,
         integral_up_a=up, integral_down_a=list(up), integral_offset_c=[0.0] * 8,
         ci_f=10e-12, hold_leakage_a=HOLD_LEAKAGE_A[name], overlap_s=183.1e-12,
+        window_v=WINDOW_V, preset_v=PRESET_V,
         restart_time_s=[0.0, 5.39e-9, 5.4e-9], restart_error=[-1.0, -1.0, 0.0],
         notes=dict(NOTES), generated_by="tests/cases/straight_line_tt.py",
     ).check()
