@@ -1,6 +1,7 @@
 """Loop model at one corner: block decks through the corner's header and netlist, then the sampled loop,
 the phase noise and the logic's cold lock and relock around the per-cycle loop."""
 
+import argparse
 import json
 import os
 import re
@@ -13,11 +14,12 @@ from pathlib import Path
 
 from model import noise, registers, rtl_loop, zdomain
 from model.characterise import PARTS, CharacterisationError, characterise
-from model.parameters import RATIOS, ParameterError
+from model.parameters import RATIOS, ParameterError, Parameters
 from model.spice import SimulationError, describe_sources, netlist_sources
 
 JITTER_BAND_HZ = (10e3, 15e6)
 NOISE_RATIO = 16
+ENVIRONMENT_FILE = "environment.json"
 
 FAILURES = (CharacterisationError, SimulationError, ParameterError, zdomain.ModelError,
             registers.RegisterError, rtl_loop.RtlError, noise.NoiseError, OSError, KeyError)
@@ -29,12 +31,14 @@ def cpu_s():
     return time.process_time() + children.ru_utime + children.ru_stime
 
 
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
-    missing = [name for name in names if not os.environ.get(name)]
+ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+
+
+def environment(source=os.environ):
+    missing = [name for name in ENVIRONMENT if not source.get(name)]
     if missing:
         raise KeyError(f"environment lacks {', '.join(missing)}")
-    return {name: os.environ[name] for name in names}
+    return {name: source[name] for name in ENVIRONMENT}
 
 
 def report(name, value):
@@ -82,56 +86,65 @@ def chosen_figures(parameters, figures):
     return chosen
 
 
+def noise_at(parameters, defaults, chosen, env, folder, ratio):
+    """Phase noise by source and jitter at one ratio in its chosen band, with the simulator's CPU time."""
+    band = chosen[ratio].band
+    alpha_code, icode = defaults[ratio]
+    loop = zdomain.Loop.from_parameters(parameters, band, ratio, alpha_code, icode)
+    sources = noise.characterise(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder / "noise" / f"n{ratio}",
+                                 float(env["SIGNOFF_VDD"]), band, loop.point.vctrl_v, alpha_code, parameters.overlap_s)
+    spectra = noise.closed_loop(sources, loop.open_loop, ratio)
+    output_hz = ratio * parameters.reference_hz
+    parts = noise.jitter_by_source(spectra, output_hz, *JITTER_BAND_HZ)
+    names = {source: source_name(source) for source in parts}
+    if len(set(names.values())) != len(names):
+        raise noise.NoiseError(f"two noise sources share a figure name: {sorted(names.values())}")
+    saved = {"band": band, "vctrl_v": loop.point.vctrl_v, "output_hz": output_hz, "alpha_code": alpha_code,
+             "overlap_s": parameters.overlap_s, "frequency_hz": list(spectra.frequency_hz), "note": spectra.note,
+             "by_source": {source: list(density) for source, density in spectra.by_source.items()},
+             "jitter_s": noise.jitter_s(spectra, output_hz, *JITTER_BAND_HZ),
+             "jitter_by_source_s": {names[source]: seconds for source, seconds in parts.items()}}
+    return sources.operating_point["cpu_s"], spectra, saved
+
+
+def jitter_note(saved):
+    return (f"jitter_ps is an estimate from simulated sensitivities and device noise (.noise at the oscillator's "
+            f"bias points and its impulse sensitivity), not from a noisy run, with the proportional pump at its "
+            f"register default alpha code {saved['alpha_code']} and the detector overlap measured at this corner "
+            f"({saved['overlap_s'] * 1e12:.1f} ps); {noise.ASSUMPTIONS}")
+
+
 def jitter(parameters, defaults, chosen, env, folder):
-    """Phase noise and jitter by source at each ratio in its chosen band, with the simulator's CPU time."""
+    """Jitter at N = 16 as the row judges it, with its plot and spectra."""
     corner = env["SIGNOFF_CORNER"]
-    cpu, saved = 0.0, {}
-    for ratio in RATIOS:
-        band = chosen[ratio].band
-        alpha_code, icode = defaults[ratio]
-        loop = zdomain.Loop.from_parameters(parameters, band, ratio, alpha_code, icode)
-        sources = noise.characterise(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder / "noise" / f"n{ratio}",
-                                     float(env["SIGNOFF_VDD"]), band, loop.point.vctrl_v)
-        cpu += sources.operating_point["cpu_s"]
-        spectra = noise.closed_loop(sources, loop.open_loop, ratio)
-        output_hz = ratio * parameters.reference_hz
-        total = noise.jitter_s(spectra, output_hz, *JITTER_BAND_HZ)
-        parts = noise.jitter_by_source(spectra, output_hz, *JITTER_BAND_HZ)
-        names = {source: source_name(source) for source in parts}
-        if len(set(names.values())) != len(names):
-            raise noise.NoiseError(f"two noise sources share a figure name: {sorted(names.values())}")
-        saved[f"n{ratio}"] = {"band": band, "vctrl_v": loop.point.vctrl_v, "output_hz": output_hz,
-                              "frequency_hz": list(spectra.frequency_hz), "note": spectra.note,
-                              "by_source": {source: list(density) for source, density in spectra.by_source.items()}}
-
-        if ratio == NOISE_RATIO:
-            noise.plot(spectra, folder / "phase_noise.png",
-                       f"Phase noise at 600 MHz, band {band}, {corner}, model estimate from .noise and the ISF\n"
-                       f"signoff sim signoff/pll.toml model --corner {corner}")
-            print("jitter_ps is an estimate from simulated sensitivities and device noise (.noise at the "
-                  "oscillator's bias points and its impulse sensitivity), not from a noisy run")
-            report("jitter_ps", total * 1e12)
-            report("jitter_band", band)
-            report("jitter_vctrl_v", loop.point.vctrl_v)
-        saved[f"n{ratio}"]["jitter_s"] = total
-        saved[f"n{ratio}"]["jitter_by_source_s"] = {names[source]: seconds for source, seconds in parts.items()}
-
-    (folder / "phase_noise.json").write_text(json.dumps(saved))
-    return cpu, saved
+    cpu, spectra, saved = noise_at(parameters, defaults, chosen, env, folder, NOISE_RATIO)
+    noise.plot(spectra, folder / "phase_noise.png",
+               f"Phase noise at 600 MHz, band {saved['band']}, {corner}, model estimate from .noise and the ISF\n"
+               f"signoff sim signoff/pll.toml model --corner {corner}")
+    print(jitter_note(saved))
+    report("jitter_ps", saved["jitter_s"] * 1e12)
+    report("jitter_band", saved["band"])
+    report("jitter_vctrl_v", saved["vctrl_v"])
+    report("jitter_alpha_code", saved["alpha_code"])
+    report("jitter_overlap_ps", saved["overlap_s"] * 1e12)
+    (folder / "phase_noise.json").write_text(json.dumps({f"n{NOISE_RATIO}": saved}))
+    return cpu, {f"n{NOISE_RATIO}": saved}
 
 
 def ratio_report(chosen, noise_figures, lock_us, relock_us):
     print("nN figures are at the band that the band search keeps at this corner; nN_jitter_ps and its parts by "
-          "source are estimates from .noise and the impulse sensitivity, integrated from 10 kHz to 15 MHz")
+          "source are estimates from .noise and the impulse sensitivity, integrated from 10 kHz to 15 MHz, "
+          "and are made here at N = 16 alone (make noise-ratios gives the others)")
     for ratio in RATIOS:
         figure = chosen[ratio]
         report(f"n{ratio}_chosen_band", figure.band)
         report(f"n{ratio}_vctrl_v", figure.point.vctrl_v)
         report(f"n{ratio}_bandwidth_mhz", figure.bandwidth_hz / 1e6)
         report(f"n{ratio}_phase_margin_deg", figure.phase_margin_deg)
-        report(f"n{ratio}_jitter_ps", noise_figures[f"n{ratio}"]["jitter_s"] * 1e12)
-        for name, seconds in noise_figures[f"n{ratio}"]["jitter_by_source_s"].items():
-            report(f"n{ratio}_jitter_{name}_ps", seconds * 1e12)
+        if f"n{ratio}" in noise_figures:
+            report(f"n{ratio}_jitter_ps", noise_figures[f"n{ratio}"]["jitter_s"] * 1e12)
+            for name, seconds in noise_figures[f"n{ratio}"]["jitter_by_source_s"].items():
+                report(f"n{ratio}_jitter_{name}_ps", seconds * 1e12)
         report(f"n{ratio}_relock_us", relock_us[ratio])
 
 
@@ -142,16 +155,28 @@ def lock(lock_us, relock_us):
     report("relock_us", relock_us[NOISE_RATIO])
 
 
+def window_report(parameters):
+    print("the control window runs between the preset taps of the tuning deck's own bias at this corner")
+    for name, value in zip(("vpreset_low_v", "vpreset_mid_v", "vpreset_high_v"), parameters.preset_v):
+        report(name, value)
+    report("window_low_v", parameters.window_v[0])
+    report("window_high_v", parameters.window_v[1])
+
+
 def run():
     started = cpu_s()
+    started_unix_s = time.time()
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
+    (folder / ENVIRONMENT_FILE).write_text(json.dumps(env))
     parameters = characterise(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder / "characterisation",
                               env["SIGNOFF_CORNER"], env["SIGNOFF_VDD"], env["SIGNOFF_TEMP"], parts=PARTS)
+    parameters.notes["started_unix_s"] = started_unix_s
     parameters_path = folder / "parameters.json"
     parameters.to_json(parameters_path)
     used = describe_sources(netlist_sources(Path(env["SIGNOFF_NETLIST"]).read_text()))
     print(f"figures below are from the loop model, with parameters from block decks {used} at this corner")
+    window_report(parameters)
 
     defaults = registers.read_defaults()
     figures = loop_figures(parameters, defaults)
@@ -172,9 +197,41 @@ def run():
     report("cpu_model_s", cpu_s() - started)
 
 
-def main():
+def other_ratios(run_folder):
+    """Jitter at every ratio but N = 16 from a finished run of the bench, with the corner files it used."""
+    started = cpu_s()
+    folder = Path(run_folder).resolve()
+    env = environment(json.loads((folder / ENVIRONMENT_FILE).read_text()))
+    parameters = Parameters.from_json(folder / "parameters.json")
+    defaults = registers.read_defaults()
+    chosen = chosen_figures(parameters, zdomain.evaluate(parameters, defaults))
+    print(f"noise estimate at {env['SIGNOFF_CORNER']} from the parameters and corner files of {folder}")
+    saved = {}
+    for ratio in RATIOS:
+        if ratio == NOISE_RATIO:
+            continue
+        _, _, saved[f"n{ratio}"] = noise_at(parameters, defaults, chosen, env, folder / "ratios", ratio)
+        figures = saved[f"n{ratio}"]
+        report(f"n{ratio}_chosen_band", figures["band"])
+        report(f"n{ratio}_vctrl_v", figures["vctrl_v"])
+        report(f"n{ratio}_alpha_code", figures["alpha_code"])
+        report(f"n{ratio}_jitter_ps", figures["jitter_s"] * 1e12)
+        for name, seconds in figures["jitter_by_source_s"].items():
+            report(f"n{ratio}_jitter_{name}_ps", seconds * 1e12)
+    (folder / "phase_noise_ratios.json").write_text(json.dumps(saved))
+    report("cpu_noise_ratios_s", cpu_s() - started)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Loop model bench at the corner that signoff gives.")
+    parser.add_argument("--other-ratios", metavar="RUN_FOLDER",
+                        help="the noise estimate at N = 8 to 14 from a finished run of this bench")
+    args = parser.parse_args(argv)
     try:
-        run()
+        if args.other_ratios:
+            other_ratios(args.other_ratios)
+        else:
+            run()
     except FAILURES as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1

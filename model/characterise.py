@@ -15,10 +15,14 @@ INTEGRAL_DECK = ROOT / "benches" / "integral_pump.sp"
 STANDBY_DECK = ROOT / "benches" / "standby_exit.sp"
 RESTART_POINTS = 8
 MIN_TUNING_POINTS = 6
+# two ngspice runs at a time, so that a two-core machine is never oversubscribed
+PARALLEL_DECKS = 2
 TAPS = ("vpreset_low_v", "vpreset_mid_v", "vpreset_high_v")
 
 PARTS = ("tuning", "proportional", "integral", "detector", "standby")
 LOOP_PARTS = ("tuning", "proportional", "integral", "detector")
+# longest first, so that two at a time finish together
+START_ORDER = ("standby", "tuning", "proportional", "integral", "detector")
 
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.I)
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -204,10 +208,9 @@ def characterise(header, netlist, folder, corner, vdd_v, temp_c, parts=PARTS):
     if missing:
         raise CharacterisationError(f"the loop parts are all needed, {', '.join(sorted(missing))} left out")
     runner = Runner(header, netlist, folder)
-    chosen = [part for part in PARTS if part in parts]
-    # the decks share nothing, so they run side by side, one ngspice thread each;
-    # the first to fail raises here
-    with ThreadPoolExecutor(max_workers=len(chosen)) as pool:
+    chosen = [part for part in START_ORDER if part in parts]
+    # the first deck to fail raises here
+    with ThreadPoolExecutor(max_workers=PARALLEL_DECKS) as pool:
         results = [pool.submit(STEPS[part], runner) for part in chosen]
         values = {}
         for result in results:

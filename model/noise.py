@@ -37,9 +37,11 @@ CONTROL_STEP_V = 0.01
 LOAD_STEP = 0.01
 LOAD_DEVICE = "xmp1"
 
-ALPHA_CODE = 1
-OVERLAP_S = 300e-12
 DIVIDER_STAGES = 6
+ASSUMPTIONS = ("the reference is noiseless and arrives as a 0.5 ns edge (10 to 90 %) from 50 ohm, both datasheet "
+               "conditions; the divider and detector are taken as eight stages like the detector's ref receiver "
+               "(two receivers, six for the prescaler and counter), white and independent from edge to edge, "
+               "a stage count that is estimated")
 
 CORE_NODES = ("outp", "outn", "sp", "sn")
 # the other side's isf is the kicked side's half a cycle later
@@ -763,7 +765,7 @@ def _force_target(node):
     return node if node in ("outp", "outn", "iin") else f"{OSCILLATOR}.{node}"
 
 
-def frozen_lines(vdd, band, values, whole_bench):
+def frozen_lines(vdd, band, values, whole_bench, alpha_code=None):
     """The oscillator with its core and bias nodes held by sources, optionally with its feeding blocks."""
     levels = _levels(vdd, band)
     lines = [
@@ -781,7 +783,9 @@ def frozen_lines(vdd, band, values, whole_bench):
         lines.append(f"vforce_{node} {_force_target(node)} 0 dc {values[node]:.6f} ac 1")
         lines.append(f"hprobe_{node} probe_{node} 0 vforce_{node} 1")
     if whole_bench:
-        alpha = {"alpha1": vdd * (ALPHA_CODE >> 1), "alpha0": vdd * (ALPHA_CODE & 1)}
+        if alpha_code not in range(4):
+            raise NoiseError(f"alpha code {alpha_code} is not a code of the proportional pump")
+        alpha = {"alpha1": vdd * (alpha_code >> 1), "alpha0": vdd * (alpha_code & 1)}
         lines += [
             "xbias iref_osc iref_pump iref_buf vpreset_low vpreset_mid vpreset_high vdd vss pll_bias",
             "xtransconductor vctrl iref_osc fast_settle enable iosc itrack vdd vss pll_transconductor",
@@ -866,7 +870,7 @@ def core_noise(run, band, samples, models):
     return frequency, densities, currents
 
 
-def bias_line_noise(run, band, values, models):
+def bias_line_noise(run, band, values, models, alpha_code):
     """Device densities into the held iin and pbias nodes, with the pump idle and in overlap."""
     control = _noise_block("iin", "bias_iin.raw") + _noise_block("pbias", "bias_pbias.raw")
     control += ["op",
@@ -879,7 +883,7 @@ def bias_line_noise(run, band, values, models):
     control += _noise_block("iin", "bias_overlap.raw")
     deck = run.folder / "bias_noise.sp"
     write_deck(deck, "input and load gate noise of the oscillator", run,
-               frozen_lines(run.vdd, band, values, True), control)
+               frozen_lines(run.vdd, band, values, True, alpha_code), control)
     log = run.ngspice(deck)
     result = {name: read_raw(run.folder / f"bias_{name}.raw") for name in ("iin", "pbias", "overlap")}
     return result, parse_figures(log, ("input_current", "gate_current"))
@@ -960,13 +964,17 @@ def _add(target, name, density):
     target[name] = target.get(name, 0) + density
 
 
-def characterise(header, netlist, folder, vdd, band, vctrl_v):
+def characterise(header, netlist, folder, vdd, band, vctrl_v, alpha_code, overlap_s):
     """Open-loop S_phi (rad^2/Hz) at the output by source over OFFSETS_HZ, at one band and control voltage.
 
-    Oscillator sources are referred to the output, the reference and the
-    divider to the reference input. Every figure is an estimate from .noise at
-    frozen bias points and the impulse sensitivity of charge kicks.
+    The proportional pump runs at alpha_code, and its overlap noise lasts
+    overlap_s a reference cycle. Oscillator sources are referred to the output,
+    the reference and the divider to the reference input. Every figure is an
+    estimate from .noise at frozen bias points and the impulse sensitivity of
+    charge kicks.
     """
+    if not 1e-12 <= overlap_s <= 2e-9:
+        raise NoiseError(f"an overlap of {overlap_s:g} s is not credible")
     started = time.process_time()
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     for item in (header, netlist):
@@ -1066,8 +1074,8 @@ def characterise(header, netlist, folder, vdd, band, vctrl_v):
                  + isf_flicker(weight, flicker_at, f0, OFFSETS_HZ))
 
     # input current and load gate
-    lines_noise, bias_figures = bias_line_noise(run, band, mean, models)
-    overlap_duty = OVERLAP_S * REFERENCE_HZ
+    lines_noise, bias_figures = bias_line_noise(run, band, mean, models, alpha_code)
+    overlap_duty = overlap_s * REFERENCE_HZ
     for name, sensitivity, current in (("iin", k_input, bias_figures["input_current"]),
                                        ("pbias", 2 * swing_gain, bias_figures["gate_current"]),
                                        ("overlap", k_input, bias_figures["input_current"])):
@@ -1096,11 +1104,11 @@ def characterise(header, netlist, folder, vdd, band, vctrl_v):
         "mirror_current_a": bias_figures["input_current"], "load_gate_current_a": bias_figures["gate_current"],
         "kick_charge_c": KICK_CHARGE_C, "kick_nonlinearity": nonlinearity, "duty": half,
         "isf_s_per_c": {node: (list(phases), list(delays)) for node, (phases, delays) in isf.items()},
-        "overlap_duty": overlap_duty, "receiver_stage_s": stage_s, "receiver_trip_v": receiver["trip_v"],
+        "alpha_code": alpha_code, "overlap_s": overlap_s, "overlap_duty": overlap_duty, "receiver_stage_s": stage_s, "receiver_trip_v": receiver["trip_v"],
         "divider_edge_s": math.sqrt(edge_variance), "cpu_s": run.cpu_s,
         "python_cpu_s": time.process_time() - started, "decks": run.decks,
     }
-    note = "estimate from .noise at frozen bias points and kick-measured sensitivities"
+    note = f"estimate from .noise at frozen bias points and kick-measured sensitivities; {ASSUMPTIONS}"
     return Characterisation(OFFSETS_HZ.copy(), oscillator, inputs, point, note)
 
 

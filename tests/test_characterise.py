@@ -1,3 +1,5 @@
+import threading
+import time
 from pathlib import Path
 
 import pytest
@@ -178,3 +180,29 @@ def test_characterise_needs_every_loop_part(tmp_path, corner_files):
 def test_runner_refuses_missing_corner_files(tmp_path):
     with pytest.raises(CharacterisationError):
         characterise.Runner(tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path)
+
+
+def test_no_more_than_two_decks_run_at_once(monkeypatch, corner_files, tmp_path):
+    running, most = [0], [0]
+    lock = threading.Lock()
+
+    def deck(values):
+        def step(runner):
+            with lock:
+                running[0] += 1
+                most[0] = max(most[0], running[0])
+            time.sleep(0.05)
+            with lock:
+                running[0] -= 1
+            return values
+        return step
+
+    class Stop(Exception):
+        pass
+
+    monkeypatch.setattr(characterise, "STEPS", {part: deck({part: 1}) for part in characterise.PARTS})
+    monkeypatch.setattr(characterise, "switch_charge", lambda values: (_ for _ in ()).throw(Stop()))
+    header, netlist = corner_files
+    with pytest.raises(Stop):
+        characterise.characterise(header, netlist, tmp_path, "tt", 1.8, 27)
+    assert most[0] == 2

@@ -6,7 +6,7 @@ from benches import model_bench
 def test_missing_environment_fails(monkeypatch, capsys):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
-    assert model_bench.main() == 1
+    assert model_bench.main([]) == 1
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
 
 
@@ -15,7 +15,7 @@ def test_missing_corner_files_fail(monkeypatch, tmp_path, capsys):
                         ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", "1.8"),
                         ("SIGNOFF_TEMP", "27")):
         monkeypatch.setenv(name, str(value))
-    assert model_bench.main() == 1
+    assert model_bench.main([]) == 1
     assert "no such file" in capsys.readouterr().err
 
 
@@ -27,3 +27,27 @@ def test_report_prints_a_figure_line(capsys):
 def test_source_names_are_figure_names():
     assert model_bench.source_name("bias users, estimated") == "bias_users_estimated"
     assert model_bench.source_name("divider and detector") == "divider_and_detector"
+
+
+def test_jitter_note_names_the_code_overlap_and_reference():
+    note = model_bench.jitter_note({"alpha_code": 2, "overlap_s": 183.4e-12})
+    assert "alpha code 2" in note
+    assert "183.4 ps" in note
+    assert "noiseless" in note and "0.5 ns" in note
+
+
+def test_window_report_prints_the_measured_taps(parameters, capsys):
+    parameters.preset_v = (0.4751, 0.8102, 1.1398)
+    parameters.window_v = (0.4751, 1.1398)
+    parameters.bands = [type(band)([0.4751] + band.vctrl_v[1:-1] + [1.1398], band.iin_a, band.f_hz)
+                        for band in parameters.bands]
+    model_bench.window_report(parameters.check())
+    out = capsys.readouterr().out
+    assert "vpreset_low_v = 0.4751\n" in out
+    assert "vpreset_high_v = 1.1398\n" in out
+    assert "window_high_v = 1.1398\n" in out
+
+
+def test_other_ratios_need_a_finished_run(tmp_path, capsys):
+    assert model_bench.main(["--other-ratios", str(tmp_path)]) == 1
+    assert "environment.json" in capsys.readouterr().err

@@ -289,11 +289,34 @@ def test_characterise_fails_without_its_inputs(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* header\n")
     with pytest.raises(NoiseError):
-        noise.characterise(header, tmp_path / "missing.spice", tmp_path / "run", 1.8, 3, 0.75)
+        noise.characterise(header, tmp_path / "missing.spice", tmp_path / "run", 1.8, 3, 0.75, 2, 180e-12)
     netlist = tmp_path / "cells.spice"
     netlist.write_text(NETLIST)
     with pytest.raises(NoiseError):
-        noise.characterise(header, netlist, tmp_path / "run", 1.8, 3, 0.75)
+        noise.characterise(header, netlist, tmp_path / "run", 1.8, 3, 0.75, 2, 180e-12)
+    with pytest.raises(NoiseError):
+        noise.characterise(header, netlist, tmp_path / "run", 1.8, 3, 0.75, 2, 180.0)
+
+
+FROZEN = {node: 0.9 for node in noise.CORE_NODES + noise.BIAS_NODES + ("vctrl",)}
+
+
+@pytest.mark.parametrize("code, levels", [(1, (0.0, 1.8)), (2, (1.8, 0.0)), (3, (1.8, 1.8))])
+def test_frozen_deck_sets_the_alpha_code(code, levels):
+    lines = noise.frozen_lines(1.8, 3, FROZEN, True, code)
+    assert f"valpha1 alpha1_source 0 {levels[0]}" in lines
+    assert f"valpha0 alpha0_source 0 {levels[1]}" in lines
+
+
+@pytest.mark.parametrize("code", [None, 4, -1])
+def test_frozen_deck_refuses_a_missing_or_wrong_alpha_code(code):
+    with pytest.raises(NoiseError):
+        noise.frozen_lines(1.8, 3, FROZEN, True, code)
+
+
+def test_assumptions_name_the_reference_and_divider():
+    for words in ("noiseless", "0.5 ns", "50 ohm", "datasheet", "eight stages"):
+        assert words in noise.ASSUMPTIONS
 
 
 def test_oscillation_needs_enough_edges():
