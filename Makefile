@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: venv test lint pytest signoff layout layout-plot lock-plot deck clean corner-cases noise-plot
+.PHONY: venv test lint pytest signoff layout layout-plot lock-plot deck clean corner-cases noise-plot noise-ratios
 .PHONY: flow flow-plot
 
 venv: $(VENV)/.done
@@ -54,16 +54,16 @@ lock-plot: venv
 		--run "loop bench, tt, transistors (pll_oscillator extracted)"
 
 MODEL_RUNS := build/signoff/pll.sim.model/spec/model
-space := $(subst ,, )
-comma := ,
-CORNER_CASES := tt ss_hot ff_cold
+CORNER_CASES := tt ss_hot ff_cold fs_cold sf_hot
 
-# signoff sim exits non-zero while a row of the bench is unmet, so the step
-# after it checks the files that the run must write afresh
+# One corner at a time, because every signoff sim empties the folder of the
+# one before. signoff sim exits non-zero while a row of the bench is unmet, so
+# the copy checks that the run wrote its set afresh, and it stamps the set
+# with the commit and a hash of the sources.
 corner-cases: venv
-	rm -f $(foreach corner,$(CORNER_CASES),$(MODEL_RUNS)/$(corner)/parameters.json)
-	-signoff sim signoff/pll.toml model --corner $(subst $(space),$(comma),$(CORNER_CASES))
 	@for corner in $(CORNER_CASES); do \
+		rm -f $(MODEL_RUNS)/$$corner/parameters.json; \
+		signoff sim signoff/pll.toml model --corner $$corner; \
 		$(PYTHON) -m model.parameters $(MODEL_RUNS)/$$corner/parameters.json \
 			tests/cases/corner_$$corner.json --generated-by "make corner-cases" || exit 1; \
 	done
@@ -71,6 +71,17 @@ corner-cases: venv
 noise-plot: venv
 	rm -f $(MODEL_RUNS)/tt/phase_noise.png
 	signoff sim signoff/pll.toml model --corner tt; cp $(MODEL_RUNS)/tt/phase_noise.png doc/phase_noise.png
+
+# the noise estimate at N = 8 to 14, which no row judges, e.g. make noise-ratios CORNER=ss_hot;
+# the bench's own log gives N = 16 and the CPU of each part
+NOISE_LOG := build/noise_ratios
+noise-ratios: venv
+	rm -f $(MODEL_RUNS)/$(CORNER)/parameters.json
+	mkdir -p $(NOISE_LOG)
+	-signoff sim signoff/pll.toml model --corner $(CORNER)
+	test -s $(MODEL_RUNS)/$(CORNER)/parameters.json
+	$(PYTHON) -m benches.model_bench --other-ratios $(MODEL_RUNS)/$(CORNER) > $(NOISE_LOG)/$(CORNER).log; \
+		status=$$?; cat $(NOISE_LOG)/$(CORNER).log; exit $$status
 
 flow:
 	flow/run_flow.sh

@@ -6,16 +6,21 @@ used.
 """
 
 import argparse
+import hashlib
 import json
 import math
+import subprocess
 import sys
 from dataclasses import asdict, dataclass, field, fields
+from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_HZ = 37.5e6
 RATIOS = (8, 10, 12, 14, 16)
 BANDS = 4
 ALPHA_CODES = 4
 ICODES = 8
+STAMPED_FOLDERS = ("spice", "benches", "layout")
 # preset taps and the tuning points that stand on them are printed to about 1 uV
 WINDOW_TOLERANCE_V = 1e-4
 
@@ -81,6 +86,7 @@ class Parameters:
     first_vctrl_step_v: float = 0.0
     reference_hz: float = REFERENCE_HZ
     generated_by: str = ""
+    stamp: dict = field(default_factory=dict)
     notes: dict = field(default_factory=dict)
 
     def check(self):
@@ -190,14 +196,76 @@ class Parameters:
             raise ParameterError(f"{path}: {error}") from None
 
 
+HASHED = "every file that git tracks under spice/, benches/ and layout/, in path order, as its path, size and contents"
+
+
+def git(*arguments, root=ROOT):
+    try:
+        result = subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise ParameterError(f"git {' '.join(arguments)} failed: {error}") from None
+    return result.stdout
+
+
+def tracked_sources(root=ROOT):
+    paths = sorted(path for path in git("ls-files", "-z", "--", *STAMPED_FOLDERS, root=root).split("\0") if path)
+    if not paths:
+        raise ParameterError(f"git tracks no file under {', '.join(STAMPED_FOLDERS)}")
+    return paths
+
+
+def source_hash(root=ROOT):
+    """sha256 of HASHED, read from the working tree; a tracked file that is gone counts as changed."""
+    digest = hashlib.sha256()
+    for path in tracked_sources(root):
+        try:
+            content = (Path(root) / path).read_bytes()
+        except FileNotFoundError:
+            digest.update(f"{path}\0gone\0".encode())
+            continue
+        digest.update(f"{path}\0{len(content)}\0".encode())
+        digest.update(content)
+    return digest.hexdigest()
+
+
+def make_stamp(root=ROOT):
+    return {"commit": git("rev-parse", "HEAD", root=root).strip(),
+            "modified_sources": bool(git("status", "--porcelain", "--", *STAMPED_FOLDERS, root=root).strip()),
+            "source_hash": source_hash(root), "hashed": HASHED}
+
+
+def staleness(parameters, root=ROOT):
+    """Why a set no longer stands for the sources, or an empty string."""
+    if not parameters.stamp:
+        return "the set carries no stamp"
+    if parameters.stamp.get("source_hash") != source_hash(root):
+        return f"the sources changed since the set was made at {parameters.stamp.get('commit', 'an unknown commit')}"
+    return ""
+
+
+def newest_source_s(root=ROOT):
+    times = [(Path(root) / path).stat().st_mtime for path in tracked_sources(root) if (Path(root) / path).exists()]
+    return max(times)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Copy a parameter set, checked, with a note of what made it.")
+    parser = argparse.ArgumentParser(description="Copy a parameter set, checked and stamped with what made it.")
     parser.add_argument("source")
     parser.add_argument("destination")
     parser.add_argument("--generated-by", required=True)
     args = parser.parse_args(argv)
-    parameters = Parameters.from_json(args.source)
-    parameters.generated_by = args.generated_by
+    try:
+        parameters = Parameters.from_json(args.source)
+        started = parameters.notes.get("started_unix_s")
+        if not number(started):
+            raise ParameterError(f"{args.source} does not say when its run started")
+        if newest_source_s() > started:
+            raise ParameterError(f"{args.source} is older than the sources, so its run must be repeated")
+        parameters.generated_by = args.generated_by
+        parameters.stamp = make_stamp()
+    except ParameterError as error:
+        print(f"parameters: {error}", file=sys.stderr)
+        return 1
     parameters.to_json(args.destination)
     return 0
 

@@ -1,4 +1,6 @@
 import json
+import os
+import subprocess
 
 import pytest
 
@@ -67,9 +69,84 @@ def test_integral_offset_is_linear_across_the_window(make_parameters):
     assert make_parameters(integral_offset_c=[-0.2e-15] * 8).integral_offset(3, 1.2) == pytest.approx(-0.2e-15)
 
 
-def test_copy_records_its_maker(tmp_path, parameters):
+def git(root, *arguments):
+    subprocess.run(["git", *arguments], cwd=root, check=True, capture_output=True,
+                   env={**os.environ, "GIT_AUTHOR_NAME": "test", "GIT_AUTHOR_EMAIL": "test@example.com",
+                        "GIT_COMMITTER_NAME": "test", "GIT_COMMITTER_EMAIL": "test@example.com"})
+
+
+@pytest.fixture
+def project(tmp_path):
+    root = tmp_path / "project"
+    for path, text in (("spice/pll_bias.spice", ".subckt pll_bias a b\n.ends\n"),
+                       ("benches/tuning_curve.sp", "tuning curve\n.end\n"),
+                       ("layout/pll_oscillator.tcl", "load pll_oscillator\n"),
+                       ("doc/model.rst", "Loop model\n")):
+        (root / path).parent.mkdir(parents=True, exist_ok=True)
+        (root / path).write_text(text)
+    git(root, "init", "-q")
+    git(root, "add", ".")
+    git(root, "commit", "-q", "-m", "first")
+    return root
+
+
+def test_stamp_names_the_commit_and_the_sources(project):
+    stamp = module.make_stamp(project)
+    assert len(stamp["commit"]) == 40
+    assert stamp["modified_sources"] is False
+    assert stamp["source_hash"] == module.source_hash(project)
+    assert "spice/" in stamp["hashed"] and "benches/" in stamp["hashed"]
+
+
+@pytest.mark.parametrize("change", [
+    lambda root: (root / "spice/pll_bias.spice").write_text(".subckt pll_bias a b c\n.ends\n"),
+    lambda root: (root / "benches/tuning_curve.sp").write_text("tuning curve\n\n.end\n"),
+    lambda root: (root / "layout/pll_oscillator.tcl").unlink(),
+])
+def test_a_changed_source_makes_a_set_stale(project, parameters, change):
+    parameters.stamp = module.make_stamp(project)
+    assert module.staleness(parameters, project) == ""
+    change(project)
+    assert "changed" in module.staleness(parameters, project)
+    assert module.make_stamp(project)["modified_sources"] is True
+
+
+def test_untracked_and_other_files_leave_a_set_current(project, parameters):
+    parameters.stamp = module.make_stamp(project)
+    (project / "doc/model.rst").write_text("Loop model, edited\n")
+    (project / "spice/scratch.spice").write_text("* not tracked\n")
+    assert module.staleness(parameters, project) == ""
+
+
+def test_a_set_without_stamp_is_stale(project, parameters):
+    assert module.staleness(parameters, project) == "the set carries no stamp"
+
+
+def test_stamp_outside_a_checkout_fails(tmp_path):
+    with pytest.raises(module.ParameterError):
+        module.make_stamp(tmp_path)
+
+
+def run_output(tmp_path, parameters, started):
     source = tmp_path / "parameters.json"
+    if started is not None:
+        parameters.notes["started_unix_s"] = started
     parameters.to_json(source)
-    destination = tmp_path / "corner_tt.json"
+    return source, tmp_path / "corner_tt.json"
+
+
+def test_copy_records_its_maker_and_stamp(tmp_path, parameters):
+    source, destination = run_output(tmp_path, parameters, module.newest_source_s() + 1)
     assert module.main([str(source), str(destination), "--generated-by", "make corner-cases"]) == 0
-    assert Parameters.from_json(destination).generated_by == "make corner-cases"
+    copied = Parameters.from_json(destination)
+    assert copied.generated_by == "make corner-cases"
+    assert copied.stamp["source_hash"] == module.source_hash()
+    assert module.staleness(copied) == ""
+
+
+@pytest.mark.parametrize("offset", [-1, None])
+def test_copy_refuses_a_run_older_than_the_sources(tmp_path, parameters, offset):
+    started = None if offset is None else module.newest_source_s() + offset
+    source, destination = run_output(tmp_path, parameters, started)
+    assert module.main([str(source), str(destination), "--generated-by", "make corner-cases"]) == 1
+    assert not destination.exists()
