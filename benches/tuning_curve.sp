@@ -82,7 +82,7 @@ let f_mhz = vector(32)
 let iin_ma = vector(32)
 
 * The steps are kept from the longer runs, because the frequency moves with
-* the step (0.4 % from 13 to 24 ps at the top of band 3). Six periods are
+* the step (0.4 % from 13 to 24 ps at the top of band 3). Four periods are
 * counted after 12 ns, where the slow drift of the bank arms leaves under
 * 0.15 % against a count from 30 ns.
 let step_ps = vector(4)
@@ -91,12 +91,12 @@ let step_ps[1] = 25
 let step_ps[2] = 18
 let step_ps[3] = 13
 let settle_s = 12e-9
-let periods = 6
+let periods = 4
 
-* Each stop leaves 1.5 periods spare at the period of the point below (or of
-* the band below), which is never shorter. The first run stops at 125 ns,
-* which holds the count down to about 66 MHz.
-let first_period_s = (125e-9 - settle_s) / (periods + 1.5)
+* Each stop leaves 1.25 periods spare at the period of the point below (or
+* of the band below), which is never shorter. The first run stops at 125 ns,
+* which holds the count down to about 45 MHz.
+let first_period_s = (125e-9 - settle_s) / (periods + 1.25)
 let period_s = first_period_s
 
 let band = 0
@@ -113,11 +113,11 @@ while band < 4
     let level = vctrl_points[point]
     alter vcontrol dc = $&level
     let tstep = step_ps[band] * 1e-12
-    let tstop = settle_s + (periods + 1.5) * period_s
+    let tstop = settle_s + (periods + 1.25) * period_s
     tran $&tstep $&tstop 0 $&tstep
 
     meas tran first_edge_s when v(outp)=v(outn) rise=1 td=$&settle_s
-    meas tran last_edge_s when v(outp)=v(outn) rise=7 td=$&settle_s
+    meas tran last_edge_s when v(outp)=v(outn) rise=5 td=$&settle_s
     meas tran iin_average_a avg i(vsense_osc) from=$&first_edge_s to=$&last_edge_s
     let f_mhz[index] = periods / (last_edge_s - first_edge_s) / 1e6
     let iin_ma[index] = iin_average_a * 1e3
