@@ -34,11 +34,15 @@ def cpu_s():
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
 
 
+# where signoff puts the .spiceinit that sets the kit's compatibility mode
+SPICE_INIT = "SPICE_USERINIT_DIR"
+
+
 def environment(source=os.environ):
     missing = [name for name in ENVIRONMENT if not source.get(name)]
     if missing:
         raise KeyError(f"environment lacks {', '.join(missing)}")
-    return {name: source[name] for name in ENVIRONMENT}
+    return {name: source[name] for name in ENVIRONMENT + (SPICE_INIT,) if name in source}
 
 
 def report(name, value):
@@ -202,6 +206,9 @@ def other_ratios(run_folder):
     started = cpu_s()
     folder = Path(run_folder).resolve()
     env = environment(json.loads((folder / ENVIRONMENT_FILE).read_text()))
+    # the decks run outside signoff here, so they need its .spiceinit, which the noise decks check
+    if SPICE_INIT in env:
+        os.environ[SPICE_INIT] = env[SPICE_INIT]
     parameters = Parameters.from_json(folder / "parameters.json")
     defaults = registers.read_defaults()
     chosen = chosen_figures(parameters, zdomain.evaluate(parameters, defaults))

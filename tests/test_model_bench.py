@@ -51,3 +51,11 @@ def test_window_report_prints_the_measured_taps(parameters, capsys):
 def test_other_ratios_need_a_finished_run(tmp_path, capsys):
     assert model_bench.main(["--other-ratios", str(tmp_path)]) == 1
     assert "environment.json" in capsys.readouterr().err
+
+
+def test_environment_keeps_the_spice_init_folder():
+    names = {name: f"/run/{name}" for name in model_bench.ENVIRONMENT}
+    assert model_bench.SPICE_INIT not in model_bench.environment(names)
+    kept = model_bench.environment({**names, model_bench.SPICE_INIT: "/run/spice", "HOME": "/root"})
+    assert kept[model_bench.SPICE_INIT] == "/run/spice"
+    assert "HOME" not in kept
