@@ -22,8 +22,9 @@ seconds, positive when fb is late. The model uses the per-cycle equations
    vctrl(k+1) = vctrl(k) + Ii e(k) / Ci
    t_fb(k+1)  = t_fb(k) + (N - Kinc Ip e(k)) / f(iin(vctrl(k+1)))
 
-with Ip = rho(alpha) iin the proportional pulse current, rho the measured
-pulse current over iosc, Ii the mean of the integral source and sink, and
+with Ip = rho(alpha, iin) iin the proportional pulse current, rho the
+measured pulse current over iosc at that input current (Pulse ratio at the
+operating point), Ii the mean of the integral source and sink, and
 Kinc = df/diin of the band at its operating point. The new vctrl sets the
 very next period, so the integral path has no delay beyond its accumulator.
 
@@ -56,6 +57,41 @@ exits with an error. For the noise, oscillator sources are shaped by
 
 Operating points
 ----------------
+
+The control window is the span that the band search and the integral pump
+reach at the corner. The preset ladder in pll_bias divides vdd, so its taps
+move with the supply. The tuning deck therefore first solves the operating
+point of its own pll_bias instance and prints the taps (vpreset_low_v,
+vpreset_mid_v and vpreset_high_v), and places its points between the low
+and the high tap. The window of the parameter set is that span, and its
+presets are the three taps, so the serving bands, the band search's mid
+preset and reach count, and the per-cycle loop's presets are all those of
+the corner. The integral pump deck prints no compliance limit, so nothing
+narrows the window below the taps. The runs at ab9fc65 read the taps below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner (vdd)
+     - vpreset_low_v
+     - vpreset_mid_v
+     - vpreset_high_v
+   * - tt (1.80 V)
+     - 0.500
+     - 0.850
+     - 1.200
+   * - ss_hot (1.71 V)
+     - 0.475
+     - 0.807
+     - 1.139
+   * - fs_cold (1.71 V)
+     - 0.475
+     - 0.807
+     - 1.140
+   * - sf_hot (1.89 V)
+     - 0.525
+     - 0.892
+     - 1.259
 
 Each band's tuning table holds the oscillator input current and frequency
 at eight control voltages, denser at both ends of the window, where the
@@ -97,8 +133,8 @@ band 3 at ss_hot).
      - 0.787 to 0.829
      - 0.827 to 0.903
 
-A band serves a ratio at a corner when its measured range, from vctrl 0.5
-to 1.2 V, contains N fref. The bandwidth and phase margin rows are judged
+A band serves a ratio at a corner when its measured range, between the
+corner's low and high preset taps, contains N fref. The bandwidth and phase margin rows are judged
 over every ratio and every band that serves it. The phase noise is taken in
 the band that the band search keeps at N = 16, the one whose frequency at
 the mid preset lies nearest 600 MHz. At tt that is band 2 (481 MHz at the
@@ -111,9 +147,11 @@ Characterisation
 model/characterise.py replaces the ``.include ../spice/...`` lines of each
 block bench deck with the corner's header and netlist and reads its
 ``name = number`` lines strictly. A missing, doubled or unparsed figure
-fails the bench. The decks share nothing, so they run side by side, each
-as its own ngspice process with one thread, and a failure of any of them
-fails the bench. Each run's CPU time is taken from its own process, so runs
+fails the bench. The decks share nothing, so they run two at a time, each
+as its own ngspice process with one thread, longest first (standby exit,
+tuning, proportional pump, integral pump, detector), and a failure of any
+of them fails the bench. Two at a time keeps a two-core machine from being
+oversubscribed. Each run's CPU time is taken from its own process, so runs
 made side by side are counted apart. The model bench runs every part. The
 loop bench asks only for the parts that the loop needs (tuning, both pumps
 and the detector).
@@ -127,15 +165,20 @@ and the detector).
      - Parameters
    * - tuning
      - benches/tuning_curve.sp: bias, transconductor, oscillator, buffer
-       and prescaler, every band at eight points of vctrl
-     - vctrl_p{k}_v, f_band{b}_p{k}_mhz, iin_band{b}_p{k}_ma
-     - bands (vctrl_v, iin_a, f_hz)
+       and prescaler, every band at eight points of vctrl between the
+       bias's own low and high preset taps
+     - vpreset_low_v, vpreset_mid_v, vpreset_high_v, vctrl_p{k}_v,
+       f_band{b}_p{k}_mhz, iin_band{b}_p{k}_ma
+     - bands (vctrl_v, iin_a, f_hz), window_v, preset_v
    * - proportional
      - benches/proportional_pump.sp: bias, transconductor with its real
        itrack, the running oscillator in band 3 with its buffer, pulses
        from pll_detector, every alpha code
-     - ratio_alpha{a}, mismatch_alpha{a}_pct (mid window)
-     - proportional_ratio, proportional_mismatch
+     - ratio_alpha{a}, mismatch_alpha{a}_pct (mid window), and at
+       k = 0, 1, 2 across the window pulse_vctrl_p{k}_v, pulse_iin_p{k}_ma
+       and ratio_alpha{a}_p{k}
+     - proportional_ratio, proportional_mismatch, pulse_iin_a,
+       pulse_ratio
    * - integral
      - benches/integral_pump.sp: static copy for the currents, Ci and
        leakage, and a pulsed copy driven by pll_detector with equal ref and
@@ -162,6 +205,20 @@ pulses last one detector overlap, so their net charge also holds
 equations carry the DC mismatch on their own, and the rest is the switch
 charge Qoff.
 
+Pulse ratio at the operating point
+----------------------------------
+
+The pulse current over iosc moves across the window, because the pump's
+sources sit at different headroom as iin rises. The proportional deck
+prints the ratio of every alpha code at three points across the window
+(bottom, middle and top) with the input current there. The model takes the
+ratio at each operating point's input current by linear interpolation
+between those points, held at the end values beyond them, both in the
+sampled loop and in the per-cycle loop. The mid-window ratio
+(ratio_alpha{a}) is kept in the set as proportional_ratio. A set written
+before the points were measured has none and falls back to it, which
+tests/test_corner_sets.py then reports as a stale set.
+
 Every part of the bench is needed. A missing deck, figure or module, a
 failed noise estimate or a failed Icarus run fails the bench, and no figure
 is left unmeasured. jitter_ps comes from model/noise.py, and lock_us and
@@ -170,11 +227,23 @@ cocotb around the per-cycle loop with the corner's parameter set, so the
 logic's own sequence sets both. The logic runs in Icarus beside the noise
 decks, because neither needs the other.
 
-The bench writes the parameter set to parameters.json in its run folder.
-``make corner-cases`` runs the bench at tt, ss_hot and ff_cold and copies
-each set to tests/cases/corner_CORNER.json with generated_by set to
+The bench writes the parameter set to parameters.json in its run folder,
+with the time that the run started. ``make corner-cases`` runs the bench at
+tt, ss_hot, ff_cold, fs_cold and sf_hot, one corner after the other, and
+copies each set to tests/cases/corner_CORNER.json with generated_by set to
 "make corner-cases". The logic bench and the choice of register defaults
-use these sets. tests/cases/straight_line_tt.json, written by
+use these sets.
+
+The copy (``python -m model.parameters``) stamps each set with the commit
+(git rev-parse HEAD), whether any stamped file differed from that commit,
+and a sha256 over every file that git tracks under spice/, benches/ and
+layout/, taken in path order as its path, its size and its contents in the
+working tree. layout/ is stamped with the others because the oscillator is
+simulated from its drawn layout. The copy refuses a run that started before
+the newest of those files was written. tests/test_corner_sets.py fails for
+any of the five corners whose set is missing, carries no stamp or whose
+hash differs from that of the present sources, so the sets must be written
+again after every change to a circuit, a deck or the layout. tests/cases/straight_line_tt.json, written by
 tests/cases/straight_line_tt.py, holds straight tuning lines between band
 ends from an earlier tuning bench run at tt. It serves only the unit tests
 of the per-cycle loop and of the expected band, whose figures are worked
@@ -350,7 +419,14 @@ lock_us is 13.01 us at every ratio and corner except N = 16 at tt
 jitter_ps is an estimate from simulated sensitivities and device noise
 (.noise at the oscillator's bias points and its impulse sensitivity), not
 from a noisy run. It is taken at the register defaults for N = 16 in the
-band that the search keeps, at vctrl 1.090, 0.848 and 0.750 V. Its sources
+band that the search keeps, at vctrl 1.090, 0.848 and 0.750 V. The
+proportional pump in its .noise deck runs at the register default alpha
+code of the ratio, and its overlap noise lasts the detector overlap that
+the detector deck measures at the corner (jitter_alpha_code and
+jitter_overlap_ps). The line printed beside the figure states these and the
+reference and divider assumptions of the Phase noise and jitter document.
+The figures in this section were made before that, with alpha code 1 and a
+300 ps overlap at every corner. Its sources
 and method are given in the Phase noise and jitter document. Its bench
 (oscillator_noise) closes the loop with a fixed gain and runs in band 3
 wherever band 3 reaches 600 MHz, so its totals differ from these.
@@ -616,15 +692,21 @@ Figures at each ratio
 
 At every ratio the bench also prints the figures of the band that the band
 search keeps (zdomain.searched_band, as for jitter_ps): nN_chosen_band,
-nN_vctrl_v, nN_bandwidth_mhz, nN_phase_margin_deg, nN_jitter_ps with its
-parts nN_jitter_SOURCE_ps (the source groups of the Phase noise and jitter
-document, in lower case with underscores), and nN_relock_us. The noise
-estimate runs once for each ratio in that band and at its control voltage,
-and the logic runs its relock case at each ratio. The run folder keeps the
-closed-loop spectra by source in phase_noise.json, from which the datasheet
-draws its phase noise plot. The figures that rows read are unchanged:
-jitter_ps is n16_jitter_ps and relock_us is n16_relock_us.
+nN_vctrl_v, nN_bandwidth_mhz, nN_phase_margin_deg and nN_relock_us, and the
+logic runs its relock case at each ratio. The noise estimate runs at
+N = 16 alone, because the jitter row judges 600 MHz. It prints
+n16_jitter_ps with its parts n16_jitter_SOURCE_ps (the source groups of the
+Phase noise and jitter document, in lower case with underscores), and the
+run folder keeps the closed-loop spectra by source in phase_noise.json.
+``make noise-ratios CORNER=X`` runs the bench at corner X and then
+``python -m benches.model_bench --other-ratios RUN`` on its run folder,
+which gives the same figures at N = 8, 10, 12 and 14 from the same
+parameter set and corner files (Phase noise and jitter, Other ratios). The
+figures that rows read are jitter_ps (n16_jitter_ps) and relock_us
+(n16_relock_us).
 
+Until the noise estimate moved out of CI at every ratio but 16, the bench
+printed nN_jitter_ps at all five, and the table below is from that time.
 The table gives ``signoff sim signoff/pll.toml model --corner
 tt,ss_hot,ff_cold`` at commit 0978696 on the extracted pll_oscillator and
 the schematic of every other cell, with the register defaults of that
@@ -793,6 +875,60 @@ The noise estimate at five ratios raised cpu_noise_s to 448, 449 and
 run at f38d467), and cpu_model_s to 1555, 1509 and 1635 s (1342, 1294 and
 1425 s). The three corners side by side took 20 minutes of wall time.
 
+Corners fs_cold and sf_hot
+--------------------------
+
+``signoff sim signoff/pll.toml model --corner fs_cold`` and ``--corner
+sf_hot`` were run once each at ab9fc65, with the window and presets read
+from the tuning deck's bias, the noise estimate at the register default
+alpha and the measured overlap, and the pulse ratio still at mid window.
+The register defaults were not changed for these corners.
+
+sf_hot met every row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - sf_hot
+     - Specification
+   * - preset taps (V)
+     - 0.525, 0.892, 1.259
+     -
+   * - bandwidth_min_mhz
+     - 2.41 (N = 12, band 0)
+     - at least 1
+   * - bandwidth_max_mhz
+     - 2.91 (N = 14, band 2)
+     - at most 3 (2.8 as the design target)
+   * - phase_margin_min_deg
+     - 55.9 (N = 8, band 0)
+     - at least 55
+   * - jitter_ps
+     - 7.57 (band 2, vctrl 0.733 V, overlap 170 ps)
+     - at most 15
+   * - lock_us
+     - 13.01
+     - at most 40
+   * - relock_us
+     - 0.080
+     - at most 1 (0.5 as a stretch)
+
+Two figures lie near their limits at sf_hot. The phase margin at N = 8 in
+band 0 is 0.9 degrees above 55, and the bandwidth at N = 14 in band 2 is
+above the 2.8 MHz design target (alpha Kinc/Kavg = 0.286), 0.09 MHz under
+the row. Band 3 there ranges in Kinc/Kavg from 0.733 to 0.861, under the
+0.85 that the architecture allows at its bottom, but it serves no ratio at
+sf_hot.
+
+fs_cold measured no row. Its standby exit deck found no control voltage
+for 600 MHz and the bench stopped in characterisation (Band 3 short of
+600 MHz at fs_cold between the measured taps). With the tuning, pump and
+detector decks of that run, the sampled loop alone (outside the bench, no
+jitter and no logic) gave a bandwidth of 1.83 to 2.35 MHz and a phase
+margin of 68.9 degrees or more at N = 8 to 14, and no band serving
+N = 16: band 3 ends at 574.0 MHz at the high tap (1.140 V).
+
 Planted fault
 -------------
 
@@ -842,9 +978,72 @@ sets gave a least phase margin of 39.0, 40.1 and 36.2 degrees.
 CPU time
 --------
 
-CPU seconds of each part of bench model with the stock ngspice, from the
-runs of Figures at the corners. Each deck's time is that of its own
-ngspice process.
+The bench runs at five corners in CI, so its CPU counts five times in the
+sign-off, and the tuning curve deck runs in the loop and ratio benches as
+well. Every figure below was measured with other simulations sharing the
+machine (load average 7 to 10 on 8 cores), which raises the CPU time of a
+run by up to about 1.8 times against an idle machine (the tuning curve deck
+at tt took 235 s in the runs of Figures at the corners and 426 s here).
+
+Tuning curve deck
+~~~~~~~~~~~~~~~~~
+
+Each point of every band is its own transient from the operating point.
+The deck used to stop at 125, 110, 90 and 75 ns in bands 0 to 3 and count
+every whole period after 30 ns. It now counts four periods after 12 ns and
+stops 1.25 periods after the fourth at the period of the point below, with
+the time steps unchanged (30, 25, 18 and 13 ps). The steps stay because the
+frequency moves with the step: at the top of band 3 at tt it read
+850.2 MHz at 13 ps, 853.3 MHz at 24 ps and 866.5 MHz at 47 ps. Counted from
+12 ns, a period still holds the slow drift of the bank arm nodes, which
+moves the frequency by about 0.1 % over the first 50 ns.
+
+Both versions were run by ngspice on the corner header and netlist that
+signoff wrote for bench tuning_curve, two at a time, with the new deck's
+points set to the old 0.5 to 1.2 V so that the figures pair up. The model
+figures come from the sampled loop with the register defaults, on the
+corner's set (tt) or the ss_hot set (fs_cold) with its tuning tables
+replaced by each run's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - fs_cold
+   * - CPU, deck before (s)
+     - 426
+     - 405
+   * - CPU, deck now (s)
+     - 143
+     - 168
+   * - frequency, largest difference over 32 points
+     - 0.135 % (band 3)
+     - 0.122 % (band 3)
+   * - iin, largest difference
+     - 0.016 %
+     - 0.021 %
+   * - bandwidth, largest difference over ratios and bands
+     - 0.67 %
+     - 0.69 %
+   * - phase margin, largest difference
+     - 0.13 deg
+     - 0.29 deg
+   * - Kinc/Kavg at the operating points, largest difference
+     - 0.006
+     - 0.002
+
+The deck is held to these tolerances: frequency within 0.15 % and iin
+within 0.03 % of the longer count, and through the model the bandwidth
+within 1 % and the phase margin within 0.3 degrees. Inside the model bench
+the deck took 146 s at tt, 153 s at ss_hot and 118 s at sf_hot.
+
+Whole bench
+~~~~~~~~~~~
+
+CPU seconds of each part of ``signoff sim signoff/pll.toml model --corner
+X`` at ab9fc65, which holds every block deck of main, and the wall time of
+each run with no other bench of its own beside it.
 
 .. list-table::
    :header-rows: 1
@@ -852,41 +1051,48 @@ ngspice process.
    * - Part
      - tt
      - ss_hot
-     - ff_cold
+     - sf_hot
    * - tuning_curve
-     - 235
-     - 234
-     - 248
+     - 146
+     - 153
+     - 118
    * - proportional_pump
-     - 167
+     - 165
+     - 154
      - 157
-     - 190
    * - integral_pump
-     - 143
-     - 129
-     - 167
-   * - detector
-     - 48
      - 49
-     - 47
+     - 49
+     - 45
+   * - detector
+     - 23
+     - 24
+     - 23
    * - standby_exit
-     - 244
-     - 204
-     - 273
-   * - noise estimate
-     - 114
-     - 113
-     - 109
+     - 299
+     - 283
+     - 318
+   * - noise estimate at N = 16
+     - 60
+     - 60
+     - 58
    * - logic in Icarus and the Python model
-     - 21
-     - 19
-     - 18
+     - 14
+     - 14
+     - 13
    * - whole bench (cpu_model_s)
-     - 971
-     - 906
-     - 1052
+     - 756
+     - 736
+     - 731
+   * - wall time (s)
+     - 425
+     - 408
+     - 436
 
-The characterisation decks take 774 to 924 s of CPU a corner and the whole
-bench 15 to 18 minutes. The decks run side by side, and the logic runs
-beside the noise decks, so the wall time is shorter than the CPU time. The
-wall time of these runs was not recorded.
+The noise estimate at five ratios had taken 446 to 449 s a corner, and the
+whole bench 1509 to 1635 s. The decks run two at a time, longest first, and
+the logic runs in Icarus beside the noise decks, so no more than two
+processes run at once and the bench needs no more than two cores. Its
+``minutes`` in signoff/pll.toml is 20, over twice the longest wall time
+here. The standby exit and proportional pump decks now take 60 % of the
+bench, and the CPU of the bench moves with them.

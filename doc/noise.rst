@@ -6,8 +6,9 @@ periodic noise analysis and its devices are silent in transient, so
 model/noise.py builds the open-loop phase noise of every source from .noise
 runs at frozen bias points and from sensitivities that transient runs
 measure, and the loop then shapes it. The noiseless transient runs give sensitivities only, never
-a jitter figure. Every figure on this page is an estimate on the schematic,
-made before the oscillator was drawn.
+a jitter figure. Every figure on this page is an estimate. Those of
+Results were made on the schematic before the oscillator was drawn, unless
+a table says otherwise, and those of Other ratios on the drawn oscillator.
 
 The estimate probes the oscillator's devices by their schematic names. When
 the oscillator is the extracted layout, model/noise.py first writes a copy
@@ -17,13 +18,18 @@ bulk and length, are merged into one device under the schematic's name, with
 the widths, finger counts and junction areas summed. The shorted dummies
 of the input mirror are dropped and the extracted capacitances are kept.
 
-The estimate is made at 600 MHz, at the band and control voltage that the
-caller gives. The oscillator_noise bench (``signoff sim signoff/pll.toml
-oscillator_noise --corner X``, no row) finds them itself, band 3 unless
-600 MHz lies below its window, and closes the loop with its own fixed loop
-gain. Bench model runs the same estimate at the register defaults for
-N = 16, in the band that the search keeps, closes it with the model's
-z-domain loop and prints the jitter row (Loop model document).
+The estimate is made at the band, control voltage, proportional alpha code
+and detector overlap that the caller gives. The oscillator_noise bench
+(``signoff sim signoff/pll.toml oscillator_noise --corner X``, no row) finds
+the band and control voltage for 600 MHz itself, band 3 unless 600 MHz lies
+below its window, which runs between the preset taps of the bench's own
+bias, and closes the loop with its own fixed loop gain. Bench model runs
+the same estimate at the register defaults for N = 16 (alpha code and
+icode), in the band that the search keeps, with the overlap that the
+detector deck measures at the corner. It closes the loop with the model's
+z-domain loop, prints the jitter row (Loop model document) and, beside it, a
+line that states the alpha code, the overlap and the reference and divider
+assumptions below.
 doc/phase_noise.png was drawn by ``make noise-plot`` from bench model at
 tt, at the register defaults for N = 16 in the band that the search keeps.
 
@@ -49,11 +55,12 @@ the impulse sensitivity instead.
      - pll_bias
      - relative noise of iin, times the input gain
    * - proportional pump idle
-     - pll_proportional_pump with up and dn low
+     - pll_proportional_pump with up and dn low, at the ratio's register
+       default alpha code
      - relative noise of iin, times the input gain
    * - proportional pump overlap
-     - pll_proportional_pump with up and dn high, times 300 ps over the
-       reference period
+     - pll_proportional_pump with up and dn high, times the detector
+       overlap measured at the corner over the reference period
      - relative noise of iin, times the input gain
    * - input mirror
      - XMN0 and the standby device on iin
@@ -333,6 +340,56 @@ One run of the bench took 2.8 to 3.2 minutes of ngspice CPU time with the
 stock build at these three corners, the search for the control voltage
 included.
 
+Other ratios
+------------
+
+The jitter row judges 600 MHz, so bench model runs the estimate at N = 16
+alone. ``make noise-ratios CORNER=X`` runs bench model at corner X and then
+the estimate at N = 8, 10, 12 and 14 on that run's parameter set and corner
+files, each at its register defaults in the band that the search keeps,
+with the overlap measured at the corner. Its log is written to
+build/noise_ratios/X.log. The table gives the runs at tt (at 8921912) and
+ss_hot (at ab9fc65, whose estimate at the other ratios was run by
+``python -m benches.model_bench --other-ratios`` on the run folder), on the
+extracted pll_oscillator and the schematic of every other cell. N = 16 is
+the bench's own jitter_ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - N
+     - alpha code
+     - tt: band, vctrl (V), jitter (ps)
+     - ss_hot: band, vctrl (V), jitter (ps)
+   * - 8
+     - 1
+     - 1, 0.884, 7.69
+     - 2, 0.678, 16.41
+   * - 10
+     - 2
+     - 2, 0.713, 7.79
+     - 2, 0.888, 12.22
+   * - 12
+     - 1
+     - 2, 0.888, 7.95
+     - 3, 0.673, 17.47
+   * - 14
+     - 2
+     - 2, 1.057, 6.84
+     - 3, 0.824, 13.13
+   * - 16
+     - 2
+     - 3, 0.785, 7.56
+     - 3, 0.972, 11.80
+   * - CPU of N = 8 to 14 (s)
+     -
+     - 382
+     - 317
+
+At ss_hot N = 8 and 12 exceed 15 ps (Jitter over 15 ps at N = 8 and 12 at
+ss_hot). The estimate at N = 16 took 60 s of CPU in bench model at both
+corners, with other simulations on the machine.
+
 What the estimate leaves out
 ----------------------------
 
@@ -347,13 +404,13 @@ What the estimate leaves out
   work.
 * Layout. The decks run the schematic with its estimated wire loads.
 * Mismatch. No sample was run.
-* Ratios other than N = 16, and other points of the band.
+* Other points of the band than the one where the loop locks.
 * The bias-line sources are taken at the cycle's mean bias, and both loads
   are given twice the one-load swing gain.
 * The bank devices' noise is summed over the four core nodes as if
   uncorrelated.
-* The proportional pump's overlap noise uses the 300 ps top of the
-  detector's window and is counted as white over the overlap.
+* The proportional pump's overlap noise is counted as white over the
+  overlap.
 * The divider's flicker noise, and its stage count, which is a guess.
 * Above half the reference frequency the sampled loop gain repeats, so the
   closed-loop spectra there mean nothing.
