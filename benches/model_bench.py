@@ -165,6 +165,10 @@ def window_report(parameters):
         report(name, value)
     report("window_low_v", parameters.window_v[0])
     report("window_high_v", parameters.window_v[1])
+    for index, current in enumerate(parameters.pulse_iin_a):
+        report(f"pulse_iin_p{index}_ma", current * 1e3)
+        for alpha_code, ratios in enumerate(parameters.pulse_ratio):
+            report(f"pulse_ratio_alpha{alpha_code}_p{index}", ratios[index])
 
 
 def run():

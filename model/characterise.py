@@ -5,7 +5,7 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .parameters import ALPHA_CODES, BANDS, ICODES, WINDOW_TOLERANCE_V, Band, ParameterError, Parameters
+from .parameters import ALPHA_CODES, BANDS, ICODES, PULSE_POINTS, WINDOW_TOLERANCE_V, Band, ParameterError, Parameters
 from .spice import ROOT, SimulationError, defined_subcircuits, run_ngspice
 
 TUNING_DECK = ROOT / "benches" / "tuning_curve.sp"
@@ -140,12 +140,26 @@ def tuning(runner):
 
 
 def proportional(runner):
+    """Pulse ratio and mismatch at mid window, and the ratio at PULSE_POINTS input currents across it."""
     text = runner.run("proportional_pump", PROPORTIONAL_DECK.read_text())
     names = [f"ratio_alpha{a}" for a in range(ALPHA_CODES)]
     names += [f"mismatch_alpha{a}_pct" for a in range(ALPHA_CODES)]
+    names += [f"pulse_{kind}_p{k}_{unit}" for k in range(PULSE_POINTS)
+              for kind, unit in (("vctrl", "v"), ("iin", "ma"))]
+    names += [f"ratio_alpha{a}_p{k}" for a in range(ALPHA_CODES) for k in range(PULSE_POINTS)]
     figures = read_figures(text, names)
+    if indexed_names(text, "pulse_iin_p{}_ma") != PULSE_POINTS:
+        raise CharacterisationError(f"the proportional deck prints other than {PULSE_POINTS} pulse points")
+    vctrl = [figures[f"pulse_vctrl_p{k}_v"] for k in range(PULSE_POINTS)]
+    currents = [figures[f"pulse_iin_p{k}_ma"] * 1e-3 for k in range(PULSE_POINTS)]
+    if any(b <= a for a, b in zip(vctrl, vctrl[1:])) or any(b <= a for a, b in zip(currents, currents[1:])):
+        raise CharacterisationError(f"pulse points must ascend in vctrl and iin: {vctrl} V, {currents} A")
     return {"proportional_ratio": [figures[f"ratio_alpha{a}"] for a in range(ALPHA_CODES)],
-            "proportional_mismatch": [figures[f"mismatch_alpha{a}_pct"] / 100 for a in range(ALPHA_CODES)]}
+            "proportional_mismatch": [figures[f"mismatch_alpha{a}_pct"] / 100 for a in range(ALPHA_CODES)],
+            "pulse_iin_a": currents,
+            "pulse_ratio": [[figures[f"ratio_alpha{a}_p{k}"] for k in range(PULSE_POINTS)]
+                            for a in range(ALPHA_CODES)],
+            "pulse_vctrl_v": vctrl}
 
 
 def integral(runner):
@@ -216,8 +230,10 @@ def characterise(header, netlist, folder, corner, vdd_v, temp_c, parts=PARTS):
         for result in results:
             values.update(result.result())
     switch_charge(values)
+    pulse_vctrl = values.pop("pulse_vctrl_v")
     try:
         parameters = Parameters(corner=corner, vdd_v=float(vdd_v), temp_c=float(temp_c), **values)
+        parameters.notes["pulse_vctrl_v"] = pulse_vctrl
         parameters.notes["cpu_s"] = dict(runner.cpu_s)
         parameters.notes["parts"] = [part for part in PARTS if part in parts]
         return parameters.check()

@@ -254,7 +254,7 @@ class CycleLoop:
         iin_a, _, kinc_hz_per_a = self.tables[self.codes.band].lookup(self.vctrl_v)
 
         # proportional path: a phase kick of Kinc Qp cycles
-        ip_a = p.proportional_ratio[self.codes.alpha] * iin_a
+        ip_a = p.pulse_ratio_at(self.codes.alpha, iin_a) * iin_a
         qp_c = ip_a * (error_s + p.proportional_mismatch[self.codes.alpha] * overlap_s)
         self.phase_cycles += kinc_hz_per_a * qp_c
 

@@ -14,12 +14,15 @@ import sys
 from dataclasses import asdict, dataclass, field, fields
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_HZ = 37.5e6
 RATIOS = (8, 10, 12, 14, 16)
 BANDS = 4
 ALPHA_CODES = 4
 ICODES = 8
+PULSE_POINTS = 3
 STAMPED_FOLDERS = ("spice", "benches", "layout")
 # preset taps and the tuning points that stand on them are printed to about 1 uV
 WINDOW_TOLERANCE_V = 1e-4
@@ -78,6 +81,9 @@ class Parameters:
     window_v: tuple
     preset_v: tuple
     integral_offset_high_c: list = field(default_factory=list)
+    # proportional pulse ratio per alpha code at a few input currents across the window
+    pulse_iin_a: list = field(default_factory=list)
+    pulse_ratio: list = field(default_factory=list)
     # restarted oscillator: relative frequency error against time from osc_enable
     restart_time_s: list = field(default_factory=list)
     restart_error: list = field(default_factory=list)
@@ -136,6 +142,7 @@ class Parameters:
                 raise ParameterError(f"band {index}: iin or frequency outside any plausible range")
 
         self.check_window()
+        self.check_pulses()
 
         if len(self.restart_time_s) != len(self.restart_error):
             raise ParameterError("restart curve columns differ in length")
@@ -156,10 +163,35 @@ class Parameters:
             if band.vctrl_v[0] > low + WINDOW_TOLERANCE_V or band.vctrl_v[-1] < high - WINDOW_TOLERANCE_V:
                 raise ParameterError(f"band {index}: the tuning table does not span the window")
 
+    def check_pulses(self):
+        if not self.pulse_iin_a and not self.pulse_ratio:
+            return
+        currents = self.pulse_iin_a
+        if len(currents) != PULSE_POINTS or any(b <= a for a, b in zip(currents, currents[1:])):
+            raise ParameterError(f"pulse_iin_a must hold {PULSE_POINTS} ascending currents")
+        if not 0.1e-3 <= currents[0] < currents[-1] <= 10e-3:
+            raise ParameterError("pulse_iin_a lies outside any plausible input current")
+        if (not isinstance(self.pulse_ratio, list) or len(self.pulse_ratio) != ALPHA_CODES
+                or any(not isinstance(row, list) or len(row) != PULSE_POINTS for row in self.pulse_ratio)):
+            raise ParameterError(f"pulse_ratio must hold {PULSE_POINTS} values for each of {ALPHA_CODES} codes")
+        values = [value for row in self.pulse_ratio for value in row]
+        if not all(number(value) and 0.02 <= value <= 1.0 for value in values):
+            raise ParameterError("pulse_ratio lies outside 0.02 to 1")
+
+    def pulse_ratio_at(self, alpha_code, iin_a):
+        """Pulse current over iin at alpha_code, interpolated at iin_a and held beyond the points.
+
+        A set without points across the window (one written before they were
+        measured) gives the mid-window ratio.
+        """
+        if not self.pulse_iin_a:
+            return self.proportional_ratio[alpha_code]
+        return float(np.interp(iin_a, self.pulse_iin_a, self.pulse_ratio[alpha_code]))
+
     def lists(self):
         yield from ((name, getattr(self, name)) for name in (
             "proportional_ratio", "proportional_mismatch", "integral_up_a", "integral_down_a",
-            "integral_offset_c", "integral_offset_high_c", "restart_time_s", "restart_error"))
+            "integral_offset_c", "integral_offset_high_c", "restart_time_s", "restart_error", "pulse_iin_a"))
         for index, band in enumerate(self.bands):
             if not isinstance(band, Band):
                 raise ParameterError(f"band {index} is not a tuning table")

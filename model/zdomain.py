@@ -127,7 +127,7 @@ class Loop:
         if not (0 <= alpha_code < len(parameters.proportional_ratio) and 0 <= icode < len(parameters.integral_up_a)):
             raise ModelError(f"alpha code {alpha_code} or icode {icode} is not a code of the pumps")
         point = operating_point(parameters, band, ratio)
-        pulse_a = parameters.proportional_ratio[alpha_code] * point.iin_a
+        pulse_a = parameters.pulse_ratio_at(alpha_code, point.iin_a) * point.iin_a
         integral_a = (parameters.integral_up_a[icode] + parameters.integral_down_a[icode]) / 2
         period = 1 / parameters.reference_hz
         return cls(proportional_gain=point.kinc_hz_per_a * pulse_a / point.f_hz,

@@ -132,11 +132,17 @@ def test_tuning_refuses_short_or_broken_tables(log):
         characterise.tuning(CannedRunner(log))
 
 
+PUMP_LOG = (CASES / "proportional_pump_points.log").read_text()
+
+
 def test_pump_figures_in_si_units():
-    log = "".join(f"ratio_alpha{a} = {(3 + a) / 16}\nmismatch_alpha{a}_pct = {a - 1.5}\n" for a in range(4))
-    values = characterise.proportional(CannedRunner(log))
-    assert values["proportional_ratio"][3] == pytest.approx(6 / 16)
-    assert values["proportional_mismatch"][0] == pytest.approx(-0.015)
+    values = characterise.proportional(CannedRunner(PUMP_LOG))
+    assert values["proportional_ratio"][3] == pytest.approx(0.3752)
+    assert values["proportional_mismatch"][0] == pytest.approx(-0.031)
+    assert values["pulse_iin_a"] == pytest.approx([0.45102e-3, 0.63217e-3, 0.81544e-3])
+    assert values["pulse_vctrl_v"] == pytest.approx([0.49993, 0.84989, 1.1999])
+    assert values["pulse_ratio"][1] == pytest.approx([0.2371, 0.2521, 0.27835])
+    assert values["pulse_ratio"][3][0] == pytest.approx(0.3542)
 
     log = "leak_hold_na = -0.02\nci_pf = 10.5\n" + "".join(
         f"i_up_code{c}_ua = {2 * (c + 1)}\ni_dn_code{c}_ua = {2 * (c + 1) + 0.1}\n"
@@ -206,3 +212,16 @@ def test_no_more_than_two_decks_run_at_once(monkeypatch, corner_files, tmp_path)
     with pytest.raises(Stop):
         characterise.characterise(header, netlist, tmp_path, "tt", 1.8, 27)
     assert most[0] == 2
+
+
+@pytest.mark.parametrize("change", [
+    lambda log: log.replace("ratio_alpha2_p2 = 0.34590\n", ""),
+    lambda log: log.replace("pulse_iin_p1_ma = 0.63217", "pulse_iin_p1_ma = 0.9"),
+    lambda log: log.replace("pulse_vctrl_p2_v = 1.1999", "pulse_vctrl_p2_v = 0.7"),
+    lambda log: log + "pulse_vctrl_p3_v = 1.3\npulse_iin_p3_ma = 0.9\n",
+    lambda log: log.replace("ratio_alpha0_p1 = 0.18970", "ratio_alpha0_p1 = 0.1897x"),
+    lambda log: log + "ratio_alpha1_p0 = 0.2371\n",
+])
+def test_pump_points_missing_garbled_or_out_of_order_fail(change):
+    with pytest.raises(CharacterisationError):
+        characterise.proportional(CannedRunner(change(PUMP_LOG)))

@@ -81,6 +81,23 @@ def test_phase_step_decays_by_one_minus_g_a_cycle():
     assert ratios == pytest.approx(1 - g, rel=1e-3)
 
 
+@pytest.mark.parametrize("ratios", [[0.2, 0.25, 0.35], [0.35, 0.25, 0.2]])
+def test_phase_step_takes_the_pulse_ratio_at_the_operating_current(ratios):
+    band, ratio_code = 2, 4
+    parameters = quiet(tt())
+    parameters.pulse_iin_a = [0.5e-3, 0.7e-3, 0.9e-3]
+    parameters.pulse_ratio = [list(ratios)] * 4
+    loop, running = settled(parameters.check(), band, ratio_code, hold_n=0)
+    iin_a, f_hz, kinc = loop.tables[band].lookup(loop.vctrl_v)
+    ratio = np.interp(iin_a, parameters.pulse_iin_a, ratios)
+    assert abs(ratio - 0.25) > 0.005
+    g = kinc * ratio * iin_a / f_hz
+
+    loop.phase_cycles += 1e-9 * f_hz
+    errors = [cycle.errors_s[0] for cycle in run_codes(loop, running, 6)]
+    assert np.array(errors[1:]) / np.array(errors[:-1]) == pytest.approx(1 - g, rel=1e-3)
+
+
 def test_late_feedback_is_pulled_in():
     band, ratio_code = 2, 4
     loop, running = settled(quiet(tt()), band, ratio_code)

@@ -59,3 +59,13 @@ def test_environment_keeps_the_spice_init_folder():
     kept = model_bench.environment({**names, model_bench.SPICE_INIT: "/run/spice", "HOME": "/root"})
     assert kept[model_bench.SPICE_INIT] == "/run/spice"
     assert "HOME" not in kept
+
+
+def test_window_report_prints_the_pulse_points(make_parameters, capsys):
+    parameters = make_parameters(pulse_iin_a=[0.45e-3, 0.63e-3, 0.81e-3],
+                                 pulse_ratio=[[0.18 + 0.06 * code + 0.01 * k for k in range(3)] for code in range(4)])
+    model_bench.window_report(parameters)
+    out = capsys.readouterr().out
+    assert "pulse_iin_p2_ma = 0.81\n" in out
+    assert "pulse_ratio_alpha3_p0 = 0.36\n" in out
+    assert "pulse_ratio_alpha0_p2 = 0.2\n" in out

@@ -46,6 +46,12 @@ def garble(tmp_path, parameters, change):
     lambda data: data.update(window_v=[0.45, 1.2]),
     lambda data: data.update(window_v=[0.5, 1.25], preset_v=[0.5, 0.85, 1.25]),
     lambda data: data.update(window_v=[500, 1200], preset_v=[500, 850, 1200]),
+    lambda data: data.update(pulse_iin_a=[0.45e-3, 0.63e-3, 0.81e-3]),
+    lambda data: data.update(pulse_iin_a=[0.81e-3, 0.63e-3, 0.45e-3], pulse_ratio=[[0.25] * 3] * 4),
+    lambda data: data.update(pulse_iin_a=[0.45e-3, 0.81e-3], pulse_ratio=[[0.25] * 2] * 4),
+    lambda data: data.update(pulse_iin_a=[0.45, 0.63, 0.81], pulse_ratio=[[0.25] * 3] * 4),
+    lambda data: data.update(pulse_iin_a=[0.45e-3, 0.63e-3, 0.81e-3], pulse_ratio=[[0.25] * 3] * 3),
+    lambda data: data.update(pulse_iin_a=[0.45e-3, 0.63e-3, 0.81e-3], pulse_ratio=[[25.0] * 3] * 4),
 ])
 def test_garbled_sets_fail(tmp_path, parameters, change):
     with pytest.raises(ParameterError):
@@ -67,6 +73,25 @@ def test_integral_offset_is_linear_across_the_window(make_parameters):
     assert parameters.integral_offset(3, 1.2) == pytest.approx(0.4e-15)
     assert parameters.integral_offset(3, 0.85) == pytest.approx(0.1e-15)
     assert make_parameters(integral_offset_c=[-0.2e-15] * 8).integral_offset(3, 1.2) == pytest.approx(-0.2e-15)
+
+
+def test_pulse_ratio_is_taken_at_the_input_current(make_parameters):
+    rising = make_parameters(pulse_iin_a=[0.4e-3, 0.6e-3, 0.8e-3],
+                             pulse_ratio=[[0.2, 0.25, 0.35]] * 4)
+    assert rising.pulse_ratio_at(1, 0.5e-3) == pytest.approx(0.225)
+    assert rising.pulse_ratio_at(1, 0.7e-3) == pytest.approx(0.30)
+    assert rising.pulse_ratio_at(1, 0.3e-3) == pytest.approx(0.2)
+    assert rising.pulse_ratio_at(1, 0.9e-3) == pytest.approx(0.35)
+    falling = make_parameters(pulse_iin_a=[0.4e-3, 0.6e-3, 0.8e-3],
+                              pulse_ratio=[[0.35, 0.25, 0.2]] * 4)
+    assert falling.pulse_ratio_at(1, 0.5e-3) == pytest.approx(0.30)
+    codes = make_parameters(pulse_iin_a=[0.4e-3, 0.6e-3, 0.8e-3],
+                            pulse_ratio=[[0.1 * (code + 1)] * 3 for code in range(4)])
+    assert codes.pulse_ratio_at(2, 0.6e-3) == pytest.approx(0.3)
+
+
+def test_a_set_without_pulse_points_keeps_the_mid_window_ratio(parameters):
+    assert parameters.pulse_ratio_at(2, 0.7e-3) == pytest.approx(5 / 16)
 
 
 def git(root, *arguments):

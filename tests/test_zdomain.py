@@ -65,6 +65,16 @@ def test_gains_from_a_linear_oscillator(parameters):
     assert loop.a == pytest.approx(expected, rel=1e-6)
 
 
+@pytest.mark.parametrize("ratios", [[0.2, 0.25, 0.35], [0.35, 0.25, 0.2]])
+def test_proportional_gain_takes_the_pulse_ratio_at_the_operating_current(make_parameters, ratios):
+    parameters = make_parameters(pulse_iin_a=[0.45e-3, 0.55e-3, 0.85e-3], pulse_ratio=[list(ratios)] * 4)
+    point = operating_point(parameters, 3, 16)
+    ratio = np.interp(point.iin_a, [0.45e-3, 0.55e-3, 0.85e-3], ratios)
+    assert abs(ratio - 0.25) > 0.005
+    loop = Loop.from_parameters(parameters, 3, 16, alpha_code=1, icode=3)
+    assert loop.g == pytest.approx(ratio * point.linearity, rel=1e-6)
+
+
 def test_linearity_is_resolved_from_a_bent_table(make_parameters, make_band):
     offset = 0.1e-3
     parameters = make_parameters(bands=[make_band(640e6, offset_a=offset) for _ in range(4)])
