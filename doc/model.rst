@@ -216,8 +216,9 @@ ratio at each operating point's input current by linear interpolation
 between those points, held at the end values beyond them, both in the
 sampled loop and in the per-cycle loop. The mid-window ratio
 (ratio_alpha{a}) is kept in the set as proportional_ratio. A set written
-before the points were measured has none and falls back to it, which
-tests/test_corner_sets.py then reports as a stale set.
+before the points were measured has none and falls back to it. Such a set
+predates the deck that prints them, so its stamp no longer matches the
+sources.
 
 Every part of the bench is needed. A missing deck, figure or module, a
 failed noise estimate or a failed Icarus run fails the bench, and no figure
@@ -1042,8 +1043,8 @@ Whole bench
 ~~~~~~~~~~~
 
 CPU seconds of each part of ``signoff sim signoff/pll.toml model --corner
-X`` at ab9fc65, which holds every block deck of main, and the wall time of
-each run with no other bench of its own beside it.
+X`` at ab9fc65, whose other block decks are those of main at 3a68599, and
+the wall time of each run, made with no other run of this bench beside it.
 
 .. list-table::
    :header-rows: 1
