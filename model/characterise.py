@@ -5,7 +5,7 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .parameters import ALPHA_CODES, BANDS, ICODES, Band, ParameterError, Parameters
+from .parameters import ALPHA_CODES, BANDS, ICODES, PULSE_POINTS, WINDOW_TOLERANCE_V, Band, ParameterError, Parameters
 from .spice import ROOT, SimulationError, defined_subcircuits, run_ngspice
 
 TUNING_DECK = ROOT / "benches" / "tuning_curve.sp"
@@ -15,9 +15,14 @@ INTEGRAL_DECK = ROOT / "benches" / "integral_pump.sp"
 STANDBY_DECK = ROOT / "benches" / "standby_exit.sp"
 RESTART_POINTS = 8
 MIN_TUNING_POINTS = 6
+# two ngspice runs at a time, so that a two-core machine is never oversubscribed
+PARALLEL_DECKS = 2
+TAPS = ("vpreset_low_v", "vpreset_mid_v", "vpreset_high_v")
 
 PARTS = ("tuning", "proportional", "integral", "detector", "standby")
 LOOP_PARTS = ("tuning", "proportional", "integral", "detector")
+# longest first, so that two at a time finish together
+START_ORDER = ("standby", "tuning", "proportional", "integral", "detector")
 
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.I)
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -112,28 +117,49 @@ class Runner:
 
 
 def tuning(runner):
+    """Every band's table from the preset taps of the deck's own bias, the window between the outer taps."""
     text = runner.run("tuning_curve", TUNING_DECK.read_text())
     points = indexed_names(text, "vctrl_p{}_v")
     if points < MIN_TUNING_POINTS:
         raise CharacterisationError(f"{points} tuning points, {MIN_TUNING_POINTS} needed")
-    names = [f"vctrl_p{k}_v" for k in range(points)]
+    names = list(TAPS) + [f"vctrl_p{k}_v" for k in range(points)]
     names += [f"{kind}_band{b}_p{k}_{unit}" for b in range(BANDS) for k in range(points)
               for kind, unit in (("f", "mhz"), ("iin", "ma"))]
     figures = read_figures(text, names)
     vctrl = [figures[f"vctrl_p{k}_v"] for k in range(points)]
+    presets = tuple(figures[name] for name in TAPS)
+    if abs(vctrl[0] - presets[0]) > WINDOW_TOLERANCE_V or abs(vctrl[-1] - presets[2]) > WINDOW_TOLERANCE_V:
+        raise CharacterisationError(f"tuning points {vctrl[0]:.4f} to {vctrl[-1]:.4f} V do not end at the "
+                                    f"preset taps {presets[0]:.4f} and {presets[2]:.4f} V")
     return {"bands": [Band(vctrl_v=list(vctrl),
                            iin_a=[figures[f"iin_band{b}_p{k}_ma"] * 1e-3 for k in range(points)],
                            f_hz=[figures[f"f_band{b}_p{k}_mhz"] * 1e6 for k in range(points)])
-                      for b in range(BANDS)]}
+                      for b in range(BANDS)],
+            "preset_v": presets,
+            "window_v": (presets[0], presets[2])}
 
 
 def proportional(runner):
+    """Pulse ratio and mismatch at mid window, and the ratio at PULSE_POINTS input currents across it."""
     text = runner.run("proportional_pump", PROPORTIONAL_DECK.read_text())
     names = [f"ratio_alpha{a}" for a in range(ALPHA_CODES)]
     names += [f"mismatch_alpha{a}_pct" for a in range(ALPHA_CODES)]
+    names += [f"pulse_{kind}_p{k}_{unit}" for k in range(PULSE_POINTS)
+              for kind, unit in (("vctrl", "v"), ("iin", "ma"))]
+    names += [f"ratio_alpha{a}_p{k}" for a in range(ALPHA_CODES) for k in range(PULSE_POINTS)]
     figures = read_figures(text, names)
+    if indexed_names(text, "pulse_iin_p{}_ma") != PULSE_POINTS:
+        raise CharacterisationError(f"the proportional deck prints other than {PULSE_POINTS} pulse points")
+    vctrl = [figures[f"pulse_vctrl_p{k}_v"] for k in range(PULSE_POINTS)]
+    currents = [figures[f"pulse_iin_p{k}_ma"] * 1e-3 for k in range(PULSE_POINTS)]
+    if any(b <= a for a, b in zip(vctrl, vctrl[1:])) or any(b <= a for a, b in zip(currents, currents[1:])):
+        raise CharacterisationError(f"pulse points must ascend in vctrl and iin: {vctrl} V, {currents} A")
     return {"proportional_ratio": [figures[f"ratio_alpha{a}"] for a in range(ALPHA_CODES)],
-            "proportional_mismatch": [figures[f"mismatch_alpha{a}_pct"] / 100 for a in range(ALPHA_CODES)]}
+            "proportional_mismatch": [figures[f"mismatch_alpha{a}_pct"] / 100 for a in range(ALPHA_CODES)],
+            "pulse_iin_a": currents,
+            "pulse_ratio": [[figures[f"ratio_alpha{a}_p{k}"] for k in range(PULSE_POINTS)]
+                            for a in range(ALPHA_CODES)],
+            "pulse_vctrl_v": vctrl}
 
 
 def integral(runner):
@@ -196,17 +222,18 @@ def characterise(header, netlist, folder, corner, vdd_v, temp_c, parts=PARTS):
     if missing:
         raise CharacterisationError(f"the loop parts are all needed, {', '.join(sorted(missing))} left out")
     runner = Runner(header, netlist, folder)
-    chosen = [part for part in PARTS if part in parts]
-    # the decks share nothing, so they run side by side, one ngspice thread each;
-    # the first to fail raises here
-    with ThreadPoolExecutor(max_workers=len(chosen)) as pool:
+    chosen = [part for part in START_ORDER if part in parts]
+    # the first deck to fail raises here
+    with ThreadPoolExecutor(max_workers=PARALLEL_DECKS) as pool:
         results = [pool.submit(STEPS[part], runner) for part in chosen]
         values = {}
         for result in results:
             values.update(result.result())
     switch_charge(values)
+    pulse_vctrl = values.pop("pulse_vctrl_v")
     try:
         parameters = Parameters(corner=corner, vdd_v=float(vdd_v), temp_c=float(temp_c), **values)
+        parameters.notes["pulse_vctrl_v"] = pulse_vctrl
         parameters.notes["cpu_s"] = dict(runner.cpu_s)
         parameters.notes["parts"] = [part for part in PARTS if part in parts]
         return parameters.check()

@@ -6,17 +6,26 @@ used.
 """
 
 import argparse
+import hashlib
 import json
 import math
+import subprocess
 import sys
 from dataclasses import asdict, dataclass, field, fields
+from pathlib import Path
 
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_HZ = 37.5e6
-WINDOW_V = (0.5, 1.2)
 RATIOS = (8, 10, 12, 14, 16)
 BANDS = 4
 ALPHA_CODES = 4
 ICODES = 8
+PULSE_POINTS = 3
+STAMPED_FOLDERS = ("spice", "benches", "layout")
+# preset taps and the tuning points that stand on them are printed to about 1 uV
+WINDOW_TOLERANCE_V = 1e-4
 
 
 class ParameterError(ValueError):
@@ -67,7 +76,14 @@ class Parameters:
     # Ci current in hold at the corner's temperature, positive when it charges Ci
     hold_leakage_a: float
     overlap_s: float
+    # control window (the preset taps, or the integral pump's compliance where
+    # narrower) and the low, mid and high preset taps, all measured at the corner
+    window_v: tuple
+    preset_v: tuple
     integral_offset_high_c: list = field(default_factory=list)
+    # proportional pulse ratio per alpha code at a few input currents across the window
+    pulse_iin_a: list = field(default_factory=list)
+    pulse_ratio: list = field(default_factory=list)
     # restarted oscillator: relative frequency error against time from osc_enable
     restart_time_s: list = field(default_factory=list)
     restart_error: list = field(default_factory=list)
@@ -75,9 +91,8 @@ class Parameters:
     first_comparison_s: float = 0.0
     first_vctrl_step_v: float = 0.0
     reference_hz: float = REFERENCE_HZ
-    window_v: tuple = WINDOW_V
-    preset_v: tuple = (0.5, 0.85, 1.2)
     generated_by: str = ""
+    stamp: dict = field(default_factory=dict)
     notes: dict = field(default_factory=dict)
 
     def check(self):
@@ -126,16 +141,57 @@ class Parameters:
                     and 10e6 <= band.f_hz[0] and band.f_hz[-1] <= 5e9):
                 raise ParameterError(f"band {index}: iin or frequency outside any plausible range")
 
+        self.check_window()
+        self.check_pulses()
+
         if len(self.restart_time_s) != len(self.restart_error):
             raise ParameterError("restart curve columns differ in length")
         if any(b <= a for a, b in zip(self.restart_time_s, self.restart_time_s[1:])):
             raise ParameterError("restart times must ascend")
         return self
 
+    def check_window(self):
+        for name, values, size in (("window_v", self.window_v, 2), ("preset_v", self.preset_v, 3)):
+            if not isinstance(values, tuple) or len(values) != size or not all(number(v) for v in values):
+                raise ParameterError(f"{name} must hold {size} finite numbers")
+            if any(b <= a for a, b in zip(values, values[1:])) or not 0 < values[0] < values[-1] < self.vdd_v:
+                raise ParameterError(f"{name} = {values} must ascend inside the supply")
+        low, high = self.window_v
+        if low < self.preset_v[0] - WINDOW_TOLERANCE_V or high > self.preset_v[2] + WINDOW_TOLERANCE_V:
+            raise ParameterError(f"window {low:.4f} to {high:.4f} V lies outside the preset taps")
+        for index, band in enumerate(self.bands):
+            if band.vctrl_v[0] > low + WINDOW_TOLERANCE_V or band.vctrl_v[-1] < high - WINDOW_TOLERANCE_V:
+                raise ParameterError(f"band {index}: the tuning table does not span the window")
+
+    def check_pulses(self):
+        if not self.pulse_iin_a and not self.pulse_ratio:
+            return
+        currents = self.pulse_iin_a
+        if len(currents) != PULSE_POINTS or any(b <= a for a, b in zip(currents, currents[1:])):
+            raise ParameterError(f"pulse_iin_a must hold {PULSE_POINTS} ascending currents")
+        if not 0.1e-3 <= currents[0] < currents[-1] <= 10e-3:
+            raise ParameterError("pulse_iin_a lies outside any plausible input current")
+        if (not isinstance(self.pulse_ratio, list) or len(self.pulse_ratio) != ALPHA_CODES
+                or any(not isinstance(row, list) or len(row) != PULSE_POINTS for row in self.pulse_ratio)):
+            raise ParameterError(f"pulse_ratio must hold {PULSE_POINTS} values for each of {ALPHA_CODES} codes")
+        values = [value for row in self.pulse_ratio for value in row]
+        if not all(number(value) and 0.02 <= value <= 1.0 for value in values):
+            raise ParameterError("pulse_ratio lies outside 0.02 to 1")
+
+    def pulse_ratio_at(self, alpha_code, iin_a):
+        """Pulse current over iin at alpha_code, interpolated at iin_a and held beyond the points.
+
+        A set without points across the window (one written before they were
+        measured) gives the mid-window ratio.
+        """
+        if not self.pulse_iin_a:
+            return self.proportional_ratio[alpha_code]
+        return float(np.interp(iin_a, self.pulse_iin_a, self.pulse_ratio[alpha_code]))
+
     def lists(self):
         yield from ((name, getattr(self, name)) for name in (
             "proportional_ratio", "proportional_mismatch", "integral_up_a", "integral_down_a",
-            "integral_offset_c", "integral_offset_high_c", "restart_time_s", "restart_error"))
+            "integral_offset_c", "integral_offset_high_c", "restart_time_s", "restart_error", "pulse_iin_a"))
         for index, band in enumerate(self.bands):
             if not isinstance(band, Band):
                 raise ParameterError(f"band {index} is not a tuning table")
@@ -165,21 +221,83 @@ class Parameters:
                 raise ParameterError(f"{path}: {error}") from None
         try:
             data["bands"] = [Band(**band) for band in data["bands"]]
-            data["window_v"] = tuple(data.get("window_v", WINDOW_V))
-            data["preset_v"] = tuple(data.get("preset_v", (0.5, 0.85, 1.2)))
+            data["window_v"] = tuple(data["window_v"])
+            data["preset_v"] = tuple(data["preset_v"])
             return cls(**data).check()
         except (KeyError, TypeError, AttributeError) as error:
             raise ParameterError(f"{path}: {error}") from None
 
 
+HASHED = "every file that git tracks under spice/, benches/ and layout/, in path order, as its path, size and contents"
+
+
+def git(*arguments, root=ROOT):
+    try:
+        result = subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise ParameterError(f"git {' '.join(arguments)} failed: {error}") from None
+    return result.stdout
+
+
+def tracked_sources(root=ROOT):
+    paths = sorted(path for path in git("ls-files", "-z", "--", *STAMPED_FOLDERS, root=root).split("\0") if path)
+    if not paths:
+        raise ParameterError(f"git tracks no file under {', '.join(STAMPED_FOLDERS)}")
+    return paths
+
+
+def source_hash(root=ROOT):
+    """sha256 of HASHED, read from the working tree; a tracked file that is gone counts as changed."""
+    digest = hashlib.sha256()
+    for path in tracked_sources(root):
+        try:
+            content = (Path(root) / path).read_bytes()
+        except FileNotFoundError:
+            digest.update(f"{path}\0gone\0".encode())
+            continue
+        digest.update(f"{path}\0{len(content)}\0".encode())
+        digest.update(content)
+    return digest.hexdigest()
+
+
+def make_stamp(root=ROOT):
+    return {"commit": git("rev-parse", "HEAD", root=root).strip(),
+            "modified_sources": bool(git("status", "--porcelain", "--", *STAMPED_FOLDERS, root=root).strip()),
+            "source_hash": source_hash(root), "hashed": HASHED}
+
+
+def staleness(parameters, root=ROOT):
+    """Why a set no longer stands for the sources, or an empty string."""
+    if not parameters.stamp:
+        return "the set carries no stamp"
+    if parameters.stamp.get("source_hash") != source_hash(root):
+        return f"the sources changed since the set was made at {parameters.stamp.get('commit', 'an unknown commit')}"
+    return ""
+
+
+def newest_source_s(root=ROOT):
+    times = [(Path(root) / path).stat().st_mtime for path in tracked_sources(root) if (Path(root) / path).exists()]
+    return max(times)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Copy a parameter set, checked, with a note of what made it.")
+    parser = argparse.ArgumentParser(description="Copy a parameter set, checked and stamped with what made it.")
     parser.add_argument("source")
     parser.add_argument("destination")
     parser.add_argument("--generated-by", required=True)
     args = parser.parse_args(argv)
-    parameters = Parameters.from_json(args.source)
-    parameters.generated_by = args.generated_by
+    try:
+        parameters = Parameters.from_json(args.source)
+        started = parameters.notes.get("started_unix_s")
+        if not number(started):
+            raise ParameterError(f"{args.source} does not say when its run started")
+        if newest_source_s() > started:
+            raise ParameterError(f"{args.source} is older than the sources, so its run must be repeated")
+        parameters.generated_by = args.generated_by
+        parameters.stamp = make_stamp()
+    except ParameterError as error:
+        print(f"parameters: {error}", file=sys.stderr)
+        return 1
     parameters.to_json(args.destination)
     return 0
 

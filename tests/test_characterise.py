@@ -1,3 +1,7 @@
+import threading
+import time
+from pathlib import Path
+
 import pytest
 
 from model import characterise
@@ -88,11 +92,15 @@ class CannedRunner:
         return self.text
 
 
-def tuning_log(points=8, skip=None):
-    lines = []
+CASES = Path(__file__).parent / "cases"
+TAPS = (0.475, 0.81, 1.14)
+
+
+def tuning_log(points=8, skip=None, taps=TAPS, drop_tap=None):
+    lines = [f"{name} = {value}" for name, value in zip(characterise.TAPS, taps) if name != drop_tap]
     for k in range(points):
         if k != skip:
-            lines.append(f"vctrl_p{k}_v = {0.5 + 0.1 * k}")
+            lines.append(f"vctrl_p{k}_v = {TAPS[0] + (TAPS[2] - TAPS[0]) * k / (points - 1):.6f}")
     for band in range(4):
         for k in range(points):
             lines.append(f"f_band{band}_p{k}_mhz = {200 * (band + 1) + 10 * k}")
@@ -101,25 +109,40 @@ def tuning_log(points=8, skip=None):
 
 
 def test_tuning_converts_units_and_keeps_the_order():
-    bands = characterise.tuning(CannedRunner(tuning_log()))["bands"]
+    values = characterise.tuning(CannedRunner(tuning_log()))
+    bands = values["bands"]
     assert bands[2].f_hz[0] == pytest.approx(600e6)
     assert bands[2].f_hz[-1] == pytest.approx(670e6)
     assert bands[0].iin_a[1] == pytest.approx(0.5e-3)
-    assert bands[3].vctrl_v[-1] == pytest.approx(1.2)
+    assert bands[3].vctrl_v[-1] == pytest.approx(1.14)
+
+
+def test_tuning_takes_the_window_from_the_taps():
+    values = characterise.tuning(CannedRunner(tuning_log()))
+    assert values["preset_v"] == pytest.approx(TAPS)
+    assert values["window_v"] == pytest.approx((0.475, 1.14))
 
 
 @pytest.mark.parametrize("log", [tuning_log(points=5), tuning_log(skip=3),
-                                 tuning_log().replace("f_band3_p7_mhz", "f_band3_p7_ghz")])
+                                 tuning_log().replace("f_band3_p7_mhz", "f_band3_p7_ghz"),
+                                 tuning_log(drop_tap="vpreset_mid_v"), tuning_log(taps=(0.5, 0.85, 1.2)),
+                                 tuning_log(taps=(0.475, 0.81, 1.2))])
 def test_tuning_refuses_short_or_broken_tables(log):
     with pytest.raises(CharacterisationError):
         characterise.tuning(CannedRunner(log))
 
 
+PUMP_LOG = (CASES / "proportional_pump_points.log").read_text()
+
+
 def test_pump_figures_in_si_units():
-    log = "".join(f"ratio_alpha{a} = {(3 + a) / 16}\nmismatch_alpha{a}_pct = {a - 1.5}\n" for a in range(4))
-    values = characterise.proportional(CannedRunner(log))
-    assert values["proportional_ratio"][3] == pytest.approx(6 / 16)
-    assert values["proportional_mismatch"][0] == pytest.approx(-0.015)
+    values = characterise.proportional(CannedRunner(PUMP_LOG))
+    assert values["proportional_ratio"][3] == pytest.approx(0.3752)
+    assert values["proportional_mismatch"][0] == pytest.approx(-0.031)
+    assert values["pulse_iin_a"] == pytest.approx([0.45102e-3, 0.63217e-3, 0.81544e-3])
+    assert values["pulse_vctrl_v"] == pytest.approx([0.49993, 0.84989, 1.1999])
+    assert values["pulse_ratio"][1] == pytest.approx([0.2371, 0.2521, 0.27835])
+    assert values["pulse_ratio"][3][0] == pytest.approx(0.3542)
 
     log = "leak_hold_na = -0.02\nci_pf = 10.5\n" + "".join(
         f"i_up_code{c}_ua = {2 * (c + 1)}\ni_dn_code{c}_ua = {2 * (c + 1) + 0.1}\n"
@@ -163,3 +186,42 @@ def test_characterise_needs_every_loop_part(tmp_path, corner_files):
 def test_runner_refuses_missing_corner_files(tmp_path):
     with pytest.raises(CharacterisationError):
         characterise.Runner(tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path)
+
+
+def test_no_more_than_two_decks_run_at_once(monkeypatch, corner_files, tmp_path):
+    running, most = [0], [0]
+    lock = threading.Lock()
+
+    def deck(values):
+        def step(runner):
+            with lock:
+                running[0] += 1
+                most[0] = max(most[0], running[0])
+            time.sleep(0.05)
+            with lock:
+                running[0] -= 1
+            return values
+        return step
+
+    class Stop(Exception):
+        pass
+
+    monkeypatch.setattr(characterise, "STEPS", {part: deck({part: 1}) for part in characterise.PARTS})
+    monkeypatch.setattr(characterise, "switch_charge", lambda values: (_ for _ in ()).throw(Stop()))
+    header, netlist = corner_files
+    with pytest.raises(Stop):
+        characterise.characterise(header, netlist, tmp_path, "tt", 1.8, 27)
+    assert most[0] == 2
+
+
+@pytest.mark.parametrize("change", [
+    lambda log: log.replace("ratio_alpha2_p2 = 0.34590\n", ""),
+    lambda log: log.replace("pulse_iin_p1_ma = 0.63217", "pulse_iin_p1_ma = 0.9"),
+    lambda log: log.replace("pulse_vctrl_p2_v = 1.1999", "pulse_vctrl_p2_v = 0.7"),
+    lambda log: log + "pulse_vctrl_p3_v = 1.3\npulse_iin_p3_ma = 0.9\n",
+    lambda log: log.replace("ratio_alpha0_p1 = 0.18970", "ratio_alpha0_p1 = 0.1897x"),
+    lambda log: log + "ratio_alpha1_p0 = 0.2371\n",
+])
+def test_pump_points_missing_garbled_or_out_of_order_fail(change):
+    with pytest.raises(CharacterisationError):
+        characterise.proportional(CannedRunner(change(PUMP_LOG)))
