@@ -67,7 +67,7 @@ cdnb dnb 0 33f
 set num_threads=1
 
 * advance the fb source by the inverter delay, so that fb crosses with ref
-tran 1p 15n 0 2p
+tran 1p 15n 0 10p
 meas tran supply_v avg v(vdd) from=1n to=2n
 let vhalf = supply_v/2
 meas tran fb_source_s when v(fb_gate)=$&vhalf fall=1
@@ -77,7 +77,7 @@ alterparam fb_lead = $&lead
 reset
 
 let tstop = t0 + 9*tref
-tran 1p $&tstop 0 2p
+tran 1p $&tstop 0 10p
 meas tran supply_v avg v(vdd) from=1n to=2n
 let vhalf = supply_v/2
 
