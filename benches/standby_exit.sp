@@ -9,14 +9,20 @@ standby exit: pll_core at N = 16 from lock-like operation through standby and th
 .param reset_level=1 reset_first=2n reset_second=2
 .param pump_level=0 pump_first=1 pump_second=2
 
+* Every control edge (osc_enable, div_reset, hold_n and pump_enable) is launched this long after
+* its reference edge. 0.3 ns is an estimate of the logic's clock-to-output delay, not a routed
+* figure; the routed logic's delay at the flow's slow corner, from the flow bench, goes here.
+.param release_delay = 0.3n
+.csparam release_delay = {release_delay}
+
 vsupply vdd 0 {vdd}
 
 * reference, 0.5 ns edges (10 to 90 %) behind 50 ohm
 vreference reference_source 0 pulse(0 {vdd} {reference_delay - 0.3125n} 0.625n 0.625n 12.7083n 26.6667n)
 rreference reference_source ref 50
 
-* logic outputs, an inverter stage behind each pwl, edges centred 0.3 ns after the launching
-* reference edge
+* logic outputs, an inverter stage behind each pwl, edges centred release_delay after the
+* launching reference edge
 .subckt logic_driver in out vdd vss
 xdrive_p out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 100 to 200 ps edges into 20 to 60 fF
 xdrive_n out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pmos width
@@ -70,7 +76,7 @@ cgray0 gray0 0 5f
 
 .ic v(xcore.vctrl)={vctrl_start}
 .save v(vdd) v(ref) v(clk_out) v(osc_enable) v(div_reset) v(pump_enable) v(xcore.fb) v(xcore.vctrl)
-+ v(xcore.outp) v(xcore.outn) v(xcore.up) v(xcore.dn)
++ v(xcore.outp) v(xcore.outn) v(xcore.up) v(xcore.dn) v(xcore.vpreset_low) v(xcore.vpreset_high)
 
 .control
 set num_threads=1
@@ -79,8 +85,8 @@ set num_threads=1
 * run to run, so every one that the runs share is made here.
 let period = 1 / 37.5e6
 let target = 600e6
-let window_low = 0.5
-let window_high = 1.2
+let window_low = 0
+let window_high = 0
 let half = 0.9
 let runs = 0
 let search_runs = 8
@@ -143,6 +149,14 @@ let release_to_clock_ps = 0
 let f_lock_mhz = 0
 let f_final_mhz = 0
 compose curve_periods values 1 2 4 6 8 12 16 24
+
+* window ends at the ladder taps of this corner
+op
+let window_low = v(xcore.vpreset_low)
+let window_high = v(xcore.vpreset_high)
+let vctrl = window_low
+echo "vpreset_low_v = $&window_low"
+echo "vpreset_high_v = $&window_high"
 
 * tuning runs: oscillator on and counter released at 2 ns, pumps off
 * Band 3 is used unless 600 MHz lies below its window, as the band search would then choose
@@ -219,9 +233,9 @@ echo "tuned_frequency_mhz = $&tuned_frequency_mhz"
 
 * lock-like run: the reference edges fall on the fb rises of the last tuning run, the pumps
 * start on the falling reference edge before the first of them, and standby is entered on the
-* fourth, which the logic launches 0.3 ns after the edge
-let entry = fb_edge + 3 * period + 0.3e-9
-let pumps_on = fb_edge - period / 2 + 0.3e-9
+* fourth, which the logic launches release_delay after the edge
+let entry = fb_edge + 3 * period + release_delay
+let pumps_on = fb_edge - period / 2 + release_delay
 let stop = entry + 20e-9
 alterparam reference_delay=$&fb_edge
 alterparam pump_first=$&pumps_on
@@ -269,11 +283,11 @@ let droop_rate = (droop_end - droop_start) / 3e-6
 let vctrl_end = droop_end
 
 * exit: osc_enable on reference edge k0 = 5 ns, div_reset falls on k0 + 4, hold_n and
-* pump_enable rise on the falling edge after it, all 0.3 ns after their edges
+* pump_enable rise on the falling edge after it, all release_delay after their edges
 let k0 = 5e-9
-let osc_on = k0 + 0.3e-9
-let release = k0 + 4 * period + 0.3e-9
-let pumps_on = k0 + 4.5 * period + 0.3e-9
+let osc_on = k0 + release_delay
+let release = k0 + 4 * period + release_delay
+let pumps_on = k0 + 4.5 * period + release_delay
 let stop = k0 + 6 * period + 5e-9
 alterparam vctrl_start=$&vctrl_end
 alterparam osc_first=$&osc_on
