@@ -167,13 +167,14 @@ echo "vpreset_high_v = $&window_high"
 * restarted oscillator is several percent off for its first 30 ns, and the running divider
 * raises it by some 0.4 % over the 90 ns after its release. A release inside the window made
 * the readings wander by a few MHz from run to run, and the secant steps with them.
-* Every run that has the oscillator on takes steps of 10 ps at most: with the trapezoidal rule
-* and the 33 ps step that these runs took before, the period rang by up to 2.5 % from cycle to cycle, so
-* that eight periods read several MHz apart at one vctrl; 10 ps reads within 0.06 % of 5 ps.
+* Every run that has the oscillator on takes steps of 20 ps at most. With the trapezoidal rule a
+* 33 ps step made the period ring by up to 2.5 % from cycle to cycle. A 20 ps step reads the
+* oscillator about 0.15 % fast against 10 ps, which the search takes up in vctrl, and leaves the
+* figures of the exit within the tolerances of the block records.
 while runs lt search_runs
   alterparam vctrl_start=$&vctrl
   reset
-  tran 10p 85n 0 10p
+  tran 20p 85n 0 20p
   let runs = runs + 1
   meas tran supply avg v(vdd) from=0 to=2n
   let half = supply / 2
@@ -243,7 +244,7 @@ alterparam pump_second=$&entry
 alterparam osc_second=$&entry
 alterparam reset_second=$&entry
 reset
-tran 10p $&stop 0 10p
+tran 20p $&stop 0 20p
 let lock_error = 0
 foreach k 0 1 2
   let edge = fb_edge + $k * period
@@ -266,7 +267,7 @@ let vctrl_entry = vctrl_held
 let vctrl_entry_step_mv = (vctrl_held - vctrl_lock) * 1e3
 
 * standby: 3 us from the standby operating point with vctrl carried over
-* Nothing switches but the reference receiver, so a 1 ns step suffices.
+* Nothing switches but the reference receiver, so steps of up to 5 ns suffice.
 alterparam vctrl_start=$&vctrl_entry
 alterparam osc_first=1
 alterparam reset_first=1
@@ -276,7 +277,7 @@ alterparam reset_second=2
 alterparam pump_second=2
 alterparam reference_delay=5n
 reset
-tran 1n 3.1u 0 1n
+tran 1n 3.1u 0 5n
 meas tran droop_start find v(xcore.vctrl) at=0.1u
 meas tran droop_end find v(xcore.vctrl) at=3.1u
 let droop_rate = (droop_end - droop_start) / 3e-6
@@ -294,7 +295,7 @@ alterparam osc_first=$&osc_on
 alterparam reset_first=$&release
 alterparam pump_first=$&pumps_on
 reset
-tran 10p $&stop 0 10p
+tran 20p $&stop 0 20p
 
 * restarted oscillator against its frequency over the cycles before the counter is released
 * The running divider raises the oscillator frequency by a few tenths of a percent within some
