@@ -70,6 +70,73 @@ that of ref.
 The overlap stays within 100 to 300 ps and the skew within 60 ps at the
 corners and both crossings. The crossing cases are not rows.
 
+The deck steps at 10 ps at most since c6d3880, 2 ps before. Against the
+2 ps step, ``signoff sim`` at 3a68599 and ngspice on the same prepared deck
+with the 10 ps step, at tt and fs_cold, moved every skew and net width by at
+most 0.3 ps, the overlap by at most 0.16 ps and disabled_peak_mv by under
+0.01 mV. The tolerance is 0.5 ps and 0.01 mV. One run took 36 s at tt and
+24 s at fs_cold before (``signoff sim``), and 5.5 s at both after (ngspice
+on the prepared decks).
+
+At the five corners, ``signoff sim signoff/pll.toml detector --corner X
+--samples 0`` at c824d84:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - fs_cold
+     - sf_hot
+   * - overlap_ps
+     - 183.2
+     - 233.2
+     - 147.0
+     - 191.9
+     - 170.2
+   * - skew_ps_0p1, _0p25, _0p5, _1
+     - -5.0, 4.5, 8.2, -0.3
+     - -9.1, 4.9, 13.2, 10.6
+     - -2.4, 2.6, 0.9, -15.1
+     - -9.3, 11.3, 33.4, 61.6
+     - -1.6, -2.7, -16.6, -60.0
+   * - skew_max_ps
+     - 8.2
+     - 13.2
+     - 15.1
+     - 61.6
+     - 60.0
+   * - skew_ps_2 (2 ns edge, beyond the 1 ns condition)
+     - -40.5
+     - -22.9
+     - -65.8
+     - 94.9
+     - -168.1
+   * - complement_skew_ps
+     - 5.6
+     - 7.8
+     - 4.2
+     - 4.1
+     - 7.5
+   * - net_up_ps_plus20, net_up_ps_minus20
+     - 12.6, -30.5
+     - 6.8, -36.6
+     - 20.8, -22.3
+     - -14.7, -56.1
+     - 39.8, -4.3
+   * - CPU (s)
+     - 10.6
+     - 8.2
+     - 7.1
+     - 9.4
+     - 7.3
+
+The receiver skew misses its 60 ps budget at fs_cold (61.6 ps at a 1 ns
+edge) and reaches it at sf_hot (see the failure note on the receiver skew
+at the skewed corners). No row judges it.
+
 Integral pump
 -------------
 
@@ -173,22 +240,39 @@ needs gmin stepping.
 Proportional pump
 -----------------
 
-Bench proportional_pump (design review FL5): pll_bias, pll_transconductor,
-pll_oscillator in band 3, running, with pll_buffer as its load, and the pump
-between itrack and the oscillator's own input, as in pll_core. One
-pll_detector drives up and dn with ref and fb from 50 ohm sources: the edges
-coincide, then ref leads by 200 ps, then lags by 200 ps, 22 ns apart. The
-pulse currents are the extra charge of the longer pulse over its extra width
-at the detector pins, and raised-cosine windows of 3 ns remove the
-oscillator's ripple from each charge. Each window point (vctrl 0.5, 0.85 and
-1.2 V) and alpha code is a run of its own. The ratio is the mean of the up
-and down pulse currents over iosc, and the skew is the charge of coincident
-edges over the pulse current, less the part that the mismatch explains.
+Bench proportional_pump (rows pulse_ratio_low and pulse_ratio_high, design
+review FL5 and BR9): pll_bias, pll_transconductor, pll_oscillator in band 3
+with pll_buffer as its load, and the pump between itrack and the
+oscillator's own input, as in pll_core. The oscillator's outputs are
+clamped through 1 ohm (outp to vdd, outn to 1 V), which stops it while its
+input mirror carries iosc at its own operating point. One pll_detector
+drives up and dn with ref and fb from 50 ohm sources: the edges coincide,
+then ref leads by 200 ps, then lags by 200 ps, 22 ns apart, and the
+mid-window run at alpha code 3 adds a 2 ns up pulse and a 2 ns down pulse.
 
-The corner figures come from this deck as the characterisation of bench
-model ran it in ``make corner-cases`` (``signoff sim signoff/pll.toml model
---corner tt,ss_hot,ff_cold``, schematic), with the deck unchanged but for
-its includes.
+An op at the start reads the ladder taps of the deck's own pll_bias, and
+the window points are vpreset_low, vpreset_mid and vpreset_high of that
+corner (the deck holds no integral pump, so the taps are its window). Each
+window point and alpha code is a run of its own from its operating point,
+because the dummy follower rings for about 20 ns after a code change or a
+lone pulse. The charge of each event is the integral of the pump's output
+current from 1 ns before the edges to 11 ns after them, less the idle
+current, and the pulse widths are the interpolated crossings of up and dn
+at vdd/2. The pulse currents are the extra charge of the longer pulse over
+its extra width. The ratio is the mean of the up and down pulse currents
+over the oscillator's input current, and the skew is the charge of
+coincident edges over the pulse current, less the part that the mismatch
+explains. The runs use the gear rule with reltol = 1e-4 and steps of up to
+1 ns between edges.
+
+The deck prints, besides the figures below, pulse_vctrl_p{k}_v,
+pulse_iin_p{k}_ma and ratio_alpha{a}_p{k} for k = 0, 1, 2 (window bottom,
+middle and top), so that the loop model can take the ratio at its own
+operating point. ratio_alpha{a}_low and _high are the same values as _p0
+and _p2.
+
+Five corners, ``signoff sim signoff/pll.toml proportional_pump --corner X
+--samples 0`` at 0f53809, oscillator extracted:
 
 .. list-table::
    :header-rows: 1
@@ -197,88 +281,228 @@ its includes.
      - tt
      - ss_hot
      - ff_cold
+     - fs_cold
+     - sf_hot
+   * - pulse_vctrl_p0 to p2 (V)
+     - 0.500, 0.850, 1.200
+     - 0.475, 0.807, 1.139
+     - 0.525, 0.893, 1.261
+     - 0.475, 0.808, 1.140
+     - 0.525, 0.892, 1.259
+   * - pulse_iin_p0 to p2 (mA)
+     - 0.446, 0.666, 0.934
+     - 0.326, 0.494, 0.700
+     - 0.568, 0.855, 1.201
+     - 0.342, 0.494, 0.724
+     - 0.565, 0.838, 1.129
    * - ratio_alpha0 to 3, mid window
-     - 0.189, 0.254, 0.313, 0.370
-     - 0.199, 0.264, 0.332, 0.399
-     - 0.190, 0.247, 0.310, 0.367
-   * - ratio_alpha1_low, _high
-     - 0.250, 0.257
-     - 0.256, 0.267
-     - 0.253, 0.244
+     - 0.193, 0.257, 0.320, 0.380
+     - 0.197, 0.261, 0.330, 0.397
+     - 0.190, 0.247, 0.305, 0.361
+     - 0.189, 0.254, 0.319, 0.381
+     - 0.197, 0.260, 0.322, 0.381
+   * - ratio_to_alpha_min, _max
+     - 1.004, 1.038
+     - 1.033, 1.064
+     - 0.962, 1.017
+     - 0.992, 1.023
+     - 1.008, 1.053
    * - mismatch_alpha0 to 3 (%), mid window
-     - 6.6, 5.9, 5.8, 5.0
-     - 8.1, 6.1, 4.2, 2.3
-     - 0.9, 2.7, 0.2, -1.0
+     - 6.5, 3.3, 2.5, 1.0
+     - 11.5, 9.6, 7.9, 5.9
+     - 3.2, 1.4, 0.7, -1.8
+     - 7.6, 4.9, 3.9, 2.5
+     - 6.8, 3.7, 3.0, 1.3
    * - mismatch_worst_pct (window and codes)
-     - 9.5
-     - 8.1
-     - -4.5
+     - 8.9
+     - 11.5
+     - 5.0
+     - 8.4
+     - 9.1
    * - skew_ps (alpha code 1, mid window), skew_worst_ps
-     - -33.3, -44.2
-     - -46.6, -56.8
-     - -18.7, -18.7
-   * - overlap_net_fc (alpha code 1, mid window)
-     - -3.75
-     - -4.38
-     - -2.96
+     - -24.4, -32.6
+     - -44.9, -50.4
+     - -16.3, -22.0
+     - -26.0, -34.8
+     - -26.2, -31.9
+   * - overlap_ps, overlap_net_fc (alpha code 1, mid window)
+     - 189.6, -3.10
+     - 238.6, -2.82
+     - 150.9, -3.01
+     - 199.6, -2.04
+     - 178.3, -4.27
    * - dummy_swing_mv (2 ns pulses, alpha code 3)
-     - 1353
-     - 1009
-     - 1618
-   * - iosc_low_ma, iosc_high_ma
-     - 0.446, 0.934
-     - 0.335, 0.737
-     - 0.556, 1.143
+     - 1296
+     - 915
+     - 1673
+     - 847
+     - 1551
    * - CPU (s)
-     - 167
-     - 157
-     - 190
+     - 66
+     - 51
+     - 88
+     - 76
+     - 43
 
-The crossings were run earlier, by ``signoff sim`` with ``--at``, and were
-not repeated. That earlier run's corner figures differ from the table
-above (ratio_alpha1 0.260, 0.264 and 0.244, mismatch_worst_pct 13.7, 10.3
-and 8.9 at tt, ss_hot and ff_cold), and the cause was not traced, so its
-crossing figures describe that earlier state.
+The pump still misses its mismatch budget of 5 % at every corner but
+ff_cold, and its skew budget of 10 ps at every corner (see the failure
+notes on the proportional pump). The pump bench, whose pulses repeat every
+reference period, finds a smaller mismatch at the lock point.
+
+Pulse ratio rows
+~~~~~~~~~~~~~~~~
+
+The proportional gain of the sampled loop a cycle is g = Kinc Ip / f0 with
+Ip = r alpha Iin, so g = r alpha Kinc/Kavg, where r is the measured pulse
+ratio over its design value alpha = (3 + code)/16. The integral gain does
+not depend on r. The register defaults put the zero near a quarter of the
+crossover at r = 1, so a = g0^2/4 with g0 = alpha Kinc/Kavg. The design
+spans g0 from 3/16 x 0.85 = 0.159 (the least alpha at the least Kinc/Kavg
+of the oscillator's budget) to 0.30 (the rule that alpha exceeds 4/16 only
+where alpha Kinc/Kavg stays at most 0.30). The sampled loop of the model
+(model.zdomain.Loop, fref 37.5 MHz, a held at g0^2/4, g = r g0) gives the
+values of r at which each bound is reached:
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - ss, -40 C
-     - ff, 1.71 V, 125 C
-   * - ratio_alpha0 to 3, mid window
-     - 0.190, 0.248, 0.313, 0.370
-     - 0.191, 0.255, 0.321, 0.383
-   * - ratio_alpha1_low, _high
-     - 0.255, 0.247
-     - 0.246, 0.264
-   * - mismatch_alpha0 to 3 (%), mid window
-     - 14.5, 10.3, 12.7, 11.3
-     - 16.6, 13.0, 10.7, 8.6
-   * - mismatch_worst_pct (window and codes)
-     - 14.5
-     - 17.8
-   * - skew_ps (alpha code 1, mid window), skew_worst_ps
-     - -46.6, -56.6
-     - -46.2, -58.6
-   * - overlap_net_fc (alpha code 1, mid window)
-     - -3.70
-     - -3.39
-   * - dummy_swing_mv (2 ns pulses, alpha code 3)
-     - 1171
-     - 1342
-   * - iosc_low_ma, iosc_high_ma
-     - 0.513, 0.931
-     - 0.338, 0.869
-   * - CPU (s)
-     - 168
-     - 177
+   * - g0
+     - bandwidth at r = 1 (MHz)
+     - r at 1 MHz
+     - r at 3 MHz
+     - r at 55 degrees
+   * - 0.159
+     - 1.30
+     - 0.639
+     - 2.35
+     - 0.564
+   * - 0.2125
+     - 1.81
+     - under 0.31
+     - 1.70
+     - 0.574
+   * - 0.25
+     - 2.19
+     - under 0.31
+     - 1.40
+     - 0.581
+   * - 0.2875
+     - 2.59
+     - under 0.31
+     - 1.17
+     - 0.589
+   * - 0.30
+     - 2.73
+     - under 0.31
+     - 1.108
+     - 0.592
 
-The pump misses its skew budget of 10 ps at every corner and its mismatch
-budget of 5 % at tt and ss_hot (see the failure notes on the proportional
-pump). The earlier run missed both at the two crossings as well. The pump
-bench, whose pulses repeat every reference period, finds a smaller
-mismatch of the opposite sign at the lock point.
+The pulse ratio must therefore lie between 0.64 and 1.10 of alpha at every
+code and window point: below 0.64 the least design product gives under
+1 MHz, above 1.108 the greatest gives over 3 MHz, and the phase margin
+holds 55 degrees down to 0.59. These are the limits of rows
+pulse_ratio_low (ratio_to_alpha_min, at least 0.64) and pulse_ratio_high
+(ratio_to_alpha_max, at most 1.10) at all five corners. The clean design
+reads 0.962 to 1.064 (table above).
+
+The planted fault tests/faults/tracking_mirror_half.patch halves the
+tracking mirror, so itrack is iosc/16. On a patched copy of the tree at
+c824d84, ``signoff sim -j 2 signoff/pll.toml proportional_pump --corner
+tt,ss_hot --samples 0`` read ratio_to_alpha_min 0.496 at tt and 0.515 at
+ss_hot (ratio_to_alpha_max 0.523 and 0.557), so pulse_ratio_low is missed
+at both. The other three corners were not run under the fault.
+
+The same patched copy ran bench model once, ``signoff sim signoff/pll.toml
+model --corner tt``. The fault still moves the model's phase margin row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (model, tt, halved tracking mirror)
+     - Figure
+     - Status
+   * - phase_margin_min_deg
+     - 40.82 (N = 12, band 2)
+     - missed (at least 55)
+   * - bandwidth_min_mhz, bandwidth_max_mhz
+     - 1.462, 1.745
+     - met (1 to 3)
+   * - jitter_ps
+     - 11.10
+     - met
+   * - lock_us, relock_us
+     - 13.17, 0.053
+     - met
+
+That run took 1420 s of CPU and 1062 s of wall time. Its characterisation
+decks, run side by side, took 534 s (tuning_curve), 251 s (standby_exit),
+71 s (integral_pump), 69 s (proportional_pump) and 7 s (detector), and its
+noise decks 463 s.
+
+Method and CPU
+~~~~~~~~~~~~~~
+
+The deck before 0f53809 ran the oscillator, started each run from an
+unbalanced .ic, took the idle current over the first 7 ns and weighted each
+event with raised-cosine windows to take out the ripple, read the widths on
+a 5 ps grid and ran the 2 ns pulses as a thirteenth run. It took 183 s of
+CPU at tt (``signoff sim``, at 3a68599). The deck at 0f53809 took 40 s at
+tt and 42 s at fs_cold in the same session before its 2 ns run was made
+longer, and 43 to 88 s at the five corners above, run while the machine
+carried five to seven other simulations. CPU time on this machine moves by
+up to about 1.7 times with its load.
+
+The step of the new deck was checked against itself with steps of at most
+10 ps (2 ps output grid), by ngspice on the prepared decks at tt and
+fs_cold. The tolerance is 0.5 % on every ratio and 0.5 point on every
+mismatch, 1 ps on the skews, 0.1 ps on the overlap, 0.1 fC on the net
+overlap charge and 5 mV on the dummy swing. The largest differences were
+0.31 % (ratio_alpha3_p0, fs_cold), 0.29 point (mismatch_alpha3_pct,
+fs_cold), 0.77 ps (skew_ps, fs_cold), 0.07 ps, 0.06 fC and 2.7 mV.
+
+The clamp is a change of method, and was compared with the running
+oscillator by ngspice on the deck before 0f53809 with its widths read as
+interpolated crossings (so that the 5 ps grid does not enter), at the ladder
+taps of each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, clamped minus running
+     - tt
+     - fs_cold
+   * - ratio_alpha0 to 3, all window points
+     - -1.3 to +0.1 %
+     - -0.7 to +1.6 %
+   * - mismatch_alpha0 to 3, mid window
+     - +1.3 to +1.8 points
+     - +2.4 to +2.9 points
+   * - skew_ps, skew_worst_ps
+     - +3.3, +12.8 ps
+     - -0.6, +1.9 ps
+   * - overlap_ps
+     - -0.6 ps
+     - +17.5 ps
+   * - overlap_net_fc
+     - +1.1 fC
+     - +0.7 fC
+   * - iosc at the three points
+     - under 0.03 %
+     - -0.6 to -0.7 %
+
+The running figures themselves depend on where the events fall in the
+oscillator's cycle: at tt, moving every event by 0.77 ns (half a period)
+moved ratio_alpha{a}_low and _high by up to 1.3 %, mismatch_worst_pct by
+3.5 points and skew_worst_ps by 7.9 ps, but the mid-window figures by
+0.1 point. The clamped deck reads the ratio within 1.6 % of the running
+one and the mismatch 1.3 to 2.9 points higher, the direction that the spur
+estimate takes as worse. With the old deck's windows and 22 ns event
+spacing on the clamped oscillator (tt), the new deck agreed within 0.4 %
+on the ratio and 0.45 point on the mismatch, so the difference is the
+clamp itself. Events 13 ns apart were tried first and moved the down
+pulse's charge by 1.5 fC, because the dummy follower has not settled, so
+the spacing stayed at 22 ns. The overlap at fs_cold (199.6 ps clamped
+against 182.1 ps running, 192.0 ps on the detector deck) was not traced.
 
 Bias
 ----
@@ -547,10 +771,16 @@ Standby exit
 Bench standby_exit (design review FL4 and R3): pll_core at N = 16 with
 alpha code 2 and icode 3, the register defaults at N = 16, in band 3 (band 2
 where 600 MHz lies below band 3's window, as at ff_cold). Every control and
-code input is driven by an inverter from a pwl or a level, with its edge
-0.3 ns after the launching reference edge; the reference has 0.5 ns edges
-(10 to 90 %) behind 50 ohm. The deck makes four kinds of run in one ngspice
-session:
+code input is driven by an inverter from a pwl or a level. Every control
+edge (osc_enable, div_reset, hold_n and pump_enable) lands release_delay
+after its launching reference edge, a parameter of the deck that is 0.3 ns,
+an estimate of the logic's clock-to-output delay, until the routed logic's
+delay at the flow's slow corner is put in its place. The reference has
+0.5 ns edges (10 to 90 %) behind 50 ohm. An op at the start reads the
+ladder taps of pll_core's own pll_bias, and the window of the tuning search
+runs from vpreset_low to vpreset_high of that corner (printed as
+vpreset_low_v and vpreset_high_v). The deck makes four kinds of run in one
+ngspice session:
 
 1. Tuning runs with the pumps off find the band and vctrl for 600 MHz
    within 0.25 %, reading eight periods from 58 ns after osc_enable. The
@@ -573,6 +803,68 @@ session:
 Runs 3 and 4 start from an operating point, so every node other than vctrl
 is at its standby value, which stands for a long standby. The droop over
 50 us is the standby run's rate times 50 us.
+
+Every run with the oscillator on steps at 20 ps at most, and the standby
+run at 5 ns at most. These steps were checked against 10 ps and 1 ns, the
+deck's steps at 88b2d5f, by ``signoff sim signoff/pll.toml standby_exit``
+at 88b2d5f and ngspice on the same prepared decks with the coarser steps,
+at tt and ss_hot. The tolerances are 50 ps on the first and second
+comparisons, the pulse widths and release_to_clock_ps (3 % of a 600 MHz
+period, the step by which the release's place in the cycle moves the first
+comparison), 0.1 point and 0.05 ns on the restart curve, 0.05 mV on the
+vctrl steps and 3 mV on vctrl_lock_v. The coarser step reads the oscillator
+about 0.15 % fast, and the search takes that up in vctrl.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, 20 ps minus 10 ps
+     - tt
+     - ss_hot
+   * - vctrl_lock_v (mV)
+     - -1.4
+     - -2.1
+   * - first_comparison_ps, second_comparison_ps
+     - +16.2, +7.9
+     - +46.2, +31.6
+   * - up_width_ps, dn_width_ps
+     - +16.7, +0.8
+     - +48.3, +0.8
+   * - release_to_clock_ps
+     - +17.7
+     - +47.4
+   * - restart_error_pct_0 to 7, largest
+     - 0.051
+     - 0.087
+   * - restart_time_ns_0 to 7, largest
+     - 0.022
+     - 0.047
+   * - vctrl_gate_step_mv, vctrl_step_mv
+     - +0.021, +0.012
+     - +0.027, +0.033
+   * - lock_phase_ps, f_lock_mhz
+     - -1.6, +0.05
+     - +0.5, +0.03
+   * - vctrl_droop_rate_uv_us
+     - 0
+     - 0
+   * - CPU of the deck (s), 10 ps then 20 ps
+     - 305, 191
+     - 359, 200
+
+The two runs of each corner ran one after the other on the shared machine.
+The deck at 3a68599, with constant window ends, took 372 s at tt by
+``signoff sim``, and the committed deck at c824d84 took 273 s at tt by
+``signoff sim`` under a heavier load of other simulations. The deck stays
+above its aim of about 90 s. The exit and lock-like runs (about 170 ns
+each) are fixed by the sequence that they measure, and the lock-like run
+repeats the last tuning run up to its pumps-on edge. The tuning runs (four
+of 85 ns at tt and at ss_hot) read the restarted oscillator from 60 ns,
+because that is the state whose vctrl the exit run starts from. A run
+started from the running oscillator's operating point reads about 1 %
+faster at the same vctrl (605.9 against 599.9 MHz at tt, 10 ps), which
+would move the first comparison by about 1 % of a reference period
+(270 ps, estimated and not run), so it was not used.
 
 The figures below come from this deck as the characterisation of bench
 model ran it in the whole sign-off run of .ci/run on a clean clone of main
