@@ -9,14 +9,20 @@ standby exit: pll_core at N = 16 from lock-like operation through standby and th
 .param reset_level=1 reset_first=2n reset_second=2
 .param pump_level=0 pump_first=1 pump_second=2
 
+* Every control edge (osc_enable, div_reset, hold_n and pump_enable) is launched this long after
+* its reference edge. 0.3 ns is an estimate of the logic's clock-to-output delay, not a routed
+* figure; the routed logic's delay at the flow's slow corner, from the flow bench, goes here.
+.param release_delay = 0.3n
+.csparam release_delay = {release_delay}
+
 vsupply vdd 0 {vdd}
 
 * reference, 0.5 ns edges (10 to 90 %) behind 50 ohm
 vreference reference_source 0 pulse(0 {vdd} {reference_delay - 0.3125n} 0.625n 0.625n 12.7083n 26.6667n)
 rreference reference_source ref 50
 
-* logic outputs, an inverter stage behind each pwl, edges centred 0.3 ns after the launching
-* reference edge
+* logic outputs, an inverter stage behind each pwl, edges centred release_delay after the
+* launching reference edge
 .subckt logic_driver in out vdd vss
 xdrive_p out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 100 to 200 ps edges into 20 to 60 fF
 xdrive_n out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pmos width
@@ -70,7 +76,7 @@ cgray0 gray0 0 5f
 
 .ic v(xcore.vctrl)={vctrl_start}
 .save v(vdd) v(ref) v(clk_out) v(osc_enable) v(div_reset) v(pump_enable) v(xcore.fb) v(xcore.vctrl)
-+ v(xcore.outp) v(xcore.outn) v(xcore.up) v(xcore.dn)
++ v(xcore.outp) v(xcore.outn) v(xcore.up) v(xcore.dn) v(xcore.vpreset_low) v(xcore.vpreset_high)
 
 .control
 set num_threads=1
@@ -79,8 +85,8 @@ set num_threads=1
 * run to run, so every one that the runs share is made here.
 let period = 1 / 37.5e6
 let target = 600e6
-let window_low = 0.5
-let window_high = 1.2
+let window_low = 0
+let window_high = 0
 let half = 0.9
 let runs = 0
 let search_runs = 8
@@ -144,6 +150,14 @@ let f_lock_mhz = 0
 let f_final_mhz = 0
 compose curve_periods values 1 2 4 6 8 12 16 24
 
+* window ends at the ladder taps of this corner
+op
+let window_low = v(xcore.vpreset_low)
+let window_high = v(xcore.vpreset_high)
+let vctrl = window_low
+echo "vpreset_low_v = $&window_low"
+echo "vpreset_high_v = $&window_high"
+
 * tuning runs: oscillator on and counter released at 2 ns, pumps off
 * Band 3 is used unless 600 MHz lies below its window, as the band search would then choose
 * band 2. The first step follows the secant through the window bottom and middle, each later
@@ -153,13 +167,14 @@ compose curve_periods values 1 2 4 6 8 12 16 24
 * restarted oscillator is several percent off for its first 30 ns, and the running divider
 * raises it by some 0.4 % over the 90 ns after its release. A release inside the window made
 * the readings wander by a few MHz from run to run, and the secant steps with them.
-* Every run that has the oscillator on takes steps of 10 ps at most: with the trapezoidal rule
-* and the 33 ps step that these runs took before, the period rang by up to 2.5 % from cycle to cycle, so
-* that eight periods read several MHz apart at one vctrl; 10 ps reads within 0.06 % of 5 ps.
+* Every run that has the oscillator on takes steps of 20 ps at most. With the trapezoidal rule a
+* 33 ps step made the period ring by up to 2.5 % from cycle to cycle. A 20 ps step reads the
+* oscillator about 0.15 % fast against 10 ps, which the search takes up in vctrl, and leaves the
+* figures of the exit within the tolerances of the block records.
 while runs lt search_runs
   alterparam vctrl_start=$&vctrl
   reset
-  tran 10p 85n 0 10p
+  tran 20p 85n 0 20p
   let runs = runs + 1
   meas tran supply avg v(vdd) from=0 to=2n
   let half = supply / 2
@@ -219,9 +234,9 @@ echo "tuned_frequency_mhz = $&tuned_frequency_mhz"
 
 * lock-like run: the reference edges fall on the fb rises of the last tuning run, the pumps
 * start on the falling reference edge before the first of them, and standby is entered on the
-* fourth, which the logic launches 0.3 ns after the edge
-let entry = fb_edge + 3 * period + 0.3e-9
-let pumps_on = fb_edge - period / 2 + 0.3e-9
+* fourth, which the logic launches release_delay after the edge
+let entry = fb_edge + 3 * period + release_delay
+let pumps_on = fb_edge - period / 2 + release_delay
 let stop = entry + 20e-9
 alterparam reference_delay=$&fb_edge
 alterparam pump_first=$&pumps_on
@@ -229,7 +244,7 @@ alterparam pump_second=$&entry
 alterparam osc_second=$&entry
 alterparam reset_second=$&entry
 reset
-tran 10p $&stop 0 10p
+tran 20p $&stop 0 20p
 let lock_error = 0
 foreach k 0 1 2
   let edge = fb_edge + $k * period
@@ -252,7 +267,7 @@ let vctrl_entry = vctrl_held
 let vctrl_entry_step_mv = (vctrl_held - vctrl_lock) * 1e3
 
 * standby: 3 us from the standby operating point with vctrl carried over
-* Nothing switches but the reference receiver, so a 1 ns step suffices.
+* Nothing switches but the reference receiver, so steps of up to 5 ns suffice.
 alterparam vctrl_start=$&vctrl_entry
 alterparam osc_first=1
 alterparam reset_first=1
@@ -262,25 +277,25 @@ alterparam reset_second=2
 alterparam pump_second=2
 alterparam reference_delay=5n
 reset
-tran 1n 3.1u 0 1n
+tran 1n 3.1u 0 5n
 meas tran droop_start find v(xcore.vctrl) at=0.1u
 meas tran droop_end find v(xcore.vctrl) at=3.1u
 let droop_rate = (droop_end - droop_start) / 3e-6
 let vctrl_end = droop_end
 
 * exit: osc_enable on reference edge k0 = 5 ns, div_reset falls on k0 + 4, hold_n and
-* pump_enable rise on the falling edge after it, all 0.3 ns after their edges
+* pump_enable rise on the falling edge after it, all release_delay after their edges
 let k0 = 5e-9
-let osc_on = k0 + 0.3e-9
-let release = k0 + 4 * period + 0.3e-9
-let pumps_on = k0 + 4.5 * period + 0.3e-9
+let osc_on = k0 + release_delay
+let release = k0 + 4 * period + release_delay
+let pumps_on = k0 + 4.5 * period + release_delay
 let stop = k0 + 6 * period + 5e-9
 alterparam vctrl_start=$&vctrl_end
 alterparam osc_first=$&osc_on
 alterparam reset_first=$&release
 alterparam pump_first=$&pumps_on
 reset
-tran 10p $&stop 0 10p
+tran 20p $&stop 0 20p
 
 * restarted oscillator against its frequency over the cycles before the counter is released
 * The running divider raises the oscillator frequency by a few tenths of a percent within some
