@@ -10,9 +10,9 @@ standby exit: pll_core at N = 16 from lock-like operation through standby and th
 .param pump_level=0 pump_first=1 pump_second=2
 
 * Every control edge (osc_enable, div_reset, hold_n and pump_enable) is launched this long after
-* its reference edge. 0.3 ns is an estimate of the logic's clock-to-output delay, not a routed
-* figure; the routed logic's delay at the flow's slow corner, from the flow bench, goes here.
-.param release_delay = 0.3n
+* its reference edge: the routed logic's worst release delay at the flow's slow corner with the
+* 5 % derate, clock tree included (flow bench, release_delay_slow_ns, run at 064b29d).
+.param release_delay = 2.495n
 .csparam release_delay = {release_delay}
 
 vsupply vdd 0 {vdd}

@@ -9,7 +9,8 @@ from scipy.interpolate import PchipInterpolator
 from . import counter
 from .parameters import ParameterError, Parameters
 
-LOGIC_DELAY_S = 0.3e-9
+# the routed release delay at the flow's slow corner, as in the standby exit deck
+LOGIC_DELAY_S = 2.495e-9
 GRAY_DELAY_S = 0.2e-9
 PRESET_RESISTANCE_OHM = 2e3
 SUBSTEP_S = 0.5e-9

@@ -149,6 +149,7 @@ def test_reach_count_known_answer():
 def test_reach_count_reads_the_preset_levels():
     parameters = straight_lines()
     parameters.preset_v = (0.6, 0.85, 1.1)
+    parameters.window_v = (0.6, 1.1)
     low_hz = 212.64e6 + (432.91e6 - 212.64e6) * 0.1 / 0.7
     assert reach_count(parameters, 0, 1, "low") == pytest.approx(64 * low_hz / 300e6)
 
