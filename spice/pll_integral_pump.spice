@@ -19,8 +19,8 @@ xdac_code2 pbias icode2 dac2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.
 xmirror_diode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ regular vt, half the lvt mismatch, 0.5 uA/um at 16 uA
 xsource source_node pbias vdd vdd sky130_fd_pr__pfet_01v8 w=32.3 l=4 nf=4 ad=4.6835 as=7.0252 pd=33.46 ps=50.19 $ 1 % over mirror_diode to centre source on sink across the window, vdsat 0.15 V
 xsink_feed sink_bias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ matches mirror_diode
-xsink_diode sink_bias sink_bias vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 0.5 uA/um at 16 uA
-xsink sink_node sink_bias vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ matches sink_diode
+xsink_diode sink_bias sink_bias vss vss sky130_fd_pr__nfet_01v8 w=24 l=12 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ long, w/l 2: a 32/4 sink gained 6.6 % of its current across the window at 2 uA, ff_cold
+xsink sink_node sink_bias vss vss sky130_fd_pr__nfet_01v8 w=24 l=12 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ matches sink_diode
 cwire_pbias pbias vss 15f
 
 * steering
