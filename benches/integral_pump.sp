@@ -1,4 +1,4 @@
-integral pump: net charge of equal detector pulses, currents through the hold gate, leakage and Ci
+integral pump: currents at every icode at the window ends, net charge of equal detector pulses, gate, leakage and Ci
 .include ../spice/pll_integral_pump.spice
 .include ../spice/pll_bias.spice
 .include ../spice/pll_transconductor.spice
@@ -12,8 +12,7 @@ integral pump: net charge of equal detector pulses, currents through the hold ga
 
 vdd vdd 0 {vdd}
 
-* time points every 20 ps through each detector pulse, so that a long step between pulses
-* cannot jump an edge
+* time points every 20 ps through the detector pulse, so that a long step cannot jump an edge
 vmarks marks 0 pwl(0 0 {t0-0.4n} 0
 + {t0-0.4n+20p} 1 {t0-0.4n+40p} 0 {t0-0.4n+60p} 1 {t0-0.4n+80p} 0 {t0-0.4n+100p} 1 {t0-0.4n+120p} 0 {t0-0.4n+140p} 1 {t0-0.4n+160p} 0 {t0-0.4n+180p} 1 {t0-0.4n+200p} 0
 + {t0-0.4n+220p} 1 {t0-0.4n+240p} 0 {t0-0.4n+260p} 1 {t0-0.4n+280p} 0 {t0-0.4n+300p} 1 {t0-0.4n+320p} 0 {t0-0.4n+340p} 1 {t0-0.4n+360p} 0 {t0-0.4n+380p} 1 {t0-0.4n+400p} 0
@@ -68,7 +67,10 @@ vfb fb_source 0 pulse(0 {vdd} {t0-ramp/2} {ramp} {ramp} {tref/2-ramp} {tref})
 rfb fb_source fb 50
 cwire_ref ref 0 20f
 cwire_fb fb 0 20f
-xdetector ref fb enable pulsed_up pulsed_upb pulsed_dn pulsed_dnb vdd 0 pll_detector
+
+* the detector is enabled 1 ns before the first edge, so the operating point starts it from reset
+venable_detector detector_enable 0 pwl(0 0 {t0-1.1n} 0 {t0-1n} {vdd})
+xdetector ref fb detector_enable pulsed_up pulsed_upb pulsed_dn pulsed_dnb vdd 0 pll_detector
 
 * proportional pump switch gates, about 25 fF, and 8 fF of wire
 cload_up pulsed_up 0 33f
@@ -84,40 +86,25 @@ xpump_pulsed pulsed_up pulsed_upb pulsed_dn pulsed_dnb pulsed_iref icode2 icode1
 .control
 set num_threads=1
 let vsupply = @vdd[dc]
-let result = vector(16)
+let window = vector(5)
 let up_code = vector(8)
 let dn_code = vector(8)
-let charge_low = vector(8)
-let charge_high = vector(8)
-let start = t0 + 0.5 * tref
-let stop = t0 + 1.5 * tref
+let up_end = 0 * vector(16)
+let dn_end = 0 * vector(16)
+let charge_end = vector(16)
+let result = vector(16)
+let stop = t0 + 0.5 * tref
 
-* up held on, then down held on, across the window at icode 3
-alter vup dc = vsupply
-alter vupb dc = 0
-dc vforce 0.5 1.2 0.05
-let current = i(vforce) * 1e6
-let gate = (v(xpump.pump) - v(vctrl)) / i(vforce)
-let result[0] = current[0]
-let result[1] = current[14]
-let result[2] = vecmin(current)
-let result[3] = vecmax(gate)
-alter vup dc = 0
-alter vupb dc = vsupply
+* window from the preset taps of this copy's own bias
+op
+let window[0] = v(vpreset_low)
+let window[1] = v(vpreset_mid)
+let window[2] = v(vpreset_high)
+let window[3] = (window[0] + window[2]) / 2
+let window[4] = (window[2] - window[0]) / 6
 
-alter vdn dc = vsupply
-alter vdnb dc = 0
-dc vforce 0.5 1.2 0.05
-let current = -i(vforce) * 1e6
-let gate = (v(vctrl) - v(xpump.pump)) / -i(vforce)
-let result[4] = current[0]
-let result[5] = current[14]
-let result[6] = vecmin(current)
-let result[7] = vecmax(gate)
-alter vdn dc = 0
-alter vdnb dc = vsupply
-
-* currents at every icode, mid window, codes 0 to 3 and then 4 to 7 in each sweep
+* up held in the middle of the window, codes 0 to 3 and then 4 to 7 in each sweep
+alter vforce dc = window[3]
 alter vup dc = vsupply
 alter vupb dc = 0
 foreach bit2 0 1
@@ -130,14 +117,24 @@ foreach bit2 0 1
 end
 alter vup dc = 0
 alter vupb dc = vsupply
+
+* down held at the low end, the middle and the high end
 alter vdn dc = vsupply
 alter vdnb dc = 0
-foreach bit2 0 1
-  alter vicode2 dc = $bit2 * vsupply
-  dc vicode0 0 $&vsupply $&vsupply vicode1 0 $&vsupply $&vsupply
-  let current = -i(vforce) * 1e6
-  foreach low 0 1 2 3
-    let dn_code[4 * $bit2 + $low] = current[$low]
+foreach place 0 3 2
+  alter vforce dc = window[$place]
+  foreach bit2 0 1
+    alter vicode2 dc = $bit2 * vsupply
+    dc vicode0 0 $&vsupply $&vsupply vicode1 0 $&vsupply $&vsupply
+    let current = -i(vforce) * 1e6
+    foreach low 0 1 2 3
+      let code = 4 * $bit2 + $low
+      if $place eq 3
+        let dn_code[code] = current[$low]
+      else
+        let dn_end[2 * code + $place / 2] = current[$low]
+      end
+    end
   end
 end
 alter vdn dc = 0
@@ -146,45 +143,65 @@ alter vicode2 dc = 0
 alter vicode1 dc = vsupply
 alter vicode0 dc = vsupply
 
-* ci with the gate closed and both switches off
-ac lin 1 1meg 1meg
-let result[8] = abs(imag(i(vforce))) / (2 * pi * 1e6) * 1e12
+* hold gate across the window at icode 3
+alter vup dc = vsupply
+alter vupb dc = 0
+let from = window[0]
+let step = window[4]
+let to = window[2] + step / 2
+dc vforce $&from $&to $&step
+let gate = (v(xpump.pump) - v(vctrl)) / i(vforce)
+let result[0] = vecmax(gate)
+let current = i(vforce) * 1e6
+let result[1] = vecmin(current)
+alter vup dc = 0
+alter vupb dc = vsupply
 
-* hold leakage, positive into ci: standby at mid window, then the worst over the window and states
+* ci with the gate closed and both switches off
+alter vforce dc = window[3]
+ac lin 1 1meg 1meg
+let result[2] = abs(imag(i(vforce))) / (2 * pi * 1e6) * 1e12
+
+* hold leakage, positive into ci: standby in the middle, then the worst at the ends and middle
 alter vhold dc = 0
 alter venable dc = 0
 op
-let result[9] = i(vforce) * 1e9
-dc vforce 0.5 1.2 0.35
-let leak = abs(i(vforce)) * 1e9
-let result[10] = vecmax(leak)
-alter venable dc = vsupply
-dc vforce 0.5 1.2 0.35
-let leak = abs(i(vforce)) * 1e9
-let result[10] = max(vecmax(leak), result[10])
+let result[3] = i(vforce) * 1e9
+let result[4] = 0
+foreach state 0 1
+  alter venable dc = $state * vsupply
+  let from = window[0]
+  let step = 3 * window[4]
+  let to = window[2] + step / 2
+  dc vforce $&from $&to $&step
+  let leak = abs(i(vforce)) * 1e9
+  let result[4] = max(vecmax(leak), result[4])
+end
 alter vhold dc = vsupply
 
-* preset paths, vctrl held 50 mV off each level, resistance of the switch alone
+* preset paths, vctrl held 50 mV inside each tap, resistance of the switch alone
 alter vpreset1 dc = 0
 alter vpreset0 dc = vsupply
-alter vforce dc = 0.55
+alter vforce dc = window[0] + 0.05
 op
-let result[11] = (v(vctrl) - v(vpreset_low)) / -i(vforce) / 1000
+let result[5] = (v(vctrl) - v(vpreset_low)) / -i(vforce) / 1000
 alter vpreset1 dc = vsupply
 alter vpreset0 dc = 0
-alter vforce dc = 0.9
+alter vforce dc = window[1] + 0.05
 op
-let result[12] = (v(vctrl) - v(vpreset_mid)) / -i(vforce) / 1000
+let result[6] = (v(vctrl) - v(vpreset_mid)) / -i(vforce) / 1000
 alter vpreset0 dc = vsupply
-alter vforce dc = 1.15
+alter vforce dc = window[2] - 0.05
 op
-let result[13] = (v(vctrl) - v(vpreset_high)) / -i(vforce) / 1000
+let result[7] = (v(vctrl) - v(vpreset_high)) / -i(vforce) / 1000
 alter vpreset1 dc = 0
 alter vpreset0 dc = 0
-alter vforce dc = 0.85
 
-* net charge a cycle of equal detector pulses, second cycle, at both ends of the window
-* a switched node off by 1 mV already moves 15 aC, so the default tolerance is too coarse here
+* net charge of the first pulse pair after the detector leaves reset, at both ends. The static
+* copy holds up meanwhile, so each run's operating point also gives the up current there.
+* A switched node off by 1 mV already moves 15 aC, so the default tolerance is too coarse.
+alter vup dc = vsupply
+alter vupb dc = 0
 option reltol=1e-5
 foreach code 0 1 2 3 4 5 6 7
   let bit2 = floor($code / 4)
@@ -193,46 +210,68 @@ foreach code 0 1 2 3 4 5 6 7
   alter vicode2 dc = bit2 * vsupply
   alter vicode1 dc = bit1 * vsupply
   alter vicode0 dc = bit0 * vsupply
-  alter vforce_pulsed dc = 0.5
-  tran 2p $&stop $&start 1n
-  let charge = integ(i(vforce_pulsed))
-  let charge_low[$code] = charge[length(charge) - 1] * 1e15
-  alter vforce_pulsed dc = 1.2
-  tran 2p $&stop $&start 1n
-  let charge = integ(i(vforce_pulsed))
-  let charge_high[$code] = charge[length(charge) - 1] * 1e15
+  foreach place 0 2
+    alter vforce dc = window[$place]
+    alter vforce_pulsed dc = window[$place]
+    tran 2p $&stop 0 1n
+    let index = 2 * $code + $place / 2
+    let current = i(vforce)
+    let up_end[index] = current[0] * 1e6
+    let charge = integ(i(vforce_pulsed))
+    let charge_end[index] = charge[length(charge) - 1] * 1e15
+  end
 end
 
-let i_up_0p5_ua = result[0]
-let i_up_1p2_ua = result[1]
-let i_up_min_ua = result[2]
-let i_dn_0p5_ua = result[4]
-let i_dn_1p2_ua = result[5]
-let i_dn_min_ua = result[6]
-let mismatch_top_pct = 100 * (result[1] - result[5]) / result[5]
-let r_gate_max_kohm = max(result[3], result[7]) / 1000
-let ci_pf = result[8]
-let leak_hold_na = result[9]
-let leak_max_na = result[10]
-let r_preset_low_kohm = result[11]
-let r_preset_mid_kohm = result[12]
-let r_preset_high_kohm = result[13]
-echo "i_up_0p5_ua = $&i_up_0p5_ua"
-echo "i_up_1p2_ua = $&i_up_1p2_ua"
+* mismatch of up to down against their mean, worst over the codes at each end. A current left
+* at zero means a sweep that did not run, so the run ends without figures.
+if vecmin(up_end) <= 0 | vecmin(dn_end) <= 0
+  echo "integral pump current missing or not positive"
+  quit 1
+end
+let mismatch = 200 * abs(up_end - dn_end) / (up_end + dn_end)
+let mismatch_low_max_pct = 0
+let mismatch_high_max_pct = 0
+foreach code 0 1 2 3 4 5 6 7
+  let mismatch_low_max_pct = max(mismatch_low_max_pct, mismatch[2 * $code])
+  let mismatch_high_max_pct = max(mismatch_high_max_pct, mismatch[2 * $code + 1])
+end
+let mismatch_max_pct = max(mismatch_low_max_pct, mismatch_high_max_pct)
+
+let vpreset_low_v = window[0]
+let vpreset_mid_v = window[1]
+let vpreset_high_v = window[2]
+let i_up_low_ua = up_end[6]
+let i_up_high_ua = up_end[7]
+let i_dn_low_ua = dn_end[6]
+let i_dn_high_ua = dn_end[7]
+let i_up_min_ua = result[1]
+let r_gate_max_kohm = result[0] / 1000
+let ci_pf = result[2]
+let leak_hold_na = result[3]
+let leak_max_na = result[4]
+let r_preset_low_kohm = result[5]
+let r_preset_mid_kohm = result[6]
+let r_preset_high_kohm = result[7]
+echo "vpreset_low_v = $&vpreset_low_v"
+echo "vpreset_mid_v = $&vpreset_mid_v"
+echo "vpreset_high_v = $&vpreset_high_v"
+echo "i_up_low_ua = $&i_up_low_ua"
+echo "i_up_high_ua = $&i_up_high_ua"
+echo "i_dn_low_ua = $&i_dn_low_ua"
+echo "i_dn_high_ua = $&i_dn_high_ua"
 echo "i_up_min_ua = $&i_up_min_ua"
-echo "i_dn_0p5_ua = $&i_dn_0p5_ua"
-echo "i_dn_1p2_ua = $&i_dn_1p2_ua"
-echo "i_dn_min_ua = $&i_dn_min_ua"
-echo "mismatch_top_pct = $&mismatch_top_pct"
+echo "mismatch_low_max_pct = $&mismatch_low_max_pct"
+echo "mismatch_high_max_pct = $&mismatch_high_max_pct"
+echo "mismatch_max_pct = $&mismatch_max_pct"
 echo "r_gate_max_kohm = $&r_gate_max_kohm"
 foreach code 0 1 2 3 4 5 6 7
   let value = up_code[$code]
   echo "i_up_code{$code}_ua = $&value"
   let value = dn_code[$code]
   echo "i_dn_code{$code}_ua = $&value"
-  let value = charge_low[$code]
+  let value = charge_end[2 * $code]
   echo "net_charge_code{$code}_low_fc = $&value"
-  let value = charge_high[$code]
+  let value = charge_end[2 * $code + 1]
   echo "net_charge_code{$code}_high_fc = $&value"
 end
 echo "ci_pf = $&ci_pf"
