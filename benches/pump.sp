@@ -117,15 +117,9 @@ let step_a = dwell
 let step_b = dwell + 0.1n
 let step_c = 2 * dwell
 let step_d = 2 * dwell + 0.1n
-let step_e = 3 * dwell
-let step_f = 3 * dwell + 0.1n
-let sweep_stop = 4 * dwell
+let sweep_stop = 3 * dwell
 let gain_stop = 2 * dwell
 let levels = vector(4)
-let levels[0] = 0.5
-let levels[1] = 0.7333
-let levels[2] = 0.9667
-let levels[3] = 1.2
 let frequencies = vector(6)
 let currents = vector(7)
 let offsets = vector(4)
@@ -140,33 +134,36 @@ let requested = vector(4)
 let requested[0] = 40p
 let requested[1] = -260p
 let fb_high = tref / 2 - 100p
-let window_start = t0 + 1.5 * tref
-let window_stop = t0 + 3.5 * tref
-let edge_after = t0 + 1.9 * tref
+let edge_after = t0 - 1n
 let band = vector(2)
 let band[0] = band_code
 let attempt = vector(2)
 let lock_v = vector(2)
 let lock_v[0] = 0.5
 
-* oscillator runs with the pumps off and vctrl stepped through 1 ohm: four points across the
-* window in the first band, or in the band below when the first already runs above the target
-* at the bottom, then
-* 20 mV either side of the lock point for the gain; about 55 steps a cycle, which reads the
-* frequency slightly high and hardly moves the gain, a difference
+* window from the preset taps of this bias
+op
+let levels[0] = v(vpreset_low)
+let levels[3] = v(vpreset_high)
+let levels[1] = levels[0] + (levels[3] - levels[0]) / 3
+let levels[2] = levels[0] + 2 * (levels[3] - levels[0]) / 3
+
+* oscillator runs with the pumps off and vctrl stepped through 1 ohm: the bottom of the window
+* in the first band, again in the band below when the first already runs above the target there,
+* the three other points across the window in the band kept, then 20 mV either side of the lock
+* point for the gain; about 55 steps a cycle, which reads the frequency slightly high and hardly
+* moves the gain, a difference
 alter rforce = 1
 alter vpump_enable dc = 0
+let level_0 = levels[0]
+alter @vforce[pwl] = [ 0 $&level_0 1 $&level_0 ]
 while attempt[0] < 2
-  alter @vforce[pwl] = [ 0 0.5 $&step_a 0.5 $&step_b 0.7333 $&step_c 0.7333 $&step_d 0.9667 $&step_e 0.9667 $&step_f 1.2 ]
-  tran 30p $&sweep_stop 0 30p
-  foreach point 0 1 2 3
-    let from = $point * dwell + 5n
-    meas tran cycle_start when v(outp)=v(outn) rise=1 td=$&from
-    meas tran cycle_stop when v(outp)=v(outn) rise=5 td=$&from
-    meas tran in_mean avg i(vsense_in) from=cycle_start to=cycle_stop
-    let frequencies[$point] = 4 / (cycle_stop - cycle_start)
-    let currents[$point] = in_mean
-  end
+  tran 30p $&dwell 0 30p
+  meas tran cycle_start when v(outp)=v(outn) rise=1 td=5n
+  meas tran cycle_stop when v(outp)=v(outn) rise=5 td=5n
+  meas tran in_mean avg i(vsense_in) from=cycle_start to=cycle_stop
+  let frequencies[0] = 4 / (cycle_stop - cycle_start)
+  let currents[0] = in_mean
   let attempt[0] = attempt[0] + 1
   if attempt[0] eq 1
     if frequencies[0] > target
@@ -185,6 +182,20 @@ while attempt[0] < 2
   end
 end
 
+let level_1 = levels[1]
+let level_2 = levels[2]
+let level_3 = levels[3]
+alter @vforce[pwl] = [ 0 $&level_1 $&step_a $&level_1 $&step_b $&level_2 $&step_c $&level_2 $&step_d $&level_3 ]
+tran 30p $&sweep_stop 0 30p
+foreach point 1 2 3
+  let from = ($point - 1) * dwell + 5n
+  meas tran cycle_start when v(outp)=v(outn) rise=1 td=$&from
+  meas tran cycle_stop when v(outp)=v(outn) rise=5 td=$&from
+  meas tran in_mean avg i(vsense_in) from=cycle_start to=cycle_stop
+  let frequencies[$point] = 4 / (cycle_stop - cycle_start)
+  let currents[$point] = in_mean
+end
+
 * lock point by linear interpolation inside the bracketing step
 foreach point 0 1 2
   let f_a = frequencies[$point]
@@ -195,8 +206,23 @@ foreach point 0 1 2
     end
   end
 end
-if frequencies[3] <= target
-  let lock_v[0] = levels[3]
+
+* a target outside the window cannot be held in lock, so the run ends without figures
+let reach = 1
+if frequencies[0] > target
+  let reach = 0
+end
+if frequencies[3] < target
+  let reach = 0
+end
+if reach eq 0
+  let band_used = band[0]
+  let f_low_mhz = frequencies[0] * 1e-6
+  let f_high_mhz = frequencies[3] * 1e-6
+  let tap_low = levels[0]
+  let tap_high = levels[3]
+  echo "target outside the control window: band $&band_used spans $&f_low_mhz to $&f_high_mhz MHz from $&tap_low to $&tap_high V"
+  quit 1
 end
 
 let below = lock_v[0] - 0.02
@@ -219,7 +245,10 @@ let currents[6] = currents[4] + fraction * (currents[5] - currents[4])
 
 * pump runs at the lock point with the oscillator clamped: fb about 150 ps behind, about 150 ps
 * ahead, at the zero of the integral pump's net charge interpolated from those two, and at the
-* zero found from the third run and the outer run on its side, where the spur is taken
+* zero found from the third run and the outer run on its side, where the spur is taken.
+* Each run is the first reference period after the operating point. The tails of a comparison
+* die out well within a period, so the operating point stands for the quiet end of one and the
+* first period matches the later ones.
 let centre = lock_v[0]
 alter @vforce[pwl] = [ 0 $&centre 1 $&centre ]
 alter rforce = 1k
@@ -232,7 +261,7 @@ option reltol=1e-5 method=gear
 foreach run 0 1 2 3
   let start = t0 - 50p + requested[$run]
   alter @vfb[pulse] = [ $&vsupply 0 $&start 100p 100p $&fb_high $&tref ]
-  tran 5p $&window_stop $&window_start 1n
+  tran 5p $&tref 0 1n
   meas tran ref_at when v(ref)=$&vhalf rise=1 td=$&edge_after
   meas tran fb_at when v(fb)=$&vhalf rise=1 td=$&edge_after
   meas tran up_rise when v(up)=$&vhalf rise=1 td=$&edge_after
@@ -243,9 +272,9 @@ foreach run 0 1 2 3
   let width_up[$run] = up_fall - up_rise
   let width_dn[$run] = dn_fall - dn_rise
   let charge = integ(i(vforce))
-  let integral[$run] = charge[length(charge) - 1] / 2
+  let integral[$run] = charge[length(charge) - 1]
   let charge = integ(i(vsense_proportional))
-  let proportional[$run] = charge[length(charge) - 1] / 2
+  let proportional[$run] = charge[length(charge) - 1]
   let phase = 2 * pi * time / tref
   let total = integ(i(vsense_in))
   let span = time[length(time) - 1] - time[0]
