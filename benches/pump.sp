@@ -118,6 +118,11 @@ let step_b = dwell + 0.1n
 let step_c = 2 * dwell
 let step_d = 2 * dwell + 0.1n
 let sweep_stop = 3 * dwell
+* the bottom point runs on its own, long enough for five periods at half the target
+let bottom_stop = 5n + 10 / target
+if bottom_stop < dwell
+  let bottom_stop = dwell
+end
 let gain_stop = 2 * dwell
 let levels = vector(4)
 let frequencies = vector(6)
@@ -158,7 +163,7 @@ alter vpump_enable dc = 0
 let level_0 = levels[0]
 alter @vforce[pwl] = [ 0 $&level_0 1 $&level_0 ]
 while attempt[0] < 2
-  tran 30p $&dwell 0 30p
+  tran 30p $&bottom_stop 0 30p
   meas tran cycle_start when v(outp)=v(outn) rise=1 td=5n
   meas tran cycle_stop when v(outp)=v(outn) rise=5 td=5n
   meas tran in_mean avg i(vsense_in) from=cycle_start to=cycle_stop
