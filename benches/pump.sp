@@ -117,12 +117,9 @@ let step_a = dwell
 let step_b = dwell + 0.1n
 let step_c = 2 * dwell
 let step_d = 2 * dwell + 0.1n
-let sweep_stop = 3 * dwell
-* the bottom point runs on its own, long enough for five periods at half the target
-let bottom_stop = 5n + 10 / target
-if bottom_stop < dwell
-  let bottom_stop = dwell
-end
+let step_e = 3 * dwell
+let step_f = 3 * dwell + 0.1n
+let sweep_stop = 4 * dwell
 let gain_stop = 2 * dwell
 let levels = vector(4)
 let frequencies = vector(6)
@@ -153,22 +150,28 @@ let levels[3] = v(vpreset_high)
 let levels[1] = levels[0] + (levels[3] - levels[0]) / 3
 let levels[2] = levels[0] + 2 * (levels[3] - levels[0]) / 3
 
-* oscillator runs with the pumps off and vctrl stepped through 1 ohm: the bottom of the window
-* in the first band, again in the band below when the first already runs above the target there,
-* the three other points across the window in the band kept, then 20 mV either side of the lock
-* point for the gain; about 55 steps a cycle, which reads the frequency slightly high and hardly
-* moves the gain, a difference
+* oscillator runs with the pumps off and vctrl stepped through 1 ohm: four points across the
+* window in the first band, or in the band below when the first already runs above the target
+* at the bottom, then
+* 20 mV either side of the lock point for the gain; about 55 steps a cycle, which reads the
+* frequency slightly high and hardly moves the gain, a difference
 alter rforce = 1
 alter vpump_enable dc = 0
-let level_0 = levels[0]
-alter @vforce[pwl] = [ 0 $&level_0 1 $&level_0 ]
 while attempt[0] < 2
-  tran 30p $&bottom_stop 0 30p
-  meas tran cycle_start when v(outp)=v(outn) rise=1 td=5n
-  meas tran cycle_stop when v(outp)=v(outn) rise=5 td=5n
-  meas tran in_mean avg i(vsense_in) from=cycle_start to=cycle_stop
-  let frequencies[0] = 4 / (cycle_stop - cycle_start)
-  let currents[0] = in_mean
+  let level_0 = levels[0]
+  let level_1 = levels[1]
+  let level_2 = levels[2]
+  let level_3 = levels[3]
+  alter @vforce[pwl] = [ 0 $&level_0 $&step_a $&level_0 $&step_b $&level_1 $&step_c $&level_1 $&step_d $&level_2 $&step_e $&level_2 $&step_f $&level_3 ]
+  tran 30p $&sweep_stop 0 30p
+  foreach point 0 1 2 3
+    let from = $point * dwell + 5n
+    meas tran cycle_start when v(outp)=v(outn) rise=1 td=$&from
+    meas tran cycle_stop when v(outp)=v(outn) rise=5 td=$&from
+    meas tran in_mean avg i(vsense_in) from=cycle_start to=cycle_stop
+    let frequencies[$point] = 4 / (cycle_stop - cycle_start)
+    let currents[$point] = in_mean
+  end
   let attempt[0] = attempt[0] + 1
   if attempt[0] eq 1
     if frequencies[0] > target
@@ -185,20 +188,6 @@ while attempt[0] < 2
       let attempt[0] = 2
     end
   end
-end
-
-let level_1 = levels[1]
-let level_2 = levels[2]
-let level_3 = levels[3]
-alter @vforce[pwl] = [ 0 $&level_1 $&step_a $&level_1 $&step_b $&level_2 $&step_c $&level_2 $&step_d $&level_3 ]
-tran 30p $&sweep_stop 0 30p
-foreach point 1 2 3
-  let from = ($point - 1) * dwell + 5n
-  meas tran cycle_start when v(outp)=v(outn) rise=1 td=$&from
-  meas tran cycle_stop when v(outp)=v(outn) rise=5 td=$&from
-  meas tran in_mean avg i(vsense_in) from=cycle_start to=cycle_stop
-  let frequencies[$point] = 4 / (cycle_stop - cycle_start)
-  let currents[$point] = in_mean
 end
 
 * lock point by linear interpolation inside the bracketing step
