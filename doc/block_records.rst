@@ -73,13 +73,31 @@ corners and both crossings. The crossing cases are not rows.
 Integral pump
 -------------
 
-Bench integral_pump (design review DR11 and FL2). A static copy of
-pll_integral_pump with its own pll_bias is driven by sources, with vctrl
-forced behind the hold gate and the transconductor on vctrl. A pulsed copy,
-also with its own bias, is driven by pll_detector whose ref and fb come from
-identical 50 ohm sources, so up and dn are equal pulses of the overlap width
-every reference period. Its net charge is the current into the source that
-holds vctrl, integrated over the second period, at vctrl 0.5 and 1.2 V.
+Bench integral_pump (row integral_mismatch, design review DR11 and FL2). A
+static copy of pll_integral_pump with its own pll_bias is driven by
+sources, with vctrl forced behind the hold gate and the transconductor on
+vctrl. A pulsed copy, also with its own bias, is driven by pll_detector
+whose ref and fb come from identical 50 ohm sources, so up and dn are equal
+pulses of the overlap width. An operating point at the start reads the
+control window from the static copy's bias: its ends are vpreset_low and
+vpreset_high as measured, and the middle of the window lies halfway between
+them.
+
+The up and down currents at every icode in the middle of the window come
+from dc sweeps, and so do the down currents at both ends. The up current at
+each end and icode is taken from the operating point of that end's pulsed
+run, during which the static copy holds up. The row's figure,
+mismatch_max_pct, is the largest difference between up and down against
+their mean over every icode at both ends. The hold gate is swept over the
+window in seven points at icode 3, Ci comes from an ac run, and the
+leakage with hold_n low is read in the middle (standby) and at the ends and
+middle with enable high and low. The net charge is that of the first pulse
+pair after the detector leaves reset, integrated from the operating point to
+half a period after the pulse, at every icode at both ends, with reltol
+1e-5.
+
+Run by ``signoff sim signoff/pll.toml integral_pump --corner X`` at 88a4242
+(schematic, nominal devices).
 
 .. list-table::
    :header-rows: 1
@@ -88,87 +106,132 @@ holds vctrl, integrated over the second period, at vctrl 0.5 and 1.2 V.
      - tt
      - ss_hot
      - ff_cold
-     - ss, -40 C
-     - ff, 1.71 V, 125 C
-   * - i_up_min_ua, i_dn_min_ua (icode 3 across the window)
-     - 8.27, 8.18
-     - 7.53, 7.48
-     - 9.26, 9.12
-     - 7.03, 6.91
-     - 9.91, 9.86
+     - fs_cold
+     - sf_hot
+   * - vpreset_low_v, vpreset_high_v (the window)
+     - 0.500, 1.200
+     - 0.475, 1.139
+     - 0.525, 1.261
+     - 0.475, 1.140
+     - 0.525, 1.259
+   * - mismatch_low_max_pct, mismatch_high_max_pct
+     - 1.61, 1.80
+     - 1.75, 1.27
+     - 1.63, 2.64
+     - 2.14, 1.20
+     - 1.66, 1.80
+   * - mismatch_max_pct (row integral_mismatch, at most 5)
+     - 1.80
+     - 1.75
+     - 2.64
+     - 2.14
+     - 1.80
+   * - i_up_low_ua, i_dn_low_ua (icode 3)
+     - 8.31, 8.19
+     - 7.58, 7.47
+     - 9.30, 9.15
+     - 5.80, 5.69
+     - 12.03, 11.88
+   * - i_up_high_ua, i_dn_high_ua (icode 3)
+     - 8.27, 8.31
+     - 7.54, 7.55
+     - 9.26, 9.33
+     - 5.78, 5.78
+     - 11.97, 12.04
    * - r_gate_max_kohm (hold gate over the window)
-     - 0.69
-     - 0.94
+     - 0.68
+     - 0.92
      - 0.45
-     - 2.23
-     - 0.61
-   * - i_up_code0_ua, i_dn_code0_ua
-     - 2.09, 2.13
-     - 1.90, 1.94
-     - 2.34, 2.39
-     - 1.77, 1.80
-     - 2.51, 2.56
-   * - i_up_code7_ua, i_dn_code7_ua
-     - 16.52, 16.52
-     - 15.08, 15.07
-     - 18.44, 18.44
-     - 14.07, 14.02
-     - 19.77, 19.79
+     - 0.81
+     - 0.62
+   * - i_up_code0_ua, i_dn_code0_ua (middle)
+     - 2.09, 2.10
+     - 1.90, 1.91
+     - 2.34, 2.36
+     - 1.45, 1.45
+     - 3.03, 3.05
+   * - i_up_code7_ua, i_dn_code7_ua (middle)
+     - 16.52, 16.40
+     - 15.08, 14.96
+     - 18.43, 18.33
+     - 11.59, 11.49
+     - 23.83, 23.68
    * - net_charge_code0_low_fc, _high_fc
-     - -0.100, -0.015
-     - -0.140, 0.037
-     - -0.089, 0.006
-     - -0.024, -0.115
-     - -0.102, 0.062
+     - -0.104, 0.007
+     - -0.143, 0.056
+     - -0.094, -0.015
+     - -0.064, -0.116
+     - -0.176, 0.131
    * - net_charge_code3_low_fc, _high_fc
-     - -0.130, 0.052
-     - -0.221, 0.079
-     - -0.086, 0.053
-     - -0.053, 0.014
-     - -0.113, 0.132
+     - -0.129, 0.082
+     - -0.205, 0.096
+     - -0.091, 0.065
+     - -0.103, -0.037
+     - -0.163, 0.200
    * - net_charge_code7_low_fc, _high_fc
-     - -0.093, 0.115
-     - -0.208, 0.086
-     - -0.027, 0.113
-     - -0.029, 0.091
-     - -0.056, 0.170
+     - -0.086, 0.145
+     - -0.167, 0.115
+     - -0.029, 0.138
+     - -0.101, 0.033
+     - -0.015, 0.267
    * - ci_pf (vctrl with the transconductor gate)
      - 10.51
      - 11.76
      - 9.32
-     - 11.74
-     - 9.33
-   * - leak_hold_na (standby, mid window, positive charges Ci)
+     - 11.77
+     - 9.32
+   * - leak_hold_na (standby, middle, positive charges Ci)
      - 0.0001
-     - -0.188
-     - 0.0004
-     - 0.00002
-     - -0.230
-   * - leak_max_na (hold_n low, over the window)
+     - -0.186
+     - 0.0002
+     - 0.0002
+     - -0.231
+   * - leak_max_na (hold_n low, ends and middle)
      - 0.004
-     - 0.266
+     - 0.264
+     - 0.004
      - 0.003
-     - 0.004
-     - 0.299
-   * - r_preset_mid_kohm (switch alone)
-     - 1.07
-     - 1.24
-     - 0.84
-     - 2.34
-     - 0.84
-   * - CPU (s)
-     - 141
-     - 137
-     - 163
-     - 140
-     - 117
+     - 0.270
+   * - r_preset_low_kohm, _mid_kohm, _high_kohm (switch alone)
+     - 0.70, 1.07, 0.55
+     - 1.09, 1.39, 0.76
+     - 0.41, 0.75, 0.39
+     - 0.77, 0.89, 0.46
+     - 0.71, 1.21, 0.65
 
-The bench prints every code from 0 to 7. The net charge includes the part
-(i_up - i_dn) times the overlap, which the DC currents give. At icode 3
-the net charge corresponds to -29 to +13 ps of offset over the corners and
-crossings, and at icode 0 to -74 to +25 ps, both largest at the window ends.
-The bench takes over a minute because every analysis of the two bias copies
-needs gmin stepping.
+The mismatch is worst at ff_cold at the top tap (1.26 V), where the down
+current still rises a little with vctrl. With the former 32/4 um sink it
+reached 5.20 % there (see the failure note on the sink's output
+conductance). At icode 3 the net charge corresponds to -27 to +17 ps of
+offset over the five corners, and at icode 0 to -80 to +43 ps, both largest
+at the window ends.
+
+Ten mismatch samples at ff_cold and fs_cold (``--samples 10`` at e138156)
+gave a worst mismatch_max_pct of 6.01 % (ff_cold sample 7, top tap) and
+4.85 % (fs_cold sample 7). The first is over the architecture's 5 % for
+the worst sample (see the failure note on the mismatch samples). The row
+judges nominal devices, so that the fault stage reruns five runs and not
+fifty, and the mismatch reaches the specification's rows through the pump
+bench's samples.
+
+Run time
+~~~~~~~~
+
+The fault stage reruns this bench at every corner, so it is kept short.
+Each pulsed run ends half a period after its first pulse pair, where the
+earlier bench ran one and a half periods and integrated the second. The
+detector is held in reset during the dc analyses, and the up currents at the
+ends come from the operating points of the pulsed runs. Every dc point and
+operating point of a deck that holds pll_bias still falls back to gmin
+stepping. Measured with the former 32/4 um sink at tt, the first pulse pair
+gave net charges within 0.003 fC of the second period's at every icode and
+end (at most 1.4 ps of offset at icode 0), and the same currents, Ci and
+leakage.
+
+At tt, on the same header, the earlier bench took 55.5 s and the present
+one 32.2 s run one after the other by hand (59.2 and 35.6 s side by side).
+With signoff sim at 88a4242 the five corners took 24 to 34 s each on a
+machine loaded to 5 to 7.
 
 Proportional pump
 -----------------
@@ -349,31 +412,39 @@ Pump bench
 ----------
 
 Bench pump (rows reference_spur and static_phase_error, design review FL2,
-DR3 and DR12). It holds the blocks of pll_core other than the dividers:
-pll_detector with its receivers, both pumps, pll_bias, pll_transconductor,
-pll_oscillator and pll_buffer, at N = 16 with alpha code 2 and icode 3, the
-register defaults at N = 16. The reference comes from 50 ohm with a 0.5 ns
-edge, and fb from an inverter of the counter's output size.
+DR3, DR12 and BR2). It holds the blocks of pll_core other than the
+dividers: pll_detector with its receivers, both pumps, pll_bias,
+pll_transconductor, pll_oscillator and pll_buffer, at N = 16 with alpha
+code 2 and icode 3, the register defaults at N = 16. The reference comes
+from 50 ohm with a 0.5 ns edge, and fb from an inverter of the counter's
+output size.
 
-The oscillator first runs with the pumps off. Four vctrl steps across the
-window find the band (3, or 2 where band 3 is above 600 MHz at the window
-bottom) and the lock point, and two steps 20 mV either side of it give Kinc
-and refine the lock point. The pump runs then hold vctrl at the lock point
-through 1 kohm and clamp the oscillator's outputs through 1 ohm, which stops
-it while its input mirror carries the lock current. fb lags and leads ref by
-about 150 ps, then sits at the interpolated zero of the integral pump's net
-charge, and once more at the zero refined from that run. The static phase
-error is that zero, at the detector's pins. The spur is 20 log10(Kinc I1 /
+An operating point at the start reads the control window from the bench's
+own pll_bias: vpreset_low and vpreset_high as measured, divided in three
+for the four vctrl levels. The oscillator then runs with the pumps off.
+The four levels find the band (3, or 2 where band 3 is above 600 MHz at the
+bottom tap) and the lock point, and two steps 20 mV either side of it give
+Kinc and refine the lock point. When 600 MHz lies outside the window in the
+band kept, the run ends with a message and prints no figures. The pump runs
+then hold vctrl at the lock point through 1 kohm and clamp the oscillator's
+outputs through 1 ohm, which stops it while its input mirror carries the
+lock current. fb lags and leads ref by about 150 ps, then sits at the
+interpolated zero of the integral pump's net charge, and once more at the
+zero refined from that run. Each pump run is the first reference period
+after its operating point, with the comparison 5 ns in. The static phase
+error is the zero, at the detector's pins. The spur is 20 log10(Kinc I1 /
 (2 fref)), I1 being the fundamental of the current into the oscillator over
-two periods of the last run. The runs also give the spur's terms: eps_p,
-tr and tskew from a fit of the proportional pump's charge to the up and
-down widths, and alpha f (dt + eps_p tr + tskew) as spur_terms, with dt the
+the period of the last run. The runs also give the spur's terms: eps_p, tr
+and tskew from a fit of the proportional pump's charge to the up and down
+widths, and alpha f (dt + eps_p tr + tskew) as spur_terms, with dt the
 width difference that the pumps see.
 
-Ten samples at each corner (signoff sim, ``--samples 10 -j 2``). These
-figures were run with alpha code 1 and icode 3, which the deck then held
-in place of the register defaults, and predate the present defaults. They
-were not repeated at alpha code 2.
+Results
+~~~~~~~
+
+Nominal devices and ten samples at each corner, by ``signoff sim
+signoff/pll.toml pump --corner X --samples 0`` and ``--samples 10`` at
+88a4242 (schematic, with the oscillator from its drawn layout).
 
 .. list-table::
    :header-rows: 1
@@ -382,49 +453,172 @@ were not repeated at alpha code 2.
      - tt
      - ss_hot
      - ff_cold
-   * - static_phase_error_ps, worst sample
-     - 31.4
-     - 32.8
-     - 13.4
-   * - static_phase_error_ps, all samples
-     - 3.9 to 31.4
-     - 3.2 to 32.8
-     - 0.2 to 13.4
-   * - spur_dbc, worst sample
-     - -50.4
-     - -45.8
-     - -48.6
-   * - lock_vctrl_v
-     - 0.63 to 0.72
-     - 0.83 to 0.94
-     - 0.72 to 0.78 (band 2)
-   * - kinc_mhz_per_ma
-     - 834 to 961
-     - 828 to 878
-     - 703 to 812
-   * - tr_ps
-     - 180 to 191
-     - 224 to 247
-     - 140 to 152
-   * - eps_p
-     - -0.077 to -0.012
-     - -0.026 to 0.022
-     - -0.082 to -0.025
-   * - tskew_ps
-     - -10.6 to -1.4
-     - -20.6 to -12.0
-     - -6.4 to -0.2
-   * - CPU per run (s)
-     - 61
-     - 54
-     - 92
+     - sf_hot
+   * - band (nominal)
+     - 3
+     - 3
+     - 2
+     - 2
+   * - static_phase_error_ps, nominal
+     - 9.7
+     - 3.7
+     - 1.9
+     - 8.7
+   * - static_phase_error_ps, ten samples
+     - 2.2 to 27.1
+     - 2.7 to 29.3
+     - 0.6 to 15.1
+     - 1.1 to 22.3
+   * - spur_dbc, nominal
+     - -53.7
+     - -49.3
+     - -51.1
+     - -56.6
+   * - spur_dbc, ten samples
+     - -61.3 to -48.5
+     - -56.2 to -44.1
+     - -56.3 to -46.8
+     - -68.4 to -51.0
+   * - lock_vctrl_v, nominal and samples
+     - 0.779; 0.724 to 0.804
+     - 0.959; 0.893 to 0.997
+     - 0.861; 0.813 to 0.880
+     - 0.722; 0.680 to 0.749
+   * - kinc_mhz_per_ma, nominal and samples
+     - 761; 713 to 776
+     - 641; 581 to 643
+     - 669; 547 to 667
+     - 643; 628 to 672
+   * - tr_ps, nominal and samples
+     - 187; 180 to 194
+     - 229; 223 to 250
+     - 147; 141 to 155
+     - 177; 174 to 182
+   * - eps_p, nominal and samples
+     - -0.043; -0.074 to -0.020
+     - -0.007; -0.034 to 0.012
+     - -0.060; -0.082 to -0.040
+     - -0.055; -0.079 to -0.037
+   * - tskew_ps, nominal and samples
+     - -3.7; -7.3 to 0.5
+     - -11.4; -17.9 to -6.9
+     - -1.4; -4.2 to 1.2
+     - -2.2; -5.1 to 3.5
+   * - pump_offset_ps, nominal and samples
+     - -3.3; -15.8 to 7.8
+     - -18.0; -44.5 to 0.9
+     - -7.0; -18.4 to 1.2
+     - 0.6; -10.5 to 8.8
 
-The planted slip, the up source written with the width of one finger
-(tests/faults), was run nominally on a patched copy: the static phase error
-came to 314 ps at tt and 225 ps at ff_cold. Drawn at half width the up source
-gave only 130, 166 and 88 ps at tt, ss_hot and ff_cold, inside the row, so
-it could not serve as the planted slip. The fault was not run through
-signoff run.
+The worst samples are tt sample 7 and ss_hot sample 7 for the static phase
+error (27.1 and 29.3 ps against 200 ps) and ss_hot sample 5 for the spur
+(-44.1 dBc against -35 dBc). At fs_cold the bench prints no figures (see
+below). Each run took 54 to 60 s at tt and ss_hot on a machine loaded to
+about 5, and 64 to 83 s at sf_hot and ff_cold, where band 3 starts above
+600 MHz at the bottom tap and the window is swept a second time in band 2.
+
+Run time
+~~~~~~~~
+
+The earlier bench ran each of the four pump runs for 3.5 reference periods
+and integrated the last two. The present one runs one period from the
+operating point, whose state is that of the quiet end of a period, because
+the tails of a comparison die out well within one. This was checked on the
+design at 3a68599 by running the earlier deck and the present deck, its
+levels forced to the earlier 0.5 and 1.2 V, on the same corner and sample
+headers, two at a time on a shared machine (load 5 to 8). The stated
+tolerance is 3 ps on the static phase error, 0.5 dB on the spur and 5 ps
+on tr.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - static_phase_error_ps, earlier / present
+     - spur_dbc, earlier / present
+     - tr_ps change
+     - CPU (s), earlier / present
+   * - tt, nominal
+     - 9.79 / 9.69
+     - -53.83 / -53.69
+     - +2.8
+     - 72.7 / 40.3
+   * - tt, sample 1
+     - 7.93 / 6.76
+     - -48.37 / -48.40
+     - +3.7
+     - 76.0 / 41.6
+   * - tt, sample 2
+     - 5.92 / 5.26
+     - -47.98 / -47.83
+     - +2.5
+     - 71.4 / 38.2
+   * - tt, sample 3
+     - 10.11 / 9.47
+     - -52.86 / -52.83
+     - +2.7
+     - 69.0 / 43.9
+   * - ss_hot, nominal
+     - 5.53 / 5.84
+     - -50.45 / -50.50
+     - +2.1
+     - 64.2 / 40.3
+   * - ss_hot, sample 1
+     - 22.26 / 21.82
+     - -45.59 / -45.58
+     - +1.6
+     - 70.8 / 44.1
+   * - ss_hot, sample 2
+     - 14.86 / 15.22
+     - -48.75 / -48.74
+     - +1.3
+     - 62.4 / 42.7
+   * - ss_hot, sample 3
+     - 10.66 / 11.00
+     - -49.74 / -49.78
+     - +1.9
+     - 61.4 / 41.7
+
+Every case is within the tolerance: the static phase error within 1.2 ps,
+the spur within 0.15 dB, and tr reads 1.3 to 3.7 ps wider in the first
+period. The run takes 0.53 to 0.68 of the earlier CPU. On a quiet machine
+the present deck took 40 s at tt (``ngspice -b`` by hand) against 80 s for
+the earlier one.
+
+Reading the levels at the taps moves the window's ends by up to 61 mV at
+1.71 and 1.89 V. Kinc comes from two six-period windows 40 mV apart that
+begin 5 ns after a step, while the oscillator's frequency is still settling
+by about 1 %, so moving the levels moves the gain run's points and the Kinc
+read from them. On the design at 3a68599, with the same headers, Kinc moved
+by up to 5 % (ss_hot nominal: 611 to 641 MHz/mA, lock point 5.7 mV higher,
+spur 0.5 dB higher), and the static phase error by at most 0.11 ps.
+
+Planted slip
+~~~~~~~~~~~~
+
+The up source written with the width of one finger (tests/faults) is aimed
+at the row integral_mismatch on the integral pump bench, which the fault
+stage reruns at five corners in about two and a half CPU-minutes. On a
+patched copy of the tree at e138156, ``signoff sim signoff/pll.toml
+integral_pump`` at the five corners gave 94.9 to 108.3 % (the up source
+carrying 32 to 41 % of the down current), against at most 5 %. The static
+phase error still moves with it: the pump deck at e138156 on the same
+patch, at ss_hot sample 7 (run by hand with that sample's header and the
+patched cell), gave 512.9 ps and a spur of -26.8 dBc.
+
+fs_cold
+~~~~~~~
+
+In all eleven runs at fs_cold (nominal and ten samples, 88a4242) band 3
+stays below 600 MHz at the top tap of 1.14 V: the nominal run reaches 571.2
+MHz, and the samples 554.9 to 598.1 MHz. The run then ends after 17 to 21 s
+without figures, so both rows fail there until the oscillator's range at
+fs_cold is restored (see the failure note on the pump bench's target at
+fs_cold). To see the pump and detector there all the same, the samples were
+run by hand on a copy of the deck at e138156 with its top level forced to
+1.2 V. Two of the eleven runs then locked: sample 4 gave 16.9 ps and -45.2
+dBc, and sample 5 gave 51.3 ps and -36.3 dBc, 1.3 dB from the limit (see
+the failure note on the down switches at the top of the window).
 
 Divider
 -------
