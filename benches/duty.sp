@@ -52,11 +52,19 @@ cclock clk_out 0 50f
 .control
 set num_threads=1
 
+* the window is read from the ladder of this deck's own bias at the corner
+op
+let level = v(vpreset_low)
+set low_text = "$&level"
+let level = v(vpreset_high)
+set high_text = "$&level"
+destroy all
+
 * vectors shared between runs are made before the first, in the constant plot
 let half = 0.9
 let target = 600e6
-let window_low = 0.5
-let window_high = 1.2
+let window_low = $low_text
+let window_high = $high_text
 let runs = 0
 let run_limit = 6
 let band = 3
@@ -136,6 +144,8 @@ if converged lt 0.5
   quit 1
 end
 let frequency_mhz = frequency / 1e6
+echo "vpreset_low_v = $&window_low"
+echo "vpreset_high_v = $&window_high"
 echo "band = $&band"
 echo "vctrl_v = $&control_voltage"
 echo "frequency_mhz = $&frequency_mhz"
