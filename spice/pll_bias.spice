@@ -45,10 +45,12 @@ Cctat_n ctat_n vss 10f
 Ccascode_bias cascode_bias vss 10f
 
 * preset ladder
-* The ladder is sized for under 2 kohm at the middle tap with high resistors, and costs about 0.55 mW.
-Xrl1 vss vpreset_low vss sky130_fd_pr__res_high_po w=2.85 l=13.11 $ 1.64 kohm to 0.5 V
-Xrl2 vpreset_low vpreset_mid vss sky130_fd_pr__res_high_po w=2.85 l=8.8 $ 1.15 kohm to 0.85 V
-Xrl3 vpreset_mid vpreset_high vss sky130_fd_pr__res_high_po w=2.85 l=8.8 $ 1.15 kohm to 1.2 V
-Xrl4 vpreset_high vdd vss sky130_fd_pr__res_high_po w=2.85 l=15.99 $ 1.97 kohm to vdd
+* The taps divide vdd, so the window follows the supply as the integral pump's top compliance does.
+* The top tap is 1.2 V at 1.71 V and the bottom one 0.5 V at 1.89 V. Under 2 kohm at the middle tap
+* with high resistors, about 0.55 mW.
+Xrl1 vss vpreset_low vss sky130_fd_pr__res_high_po w=2.85 l=12.36 $ 1.56 kohm, 0.263 vdd
+Xrl2 vpreset_low vpreset_mid vss sky130_fd_pr__res_high_po w=2.85 l=10.08 $ 1.30 kohm, 0.482 vdd
+Xrl3 vpreset_mid vpreset_high vss sky130_fd_pr__res_high_po w=2.85 l=10.08 $ 1.30 kohm, 0.702 vdd
+Xrl4 vpreset_high vdd vss sky130_fd_pr__res_high_po w=2.85 l=14.15 $ 1.76 kohm to vdd
 
 .ends pll_bias
