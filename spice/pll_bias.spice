@@ -25,13 +25,25 @@ Xmnc ctat_n ctat_n vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2
 Xmpk cascode_bias ptat_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter of the core current
 Xmnk cascode_bias cascode_bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak diode puts the sinks at 0.25 V
 
+* threshold share
+* mnta is the oscillator pair's own device at the pair's length, in weak inversion, and mntb forces
+* its vgs across rt. The pair's turn-on voltage sets the capacitor swing, so this share follows the
+* swing over process, skew and temperature. The complementary share follows a pmos threshold and
+* moves the wrong way at fs and sf, where the two thresholds part.
+Xmnta threshold_drive threshold_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ wide and fed about 1 uA, so weak inversion
+Xmptf threshold_drive ptat_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ an eighth of mp4
+Xmntb threshold_p threshold_drive threshold_gate vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ follower, low vgs leaves mptf its vsd at ss cold
+Xrt threshold_gate vss vss sky130_fd_pr__res_high_po w=1 l=120 $ 39 kohm, about 9 uA at tt
+Xmptd threshold_p threshold_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long for matching
+Xmpto threshold_n threshold_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches mptd
+Xmntd threshold_n threshold_n vss vss sky130_fd_pr__nfet_01v8_lvt w=5.8 l=2 nf=1 ad=1.682 as=1.682 pd=12.18 ps=12.18 $ one finger of mnoc
+
 * sinks
-* iref_osc is the ctat share less a small ptat share, so it falls by about 0.36 %/K
-* and is lower at ff than at ss. This holds the oscillator frequency over the window rather than its
-* input current, because the oscillator runs faster when hot and at ff for the same current.
-Xmnko iref_osc cascode_bias osc_low vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ short cascode, wide for 60 uA at ss cold
-Xmnoc osc_low ctat_n vss vss sky130_fd_pr__nfet_01v8_lvt w=46.4 l=2 nf=8 ad=6.728 as=8.41 pd=48.72 ps=60.9 $ ctat share, 54 uA at tt
-Xmpop osc_low ptat_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.3 l=2 nf=1 ad=1.247 as=1.247 pd=9.18 ps=9.18 $ ptat share of 4.7 uA taken back out of the sink
+* iref_osc is the threshold share less a ptat share, which steepens its fall with temperature and
+* from ss to ff. It holds the oscillator frequency over the window rather than its input current.
+Xmnko iref_osc cascode_bias osc_low vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ short cascode, wide for 70 uA at ss cold
+Xmnoc osc_low threshold_n vss vss sky130_fd_pr__nfet_01v8_lvt w=46.4 l=2 nf=8 ad=6.728 as=8.41 pd=48.72 ps=60.9 $ eight fingers of mntd
+Xmpop osc_low ptat_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15.2 l=2 nf=4 ad=2.204 as=3.306 pd=16.36 ps=24.54 $ ptat share taken back out of the sink
 Xmnkp iref_pump cascode_bias pump_low vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
 Xmnpp pump_low ptat_n vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=2 nf=1 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ ptat share
 Xmnpc pump_low ctat_n vss vss sky130_fd_pr__nfet_01v8_lvt w=4.7 l=2 nf=2 ad=0.6815 as=1.363 pd=5.28 ps=10.56 $ ctat share, 10 uA in all
