@@ -132,32 +132,43 @@ capacitance dominates its source nodes.
 At the corners
 --------------
 
-.. list-table:: Band 3 at the top of the control window
+The drawing is unchanged since the figures above. The range at the skewed
+corners was restored in pll_bias and the preset ladder (note Range lost at
+the skewed corners), so the extracted-to-schematic ratios above still
+describe this oscillator. Band 3 at the top of the control window, read
+at the taps of the deck's own pll_bias, is:
+
+.. list-table:: Band 3 at the top of the control window, drawn oscillator
    :header-rows: 1
 
    * - Corner
-     - Schematic (MHz)
-     - Drawn (MHz)
-     - Ratio
+     - vpreset_high (V)
+     - Band 3 top (MHz)
+   * - tt
+     - 1.264
+     - 916.7
    * - ss_hot
-     - 797.12
-     - 709.49
-     - 0.890
-   * - ss_hot at -40 C
-     - 705.43
-     - 624.57
-     - 0.885
+     - 1.200
+     - 711.2
    * - ff_cold
-     - 1340.8
-     - 1153.1
-     - 0.860
+     - 1.327
+     - 1272.4
+   * - fs_cold
+     - 1.200
+     - 754.1
+   * - sf_hot
+     - 1.327
+     - 1089.2
+   * - ss, -40 C, 1.71 V
+     - 1.200
+     - 657.0
 
-The schematic figures are from the run at bec612e above, the drawn ones
-from the tuning bench of the sign-off run of signoff/pll.toml at 86b3016.
-``signoff run signoff/oscillator.toml`` on the same files gave SIGNOFF PASS,
-with no DRC error, an LVS match, and the top_frequency row (at least
-600 MHz) met with 709.49 MHz at ss_hot. Its planted fault, a metal3 strip
-that shorts the band 0 switch's arms, fails LVS.
-
-The slowest case of the range rows is band 3 at ss and -40 C, 624.57 MHz
-against the 600 MHz row, a margin of 4 %. The schematic had 18 % there.
+The five corners are the top_frequency row of ``signoff run -j 2
+signoff/oscillator.toml`` at 91beaad, which gave SIGNOFF PASS: no DRC
+error, an LVS match, the row met with 711.16 MHz at ss_hot as its least,
+and the planted fault (a metal3 strip that shorts the band 0 switch's
+arms) caught by LVS. The run took 11 min of wall time and 18 min of CPU on
+two cores. The crossing is the tuning bench of signoff/pll.toml at the same
+commit (Block bench records, Oscillator tuning), and it is the slowest
+case of the range rows, 9.5 % over 600 MHz. Before the change, band 3
+reached 603.2 MHz at fs_cold and 624.6 MHz at ss and -40 C.
