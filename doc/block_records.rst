@@ -289,6 +289,9 @@ users of iref_osc, iref_pump and the presets, and a diode load on iref_buf.
 fast_settle is high for the 48-cycle bias wait. The middle preset is asked
 for two cycles into the wait, as the sequencer does, and preset_settle_mv
 is vctrl against vpreset_mid at cycle 56, the first count of band search.
+The figures are from ``signoff sim signoff/pll.toml bias`` at 91beaad,
+with iref_osc from the threshold share and the re-proportioned ladder. The
+five corners took 18.5 s of CPU together.
 
 .. list-table::
    :header-rows: 1
@@ -297,53 +300,81 @@ is vctrl against vpreset_mid at cycle 56, the first count of band search.
      - tt
      - ss_hot
      - ff_cold
+     - fs_cold
+     - sf_hot
      - ss, -40 C
      - ff, 1.71 V, 125 C
    * - startup_ns
-     - 80.7
-     - 120.0
-     - 58.7
-     - 93.4
-     - 118.0
-   * - iref_osc_ua, iref_pump_ua, iref_buf_ua
-     - 49.8, 10.1, 50.2
-     - 34.8, 9.2, 45.3
-     - 64.0, 11.3, 56.1
-     - 61.4, 8.9, 46.2
-     - 30.8, 12.0, 56.7
+     - 64.5
+     - 98.5
+     - 46.3
+     - 59.5
+     - 96.0
+     - 68.0
+     - 123.4
+   * - iref_osc_ua
+     - 55.4
+     - 35.1
+     - 67.1
+     - 70.2
+     - 26.9
+     - 70.3
+     - 23.1
+   * - iref_pump_ua, iref_buf_ua
+     - 10.2, 50.2
+     - 9.3, 45.3
+     - 11.3, 56.1
+     - 7.2, 38.0
+     - 14.5, 68.3
+     - 8.9, 46.2
+     - 12.0, 56.7
    * - vpreset_low_v, _mid_v, _high_v
-     - 0.500, 0.850, 1.200
-     - 0.475, 0.807, 1.139
-     - 0.525, 0.893, 1.261
-     - 0.475, 0.807, 1.140
-     - 0.475, 0.807, 1.139
+     - 0.474, 0.869, 1.264
+     - 0.451, 0.825, 1.200
+     - 0.498, 0.912, 1.327
+     - 0.450, 0.825, 1.200
+     - 0.498, 0.912, 1.327
+     - 0.450, 0.825, 1.200
+     - 0.451, 0.825, 1.200
    * - preset_mid_kohm (ladder tap)
      - 1.47
      - 1.76
      - 1.23
-     - 1.59
+     - 1.63
+     - 1.33
+     - 1.60
      - 1.33
    * - preset_settle_mv (cycle 56)
      - 0.000
      - 0.000
      - 0.000
-     - 0.052
-     - 0.002
+     - 0.000
+     - 0.000
+     - 0.001
+     - 0.001
    * - power_mw (bias alone)
-     - 0.71
+     - 0.76
+     - 0.60
+     - 0.98
+     - 0.61
+     - 0.96
+     - 0.63
+     - 0.78
+   * - iref_osc_compliance_pct
+     - 0.32
+     - 1.07
+     - 0.41
      - 0.55
-     - 0.91
+     - 2.67
      - 0.58
-     - 0.73
-   * - CPU (s)
-     - 7
-     - 6
-     - 7
-     - 5
-     - 6
+     - 2.80
 
-With the preset asked for only at the start of band search, the same bench
-left 13 mV at ss_hot (see the failure note on preset settling).
+Before the threshold share, iref_osc read 49.8, 34.8 and 64.0 uA at tt,
+ss_hot and ff_cold, 40.9 uA at fs_cold, 55.9 uA at sf_hot, 61.3 uA at ss
+and -40 C and 30.8 uA at ff and 125 C (operating-point runs under the
+sign-off headers). With the preset asked for only at the start of band
+search, an earlier version of this bench left 13 mV at ss_hot (see the
+failure note on preset settling).
 
 Pump bench
 ----------
@@ -730,18 +761,323 @@ restart curve lies within 1.6 % from 21 ns on. The tuning runs find a
 frequency that differs from the lock-like run's by up to 0.5 %, which
 stays an open point of the bench.
 
+Oscillator tuning
+-----------------
+
+Bench tuning carries the range rows (range_low, range_high, band_overlap
+and the project's crossing rows) and is the oscillator's own bench in
+signoff/oscillator.toml. It holds pll_bias, pll_transconductor, the drawn
+pll_oscillator, pll_buffer and pll_prescaler, with vctrl on 10 pF through
+1 kohm. An operating point at the start reads the three taps of the deck's
+own pll_bias, and every band runs at vpreset_low and at vpreset_high, with
+the frequency taken over eight periods after 30 ns. The bench then finds
+the 600 MHz lock point of the band that the search keeps for N = 16 (band
+3, or band 2 where 600 MHz lies below band 3's window) within 1 % by
+secant steps, and steps vdd 50 mV either way with vctrl held, the bias and
+transconductor on the stepped supply. supply_gain_mhz_per_v is the
+frequency difference of those two runs over 0.1 V.
+
+Each row below is ``signoff sim -j 1 signoff/pll.toml tuning`` at
+91beaad, with ``--corner`` and ``--at`` giving exactly the named corner or
+crossing, and the extracted oscillator. CPU is that of the whole run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Taps, low to high (V)
+     - iin over the window (mA)
+     - f_low_mhz (band 0, at most 300)
+     - f_high_mhz (band 3, at least 600)
+     - overlap_pct (at least 5)
+     - Lock band, vctrl_lock_v
+     - supply_gain_mhz_per_v
+     - CPU (s)
+   * - tt
+     - 0.474 to 1.264
+     - 0.483 to 1.027
+     - 175.5
+     - 916.7
+     - 32.3
+     - 3, 0.716
+     - 86
+     - 201
+   * - ss_hot
+     - 0.451 to 1.200
+     - 0.320 to 0.739
+     - 127.0
+     - 711.2
+     - 34.9
+     - 3, 0.960
+     - 39
+     - 172
+   * - ff_cold
+     - 0.498 to 1.327
+     - 0.582 to 1.290
+     - 239.2
+     - 1272.4
+     - 40.1
+     - 2, 0.833
+     - 60
+     - 192
+   * - fs_cold
+     - 0.450 to 1.200
+     - 0.580 to 1.002
+     - 171.0
+     - 754.1
+     - 10.2
+     - 3, 0.849
+     - 118
+     - 184
+   * - sf_hot
+     - 0.498 to 1.327
+     - 0.310 to 0.928
+     - 157.8
+     - 1089.2
+     - 78.4
+     - 3, 0.714
+     - 32
+     - 185
+   * - ss, -40 C, 1.71 V
+     - 0.450 to 1.200
+     - 0.580 to 1.003
+     - 155.6
+     - 657.0
+     - 9.4
+     - 3, 1.020
+     - 302
+     - 179
+   * - fs, 125 C, 1.71 V
+     - 0.451 to 1.200
+     - 0.322 to 0.742
+     - 160.5
+     - 826.6
+     - 24.1
+     - 3, 0.761
+     - 5
+     - 165
+   * - fs, 125 C, 1.89 V
+     - 0.498 to 1.326
+     - 0.343 to 0.839
+     - 165.2
+     - 899.4
+     - 30.0
+     - 3, 0.761
+     - -4
+     - 164
+   * - sf, -40 C, 1.71 V
+     - 0.450 to 1.201
+     - 0.597 to 1.135
+     - 210.6
+     - 864.6
+     - 13.4
+     - 3, 0.607
+     - 412
+     - 171
+   * - sf, -40 C, 1.89 V
+     - 0.498 to 1.327
+     - 0.626 to 1.293
+     - 225.0
+     - 1084.9
+     - 28.6
+     - 3, 0.507
+     - 138
+     - 168
+   * - ff, 125 C, 1.71 V
+     - 0.450 to 1.200
+     - 0.248 to 0.810
+     - 167.8
+     - 1130.1
+     - 77.8
+     - 3, 0.633
+     - 27
+     - 175
+   * - ff, 125 C, 1.89 V
+     - 0.498 to 1.327
+     - 0.277 to 0.933
+     - 181.5
+     - 1267.8
+     - 83.6
+     - 3, 0.628
+     - 15
+     - 186
+
+.. list-table:: Every band over the window (MHz)
+   :header-rows: 1
+
+   * - Run
+     - Band 0
+     - Band 1
+     - Band 2
+     - Band 3
+   * - tt
+     - 175.5 to 358.7
+     - 214.0 to 435.2
+     - 323.1 to 638.7
+     - 482.7 to 916.7
+   * - ss_hot
+     - 127.0 to 271.6
+     - 155.8 to 331.9
+     - 239.1 to 491.7
+     - 364.6 to 711.2
+   * - ff_cold
+     - 239.2 to 512.3
+     - 289.7 to 614.6
+     - 432.2 to 892.1
+     - 636.9 to 1272.4
+   * - fs_cold
+     - 171.0 to 290.2
+     - 209.0 to 353.6
+     - 316.1 to 521.4
+     - 473.1 to 754.1
+   * - sf_hot
+     - 157.8 to 427.7
+     - 191.3 to 518.3
+     - 287.3 to 762.3
+     - 427.3 to 1089.2
+   * - ss, -40 C, 1.71 V
+     - 155.6 to 259.5
+     - 189.3 to 314.2
+     - 283.4 to 459.0
+     - 419.7 to 657.0
+   * - fs, 125 C, 1.71 V
+     - 160.5 to 311.6
+     - 197.7 to 381.8
+     - 304.2 to 569.3
+     - 458.9 to 826.6
+   * - fs, 125 C, 1.89 V
+     - 165.2 to 333.9
+     - 203.3 to 409.5
+     - 312.7 to 614.9
+     - 472.8 to 899.4
+   * - sf, -40 C, 1.71 V
+     - 210.6 to 358.9
+     - 253.8 to 428.2
+     - 373.9 to 616.2
+     - 543.2 to 864.6
+   * - sf, -40 C, 1.89 V
+     - 225.0 to 439.3
+     - 272.0 to 526.3
+     - 404.2 to 764.3
+     - 594.4 to 1084.9
+   * - ff, 125 C, 1.71 V
+     - 167.8 to 449.1
+     - 203.5 to 544.8
+     - 304.4 to 795.8
+     - 447.7 to 1130.1
+   * - ff, 125 C, 1.89 V
+     - 181.5 to 501.7
+     - 220.1 to 608.4
+     - 329.8 to 891.6
+     - 485.6 to 1267.8
+
+Every range row holds with margin: band 3's top is lowest at ss, -40 C and
+1.71 V (657.0 MHz), band 0's bottom highest at ff_cold (239.2 MHz), and the
+least overlap is 9.4 % between bands 2 and 3 at ss, -40 C and 1.71 V. The
+same bench at 3a68599, before the threshold share and with the window at
+0.5 to 1.2 V, gave 603.2 MHz at fs_cold and took 114 s of CPU at fs_cold
+against 152 s now, both runs side by side on the same loaded machine. The
+lock search and the two supply runs account for about 30 s of that, and
+the rest comes from the higher frequencies at the bottom of the cold
+windows.
+
+The supply gain is largest where the oscillator is short of headroom, at
+-40 C and 1.71 V: 302 MHz/V at ss and 412 MHz/V at sf, against 118 MHz/V at
+fs_cold and 86 MHz/V at tt. There the low drain level, vdd less the load
+diode's vsg, puts the sinks in triode at the bottom of the ramp, and slow
+PMOS lowers it further. No row judges the supply gain yet.
+
+Kinc/Kavg of the drawn oscillator at both ends of each band's window is
+given below. The runs are hand runs of a scratch deck under the sign-off
+headers at 91beaad: the extracted oscillator with the buffer and prescaler,
+on an ideal input current stepped 3 % either way about the window's end
+currents that the tuning bench printed (iin_low_ma and iin_high_ma). The
+last column is the least value over all bands from the same runs with the
+window currents of the earlier bias and the fixed 0.5 to 1.2 V window.
+
+.. list-table:: Kinc/Kavg at the low and high end of each band's window
+   :header-rows: 1
+
+   * - Run
+     - Band 0
+     - Band 1
+     - Band 2
+     - Band 3
+     - Least, earlier window
+   * - tt
+     - 0.94, 0.91
+     - 0.94, 0.89
+     - 0.92, 0.86
+     - 0.89, 0.78
+     - 0.80
+   * - ss_hot
+     - 0.85, 0.95
+     - 0.87, 0.94
+     - 0.83, 0.87
+     - 0.81, 0.77
+     - 0.77
+   * - ff_cold
+     - 0.91, 0.78
+     - 0.94, 0.94
+     - 0.93, 0.86
+     - 0.91, 0.80
+     - 0.83
+   * - fs_cold
+     - 0.97, 0.96
+     - 0.96, 0.92
+     - 0.93, 0.89
+     - 0.88, 0.81
+     - 0.85
+   * - sf_hot
+     - 0.88, 0.92
+     - 0.89, 0.92
+     - 0.89, 0.88
+     - 0.87, 0.80
+     - 0.75
+   * - ss, -40 C, 1.71 V
+     - 0.97, 0.81
+     - 0.97, 0.80
+     - 0.93, 0.73
+     - 0.89, 0.65
+     - 0.73
+   * - ff, 125 C, 1.71 V
+     - 0.78, 0.88
+     - 0.78, 0.88
+     - 0.78, 0.83
+     - 0.77, 0.76
+     - 0.75
+   * - sf, -40 C, 1.71 V
+     - 0.89, 0.56
+     - 0.89, 0.59
+     - 0.87, 0.48
+     - 0.84, 0.41
+     - 0.28
+
+The plan's 0.85 to 1.15 is missed at the top of band 3 at every corner,
+as it was before at every corner but fs_cold (0.85 then), and the new
+windows move the least value down where they
+reach a higher current (ss, -40 C and 1.71 V: 0.65 against 0.73) and up
+where they reach a lower one (sf, -40 C and 1.71 V: 0.41 against 0.28).
+The note Kinc/Kavg falls at the top of the window gives the cause.
+
 Duty cycle
 ----------
 
 Bench duty carries the row duty_cycle and runs in CI with ten mismatch
 samples at each corner. It holds bias, transconductor, oscillator and
 buffer, with the prescaler and 20 fF for the counter's clock input as the
-buffer's load and 50 fF on clk_out. A search of at most six runs, stepping
-along the secant through the window bottom and middle, puts clk_out within
-1 % of 600 MHz (band 3, or band 2 where 600 MHz lies below band 3's
-window), and the duty cycle is read at vdd/2 over 20 whole periods of the
-last run. Run by ``signoff sim -j 2 signoff/pll.toml duty
---corner X`` on the schematic.
+buffer's load and 50 fF on clk_out. An operating point first reads the
+window from the taps of the deck's own pll_bias, so each mismatch sample
+has its own window. A search of at most six runs, stepping along the
+secant through the window bottom and middle, puts clk_out within 1 % of
+600 MHz (band 3, or band 2 where 600 MHz lies below band 3's window), and
+the duty cycle is read at vdd/2 over 20 whole periods of the last run.
+
+The fs_cold and sf_hot columns are ``signoff sim -j 1 signoff/pll.toml
+duty --corner X --samples 10`` at 91beaad with the extracted oscillator.
+The tt, ss_hot and ff_cold columns are an earlier record, with the
+schematic oscillator, the window fixed at 0.5 to 1.2 V and the earlier
+bias, and were not run again.
 
 .. list-table::
    :header-rows: 1
@@ -750,18 +1086,32 @@ last run. Run by ``signoff sim -j 2 signoff/pll.toml duty
      - tt
      - ss_hot
      - ff_cold
+     - fs_cold
+     - sf_hot
    * - duty_pct, ten samples
      - 48.84 to 50.88
      - 48.12 to 50.42
      - 49.55 to 51.17
+     - 48.31 to 51.04
+     - 49.84 to 51.29
    * - band
      - 3
      - 3
      - 2
+     - 3
+     - 3
+   * - vctrl_v at 600 MHz, ten samples
+     -
+     -
+     -
+     - 0.780 to 0.901
+     - 0.659 to 0.739
    * - CPU time of one sample (s)
      - 23
      - 10 to 17
      - 20 to 33
+     - 33
+     - 46
 
 Buffer at the crossings
 -----------------------
