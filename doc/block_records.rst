@@ -977,9 +977,8 @@ least overlap is 9.4 % between bands 2 and 3 at ss, -40 C and 1.71 V. The
 same bench at 3a68599, before the threshold share and with the window at
 0.5 to 1.2 V, gave 603.2 MHz at fs_cold and took 114 s of CPU at fs_cold
 against 152 s now, both runs side by side on the same loaded machine. The
-lock search and the two supply runs account for about 30 s of that, and
-the rest comes from the higher frequencies at the bottom of the cold
-windows.
+lock search and the two supply runs account for about 30 s of that (four
+runs of about 7 s at fs_cold).
 
 The supply gain is largest where the oscillator is short of headroom, at
 -40 C and 1.71 V: 302 MHz/V at ss and 412 MHz/V at sf, against 118 MHz/V at

@@ -11,8 +11,9 @@ runs gave 0.75 to 0.85 at the five corners, 0.73 and 0.28.
 Cause: the frequency stops following the current once the sinks run short
 of headroom. The on side's drain sits at vdd less the load diode's vsg,
 and the off side's source ramps down to that level less the pair's turn-on
-voltage. At band 3's top at fs_cold the source reaches 0.17 V, at ss and
--40 C 0.12 V, where the 2 um sinks are in triode, so the ramp slows at the
+voltage. In band 3 the source reaches 0.17 V at 0.77 mA at fs_cold and
+0.12 V at 0.93 mA at ss and -40 C (scratch runs with the earlier bias),
+where the 2 um sinks are in triode, so the ramp slows at the
 end of each half cycle, the more so as the current rises. Slow PMOS (ss,
 sf) and the low supply take the most headroom, which is also why the
 supply gain reads 302 and 412 MHz/V at ss and sf at -40 C and 1.71 V.
