@@ -58,3 +58,18 @@ from 754.1 MHz at fs_cold and band 0 from 157.8 MHz at sf_hot. The figures
 at every corner and crossing are in the Block bench records (Oscillator
 tuning). The first cut of the share lost band overlap at -40 C, as the note
 Band overlap lost at -40 C describes.
+
+The price of the fix, against the same benches at 3a68599:
+
+* The oscillator noise bench on the drawn oscillator (``signoff sim
+  signoff/pll.toml oscillator_noise``) gives 8.17 ps at tt and 12.12 ps at
+  ss_hot, against 8.23 and 12.20 ps, with the swing gain unchanged (0.78
+  and 1.41).
+* At sf_hot the fixed current is half its earlier value, so its relative
+  noise at 1 MHz rises from 1.7e-16 to 5.4e-16 /Hz, over the 5e-16 /Hz
+  allowed to each current into the oscillator. iosc as a whole reads
+  4.1e-16 /Hz at 0.85 V (bench transconductor).
+* The bias takes 0.76 mW at tt against 0.71 mW. At 600 MHz at tt, bias,
+  transconductor, oscillator, buffer and prescaler draw 13.24 mW against
+  13.29 mW (a scratch copy of the tuning deck), because the oscillator's
+  current at the lock point does not change.
