@@ -33,7 +33,7 @@ Xmnk cascode_bias cascode_bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad
 Xmnta threshold_drive threshold_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ wide and fed about 1 uA, so weak inversion
 Xmptf threshold_drive ptat_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ an eighth of mp4
 Xmntb threshold_p threshold_drive threshold_gate vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ follower, low vgs leaves mptf its vsd at ss cold
-Xrt threshold_gate vss vss sky130_fd_pr__res_high_po w=1 l=120 $ 39 kohm, about 9 uA at tt
+Xrt threshold_gate vss vss sky130_fd_pr__res_high_po w=1 l=124.5 $ 41 kohm, about 9 uA at tt
 Xmptd threshold_p threshold_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long for matching
 Xmpto threshold_n threshold_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches mptd
 Xmntd threshold_n threshold_n vss vss sky130_fd_pr__nfet_01v8_lvt w=5.8 l=2 nf=1 ad=1.682 as=1.682 pd=12.18 ps=12.18 $ one finger of mnoc
@@ -43,7 +43,7 @@ Xmntd threshold_n threshold_n vss vss sky130_fd_pr__nfet_01v8_lvt w=5.8 l=2 nf=1
 * from ss to ff. It holds the oscillator frequency over the window rather than its input current.
 Xmnko iref_osc cascode_bias osc_low vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ short cascode, wide for 70 uA at ss cold
 Xmnoc osc_low threshold_n vss vss sky130_fd_pr__nfet_01v8_lvt w=46.4 l=2 nf=8 ad=6.728 as=8.41 pd=48.72 ps=60.9 $ eight fingers of mntd
-Xmpop osc_low ptat_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15.2 l=2 nf=4 ad=2.204 as=3.306 pd=16.36 ps=24.54 $ ptat share taken back out of the sink
+Xmpop osc_low ptat_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.4 l=2 nf=3 ad=2.204 as=2.204 pd=16.36 ps=16.36 $ ptat share taken back out of the sink
 Xmnkp iref_pump cascode_bias pump_low vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
 Xmnpp pump_low ptat_n vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=2 nf=1 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ ptat share
 Xmnpc pump_low ctat_n vss vss sky130_fd_pr__nfet_01v8_lvt w=4.7 l=2 nf=2 ad=0.6815 as=1.363 pd=5.28 ps=10.56 $ ctat share, 10 uA in all
