@@ -289,9 +289,9 @@ users of iref_osc, iref_pump and the presets, and a diode load on iref_buf.
 fast_settle is high for the 48-cycle bias wait. The middle preset is asked
 for two cycles into the wait, as the sequencer does, and preset_settle_mv
 is vctrl against vpreset_mid at cycle 56, the first count of band search.
-The figures are from ``signoff sim signoff/pll.toml bias`` at 91beaad,
+The figures are from ``signoff sim signoff/pll.toml bias`` at e0177d9,
 with iref_osc from the threshold share and the re-proportioned ladder. The
-five corners took 18.5 s of CPU together.
+five corners took 18.7 s of CPU together.
 
 .. list-table::
    :header-rows: 1
@@ -305,21 +305,21 @@ five corners took 18.5 s of CPU together.
      - ss, -40 C
      - ff, 1.71 V, 125 C
    * - startup_ns
-     - 64.5
-     - 98.5
-     - 46.3
-     - 59.5
-     - 96.0
+     - 62.0
+     - 94.5
+     - 45.8
+     - 59.7
+     - 86.3
      - 68.0
-     - 123.4
+     - 106.3
    * - iref_osc_ua
-     - 55.4
-     - 35.1
-     - 67.1
-     - 70.2
-     - 26.9
-     - 70.3
-     - 23.1
+     - 57.1
+     - 37.6
+     - 68.5
+     - 70.4
+     - 31.5
+     - 70.5
+     - 27.7
    * - iref_pump_ua, iref_buf_ua
      - 10.2, 50.2
      - 9.3, 45.3
@@ -354,27 +354,27 @@ five corners took 18.5 s of CPU together.
      - 0.001
    * - power_mw (bias alone)
      - 0.76
-     - 0.60
-     - 0.98
+     - 0.59
+     - 0.97
      - 0.61
-     - 0.96
+     - 0.95
      - 0.63
-     - 0.78
+     - 0.77
    * - iref_osc_compliance_pct
-     - 0.32
-     - 1.07
-     - 0.41
-     - 0.55
-     - 2.67
-     - 0.58
-     - 2.80
+     - 0.30
+     - 0.93
+     - 0.38
+     - 0.52
+     - 2.07
+     - 0.54
+     - 2.10
 
 Before the threshold share, iref_osc read 49.8, 34.8 and 64.0 uA at tt,
 ss_hot and ff_cold, 40.9 uA at fs_cold, 55.9 uA at sf_hot, 61.3 uA at ss
 and -40 C and 30.8 uA at ff and 125 C (operating-point runs under the
-sign-off headers). With the preset asked for only at the start of band
-search, an earlier version of this bench left 13 mV at ss_hot (see the
-failure note on preset settling).
+sign-off headers), and the bias took 0.71 mW at tt. With the preset asked
+for only at the start of band search, an earlier version of this bench
+left 13 mV at ss_hot (see the failure note on preset settling).
 
 Pump bench
 ----------
@@ -778,7 +778,7 @@ transconductor on the stepped supply. supply_gain_mhz_per_v is the
 frequency difference of those two runs over 0.1 V.
 
 Each row below is ``signoff sim -j 1 signoff/pll.toml tuning`` at
-91beaad, with ``--corner`` and ``--at`` giving exactly the named corner or
+e0177d9, with ``--corner`` and ``--at`` giving exactly the named corner or
 crossing, and the extracted oscillator. CPU is that of the whole run.
 
 .. list-table::
@@ -795,112 +795,112 @@ crossing, and the extracted oscillator. CPU is that of the whole run.
      - CPU (s)
    * - tt
      - 0.474 to 1.264
-     - 0.483 to 1.027
-     - 175.5
-     - 916.7
-     - 32.3
-     - 3, 0.716
-     - 86
-     - 201
+     - 0.497 to 1.041
+     - 180.2
+     - 926.1
+     - 30.5
+     - 3, 0.695
+     - 89
+     - 147
    * - ss_hot
      - 0.451 to 1.200
-     - 0.320 to 0.739
-     - 127.0
-     - 711.2
-     - 34.9
-     - 3, 0.960
-     - 39
-     - 172
+     - 0.341 to 0.759
+     - 134.0
+     - 725.8
+     - 31.2
+     - 3, 0.925
+     - 41
+     - 137
    * - ff_cold
      - 0.498 to 1.327
-     - 0.582 to 1.290
-     - 239.2
-     - 1272.4
-     - 40.1
-     - 2, 0.833
-     - 60
-     - 192
+     - 0.593 to 1.301
+     - 243.5
+     - 1280.9
+     - 38.6
+     - 2, 0.820
+     - 75
+     - 163
    * - fs_cold
      - 0.450 to 1.200
-     - 0.580 to 1.002
-     - 171.0
-     - 754.1
-     - 10.2
-     - 3, 0.849
-     - 118
-     - 184
+     - 0.581 to 1.004
+     - 171.5
+     - 755.0
+     - 10.1
+     - 3, 0.847
+     - 114
+     - 157
    * - sf_hot
      - 0.498 to 1.327
-     - 0.310 to 0.928
-     - 157.8
-     - 1089.2
-     - 78.4
-     - 3, 0.714
-     - 32
-     - 185
+     - 0.348 to 0.966
+     - 174.9
+     - 1124.3
+     - 67.0
+     - 3, 0.660
+     - 35
+     - 147
    * - ss, -40 C, 1.71 V
      - 0.450 to 1.200
-     - 0.580 to 1.003
-     - 155.6
-     - 657.0
-     - 9.4
-     - 3, 1.020
+     - 0.582 to 1.004
+     - 156.0
+     - 657.7
+     - 9.2
+     - 3, 1.018
      - 302
-     - 179
+     - 160
    * - fs, 125 C, 1.71 V
      - 0.451 to 1.200
-     - 0.322 to 0.742
-     - 160.5
-     - 826.6
-     - 24.1
-     - 3, 0.761
-     - 5
-     - 165
+     - 0.343 to 0.763
+     - 168.2
+     - 842.6
+     - 21.2
+     - 3, 0.724
+     - 10
+     - 143
    * - fs, 125 C, 1.89 V
      - 0.498 to 1.326
-     - 0.343 to 0.839
-     - 165.2
-     - 899.4
-     - 30.0
-     - 3, 0.761
-     - -4
-     - 164
+     - 0.365 to 0.860
+     - 172.8
+     - 916.2
+     - 26.9
+     - 3, 0.723
+     - -1
+     - 151
    * - sf, -40 C, 1.71 V
      - 0.450 to 1.201
-     - 0.597 to 1.135
-     - 210.6
-     - 864.6
-     - 13.4
-     - 3, 0.607
-     - 412
-     - 171
+     - 0.606 to 1.144
+     - 213.2
+     - 867.2
+     - 12.4
+     - 3, 0.594
+     - 415
+     - 160
    * - sf, -40 C, 1.89 V
      - 0.498 to 1.327
-     - 0.626 to 1.293
-     - 225.0
-     - 1084.9
-     - 28.6
-     - 3, 0.507
-     - 138
-     - 168
+     - 0.635 to 1.303
+     - 228.0
+     - 1090.6
+     - 27.5
+     - 2, 0.923
+     - 180
+     - 175
    * - ff, 125 C, 1.71 V
      - 0.450 to 1.200
-     - 0.248 to 0.810
-     - 167.8
-     - 1130.1
-     - 77.8
-     - 3, 0.633
-     - 27
-     - 175
+     - 0.287 to 0.848
+     - 188.1
+     - 1169.3
+     - 64.8
+     - 3, 0.576
+     - 32
+     - 168
    * - ff, 125 C, 1.89 V
      - 0.498 to 1.327
-     - 0.277 to 0.933
-     - 181.5
-     - 1267.8
-     - 83.6
-     - 3, 0.628
-     - 15
-     - 186
+     - 0.317 to 0.972
+     - 201.8
+     - 1309.1
+     - 71.1
+     - 3, 0.571
+     - 20
+     - 152
 
 .. list-table:: Every band over the window (MHz)
    :header-rows: 1
@@ -911,84 +911,84 @@ crossing, and the extracted oscillator. CPU is that of the whole run.
      - Band 2
      - Band 3
    * - tt
-     - 175.5 to 358.7
-     - 214.0 to 435.2
-     - 323.1 to 638.7
-     - 482.7 to 916.7
+     - 180.2 to 362.3
+     - 219.8 to 440.3
+     - 331.5 to 645.7
+     - 495.0 to 926.1
    * - ss_hot
-     - 127.0 to 271.6
-     - 155.8 to 331.9
-     - 239.1 to 491.7
-     - 364.6 to 711.2
+     - 134.0 to 278.6
+     - 164.4 to 340.4
+     - 252.0 to 503.2
+     - 383.4 to 725.8
    * - ff_cold
-     - 239.2 to 512.3
-     - 289.7 to 614.6
-     - 432.2 to 892.1
-     - 636.9 to 1272.4
+     - 243.5 to 513.6
+     - 295.2 to 616.8
+     - 440.0 to 898.4
+     - 648.0 to 1280.9
    * - fs_cold
-     - 171.0 to 290.2
-     - 209.0 to 353.6
-     - 316.1 to 521.4
-     - 473.1 to 754.1
+     - 171.5 to 291.1
+     - 209.5 to 354.0
+     - 316.8 to 522.1
+     - 474.2 to 755.0
    * - sf_hot
-     - 157.8 to 427.7
-     - 191.3 to 518.3
-     - 287.3 to 762.3
-     - 427.3 to 1089.2
+     - 174.9 to 443.3
+     - 212.1 to 538.0
+     - 318.2 to 789.3
+     - 472.7 to 1124.3
    * - ss, -40 C, 1.71 V
-     - 155.6 to 259.5
-     - 189.3 to 314.2
-     - 283.4 to 459.0
-     - 419.7 to 657.0
+     - 156.0 to 259.7
+     - 189.8 to 314.6
+     - 284.1 to 459.5
+     - 420.6 to 657.7
    * - fs, 125 C, 1.71 V
-     - 160.5 to 311.6
-     - 197.7 to 381.8
-     - 304.2 to 569.3
-     - 458.9 to 826.6
+     - 168.2 to 319.2
+     - 207.1 to 390.9
+     - 318.4 to 581.8
+     - 480.1 to 842.6
    * - fs, 125 C, 1.89 V
-     - 165.2 to 333.9
-     - 203.3 to 409.5
-     - 312.7 to 614.9
-     - 472.8 to 899.4
+     - 172.8 to 341.3
+     - 212.6 to 418.6
+     - 326.8 to 627.9
+     - 494.6 to 916.2
    * - sf, -40 C, 1.71 V
-     - 210.6 to 358.9
-     - 253.8 to 428.2
-     - 373.9 to 616.2
-     - 543.2 to 864.6
+     - 213.2 to 359.1
+     - 257.1 to 430.2
+     - 378.8 to 618.2
+     - 550.0 to 867.2
    * - sf, -40 C, 1.89 V
-     - 225.0 to 439.3
-     - 272.0 to 526.3
-     - 404.2 to 764.3
-     - 594.4 to 1084.9
+     - 228.0 to 439.3
+     - 276.0 to 529.1
+     - 410.1 to 768.4
+     - 602.9 to 1090.6
    * - ff, 125 C, 1.71 V
-     - 167.8 to 449.1
-     - 203.5 to 544.8
-     - 304.4 to 795.8
-     - 447.7 to 1130.1
+     - 188.1 to 467.4
+     - 228.2 to 566.6
+     - 341.1 to 826.0
+     - 501.4 to 1169.3
    * - ff, 125 C, 1.89 V
-     - 181.5 to 501.7
-     - 220.1 to 608.4
-     - 329.8 to 891.6
-     - 485.6 to 1267.8
+     - 201.8 to 519.9
+     - 244.8 to 630.9
+     - 366.4 to 923.0
+     - 539.4 to 1309.1
 
 Every range row holds with margin: band 3's top is lowest at ss, -40 C and
-1.71 V (657.0 MHz), band 0's bottom highest at ff_cold (239.2 MHz), and the
-least overlap is 9.4 % between bands 2 and 3 at ss, -40 C and 1.71 V. The
+1.71 V (657.7 MHz), band 0's bottom highest at ff_cold (243.5 MHz), and the
+least overlap is 9.2 % between bands 2 and 3 at ss, -40 C and 1.71 V. The
 same bench at 3a68599, before the threshold share and with the window at
 0.5 to 1.2 V, gave 603.2 MHz at fs_cold and took 114 s of CPU at fs_cold
-against 152 s now, both runs side by side on the same loaded machine. The
-lock search and the two supply runs account for about 30 s of that (four
-runs of about 7 s at fs_cold).
+against 152 s with the deck as it is now (at 91beaad), both runs side by
+side on the same loaded machine. The lock search and the two supply runs
+account for about 30 s of that (four runs of about 7 s at fs_cold).
 
 The supply gain is largest where the oscillator is short of headroom, at
--40 C and 1.71 V: 302 MHz/V at ss and 412 MHz/V at sf, against 118 MHz/V at
-fs_cold and 86 MHz/V at tt. There the low drain level, vdd less the load
+-40 C and 1.71 V: 302 MHz/V at ss and 415 MHz/V at sf, against 114 MHz/V at
+fs_cold and 89 MHz/V at tt. There the low drain level, vdd less the load
 diode's vsg, puts the sinks in triode at the bottom of the ramp, and slow
 PMOS lowers it further. No row judges the supply gain yet.
 
 Kinc/Kavg of the drawn oscillator at both ends of each band's window is
 given below. The runs are hand runs of a scratch deck under the sign-off
-headers at 91beaad: the extracted oscillator with the buffer and prescaler,
+headers at e0177d9: the extracted oscillator with the buffer and prescaler,
 on an ideal input current stepped 3 % either way about the window's end
 currents that the tuning bench printed (iin_low_ma and iin_high_ma). The
 last column is the least value over all bands from the same runs with the
@@ -1004,59 +1004,59 @@ window currents of the earlier bias and the fixed 0.5 to 1.2 V window.
      - Band 3
      - Least, earlier window
    * - tt
-     - 0.94, 0.91
-     - 0.94, 0.89
-     - 0.92, 0.86
-     - 0.89, 0.78
+     - 0.94, 0.96
+     - 0.94, 0.92
+     - 0.92, 0.85
+     - 0.89, 0.77
      - 0.80
    * - ss_hot
-     - 0.85, 0.95
-     - 0.87, 0.94
-     - 0.83, 0.87
-     - 0.81, 0.77
+     - 0.86, 0.95
+     - 0.86, 0.94
+     - 0.85, 0.86
+     - 0.81, 0.76
      - 0.77
    * - ff_cold
-     - 0.91, 0.78
-     - 0.94, 0.94
-     - 0.93, 0.86
-     - 0.91, 0.80
+     - 0.94, 0.82
+     - 0.94, 0.91
+     - 0.93, 0.83
+     - 0.90, 0.80
      - 0.83
    * - fs_cold
-     - 0.97, 0.96
-     - 0.96, 0.92
+     - 0.96, 0.97
+     - 0.96, 0.94
      - 0.93, 0.89
      - 0.88, 0.81
      - 0.85
    * - sf_hot
-     - 0.88, 0.92
      - 0.89, 0.92
-     - 0.89, 0.88
-     - 0.87, 0.80
+     - 0.89, 0.92
+     - 0.89, 0.87
+     - 0.86, 0.79
      - 0.75
    * - ss, -40 C, 1.71 V
-     - 0.97, 0.81
-     - 0.97, 0.80
+     - 0.97, 0.79
+     - 0.96, 0.80
      - 0.93, 0.73
-     - 0.89, 0.65
+     - 0.89, 0.64
      - 0.73
    * - ff, 125 C, 1.71 V
-     - 0.78, 0.88
-     - 0.78, 0.88
-     - 0.78, 0.83
-     - 0.77, 0.76
+     - 0.81, 0.88
+     - 0.79, 0.88
+     - 0.79, 0.83
+     - 0.78, 0.75
      - 0.75
    * - sf, -40 C, 1.71 V
-     - 0.89, 0.56
-     - 0.89, 0.59
-     - 0.87, 0.48
-     - 0.84, 0.41
+     - 0.90, 0.55
+     - 0.90, 0.51
+     - 0.87, 0.47
+     - 0.84, 0.40
      - 0.28
 
 The plan's 0.85 to 1.15 is missed at the top of band 3 at every corner,
 as it was before at every corner but fs_cold (0.85 then), and the new
-windows move the least value down where they
-reach a higher current (ss, -40 C and 1.71 V: 0.65 against 0.73) and up
-where they reach a lower one (sf, -40 C and 1.71 V: 0.41 against 0.28).
+windows move the least value down where they reach a higher current (ss,
+-40 C and 1.71 V: 0.64 against 0.73) and up where they reach a lower one
+(sf, -40 C and 1.71 V: 0.40 against 0.28).
 The note Kinc/Kavg falls at the top of the window gives the cause.
 
 Duty cycle
@@ -1073,7 +1073,7 @@ secant through the window bottom and middle, puts clk_out within 1 % of
 the duty cycle is read at vdd/2 over 20 whole periods of the last run.
 
 The fs_cold and sf_hot columns are ``signoff sim -j 1 signoff/pll.toml
-duty --corner X --samples 10`` at 91beaad with the extracted oscillator.
+duty --corner X --samples 10`` at e0177d9 with the extracted oscillator.
 The tt, ss_hot and ff_cold columns are an earlier record, with the
 schematic oscillator, the window fixed at 0.5 to 1.2 V and the earlier
 bias, and were not run again.
@@ -1091,7 +1091,7 @@ bias, and were not run again.
      - 48.84 to 50.88
      - 48.12 to 50.42
      - 49.55 to 51.17
-     - 48.31 to 51.04
+     - 48.30 to 51.04
      - 49.84 to 51.29
    * - band
      - 3
@@ -1103,14 +1103,14 @@ bias, and were not run again.
      -
      -
      -
-     - 0.780 to 0.901
-     - 0.659 to 0.739
+     - 0.779 to 0.897
+     - 0.608 to 0.688
    * - CPU time of one sample (s)
      - 23
      - 10 to 17
      - 20 to 33
-     - 33
-     - 46
+     - 36
+     - 42
 
 Buffer at the crossings
 -----------------------

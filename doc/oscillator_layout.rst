@@ -146,29 +146,29 @@ at the taps of the deck's own pll_bias, is:
      - Band 3 top (MHz)
    * - tt
      - 1.264
-     - 916.7
+     - 926.1
    * - ss_hot
      - 1.200
-     - 711.2
+     - 725.8
    * - ff_cold
      - 1.327
-     - 1272.4
+     - 1280.9
    * - fs_cold
      - 1.200
-     - 754.1
+     - 755.0
    * - sf_hot
      - 1.327
-     - 1089.2
+     - 1124.3
    * - ss, -40 C, 1.71 V
      - 1.200
-     - 657.0
+     - 657.7
 
 The five corners are the top_frequency row of ``signoff run -j 2
-signoff/oscillator.toml`` at 91beaad, which gave SIGNOFF PASS: no DRC
-error, an LVS match, the row met with 711.16 MHz at ss_hot as its least,
+signoff/oscillator.toml`` at e0177d9, which gave SIGNOFF PASS: no DRC
+error, an LVS match, the row met with 725.83 MHz at ss_hot as its least,
 and the planted fault (a metal3 strip that shorts the band 0 switch's
-arms) caught by LVS. The run took 11 min of wall time and 18 min of CPU on
+arms) caught by LVS. The run took 9 min of wall time and 15 min of CPU on
 two cores. The crossing is the tuning bench of signoff/pll.toml at the same
 commit (Block bench records, Oscillator tuning), and it is the slowest
-case of the range rows, 9.5 % over 600 MHz. Before the change, band 3
+case of the range rows, 9.6 % over 600 MHz. Before the change, band 3
 reached 603.2 MHz at fs_cold and 624.6 MHz at ss and -40 C.

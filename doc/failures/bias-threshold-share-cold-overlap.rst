@@ -18,11 +18,10 @@ of the window's ends, 0.634 to 1.055 mA there, while the bands step by
 the sinks are in triode at the bottom of the ramp: band 3 reached
 624.6 MHz at 0.932 mA and 677.4 MHz at 1.055 mA.
 
-Fix: the threshold share is scaled to 0.9 (rt l = 120) and the PTAT share
-to w = 15.2, which takes iref_osc to 70 uA at -40 C and 55 uA at tt and
-leaves it near 30 uA at 125 C. The tuning bench then gives 9.4 % overlap
-and 657.0 MHz at ss and -40 C, and 10.2 % and 754.1 MHz at fs_cold (Block
-bench records, Oscillator tuning). Overlap at ss and -40 C and the top of
+Fix: the threshold share is scaled to about 0.9 and the PTAT share cut, so
+that iref_osc is 70 uA at -40 C and 57 uA at tt. The tuning bench then
+gives 9.2 % overlap and 657.7 MHz at ss and -40 C, and 10.1 % and
+755.0 MHz at fs_cold (Block bench records, Oscillator tuning). Overlap at ss and -40 C and the top of
 band 3 there trade against each other through the fixed current. Runs of
 the extracted oscillator alone on an ideal input current at ss and -40 C
 put the best top at about 650 MHz for 10 % overlap with this

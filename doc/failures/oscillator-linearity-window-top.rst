@@ -3,8 +3,8 @@ Kinc/Kavg falls at the top of the window
 
 Stepping the drawn oscillator's input current 3 % about the ends of each
 band's window (Block bench records, Oscillator tuning) gave Kinc/Kavg of
-0.77 to 0.81 at the top of band 3 at the five corners, 0.65 at ss, -40 C
-and 1.71 V and 0.41 at sf, -40 C and 1.71 V, against the plan's 0.85 to
+0.76 to 0.81 at the top of band 3 at the five corners, 0.64 at ss, -40 C
+and 1.71 V and 0.40 at sf, -40 C and 1.71 V, against the plan's 0.85 to
 1.15. With the earlier bias and the fixed 0.5 to 1.2 V window the same
 runs gave 0.75 to 0.85 at the five corners, 0.73 and 0.28.
 
@@ -16,7 +16,7 @@ voltage. In band 3 the source reaches 0.17 V at 0.77 mA at fs_cold and
 where the 2 um sinks are in triode, so the ramp slows at the
 end of each half cycle, the more so as the current rises. Slow PMOS (ss,
 sf) and the low supply take the most headroom, which is also why the
-supply gain reads 302 and 412 MHz/V at ss and sf at -40 C and 1.71 V.
+supply gain reads 302 and 415 MHz/V at ss and sf at -40 C and 1.71 V.
 
 Not fixed. Wider loads lower the diode's vsg and gave back about 10 % of
 frequency at ss and -40 C, but raised the swing gain at ss_hot from 1.23 to

@@ -51,25 +51,29 @@ Fix
 
 iref_osc is now a threshold share: an lvt NMOS of the pair's length in weak
 inversion, whose vgs a follower forces across a res_high_po, less a PTAT
-share. It reads 70.2 uA at fs_cold and at ss and -40 C, 26.9 uA at sf_hot
-and 23.1 uA at ff and 125 C, and moves 1.5 % between 1.71 and 1.89 V at sf
-and -40 C. With the preset ladder's new taps the tuning bench gives band 3
-from 754.1 MHz at fs_cold and band 0 from 157.8 MHz at sf_hot. The figures
-at every corner and crossing are in the Block bench records (Oscillator
-tuning). The first cut of the share lost band overlap at -40 C, as the note
-Band overlap lost at -40 C describes.
+share. It reads 70.4 uA at fs_cold and 70.5 uA at ss and -40 C, 31.5 uA at
+sf_hot and 27.7 uA at ff and 125 C, and moves 1.6 % between 1.71 and
+1.89 V at sf and -40 C. With the preset ladder's new taps the tuning bench
+gives band 3 up to 755.0 MHz at fs_cold and band 0 from 174.9 MHz at
+sf_hot. The figures at every corner and crossing are in the Block bench
+records (Oscillator tuning). The first cut of the share lost band overlap
+at -40 C, as the note Band overlap lost at -40 C describes.
+
+The second cut (rt l = 120, PTAT share w = 15.2) halved the fixed current
+at 125 C, and its relative noise at 1 MHz rose over the 5e-16 /Hz allowed
+to each current into the oscillator: 5.4e-16 /Hz at sf_hot and 6.2e-16 /Hz
+at ff, 125 C and 1.71 V, against 1.7e-16 /Hz at sf_hot before (bench
+transconductor). The PTAT share is now w = 11.4 and rt l = 124.5, which
+leaves the reference at -40 C where it was and raises it by a fifth at
+125 C. The same bench then gives 4.2e-16 and 4.7e-16 /Hz.
 
 The price of the fix, against the same benches at 3a68599:
 
 * The oscillator noise bench on the drawn oscillator (``signoff sim
-  signoff/pll.toml oscillator_noise``) gives 8.17 ps at tt and 12.12 ps at
-  ss_hot, against 8.23 and 12.20 ps, with the swing gain unchanged (0.78
-  and 1.41).
-* At sf_hot the fixed current is half its earlier value, so its relative
-  noise at 1 MHz rises from 1.7e-16 to 5.4e-16 /Hz, over the 5e-16 /Hz
-  allowed to each current into the oscillator. iosc as a whole reads
-  4.1e-16 /Hz at 0.85 V (bench transconductor).
+  signoff/pll.toml oscillator_noise`` at e0177d9) gives 8.15 ps at tt and
+  12.13 ps at ss_hot, against 8.23 and 12.20 ps, with the swing gain
+  unchanged (0.78 and 1.41).
 * The bias takes 0.76 mW at tt against 0.71 mW. At 600 MHz at tt, bias,
-  transconductor, oscillator, buffer and prescaler draw 13.24 mW against
+  transconductor, oscillator, buffer and prescaler draw 13.21 mW against
   13.29 mW (a scratch copy of the tuning deck), because the oscillator's
   current at the lock point does not change.
