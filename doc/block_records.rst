@@ -576,6 +576,9 @@ users of iref_osc, iref_pump and the presets, and a diode load on iref_buf.
 fast_settle is high for the 48-cycle bias wait. The middle preset is asked
 for two cycles into the wait, as the sequencer does, and preset_settle_mv
 is vctrl against vpreset_mid at cycle 56, the first count of band search.
+The figures are from ``signoff sim signoff/pll.toml bias`` at e0177d9,
+with iref_osc from the threshold share and the re-proportioned ladder. The
+five corners took 18.7 s of CPU together.
 
 .. list-table::
    :header-rows: 1
@@ -584,52 +587,80 @@ is vctrl against vpreset_mid at cycle 56, the first count of band search.
      - tt
      - ss_hot
      - ff_cold
+     - fs_cold
+     - sf_hot
      - ss, -40 C
      - ff, 1.71 V, 125 C
    * - startup_ns
-     - 80.7
-     - 120.0
-     - 58.7
-     - 93.4
-     - 118.0
-   * - iref_osc_ua, iref_pump_ua, iref_buf_ua
-     - 49.8, 10.1, 50.2
-     - 34.8, 9.2, 45.3
-     - 64.0, 11.3, 56.1
-     - 61.4, 8.9, 46.2
-     - 30.8, 12.0, 56.7
+     - 62.0
+     - 94.5
+     - 45.8
+     - 59.7
+     - 86.3
+     - 68.0
+     - 106.3
+   * - iref_osc_ua
+     - 57.1
+     - 37.6
+     - 68.5
+     - 70.4
+     - 31.5
+     - 70.5
+     - 27.7
+   * - iref_pump_ua, iref_buf_ua
+     - 10.2, 50.2
+     - 9.3, 45.3
+     - 11.3, 56.1
+     - 7.2, 38.0
+     - 14.5, 68.3
+     - 8.9, 46.2
+     - 12.0, 56.7
    * - vpreset_low_v, _mid_v, _high_v
-     - 0.500, 0.850, 1.200
-     - 0.475, 0.807, 1.139
-     - 0.525, 0.893, 1.261
-     - 0.475, 0.807, 1.140
-     - 0.475, 0.807, 1.139
+     - 0.474, 0.869, 1.264
+     - 0.451, 0.825, 1.200
+     - 0.498, 0.912, 1.327
+     - 0.450, 0.825, 1.200
+     - 0.498, 0.912, 1.327
+     - 0.450, 0.825, 1.200
+     - 0.451, 0.825, 1.200
    * - preset_mid_kohm (ladder tap)
      - 1.47
      - 1.76
      - 1.23
-     - 1.59
+     - 1.63
+     - 1.33
+     - 1.60
      - 1.33
    * - preset_settle_mv (cycle 56)
      - 0.000
      - 0.000
      - 0.000
-     - 0.052
-     - 0.002
+     - 0.000
+     - 0.000
+     - 0.001
+     - 0.001
    * - power_mw (bias alone)
-     - 0.71
-     - 0.55
-     - 0.91
-     - 0.58
-     - 0.73
-   * - CPU (s)
-     - 7
-     - 6
-     - 7
-     - 5
-     - 6
+     - 0.76
+     - 0.59
+     - 0.97
+     - 0.61
+     - 0.95
+     - 0.63
+     - 0.77
+   * - iref_osc_compliance_pct
+     - 0.30
+     - 0.93
+     - 0.38
+     - 0.52
+     - 2.07
+     - 0.54
+     - 2.10
 
-With the preset asked for only at the start of band search, the same bench
+Before the threshold share, iref_osc read 49.8, 34.8 and 64.0 uA at tt,
+ss_hot and ff_cold, 40.9 uA at fs_cold, 55.9 uA at sf_hot, 61.3 uA at ss
+and -40 C and 30.8 uA at ff and 125 C (operating-point runs under the
+sign-off headers), and the bias took 0.71 mW at tt. With the preset asked
+for only at the start of band search, an earlier version of this bench
 left 13 mV at ss_hot (see the failure note on preset settling).
 
 Pump bench
@@ -1216,18 +1247,322 @@ restart curve lies within 1.6 % from 21 ns on. The tuning runs find a
 frequency that differs from the lock-like run's by up to 0.5 %, which
 stays an open point of the bench.
 
+Oscillator tuning
+-----------------
+
+Bench tuning carries the range rows (range_low, range_high, band_overlap
+and the project's crossing rows) and is the oscillator's own bench in
+signoff/oscillator.toml. It holds pll_bias, pll_transconductor, the drawn
+pll_oscillator, pll_buffer and pll_prescaler, with vctrl on 10 pF through
+1 kohm. An operating point at the start reads the three taps of the deck's
+own pll_bias, and every band runs at vpreset_low and at vpreset_high, with
+the frequency taken over eight periods after 30 ns. The bench then finds
+the 600 MHz lock point of the band that the search keeps for N = 16 (band
+3, or band 2 where 600 MHz lies below band 3's window) within 1 % by
+secant steps, and steps vdd 50 mV either way with vctrl held, the bias and
+transconductor on the stepped supply. supply_gain_mhz_per_v is the
+frequency difference of those two runs over 0.1 V.
+
+Each row below is ``signoff sim -j 1 signoff/pll.toml tuning`` at
+e0177d9, with ``--corner`` and ``--at`` giving exactly the named corner or
+crossing, and the extracted oscillator. CPU is that of the whole run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Taps, low to high (V)
+     - iin over the window (mA)
+     - f_low_mhz (band 0, at most 300)
+     - f_high_mhz (band 3, at least 600)
+     - overlap_pct (at least 5)
+     - Lock band, vctrl_lock_v
+     - supply_gain_mhz_per_v
+     - CPU (s)
+   * - tt
+     - 0.474 to 1.264
+     - 0.497 to 1.041
+     - 180.2
+     - 926.1
+     - 30.5
+     - 3, 0.695
+     - 89
+     - 147
+   * - ss_hot
+     - 0.451 to 1.200
+     - 0.341 to 0.759
+     - 134.0
+     - 725.8
+     - 31.2
+     - 3, 0.925
+     - 41
+     - 137
+   * - ff_cold
+     - 0.498 to 1.327
+     - 0.593 to 1.301
+     - 243.5
+     - 1280.9
+     - 38.6
+     - 2, 0.820
+     - 75
+     - 163
+   * - fs_cold
+     - 0.450 to 1.200
+     - 0.581 to 1.004
+     - 171.5
+     - 755.0
+     - 10.1
+     - 3, 0.847
+     - 114
+     - 157
+   * - sf_hot
+     - 0.498 to 1.327
+     - 0.348 to 0.966
+     - 174.9
+     - 1124.3
+     - 67.0
+     - 3, 0.660
+     - 35
+     - 147
+   * - ss, -40 C, 1.71 V
+     - 0.450 to 1.200
+     - 0.582 to 1.004
+     - 156.0
+     - 657.7
+     - 9.2
+     - 3, 1.018
+     - 302
+     - 160
+   * - fs, 125 C, 1.71 V
+     - 0.451 to 1.200
+     - 0.343 to 0.763
+     - 168.2
+     - 842.6
+     - 21.2
+     - 3, 0.724
+     - 10
+     - 143
+   * - fs, 125 C, 1.89 V
+     - 0.498 to 1.326
+     - 0.365 to 0.860
+     - 172.8
+     - 916.2
+     - 26.9
+     - 3, 0.723
+     - -1
+     - 151
+   * - sf, -40 C, 1.71 V
+     - 0.450 to 1.201
+     - 0.606 to 1.144
+     - 213.2
+     - 867.2
+     - 12.4
+     - 3, 0.594
+     - 415
+     - 160
+   * - sf, -40 C, 1.89 V
+     - 0.498 to 1.327
+     - 0.635 to 1.303
+     - 228.0
+     - 1090.6
+     - 27.5
+     - 2, 0.923
+     - 180
+     - 175
+   * - ff, 125 C, 1.71 V
+     - 0.450 to 1.200
+     - 0.287 to 0.848
+     - 188.1
+     - 1169.3
+     - 64.8
+     - 3, 0.576
+     - 32
+     - 168
+   * - ff, 125 C, 1.89 V
+     - 0.498 to 1.327
+     - 0.317 to 0.972
+     - 201.8
+     - 1309.1
+     - 71.1
+     - 3, 0.571
+     - 20
+     - 152
+
+.. list-table:: Every band over the window (MHz)
+   :header-rows: 1
+
+   * - Run
+     - Band 0
+     - Band 1
+     - Band 2
+     - Band 3
+   * - tt
+     - 180.2 to 362.3
+     - 219.8 to 440.3
+     - 331.5 to 645.7
+     - 495.0 to 926.1
+   * - ss_hot
+     - 134.0 to 278.6
+     - 164.4 to 340.4
+     - 252.0 to 503.2
+     - 383.4 to 725.8
+   * - ff_cold
+     - 243.5 to 513.6
+     - 295.2 to 616.8
+     - 440.0 to 898.4
+     - 648.0 to 1280.9
+   * - fs_cold
+     - 171.5 to 291.1
+     - 209.5 to 354.0
+     - 316.8 to 522.1
+     - 474.2 to 755.0
+   * - sf_hot
+     - 174.9 to 443.3
+     - 212.1 to 538.0
+     - 318.2 to 789.3
+     - 472.7 to 1124.3
+   * - ss, -40 C, 1.71 V
+     - 156.0 to 259.7
+     - 189.8 to 314.6
+     - 284.1 to 459.5
+     - 420.6 to 657.7
+   * - fs, 125 C, 1.71 V
+     - 168.2 to 319.2
+     - 207.1 to 390.9
+     - 318.4 to 581.8
+     - 480.1 to 842.6
+   * - fs, 125 C, 1.89 V
+     - 172.8 to 341.3
+     - 212.6 to 418.6
+     - 326.8 to 627.9
+     - 494.6 to 916.2
+   * - sf, -40 C, 1.71 V
+     - 213.2 to 359.1
+     - 257.1 to 430.2
+     - 378.8 to 618.2
+     - 550.0 to 867.2
+   * - sf, -40 C, 1.89 V
+     - 228.0 to 439.3
+     - 276.0 to 529.1
+     - 410.1 to 768.4
+     - 602.9 to 1090.6
+   * - ff, 125 C, 1.71 V
+     - 188.1 to 467.4
+     - 228.2 to 566.6
+     - 341.1 to 826.0
+     - 501.4 to 1169.3
+   * - ff, 125 C, 1.89 V
+     - 201.8 to 519.9
+     - 244.8 to 630.9
+     - 366.4 to 923.0
+     - 539.4 to 1309.1
+
+Every range row holds with margin: band 3's top is lowest at ss, -40 C and
+1.71 V (657.7 MHz), band 0's bottom highest at ff_cold (243.5 MHz), and the
+least overlap is 9.2 % between bands 2 and 3 at ss, -40 C and 1.71 V. The
+same bench at 3a68599, before the threshold share and with the window at
+0.5 to 1.2 V, gave 603.2 MHz at fs_cold and took 114 s of CPU at fs_cold
+against 152 s with the deck as it is now (at 91beaad), both runs side by
+side on the same loaded machine. The lock search and the two supply runs
+account for about 30 s of that (four runs of about 7 s at fs_cold).
+
+The supply gain is largest where the oscillator is short of headroom, at
+-40 C and 1.71 V: 302 MHz/V at ss and 415 MHz/V at sf, against 114 MHz/V at
+fs_cold and 89 MHz/V at tt. There the low drain level, vdd less the load
+diode's vsg, puts the sinks in triode at the bottom of the ramp, and slow
+PMOS lowers it further. No row judges the supply gain yet.
+
+Kinc/Kavg of the drawn oscillator at both ends of each band's window is
+given below. The runs are hand runs of a scratch deck under the sign-off
+headers at e0177d9: the extracted oscillator with the buffer and prescaler,
+on an ideal input current stepped 3 % either way about the window's end
+currents that the tuning bench printed (iin_low_ma and iin_high_ma). The
+last column is the least value over all bands from the same runs with the
+window currents of the earlier bias and the fixed 0.5 to 1.2 V window.
+
+.. list-table:: Kinc/Kavg at the low and high end of each band's window
+   :header-rows: 1
+
+   * - Run
+     - Band 0
+     - Band 1
+     - Band 2
+     - Band 3
+     - Least, earlier window
+   * - tt
+     - 0.94, 0.96
+     - 0.94, 0.92
+     - 0.92, 0.85
+     - 0.89, 0.77
+     - 0.80
+   * - ss_hot
+     - 0.86, 0.95
+     - 0.86, 0.94
+     - 0.85, 0.86
+     - 0.81, 0.76
+     - 0.77
+   * - ff_cold
+     - 0.94, 0.82
+     - 0.94, 0.91
+     - 0.93, 0.83
+     - 0.90, 0.80
+     - 0.83
+   * - fs_cold
+     - 0.96, 0.97
+     - 0.96, 0.94
+     - 0.93, 0.89
+     - 0.88, 0.81
+     - 0.85
+   * - sf_hot
+     - 0.89, 0.92
+     - 0.89, 0.92
+     - 0.89, 0.87
+     - 0.86, 0.79
+     - 0.75
+   * - ss, -40 C, 1.71 V
+     - 0.97, 0.79
+     - 0.96, 0.80
+     - 0.93, 0.73
+     - 0.89, 0.64
+     - 0.73
+   * - ff, 125 C, 1.71 V
+     - 0.81, 0.88
+     - 0.79, 0.88
+     - 0.79, 0.83
+     - 0.78, 0.75
+     - 0.75
+   * - sf, -40 C, 1.71 V
+     - 0.90, 0.55
+     - 0.90, 0.51
+     - 0.87, 0.47
+     - 0.84, 0.40
+     - 0.28
+
+The plan's 0.85 to 1.15 is missed at the top of band 3 at every corner,
+as it was before at every corner but fs_cold (0.85 then), and the new
+windows move the least value down where they reach a higher current (ss,
+-40 C and 1.71 V: 0.64 against 0.73) and up where they reach a lower one
+(sf, -40 C and 1.71 V: 0.40 against 0.28).
+The note Kinc/Kavg falls at the top of the window gives the cause.
+
 Duty cycle
 ----------
 
 Bench duty carries the row duty_cycle and runs in CI with ten mismatch
 samples at each corner. It holds bias, transconductor, oscillator and
 buffer, with the prescaler and 20 fF for the counter's clock input as the
-buffer's load and 50 fF on clk_out. A search of at most six runs, stepping
-along the secant through the window bottom and middle, puts clk_out within
-1 % of 600 MHz (band 3, or band 2 where 600 MHz lies below band 3's
-window), and the duty cycle is read at vdd/2 over 20 whole periods of the
-last run. Run by ``signoff sim -j 2 signoff/pll.toml duty
---corner X`` on the schematic.
+buffer's load and 50 fF on clk_out. An operating point first reads the
+window from the taps of the deck's own pll_bias, so each mismatch sample
+has its own window. A search of at most six runs, stepping along the
+secant through the window bottom and middle, puts clk_out within 1 % of
+600 MHz (band 3, or band 2 where 600 MHz lies below band 3's window), and
+the duty cycle is read at vdd/2 over 20 whole periods of the last run.
+
+The fs_cold and sf_hot columns are ``signoff sim -j 1 signoff/pll.toml
+duty --corner X --samples 10`` at e0177d9 with the extracted oscillator.
+The tt, ss_hot and ff_cold columns are an earlier record, with the
+schematic oscillator, the window fixed at 0.5 to 1.2 V and the earlier
+bias, and were not run again.
 
 .. list-table::
    :header-rows: 1
@@ -1236,18 +1571,32 @@ last run. Run by ``signoff sim -j 2 signoff/pll.toml duty
      - tt
      - ss_hot
      - ff_cold
+     - fs_cold
+     - sf_hot
    * - duty_pct, ten samples
      - 48.84 to 50.88
      - 48.12 to 50.42
      - 49.55 to 51.17
+     - 48.30 to 51.04
+     - 49.84 to 51.29
    * - band
      - 3
      - 3
      - 2
+     - 3
+     - 3
+   * - vctrl_v at 600 MHz, ten samples
+     -
+     -
+     -
+     - 0.779 to 0.897
+     - 0.608 to 0.688
    * - CPU time of one sample (s)
      - 23
      - 10 to 17
      - 20 to 33
+     - 36
+     - 42
 
 Buffer at the crossings
 -----------------------
