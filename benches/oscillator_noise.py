@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from benches import signoff_env
-from model import noise
+from model import noise, registers
 from model.spice import SimulationError
 from model.waveform import WaveformError
 
@@ -15,6 +15,8 @@ TARGET_HZ = 16 * noise.REFERENCE_HZ
 RATIO = 16
 LOOP_GAIN = 0.25
 ZERO_FRACTION = 0.25
+# the detector's overlap budget at its top, because this bench runs no detector deck
+OVERLAP_S = 300e-12
 
 
 def label(name):
@@ -31,12 +33,14 @@ def main(argv=None):
 
     try:
         band, vctrl, search_s = noise.find_control(args.header, args.netlist, folder / "search", args.vdd, TARGET_HZ)
-        sources = noise.characterise(args.header, args.netlist, folder / "noise", args.vdd, band, vctrl)
+        alpha_code, _ = registers.read_defaults()[RATIO]
+        sources = noise.characterise(args.header, args.netlist, folder / "noise", args.vdd, band, vctrl,
+                                     alpha_code, OVERLAP_S)
         f0 = sources.operating_point["f0_hz"]
         spectra = noise.closed_loop(sources, noise.sampled_type2(LOOP_GAIN, ZERO_FRACTION), RATIO)
         jitter = noise.jitter_by_source(spectra, f0)
         total = noise.jitter_s(spectra, f0)
-    except (SimulationError, WaveformError, noise.NoiseError) as error:
+    except (SimulationError, WaveformError, noise.NoiseError, registers.RegisterError) as error:
         print(f"oscillator noise bench failed: {error}", file=sys.stderr)
         return 1
 
@@ -44,6 +48,8 @@ def main(argv=None):
     oscillator_total = sum(sources.oscillator.values())
     figures = {
         "band": band,
+        "alpha_code": alpha_code,
+        "overlap_ps": OVERLAP_S * 1e12,
         "vctrl_v": vctrl,
         "f0_mhz": f0 / 1e6,
         "k_input": point["k_input"],
