@@ -3,7 +3,6 @@
 import argparse
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -11,7 +10,7 @@ import numpy as np
 from benches import loop_bench, signoff_env
 from benches.model_bench import cpu_s
 from model import characterise, lockmeasure, registers, zdomain
-from model.parameters import RATIOS, REFERENCE_HZ, Parameters, ParameterError
+from model.parameters import RATIOS, REFERENCE_HZ, ParameterError
 from model.spice import ROOT, SimulationError, run_ngspice
 from model.waveform import WaveformError, crossings
 
@@ -21,7 +20,6 @@ PUMP_FIGURES = ("band", "lock_vctrl_v", "kinc_mhz_per_ma", "spur_dbc", "static_p
 
 LOCK_CYCLES = 12
 FIGURE_CYCLES = 8
-START_STEP_V = 0.04
 FREQUENCY_LIMIT_PPM = 5000
 PERIOD_SPREAD = 0.1
 STANDBY_START_S = 5e-9
@@ -30,17 +28,6 @@ STANDBY_FIGURE_CYCLES = 4
 
 FAILURES = (SimulationError, WaveformError, registers.RegisterError, characterise.CharacterisationError,
             ParameterError, zdomain.ModelError)
-
-
-class TuningTable:
-    """The tuning tables and presets of a parameter set, all that the band search reads."""
-
-    def __init__(self, bands):
-        for index, band in enumerate(bands):
-            band.check(f"band {index}")
-        self.bands = bands
-        self.reference_hz = REFERENCE_HZ
-        self.preset_v = Parameters.preset_v
 
 
 def duty_cycle(time, wave, level, start, stop):
@@ -94,21 +81,6 @@ def pump_variant(text, values):
     return text
 
 
-def locked_start(bench, band, target, table):
-    """Tuning point within the lock tolerance of target, from the tuning table's prediction and its slope,
-    then by secant steps."""
-    curve = table.bands[band]
-    low, high = curve.vctrl_v[0] + START_STEP_V, curve.vctrl_v[-1] - START_STEP_V
-    guess = float(np.clip(np.interp(target, curve.f_hz, curve.vctrl_v), low, high))
-    first = bench.tune(band, guess)
-    slope = (np.interp(guess + START_STEP_V, curve.vctrl_v, curve.f_hz)
-             - np.interp(guess - START_STEP_V, curve.vctrl_v, curve.f_hz)) / (2 * START_STEP_V)
-    second = float(np.clip(guess + (target - first[1]) / slope, low, high))
-    if abs(second - guess) < 1e-4:
-        second = guess + START_STEP_V if guess + START_STEP_V <= high else guess - START_STEP_V
-    return bench.search(band, target, loop_bench.LOCK_TOLERANCE, [first, bench.tune(band, second)])
-
-
 def measure_lock(waves, vdd, edges, target):
     threshold = vdd / 2
     time = waves["time"]
@@ -133,15 +105,12 @@ def run_ratio(ratio, band, table, defaults, header, netlist, folder, vdd):
     alpha_code, icode = defaults[ratio]
     target = ratio * REFERENCE_HZ
     folder.mkdir(parents=True, exist_ok=True)
-    # the oscillator runs from the operating point, because started at 2 ns it
-    # drifts by about 1 % over the next 200 ns and a start in lock cannot hold
-    bench = loop_bench.Bench(header, netlist, folder, vdd, [], alpha_code, icode, RATIOS.index(ratio),
-                             running=True)
-    started = locked_start(bench, band, target, table)
+    bench = loop_bench.Bench(header, netlist, folder, vdd, [], alpha_code, icode, RATIOS.index(ratio))
+    started, _ = bench.seeded(table, band, target, loop_bench.LOCK_TOLERANCE)
 
     # the reference lines up with the first divided edge, and the pumps are
     # released a quarter period before it, as in the loop bench
-    edges = loop_bench.reference_edges(started[2], LOCK_CYCLES, LOCK_CYCLES, 0.0)
+    edges = loop_bench.reference_edges(started[2], np.zeros(LOCK_CYCLES))
     stop = edges[-1] + loop_bench.REFERENCE_PERIOD_S / 2
     release = started[2] - loop_bench.REFERENCE_PERIOD_S / 4
     waves = bench.run("lock", band, started[0], stop, edges, release)
@@ -156,7 +125,8 @@ def run_ratio(ratio, band, table, defaults, header, netlist, folder, vdd):
     figures.update(band=band, alpha_code=alpha_code, icode=icode, start_vctrl_v=started[0],
                    spur_dbc=pump["spur_dbc"], static_phase_error_ps=pump["static_phase_error_ps"],
                    pump_vctrl_v=pump["lock_vctrl_v"], kinc_mhz_per_ma=pump["kinc_mhz_per_ma"],
-                   cpu_s=bench.cpu_s + sum(runner.cpu_s.values()))
+                   cpu_s=bench.cpu_s + sum(runner.cpu_s.values()), cpu_tuning_runs_s=bench.tuning_cpu_s,
+                   cpu_lock_s=bench.cpu_s - bench.tuning_cpu_s, cpu_pump_s=sum(runner.cpu_s.values()))
     return figures
 
 
@@ -187,7 +157,7 @@ def run_standby(ratio, band, vctrl, defaults, header, netlist, folder, vdd):
     folder.mkdir(parents=True, exist_ok=True)
     alpha_code, icode = defaults[ratio]
     levels = loop_bench.codes(band, alpha_code, icode, RATIOS.index(ratio))
-    edges = loop_bench.reference_edges(STANDBY_START_S, STANDBY_CYCLES, STANDBY_CYCLES, 0.0)
+    edges = loop_bench.reference_edges(STANDBY_START_S, np.zeros(STANDBY_CYCLES))
     stop = edges[-1] + loop_bench.REFERENCE_PERIOD_S / 2
     deck = folder / "standby.sp"
     standby_deck(deck, header, netlist, vdd, levels, vctrl, stop, edges)
@@ -212,19 +182,13 @@ def run(args):
     defaults = registers.read_defaults()
 
     runner = characterise.Runner(header, netlist, folder / "tuning")
-    table = TuningTable(characterise.tuning(runner)["bands"])
+    _, table = loop_bench.corner_tuning(runner)
     bands = {ratio: zdomain.searched_band(table, ratio) for ratio in RATIOS}
     cpu = {"tuning": sum(runner.cpu_s.values())}
 
-    pool = ThreadPoolExecutor(max_workers=args.jobs)
-    try:
-        running = {ratio: pool.submit(run_ratio, ratio, bands[ratio], table, defaults, header, netlist,
-                                      folder / f"n{ratio}", args.vdd)
-                   for ratio in RATIOS}
-        results = {ratio: future.result() for ratio, future in running.items()}
-    finally:
-        # the first failure ends the bench, so the ratios still queued never start
-        pool.shutdown(wait=True, cancel_futures=True)
+    results = {ratio: run_ratio(ratio, bands[ratio], table, defaults, header, netlist, folder / f"n{ratio}",
+                                args.vdd)
+               for ratio in RATIOS}
     standby_ratio = RATIOS[-1]
     standby_mw, cpu["standby"] = run_standby(standby_ratio, bands[standby_ratio],
                                              results[standby_ratio]["vctrl_v"], defaults, header, netlist,
@@ -239,8 +203,12 @@ def run(args):
             report(f"n{ratio}_{name}", figures[name])
         cpu[f"n{ratio}"] = figures["cpu_s"]
     report("standby_power_mw", standby_mw)
+    for name, level in zip(loop_bench.PRESET_FIGURES, table.preset_v):
+        report(name, level)
     for name, value in summary(results).items():
         report(name, value)
+    for part in ("tuning_runs", "lock", "pump"):
+        cpu[f"{part}_all"] = sum(figures[f"cpu_{part}_s"] for figures in results.values())
     for name, seconds in cpu.items():
         report(f"cpu_{name}_s", seconds)
     report("cpu_ratios_s", cpu_s() - started)
@@ -249,7 +217,6 @@ def run(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     signoff_env.add_arguments(parser)
-    parser.add_argument("--jobs", type=int, default=1, help="ratios simulated side by side")
     args = parser.parse_args(argv)
     signoff_env.require(parser, args)
     try:

@@ -3,7 +3,6 @@ import pytest
 
 from benches import ratio_bench
 from model import registers
-from model.parameters import Band
 from model.spice import SimulationError
 from model.waveform import WaveformError
 
@@ -87,25 +86,3 @@ def test_pump_variant_fails_on_a_deck_without_the_parameter():
     text = ratio_bench.PUMP_DECK.read_text().replace(".param icode = ", ".param icode_value = ")
     with pytest.raises(SimulationError):
         ratio_bench.pump_variant(text, {"ratio": 10, "band_code": 1, "alpha_code": 1, "icode": 2})
-
-
-def test_tuning_table_keeps_the_band_nearest_at_mid_preset(make_band):
-    table = ratio_bench.TuningTable([make_band(centre) for centre in (260e6, 330e6, 470e6, 640e6)])
-    assert [ratio_bench.zdomain.searched_band(table, ratio) for ratio in (8, 10, 12, 14, 16)] == [1, 1, 2, 2, 3]
-
-
-def test_tuning_table_refuses_a_falling_band(make_band):
-    bands = [make_band(centre) for centre in (260e6, 330e6, 470e6, 640e6)]
-    bands[2] = Band(vctrl_v=bands[2].vctrl_v, iin_a=bands[2].iin_a, f_hz=bands[2].f_hz[::-1])
-    with pytest.raises(ratio_bench.ParameterError):
-        ratio_bench.TuningTable(bands)
-
-
-def test_running_start_enables_the_oscillator_at_the_operating_point():
-    edges = ratio_bench.loop_bench.reference_edges(40e-9, 4, 4, 0.0)
-    lines = ratio_bench.loop_bench.stimulus(1.8, {}, 0.85, 2e-7, edges, 30e-9, running=True)
-    assert "vosc osc_enable 0 1.8" in lines
-    assert ".ic v(xcore.vctrl)=0.850000 v(xcore.outp)=1.700000 v(xcore.outn)=1.0" in lines
-    lines = ratio_bench.loop_bench.stimulus(1.8, {}, 0.85, 2e-7, edges, 30e-9)
-    assert not any("xcore.outp" in line for line in lines)
-    assert any(line.startswith("vosc osc_enable 0 pwl(") for line in lines)
