@@ -18,6 +18,20 @@ def test_step_is_found_at_the_first_shifted_edge():
     assert plot_lock.step_index(np.zeros(20)) is None
 
 
+def test_steps_are_found_both_ways_in_order():
+    shift = np.r_[np.zeros(30), np.full(20, 2e-9), np.zeros(25)]
+    assert plot_lock.step_indices(shift) == [30, 50]
+    assert plot_lock.step_indices(-shift) == [30, 50]
+    assert plot_lock.step_indices(np.zeros(20)) == []
+
+
+def test_plot_of_a_run_stepped_both_ways(tmp_path):
+    cycles = write(tmp_path / "loop_cycles.csv", np.r_[np.zeros(30), np.full(20, 2e-9), np.zeros(25)])
+    output = tmp_path / "lock.png"
+    assert plot_lock.main([str(cycles), str(output), "--run", "test"]) == 0
+    assert output.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
 def test_plot_of_a_stepped_run(tmp_path):
     cycles = write(tmp_path / "loop_cycles.csv", np.r_[np.zeros(30), np.full(12, 2e-9)])
     output = tmp_path / "lock.png"
