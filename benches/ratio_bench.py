@@ -18,8 +18,8 @@ PUMP_DECK = ROOT / "benches" / "pump.sp"
 PUMP_PARAMETERS = ("ratio", "band_code", "alpha_code", "icode")
 PUMP_FIGURES = ("band", "lock_vctrl_v", "kinc_mhz_per_ma", "spur_dbc", "static_phase_error_ps")
 
-LOCK_CYCLES = 12
-FIGURE_CYCLES = 8
+LOCK_CYCLES = 9
+FIGURE_CYCLES = 6
 FREQUENCY_LIMIT_PPM = 5000
 PERIOD_SPREAD = 0.1
 STANDBY_START_S = 5e-9
