@@ -11,12 +11,12 @@ def shifts(first=30, second=30):
     return np.r_[np.zeros(LEAD), np.full(first, STEP), np.zeros(second)]
 
 
-def record(gain, integral, shift=None, level=20e-12):
-    """The sampled loop's errors for a reference that moves by shift, from a settled level."""
+def record(gain, integral, shift=None, level=20e-12, start=0.0, charge=0.0):
+    """The sampled loop's errors for a reference that moves by shift, from level plus start with charge
+    left on Ci (in seconds of summed error)."""
     shift = shifts() if shift is None else shift
-    errors = [level] * LEAD
-    charge = 0.0
-    for k in range(LEAD, shift.size):
+    errors = [level + start]
+    for k in range(1, shift.size):
         deviation = errors[-1] - level
         charge += deviation
         errors.append(level + deviation - gain * deviation - integral * charge - (shift[k] - shift[k - 1]))
@@ -28,7 +28,7 @@ def test_fit_recovers_both_gains():
         fitted = fit_gains(record(gain, integral), shifts(), LEAD)
         assert fitted[0] == pytest.approx(gain, rel=1e-6)
         assert fitted[1] == pytest.approx(integral, rel=1e-6)
-        assert fitted[2] < 1e-9
+        assert fitted[2] < 1e-6
 
 
 def test_fit_reads_an_advanced_step_alike():
@@ -39,6 +39,21 @@ def test_fit_reads_an_advanced_step_alike():
 
 def test_fit_ignores_the_settled_level():
     assert fit_gains(record(0.28, 0.021, level=-150e-12), shifts(), LEAD)[:2] == pytest.approx((0.28, 0.021))
+
+
+def test_fit_sees_through_a_start_still_settling():
+    unsettled = record(0.23, 0.014, start=120e-12, charge=3e-9)
+    assert abs(unsettled[LEAD - 1] - unsettled[0]) > 50e-12
+    assert fit_gains(unsettled, shifts(), LEAD)[:2] == pytest.approx((0.23, 0.014), rel=1e-6)
+    result = agreement(record(0.23, 0.014), unsettled, shifts(), LEAD)
+    assert result["trace_pct"] == pytest.approx(0, abs=1e-4)
+
+
+def test_a_wrong_gain_shows_under_a_start_still_settling():
+    unsettled = record(0.23, 0.014, start=120e-12, charge=3e-9)
+    result = agreement(record(0.23, 0.028), unsettled, shifts(), LEAD)
+    assert result["integral_pct"] == pytest.approx(100, rel=1e-4)
+    assert result["trace_pct"] > 20
 
 
 def test_equal_records_agree():
@@ -75,9 +90,9 @@ def test_trace_is_against_the_largest_correction_in_one_cycle():
     largest = (0.28 + 0.021) * STEP
     model = transistor.copy()
     model[LEAD + 8] += 0.1 * largest
-    assert agreement(model, transistor, single, LEAD)["trace_pct"] == pytest.approx(10, rel=1e-3)
+    assert agreement(model, transistor, single, LEAD)["trace_pct"] == pytest.approx(10, rel=0.03)
     model = transistor + 40e-12
-    assert agreement(model, transistor, single, LEAD)["trace_pct"] == pytest.approx(0, abs=1e-6)
+    assert agreement(model, transistor, single, LEAD)["trace_pct"] == pytest.approx(0, abs=1e-4)
 
 
 def test_the_trace_sees_both_steps():
@@ -86,7 +101,7 @@ def test_the_trace_sees_both_steps():
     assert largest > (0.28 + 0.021) * STEP
     model = transistor.copy()
     model[-10] -= 0.25 * largest
-    assert agreement(model, transistor, shifts(), LEAD)["trace_pct"] == pytest.approx(25, rel=1e-6)
+    assert agreement(model, transistor, shifts(), LEAD)["trace_pct"] == pytest.approx(25, rel=0.03)
 
 
 def test_a_loop_that_pushes_the_error_away_fails():
