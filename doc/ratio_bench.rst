@@ -10,17 +10,23 @@ extracted oscillator comes in through the netlist that signoff gives.
 Sequence
 --------
 
-1. The tuning deck of the model's characterisation runs once. The band of
-   each ratio is the one whose tuning at the mid preset lies nearest N fref
-   and whose range reaches it, read by the model's own band choice.
+1. The tuning_curve deck of the model's characterisation runs once. It
+   gives the bands and the preset taps that it reads from its own
+   pll_bias (vpreset_low_v, vpreset_mid_v and vpreset_high_v), which the
+   bench prints. The band of each ratio is the one whose tuning at the
+   measured mid preset lies nearest N fref and whose range reaches it,
+   read by the model's own band choice (zdomain.searched_band). The window
+   is vpreset_low to vpreset_high at the corner.
 2. For each ratio the loop deck of the closed-loop bench runs with its
-   pumps off, from the tuning table's predicted vctrl and a second point set
-   by the table's slope, then by secant steps, until clk_out lies within
-   2e-4 of N fref.
-3. The loop then runs 12 reference cycles from that vctrl. The reference is
+   pumps off at the vctrl where the table gives N fref. Where clk_out
+   misses N fref by more than 2e-4, a second run follows along the
+   table's slope, then secant steps inside the window, until clk_out lies
+   within 2e-4 of N fref. The tuning runs are those of the closed-loop
+   bench (55 ns, clk_out read from 15 to 55 ns).
+3. The loop then runs 9 reference cycles from that vctrl. The reference is
    aligned with the first divided edge and the pumps are released a quarter
    period before it. Power, duty cycle, frequency and vctrl are read over
-   the last eight whole reference cycles.
+   the last six whole reference cycles.
 4. The detector and pump bench runs at the same ratio, band, alpha code and
    icode, which gives the reference spur and the static phase error by its
    own method.
@@ -29,12 +35,14 @@ Sequence
    divider in reset and bias on, with the reference running. Standby power
    is the mean over four whole reference cycles.
 
-The oscillator is enabled from the operating point with its outputs pulled
-apart there, because started at 2 ns it drifts by about 1 % over the next
-200 ns (Ratio bench start drifting out of lock). Enabling the pumps still
-moves the loop by 0.4 to 1.3 % from its tuning run, so 12 cycles do not
-settle it fully. The run is refused when clk_out lies more than 0.5 % from
-N fref or a reference edge has no divided edge within half a period.
+The ratios run one after another. The oscillator is enabled from the
+operating point with its outputs pulled apart there, because started at
+2 ns it drifts by about 1 % over the next 200 ns (Ratio bench start
+drifting out of lock). Enabling the pumps still moves the loop by 0.4 to
+1.3 % from its tuning run, so the short run does not settle it fully. The
+run is refused when clk_out lies more than 0.5 % from N fref or a
+reference edge has no divided edge within half a period. Power and duty
+cycle hardly move with so small an offset.
 
 The pump deck holds each vctrl step for 18 ns times (16/N) squared, so that
 five periods at the bottom of the band fit at N = 8. At N = 16 the deck and
@@ -49,7 +57,7 @@ Figures
    * - Figure
      - Meaning
    * - nN_power_mw
-     - mean supply power over the last eight reference cycles in lock
+     - mean supply power over the last six reference cycles in lock
    * - nN_duty_pct
      - clk_out high time over whole periods in the same window, at vdd/2
    * - nN_frequency_mhz, nN_vctrl_v
@@ -62,6 +70,13 @@ Figures
      - from the detector and pump bench at that ratio
    * - standby_power_mw
      - supply power in standby
+   * - vpreset_low_v, vpreset_mid_v, vpreset_high_v
+     - the preset taps of the tuning_curve deck at the corner
+   * - cpu_tuning_s, cpu_nN_s, cpu_standby_s, cpu_tuning_runs_all_s,
+       cpu_lock_all_s, cpu_pump_all_s, cpu_ratios_s
+     - CPU seconds of the tuning deck, of each ratio, of the standby run,
+       of every ratio's tuning runs, lock runs and pump decks, and of the
+       whole bench with its children
    * - power_max_mw, spur_max_dbc, static_phase_error_max_ps,
        duty_min_pct, duty_max_pct
      - worst over the five ratios, read by the rows ratio_power,
@@ -71,13 +86,14 @@ Figures
 Results
 -------
 
-From ``signoff sim signoff/pll.toml ratios --corner tt,ss_hot,ff_cold``
-at commit 4d5cce3 (transistors, extracted oscillator, nominal devices),
-with the register defaults of that commit: alpha 4/16 and icode 2 at
-N = 10 and 14, which have since moved to 5/16 with icodes 2 and 3 (Loop
-model document, Register defaults). The datasheet gives the figures of the
-present defaults from the sign-off run. ratio_power holds at tt only, as
-the specification states power at the typical corner.
+From ``signoff sim signoff/pll.toml ratios --corner tt`` at fcb70b5 and
+``--corner ss_hot`` at 8422a0a, whose ratio bench is the same
+(transistors, extracted oscillator, nominal devices). In both runs the
+tuning_curve deck carried a local change that prints its preset taps, in
+place of the deck's own print, which comes with the model's window. The
+taps read 0.500, 0.850 and 1.200 V at tt and 0.475, 0.807 and 1.139 V at
+ss_hot, where vdd is 1.71 V. ratio_power holds at tt only, as the
+specification states power at the typical corner.
 
 .. list-table::
    :header-rows: 1
@@ -96,186 +112,157 @@ the specification states power at the typical corner.
      - 1
      - 15.17
      - 50.52
-     - 299.99
-     - 277
+     - 299.86
+     - 242
      - -56.4
      - 3.1
    * - 10
      - tt
      - 2
-     - 12.70
-     - 50.59
-     - 375.04
-     - 52
-     - -66.1
-     - 17.0
+     - 12.80
+     - 50.58
+     - 375.08
+     - -5
+     - -64.7
+     - 17.1
    * - 12
      - tt
      - 2
-     - 15.28
-     - 50.60
-     - 449.98
-     - 282
+     - 15.27
+     - 50.58
+     - 449.81
+     - 230
      - -53.6
      - 3.1
    * - 14
      - tt
      - 2
-     - 17.85
-     - 50.58
-     - 524.66
-     - 556
-     - -50.2
-     - 3.0
+     - 18.00
+     - 50.57
+     - 524.56
+     - 397
+     - -49.0
+     - 1.9
    * - 16
      - tt
      - 3
      - 13.94
-     - 50.62
-     - 600.11
-     - 107
+     - 50.61
+     - 600.12
+     - 44
      - -53.8
      - 9.8
    * - 8
      - ss_hot
-     - 1
-     - 13.76
-     - 50.31
-     - 299.57
-     - 1389
-     - -54.5
-     - 5.2
+     - 2
+     - 9.10
+     - 50.34
+     - 300.28
+     - 337
+     - -67.4
+     - 25.8
    * - 10
      - ss_hot
      - 2
-     - 11.45
-     - 50.31
-     - 374.29
-     - 1364
-     - -54.1
-     - 7.2
+     - 11.54
+     - 50.30
+     - 373.92
+     - 890
+     - -52.7
+     - 7.3
    * - 12
      - ss_hot
-     - 2
-     - 13.89
-     - 50.23
-     - 449.20
-     - 1373
-     - -51.9
-     - 5.2
+     - 3
+     - 9.10
+     - 50.22
+     - 450.79
+     - 181
+     - -66.5
+     - 26.5
    * - 14
      - ss_hot
      - 3
-     - 10.77
-     - 50.16
-     - 524.36
-     - 1150
-     - -55.8
-     - 14.0
+     - 10.89
+     - 50.13
+     - 524.75
+     - 557
+     - -54.4
+     - 13.6
    * - 16
      - ss_hot
      - 3
-     - 12.67
-     - 50.03
-     - 599.59
-     - 1057
+     - 12.66
+     - 50.01
+     - 598.78
+     - 801
      - -50.4
      - 5.5
-   * - 8
-     - ff_cold
-     - 0
-     - 17.24
-     - 50.67
-     - 300.00
-     - 83
-     - -62.7
-     - 2.0
-   * - 10
-     - ff_cold
-     - 1
-     - 17.78
-     - 50.76
-     - 374.99
-     - 126
-     - -61.6
-     - 3.0
-   * - 12
-     - ff_cold
-     - 1
-     - 21.32
-     - 50.82
-     - 450.10
-     - 434
-     - -53.2
-     - 6.3
-   * - 14
-     - ff_cold
-     - 2
-     - 16.83
-     - 50.94
-     - 525.00
-     - 60
-     - -62.8
-     - 5.8
-   * - 16
-     - ff_cold
-     - 2
-     - 19.41
-     - 50.96
-     - 600.07
-     - 168
-     - -50.7
-     - 1.8
 
-Standby power was 2.42 mW at tt, 2.26 mW at ss_hot and 3.37 mW at ff_cold.
-At ss_hot the loop ends every ratio about 1 to 1.4 ns late and up to
-1430 ppm from N fref, still pulling in. Power and duty cycle hardly move
-with so small an offset, but the frequency and phase error there are not
-settled figures.
+Standby power was 2.42 mW at tt and 2.26 mW at ss_hot. At ss_hot the mid
+preset of 0.807 V moves the band that the search keeps: band 2 at N = 8
+and band 3 at N = 12, where the fixed 0.85 V of the earlier bench gave
+bands 1 and 2 (figures of 4d5cce3 below). Power at N = 8 and 12 there
+falls from 13.8 and 13.9 mW to 9.1 mW, because each target now lies lower
+in its band. At ss_hot the loop ends every ratio 0.2 to 0.9 ns late and up
+to 2900 ppm from N fref, still pulling in, so the frequency and phase error
+there are not settled figures.
+
+The run at 4d5cce3, with 12 lock cycles, the window fixed at 0.5 to 1.2 V
+and the mid preset at 0.85 V, gave at ss_hot bands 1, 2, 2, 3 and 3 at
+N = 8 to 16, power from 10.77 to 13.89 mW, duty 50.03 to 50.31 % and
+spurs of -50.4 to -55.8 dBc, and at ff_cold bands 0, 1, 1, 2 and 2, power
+from 16.83 to 21.32 mW and duty 50.67 to 50.96 %. ff_cold was not run on
+the present bench.
 
 CPU time
 --------
+
+The bench ran at tt before and after its rework, both times beside other
+simulations on the shared 8-core machine. CPU seconds a time point of the same loop deck varied from 5.4 to 8.8 ms
+with that load, so the time points are given beside the seconds. The
+tuning_curve and pump decks are reworked in parallel towards about 90 and
+45 s a run, and their seconds below are those of the decks of 3a68599.
 
 .. list-table::
    :header-rows: 1
 
    * - Part
-     - tt (s)
-     - ss_hot (s)
-     - ff_cold (s)
-   * - tuning deck
-     - 556
-     - 525
-     - 561
-   * - N = 8
-     - 323
-     - 324
-     - 331
-   * - N = 10
-     - 254
-     - 244
-     - 292
-   * - N = 12
-     - 266
-     - 241
-     - 352
-   * - N = 14
-     - 225
-     - 222
-     - 223
-   * - N = 16
-     - 220
-     - 216
-     - 225
+     - Before, 3a68599 (s)
+     - After, fcb70b5 (s)
+     - Time points before
+     - Time points after
+   * - tuning_curve deck
+     - 394
+     - 526
+     -
+     -
+   * - tuning runs, all ratios
+     - not printed
+     - 195
+     - 50150 (10 runs of 100 ns)
+     - 22130 (8 runs of 55 ns)
+   * - lock runs, all ratios
+     - not printed
+     - 511
+     - about 87000 (12 cycles)
+     - 66850 (9 cycles)
+   * - pump decks, all ratios
+     - not printed
+     - 599
+     -
+     -
    * - standby
-     - 24
-     - 25
-     - 25
+     - 28
+     - 46
+     - 7655
+     - 7655
    * - whole bench
-     - 1878
-     - 1808
-     - 2021
+     - 1632
+     - 1888
+     -
+     -
 
-Each part is the tuning, loop and pump runs of that ratio on one core. The
-three corners ran side by side, one core each, in 30 to 34 minutes of wall
-time.
+The time points of the transistor runs fall from about 137000 to 89000.
+At 5.4 to 7.6 ms a point, with the tuning_curve deck at 90 s and the pump
+deck at 45 s, the bench would take 14 to 17 CPU-minutes a corner. The tt
+run took 31.5 minutes of wall time, so the bench has minutes = 75.
