@@ -6,8 +6,9 @@ benches.loop_bench`` by bench loop of signoff/pll.toml) runs pll_core with
 every leaf block as transistors at one corner. It reads the corner's models
 and the leaf netlists that signoff writes, and works in the run folder that
 signoff gives it. The loop starts 1 % away from lock in frequency with the
-reference 2 ns late and settles. A 2 ns reference step then follows, and
-its response is the one compared with the loop model.
+reference 2 ns late and settles. The reference is then delayed by 2 ns,
+and later advanced by 2 ns again, and the record of both steps is compared
+with the loop model.
 
 Sequence
 --------
@@ -15,36 +16,50 @@ Sequence
 The codes are fixed logic levels: N = 16 (ratio 4), hold_n high, preset
 off, fast_settle low, and the alpha code and icode that the register block
 resets to at N = 16, read from rtl/pll_pkg.sv (alpha code 2, 5/16, and
-icode 3, 8 uA, at present). The band is 3 unless 600 MHz lies
-below band 3's window at the corner, as at ff_cold, where band 2 is used
-because the band search would choose it. osc_enable rises at 2 ns and
-div_reset falls at 12 ns. The reference comes from a piecewise-linear
-source with 0.625 ns ramps (0.5 ns from 10 to 90 %) through 50 ohm, and
-clk_out drives 50 fF.
+icode 3, 8 uA, at present). osc_enable is high from the operating point,
+where the oscillator's outputs are pulled apart (outp at vdd less 0.1 V,
+outn at 1.0 V) to start it, and div_reset falls at 12 ns. The reference
+comes from a piecewise-linear source with 0.625 ns ramps (0.5 ns from 10
+to 90 %) through 50 ohm, and clk_out drives 50 fF.
 
-1. Tuning runs preset vctrl by .ic, hold the detector and pumps off and
-   measure clk_out from 45 to 100 ns. A run at the window bottom (0.5 V)
-   picks the band. A secant search from there and the window middle finds
-   the start point, the vctrl at which the oscillator runs at 1.01 times
-   16 fref to within 0.1 % of 16 fref. Where that point lies outside the
-   window the search takes 0.99 times 16 fref instead. The locked vctrl is
-   interpolated between the two tuning points nearest 16 fref. The search
-   fails after nine runs or when the voltage leaves the window.
-2. The loop run presets vctrl to the start point. The first reference
+1. The tuning_curve deck of the model's characterisation runs first. Its
+   bands and the preset taps that it reads from its own pll_bias
+   (vpreset_low_v, vpreset_mid_v and vpreset_high_v) make the tuning
+   table. The control window is vpreset_low to vpreset_high at the
+   corner. The band is the one that the band search keeps with the
+   measured mid preset (zdomain.searched_band), band 3 at tt and ss_hot
+   and band 2 at ff_cold.
+2. Tuning runs preset vctrl by .ic, hold the detector and pumps off and
+   measure clk_out from 15 to 55 ns. The first runs at the vctrl at which
+   the table gives 1.01 times 16 fref, and the second, where the first
+   missed by more than 0.1 %, along the table's slope. Secant steps then
+   go on until clk_out lies within 0.1 % of 1.01 times 16 fref. Where the
+   table puts that point outside the window, or the search leaves it, the
+   start is taken at 0.99 times 16 fref. The locked vctrl is read along
+   the secant of the two tuning points nearest 16 fref. The search fails
+   after six runs.
+3. The loop run presets vctrl to the start point. The first reference
    edge comes 2 ns after the first divided edge of the start point's
    tuning run. pump_enable stays low, which holds the detector in reset and
    both pumps off, until a quarter of a reference period before that
    divided edge, as the sequencer releases the pumps aligned on standby
-   exit. From the 51st reference edge on, every edge is 2 ns later (the
-   step), and the run goes on for 60 reference cycles after it.
+   exit. After 30 reference cycles every edge is 2 ns later (the delayed
+   step), and 40 cycles after that every edge is back on time (the
+   advanced step). The run ends 55 cycles later, 125 cycles in all.
+4. The other decks of the model's characterisation (proportional pump,
+   integral pump and detector) run one after another beside the
+   transistor runs, and the model is compared with the record.
 
-The pumps must not be enabled from time zero. The divided clock is high
-through the divider reset, and the detector then starts in a stray down
-state that makes it count the divided clock a cycle early (Loop bench start
-with the detector in a stray down state).
+The oscillator is enabled from the operating point because, enabled from a
+transient with osc_enable low, it drifts by about 1 % over the first few
+hundred nanoseconds (Ratio bench start drifting out of lock). The pumps
+must not be enabled from time zero. The divided clock is high through the
+divider reset, and the detector then starts in a stray down state that
+makes it count the divided clock a cycle early (Loop bench start with the
+detector in a stray down state).
 
 The lock figures are taken over the last 10 reference cycles of the run,
-when the step has settled. Phase errors are fb minus ref, rising edges at
+after the advanced step. Phase errors are fb minus ref, rising edges at
 vdd/2 on the detector's inputs, positive when fb is late. Every missing
 edge, short run or ngspice error makes the bench exit non-zero. The
 per-cycle phase error, vctrl and reference shift go to loop_cycles.csv in
@@ -58,89 +73,150 @@ so that only a failed run stops it.
    * - Figure
      - Definition
    * - residual_phase_ps
-     - Magnitude of the mean phase error
+     - Magnitude of the mean phase error over the last 10 cycles
    * - phase_wander_ps
-     - Peak-to-peak of the phase error
+     - Peak-to-peak of the phase error over the last 10 cycles
    * - frequency_error_ppm
-     - Magnitude of the mean clk_out frequency against 16 fref
-       (frequency_offset_ppm keeps the sign)
+     - Magnitude of the mean clk_out frequency over the last 10 cycles
+       against 16 fref (frequency_offset_ppm keeps the sign)
    * - power_mw
-     - Mean power from the vdd source
+     - Mean power from the vdd source over the last 10 cycles
    * - gray_delay_ns
      - Least distance of a transition of gray2, gray1 or gray0 from the
-       nearest reference rising edge
+       nearest reference rising edge, over the last 10 cycles
    * - agreement_pct
-     - Agreement of the loop model with the step response (see Model
+     - The worst of trace_pct, proportional_pct and integral_pct (Model
        comparison)
-   * - step_gain
-     - Per-cycle proportional gain fitted to the step response
-   * - pre_step_residual_ps, pre_step_wander_ps, pre_step_vctrl_v
-     - The same over the 10 cycles before the step, and the mean vctrl
-   * - initial_phase_ps, peak_phase_ps
-     - Phase error at the first reference edge, and the largest one before
-       the step
-   * - band, vctrl_lock_v, vctrl_start_v, start_offset_ppm
+   * - transistor_gain, transistor_integral_gain
+     - Per-cycle gains g and a fitted to the transistor record
+   * - model_gain, model_integral_gain
+     - The same fitted to the model's record
+   * - transistor_phase_margin_deg
+     - Phase margin of the sampled loop with the transistors' fitted gains
+   * - model_phase_margin_deg
+     - Phase margin of the model at the same band and codes, from its
+       parameters, as the model bench computes it
+   * - pre_step_residual_ps, pre_step_wander_ps
+     - The residual and wander over the 10 cycles before the delayed step
+   * - pre_advance_residual_ps, pre_advance_wander_ps
+     - The same before the advanced step
+   * - initial_phase_ps, peak_phase_ps, pre_step_vctrl_v
+     - Phase error at the first reference edge, the largest one before the
+       delayed step, and the mean vctrl over the 10 cycles before it
+   * - band, vctrl_lock_v, vctrl_start_v, start_offset_ppm, tuning_runs
      - Results of the tuning runs, with the start point's frequency against
        16 fref
+   * - vpreset_low_v, vpreset_high_v
+     - The window's ends, from the tuning_curve deck
    * - loop_mosfets
      - MOSFETs in pll_core, counted through the hierarchy
-
-Time step
----------
-
-The maximum time step is 20 ps, about 83 points a cycle at 600 MHz. A
-tuning run at ss_hot near 600 MHz, on the oscillator as it was before its
-input mirror went to l = 2, repeated with maximum steps of 5, 10,
-15 and 20 ps, gave 603.3, 606.0, 604.1 and 604.8 MHz, a scatter of 0.45 %
-with no trend in the step, and the same cycle-to-cycle period spread of
-0.10 %. Over the first 30 cycles of the loop run at ss_hot the phase errors
-at 10 and 20 ps differed by 15 ps at most, although the two tuning
-searches had picked start points 2 mV apart. The settled phase error
-varies by about 4 ps from cycle to cycle at 20 ps. The tuning runs and
-the loop run use the same step, so their frequency error is common to
-both.
+   * - cpu_tuning_curve_s, cpu_characterisation_s, cpu_tuning_runs_s,
+       cpu_loop_s, cpu_bench_s
+     - CPU seconds of the tuning_curve deck, the other characterisation
+       decks, the tuning runs, the loop run, and the whole bench with its
+       children
 
 Model comparison
 ----------------
 
-The step response runs from the last comparison before the step to the
-end of the run (61 phase errors). agreement_pct is the larger of two
-figures, both taken against the transistors:
+The record runs from 10 cycles before the delayed step to the end of the
+run (105 phase errors). The model's record comes from the per-cycle loop
+model (model/cycle_loop.py) with the parameters that the characterisation
+decks measure at the same corner in the bench's own run folder. The model
+starts at its own locked vctrl, found from its tuning table, with the
+bench's band and codes, settles for 40 cycles, and is then given the same
+reference shifts cycle by cycle. A later reference edge is applied to the
+model as an earlier divided clock.
 
-* the largest difference between the model's and the transistors' phase
-  error over the cycles after the step, as a percentage of the largest
-  transistor error after the step;
-* the relative difference of the per-cycle proportional gain g fitted to
-  each response.
+Every cycle k of a sampled loop obeys
 
-g is fitted by least squares over the first six cycles after the step to
-e(k+1) - e(k) = -g e(k) - h S(k), with e measured from the last error
-before the step and S the running sum of e since the step. The h term
-takes up the pull of the integral path, which would otherwise be charged
-to g. A fit that gives g outside 0 to 2, a response with no step or
-responses of unequal length make the comparison fail. model/agreement.py
-holds the figure.
+.. code-block:: text
 
-The model's response comes from the per-cycle loop model
-(model/cycle_loop.py) with the parameters that the characterisation decks
-measure at the same corner in the bench's own run folder (the tuning,
-pump and detector parts of model/characterise.py). The characterisation
-runs beside the transistor runs, because neither needs the other. The
-model starts at
-its own locked vctrl, found from its tuning table, with the bench's codes,
-settles for 40 cycles, and then has its reference delayed 2 ns. Its
-undisturbed error at the step's comparison stands for the comparison
-before the step. The bench prints model_vctrl_lock_v, model_gain,
-trace_pct and gain_pct beside agreement_pct.
+   c(k) = -g e(k) - a S(k) + c0 + c1 k
+
+with e the phase error, c the correction of the cycle (the change in e
+plus the reference's own move), S the running sum of e over the record,
+and g and a the proportional and integral gains a cycle of the Loop model
+document (Loop equations). c0 and c1 carry the static phase offset and the
+charge on Ci at the record's start, so a record whose start has not fully
+settled is fitted as well as a settled one. The four terms are fitted to
+each record by least squares. The part of a record that answers the steps
+is the record less its free response, which the fitted loop gives from the
+record's first error with no step. agreement_pct is the worst of three
+parts, each taken against the transistors:
+
+* trace_pct, the largest difference between the two records' responses to
+  the steps, as a percentage of the largest correction that the
+  transistor loop makes in one cycle after the delayed step;
+* proportional_pct, the relative difference of the fitted g;
+* integral_pct, the relative difference of the fitted a.
+
+The trace is normalised to the loop's correction and not to the 2 ns step,
+because the first error after a step is the step itself in both records
+and would hide a wrong gain. On records that the model makes itself, a
+model whose integral gain is twice or half the true one reads 100 or 50 %
+on integral_pct and over 20 % on trace_pct, and a model with the right
+gains reads 0 (tests/test_loop_bench.py). A fit that gives g outside 0 to 2
+or a outside 0 to 1, records of unequal length, or a reference that does
+not move at the first compared cycle makes the comparison fail. The bench
+then keeps its lock figures and prints no agreement_pct, so row
+model_agreement fails as not measured. model/agreement.py holds the
+figure.
+
+Time step
+---------
+
+The maximum time step is 20 ps, about 83 points a cycle at 600 MHz. The
+tuning and loop runs use the same step, so their frequency error is common
+to both. The runs are limited by the maximum step: the loop run gives
+50.4 thousand time points a microsecond at every corner run.
+
+A coarser step of 40 ps was tried with the bench's tuning search and loop
+run at tt, by hand outside signoff, with the header, cell netlist and
+ngspice start-up file that signoff had written for a tt run of the loop
+bench, and that run's tuning table with taps of 0.5, 0.85 and 1.2 V. Both
+runs had 45, 35 and 55 cycles in their three parts. The tolerance set for
+a coarser step was: tuning frequency at the same vctrl within 0.2 %,
+fitted gains within 2 %, and lock figures within 10 ps and 50 ppm of the
+20 ps run. The 40 ps run met none of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 20 ps
+     - 40 ps
+   * - tuning run at 0.7931 V (MHz)
+     - 606.28
+     - 611.09
+   * - pre_step_wander_ps
+     - 5.1
+     - 124.7
+   * - phase_wander_ps
+     - 7.1
+     - 42.9
+   * - residual_phase_ps
+     - 1.6
+     - 40.8
+   * - fitted g, a (without c0 and c1)
+     - 0.249, 0.0215
+     - 0.265, 0.0165
+   * - loop run CPU (s)
+     - 990
+     - 711
+
+At 40 ps the settled phase error jumps by 60 to 80 ps from one cycle to the
+next, and the run saved only 28 % of the CPU, so the step stays at 20 ps.
 
 Results
 -------
 
-The figures below come from the whole sign-off run of .ci/run on a clean
-clone of main at 20c7103 (``signoff run signoff/pll.toml``, bench loop at
-tt, ss_hot and ff_cold, transistor schematics), with the aligned pump
-release, the self-correcting counter and the register defaults of this
-release. The run before it, at c030aec, printed the same figures.
+The figures below come from ``signoff sim signoff/pll.toml loop`` at tt
+and ss_hot at fcb70b5 and at ff_cold at 038ad28, whose loop bench is the
+same (transistors, pll_oscillator extracted, every other cell from its
+schematic). In these runs the tuning_curve deck carried a local change
+that prints its preset taps, in place of the deck's own print, which comes
+with the model's window.
 
 .. list-table::
    :header-rows: 1
@@ -151,136 +227,212 @@ release. The run before it, at c030aec, printed the same figures.
      - ff_cold
      - Limit
    * - residual_phase_ps
-     - 17.5
-     - 15.9
-     - 4.6
+     - 1.6
+     - 24.6
+     - 13.2
      - at most 200
    * - phase_wander_ps
-     - 5.0
-     - 11.3
-     - 4.9
+     - 7.2
+     - 17.5
+     - 4.7
      - at most 50
    * - frequency_offset_ppm
-     - -6.6
-     - +44.9
-     - +1.3
+     - -22.9
+     - -75.9
+     - +3.4
      - magnitude at most 500
    * - power_mw
-     - 12.19
-     - 11.25
-     - 17.27
+     - 13.94
+     - 12.70
+     - 19.42
      - at most 20 at tt
    * - agreement_pct
-     - 6.0
-     - 11.7
-     - 3.9
+     - 17.9
+     - 23.9
+     - 17.0
      - at most 20
    * - trace_pct
-     - 2.6
-     - 6.0
-     - 2.9
-     -
-   * - gain_pct
-     - 6.0
-     - 11.7
-     - 3.9
-     -
-   * - step_gain
-     - 0.261
-     - 0.244
-     - 0.275
-     -
-   * - model_gain
-     - 0.277
-     - 0.273
-     - 0.286
-     -
+     - 17.9
+     - 23.9
+     - 17.0
+     - 
+   * - proportional_pct
+     - 10.7
+     - 14.1
+     - 8.8
+     - 
+   * - integral_pct
+     - 0.2
+     - 1.6
+     - 1.5
+     - 
+   * - transistor_gain, model_gain
+     - 0.2495, 0.2763
+     - 0.2299, 0.2623
+     - 0.2595, 0.2822
+     - 
+   * - transistor_integral_gain, model_integral_gain
+     - 0.02134, 0.02138
+     - 0.01408, 0.01430
+     - 0.02608, 0.02648
+     - 
+   * - transistor_fit_residual_pct
+     - 1.38
+     - 1.47
+     - 1.77
+     - 
+   * - transistor_phase_margin_deg
+     - 65.5
+     - 69.4
+     - 63.5
+     - 
+   * - model_phase_margin_deg
+     - 67.6
+     - 71.3
+     - 65.1
+     - 
+   * - pre_step_residual_ps, pre_step_wander_ps
+     - 3.8, 38.6
+     - 173.0, 108.0
+     - 34.8, 28.7
+     - 
+   * - pre_advance_residual_ps, pre_advance_wander_ps
+     - 36.9, 44.2
+     - 91.7, 73.0
+     - 7.3, 26.0
+     - 
    * - gray_delay_ns
-     - 12.91
-     - 12.74
-     - 13.04
-     -
-   * - pre_step_residual_ps
-     - 9.7
-     - 50.0
-     - 4.7
-     -
-   * - pre_step_wander_ps
-     - 10.2
-     - 64.9
-     - 5.4
-     -
+     - 12.92
+     - 12.77
+     - 13.05
+     - 
    * - initial_phase_ps
-     - -1949
-     - -1913
-     - -1996
-     -
+     - -1993
+     - -1924
+     - -1984
+     - 
    * - band
      - 3
      - 3
      - 2
-     -
+     - 
+   * - vpreset_low_v, vpreset_high_v
+     - 0.500, 1.200
+     - 0.475, 1.139
+     - 0.525, 1.261
+     - 
    * - vctrl_lock_v
-     - 0.6612
-     - 0.8620
-     - 0.7500
-     -
-   * - model_vctrl_lock_v
-     - 0.6588
-     - 0.8483
-     - 0.7503
-     -
-   * - pre_step_vctrl_v
-     - 0.6565
-     - 0.8436
-     - 0.7501
-     -
+     - 0.7829
+     - 0.9728
+     - 0.8644
+     - 
    * - vctrl_start_v
-     - 0.6705
-     - 0.8726
-     - 0.7578
-     -
+     - 0.7931
+     - 0.9848
+     - 0.8747
+     - 
    * - start_offset_ppm
-     - 9931
-     - 10039
-     - 9784
-     -
+     - 10249
+     - 10018
+     - 10298
+     - 
+   * - tuning_runs
+     - 1
+     - 2
+     - 1
+     - 
    * - loop_mosfets
-     - 350
-     - 350
-     - 350
-     -
-   * - alpha_code, icode
-     - 2, 3
-     - 2, 3
-     - 2, 3
-     -
+     - 581
+     - 581
+     - 581
+     - 
 
-Every lock row and the model agreement hold at the three corners, and the
-Gray count changes at least 12.7 ns from a reference edge. The residual
-phase is the static offset of the loop less what is left of the step's
-slow tail. The start transient has settled at tt and ff_cold by the step
-(under 10 ps before it). At ss_hot it is 50 ps and still moving a few
-picoseconds a cycle, so the comparison there includes a small part of the
-start's tail, which shows in its larger gain_pct. doc/lock_transient.png
-is drawn by model/plot_lock.py from the tt run's loop_cycles.csv, as
-``make lock-plot`` draws it from its own run.
+Every lock row holds at the three corners, and the Gray count changes at
+least 12.7 ns from a reference edge. Row model_agreement holds at tt and
+ff_cold and fails at ss_hot, where the model's proportional gain lies
+14.1 % above the transistors' (Model proportional gain above the
+transistors'). The integral gains agree within 1.6 % at every corner, and
+the fitted transistor phase margin lies 1.6 to 2.1 degrees under the
+model's.
+
+At tt the start has settled by the delayed step, apart from the last
+cycles of its approach. At ss_hot it has not: the pumps' release takes
+vctrl about 15 mV below its preset by the first reference edge, so that
+start answers like a 2 ns step, and its tail was still 173 ps at the
+delayed step. At ff_cold it was 35 ps. The advanced step comes 40 cycles
+after the delayed one, inside its tail (37, 92 and 7 ps). The fit's c0 and
+c1 take these tails out of the comparison (Agreement fit misled by an
+unsettled start). doc/lock_transient.png is still the one that the
+datasheet drew from the sign-off run at a59a31b, with a single step. ``make
+lock-plot`` draws it afresh from its own tt run, marking both steps.
+
+CPU time
+--------
+
+The loop run is limited by its maximum step and gives 50.4 thousand time
+points a microsecond, so its CPU follows its length. The CPU seconds of
+the same deck a time point varied from 5.4 to 8.5 ms with the load that
+other simulations put on the shared 8-core machine, so the points are
+given beside the seconds. Both runs below are ``signoff sim
+signoff/pll.toml loop --corner tt``. The run before the rework is of
+3a68599 with its characterisation decks run one after another, so that
+the bench used at most two cores, and with the oscillator enabled at 2 ns,
+four tuning runs of 100 ns and one 2 ns step (110 cycles).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Before, 3a68599
+     - After, fcb70b5
+   * - tuning runs
+     - 110 s, 4 runs, 20060 points
+     - 17 s, 1 run, 2765 points
+   * - loop run
+     - 839 s, 110 cycles, 149699 points
+     - 922 s, 125 cycles, 169496 points
+   * - tuning_curve deck
+     - part of the 640 s beside
+     - 483 s
+   * - other characterisation decks
+     - part of the 640 s beside
+     - 236 s
+   * - whole bench (user time of signoff sim)
+     - 1594 s
+     - 1663 s
+   * - wall time
+     - 16.8 min
+     - 23.9 min
+
+The seeded search and the short tuning runs save about 90 s, which the
+second step's longer run spends again. With the model's decks at the
+targets of their rework (tuning_curve about 90 s, the proportional pump
+40 s, the integral pump 30 s and the detector 30 s) and 5.4 to 8.5 ms a
+point, the bench takes 19 to 28 CPU-minutes a corner, against 19 minutes
+for the bench before the rework at 5.6 ms a point. The ss_hot and ff_cold
+runs took 1338 and 1448 s for their loop runs (169678 and 170589 points)
+on the loaded machine. The tuning_curve deck now runs before the
+transistor runs, so the wall time grows by the deck's own. The longest
+wall time measured was 39.9 minutes (ss_hot, a run of 140 cycles), so the
+bench has minutes = 80.
 
 Start with no step
 ------------------
 
-The loop does not start in a steady state, which is why the model is
-compared on a step taken once the loop has settled. A one-off run at tt
-started at the locked vctrl with no frequency offset, and with the first
-reference edge on the first divided edge of the tuning run. It used the
-bench's options ``--start-offset 0 --start-delay 0 --settle-cycles 30
---step-cycles 11``, outside signoff, with the header, cell netlist and
-ngspice start-up file that signoff had written for a tt run of the loop
-bench. Its tuning search stopped at 0.6938 V, 8 ppm from 16 fref and 0.1 mV
-from the interpolated locked vctrl of that run. The run was made on the
-design as it was before the oscillator's input mirror went to l = 2, with
-alpha code 1 (4/16) and icode 3 (8 uA) at N = 16, and enabled the pumps
-from time zero. It was not repeated on the present design.
+The loop did not start in a steady state when the oscillator was enabled
+at 2 ns, which is why the model is compared on steps taken once the loop
+has settled. A one-off run at tt started at the locked vctrl with no
+frequency offset, and with the first reference edge on the first divided
+edge of the tuning run. It used the bench's options of that time
+(``--start-offset 0 --start-delay 0 --settle-cycles 30 --step-cycles
+11``), outside signoff, with the header, cell netlist and ngspice start-up
+file that signoff had written for a tt run of the loop bench. Its tuning
+search stopped at 0.6938 V, 8 ppm from 16 fref and 0.1 mV from the
+interpolated locked vctrl of that run. The run was made on the design as it
+was before the oscillator's input mirror went to l = 2, with alpha code 1
+(4/16) and icode 3 (8 uA) at N = 16, the oscillator enabled at 2 ns, and
+the pumps enabled from time zero. It was not repeated on the present
+design.
 
 .. list-table::
    :header-rows: 1
@@ -315,9 +467,8 @@ from time zero. It was not repeated on the present design.
 vctrl rose 2.4 mV over the first eight cycles and then fell to 692.6 mV,
 1.2 mV below the locked vctrl of the tuning runs, so the oscillator with
 the pumps running settles away from its free-running tuning point. After
-30 cycles the error was still moving 15 ps a cycle. The 2 ns step taken
-there gave a step_gain of 0.213, against 0.210 from the settled step at
-tt. The run took 12.9 minutes of CPU.
+30 cycles the error was still moving 15 ps a cycle. The run took 12.9
+minutes of CPU.
 
 A run outside signoff must set SPICE_USERINIT_DIR to the spice folder that
 signoff writes (build/signoff/NAME/spice), because the PDK's models are
@@ -332,10 +483,11 @@ the loop does not work. tests/faults/pumps_held_low.patch holds pump_enable
 at 0 V through the loop run (the tuning runs already hold it low). It is
 not a fault of signoff/pll.toml, so CI never applies it. The patch was
 applied to a copy of the tree at fd2ffa0, with pll_oscillator drawn and
-extracted, and run once with ``signoff sim signoff/pll.toml loop --corner
-tt``. Its tuning runs chose the same band and start point as the
-clean-clone CI run at f38d467 did at tt (band 3, 0.7973 V, 0.99 % above
-16 fref), and the oscillator then runs free from the start point.
+extracted and the oscillator enabled at 2 ns, and run once with
+``signoff sim signoff/pll.toml loop --corner tt``. Its tuning runs chose
+the same band and start point as the clean-clone CI run at f38d467 did at
+tt (band 3, 0.7973 V, 0.99 % above 16 fref), and the oscillator then ran
+free from the start point.
 
 .. list-table::
    :header-rows: 1
@@ -359,69 +511,11 @@ clean-clone CI run at f38d467 did at tt (band 3, 0.7973 V, 0.99 % above
      - 6.56
      -
 
-No proportional gain fits its step response (the fit gives -0.19). In that
-first run the bench then exited non-zero at the model comparison, after it
-had printed the figures above, and signoff sim reported every row of the
-bench as not measured. The bench now keeps its lock figures when the
-comparison finds no gain and prints no agreement_pct. The patch was run
-again on a copy of the tree at commit 3990e01 in the same way: the same
-figures to the last digit, and signoff sim judged lock_residual,
-lock_phase, lock_typical_phase, lock_frequency and lock_typical_frequency
-missed, model_agreement not measured, and power met at 14.14 mW.
-
-The divided clock gains 195 ps on the reference in the first cycle and 416
-to 432 ps a cycle from the sixth on, so the phase error passes through
-half a reference period twice in the run, and the residual is smaller
-than the largest error (13.1 ns). Over the last 10 cycles the oscillator
-runs 1.63 % above 16 fref, against 0.99 % in the start point's tuning run,
-so the free-running oscillator settles about 0.6 % above the frequency
-that the tuning runs read from 45 to 100 ns. The tuning and loop runs took
-2.5 and 13.9 minutes of CPU, and the whole bench 19.0 minutes of wall time
-with the characterisation beside it.
-
-The same test on the schematic oscillator, before its input mirror went to
-l = 2 and with alpha code 1 at N = 16, gave 7670 ps and +10793 ppm.
-
-CPU time
---------
-
-A 100 ns slice of the loop deck at tt, with the piecewise-linear
-reference and a 10 ps maximum step, took 48.6 s of CPU with the stock
-ngspice before the first full run (run by hand, without signoff's
-start-up file). The first full run at 10 ps, with six
-tuning runs of 130 ns and 72 loop cycles, then took 28.3 minutes of CPU
-(Loop bench too short after the mid-run step). The lengths in use come
-from the settling measured in the runs at 10 ps (Loop bench too short at
-ss_hot).
-
-The CPU times of the runs in the results table, as the bench printed them
-for its own ngspice runs in the run at 20c7103, are below. The characterisation decks of the
-model comparison run beside the tuning and loop runs, so they add CPU time
-but little wall time. In the sign-off run the three loop benches ran
-beside the other benches of CI on 8 cores, and the loop bench, about 30
-minutes of wall time a corner, was the longest. The bench has
-minutes = 45.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Tuning runs
-     - Tuning (min)
-     - Loop, 110 cycles (min)
-     - Characterisation (min)
-   * - tt
-     - 5
-     - 3.5
-     - 15.5
-     - 8.7
-   * - ss_hot
-     - 4
-     - 2.9
-     - 15.3
-     - 8.2
-   * - ff_cold
-     - 6
-     - 4.2
-     - 16.0
-     - 9.1
+No proportional gain fitted its step response. The bench keeps its lock
+figures when the comparison finds no gain and prints no agreement_pct. The
+patch was run again on a copy of the tree at commit 3990e01 in the same
+way: the same figures to the last digit, and signoff sim judged
+lock_residual, lock_phase, lock_typical_phase, lock_frequency and
+lock_typical_frequency missed, model_agreement not measured, and power met
+at 14.14 mW. The patch has been brought to the present bench, which was
+not run with it.

@@ -2,12 +2,13 @@ Model proportional gain above the transistors'
 ==============================================
 
 With both gains fitted to the loop bench's record, the model's
-proportional gain reads 8.8 to 13.9 % above the transistors' at the three
-signed corners, while the integral gains agree within 2 %. The trace then
-follows: the model corrects the first cycles after each step faster, and
-trace_pct, taken against the loop's largest correction in one cycle, reads
-17.0 % at ff_cold and 24.6 % at ss_hot, so row model_agreement fails at
-ss_hot (loop bench runs of Closed-loop bench, Results).
+proportional gain reads 10.7, 14.1 and 8.8 % above the transistors' at
+tt, ss_hot and ff_cold, while the integral gains agree within 1.6 %. The
+trace follows: the model corrects the first cycles after each step
+faster, and trace_pct, taken against the loop's largest correction in one
+cycle, reads 17.9, 23.9 and 17.0 %, so row model_agreement fails at
+ss_hot (signoff sim signoff/pll.toml loop at fcb70b5 and 038ad28,
+Closed-loop bench, Results).
 
 Cause: not established. The model takes the proportional pump's pulse
 ratio at mid-window, while the loop at ss_hot runs at vctrl = 0.96 V
