@@ -265,6 +265,7 @@ def test_a_model_with_a_wrong_integral_gain_fails_the_row(make_parameters, facto
                             integral_down_a=[factor * value for value in true.integral_down_a])
     result = agreement(record_of(wrong, shifts), transistor, shifts, loop_bench.LEAD_CYCLES)
     assert result["integral_pct"] == pytest.approx(100 * abs(factor - 1), rel=0.1)
+    assert result["trace_pct"] > 20
     assert result["agreement_pct"] > 20
 
 
