@@ -182,9 +182,7 @@ class TuningTable:
 def corner_tuning(runner):
     """The tuning_curve deck's values for the parameter set, and its table with the taps that it printed."""
     values = characterise.tuning(runner)
-    taps = characterise.read_figures((runner.folder / "tuning_curve.log").read_text(errors="replace"),
-                                     PRESET_FIGURES)
-    return values, TuningTable(values["bands"], [taps[name] for name in PRESET_FIGURES])
+    return values, TuningTable(values["bands"], values["preset_v"])
 
 
 def loop_parameters(runner, tuning_values, corner, vdd, temp):

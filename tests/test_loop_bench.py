@@ -77,7 +77,7 @@ class Runner:
             for k in range(len(band.vctrl_v)):
                 lines += [f"f_band{b}_p{k}_mhz = {band.f_hz[k] / 1e6}", f"iin_band{b}_p{k}_ma = {band.iin_a[k] * 1e3}"]
         if taps:
-            lines += [f"{name} = {level}" for name, level in zip(loop_bench.PRESET_FIGURES, (0.53, 0.88, 1.17))]
+            lines += [f"{name} = {level}" for name, level in zip(loop_bench.PRESET_FIGURES, (0.5, 0.88, 1.2))]
         self.text = "\n".join(lines) + "\n"
 
     def run(self, name, text):
@@ -87,8 +87,8 @@ class Runner:
 
 def test_corner_tuning_reads_the_taps_that_the_deck_printed(tmp_path, make_band):
     values, tuning = loop_bench.corner_tuning(Runner(tmp_path, make_band))
-    assert tuning.preset_v == (0.53, 0.88, 1.17)
-    assert tuning.window_v == (0.53, 1.17)
+    assert tuning.preset_v == (0.5, 0.88, 1.2)
+    assert tuning.window_v == (0.5, 1.2)
     assert tuning.bands is values["bands"]
 
 
