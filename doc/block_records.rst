@@ -1690,3 +1690,107 @@ The relative noise of iosc and of the fixed current stays under the
 and at both crossings. The fixed current falls with temperature, as the
 bias block intends, so the bottom of the window rises at the slow, cold
 crossing and the whole window falls at the fast, hot one.
+
+Skewed crossings
+----------------
+
+Each block's shortest bench was run once, outside CI, at the two crossings of
+the skewed corners: fs at 125 C (1.71 V, high R and C) and sf at -40 C
+(1.89 V, low R and C), by ``signoff sim signoff/pll.toml BENCH --corner
+fs_cold --at temp=125`` and ``--corner sf_hot --at temp=-40`` at 5e196f0,
+on the schematic with the drawn oscillator where the bench holds it. The
+oscillator's tuning at the same crossings is in Oscillator tuning. No block
+stopped working at either crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - fs, 125 C
+     - sf, -40 C
+   * - bias
+     - start-up (ns)
+     - 96.3
+     - 49.3
+   * - bias
+     - iref_osc (uA)
+     - 38.0
+     - 73.7
+   * - bias
+     - vpreset_low, vpreset_high (V)
+     - 0.451, 1.200
+     - 0.498, 1.327
+   * - bias
+     - power (mW)
+     - 0.57
+     - 1.00
+   * - transconductor
+     - gm (mS)
+     - 0.575
+     - 0.832
+   * - transconductor
+     - iosc compliance at the window top (%)
+     - 2.81
+     - 0.50
+   * - buffer
+     - duty cycle at 600 MHz (%)
+     - 49.11
+     - 51.73
+   * - buffer
+     - delay (ps)
+     - 352
+     - 266
+   * - divider
+     - Gray delay, worst ratio (ps)
+     - 567
+     - 478
+   * - divider
+     - stray states that never return
+     - 0
+     - 0
+   * - detector
+     - up/down overlap (ps)
+     - 203.8
+     - 169.0
+   * - detector
+     - ref-to-fb skew, worst edge (ps)
+     - 29.6
+     - 34.6
+   * - integral_pump
+     - mismatch_max_pct (row integral_mismatch, at most 5)
+     - 1.86
+     - 2.58
+   * - integral_pump
+     - hold gate, worst over the window (kohm)
+     - 0.66
+     - 0.82
+   * - proportional_pump
+     - ratio_to_alpha_min, max (rows 0.64 to 1.10)
+     - 1.039, 1.075
+     - 0.963, 1.019
+   * - proportional_pump
+     - up/down mismatch, worst code and point (%)
+     - 11.9
+     - 4.8
+   * - proportional_pump
+     - skew, worst (ps)
+     - -43.6
+     - -28.8
+   * - standby_exit
+     - first comparison (ps)
+     - 1417
+     - 2621
+   * - standby_exit
+     - vctrl step as the loop closes (mV)
+     - -3.32
+     - 3.00
+   * - standby_exit
+     - restart error at the last point (%)
+     - -1.30
+     - -0.20
+
+The proportional pump's mismatch at fs, 125 C repeats the block budget that it
+misses at the signed corners (Proportional pump). The first comparison carries
+the routed release delay of 2.495 ns that the deck now takes. Every other
+figure lies within its block budget of the architecture.
