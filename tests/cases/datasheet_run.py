@@ -1,10 +1,14 @@
 """Writes tests/cases/datasheet_run/, a sign-off run folder for the datasheet tests.
 
 Every figure in it is made up to exercise the generator and is no result of
-the design. The tuning tables are the corner sets tests/cases/corner_*.json.
-Run from the project root: python tests/cases/datasheet_run.py
+the design. The tuning tables are the corner sets tests/cases/corner_*.json,
+and at a corner that has none, the tt set with its frequencies scaled.
+A bench has a run folder at every place where values.csv holds one of its
+rows, as in a sign-off run. Run from the project root:
+python tests/cases/datasheet_run.py
 """
 
+import itertools
 import json
 import math
 import shutil
@@ -18,8 +22,11 @@ sys.path.insert(0, str(ROOT))
 from model.parameters import RATIOS  # noqa: E402
 
 FOLDER = ROOT / "tests" / "cases" / "datasheet_run"
-CORNERS = ("tt", "ss_hot", "ff_cold")
+LIMITS = tomllib.loads((ROOT / "signoff" / "pll.limits.toml").read_text())
+CORNERS = tuple(corner["name"] for corner in LIMITS["corner"])
 SOURCES = ("input mirror", "loads", "divider and detector")
+NOISE_RATIO = 16
+FREQUENCY_SCALE = {"fs_cold": 0.92, "sf_hot": 1.12}
 MADE_UP = "made-up figures for the datasheet tests, not a result of the design"
 
 CELLS = """* The cells of bench {bench}
@@ -47,14 +54,19 @@ def run(spec, bench, where, lines, log="command.log"):
 
 def model_lines(offset):
     lines = ["figures below are from the loop model, with parameters from block decks on the schematic"]
+    parts = [5.0 + offset, 2.0 + offset, 2.5]
+    jitter = math.sqrt(sum(part ** 2 for part in parts))
+    lines += [f"jitter_ps = {jitter:.6g}", "jitter_band = 3", "jitter_vctrl_v = 0.78", "jitter_alpha_code = 2",
+              f"jitter_overlap_ps = {180 + offset:g}"]
     for index, ratio in enumerate(RATIOS):
         tag = f"n{ratio}"
-        parts = [1.0 + index + offset, 2.0 + offset, 0.5 * (index + 1)]
         lines += [f"{tag}_chosen_band = {min(3, index)}", f"{tag}_vctrl_v = {0.6 + 0.1 * index:.3f}",
                   f"{tag}_bandwidth_mhz = {2.0 + 0.1 * index + offset:.4f}",
-                  f"{tag}_phase_margin_deg = {60 + index + offset:.4f}",
-                  f"{tag}_jitter_ps = {math.sqrt(sum(part ** 2 for part in parts)):.6g}"]
-        lines += [f"{tag}_jitter_{source.replace(' ', '_')}_ps = {part:.6g}" for source, part in zip(SOURCES, parts)]
+                  f"{tag}_phase_margin_deg = {60 + index + offset:.4f}"]
+        if ratio == NOISE_RATIO:
+            lines.append(f"{tag}_jitter_ps = {jitter:.6g}")
+            lines += [f"{tag}_jitter_{source.replace(' ', '_')}_ps = {part:.6g}"
+                      for source, part in zip(SOURCES, parts)]
         lines += [f"{tag}_lock_us = {13.0 + 0.1 * index:.4f}", f"{tag}_relock_us = {0.05 + 0.01 * index:.4f}"]
     return lines
 
@@ -68,6 +80,27 @@ def ratios_lines(offset):
                   f"{tag}_band = {min(3, index)}", f"{tag}_vctrl_v = {0.62 + 0.1 * index:.3f}",
                   f"{tag}_frequency_mhz = {37.5 * ratio:.3f}"]
     return lines + [f"standby_power_mw = {1.5 + offset:.3f}"]
+
+
+def tuning_lines(offset):
+    return [f"f_low_mhz = {230 - 10 * offset:g}", f"f_high_mhz = {700 + 10 * offset:g}",
+            f"vpreset_low_v = {0.45 + 0.01 * offset:.3f}", f"vpreset_mid_v = {0.82 + 0.01 * offset:.3f}",
+            f"vpreset_high_v = {1.2 + 0.01 * offset:.3f}", "lock_band = 3", "f_lock_mhz = 600.5",
+            f"supply_gain_mhz_per_v = {150 + 10 * offset:g}"]
+
+
+def parameter_set(corner):
+    """The corner set of tests/cases, or a made-up one from tt's with every frequency scaled."""
+    own = ROOT / "tests" / "cases" / f"corner_{corner}.json"
+    if own.is_file():
+        return own.read_text()
+    data = json.loads((ROOT / "tests" / "cases" / "corner_tt.json").read_text())
+    settings = next(entry for entry in LIMITS["corner"] if entry["name"] == corner)
+    data.update(corner=corner, vdd_v=float(settings["vdd"]), temp_c=float(settings["temp"]),
+                generated_by="tests/cases/datasheet_run.py", notes={"made_up": MADE_UP})
+    for band in data["bands"]:
+        band["f_hz"] = [value * FREQUENCY_SCALE[corner] for value in band["f_hz"]]
+    return json.dumps(data, indent=1)
 
 
 def spectra():
@@ -87,8 +120,17 @@ def cycles():
     return "\n".join(rows) + "\n"
 
 
+def row_places(row):
+    """Every corner of a row with every setting of its at table, as values.csv writes them."""
+    settings = [[f"{name}={value:g}" for value in (values if isinstance(values, list) else [values])]
+                for name, values in row.get("at", {}).items()]
+    return [" ".join([corner, *chosen]) for corner in row.get("corners", CORNERS)
+            for chosen in itertools.product(*settings)]
+
+
 def values(rows):
-    """One made-up value per row and place, two samples where the row has samples."""
+    """A made-up value per row and place, two samples where the row has samples. The first place's last
+    sample is the worst of every row, and each later place lies 0.1 further from the limit."""
     lines = ["row,where,value,unit,netlist"]
     places = []
     for row in rows:
@@ -99,13 +141,13 @@ def values(rows):
             value = low + abs(low) * 0.5 + 1
         else:
             value = high - abs(high) * 0.5
-        corner = row.get("corners", ["tt"])[0]
-        for name, settings in row.get("at", {}).items():
-            corner += f" {name}={settings[0] if isinstance(settings, list) else settings}"
-        wheres = [f"{corner} sample 1", f"{corner} sample 2"] if row.get("samples") else [corner]
-        for index, where in enumerate(wheres):
-            lines.append(f"{row['name']},{where},{value + index * 0.5:g},{row.get('unit', '')},schematic")
-            places.append((row["figure"].split(".")[0], where))
+        away = 0.1 if high is None else -0.1
+        for place, corner in enumerate(row_places(row)):
+            wheres = [f"{corner} sample 1", f"{corner} sample 2"] if row.get("samples") else [corner]
+            for index, where in enumerate(wheres):
+                made_up = value + away * place + index * 0.5
+                lines.append(f"{row['name']},{where},{made_up:.6g},{row.get('unit', '')},schematic")
+                places.append((row["figure"].split(".")[0], where))
     return "\n".join(lines) + "\n", places
 
 
@@ -118,13 +160,17 @@ def main():
     text, places = values(rows)
     write(spec / "values.csv", text)
     for bench, where in sorted(set(places)):
-        if bench not in ("model", "ratios", "flow"):
+        if bench not in ("model", "ratios", "flow") and not (bench == "tuning" and where in CORNERS):
             run(spec, bench, where, None)
 
     for offset, corner in enumerate(CORNERS):
-        model = run(spec, "model", corner, model_lines(offset))
-        shutil.copy(ROOT / "tests" / "cases" / f"corner_{corner}.json", model / "parameters.json")
-        run(spec, "ratios", corner, ratios_lines(offset))
+        if ("model", corner) in places:
+            model = run(spec, "model", corner, model_lines(offset))
+            write(model / "parameters.json", parameter_set(corner))
+        if ("ratios", corner) in places:
+            run(spec, "ratios", corner, ratios_lines(offset))
+        if ("tuning", corner) in places:
+            run(spec, "tuning", corner, tuning_lines(offset), log="run.log")
     write(spec / "model" / "tt" / "phase_noise.json", json.dumps(spectra()))
     write(spec / "loop" / "tt" / "loop_cycles.csv", cycles())
     run(spec, "flow", "tt", ["setup_slack_ns = 1.25", "hold_slack_ns = 0.125", "violations = 0",
