@@ -18,7 +18,6 @@ from . import noise, plot_lock, registers
 from .parameters import RATIOS, ParameterError, Parameters
 from .spice import ROOT, SimulationError, netlist_sources
 
-CORNERS = ("tt", "ss_hot", "ff_cold")
 LIMITS = ROOT / "signoff" / "pll.limits.toml"
 CONFIGURATION = ROOT / "signoff" / "pll.toml"
 PACKAGE = ROOT / "rtl" / "pll_pkg.sv"
@@ -31,6 +30,10 @@ GENERATOR = "python -m model.datasheet"
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
+JITTER_FIGURE = "n{n}_jitter_ps"
+JITTER_ELSEWHERE = "in Phase noise and jitter, Other ratios (make noise-ratios)"
+NOT_RUN = "not run at this corner"
+
 # label, unit, bench, figure at ratio N, format
 RATIO_FIGURES = (
     ("band kept by the band search", "", "model", "n{n}_chosen_band", "{:.0f}"),
@@ -40,7 +43,7 @@ RATIO_FIGURES = (
     ("output frequency of the transistor loop", "MHz", "ratios", "n{n}_frequency_mhz", "{:.2f}"),
     ("closed-loop bandwidth", "MHz", "model", "n{n}_bandwidth_mhz", "{:.2f}"),
     ("phase margin", "deg", "model", "n{n}_phase_margin_deg", "{:.1f}"),
-    ("jitter, 10 kHz to 15 MHz, estimate", "ps rms", "model", "n{n}_jitter_ps", "{:.2f}"),
+    ("jitter, 10 kHz to 15 MHz, estimate", "ps rms", "model", JITTER_FIGURE, "{:.2f}"),
     ("reference spur", "dBc", "ratios", "n{n}_spur_dbc", "{:.1f}"),
     ("static phase error", "ps", "ratios", "n{n}_static_phase_error_ps", "{:.1f}"),
     ("output duty cycle", "%", "ratios", "n{n}_duty_pct", "{:.2f}"),
@@ -57,7 +60,14 @@ FLOW_FIGURES = (
     ("gate-level cases failed", "", "gate_failures", "{:.0f}"),
     ("unknown outputs in gate-level simulation", "", "gate_unknown_outputs", "{:.0f}"),
 )
-JITTER_PART = re.compile(r"^n(\d+)_jitter_(\w+)_ps$")
+JITTER_PART = re.compile(rf"^n{NOISE_RATIO}_jitter_(\w+)_ps$")
+JITTER_CONDITIONS = (
+    ("band", "-", "jitter_band", "{:.0f}"),
+    ("proportional alpha code", "-", "jitter_alpha_code", "{:.0f}"),
+    ("detector overlap", "ps", "jitter_overlap_ps", "{:.0f}"),
+)
+TUNING_FIGURES = ("vpreset_low_v", "vpreset_mid_v", "vpreset_high_v", "supply_gain_mhz_per_v")
+PAGE_BENCHES = ("model", "ratios", "tuning")
 
 PINS = (
     ("ref_clk", "in", 1, "37.5 MHz reference, to the logic and to the detector (pll_core ref)"),
@@ -321,7 +331,7 @@ def plot_tuning(parameter_sets, reference_hz, path, run):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(1, len(parameter_sets), sharey=True, figsize=(9, 3.4), dpi=90)
+    figure, axes = plt.subplots(1, len(parameter_sets), sharey=True, figsize=(3 * len(parameter_sets), 3.4), dpi=90)
     for axis, (corner, parameters) in zip(np.atleast_1d(axes), parameter_sets.items()):
         for band, table in enumerate(parameters.bands):
             axis.plot(table.vctrl_v, np.asarray(table.f_hz) / 1e6, marker=".", markersize=3, linewidth=1,
@@ -368,6 +378,43 @@ def table(header, rows):
     return "\n".join(lines) + "\n"
 
 
+def bench_corners(limits, corners):
+    """{bench: corners}, each bench at the corners of its rows and every corner where a row names none."""
+    runs = {}
+    for row in limits.values():
+        named = row.get("corners", corners)
+        unknown = sorted(set(named) - set(corners))
+        if unknown:
+            raise DatasheetError(f"row {row['name']} names corners that the limits lack: {', '.join(unknown)}")
+        runs.setdefault(row["figure"].split(".")[0], set()).update(named)
+    return {bench: [corner for corner in corners if corner in named] for bench, named in runs.items()}
+
+
+def wanted_figures(bench):
+    if bench == "tuning":
+        return set(TUNING_FIGURES)
+    names = {template.format(n=ratio) for _, _, figure_bench, template, _ in RATIO_FIGURES if figure_bench == bench
+             for ratio in RATIOS if template != JITTER_FIGURE or ratio == NOISE_RATIO}
+    if bench == "ratios":
+        names.add(STANDBY_FIGURE[1])
+    if bench == "model":
+        names.update(name for _, _, name, _ in JITTER_CONDITIONS)
+    return names
+
+
+def jitter_sources(log, figures):
+    """Sources of the N = 16 jitter, whose parts must add in quadrature to its total."""
+    sources = sorted(JITTER_PART.match(name).group(1) for name in figures if JITTER_PART.match(name))
+    if not sources:
+        raise DatasheetError(f"{log}: no jitter by source at N = {NOISE_RATIO}")
+    total = figures[JITTER_FIGURE.format(n=NOISE_RATIO)]
+    quadrature = math.sqrt(sum(figures[f"n{NOISE_RATIO}_jitter_{source}_ps"] ** 2 for source in sources))
+    if not math.isclose(quadrature, total, rel_tol=0.01, abs_tol=1e-6):
+        raise DatasheetError(f"{log}: the parts of the N = {NOISE_RATIO} jitter add to {quadrature:.4g} ps "
+                             f"in quadrature, not to its {total:.4g} ps")
+    return sources
+
+
 def collect(run_path):
     """Every figure of the page, read from the run folder; fails on the first one missing."""
     spec = Path(run_path) / "spec"
@@ -379,37 +426,43 @@ def collect(run_path):
             if row["name"] in limits:
                 raise DatasheetError(f"row {row['name']} is written twice")
             limits[row["name"]] = row
-    data = {"spec": spec, "limits": limits, "values": read_values(spec / "values.csv"), "corners": {}}
+    corners = [corner["name"] for corner in limits_corners()]
+    runs = bench_corners(limits, corners)
+    for bench in PAGE_BENCHES:
+        if bench not in runs:
+            raise DatasheetError(f"no row runs the {bench} bench")
+    if "tt" not in runs["model"]:
+        raise DatasheetError("the model bench does not run at tt, where the page plots its phase noise")
+    data = {"spec": spec, "limits": limits, "values": read_values(spec / "values.csv"), "runs": runs,
+            "corners": {}}
 
-    for corner in CORNERS:
-        logs = {bench: bench_log(spec, bench, corner) for bench in ("model", "ratios")}
-        names = {bench: {template.format(n=ratio) for _, _, figure_bench, template, _ in RATIO_FIGURES
-                         if figure_bench == bench for ratio in RATIOS} for bench in logs}
-        names["ratios"].add(STANDBY_FIGURE[1])
-        parts = figure_names(logs["model"], JITTER_PART)
-        names["model"] |= parts
-        figures = {bench: read_figures(logs[bench], names[bench]) for bench in logs}
-        sources = {}
-        for name in parts:
-            ratio, source = JITTER_PART.match(name).groups()
-            sources.setdefault(source, set()).add(int(ratio))
-        if not sources or any(ratios != set(RATIOS) for ratios in sources.values()):
-            raise DatasheetError(f"{logs['model']}: jitter by source is not printed at every ratio")
-        parameters_path = logs["model"].parent / "parameters.json"
-        if not parameters_path.is_file():
-            raise DatasheetError(f"{parameters_path} is missing")
-        try:
-            parameters = Parameters.from_json(parameters_path)
-        except (ParameterError, KeyError, TypeError, ValueError) as error:
-            raise DatasheetError(f"{parameters_path}: {error}") from None
-        data["corners"][corner] = {"logs": logs, "figures": figures, "sources": sorted(sources),
-                                   "parameters": parameters,
-                                   "ratios_netlist": netlist_kind(logs["ratios"].parent),
-                                   "model_netlist": netlist_kind(logs["model"].parent)}
+    # the benches of the page at each corner where they run
+    for corner in corners:
+        entry = {"logs": {}, "figures": {}, "netlists": {}}
+        for bench in PAGE_BENCHES:
+            if corner not in runs[bench]:
+                continue
+            log = bench_log(spec, bench, corner)
+            names = wanted_figures(bench)
+            if bench == "model":
+                names |= figure_names(log, JITTER_PART)
+            entry["logs"][bench] = log
+            entry["figures"][bench] = read_figures(log, names)
+            entry["netlists"][bench] = netlist_kind(log.parent)
+        if "model" in entry["logs"]:
+            entry["sources"] = jitter_sources(entry["logs"]["model"], entry["figures"]["model"])
+            parameters_path = entry["logs"]["model"].parent / "parameters.json"
+            if not parameters_path.is_file():
+                raise DatasheetError(f"{parameters_path} is missing")
+            try:
+                entry["parameters"] = Parameters.from_json(parameters_path)
+            except (ParameterError, KeyError, TypeError, ValueError) as error:
+                raise DatasheetError(f"{parameters_path}: {error}") from None
+        data["corners"][corner] = entry
 
-    known = {source for corner in data["corners"].values() for source in corner["sources"]}
-    for corner, entry in data["corners"].items():
-        if set(entry["sources"]) != known:
+    known = {source for corner in runs["model"] for source in data["corners"][corner]["sources"]}
+    for corner in runs["model"]:
+        if set(data["corners"][corner]["sources"]) != known:
             raise DatasheetError(f"{corner}: jitter sources differ from the other corners'")
     data["flow_log"] = bench_log(spec, "flow", "tt")
     data["flow"] = read_figures(data["flow_log"], [name for _, _, name, _ in FLOW_FIGURES])
@@ -447,23 +500,93 @@ def summary_rows(data):
     return rows
 
 
+def ratio_cell(entry, bench, template, style, ratio):
+    if bench not in entry["figures"]:
+        return NOT_RUN
+    if template == JITTER_FIGURE and ratio != NOISE_RATIO:
+        return JITTER_ELSEWHERE
+    return style.format(entry["figures"][bench][template.format(n=ratio)])
+
+
 def ratio_table(entry):
     header = ["Figure", "Unit", "From"] + [f"N = {ratio}" for ratio in RATIOS]
     rows = []
     for label, unit, bench, template, style in RATIO_FIGURES:
-        source = "model" if bench == "model" else entry["ratios_netlist"]
-        cells = [style.format(entry["figures"][bench][template.format(n=ratio)]) for ratio in RATIOS]
+        source = "model" if bench == "model" else entry["netlists"].get(bench, NOT_RUN)
+        cells = [ratio_cell(entry, bench, template, style, ratio) for ratio in RATIOS]
         rows.append([label, unit or "-", f"{bench} bench, {source}"] + cells)
     return table(header, rows)
 
 
-def jitter_table(entry):
-    figures = entry["figures"]["model"]
-    ranked = sorted(entry["sources"], key=lambda source: -figures[f"n{NOISE_RATIO}_jitter_{source}_ps"])
-    rows = [[source.replace("_", " ")] + [f"{figures[f'n{ratio}_jitter_{source}_ps']:.3g}" for ratio in RATIOS]
+def jitter_table(data):
+    """Jitter at N = 16 by source, one column a corner of the model bench."""
+    corners = data["runs"]["model"]
+    figures = {corner: data["corners"][corner]["figures"]["model"] for corner in corners}
+    sources = data["corners"][corners[0]]["sources"]
+
+    def part(corner, source):
+        return figures[corner][f"n{NOISE_RATIO}_jitter_{source}_ps"]
+
+    ranked = sorted(sources, key=lambda source: -max(part(corner, source) for corner in corners))
+    rows = [[source.replace("_", " "), "ps rms"] + [f"{part(corner, source):.3g}" for corner in corners]
             for source in ranked]
-    rows.append(["total"] + [f"{figures[f'n{ratio}_jitter_ps']:.3g}" for ratio in RATIOS])
-    return table(["Source (ps rms)"] + [f"N = {ratio}" for ratio in RATIOS], rows)
+    rows.append(["total", "ps rms"] + [f"{figures[corner][JITTER_FIGURE.format(n=NOISE_RATIO)]:.3g}"
+                                       for corner in corners])
+    rows += [[label, unit] + [style.format(figures[corner][name]) for corner in corners]
+             for label, unit, name, style in JITTER_CONDITIONS]
+    return table(["Source", "Unit"] + list(corners), rows)
+
+
+def window_table(data):
+    rows = []
+    for corner, entry in data["corners"].items():
+        if "tuning" not in entry["figures"]:
+            rows.append([corner] + [NOT_RUN] * len(TUNING_FIGURES) + ["tuning bench"])
+            continue
+        figures = entry["figures"]["tuning"]
+        rows.append([corner] + [f"{figures[name]:.3f}" for name in TUNING_FIGURES[:3]]
+                    + [f"{figures['supply_gain_mhz_per_v']:.0f}", f"tuning bench, {entry['netlists']['tuning']}"])
+    return table(["Corner", "vpreset_low (V)", "vpreset_mid (V)", "vpreset_high (V)",
+                  "Supply gain at 600 MHz (MHz/V)", "From"], rows)
+
+
+def standby_table(data):
+    rows = []
+    for corner, entry in data["corners"].items():
+        if "ratios" in entry["figures"]:
+            rows.append([corner, f"{entry['figures']['ratios'][STANDBY_FIGURE[1]]:.2f}",
+                         f"ratios bench, {entry['netlists']['ratios']}"])
+        else:
+            rows.append([corner, NOT_RUN, "ratios bench"])
+    return table(["Corner", "Standby power (mW)", "From"], rows)
+
+
+def listing(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
+def where_text(data, bench):
+    named = data["runs"][bench]
+    return "every corner" if named == list(data["corners"]) else f"{listing(named)} only"
+
+
+def bench_sentence(data):
+    """Which benches run where, grouped by their corners, leaving out the benches that signoff runs once."""
+    once = {bench["name"] for bench in tomllib.loads(CONFIGURATION.read_text()).get("bench", [])
+            if "no_corners" in bench}
+    groups = {}
+    for bench, named in data["runs"].items():
+        if bench not in once:
+            groups.setdefault(tuple(named), []).append(bench)
+    clauses = []
+    for named, benches in sorted(groups.items(), key=lambda item: -len(item[0])):
+        noun = "bench" if len(benches) == 1 else "benches"
+        if not clauses:
+            noun += " runs" if len(benches) == 1 else " run"
+        clauses.append(f"the {listing(benches)} {noun} at {where_text(data, benches[0])}")
+    text = clauses[0] if len(clauses) == 1 else f"{', '.join(clauses[:-1])}, and {clauses[-1]}"
+    return text[0].upper() + text[1:] + "."
 
 
 def relative(path, spec):
@@ -473,8 +596,7 @@ def relative(path, spec):
 def render(data, run, images):
     spec = data["spec"]
     corners = data["corners"]
-    netlists = {entry["model_netlist"] for entry in corners.values()} | {entry["ratios_netlist"]
-                                                                       for entry in corners.values()}
+    netlists = {netlist for entry in corners.values() for netlist in entry["netlists"].values()}
     limits = data["limits"]
     out = []
     add = out.append
@@ -522,26 +644,40 @@ def render(data, run, images):
     for corner in limits_corners():
         corner_rows.append([corner["name"], corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}",
                             corner.get("res", "typical"), corner.get("cap", "typical")])
-    add("\nThe figures are given at three corners.\n")
+    add(f"\nThe figures are given at the corners below. {bench_sentence(data)}\n")
     add(table(["Corner", "Devices", "vdd (V)", "Temperature (C)", "Resistors", "Capacitors"], corner_rows))
+    add("\nThe control window runs between the bias ladder's preset taps vpreset_low and vpreset_high, which "
+        "the tuning bench reads from its own bias at each corner. The supply gain is the change of the "
+        "oscillator's frequency with vdd at its 600 MHz lock point in the band that the search keeps for "
+        "N = 16, with vctrl held. Both are transistor figures of the tuning bench.\n")
+    add(window_table(data))
 
     add("Performance at each ratio\n-------------------------\n")
     add("The model bench evaluates the sampled loop at the band that the band search keeps at the corner, "
         "with parameters from the block benches at that corner, and runs the logic around the per-cycle "
         "model for cold lock and relock. Its jitter is an estimate from .noise at the oscillator's bias "
-        "points and its impulse sensitivity, not a noisy transient. The ratios bench runs the transistor "
-        "loop and the detector and pump deck at each ratio with nominal devices. The figures with mismatch "
-        "are in the sign-off summary below.\n")
-    for corner in CORNERS:
-        entry = corners[corner]
+        "points and its impulse sensitivity, not a noisy transient. The bench makes it at N = 16 alone, "
+        "because the jitter row judges 600 MHz, and the other ratios' estimates are given in Phase noise and "
+        "jitter, Other ratios (make noise-ratios). The ratios bench runs the transistor loop and the detector "
+        "and pump deck at each ratio with nominal devices. The figures with mismatch are in the sign-off "
+        f"summary below. The model bench runs at {where_text(data, 'model')}, and the ratios bench at "
+        f"{where_text(data, 'ratios')}.\n")
+    for corner, entry in corners.items():
         title = f"Corner {corner}"
         add(f"{title}\n{'~' * len(title)}\n")
-        add(f"From {relative(entry['logs']['model'], spec)} and {relative(entry['logs']['ratios'], spec)}.\n")
+        logs = [relative(log, spec) for bench, log in entry["logs"].items() if bench != "tuning"]
+        absent = [bench for bench in ("model", "ratios") if bench not in entry["logs"]]
+        sources = f"From {listing(logs)}." if logs else "No bench of this table runs at this corner."
+        if absent:
+            sources += f" The {listing(absent)} bench{'es are' if len(absent) > 1 else ' is'} not run at this corner."
+        add(sources + "\n")
         add(ratio_table(entry))
-        add("Jitter by source, integrated from 10 kHz to 15 MHz (model bench, estimate). The reference is "
-            "taken as noiseless.\n")
-        add(jitter_table(entry))
-        add("")
+
+    add("Jitter by source\n----------------\n")
+    add(f"The model bench's estimate at N = {NOISE_RATIO} (600 MHz), integrated from 10 kHz to 15 MHz, in the "
+        "band that the search keeps, at the register default alpha code and the detector overlap measured at "
+        "the corner. The reference is taken as noiseless.\n")
+    add(jitter_table(data))
 
     add("Standby power\n-------------\n")
     add("In standby the oscillator, the pumps and the divider stop, but the bias stays on and the "
@@ -549,9 +685,7 @@ def render(data, run, images):
         "stay settled and the loop restarts within a few reference cycles. By the transconductor bench, "
         "that steered current accounts for 0.9 to 1.9 mW at tt over the control window. The figures "
         "below are the whole of pll_core in standby at N = 16.\n")
-    add(table(["Corner", "Standby power (mW)", "From"],
-              [[corner, f"{corners[corner]['figures']['ratios'][STANDBY_FIGURE[1]]:.2f}",
-                f"ratios bench, {corners[corner]['ratios_netlist']}"] for corner in CORNERS]))
+    add(standby_table(data))
 
     add("Sign-off summary\n----------------\n")
     add("Each row gives the value nearest its limit over the corners, samples and conditions of the run. "
@@ -583,7 +717,7 @@ def generate(run_path, run, doc=ROOT / "doc"):
             raise DatasheetError(f"{doc / name} is missing")
 
     # plots
-    parameter_sets = {corner: data["corners"][corner]["parameters"] for corner in CORNERS}
+    parameter_sets = {corner: data["corners"][corner]["parameters"] for corner in data["runs"]["model"]}
     reference_hz = parameter_sets["tt"].reference_hz
     plot_tuning(parameter_sets, reference_hz, doc / "tuning_curves.png", f"model bench, {run}")
     try:
