@@ -10,9 +10,11 @@ module pll_lock_detector
   output logic                  slip
 );
 
+  localparam int GOOD_WIDTH = $clog2(LOCK_CYCLES);
+
   logic signed [4:0] sum;
   logic signed [4:0] sum_next;
-  logic [6:0] good_cycles;
+  logic [GOOD_WIDTH-1:0] good_cycles;
   logic armed;
   logic outside;
 
@@ -46,13 +48,13 @@ module pll_lock_detector
       slip <= armed;
     end else begin
       slip <= 1'b0;
-      if (good_cycles == 7'(LOCK_CYCLES - 1)) begin
+      if (good_cycles == GOOD_WIDTH'(LOCK_CYCLES - 1)) begin
         sum <= locked ? sum_next : 5'sd1;
         locked <= 1'b1;
         armed <= 1'b1;
       end else begin
         sum <= sum_next;
-        good_cycles <= good_cycles + 7'd1;
+        good_cycles <= good_cycles + 1'b1;
       end
     end
   end

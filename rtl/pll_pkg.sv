@@ -25,7 +25,7 @@ package pll_pkg;
   localparam int COUNT_CYCLES = 64;
   localparam int COUNT_TARGET = 64;
   localparam int WAKE_CYCLES = 4;
-  localparam int LOCK_CYCLES = 64;
+  localparam int LOCK_CYCLES = 128;
 
   // The first divided fall after the counter release reaches the lock
   // detector three cycles later. Counting starts one cycle before that, so
