@@ -1,11 +1,13 @@
 """Register defaults of the loop codes, read from the logic's package, and their choice."""
 
+import argparse
 import math
 import re
+import sys
 from pathlib import Path
 
 from .cycle_loop import Codes, CycleLoop, locked_codes, run_codes
-from .parameters import ALPHA_CODES, ICODES, RATIOS
+from .parameters import ALPHA_CODES, ICODES, RATIOS, ParameterError, Parameters
 from .spice import ROOT
 from .zdomain import ModelError, evaluate, operating_point, searched_band, serving_bands, summary
 
@@ -15,7 +17,7 @@ LIMITS = {"alpha": ALPHA_CODES, "icode": ICODES}
 
 BANDWIDTH_HZ = (1e6, 3e6)
 BANDWIDTH_TARGET_HZ = 2.8e6
-PHASE_MARGIN_DEG = 55
+PHASE_MARGIN_TARGET_DEG = 58
 BASE_ALPHA_CODE = 1
 ALPHA_GAIN_LIMIT = 0.30
 ZERO_RATIO = 0.25
@@ -108,7 +110,10 @@ def margins(parameter_sets, ratio, alpha_code, icode):
 
 def lock_cycles(path=PACKAGE):
     """LOCK_CYCLES of the logic's package: reference cycles of good increments before the lock flag."""
-    text = re.sub(r"//[^\n]*", " ", Path(path).read_text())
+    try:
+        text = re.sub(r"//[^\n]*", " ", Path(path).read_text())
+    except OSError as error:
+        raise RegisterError(f"{path}: {error}") from None
     matches = re.findall(r"\blocalparam\s+int\s+LOCK_CYCLES\s*=\s*(\d+)\s*;", text)
     if len(matches) != 1:
         raise RegisterError(f"LOCK_CYCLES: {len(matches)} declarations in {path}, one expected")
@@ -144,15 +149,17 @@ def choose(parameter_sets):
     """Per ratio, the alpha and icode defaults.
 
     Every pair considered meets the bounds at every corner given and every band
-    that serves the ratio there: bandwidth 1 to 2.8 MHz, phase margin 55
-    degrees, and the alpha rule. alpha is the largest that leaves a pair,
-    because a wider loop suppresses more of the oscillator's noise at every
-    ratio; the reference spur that grows with it is measured at every ratio
-    on transistors. icode then puts
-    the zero nearest a quarter of the crossover (critical damping), among the
-    icodes that bring the output within 0.1 % of N fref, from the middle preset
-    in the band that the search keeps, before the lock detector's 64 cycles can
-    end, so that the lock flag never rises on a loop still pulling in.
+    that serves the ratio there: bandwidth 1 to 2.8 MHz, phase margin 58
+    degrees, and the alpha rule. Both targets sit inside the specification's
+    3 MHz and 55 degrees, so that a corner set written after a small circuit
+    change does not put a default on the row. alpha is the largest that
+    leaves a pair, because a wider loop suppresses more of the oscillator's
+    noise at every ratio; the reference spur that grows with it is measured
+    at every ratio on transistors. icode then puts the zero nearest a quarter
+    of the crossover (critical damping), among the icodes that bring the
+    output within 0.1 % of N fref, from the middle preset in the band that
+    the search keeps, before the lock detector's LOCK_CYCLES can end, so that
+    the lock flag never rises on a loop still pulling in.
     """
     chosen = {}
     earliest_lock = lock_cycles()
@@ -168,7 +175,7 @@ def choose(parameter_sets):
                     settle = max(settle_cycles(parameters, ratio, alpha_code, icode) for parameters in parameter_sets)
                 except ModelError:
                     continue
-                if (low >= BANDWIDTH_HZ[0] and high <= BANDWIDTH_TARGET_HZ and margin >= PHASE_MARGIN_DEG
+                if (low >= BANDWIDTH_HZ[0] and high <= BANDWIDTH_TARGET_HZ and margin >= PHASE_MARGIN_TARGET_DEG
                         and settle <= earliest_lock):
                     rank = (-alpha_code, abs(math.log(zero / ZERO_RATIO)))
                     candidates.append((rank, alpha_code, icode, low, high, margin, zero, settle))
@@ -179,3 +186,27 @@ def choose(parameter_sets):
                          "bandwidth_max_hz": high, "phase_margin_min_deg": margin, "zero_ratio": zero,
                          "settle_cycles": settle}
     return chosen
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Choose the alpha and icode defaults over parameter sets.")
+    parser.add_argument("sets", nargs="+", help="parameters.json of a model bench run, or a corner set")
+    args = parser.parse_args(argv)
+    try:
+        parameter_sets = [Parameters.from_json(path) for path in args.sets]
+        chosen = choose(parameter_sets)
+    except (ParameterError, RegisterError, ModelError, OSError) as error:
+        print(f"registers: {error}", file=sys.stderr)
+        return 1
+    print("corners = " + ", ".join(parameters.corner for parameters in parameter_sets))
+    print(f"lock_cycles = {lock_cycles()}")
+    for ratio, choice in chosen.items():
+        print(f"n{ratio}: alpha_code = {choice['alpha_code']}, icode = {choice['icode']}, "
+              f"bandwidth {choice['bandwidth_min_hz'] / 1e6:.2f} to {choice['bandwidth_max_hz'] / 1e6:.2f} MHz, "
+              f"phase margin {choice['phase_margin_min_deg']:.1f} deg, a/g^2 {choice['zero_ratio']:.3f}, "
+              f"settle {choice['settle_cycles']} cycles")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

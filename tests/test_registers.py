@@ -52,6 +52,27 @@ def test_a_missing_package_fails(tmp_path):
         read_defaults(tmp_path / "pll_pkg.sv")
 
 
+def test_lock_cycles_read_from_the_package(tmp_path):
+    text = PACKED.replace("endpackage", "  localparam int LOCK_CYCLES = 128;\nendpackage")
+    assert registers.lock_cycles(write(tmp_path, text)) == 128
+    assert registers.lock_cycles() == 128
+
+
+@pytest.mark.parametrize("text", [
+    PACKED,
+    PACKED.replace("endpackage", "  localparam int LOCK_CYCLES = 64;\n  localparam int LOCK_CYCLES = 128;\nendpackage"),
+    PACKED.replace("endpackage", "  localparam int LOCK_CYCLES = 8'd128;\nendpackage"),
+])
+def test_garbled_lock_cycles_fail(tmp_path, text):
+    with pytest.raises(RegisterError):
+        registers.lock_cycles(write(tmp_path, text))
+
+
+def test_lock_cycles_of_a_missing_package_fail(tmp_path):
+    with pytest.raises(RegisterError):
+        registers.lock_cycles(tmp_path / "pll_pkg.sv")
+
+
 def test_choice_meets_every_bound(make_parameters, make_band):
     linear = make_parameters()
     bent = make_parameters(bands=[make_band(centre, offset_a=0.08e-3) for centre in (260e6, 330e6, 470e6, 640e6)])
@@ -59,7 +80,7 @@ def test_choice_meets_every_bound(make_parameters, make_band):
     assert set(chosen) == {8, 10, 12, 14, 16}
     for ratio, choice in chosen.items():
         assert 1e6 <= choice["bandwidth_min_hz"] <= choice["bandwidth_max_hz"] <= 2.8e6
-        assert choice["phase_margin_min_deg"] >= 55
+        assert choice["phase_margin_min_deg"] >= 58
         low, high, margin = registers.margins([linear, bent], ratio, choice["alpha_code"], choice["icode"])
         assert (low, high, margin) == (choice["bandwidth_min_hz"], choice["bandwidth_max_hz"],
                                        choice["phase_margin_min_deg"])
@@ -82,7 +103,7 @@ def meets_bounds(parameters, ratio, alpha_code, icode):
         settle = registers.settle_cycles(parameters, ratio, alpha_code, icode)
     except registers.ModelError:
         return False
-    return low >= 1e6 and high <= 2.8e6 and margin >= 55 and settle <= registers.lock_cycles()
+    return low >= 1e6 and high <= 2.8e6 and margin >= 58 and settle <= registers.lock_cycles()
 
 
 def test_alpha_is_the_widest_that_the_bounds_leave(make_parameters, make_band):
