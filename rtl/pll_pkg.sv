@@ -14,8 +14,8 @@ package pll_pkg;
   localparam logic [1:0] PRESET_HIGH = 2'd3;
 
   // loop codes for each ratio, ratio code 4 leftmost
-  localparam logic [ALPHA_WIDTH*RATIO_CODES-1:0] ALPHA_DEFAULT = {2'd2, 2'd2, 2'd1, 2'd2, 2'd1};
-  localparam logic [ICODE_WIDTH*RATIO_CODES-1:0] ICODE_DEFAULT = {3'd3, 3'd3, 3'd3, 3'd2, 3'd3};
+  localparam logic [ALPHA_WIDTH*RATIO_CODES-1:0] ALPHA_DEFAULT = {2'd2, 2'd2, 2'd2, 2'd1, 2'd1};
+  localparam logic [ICODE_WIDTH*RATIO_CODES-1:0] ICODE_DEFAULT = {3'd1, 3'd1, 3'd1, 3'd1, 3'd1};
 
   localparam logic [RATIO_WIDTH-1:0] RATIO_DEFAULT = 3'd4;
 
