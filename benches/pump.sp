@@ -20,7 +20,7 @@ vdd vdd 0 {vdd}
 .param ratio = 16
 .param band_code = 3
 .param alpha_code = 2
-.param icode = 3
+.param icode = 1
 .csparam ratio = {ratio}
 .csparam band_code = {band_code}
 

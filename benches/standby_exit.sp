@@ -45,7 +45,7 @@ xreset reset_gate div_reset vdd 0 logic_driver
 xpump pump_gate pump_enable vdd 0 logic_driver
 xhold pump_gate hold_n vdd 0 logic_driver
 
-* static codes: band from the search, ratio 4 (N = 16), the register defaults alpha code 2 and icode 3, no preset
+* static codes: band from the search, ratio 4 (N = 16), the register defaults alpha code 2 and icode 1, no preset
 vband1 band1_in 0 {vdd * (1 - band1_level)}
 vband0 band0_in 0 {vdd * (1 - band0_level)}
 vhigh code_high 0 0
@@ -58,7 +58,7 @@ xratio0 code_low ratio0 vdd 0 logic_driver
 xalpha1 code_high alpha1 vdd 0 logic_driver
 xalpha0 code_low alpha0 vdd 0 logic_driver
 xicode2 code_low icode2 vdd 0 logic_driver
-xicode1 code_high icode1 vdd 0 logic_driver
+xicode1 code_low icode1 vdd 0 logic_driver
 xicode0 code_high icode0 vdd 0 logic_driver
 xpreset1 code_low preset1 vdd 0 logic_driver
 xpreset0 code_low preset0 vdd 0 logic_driver

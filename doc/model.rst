@@ -256,29 +256,36 @@ Register defaults
 The register block holds an alpha code and an icode for each ratio, and
 model/registers.py reads their defaults from rtl/pll_pkg.sv (ALPHA_DEFAULT
 and ICODE_DEFAULT, indexed by ratio code). registers.choose picks them over
-the parameter sets of tt, ss_hot and ff_cold. A pair is considered only if
-it meets these bounds:
+the parameter sets of all five corners. A pair is considered only if it
+meets these bounds:
 
-* The bandwidth lies within 1 to 2.8 MHz and the phase margin is 55 degrees
+* The bandwidth lies within 1 to 2.8 MHz and the phase margin is 58 degrees
   or more at every corner and in every band that serves the ratio.
 * An alpha above 4/16 keeps alpha Kinc/Kavg at most 0.30 at every corner in
   the band that the search keeps.
 * The per-cycle loop (model/cycle_loop.py), started at the middle preset in
   the band that the search keeps, brings the output within 0.1 % of N fref
-  within LOCK_CYCLES (64) of the logic's package at every corner.
+  within LOCK_CYCLES (128) of the logic's package at every corner.
 
-The last bound keeps the lock flag from rising on a loop that is still
-pulling in (Lock flag before the loop had settled at N = 10). alpha is the
-largest that leaves a pair at every ratio, because a wider loop suppresses
-more of the oscillator's noise. The reference spur grows with alpha, and
-the ratio bench measures it at every ratio on transistors. icode then places
-the integral zero nearest a quarter of the crossover.
+The 2.8 MHz and 58 degree targets lie inside the specification's 3 MHz and
+55 degrees, so that a default does not sit on a row that a later corner set
+can move by a few tenths. The last bound keeps the lock flag from rising on
+a loop that is still pulling in (Lock flag before the loop had settled at
+N = 10). alpha is the largest that leaves a pair at every ratio, because a
+wider loop suppresses more of the oscillator's noise. The reference spur
+grows with alpha, and the ratio bench measures it at every ratio on
+transistors. icode then places the integral zero nearest a quarter of the
+crossover.
 
-The table gives the figures that registers.choose returns over the corner
-sets that ``make corner-cases`` wrote (tests/cases/corner_CORNER.json), in
-pure Python with no simulation. Those sets were characterised on the drawn
-oscillator's extraction. The settle column
-is the worst corner's count of reference cycles in the per-cycle loop.
+``python -m model.registers SET...`` prints the choice over the parameter
+sets given. The table below is its output over the sets that the model
+bench wrote at 49af5cb (``signoff sim signoff/pll.toml model --corner
+tt,ss_hot,ff_cold,fs_cold,sf_hot``), in pure Python with no simulation
+(19 s of CPU). Those sets were characterised on the drawn oscillator's
+extraction. Bandwidth and phase margin are the extremes over every corner
+and serving band, and the settle column is the worst corner's count of
+reference cycles in the per-cycle loop. Ii is the nominal integral current
+of the icode, 2.9 uA at fs_cold to 6.1 uA at sf_hot for icode 1.
 
 .. list-table::
    :header-rows: 1
@@ -286,61 +293,63 @@ is the worst corner's count of reference cycles in the per-cycle loop.
    * - N
      - alpha code (alpha)
      - icode (Ii)
-     - Bandwidth over corners and bands (MHz)
+     - Bandwidth (MHz)
      - Least phase margin (deg)
      - a/g^2, geometric mean
      - Settle (cycles)
    * - 8
      - 1 (4/16)
-     - 3 (8 uA)
-     - 2.12 to 2.43
-     - 59.3
-     - 0.38
-     - 53
-   * - 10
-     - 2 (5/16)
-     - 2 (6 uA)
-     - 2.40 to 2.65
-     - 68.3
+     - 1 (4 uA)
+     - 1.83 to 2.30
+     - 62.4
      - 0.19
-     - 53
-   * - 12
+     - 96
+   * - 10
      - 1 (4/16)
-     - 3 (8 uA)
-     - 2.00 to 2.46
-     - 59.9
-     - 0.38
-     - 53
+     - 1 (4 uA)
+     - 1.78 to 2.30
+     - 60.2
+     - 0.22
+     - 77
+   * - 12
+     - 2 (5/16)
+     - 1 (4 uA)
+     - 2.10 to 2.64
+     - 67.0
+     - 0.13
+     - 95
    * - 14
      - 2 (5/16)
-     - 3 (8 uA)
-     - 2.32 to 2.76
-     - 64.1
-     - 0.27
-     - 53
+     - 1 (4 uA)
+     - 2.10 to 2.63
+     - 65.2
+     - 0.14
+     - 102
    * - 16
      - 2 (5/16)
-     - 3 (8 uA)
-     - 2.24 to 2.70
-     - 65.1
-     - 0.27
-     - 57
+     - 1 (4 uA)
+     - 2.05 to 2.59
+     - 66.0
+     - 0.14
+     - 80
 
-The settling bound moves icode up at N = 8 and N = 12, where the zero alone
-would choose icode 2 (a/g^2 of 0.28), which takes 77 cycles at ss_hot. The
-schematic's sets had chosen icode 2 at N = 12. The drawn oscillator
-is about 10 % slower for the same input current, which lowers the integral
-path's gain, so icode 2 no longer settled within 64 cycles at ss_hot there
-and the default at N = 12 became icode 3.
+Every pair that meets the bandwidth bound and 55 degrees at all five
+corners has icode 0 to 2. At these small icodes the integral path is slow,
+and with the lock detector at 64 cycles no pair at any ratio settled in
+time (the fastest, alpha 4/16 and icode 2 at N = 8, took 76 cycles at
+fs_cold). 96 cycles would still leave N = 14 without a pair, because its
+fastest, alpha 5/16 and icode 1, takes 102 cycles at fs_cold. LOCK_CYCLES
+is therefore 128, which the detector's 7-bit count holds, and it costs 64
+reference cycles (1.7 us) of cold lock.
 
-At N = 10, 14 and 16, 5/16 is allowed by alpha Kinc/Kavg in the band that
-the search keeps (at N = 16 at most 0.287, band 2 at ff_cold, the only band
-that serves N = 16 there; 6/16 would give up to 0.344). At N = 8 and 12 no
-pair at 5/16 meets the bandwidth and margin bounds. Until the model bench's
-estimate of the jitter at every ratio, alpha widened at N = 16 alone; that
-estimate gave 15.26 ps at N = 14 at ss_hot with 4/16 and icode 2, and 13.27 ps
-with the present pair (a run of the noise estimate at that point alone,
-outside CI, on the model bench's parameters at ss_hot).
+The 58 degree target moves N = 8 from icode 2 (55.5 degrees at sf_hot) to
+icode 1. At N = 10, 5/16 is refused because alpha Kinc/Kavg reaches 0.305
+in band 0 at ff_cold, where the search keeps band 0 for N = 10. At N = 12,
+5/16 is now allowed (at most 0.291, band 1 at ff_cold), and at N = 12 to 16
+the zero lies between 0.13 and 0.14 of the crossover, below the quarter
+that critical damping would take. icode 2 there takes the greatest
+bandwidth to 2.87 to 2.91 MHz at sf_hot, over the 2.8 MHz target, because
+the integral current of every code is about 45 % above tt at that corner.
 
 Figures at the corners
 ----------------------
