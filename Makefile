@@ -55,15 +55,18 @@ lock-plot: venv
 
 MODEL_RUNS := build/signoff/pll.sim.model/spec/model
 CORNER_CASES := tt ss_hot ff_cold fs_cold sf_hot
+comma := ,
+empty :=
+space := $(empty) $(empty)
 
-# One corner at a time, because every signoff sim empties the folder of the
-# one before. signoff sim exits non-zero while a row of the bench is unmet, so
-# the copy checks that the run wrote its set afresh, and it stamps the set
-# with the commit and a hash of the sources.
+# All corners in one signoff sim, which runs them side by side; a second run
+# would empty the folder of the first. signoff sim exits non-zero while a row
+# of the bench is unmet, so the copy checks that the run wrote its set
+# afresh, and it stamps the set with the commit and a hash of the sources.
 corner-cases: venv
+	@for corner in $(CORNER_CASES); do rm -f $(MODEL_RUNS)/$$corner/parameters.json; done
+	-signoff sim signoff/pll.toml model --corner $(subst $(space),$(comma),$(CORNER_CASES))
 	@for corner in $(CORNER_CASES); do \
-		rm -f $(MODEL_RUNS)/$$corner/parameters.json; \
-		signoff sim signoff/pll.toml model --corner $$corner; \
 		$(PYTHON) -m model.parameters $(MODEL_RUNS)/$$corner/parameters.json \
 			tests/cases/corner_$$corner.json --generated-by "make corner-cases" || exit 1; \
 	done
