@@ -4,20 +4,34 @@ Design review
 The plan was reviewed against the specification before design work began,
 by hand calculation with kit data and no simulation (DR1 to DR12). A second
 reading of the plan added cases R1 to R5, and the review of the first
-closed loop on transistors added FL1 to FL6. Every finding was taken into
-the design. The last column names the test, bench or run that covers it,
-and says plainly where coverage is partial or a figure misses its budget.
+closed loop on transistors added FL1 to FL6. Every one of these findings
+was taken into the design. The review of the built specification added
+BR1 to BR12. Of these, BR8 and BR10 and the supply ripple of BR3 are left
+to later work. The last column names the test, bench or run that covers
+each finding, and says plainly where coverage is partial or a figure misses
+its budget.
 
-Benches named here are those of signoff/pll.toml. "Every corner" means tt,
-ss_hot and ff_cold. Figures credited to the clean-clone CI run at f38d467
-come from the whole sign-off run of .ci/run on a clean clone of main at
-f38d467, with pll_oscillator drawn and extracted into every bench. That run
-also ran the detector, integral pump, proportional pump and standby exit
-decks at every corner, inside the characterisation of bench model. A figure
-of a bench that CI does not run names its own run, and where that run was on
-the schematic the row says so. Block bench figures are in the Block bench
-records, the closed loop in the Closed-loop bench document, the model in
-the Loop model document and the phase noise in the Phase noise estimate.
+Benches named here are those of signoff/pll.toml. "Every corner" means the
+five corners tt, ss_hot, ff_cold, fs_cold and sf_hot for the range, pump,
+duty and model rows and for the oscillator's own row in
+signoff/oscillator.toml. The rows of the transistor loop (benches loop and
+ratios) run at tt, ss_hot and ff_cold only. fs_cold and sf_hot came in with
+BR1, so a run made before then covers tt, ss_hot and ff_cold, and the row
+names those corners.
+
+Figures credited to the clean-clone CI run at f38d467 come from the whole
+sign-off run of .ci/run on a clean clone of main at f38d467, with
+pll_oscillator drawn and extracted into every bench. That run also ran the
+detector, integral pump, proportional pump and standby exit decks at tt,
+ss_hot and ff_cold, inside the characterisation of bench model. A figure
+of a bench that CI does not run names its own run, and where that run was
+on the schematic the row says so. Block bench figures are in the Block
+bench records, the closed loop in the Closed-loop bench document, the model
+in the Loop model document, the phase noise in the Phase noise and jitter
+document and the routed logic in the Logic flow document.
+
+Plan and first closed loop
+--------------------------
 
 .. list-table::
    :header-rows: 1
@@ -69,52 +83,57 @@ the Loop model document and the phase noise in the Phase noise estimate.
        static_phase_error. In the clean-clone CI run at f38d467 tr_ps lay
        within 177 to 193, 221 to 247 and 142 to 153 ps at tt, ss_hot and
        ff_cold, and the worst samples gave -44.0 dBc and 33.1 ps, both at
-       ss_hot. The planted fault integral_up_source_finger_width fails
-       static_phase_error there (175 to 524 ps).
+       ss_hot. The planted fault integral_up_source_finger_width failed
+       static_phase_error there (175 to 524 ps). It is now aimed at row
+       integral_mismatch instead (BR4).
    * - DR4
      - A kit buffer on ref has a slope-dependent delay, so the ref-to-fb
        skew reaches 0.25 to 0.44 ns at ss_hot.
      - major
      - Identical slope-insensitive receivers on ref and fb.
-     - Detector bench, edges from 0.1 to 2 ns: skew at most 15 ps at every
-       corner for edges up to 1 ns (8.2, 13.2 and 15.0 ps, the same in the
-       clean-clone CI run at f38d467), and 39.8 ps at the slow, cold
-       crossing from the schematic run (Block bench records). The pump
-       bench uses a 0.5 ns reference edge.
+     - Detector bench, edges from 0.1 to 2 ns: skew at most 15 ps at tt,
+       ss_hot and ff_cold for edges up to 1 ns (8.2, 13.2 and 15.0 ps, the
+       same in the clean-clone CI run at f38d467), and 39.8 ps at the slow,
+       cold crossing from the schematic run (Block bench records). The pump
+       bench uses a 0.5 ns reference edge. Partly open: at fs_cold and
+       sf_hot the skew reaches 61.6 and 60.0 ps at a 1 ns edge (detector
+       bench at c824d84), just over and at the 60 ps block budget, which
+       no row judges (note Receiver skew at the skewed corners).
    * - DR5
      - The fixed current mirrored up from a small bias branch keeps its
        relative noise, about 35 ps of jitter alone.
      - blocker
-     - A 50 kHz RC filter on the fixed-current mirror gate, shorted by
+     - An RC filter on the fixed-current mirror gate in the
+       transconductor, at 12 kHz rather than the planned 50 kHz, shorted by
        fast_settle during the bias wait.
      - The model bench's noise estimate runs .noise of every current into
        the oscillator at the cycle's bias points and prints the phase
        noise by source (doc/phase_noise.png). Bench oscillator_noise, run
-       at every corner at fd2ffa0 with the drawn oscillator, gives 1.4,
-       1.1 and 1.3 ps for the fixed current at tt, ss_hot and ff_cold.
-       Partly open: the oscillator's own input mirror gives 4.7, 4.0 and
-       4.4 ps from a relative noise of about 1e-15 /Hz at 1 MHz, and misses
-       the 5e-16 /Hz budget,
-       although row jitter holds at every corner (7.6, 11.9 and 5.5 ps in
-       the clean-clone CI run at f38d467).
+       at tt, ss_hot and ff_cold at fd2ffa0 with the drawn oscillator,
+       gives 1.4, 1.1 and 1.3 ps for the fixed current there. Partly open:
+       the oscillator's own input mirror gives 4.7, 4.0 and 4.4 ps from a
+       relative noise of about 1e-15 /Hz at 1 MHz, and misses the
+       5e-16 /Hz budget, although row jitter holds at those corners (7.6,
+       11.9 and 5.5 ps in the clean-clone CI run at f38d467).
    * - DR6
      - Long loads give a swing gain G near 10, so load flicker alone gives
        about 14 ps.
      - major
      - Loads short enough that lambda Vsw is at least 0.5.
      - The noise estimate steps one load's width by 1 % and prints the
-       swing gain at each corner. Bench oscillator_noise, run at every
-       corner at fd2ffa0 with the drawn oscillator, gives 0.78, 1.41 and
-       0.51 at tt, ss_hot and ff_cold, all under 2. The load gate is
+       swing gain at each corner. Bench oscillator_noise, run at tt,
+       ss_hot and ff_cold at fd2ffa0 with the drawn oscillator, gives
+       0.78, 1.41 and 0.51 there, all under 2. The load gate is
        still the largest source at tt and ss_hot (5.5 and 9.7 ps).
        Partly open: the oscillator's own sources give -93.3, -89.9 and
        -95.8 dBc/Hz at 1 MHz, above the oscillator's budget of -96 dBc/Hz
-       at every corner, although row jitter holds.
+       at all three, although row jitter holds.
    * - DR7
      - The loop deck holds 420 to 490 MOSFETs and overruns 30 minutes a
        corner.
      - major
-     - At most 350 MOSFETs, a short run, minutes = 45.
+     - At most 350 MOSFETs, a short run, and minutes at least twice the
+       longest wall time measured (45 then, 80 now).
      - Loop bench prints loop_mosfets, 350 on the schematics with the
        self-correcting counter. With the drawn oscillator it reads 581 in
        the clean-clone CI run at f38d467, because the extraction lists
@@ -123,7 +142,8 @@ the Loop model document and the phase noise in the Phase noise estimate.
        full run. In that CI run the loop run of 110 reference cycles took
        17.2, 17.9 and 17.4 minutes of CPU at tt, ss_hot and ff_cold, and
        the wall time of CI is recorded in the README. Partly open: the
-       count is over 350, although the bench finishes within minutes = 45.
+       count is over 350, although the bench finished within the
+       minutes = 45 that it had then.
    * - DR8
      - The plan's bandwidth left out the half-period delay. The sampled
        loop gives 2.2 MHz at alpha = 4/16.
@@ -139,19 +159,21 @@ the Loop model document and the phase noise in the Phase noise estimate.
        the least phase margin was 59.3 degrees. Band 1 at ff_cold, which
        serves N = 16 only under a band override, reads at most 0.954 over
        its window there, 0.298 at alpha 5/16. N = 10 and 14 moved to
-       alpha 5/16 after the jitter estimate at every ratio; in the
+       alpha 5/16 after the jitter estimate at every ratio, and in the
        clean-clone CI run at a59a31b alpha Kinc/Kavg in the band that the
-       search keeps reads at most 0.296 at N = 10 (band 1 at ff_cold) and
-       0.288 at N = 14 (band 2 at ff_cold). Partly open: over the whole
-       window Kinc/Kavg falls to 0.80 in band 3 at tt, 0.76 in band 3 at
-       ss_hot, 0.83 in band 3 at ff_cold and 0.84 in band 2 at ss_hot,
-       under the 0.85 of the fix, although the bandwidth and margin rows
-       hold.
+       search keeps read at most 0.296 at N = 10 (band 1 at ff_cold) and
+       0.288 at N = 14 (band 2 at ff_cold). Chosen over the five corner
+       sets, the defaults are now alpha 4/16 at N = 8 and 10 and 5/16 at
+       N = 12 to 16, with icode 1 at every ratio (Loop model, Register
+       defaults). Partly open: over the whole window Kinc/Kavg falls to
+       0.80 in band 3 at tt, 0.76 in band 3 at ss_hot, 0.83 in band 3 at
+       ff_cold and 0.84 in band 2 at ss_hot, under the 0.85 of the fix,
+       although the bandwidth and margin rows hold.
    * - DR9
      - Reference edges during standby accumulate into a false lost-lock.
      - major
-     - The lock accumulator is held clear from standby entry until the
-       first divided edge after release.
+     - The lock accumulator is held clear from standby entry until two
+       reference cycles after the counter release, edge or not (R2).
      - Logic case standby_relock: lock, 50 us of standby and exit with no
        lost-lock, no search, and within 1 % in under 1 us (0.053 us in the
        clean-clone CI run at f38d467).
@@ -191,8 +213,10 @@ the Loop model document and the phase noise in the Phase noise estimate.
        temperature, so band 3 tops out below 600 MHz at the slow, cold
        crossing and band 0 bottoms out above 300 MHz at the fast, hot one.
      - major
-     - A complementary share makes the fixed current fall with
-       temperature and lower at ff than at ss.
+     - A complementary share made the fixed current fall with
+       temperature and lower at ff than at ss. Since BR1 the share follows
+       the threshold of an lvt NMOS of the oscillator pair's length, less
+       a PTAT share, and keeps both properties (bench bias at e0177d9).
      - Tuning bench at both crossings, rows range_high_cold,
        range_low_hot and band_overlap_crossings. In the clean-clone CI run
        at f38d467 band 3 reached 624.6 MHz at the slow, cold crossing, band
@@ -226,12 +250,13 @@ the Loop model document and the phase noise in the Phase noise estimate.
      - major
      - Fit the per-cycle proportional gain from both responses and report
        the larger relative difference.
-     - Loop bench prints gain_pct and trace_pct, and agreement_pct is the
-       larger (row model_agreement at every corner). In the clean-clone CI
-       run at f38d467 agreement_pct read 7.0, 12.0 and 3.1 % at tt, ss_hot
-       and ff_cold, set by gain_pct at every corner (trace_pct 3.2, 7.1 and
-       2.1 %). A unit test of the agreement reads a gain wrong by half as
-       50 %.
+     - In the clean-clone CI run at f38d467 the loop bench printed gain_pct
+       and trace_pct and took the larger as agreement_pct (row
+       model_agreement at every corner). agreement_pct read 7.0, 12.0 and
+       3.1 % at tt, ss_hot and ff_cold, set by gain_pct at every corner
+       (trace_pct 3.2, 7.1 and 2.1 %). The bench now fits both gains and
+       takes the worst of three parts (BR9). A unit test of the agreement
+       reads a proportional gain wrong by half as 50 %.
    * - FL1
      - The lock rows do not prove that the step was removed. A dead loop
        around a settled oscillator would pass wander and frequency.
@@ -280,8 +305,9 @@ the Loop model document and the phase noise in the Phase noise estimate.
        pumps are released on the falling reference edge.
      - Standby exit bench of bias, transconductor, oscillator, buffer,
        prescaler, counter, detector and both pumps prints
-       first_comparison_ps and vctrl_step_mv at every corner, and the
-       model's relock starts from them. Bench model runs the same deck,
+       first_comparison_ps and vctrl_step_mv at every corner. The model's
+       relock places the first divided edge from first_comparison_ps and
+       does not apply vctrl_step_mv (BR10). Bench model runs the same deck,
        and in the clean-clone CI run at f38d467 it gave 369, 341 and
        -283 ps and 0.32, -3.56 and -0.30 mV at tt, ss_hot and ff_cold.
    * - FL5
@@ -306,10 +332,12 @@ the Loop model document and the phase noise in the Phase noise estimate.
      - major
      - Compare on a step applied once the loop has settled, or give the
        model the same start, and say which.
-     - The step is applied once the loop has settled (50 reference cycles
-       after the start), and the model starts at its own lock and takes
-       the same 2 ns step. ``make lock-plot`` runs through with no ignored
-       error. Partly covered: the zero-step start transient in the
-       Closed-loop bench document is from a run on the schematic
-       oscillator, before its input mirror went to l = 2 and with alpha
-       code 1 at N = 16, and was not repeated with the drawn oscillator.
+     - The reference is delayed by 2 ns 30 reference cycles after the
+       start and advanced again 40 cycles later. The model starts at its
+       own lock, settles for 40 cycles and takes the same shifts, and the
+       fit carries the free response of a start that has not fully settled
+       (BR9). ``make lock-plot`` runs through with no ignored error. Partly
+       covered: the zero-step start transient in the Closed-loop bench
+       document is from a run on the schematic oscillator, before its
+       input mirror went to l = 2 and with alpha code 1 at N = 16, and was
+       not repeated with the drawn oscillator.
