@@ -6,10 +6,10 @@ by hand calculation with kit data and no simulation (DR1 to DR12). A second
 reading of the plan added cases R1 to R5, and the review of the first
 closed loop on transistors added FL1 to FL6. Every one of these findings
 was taken into the design. The review of the built specification added
-BR1 to BR12. Of these, BR8 and BR10 and the supply ripple of BR3 are left
-to later work. The last column names the test, bench or run that covers
-each finding, and says plainly where coverage is partial or a figure misses
-its budget.
+BR1 to BR12, of which BR8, BR10 and the headroom and supply ripple of BR3
+are left to later work. The last column names the test, bench or run that
+covers each finding, and says plainly where coverage is partial or a figure
+misses its budget.
 
 Benches named here are those of signoff/pll.toml. "Every corner" means the
 five corners tt, ss_hot, ff_cold, fs_cold and sf_hot for the range, pump,
@@ -341,3 +341,272 @@ Plan and first closed loop
        document is from a run on the schematic oscillator, before its
        input mirror went to l = 2 and with alpha code 1 at N = 16, and was
        not repeated with the drawn oscillator.
+
+Review of the built specification
+---------------------------------
+
+The built design was read on main at e56cd64 (netlists, block decks and
+records, RTL, cocotb cases, the flow's script and constraints, datasheet
+and README), with the whole .ci/run on a clean clone and a few runs of
+single decks and copies (BR1 to BR12). No clean-clone CI run at five
+corners has been recorded yet, so every figure below names its own run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - BR1
+     - No signed corner held fs, which is this oscillator's slowest. At
+       fs, -40 C and 1.71 V with high passives band 3 reached 603.2 MHz at
+       the top of the window, against 624.6 MHz at ss. The review took fs
+       for slow PMOS with fast NMOS, but in the kit's models as installed
+       fs is slow NMOS with fast PMOS. The slow lvt pair widens the swing,
+       and the earlier reference, from an lvt PMOS, was lowest where the
+       PMOS is fast (note Range lost at the skewed corners).
+     - blocker
+     - Corners fs_cold and sf_hot in both limits files (3a68599).
+       iref_osc is a threshold share of an lvt NMOS of the pair's length,
+       less a PTAT share, so it follows the pair's swing, and the ladder's
+       taps were re-proportioned to 0.263, 0.483 and 0.702 of vdd
+       (91beaad, 58a1b91 and e0177d9).
+     - The range, pump, duty and model rows and the oscillator's own
+       top_frequency row run at all five corners. The tuning bench at
+       e0177d9 keeps band 3's top at or above 657.7 MHz at every corner
+       and crossing (ss, -40 C, 1.71 V) and at 755.0 MHz at fs_cold, and
+       ``signoff run signoff/oscillator.toml`` passed at five corners at
+       the same commit. The skewed crossings (fs at 125 C, sf at -40 C) are
+       in the Block bench records (Skewed crossings), one run of each
+       block's shortest bench at 5e196f0, and no row judges them. Partly
+       open: the pump bench has no record at fs_cold with the restored
+       range, since at 88a4242 it ended there without figures.
+   * - BR2
+     - The preset ladder divides vdd, so its top tap sat at 1.14 V at
+       1.71 V while the range rows judged 1.2 V and the model took fixed
+       presets of 0.5, 0.85 and 1.2 V. At fs and -40 C band 3 counted 61
+       of 64 at vpreset_high, so N = 16 would end in a calibration failure
+       that the loop could have locked.
+     - blocker
+     - The tuning, duty, pump, integral pump, proportional pump and
+       standby exit decks read the taps of their own pll_bias by an
+       operating point and work between them. The model's window and
+       presets, and so the band search's mid preset and reach count, come
+       from the tuning_curve deck's taps at the corner (0a38118). In DC
+       sweeps by hand the integral pump's compliance reaches beyond the
+       taps at every corner (Architecture, Frequency plan), so the taps
+       bound the window.
+     - Logic case cold_lock_n16_fs_cold runs the cold lock at N = 16 on
+       the fs_cold corner set with its measured presets, and requires lock
+       in the expected band with no calibration failure and the output
+       within 0.1 %. It refuses a set that is missing or holds the
+       constant presets, so it fails until ``make corner-cases`` has
+       written the fs_cold set. Partly covered: no deck prints the integral
+       pump's compliance, which rests on the hand sweeps.
+   * - BR3
+     - Supply pushing at the top of band 3 reached 329 MHz/V at ss, -40 C,
+       where the core is out of headroom, and 10 mV of ripple at 10 MHz
+       would give about 87 ps of peak phase error there. Nothing printed
+       the supply gain.
+     - major
+     - The tuning bench finds the 600 MHz lock point in the band that the
+       search keeps for N = 16 and steps vdd 50 mV either way with vctrl
+       held, which gives supply_gain_mhz_per_v (d9d6227). Headroom at
+       1.71 V and -40 C, the ripple row of the specification's supply
+       section and any regulator are built by later work.
+     - Tuning bench at e0177d9: 89, 41, 75, 114 and 35 MHz/V at tt,
+       ss_hot, ff_cold, fs_cold and sf_hot, and 302 and 415 MHz/V at ss and
+       sf at -40 C and 1.71 V (Block bench records, Oscillator tuning).
+       tests/test_window_decks.py checks the figure's slope and sign on a
+       stand-in. Open: no row judges the supply gain, and the core is still
+       short of headroom at -40 C and 1.71 V.
+   * - BR4
+     - The sign-off cost about 490 CPU-minutes and 97 minutes of a
+       120-minute limit on 8 idle cores. The model bench had no minutes
+       key, and in a loaded clean-clone run it timed out at every corner
+       (565 CPU-minutes, 111 min).
+     - blocker
+     - .ci/run prints its wall time and the CPU minutes of its children,
+       user plus system (fd288cf). CI runs the noise estimate at N = 16
+       alone (``make noise-ratios`` gives the other ratios), the model
+       bench runs its decks two at a time, longest first, and the block
+       decks were shortened within recorded tolerances. The loop and ratio
+       benches seed their tuning searches from the tuning table, and the
+       loop bench runs only the four decks that its model needs. The
+       halved tracking mirror is aimed at pulse_ratio_low on the
+       proportional pump deck, the up source at finger width at
+       integral_mismatch on the integral pump bench, and the loop, ratio
+       and model benches have minutes = 80, 75 and 20, at least twice
+       their longest measured wall time.
+     - Model bench at ab9fc65: 731 to 756 CPU-seconds a corner, against
+       1509 to 1635 s with the noise at five ratios (Loop model, CPU
+       time). On patched copies the faults gave ratio_to_alpha_min 0.496
+       and 0.515 at tt and ss_hot (c824d84) and mismatch_max_pct 94.9 to
+       108.3 % at five corners (e138156). Partly open: the loop bench's
+       second step spends what its seeded search saves (1663 against
+       1594 CPU-seconds at tt, fcb70b5 against 3a68599). The whole run's
+       CPU and wall time are in the README (Sign-off).
+   * - BR5
+     - A ratio written in the last cycle of the wake state was lost,
+       because the wake exit read search_needed one edge before the write
+       set it. Locked at N = 10 with RATIO = 3 written four edges after
+       standby cleared, the block reported lock with RATIO reading 3 while
+       pll_core still divided by 10.
+     - major
+     - The wake exit goes to search_start when search_needed or
+       ratio_written is high (a58dbb3).
+     - Logic cases ratio_written_in_wake_1 to ratio_written_in_wake_4
+       lock at N = 10 and write RATIO = 3 in each wake cycle in turn. Each
+       checks that a search follows and that pll_core's ratio code moves
+       to N = 14. All four passed in the logic bench at 064b29d (note A
+       ratio written at the end of the wake state was lost).
+   * - BR6
+     - Three logic cases could not fail as named. synchroniser_near_edge
+       never put a Gray change inside the aperture, counter_stray_state
+       never set lost-lock and never reached its div_reset check, and
+       reach_n8_tt repeated cold_lock_n8 far from any reach edge.
+     - major
+     - synchroniser_near_edge counts the ambiguous captures of the search
+       and checks the Gray change's clearance in lock, and
+       gray_change_in_aperture holds the change in the aperture in lock.
+       Once armed, the lock detector holds the sum at exactly +1, so
+       counter_stray_state (state 1011 at ratio 4) asserts lost-lock, the
+       div_reset pulse and the relock. The reach cases scale the bands so
+       that the kept band counts 63 at vpreset_low or 65 at vpreset_high,
+       one count inside its reach, and below_band0_reach_flags (65.5 at
+       vpreset_low) must flag.
+     - In the logic bench at 064b29d synchroniser_near_edge passed with 6
+       ambiguous captures in the search and Gray changes 12.97 ns clear in
+       lock, and counter_stray_state, the three reach cases and
+       below_band0_reach_flags passed. gray_change_in_aperture is a listed
+       miss and failed as expected, with lost-lock 6 cycles after the
+       move. A lock detector that judges counts alone cannot tell a count
+       deferred by the synchroniser from a removed divided edge, so the
+       case stays in and fails the bench if it ever passes (note A Gray
+       change held in the synchroniser's aperture sets lost-lock). In lock
+       the counter keeps the change 10.7 to 13.3 ns from the reference
+       edge.
+   * - BR7
+     - The counter's release was untimed. The flow would accept div_reset,
+       hold_n and pump_enable up to about 22 ns after the reference edge,
+       while div_reset's fall moves the first divided edge one for one and
+       the standby exit deck and the model assumed 0.3 ns. The gate-level
+       run had no SDF, and the violation count left out antenna, slew,
+       capacitance and fanout.
+     - major
+     - flow/pll_control.sdc bounds the three ports at 3 ns from ref_clk
+       with set_max_delay, clock tree latency included, and
+       flow/derated_timing.tcl prints each one's routed delay (2df4cea).
+       The flow bench prints the release delays at both corners and counts
+       antenna, slew, capacitance and fanout violations into flow_routing
+       (064b29d). The standby exit deck and the per-cycle loop take the
+       slow corner's 2.495 ns (1a4fd75).
+     - Flow bench at 064b29d: release delays 2.495 ns at the slow corner
+       (div_reset) and 0.867 ns at the fast one (pump_enable), 0.305 ns of
+       slack against the bound in row flow_setup_slack, and no violation
+       of any kind. The bench fails when a release delay is missing, does
+       not parse or exceeds half a reference period, and
+       tests/test_flow_bench.py checks the delays' known answer, the worst
+       port in either order and each violation kind. Partly open: the
+       gate-level run is still functional, on unit delays with no SDF
+       (note The counter's release was not timed).
+   * - BR8
+     - No view builds the IP that the datasheet describes, because nothing
+       connects pll_control to pll_core. The datasheet leaves out that the
+       register interface is synchronous to the reference, that writes in
+       the two cycles after reset are dropped unflagged, the state and code
+       encodings, and that lock is qualified by calibration failure.
+     - major
+     - Built by later work. The logic and the transistors now meet only
+       through the loop model, because the logic bench runs pll_control in
+       Icarus around the per-cycle loop and the transistor benches drive
+       pll_core's codes from fixed levels and piecewise-linear sources.
+     - Not covered. The Architecture document gives the register clock,
+       the first write on the third edge after rst_n rises, the state codes
+       and that the calibration failure flag must be read with lock. The
+       datasheet generator checks its pins against pll_control's ports and
+       pll_core's subcircuit, as no top level exists.
+   * - BR9
+     - The agreement figure could not see the integral path. The trace was
+       divided by the 2 ns step itself and only the proportional gain was
+       fitted, so a model with twice the true integral gain read 11.8 %.
+       The step only delayed the reference, at ss_hot before the loop had
+       settled, and the model took the pulse ratio at mid window.
+     - major
+     - The loop bench delays the reference by 2 ns after 30 cycles and
+       advances it again 40 cycles later, and fits both gains, the static
+       offset and the starting charge to each record (1234bfe, 038ad28).
+       agreement_pct is the worst of trace_pct (against the loop's largest
+       one-cycle correction), proportional_pct and integral_pct, and the
+       bench prints the phase margin of the transistors' fitted gains
+       beside the model's. The model takes the pulse ratio at each
+       operating point's input current (eb88b6e).
+     - tests/test_loop_bench.py test_a_model_with_a_wrong_integral_gain_fails_the_row
+       (twice and half the integral gain) and tests/test_agreement.py
+       test_a_wrong_integral_gain_fails_on_every_part. Loop bench at
+       fcb70b5 (tt, ss_hot) and 038ad28 (ff_cold): integral gains within
+       1.6 %, transistor phase margin 65.5, 69.4 and 63.5 degrees against
+       the model's 67.6, 71.3 and 65.1. Open: agreement_pct read 17.9,
+       23.9 and 17.0 %, set by trace_pct with the model's proportional gain
+       10.7, 14.1 and 8.8 % high, so model_agreement failed at ss_hot.
+       Those runs predate the pulse ratio at the operating point, and the
+       comparison has not been repeated since (note Model proportional
+       gain above the transistors').
+   * - BR10
+     - The relock figure was the wake latency plus the restart. The model
+       used none of the standby exit deck's vctrl step as hold_n and
+       pump_enable rise, the step across the first comparison or the
+       restart's frequency offset, and took its restart curve against the
+       restarted frequency. With the three terms the worst error after
+       release at ss_hot moved from -0.29 % to -0.80 % of the 1 % limit.
+     - major
+     - Built by later work. The per-cycle loop now takes every code
+       2.495 ns after its edge, places the first divided edge at the
+       deck's first_comparison_ps and scales the frequency by the deck's
+       restart curve after osc_enable. It carries vctrl_step_mv in the
+       parameter set (first_vctrl_step_v) without applying it, reads
+       neither vctrl_gate_step_mv nor restart_offset_pct, and still takes
+       the restart curve against the restarted frequency.
+     - The model bench runs the logic's relock case at every ratio and
+       prints nN_relock_us, and row relock reads N = 16. No relock with the
+       measured terms and no transistor relock of a top level exist, so
+       the row's figure still leaves out the three terms.
+   * - BR11
+     - The logic bench, whose rows gate CI, read committed corner sets
+       that carried no stamp of what made them, and they were already
+       stale (a first-comparison step of -3.56 mV in the ss_hot set
+       against -3.03 mV measured).
+     - major
+     - ``python -m model.parameters`` stamps each set with the commit,
+       whether any stamped file differed from it, and a sha256 over every
+       tracked file under spice/, benches/ and layout/, and refuses a run
+       that started before the newest of those files was written
+       (5da5b5b). ``make corner-cases`` writes the sets of all five
+       corners.
+     - tests/test_corner_sets.py fails for any of the five corners whose
+       set is missing, carries no stamp, was not written by ``make
+       corner-cases`` or whose hash differs from that of the present
+       sources. Every change to a circuit, a deck or the layout therefore
+       calls for new sets.
+   * - BR12
+     - The jitter estimate fixed the proportional pump at alpha code 1 and
+       the overlap at 300 ps, while N = 16 runs alpha code 2 and the
+       overlap is measured at each corner (about 180 ps at tt). The
+       printed figure did not state that the reference is noiseless and
+       the divider is taken as eight receiver stages.
+     - minor
+     - The noise estimate runs at N = 16 with the proportional pump at
+       that ratio's register default alpha code and the overlap that the
+       detector deck measures at the corner. The bench prints
+       jitter_alpha_code and jitter_overlap_ps, and a note beside jitter_ps
+       that states both and the reference and divider assumptions
+       (df83c32).
+     - tests/test_model_bench.py
+       test_jitter_note_names_the_code_overlap_and_reference, and
+       tests/test_noise.py test_frozen_deck_sets_the_alpha_code and
+       test_assumptions_name_the_reference_and_divider. Bench model at
+       sf_hot at ab9fc65 gave 7.57 ps in band 2 at an overlap of 170 ps
+       (Loop model, Corners fs_cold and sf_hot).
