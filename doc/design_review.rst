@@ -15,9 +15,9 @@ Benches named here are those of signoff/pll.toml. "Every corner" means the
 five corners tt, ss_hot, ff_cold, fs_cold and sf_hot for the range, pump,
 duty and model rows and for the oscillator's own row in
 signoff/oscillator.toml. The rows of the transistor loop (benches loop and
-ratios) run at tt, ss_hot and ff_cold only. fs_cold and sf_hot came in with
-BR1, so a run made before then covers tt, ss_hot and ff_cold, and the row
-names those corners.
+ratios) run at tt, ss_hot and ff_cold only, and the power rows at tt. fs_cold
+and sf_hot came in with BR1, so a run made before then covers tt, ss_hot and
+ff_cold, and the row names those corners.
 
 Figures credited to the clean-clone CI run at f38d467 come from the whole
 sign-off run of .ci/run on a clean clone of main at f38d467, with
