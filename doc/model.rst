@@ -67,7 +67,8 @@ and the high tap. The window of the parameter set is that span, and its
 presets are the three taps, so the serving bands, the band search's mid
 preset and reach count, and the per-cycle loop's presets are all those of
 the corner. The integral pump deck prints no compliance limit, so nothing
-narrows the window below the taps. The runs at ab9fc65 read the taps below.
+narrows the window below the taps. The ladder's taps sit at 0.263, 0.483
+and 0.702 of vdd, and bench bias at e0177d9 reads them as below.
 
 .. list-table::
    :header-rows: 1
@@ -77,21 +78,31 @@ narrows the window below the taps. The runs at ab9fc65 read the taps below.
      - vpreset_mid_v
      - vpreset_high_v
    * - tt (1.80 V)
-     - 0.500
-     - 0.850
-     - 1.200
+     - 0.474
+     - 0.869
+     - 1.264
    * - ss_hot (1.71 V)
-     - 0.475
-     - 0.807
-     - 1.139
+     - 0.451
+     - 0.825
+     - 1.200
+   * - ff_cold (1.89 V)
+     - 0.498
+     - 0.912
+     - 1.327
    * - fs_cold (1.71 V)
-     - 0.475
-     - 0.807
-     - 1.140
+     - 0.450
+     - 0.825
+     - 1.200
    * - sf_hot (1.89 V)
-     - 0.525
-     - 0.892
-     - 1.259
+     - 0.498
+     - 0.912
+     - 1.327
+
+The runs at ab9fc65 in this document were made on the earlier ladder, whose
+taps read 0.500, 0.850 and 1.200 V at tt, 0.475, 0.807 and 1.139 V at
+ss_hot, 0.475, 0.807 and 1.140 V at fs_cold and 0.525, 0.892 and 1.259 V at
+sf_hot. Runs made before 0a38118 used fixed presets of 0.5, 0.85 and
+1.2 V.
 
 Each band's tuning table holds the oscillator input current and frequency
 at eight control voltages, denser at both ends of the window, where the
@@ -99,15 +110,18 @@ oscillator bends most. The model fits cubic splines of f against iin and of
 iin against vctrl, solves for the current and voltage at N fref, and takes
 Kinc and Gm as the splines' slopes there. Kavg is f0/iin.
 
-Over each band's whole window Kinc/Kavg ranges as below (from the
-parameter sets of the corner runs in Figures at the corners, through
+On the schematic, before the oscillator was drawn and with the window at
+0.5 to 1.2 V, Kinc/Kavg ranged over each band's whole window as below (from
+the parameter sets of the corner runs in Figures at the corners, through
 zdomain.linearity_range, which the bench prints as
-band{b}_kinc_over_kavg_min and _max). Band 3 falls under the 0.85 that the
+band{b}_kinc_over_kavg_min and _max). Band 3 fell under the 0.85 that the
 architecture allows at the bottom of its window at every corner, and band 0
-does at ff_cold. Of the operating points that serve a ratio, only those of
-band 3 at ss_hot lie under 0.85 (0.823 to 0.826 at N = 12, 14 and 16), and
-the bandwidth and phase margin rows hold with them (Kinc/Kavg under 0.85 in
-band 3 at ss_hot).
+did at ff_cold. Of the operating points that served a ratio, only those of
+band 3 at ss_hot lay under 0.85 (0.823 to 0.826 at N = 12, 14 and 16), and
+the bandwidth and phase margin rows held with them (Kinc/Kavg under 0.85 in
+band 3 at ss_hot). The drawn oscillator at the present taps reads 0.76 to
+0.81 at the top of band 3's window at the five corners (Block bench
+records, Oscillator tuning, hand runs at e0177d9).
 
 .. list-table::
    :header-rows: 1
@@ -134,12 +148,15 @@ band 3 at ss_hot).
      - 0.827 to 0.903
 
 A band serves a ratio at a corner when its measured range, between the
-corner's low and high preset taps, contains N fref. The bandwidth and phase margin rows are judged
-over every ratio and every band that serves it. The phase noise is taken in
-the band that the band search keeps at N = 16, the one whose frequency at
-the mid preset lies nearest 600 MHz. At tt that is band 2 (481 MHz at the
-mid preset against 730 MHz in band 3), although band 3 also reaches
-600 MHz there and the block benches at N = 16 run in band 3 at tt.
+corner's low and high preset taps, contains N fref. The bandwidth and
+phase margin rows are judged over every ratio and every band that serves
+it. The phase noise is taken in the band that the band search keeps at
+N = 16, the one whose frequency at the mid preset lies nearest 600 MHz. On
+the schematic at tt, with the mid preset at 0.85 V, that was band 2
+(481 MHz at the mid preset against 730 MHz in band 3). On the drawn
+oscillator the search kept band 3 at tt and ss_hot and band 2 at ff_cold
+in the runs on the earlier ladder (bench model at 8921912 and ab9fc65,
+bench loop at fcb70b5 and 038ad28).
 
 Characterisation
 ----------------
@@ -172,8 +189,9 @@ and the detector).
      - bands (vctrl_v, iin_a, f_hz), window_v, preset_v
    * - proportional
      - benches/proportional_pump.sp: bias, transconductor with its real
-       itrack, the running oscillator in band 3 with its buffer, pulses
-       from pll_detector, every alpha code
+       itrack, the oscillator in band 3 with its buffer, its outputs
+       clamped so that its input mirror carries iosc at the operating
+       point, pulses from pll_detector, every alpha code
      - ratio_alpha{a}, mismatch_alpha{a}_pct (mid window), and at
        k = 0, 1, 2 across the window pulse_vctrl_p{k}_v, pulse_iin_p{k}_ma
        and ratio_alpha{a}_p{k}
@@ -182,7 +200,8 @@ and the detector).
    * - integral
      - benches/integral_pump.sp: static copy for the currents, Ci and
        leakage, and a pulsed copy driven by pll_detector with equal ref and
-       fb for the net charge at vctrl 0.5 and 1.2 V
+       fb for the net charge at both ends of the window, at the taps of
+       its own pll_bias
      - i_up_code{c}_ua, i_dn_code{c}_ua, net_charge_code{c}_low_fc,
        net_charge_code{c}_high_fc, leak_hold_na, ci_pf
      - integral_up_a, integral_down_a, integral_offset_c,
@@ -230,10 +249,10 @@ decks, because neither needs the other.
 
 The bench writes the parameter set to parameters.json in its run folder,
 with the time that the run started. ``make corner-cases`` runs the bench at
-tt, ss_hot, ff_cold, fs_cold and sf_hot, one corner after the other, and
-copies each set to tests/cases/corner_CORNER.json with generated_by set to
-"make corner-cases". The logic bench and the choice of register defaults
-use these sets.
+tt, ss_hot, ff_cold, fs_cold and sf_hot in one signoff sim, which runs the
+corners side by side, and copies each set to tests/cases/corner_CORNER.json
+with generated_by set to "make corner-cases". The logic bench and the
+choice of register defaults use these sets.
 
 The copy (``python -m model.parameters``) stamps each set with the commit
 (git rev-parse HEAD), whether any stamped file differed from that commit,
@@ -354,20 +373,24 @@ the integral current of every code is about 45 % above tt at that corner.
 Figures at the corners
 ----------------------
 
-These figures are from the schematic, before the oscillator was drawn and
-before the default icode at N = 12 became 3. The README's Results table
-gives the rows with the drawn oscillator.
+These figures are from the schematic at the three corners of that time,
+before the oscillator was drawn, with the window fixed at 0.5 to 1.2 V, the
+lock detector at 64 cycles and the register defaults of that time (alpha
+5/16 at N = 16 and 4/16 elsewhere, icode 3 at N = 8 and 16 and 2
+elsewhere). Register defaults gives the bandwidth and phase margin of the
+present pairs over the sets of 49af5cb, and the README's Results table the
+rows of the sign-off run at a59a31b with the drawn oscillator.
 
 The figures below come from bench model as ``make corner-cases`` ran it
-(``signoff sim signoff/pll.toml model --corner tt,ss_hot,ff_cold``), with
-the register defaults above. They are from the model, with parameters
-measured on the schematic by the block decks of the same run, which also
-wrote the corner sets in tests/cases. The whole sign-off run of .ci/run on
-a clean clone of main at 20c7103 printed the same figures for every row.
-Its standby exit deck stepped at 10 ps at most (the note on standby exit
-readings that rang at 33 ps), and the first comparison and vctrl step in
-the last row are from that run; ``make corner-cases`` gave -403, -0.14;
--174, -3.96 and -494, -0.46 with the deck at its old steps.
+(``signoff sim signoff/pll.toml model --corner tt,ss_hot,ff_cold``). They
+are from the model, with parameters measured on the schematic by the block
+decks of the same run, which also wrote the corner sets of that time in
+tests/cases. The whole sign-off run of .ci/run on a clean clone of main at
+20c7103 printed the same figures for every row. Its standby exit deck
+stepped at 10 ps at most (the note on standby exit readings that rang at 33
+ps), and the first comparison and vctrl step in the last row are from that
+run; ``make corner-cases`` gave -403, -0.14; -174, -3.96 and -494, -0.46
+with the deck at its old steps.
 
 .. list-table::
    :header-rows: 1
@@ -441,14 +464,19 @@ and method are given in the Phase noise and jitter document. Its bench
 (oscillator_noise) closes the loop with a fixed gain and runs in band 3
 wherever band 3 reaches 600 MHz, so its totals differ from these.
 ``make noise-plot`` runs bench model at tt and copies its plot to
-doc/phase_noise.png; the plot in doc/ was drawn that way, at the register
-defaults for N = 16 in the band that the search keeps (band 2 at tt).
+doc/phase_noise.png. The plot in doc/ was drawn by ``make datasheet`` from
+bench model at tt in the sign-off run at a59a31b, at the register defaults
+of that run for N = 16 in the band that the search kept.
 
 relock_us comes from the restart curve and the first comparison that the
 standby exit deck prints at the corner, through the logic's own standby
-exit in Icarus.
+exit in Icarus. The per-cycle loop, like the standby exit deck, takes every
+code from the logic 2.495 ns after its clock edge, the routed release delay
+at the flow's slow corner (Logic flow document). In the runs of this
+section both took 0.3 ns.
 
-Every ratio and serving band at the register defaults, from the same run:
+Every ratio and serving band at the register defaults of that run, from
+the same run:
 
 .. list-table::
    :header-rows: 1
@@ -722,9 +750,10 @@ tt,ss_hot,ff_cold`` at commit 0978696 on the extracted pll_oscillator and
 the schematic of every other cell, with the register defaults of that
 commit (alpha 4/16 and icode 2 at N = 10 and 14). Every figure that the
 bench printed before matched the clean-clone CI run at f38d467 exactly.
-The defaults at N = 10 and 14 then moved to 5/16 (Register defaults), so
-the rows of N = 10 and 14 below are those of the earlier pairs; the
-datasheet gives the figures of the present defaults.
+The defaults at N = 10 and 14 then moved to 5/16, and later every ratio
+moved to the present pairs (Register defaults), so no row below is at the
+present defaults. The datasheet gives the figures of the sign-off run at
+a59a31b, with the pairs of that commit.
 
 .. list-table::
    :header-rows: 1
@@ -877,8 +906,8 @@ datasheet gives the figures of the present defaults.
 With those earlier pairs the jitter estimate at N = 14 at ss_hot (15.26 ps)
 was above the 15 ps that the specification gives at 600 MHz. The row judges
 N = 16 alone, so no row failed on it. The largest part there is the load
-gate (11.98 ps), as at 600 MHz. The wider pair at N = 14 brings it to
-13.27 ps (Register defaults).
+gate (11.98 ps), as at 600 MHz. The wider pair at N = 14 (alpha 5/16 and
+icode 3) brought it to 13.27 ps in the sign-off run at a59a31b.
 
 The noise estimate at five ratios raised cpu_noise_s to 448, 449 and
 446 s at tt, ss_hot and ff_cold (83, 91 and 71 s at N = 16 alone in the CI
@@ -891,8 +920,8 @@ Corners fs_cold and sf_hot
 ``signoff sim signoff/pll.toml model --corner fs_cold`` and ``--corner
 sf_hot`` were run once each at ab9fc65, with the window and presets read
 from the tuning deck's bias, the noise estimate at the register default
-alpha and the measured overlap, and the pulse ratio still at mid window.
-The register defaults were not changed for these corners.
+alpha and the measured overlap, and the pulse ratio still at mid window,
+on the earlier ladder and with the register defaults of that commit.
 
 sf_hot met every row:
 
@@ -939,23 +968,36 @@ jitter and no logic) gave a bandwidth of 1.83 to 2.35 MHz and a phase
 margin of 68.9 degrees or more at N = 8 to 14, and no band serving
 N = 16: band 3 ends at 574.0 MHz at the high tap (1.140 V).
 
+The ladder was then re-proportioned and the oscillator's reference made to
+follow the pair's threshold (Architecture document, Frequency plan). Bench
+model at 49af5cb ran at all five corners. fs_cold met every row there, and
+sf_hot missed bandwidth_high and phase_margin with the defaults of that
+commit, which led to the present defaults (Register defaults outside the
+rows at sf_hot).
+
 Planted fault
 -------------
 
 tests/faults/tracking_mirror_half.patch draws the transconductor's
 tracking mirror at half its ratio (itrack = iosc/16), so the proportional
 pump delivers half its current. Its entry in signoff/pll.toml names row
-phase_margin, not the bandwidth rows. The halved pulse current lowers the
+pulse_ratio_low of the proportional pump deck, whose pulse ratio the model
+takes. On a patched copy at c824d84 that deck read ratio_to_alpha_min 0.496
+at tt and 0.515 at ss_hot against at least 0.64 (Block bench records, Pulse
+ratio rows). Through the model the halved pulse current lowers the
 crossover, but the integral gain is unchanged, so the zero moves up to the
 crossover and the closed loop peaks. In the runs below the bandwidth
 stayed above 1 MHz at every corner, while the phase margin fell under
-55 degrees (Halved tracking mirror keeps the bandwidth above 1 MHz).
+55 degrees (Halved tracking mirror keeps the bandwidth above 1 MHz). The
+same patched copy at c824d84 gave a least phase margin of 40.82 degrees in
+bench model at tt.
 
 The table gives bench model on the patched tree at each corner
 (``signoff sim signoff/pll.toml model --corner CORNER``, without the noise
 estimate and the logic). These runs were made on the earlier
 characterisation with the interim pump decks, and with the earlier defaults
-(alpha as now, icode 2 at N = 8, 12, 14 and 16 and icode 1 at N = 10).
+(alpha 5/16 at N = 16 and 4/16 elsewhere, icode 2 at N = 8, 12, 14 and 16
+and icode 1 at N = 10).
 They were not repeated with the present decks and defaults.
 
 .. list-table::
@@ -1104,5 +1146,7 @@ whole bench 1509 to 1635 s. The decks run two at a time, longest first, and
 the logic runs in Icarus beside the noise decks, so no more than two
 processes run at once and the bench needs no more than two cores. Its
 ``minutes`` in signoff/pll.toml is 20, over twice the longest wall time
-here. The standby exit and proportional pump decks now take 60 % of the
-bench, and the CPU of the bench moves with them.
+here. In those runs the standby exit and proportional pump decks took
+60 % of the bench. Both decks were shortened after ab9fc65 (Block bench
+records, Proportional pump and Standby exit), and this document gives no
+timing of the whole bench with the shortened decks.
