@@ -16,7 +16,7 @@ Sequence
 The codes are fixed logic levels: N = 16 (ratio 4), hold_n high, preset
 off, fast_settle low, and the alpha code and icode that the register block
 resets to at N = 16, read from rtl/pll_pkg.sv (alpha code 2, 5/16, and
-icode 3, 8 uA, at present). osc_enable is high from the operating point,
+icode 1, 4 uA, at present). osc_enable is high from the operating point,
 where the oscillator's outputs are pulled apart (outp at vdd less 0.1 V,
 outn at 1.0 V) to start it, and div_reset falls at 12 ns. The reference
 comes from a piecewise-linear source with 0.625 ns ramps (0.5 ns from 10
@@ -27,8 +27,8 @@ to 90 %) through 50 ohm, and clk_out drives 50 fF.
    (vpreset_low_v, vpreset_mid_v and vpreset_high_v) make the tuning
    table. The control window is vpreset_low to vpreset_high at the
    corner. The band is the one that the band search keeps with the
-   measured mid preset (zdomain.searched_band), band 3 at tt and ss_hot
-   and band 2 at ff_cold.
+   measured mid preset (zdomain.searched_band), which was band 3 at tt
+   and ss_hot and band 2 at ff_cold in the runs of Results.
 2. Tuning runs preset vctrl by .ic, hold the detector and pumps off and
    measure clk_out from 15 to 55 ns. The first runs at the vctrl at which
    the table gives 1.01 times 16 fref, and the second, where the first
@@ -216,7 +216,11 @@ and ss_hot at fcb70b5 and at ff_cold at 038ad28, whose loop bench is the
 same (transistors, pll_oscillator extracted, every other cell from its
 schematic). In these runs the tuning_curve deck carried a local change
 that prints its preset taps, in place of the deck's own print, which comes
-with the model's window.
+with the model's window. The runs predate the re-proportioned preset
+ladder, the oscillator's reference from the pair's threshold, the shorter
+characterisation decks and the present register defaults: N = 16 ran alpha
+code 2 and icode 3 (8 uA), and the taps read 0.500 and 1.200 V at tt. No
+run of the bench on the present design is recorded here.
 
 .. list-table::
    :header-rows: 1
@@ -405,13 +409,15 @@ four tuning runs of 100 ns and one 2 ns step (110 cycles).
      - 23.9 min
 
 The seeded search and the short tuning runs save about 90 s, which the
-second step's longer run spends again. With the model's decks at the
-targets of their rework (tuning_curve about 90 s, the proportional pump
-40 s, the integral pump 30 s and the detector 30 s) and 5.4 to 8.5 ms a
-point, the bench takes 19 to 28 CPU-minutes a corner, against 19 minutes
-for the bench before the rework at 5.6 ms a point. The ss_hot and ff_cold
-runs took 1338 and 1448 s for their loop runs (169678 and 170589 points)
-on the loaded machine. The tuning_curve deck now runs before the
+second step's longer run spends again. The ss_hot and ff_cold runs took
+1338 and 1448 s for their loop runs (169678 and 170589 points) on the
+loaded machine. The model's characterisation decks were shortened after
+these runs. In their own records the tuning_curve deck took 143 s at tt
+(ab9fc65), the proportional pump deck 43 to 88 s at the five corners
+(0f53809), the integral pump deck 24 to 34 s (88a4242) and the detector
+deck 5.5 s (c6d3880), against 483 s for the tuning_curve deck and 236 s
+for the other three in the tt run above. The bench has not been timed with
+the shortened decks. The tuning_curve deck now runs before the
 transistor runs, so the wall time grows by the deck's own. The longest
 wall time measured was 39.9 minutes (ss_hot, a run of 140 cycles), so the
 bench has minutes = 80.
