@@ -95,6 +95,15 @@ taps read 0.500, 0.850 and 1.200 V at tt and 0.475, 0.807 and 1.139 V at
 ss_hot, where vdd is 1.71 V. ratio_power holds at tt only, as the
 specification states power at the typical corner.
 
+Both runs predate the re-proportioned preset ladder (0.474, 0.869 and
+1.264 V at tt and 0.451, 0.825 and 1.200 V at ss_hot in bench bias at
+e0177d9), the oscillator's reference from the pair's threshold, the
+reworked tuning_curve and pump decks and the present register defaults.
+They ran alpha codes 1, 2, 1, 2 and 2 and icodes 3, 2, 3, 3 and 3 at N = 8
+to 16, where the package now holds alpha code 1 at N = 8 and 10, alpha code
+2 at N = 12 to 16 and icode 1 at every ratio. No run of the bench on the
+present design is recorded here.
+
 .. list-table::
    :header-rows: 1
 
@@ -212,7 +221,7 @@ and the mid preset at 0.85 V, gave at ss_hot bands 1, 2, 2, 3 and 3 at
 N = 8 to 16, power from 10.77 to 13.89 mW, duty 50.03 to 50.31 % and
 spurs of -50.4 to -55.8 dBc, and at ff_cold bands 0, 1, 1, 2 and 2, power
 from 16.83 to 21.32 mW and duty 50.67 to 50.96 %. ff_cold was not run on
-the present bench.
+the bench as it has been since 8422a0a.
 
 CPU time
 --------
@@ -220,8 +229,8 @@ CPU time
 The bench ran at tt before and after its rework, both times beside other
 simulations on the shared 8-core machine. CPU seconds a time point of the same loop deck varied from 5.4 to 8.8 ms
 with that load, so the time points are given beside the seconds. The
-tuning_curve and pump decks are reworked in parallel towards about 90 and
-45 s a run, and their seconds below are those of the decks of 3a68599.
+tuning_curve and pump decks in both runs are those of 3a68599, before their
+own rework.
 
 .. list-table::
    :header-rows: 1
@@ -263,6 +272,12 @@ tuning_curve and pump decks are reworked in parallel towards about 90 and
      -
 
 The time points of the transistor runs fall from about 137000 to 89000.
-At 5.4 to 7.6 ms a point, with the tuning_curve deck at 90 s and the pump
-deck at 45 s, the bench would take 14 to 17 CPU-minutes a corner. The tt
-run took 31.5 minutes of wall time, so the bench has minutes = 75.
+The tuning_curve and pump decks were reworked after these runs. In their
+own records the tuning_curve deck took 143 s at tt (ab9fc65, Loop model
+document, CPU time) and the pump deck 40 s at N = 16 at tt (ngspice by
+hand on a quiet machine, Block bench records, Pump bench, Run time),
+against 526 s for the tuning_curve deck and 599 s for the five pump decks
+in the tt run above. The bench has not been timed with the reworked decks.
+The tt run took 31.5 minutes of wall time, and the bench has minutes = 75,
+more than twice that. This document holds no wall time of the ss_hot
+run.
