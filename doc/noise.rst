@@ -23,15 +23,20 @@ and detector overlap that the caller gives. The oscillator_noise bench
 (``signoff sim signoff/pll.toml oscillator_noise --corner X``, no row) finds
 the band and control voltage for 600 MHz itself, band 3 unless 600 MHz lies
 below its window, which runs between the preset taps of the bench's own
-bias, and closes the loop with its own fixed loop gain. Bench model runs
+bias, and closes the loop with its own fixed loop gain. It runs the
+proportional pump at the register default alpha code of N = 16 and takes
+an overlap of 300 ps, the top of the detector's budget, because it runs no
+detector deck. Bench model runs
 the same estimate at the register defaults for N = 16 (alpha code and
 icode), in the band that the search keeps, with the overlap that the
 detector deck measures at the corner. It closes the loop with the model's
 z-domain loop, prints the jitter row (Loop model document) and, beside it, a
 line that states the alpha code, the overlap and the reference and divider
 assumptions below.
-doc/phase_noise.png was drawn by ``make noise-plot`` from bench model at
-tt, at the register defaults for N = 16 in the band that the search keeps.
+``make noise-plot`` draws doc/phase_noise.png from bench model at tt, at
+the register defaults for N = 16 in the band that the search keeps. The
+plot in doc/ was drawn the same way by ``make datasheet`` from the sign-off
+run at a59a31b.
 
 Sources
 -------
@@ -352,7 +357,13 @@ build/noise_ratios/X.log. The table gives the runs at tt (at 8921912) and
 ss_hot (at ab9fc65, whose estimate at the other ratios was run by
 ``python -m benches.model_bench --other-ratios`` on the run folder), on the
 extracted pll_oscillator and the schematic of every other cell. N = 16 is
-the bench's own jitter_ps.
+the bench's own jitter_ps. Both runs predate the re-proportioned preset
+ladder, the oscillator's reference from the pair's threshold and the
+present register defaults. The alpha codes in the table are those of that
+time, and the icodes were 3, 2, 3, 3 and 3 at N = 8 to 16. The package now
+holds alpha code 1 at N = 8 and 10, alpha code 2 at N = 12 to 16 and
+icode 1 at every ratio, and no estimate at the other ratios with them is
+recorded here.
 
 .. list-table::
    :header-rows: 1
@@ -396,13 +407,16 @@ What the estimate leaves out
 * The integral pump. A hand calculation at icode 3 (8 uA) takes its
   sources' channel noise during the overlap as about 2.6e-24 A^2/Hz for
   1 % of the time, which gives about -116 dBc/Hz inside the loop bandwidth
-  at N = 16 and about 0.6 ps.
+  at N = 16 and about 0.6 ps. The default at N = 16 is now icode 1
+  (4 uA), which was not calculated.
 * The buffer's and the prescaler's own noise on the output edge. A
   per-edge estimate of 50 fs gives a floor near -162 dBc/Hz and about
   10 fs.
 * Supply and substrate noise, which the specification leaves to later
   work.
-* Layout. The decks run the schematic with its estimated wire loads.
+* Layout, except the oscillator's. The decks run the extraction of
+  pll_oscillator and the schematic of every other cell with its estimated
+  wire loads.
 * Mismatch. No sample was run.
 * Other points of the band than the one where the loop locks.
 * The bias-line sources are taken at the cycle's mean bias, and both loads
