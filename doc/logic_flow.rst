@@ -160,8 +160,9 @@ before the release bound, the same bench took 4.9 minutes of wall time and
      - 9,125 um2 of cells
 
 The release delays include the 5 % late derate. The loop model and the
-standby exit deck take the codes 0.3 ns after their edge, so the slow
-corner's 2.5 ns is the figure for them to take.
+standby exit deck take every code 2.495 ns after its edge, the slow
+corner's release delay, in place of the 0.3 ns that they took before the
+release was timed.
 
 The rows flow_setup_slack, flow_hold_slack and flow_routing take the worst
 of the two corners and the sum of the six violation counts (detailed route,
