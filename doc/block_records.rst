@@ -2,16 +2,30 @@ Block bench records
 ===================
 
 Each figure below is printed by the named bench of signoff/pll.toml and was
-run with signoff sim on the schematic, by ``make deck BENCH=name CORNER=...``
-or with ``--at`` for the crossings. The crossings are the slow corner at
--40 C (``--corner ss_hot --at temp=-40``) and the fast corner at 125 C and
-1.71 V (``--corner ff_cold --at temp=125 --at vdd=1.71``). Of these benches
-only pump and duty carry rows. CI also runs the detector, integral_pump,
-proportional_pump and standby_exit decks at tt, ss_hot and ff_cold, inside
-the characterisation of bench model (Loop model document), and runs the
-others only by hand. Block benches ran without mismatch unless a section
-says otherwise. CPU times are for one run with the stock ngspice, model
-loading included.
+run with signoff sim, by ``make deck BENCH=name CORNER=...`` or with
+``--corner`` and ``--at`` for the corners and crossings. Every cell is
+simulated from its schematic, except pll_oscillator, which comes from the
+extraction of its layout in the runs made after it was drawn. Each section
+names its run. The corners are tt, ss_hot, ff_cold, fs_cold and sf_hot. The
+crossings are the slow corner at -40 C (``--corner ss_hot --at
+temp=-40``), the fast corner at 125 C at 1.71 and 1.89 V (``--corner
+ff_cold --at temp=125 --at vdd=1.71``), and the skewed corners' own, fs at
+125 C (``--corner fs_cold --at temp=125``) and sf at -40 C (``--corner
+sf_hot --at temp=-40``).
+
+Five of these benches carry rows at all five corners: tuning (the range
+rows, and the crossing rows of the slow and fast corners), pump and duty
+(ten mismatch samples at each corner), proportional_pump (pulse_ratio_low
+and pulse_ratio_high) and integral_pump (integral_mismatch). The tuning
+deck is also the oscillator's own bench in signoff/oscillator.toml. CI
+runs the tuning_curve, detector, integral_pump, proportional_pump and
+standby_exit decks at all five corners inside the characterisation of
+bench model (Loop model document), the tuning_curve, proportional_pump,
+integral_pump and detector decks inside bench loop, and the tuning_curve
+and pump decks inside bench ratios, the last two at tt, ss_hot and
+ff_cold. The bias, transconductor, buffer and divider benches run only by
+hand. Block benches ran without mismatch unless a section says otherwise.
+CPU times are for one run with the stock ngspice, model loading included.
 
 Detector
 --------
