@@ -10,8 +10,8 @@ compared it with, 1.3 oscillator periods at 600 MHz. The dn pulse lasted
 
 Cause: the prescaler output rose on the first oscillator edge after
 div_reset fell, so the counter's Mth clock, and with it the first fb rise,
-came on the (N - 1)th oscillator edge. The release itself falls about
-0.3 ns after a reference edge and the next reference edge follows N
+came on the (N - 1)th oscillator edge. The release itself fell about 0.3 ns
+after a reference edge in that bench and the next reference edge followed N
 oscillator periods later, so fb arrived between one and two oscillator
 periods early, less the divider's own delay of some 0.5 ns.
 

@@ -13,7 +13,8 @@ Closed-loop bench, Results).
 Cause: not established. The model takes the proportional pump's pulse
 ratio at mid-window, while the loop at ss_hot runs at vctrl = 0.96 V
 against a mid preset of 0.81 V. The ratio at the operating point's input
-current is being added to the model's characterisation.
+current has since been added to the model's characterisation (Loop model,
+Pulse ratio at the operating point).
 
-Fix: open. The comparison is to be repeated once the model takes the
-pulse ratio at its operating point.
+Fix: open. The model now takes the pulse ratio at its operating point, and
+no loop bench run with it is recorded.

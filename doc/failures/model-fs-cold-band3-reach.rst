@@ -13,10 +13,15 @@ low tap to 574.0 MHz at the high tap. No band reaches 600 MHz there, so the
 model would also find no band that serves N = 16 and the band search would
 end in a calibration failure at that ratio.
 
-Cause: fs is the slow corner of this oscillator (slow PMOS loads widen the
-swing), and the ladder that sets the window divides vdd, so at 1.71 V the
-high tap sits 60 mV under the 1.2 V that the range rows used to judge.
+Cause: fs is the slow corner of this oscillator, because the capacitor
+swing follows the turn-on voltage of the pair, whose NMOS is slow there
+(Range lost at the skewed corners). The ladder that sets the window divides
+vdd, so at 1.71 V the high tap sat 60 mV under the 1.2 V that the range
+rows used to judge.
 
-Not fixed in the model. The top of band 3 at fs_cold has to be restored in
-the oscillator, measured at the corner's own high tap. The model bench
-at fs_cold must then be run again.
+Fix: not in the model. The ladder was re-proportioned so that its top tap
+is 1.2 V at 1.71 V, and the oscillator's reference now follows the pair's
+threshold (Range lost at the skewed corners). The tuning bench at e0177d9
+gives band 3 up to 755.0 MHz at fs_cold at the 1.200 V tap, and bench model
+at 49af5cb, run at all five corners, met every row at fs_cold
+(Register defaults outside the rows at sf_hot).

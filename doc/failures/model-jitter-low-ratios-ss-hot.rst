@@ -17,6 +17,9 @@ which then runs low in its window (vctrl 0.678 V at N = 8 and 0.673 V at
 N = 12), where the load gate gives 12.45 and 13.67 ps. Both ratios run the
 narrower alpha code 1 (4/16).
 
-Not fixed. The band search follows the logic, and the oscillator is being
-redesigned. The estimate at the other ratios should be repeated with
-``make noise-ratios`` on the new oscillator.
+Not fixed. The band search follows the logic. The oscillator's reference
+and the preset ladder have changed since (Range lost at the skewed
+corners), so the mid tap at ss_hot is now 0.825 V, and the register
+defaults have changed too (alpha 5/16 and icode 1 at N = 12). The estimate
+at the other ratios has to be repeated with ``make noise-ratios`` on the
+present design, and no such run is recorded.

@@ -14,6 +14,10 @@ a is unchanged, so the zero moves from about a quarter of the crossover to
 about the crossover itself. The closed loop then peaks, and its -3 dB point
 stays near 1.2 to 1.8 MHz. The phase margin is what the fault moves.
 
-Fix: the fault entry names the phase margin row. The defaults were chosen
-for the loop alone and were not moved to make the bandwidth row catch the
-fault.
+Fix: the fault entry first named the phase margin row. It now names row
+pulse_ratio_low of the proportional pump deck, which reads the halved
+current directly (ratio_to_alpha_min 0.496 at tt and 0.515 at ss_hot on a
+patched copy at c824d84, against at least 0.64) and is short enough for the
+fault stage to rerun at every corner (Block bench records, Pulse ratio
+rows). The defaults were chosen for the loop alone and were not moved to
+make the bandwidth row catch the fault.

@@ -62,10 +62,14 @@ neither by much. A regular-threshold
 input diode feeding lvt sinks cancels most of the temperature coefficient,
 but its ratio falls with current, which lowers Kinc/Kavg by about 0.3.
 
-Not fixed. On an ideal input current of 0.45 and 0.81 mA at every corner
-(scratch deck of the oscillator alone), band 0 starts at 280 MHz at ff and
-125 C and band 3 reaches 632 MHz at ss and -40 C, so the rows hold if the
-window stays there at both crossings. A window that falls with temperature
-by about 0.2 %/K would also cancel most of the oscillator's own
-coefficient. A third band bit would be the other way out, at the cost of a
-port.
+Not fixed in the oscillator. On an ideal input current of 0.45 and 0.81 mA
+at every corner (scratch deck of the oscillator alone), band 0 starts at
+280 MHz at ff and 125 C and band 3 reaches 632 MHz at ss and -40 C, so the
+rows hold if the window stays there at both crossings. A window that falls
+with temperature by about 0.2 %/K would also cancel most of the
+oscillator's own coefficient. A third band bit would be the other way out,
+at the cost of a port.
+
+The fix went into pll_bias, whose fixed current now falls with temperature
+(Frequency window missed at the temperature crossings), and the crossing
+rows hold (Block bench records, Oscillator tuning).

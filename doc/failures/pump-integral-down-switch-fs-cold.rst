@@ -25,5 +25,8 @@ realisation. It moved the nominal static phase error at tt from 9.6 to
 35.5 ps, so it was not taken.
 
 Fix: not done. The case arises only where 600 MHz lies at the top of the
-window at the low supply and cold, and the bench cannot place the loop
-there until the oscillator's range at fs_cold is restored.
+window at the low supply and cold. The oscillator's range at fs_cold has
+since been restored (Range lost at the skewed corners), and the tuning
+bench at e0177d9 puts 600 MHz at 0.847 V in band 3 there, far from the
+1.200 V top tap. The pump bench at fs_cold has not been recorded on the
+restored oscillator.
