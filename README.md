@@ -38,20 +38,28 @@ Every figure below is from one run: the sign-off run `signoff run
 signoff/pll.toml` that `.ci/run` made on a clean clone of main at a59a31b
 (its `build/signoff/pll/spec/table.md`), in which every row was met (35 of
 35 spec items, 3703 s) and every planted fault was caught (1703 s), so it
-ended SIGNOFF PASS. The corners are tt, ss_hot (ss, 1.71 V, 125 C, high R
-and C) and ff_cold (ff, 1.89 V, -40 C, low R and C); the crossing rows add
-ss_hot at -40 C and ff_cold at 125 C. "Drawn" means transistors with the
-oscillator simulated from the extraction of its layout (Magic, capacitance
-only) and every other block from its schematic with junction areas;
-signoff's table calls all of these "met on the schematic", and its notes
-list the blocks that have no layout. "Model" means the sampled loop model
-with its parameters characterised in that way at that corner by the model
-bench's own ngspice decks; the logic rows come from the RTL in Icarus
-around the model. The same run's `signoff run signoff/oscillator.toml` gave
-SIGNOFF PASS: no DRC error, an LVS match, and the oscillator alone reaching
-709.49 MHz at the top of band 3 at ss_hot. The datasheet
-(`doc/datasheet.rst`) was generated from this run and gives every ratio at
-each corner.
+ended SIGNOFF PASS. That run signed three corners, tt, ss_hot (ss, 1.71 V,
+125 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C), and the
+crossing rows added ss_hot at -40 C and ff_cold at 125 C. The limits now
+hold five corners. fs_cold (fs, 1.71 V, -40 C, high R and C) and sf_hot
+(sf, 1.89 V, 125 C, low R and C) join the range, pump, duty and model rows
+and the oscillator's own row, while the loop and ratio rows stay at tt,
+ss_hot and ff_cold. The preset ladder, the oscillator's reference, the
+register defaults and the lock count have also changed since that run, and
+no whole run of `signoff run signoff/pll.toml` at five corners is recorded
+yet. "Drawn" means transistors with the oscillator simulated from the
+extraction of its layout (Magic, capacitance only) and every other block
+from its schematic with junction areas; signoff's table calls all of these
+"met on the schematic", and its notes list the blocks that have no layout.
+"Model" means the sampled loop model with its parameters characterised in
+that way at that corner by the model bench's own ngspice decks; the logic
+rows come from the RTL in Icarus around the model. The same run's `signoff
+run signoff/oscillator.toml` gave SIGNOFF PASS: no DRC error, an LVS match,
+and the oscillator alone reaching 709.49 MHz at the top of band 3 at
+ss_hot. At e0177d9 the same configuration at five corners gave SIGNOFF PASS
+with 725.83 MHz at ss_hot as its least (`doc/oscillator_layout.rst`). The
+datasheet (`doc/datasheet.rst`) was generated from this run and gives every
+ratio at each corner.
 
 | Row | Limit | Worst | Where | Bench of the run | Made by | Status |
 |---|---|---|---|---|---|---|
@@ -101,20 +109,30 @@ ff_cold it reaches 21.32 mW at N = 12, which no row judges because the
 specification states power at the typical corner. Standby takes 2.42 mW at
 tt (2.26 at ss_hot, 3.37 at ff_cold), because the bias stays on and the
 transconductor steers its current into a dump, so that the loop restarts at
-once. The jitter estimate is 13.27 ps at worst over the five ratios (N = 14
-at ss_hot); the jitter row judges 600 MHz only. The loop bench runs the
-whole transistor deck (581 MOSFETs, the drawn oscillator's fingers counted
-one by one) for 110 reference cycles: a start 1 % off in frequency and 2 ns
-late, then a 2 ns step once settled (`doc/lock_transient.png`, drawn from
-this run).
+once. The jitter estimate was 13.27 ps at worst over the five ratios
+(N = 14 at ss_hot), and the jitter row judges 600 MHz only. The sign-off
+now makes the estimate at N = 16 alone, and `make noise-ratios` gives the
+other ratios. In that run the loop bench ran the whole transistor deck
+(581 MOSFETs, the drawn oscillator's fingers counted one by one) for 110
+reference cycles: a start 1 % off in frequency and 2 ns late, then a 2 ns
+step once settled (`doc/lock_transient.png`, drawn from this run). It now
+runs 125 cycles, with the reference delayed by 2 ns once settled and
+advanced again 40 cycles later.
 
 The same run's fault stages applied each planted fault to a copy: the band
 choice reversed in the logic failed the logic bench (18 failed cases), the
 tracking mirror at half its ratio failed the phase margin (36.5 deg at
-ff_cold), the integral pump's up source at a quarter of its finger width
-failed the static phase error (524 ps at ss_hot sample 7), and the metal3
-strip that shorts the band 0 switch in the layout failed LVS of
-signoff/oscillator.toml.
+ff_cold), the integral pump's up source at the width of one of its four
+fingers failed the static phase error (524 ps at ss_hot sample 7), and the
+metal3 strip that shorts the band 0 switch in the layout failed LVS of
+signoff/oscillator.toml. Two faults have since been aimed at short block
+rows, which the fault stage reruns at every corner. The halved tracking
+mirror names pulse_ratio_low of the proportional pump deck, and read 0.496
+of alpha at tt and 0.515 at ss_hot on a patched copy at c824d84 (at least
+0.64). The up source at one finger's width names integral_mismatch of the
+integral pump deck, and read 94.9 to 108.3 % at the five corners on a
+patched copy at e138156 (at most 5 %). Both are recorded in
+`doc/block_records.rst`.
 
 ## Tools
 
@@ -124,10 +142,10 @@ the sign-off), KLayout for the layout plot, OpenROAD with
 OpenROAD-flow-scripts and Yosys (read_slang built in) for the logic's flow,
 Icarus Verilog, Verilator, GNU make, Python 3 with venv (numpy, scipy, control,
 matplotlib, pytest and cocotb come from PyPI into `.venv`), and `signoff`,
-the sign-off command installed on the design machine. `signoff` judges
-every row of the specification. Only a run whose last line is SIGNOFF PASS
-is signed off; SIGNOFF OPEN means that everything that failed is on the
-pending list.
+the project's sign-off command, installed on the design machine. `signoff`
+judges every row of the specification. Only a run whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+is on the pending list.
 
 ## Set-up
 
@@ -150,7 +168,9 @@ make layout-plot    # writes doc/layout_oscillator.png from that GDS with KLayou
 make flow           # rtl/ through the stock OpenROAD flow into build/flow/, then derated timing
 make flow-plot      # writes doc/flow_routed.png from the flow's own picture of the routed block
 make noise-plot     # model bench at tt, writes doc/phase_noise.png
-make corner-cases   # model bench at tt, ss_hot and ff_cold, writes tests/cases/corner_*.json
+make corner-cases   # model bench at all five corners in one signoff sim, writes tests/cases/corner_*.json
+make noise-ratios CORNER=ss_hot   # model bench at one corner, then the noise estimate at N = 8 to 14
+                    # into build/noise_ratios/
 make datasheet RUN="in .ci/run on a clean clone at 1a2b3c4"   # doc/datasheet.rst and plots from
                     # build/signoff/pll after signoff run signoff/pll.toml
 make deck BENCH=standby_exit CORNER=ff_cold   # one block bench that carries no row
@@ -158,7 +178,8 @@ make deck BENCH=standby_exit CORNER=ff_cold   # one block bench that carries no 
 
 `make deck` runs any of detector, integral_pump, proportional_pump, bias,
 transconductor, standby_exit, buffer and divider. CI runs `.ci/run`, which
-installs the apt packages it uses, runs `make test` and prints
+installs the apt packages it uses, runs `make test`, prints its wall time
+and the CPU minutes of everything that it ran, and prints
 `signoff/pending`.
 
 CI time was aimed at 30 minutes on 8 cores and misses it: the whole
@@ -168,7 +189,8 @@ which the sign-off of signoff/pll.toml took 3703 s in its spec stage and
 minutes. The long parts are the ratio bench (every ratio on transistors,
 28 to 32 min of CPU a corner, which started about 28 minutes into the
 stage), the loop bench, and the model bench's characterisation decks and
-its noise estimate at five ratios. No longer sweep is run outside CI.
+its noise estimate at five ratios. The estimate at N = 8 to 14 has since
+moved out of the sign-off into `make noise-ratios`, which CI does not run.
 
 ## Release
 
