@@ -299,6 +299,11 @@ outside CI.
      - 12.20
      - 6.13
 
+After the oscillator's reference moved to the threshold share, the same
+bench on the drawn oscillator at e0177d9 gave 8.15 ps at tt and 12.13 ps at
+ss_hot, with the swing gain unchanged at 0.78 and 1.41 (note Range lost at
+the skewed corners).
+
 k_input_isf and swing_gain_isf are the same gains predicted from the
 impulse sensitivity and the device currents at the frozen points, a check
 on the kicks. swing_gain_isf agrees within 5 %. k_input_isf reads 9 to 27 %
