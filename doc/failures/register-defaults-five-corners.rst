@@ -5,9 +5,9 @@ The model bench at 49af5cb over five corners (``signoff sim
 signoff/pll.toml model --corner tt,ss_hot,ff_cold,fs_cold,sf_hot``) met
 every row except two at sf_hot: bandwidth_high 3.18 MHz at N = 14 in
 band 3 (limit 3 MHz) and phase_margin 50.1 degrees at N = 12 in band 2
-(limit 55 degrees). The defaults were then icode 3 at every ratio, alpha
-5/16 at N = 10, 14 and 16 and 4/16 at N = 8 and 12, chosen over tt,
-ss_hot and ff_cold.
+(limit 55 degrees). The defaults were then icode 2 at N = 10 and icode 3
+at the other ratios, alpha 5/16 at N = 10, 14 and 16 and 4/16 at N = 8
+and 12, chosen over tt, ss_hot and ff_cold.
 
 Cause: the oscillator's reference now follows the NMOS pair's threshold,
 and at sf (fast NMOS, slow PMOS), 1.89 V and 125 C the integral pump's
