@@ -219,6 +219,16 @@ class CycleLoop:
         self.gray_history.append((time_s, gray_encode(count)))
         self._cycle.gray_changes.append((time_s, gray_encode(count)))
 
+    def _clear_gray(self, time_s):
+        # the reset clears the Gray register at once, so a change still inside
+        # its clock-to-output delay never appears
+        self.gray_history = [change for change in self.gray_history if change[0] <= time_s]
+        self._cycle.gray_changes = [change for change in self._cycle.gray_changes if change[0] <= time_s]
+        self.gray_count = 0
+        if not self.gray_history or self.gray_history[-1][1] != gray_encode(0):
+            self.gray_history.append((time_s, gray_encode(0)))
+            self._cycle.gray_changes.append((time_s, gray_encode(0)))
+
     def gray_at(self, time_s):
         value = self.gray_history[0][1]
         for change_s, gray in self.gray_history:
@@ -282,7 +292,7 @@ class CycleLoop:
             self.counter_state = COUNTER_RESET_STATE
             self.swallowing = False
             self._set_fb(counter_fb(self.counter_state))
-            self._set_gray(0, self.time_s)
+            self._clear_gray(self.time_s)
         elif not codes.div_reset and old.div_reset:
             self._release()
 

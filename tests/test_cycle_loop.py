@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.cycle_loop import (COUNTER_RESET_STATE, Codes, CycleLoop, counter_fb, counter_next,
+from model.cycle_loop import (COUNTER_RESET_STATE, Codes, Cycle, CycleLoop, counter_fb, counter_next,
                               gray_encode, locked_codes, run_codes, step_response)
 from model.parameters import ParameterError, Parameters
 
@@ -196,3 +196,22 @@ def test_garbled_parameters_fail(tmp_path, change):
 def test_missing_parameter_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         Parameters.from_json(tmp_path / "absent.json")
+
+
+def test_div_reset_inside_the_gray_delay_cancels_the_change():
+    loop = CycleLoop(quiet(tt()), vctrl_v=0.85)
+    free = Codes(osc_enable=1, div_reset=0, band=2, ratio=4)
+    run_codes(loop, free, 4)
+    # a divided fall just before the reset leaves its Gray change pending
+    loop._cycle = Cycle(loop.index, loop.time_s, 0.0, 0.0, 0)
+    loop.codes = free
+    loop.fb = 1
+    loop._set_fb(0)
+    pending_s = loop.gray_history[-1][0]
+    assert pending_s > loop.time_s
+    loop._apply(Codes(osc_enable=1, div_reset=1, band=2, ratio=4))
+    times = [time_s for time_s, _ in loop.gray_history]
+    assert times == sorted(times)
+    assert loop.gray_history[-1] == (loop.time_s, gray_encode(0))
+    assert loop.gray_count == 0
+    assert all(time_s <= loop.time_s for time_s in times)
