@@ -13,7 +13,7 @@ from benches import signoff_env
 from benches.model_bench import cpu_s
 from model import characterise, cycle_loop, lockmeasure, registers, zdomain
 from model.agreement import AgreementError, agreement
-from model.parameters import ParameterError, Parameters
+from model.parameters import ParameterError
 from model.spice import ROOT, SimulationError, count_mosfets, run_ngspice, strip_subcircuits
 from model.waveform import WaveformError, crossings, read_wrdata
 
@@ -192,10 +192,7 @@ def loop_parameters(runner, tuning_values, corner, vdd, temp):
     for part in characterise.LOOP_PARTS:
         if part != "tuning":
             values.update(characterise.STEPS[part](runner))
-    characterise.switch_charge(values)
-    parameters = Parameters(corner=corner, vdd_v=float(vdd), temp_c=float(temp), **values)
-    parameters.notes["cpu_s"] = dict(runner.cpu_s)
-    return parameters.check()
+    return characterise.assemble(values, corner, vdd, temp, runner.cpu_s, characterise.LOOP_PARTS)
 
 
 class Bench:

@@ -229,12 +229,18 @@ def characterise(header, netlist, folder, corner, vdd_v, temp_c, parts=PARTS):
         values = {}
         for result in results:
             values.update(result.result())
+    return assemble(values, corner, vdd_v, temp_c, runner.cpu_s, parts)
+
+
+def assemble(values, corner, vdd_v, temp_c, cpu_s, parts):
+    """The parameter set from the values of the decks that ran."""
+    values = dict(values)
     switch_charge(values)
     pulse_vctrl = values.pop("pulse_vctrl_v")
     try:
         parameters = Parameters(corner=corner, vdd_v=float(vdd_v), temp_c=float(temp_c), **values)
         parameters.notes["pulse_vctrl_v"] = pulse_vctrl
-        parameters.notes["cpu_s"] = dict(runner.cpu_s)
+        parameters.notes["cpu_s"] = dict(cpu_s)
         parameters.notes["parts"] = [part for part in PARTS if part in parts]
         return parameters.check()
     except (ParameterError, TypeError) as error:

@@ -225,3 +225,21 @@ def test_no_more_than_two_decks_run_at_once(monkeypatch, corner_files, tmp_path)
 def test_pump_points_missing_garbled_or_out_of_order_fail(change):
     with pytest.raises(CharacterisationError):
         characterise.proportional(CannedRunner(change(PUMP_LOG)))
+
+
+def test_loop_bench_builds_its_set_from_the_loop_decks(monkeypatch):
+    from benches import loop_bench
+
+    integral_log = "leak_hold_na = -0.02\nci_pf = 10.5\n" + "".join(
+        f"i_up_code{c}_ua = {2 * (c + 1)}\ni_dn_code{c}_ua = {2 * (c + 1) + 0.1}\n"
+        f"net_charge_code{c}_low_fc = -0.1\nnet_charge_code{c}_high_fc = 0.2\n" for c in range(8))
+    logs = {"proportional": PUMP_LOG, "integral": integral_log, "detector": "overlap_ps = 183.1\n"}
+    steps = dict(characterise.STEPS)
+    monkeypatch.setattr(characterise, "STEPS", {
+        part: (lambda runner, part=part: steps[part](CannedRunner(logs[part]))) for part in logs})
+    runner = CannedRunner("")
+    tuning = characterise.tuning(CannedRunner(tuning_log()))
+    parameters = loop_bench.loop_parameters(runner, tuning, "tt", 1.8, 27)
+    assert parameters.notes["pulse_vctrl_v"] == pytest.approx([0.49993, 0.84989, 1.1999])
+    assert parameters.pulse_iin_a == pytest.approx([0.45102e-3, 0.63217e-3, 0.81544e-3])
+    assert parameters.overlap_s == pytest.approx(183.1e-12)
