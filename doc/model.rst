@@ -306,6 +306,9 @@ and serving band, and the settle column is the worst corner's count of
 reference cycles in the per-cycle loop. Ii is the nominal integral current
 of the icode, 2.9 uA at fs_cold to 6.1 uA at sf_hot for icode 1.
 
+The stamped corner sets in tests/cases, which ``make corner-cases`` wrote at
+63db7cb from the same sources, give the same table to the last digit.
+
 .. list-table::
    :header-rows: 1
 
