@@ -1,7 +1,7 @@
 Loop bench without a parameter set after the pulse points came in
 =================================================================
 
-``signoff sim signoff/pll.toml loop --corner ss_hot`` at 5ba6892 ran its
+``signoff sim signoff/pll.toml loop --corner ss_hot`` at 63db7cb ran its
 transistor loop and then stopped before the comparison with the model:
 the parameter set refused the keyword pulse_vctrl_v.
 
