@@ -41,11 +41,11 @@ xdown_dummy sink_node gate_down_dummy dummy vss sky130_fd_pr__nfet_01v8_lvt w=1 
 cwire_pump pump vss 10f
 
 * dummy follower
-* the second stage holds dummy on pump to within the pair offset across the window, because every
+* the second stage holds dummy on vctrl to within the pair offset across the window, because every
 * millivolt between them leaves about 15 aC a pulse through the switched nodes
 xfollower_tail follower_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ half the pump current
 xfollower_plus follower_mirror dummy follower_tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ weak inversion for 1.2 V at 1.71 V
-xfollower_minus follower_out pump follower_tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ matches follower_plus
+xfollower_minus follower_out vctrl follower_tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ matches follower_plus, on ci so dummy holds vctrl while the gate is open
 xfollower_diode follower_mirror follower_mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low vgs leaves the pair drain room at 0.5 V
 xfollower_load follower_out follower_mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches follower_diode
 xdummy_source dummy pbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ one pump current, so the sink below can hold a lone up or dn pulse
@@ -63,6 +63,14 @@ xgate_nand_p2 gate_n enable vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 
 xgate_hold_n pump hold_n gate_series vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ carries the lower part of the window
 xgate_enable_n gate_series enable vctrl vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ in series with gate_hold_n
 xgate_p pump gate_n vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ lvt for the top of the window, under 5 kohm down to -40 C at ss
+
+* pump parked on dummy while the gate is open
+* left floating, pump sank to vss in hold, shared about 10 mV with ci as the gate closed, and the
+* follower then took several reference cycles to slew dummy back to vctrl
+xgate_inv_n gate gate_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static
+xgate_inv_p gate gate_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static
+xpark_n pump gate_n dummy vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only settles the pump node's 0.1 pF in a few ns
+xpark_p pump gate dummy vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ for the top of the window
 
 * preset, 1 low, 2 mid, 3 high
 xpreset_inv1_n preset1_n preset1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static
