@@ -2,7 +2,7 @@ Integral pump's output node floating while the gate is open
 ===========================================================
 
 The ratio bench at ss_hot (``signoff sim signoff/pll.toml ratios --corner
-ss_hot`` at 7f3affa's sources, icode 1) stopped at N = 8: clk_out ran at
+ss_hot`` at 146c25e, icode 1) stopped at N = 8: clk_out ran at
 297.23 MHz over the last six reference cycles, 0.92 % under 300 MHz, and
 still falling away. A copy of its lock deck that saved the pump's inner
 nodes showed vctrl 10.3 mV lower as pump_enable rose, and 9.4 and 7.3 mV
