@@ -32,8 +32,10 @@ the same deck, and Kinc of the tuning_curve deck's table agrees with it
 within 0.6 % at both corners. The table gives measured over predicted
 (Kinc Ip w, with Ip the model's pulse ratio at the operating point times
 iin), the part of that which is charge (pump charge over Ip w) and the
-phase per charge over Kinc. Both runs are on the design at b0fd7b5 with
-the script at d977aad, alpha code 2, 80 ns after the edges.
+phase per charge over Kinc. Both runs are on the design at b0fd7b5,
+alpha code 2, 80 ns after the edges. ss_hot ran the script at d977aad,
+and tt ran it before its charge integral was moved into a function, a
+change that left the ss_hot figures the same to the last digit.
 
 .. list-table::
    :header-rows: 1
