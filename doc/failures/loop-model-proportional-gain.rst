@@ -110,3 +110,35 @@ the sampled loop's bandwidth and phase margin, because in lock the
 pulses last about one overlap. That adds about 160 ns to two of the
 deck's twelve runs, about 20 to 40 CPU seconds a corner in each bench
 that characterises the pump.
+
+Attempts on row model_agreement at ss_hot (loop bench, ``signoff sim
+signoff/pll.toml loop --corner ss_hot``), each at the commit named:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Change tried
+     - proportional_pct
+     - trace_pct (agreement_pct)
+   * - fcb70b5
+     - both gains fitted, steps both ways once settled, icode 3
+     - 14.1
+     - 23.9
+   * - 146c25e
+     - the model takes the pulse ratio at the operating point's input
+       current, register defaults of icode 1
+     - 17.1
+     - 35.5
+   * - 663fd7e
+     - the integral pump's output parked on its dummy, so enabling the
+       pumps no longer moves vctrl by 10 mV (Integral pump's output node
+       floating while the gate is open)
+     - 14.6
+     - 24.8
+
+The second run started 1102 ps from lock at the delayed step and the
+third 853 ps, so an unsettled start still adds to trace_pct at icode 1.
+The gain shortfall is the pump's, as the kick study shows, and neither
+change above touches it. The row stays open, listed in signoff/pending
+with its best figure on the present design, 24.8 %.
