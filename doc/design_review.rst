@@ -552,9 +552,13 @@ corners has been recorded yet, so every figure below names its own run.
        the model's 67.6, 71.3 and 65.1. Open: agreement_pct read 17.9,
        23.9 and 17.0 %, set by trace_pct with the model's proportional gain
        10.7, 14.1 and 8.8 % high, so model_agreement failed at ss_hot.
-       Those runs predate the pulse ratio at the operating point, and the
-       comparison has not been repeated since (note Model proportional
-       gain above the transistors').
+       At ss_hot it read 35.5 % at 146c25e and 24.8 % at 663fd7e, with the
+       integral gains within 0.4 %. benches/kick_study.py found the cause
+       on transistors: the proportional pump delivers 5 to 16 % less
+       charge than Ip w on lone pulses of 0.3 to 2 ns, while the
+       oscillator answers its charge at the static Kinc within 4 %. The
+       row is listed in signoff/pending after these three attempts (note
+       Model proportional gain above the transistors').
    * - BR10
      - The relock figure was the wake latency plus the restart. The model
        used none of the standby exit deck's vctrl step as hold_n and
@@ -569,7 +573,12 @@ corners has been recorded yet, so every figure below names its own run.
        restart curve after osc_enable. It carries vctrl_step_mv in the
        parameter set (first_vctrl_step_v) without applying it, reads
        neither vctrl_gate_step_mv nor restart_offset_pct, and still takes
-       the restart curve against the restarted frequency.
+       the restart curve against the restarted frequency. The integral
+       pump now parks its output node on its dummy while the gate to Ci is
+       open (663fd7e), which took the step as the pumps are enabled at
+       ss_hot from -4.68 mV to +0.83 mV in the corner sets of the model
+       bench (note Integral pump's output node floating while the gate is
+       open).
      - The model bench runs the logic's relock case at every ratio and
        prints nN_relock_us, and row relock reads N = 16. No relock with the
        measured terms and no transistor relock of a top level exist, so
