@@ -575,10 +575,12 @@ corners has been recorded yet, so every figure below names its own run.
        neither vctrl_gate_step_mv nor restart_offset_pct, and still takes
        the restart curve against the restarted frequency. The integral
        pump now parks its output node on its dummy while the gate to Ci is
-       open (663fd7e), which took the step as the pumps are enabled at
-       ss_hot from -4.68 mV to +0.83 mV in the corner sets of the model
-       bench (note Integral pump's output node floating while the gate is
-       open).
+       open (663fd7e). In the standby exit deck at ss_hot, run by the model
+       bench at that commit, vctrl then moves -1.22 mV as hold_n and
+       pump_enable rise (vctrl_gate_step_mv, -6.85 mV at the review) and
+       +0.83 mV across the first comparison (-4.68 mV in the corner set
+       before it), see note Integral pump's output node floating while the
+       gate is open.
      - The model bench runs the logic's relock case at every ratio and
        prints nN_relock_us, and row relock reads N = 16. No relock with the
        measured terms and no transistor relock of a top level exist, so
