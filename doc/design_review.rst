@@ -576,7 +576,7 @@ corners has been recorded yet, so every figure below names its own run.
        the restart curve against the restarted frequency. The integral
        pump now parks its output node on its dummy while the gate to Ci is
        open (663fd7e). In the standby exit deck at ss_hot, run by the model
-       bench at that commit, vctrl then moves -1.22 mV as hold_n and
+       bench at 4b4b640 (make corner-cases), vctrl then moves -1.22 mV as hold_n and
        pump_enable rise (vctrl_gate_step_mv, -6.85 mV at the review) and
        +0.83 mV across the first comparison (-4.68 mV in the corner set
        before it), see note Integral pump's output node floating while the
