@@ -71,7 +71,7 @@ def test_pump_deck_defaults_are_the_n16_registers():
     same = {"ratio": 16, "band_code": 3, "alpha_code": alpha_code, "icode": icode}
     variant = ratio_bench.pump_variant(text, same)
     assert variant.splitlines()[1:] == text.splitlines()[1:]
-    assert variant.splitlines()[0] == "pump at N = 16, band 3, alpha code 2, icode 3"
+    assert variant.splitlines()[0] == f"pump at N = 16, band 3, alpha code {alpha_code}, icode {icode}"
 
 
 def test_pump_variant_sets_each_parameter():
