@@ -3,7 +3,7 @@ Transmit clock PLL datasheet
 
 The IP is a transmit clock PLL for a multi-rate serial-link transmitter in SKY130 at 1.8 V. From a 37.5 MHz reference it delivers 300, 375, 450, 525 or 600 MHz (N = 8, 10, 12, 14 or 16). The oscillator is a source-coupled relaxation oscillator in four bands, tuned by current. A dual-path type-II loop adds proportional current pulses at the oscillator input and integrates on a 10 pF capacitor read by a transconductor. The logic runs a start-up sequence and a band search, detects lock and loss of lock, and holds its codes through a standby state that relocks within a few reference cycles.
 
-This page was generated from the sign-off run in .ci/run on a clean clone at a59a31b by ``python -m model.datasheet build/signoff/pll``. Its figures come from spec/values.csv and from the bench logs at each corner (spec/BENCH/CORNER/command.log or run.log). Every figure names its bench and whether it comes from the loop model or from transistors. The model takes its parameters from block decks at the same corner. The transistor runs and the model's block decks used: transistors, schematic with pll_oscillator extracted.
+This page was generated from the sign-off run clean-clone CI run at 4c3f492 by ``python -m model.datasheet build/signoff/pll``. Its figures come from spec/values.csv and from the bench logs at each corner (spec/BENCH/CORNER/command.log or run.log). Every figure names its bench and whether it comes from the loop model or from transistors. The model takes its parameters from block decks at the same corner. The transistor runs and the model's block decks used: transistors, schematic with pll_oscillator extracted.
 
 Pins
 ----
@@ -101,7 +101,7 @@ Registers are 8 bits wide and written on the rising reference edge. A write that
    * - 0x2 to 0x6
      - LOOP0 to LOOP4
      - [1:0] alpha code, [6:4] icode
-     - 0x31, 0x22, 0x31, 0x32, 0x32
+     - 0x11, 0x11, 0x12, 0x12, 0x12
      - Loop codes for ratio codes 0 to 4. Bits 2, 3 and 7 are reserved, and a write that sets one is refused.
    * - 0x8
      - STATUS
@@ -137,7 +137,7 @@ Operating conditions
      - N times the reference, N = 8, 10, 12, 14 or 16
 
 
-The figures are given at three corners.
+The figures are given at the corners below. The tuning, pump, duty, model, proportional_pump and integral_pump benches run at every corner, and the loop and ratios benches at tt, ss_hot and ff_cold only.
 
 .. list-table::
    :header-rows: 1
@@ -166,11 +166,66 @@ The figures are given at three corners.
      - -40
      - low
      - low
+   * - fs_cold
+     - fs
+     - 1.71
+     - -40
+     - high
+     - high
+   * - sf_hot
+     - sf
+     - 1.89
+     - 125
+     - low
+     - low
+
+
+The control window runs between the bias ladder's preset taps vpreset_low and vpreset_high, which the tuning bench reads from its own bias at each corner. The supply gain is the change of the oscillator's frequency with vdd at its 600 MHz lock point in the band that the search keeps for N = 16, with vctrl held. Both are transistor figures of the tuning bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vpreset_low (V)
+     - vpreset_mid (V)
+     - vpreset_high (V)
+     - Supply gain at 600 MHz (MHz/V)
+     - From
+   * - tt
+     - 0.474
+     - 0.869
+     - 1.264
+     - 89
+     - tuning bench, transistors, schematic with pll_oscillator extracted
+   * - ss_hot
+     - 0.451
+     - 0.825
+     - 1.200
+     - 41
+     - tuning bench, transistors, schematic with pll_oscillator extracted
+   * - ff_cold
+     - 0.498
+     - 0.912
+     - 1.327
+     - 75
+     - tuning bench, transistors, schematic with pll_oscillator extracted
+   * - fs_cold
+     - 0.450
+     - 0.825
+     - 1.200
+     - 114
+     - tuning bench, transistors, schematic with pll_oscillator extracted
+   * - sf_hot
+     - 0.498
+     - 0.912
+     - 1.327
+     - 35
+     - tuning bench, transistors, schematic with pll_oscillator extracted
 
 Performance at each ratio
 -------------------------
 
-The model bench evaluates the sampled loop at the band that the band search keeps at the corner, with parameters from the block benches at that corner, and runs the logic around the per-cycle model for cold lock and relock. Its jitter is an estimate from .noise at the oscillator's bias points and its impulse sensitivity, not a noisy transient. The ratios bench runs the transistor loop and the detector and pump deck at each ratio with nominal devices. The figures with mismatch are in the sign-off summary below.
+The model bench evaluates the sampled loop at the band that the band search keeps at the corner, with parameters from the block benches at that corner, and runs the logic around the per-cycle model for cold lock and relock. Its jitter is an estimate from .noise at the oscillator's bias points and its impulse sensitivity, not a noisy transient. The bench makes it at N = 16 alone, because the jitter row judges 600 MHz, and the other ratios' estimates are given in Phase noise and jitter, Other ratios (make noise-ratios). The ratios bench runs the transistor loop and the detector and pump deck at each ratio with nominal devices. The figures with mismatch are in the sign-off summary below. The model bench runs at every corner, and the ratios bench at tt, ss_hot and ff_cold only.
 
 Corner tt
 ~~~~~~~~~
@@ -192,223 +247,114 @@ From spec/model/tt/command.log and spec/ratios/tt/command.log.
      - -
      - model bench, model
      - 1
-     - 2
+     - 1
      - 2
      - 2
      - 3
    * - control voltage in that band
      - V
      - model bench, model
-     - 0.884
-     - 0.712
-     - 0.887
-     - 1.056
-     - 0.784
+     - 0.803
+     - 1.049
+     - 0.807
+     - 0.980
+     - 0.699
    * - band of the transistor loop
      - -
      - ratios bench, transistors, schematic with pll_oscillator extracted
      - 1
-     - 2
+     - 1
      - 2
      - 2
      - 3
    * - control voltage of the transistor loop
      - V
      - ratios bench, transistors, schematic with pll_oscillator extracted
-     - 0.883
-     - 0.711
-     - 0.884
+     - 0.804
      - 1.051
-     - 0.781
+     - 0.806
+     - 0.978
+     - 0.697
    * - output frequency of the transistor loop
      - MHz
      - ratios bench, transistors, schematic with pll_oscillator extracted
-     - 299.99
-     - 375.05
-     - 449.98
-     - 524.93
-     - 600.11
+     - 300.11
+     - 374.93
+     - 450.16
+     - 525.04
+     - 600.35
    * - closed-loop bandwidth
      - MHz
      - model bench, model
-     - 2.28
-     - 2.54
-     - 2.20
-     - 2.49
-     - 2.53
+     - 1.99
+     - 1.93
+     - 2.35
+     - 2.27
+     - 2.25
    * - phase margin
      - deg
      - model bench, model
-     - 64.7
-     - 70.5
-     - 64.4
-     - 70.0
-     - 67.6
+     - 73.4
+     - 74.8
+     - 75.0
+     - 75.7
+     - 74.8
    * - jitter, 10 kHz to 15 MHz, estimate
      - ps rms
      - model bench, model
-     - 7.56
-     - 7.79
-     - 8.01
-     - 6.79
-     - 7.61
+     - in Phase noise and jitter, Other ratios (make noise-ratios)
+     - in Phase noise and jitter, Other ratios (make noise-ratios)
+     - in Phase noise and jitter, Other ratios (make noise-ratios)
+     - in Phase noise and jitter, Other ratios (make noise-ratios)
+     - 7.95
    * - reference spur
      - dBc
      - ratios bench, transistors, schematic with pll_oscillator extracted
-     - -56.4
-     - -64.7
-     - -53.6
-     - -49.0
-     - -53.8
+     - -61.5
+     - -50.4
+     - -57.2
+     - -46.8
+     - -71.1
    * - static phase error
      - ps
      - ratios bench, transistors, schematic with pll_oscillator extracted
-     - 3.1
-     - 17.1
-     - 3.1
-     - 1.9
-     - 9.8
+     - 12.3
+     - 9.4
+     - 12.3
+     - 7.8
+     - 24.4
    * - output duty cycle
      - %
      - ratios bench, transistors, schematic with pll_oscillator extracted
-     - 50.52
-     - 50.59
-     - 50.60
-     - 50.58
-     - 50.62
+     - 50.51
+     - 50.53
+     - 50.57
+     - 50.55
+     - 50.61
    * - cold lock, band search included
      - us
      - model bench, model
-     - 13.01
-     - 13.01
-     - 13.01
-     - 13.01
-     - 13.01
+     - 14.72
+     - 14.72
+     - 14.72
+     - 14.72
+     - 14.72
    * - relock after 50 us of standby
      - us
      - model bench, model
-     - 0.053
-     - 0.053
-     - 0.053
-     - 0.053
-     - 0.053
+     - 0.240
+     - 0.240
+     - 0.240
+     - 0.240
+     - 0.240
    * - supply power in lock
      - mW
      - ratios bench, transistors, schematic with pll_oscillator extracted
-     - 15.17
-     - 12.80
-     - 15.28
-     - 18.02
-     - 13.94
-
-Jitter by source, integrated from 10 kHz to 15 MHz (model bench, estimate). The reference is taken as noiseless.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Source (ps rms)
-     - N = 8
-     - N = 10
-     - N = 12
-     - N = 14
-     - N = 16
-   * - load gate
-     - 4.72
-     - 4.88
-     - 5.28
-     - 4.7
-     - 4.95
-   * - input mirror
-     - 4.57
-     - 4.61
-     - 4.59
-     - 3.59
-     - 4.38
-   * - sinks
-     - 1.85
-     - 1.98
-     - 1.98
-     - 1.72
-     - 1.94
-   * - loads
-     - 1.82
-     - 1.91
-     - 1.99
-     - 1.72
-     - 1.87
-   * - gm path
-     - 1.88
-     - 1.77
-     - 1.89
-     - 1.53
-     - 1.78
-   * - fixed current
-     - 1.27
-     - 1.45
-     - 1.29
-     - 0.962
-     - 1.31
-   * - pair
-     - 0.977
-     - 1.29
-     - 1.12
-     - 1.1
-     - 1.13
-   * - proportional pump overlap
-     - 0.58
-     - 0.595
-     - 0.583
-     - 0.45
-     - 0.572
-   * - divider and detector
-     - 0.513
-     - 0.532
-     - 0.504
-     - 0.528
-     - 0.534
-   * - bias
-     - 0.411
-     - 0.513
-     - 0.421
-     - 0.338
-     - 0.427
-   * - oscillator other
-     - 0.678
-     - 0.455
-     - 0.421
-     - 0.34
-     - 0.127
-   * - transconductor steering
-     - 0.00946
-     - 0.00946
-     - 0.00941
-     - 0.00833
-     - 0.00921
-   * - proportional pump idle
-     - 0.00646
-     - 0.00771
-     - 0.00633
-     - 0.00512
-     - 0.00706
-   * - bias users estimated
-     - 7.65e-06
-     - 8.63e-06
-     - 7.64e-06
-     - 5.73e-06
-     - 8.01e-06
-   * - reference
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-   * - total
-     - 7.56
-     - 7.79
-     - 8.01
-     - 6.79
-     - 7.61
-
+     - 15.11
+     - 18.83
+     - 15.33
+     - 17.96
+     - 13.87
 
 Corner ss_hot
 ~~~~~~~~~~~~~
@@ -437,11 +383,11 @@ From spec/model/ss_hot/command.log and spec/ratios/ss_hot/command.log.
    * - control voltage in that band
      - V
      - model bench, model
-     - 1.081
-     - 0.885
-     - 1.088
-     - 0.821
-     - 0.971
+     - 1.046
+     - 0.850
+     - 1.053
+     - 0.786
+     - 0.936
    * - band of the transistor loop
      - -
      - ratios bench, transistors, schematic with pll_oscillator extracted
@@ -453,205 +399,354 @@ From spec/model/ss_hot/command.log and spec/ratios/ss_hot/command.log.
    * - control voltage of the transistor loop
      - V
      - ratios bench, transistors, schematic with pll_oscillator extracted
-     - 1.068
-     - 0.871
-     - 1.072
-     - 0.808
-     - 0.955
+     - 1.049
+     - 0.851
+     - 1.053
+     - 0.785
+     - 0.935
    * - output frequency of the transistor loop
      - MHz
      - ratios bench, transistors, schematic with pll_oscillator extracted
-     - 299.57
-     - 374.56
-     - 449.20
-     - 525.19
-     - 599.59
+     - 300.44
+     - 376.09
+     - 450.61
+     - 526.82
+     - 601.36
    * - closed-loop bandwidth
      - MHz
      - model bench, model
-     - 2.15
-     - 2.40
-     - 2.00
-     - 2.32
-     - 2.24
+     - 1.96
+     - 1.84
+     - 2.28
+     - 2.11
+     - 2.06
    * - phase margin
      - deg
      - model bench, model
-     - 69.7
-     - 73.3
-     - 69.4
-     - 70.0
-     - 71.3
+     - 76.0
+     - 74.7
+     - 76.9
+     - 76.0
+     - 76.7
    * - jitter, 10 kHz to 15 MHz, estimate
      - ps rms
      - model bench, model
-     - 11.18
-     - 12.13
-     - 11.99
-     - 13.27
-     - 11.88
+     - in Phase noise and jitter, Other ratios (make noise-ratios)
+     - in Phase noise and jitter, Other ratios (make noise-ratios)
+     - in Phase noise and jitter, Other ratios (make noise-ratios)
+     - in Phase noise and jitter, Other ratios (make noise-ratios)
+     - 12.38
    * - reference spur
      - dBc
      - ratios bench, transistors, schematic with pll_oscillator extracted
-     - -54.5
-     - -52.7
-     - -51.9
+     - -53.0
      - -54.4
-     - -50.4
+     - -48.7
+     - -60.6
+     - -48.8
    * - static phase error
      - ps
      - ratios bench, transistors, schematic with pll_oscillator extracted
-     - 5.2
-     - 7.3
-     - 5.2
-     - 13.6
-     - 5.5
+     - 0.7
+     - 8.7
+     - 0.7
+     - 22.2
+     - 0.4
    * - output duty cycle
      - %
      - ratios bench, transistors, schematic with pll_oscillator extracted
      - 50.31
-     - 50.32
-     - 50.23
-     - 50.16
-     - 50.03
+     - 50.27
+     - 50.19
+     - 50.14
+     - 50.01
    * - cold lock, band search included
      - us
      - model bench, model
-     - 13.15
-     - 13.01
-     - 13.15
-     - 13.01
-     - 13.01
+     - 14.85
+     - 14.72
+     - 14.88
+     - 14.72
+     - 14.72
    * - relock after 50 us of standby
      - us
      - model bench, model
-     - 0.080
-     - 0.080
-     - 0.080
-     - 0.080
-     - 0.080
+     - 0.240
+     - 0.240
+     - 0.240
+     - 0.240
+     - 0.240
    * - supply power in lock
      - mW
      - ratios bench, transistors, schematic with pll_oscillator extracted
-     - 13.76
+     - 13.82
      - 11.54
-     - 13.89
-     - 10.88
-     - 12.67
-
-Jitter by source, integrated from 10 kHz to 15 MHz (model bench, estimate). The reference is taken as noiseless.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Source (ps rms)
-     - N = 8
-     - N = 10
-     - N = 12
-     - N = 14
-     - N = 16
-   * - load gate
-     - 8.2
-     - 9.31
-     - 9.3
-     - 10.4
-     - 9.28
-   * - sinks
-     - 3.69
-     - 4.12
-     - 3.77
-     - 4.82
-     - 4.11
-   * - input mirror
-     - 4.39
-     - 4.36
-     - 4.39
-     - 4.47
-     - 4
-   * - loads
-     - 3.4
-     - 3.58
-     - 3.45
-     - 3.88
-     - 3.5
-   * - gm path
-     - 2.19
-     - 2.15
-     - 2.18
-     - 2.17
-     - 2
-   * - pair
-     - 2.01
-     - 1.81
-     - 2.03
-     - 1.6
-     - 1.83
-   * - fixed current
-     - 1.2
-     - 1.32
-     - 1.2
-     - 1.35
-     - 1.15
-   * - divider and detector
-     - 0.639
-     - 0.667
-     - 0.618
-     - 0.662
-     - 0.65
-   * - proportional pump overlap
-     - 0.611
-     - 0.613
-     - 0.608
-     - 0.63
-     - 0.563
-   * - bias
-     - 0.412
-     - 0.492
-     - 0.425
-     - 0.451
-     - 0.408
-   * - oscillator other
-     - 1.45
-     - 1.01
-     - 0.877
-     - 0.301
-     - 0.247
-   * - transconductor steering
-     - 0.0164
-     - 0.0144
-     - 0.0162
-     - 0.0141
-     - 0.0137
-   * - proportional pump idle
-     - 0.0102
-     - 0.0123
-     - 0.00968
-     - 0.0127
-     - 0.0103
-   * - bias users estimated
-     - 5.14e-06
-     - 5.69e-06
-     - 5.04e-06
-     - 5.94e-06
-     - 4.98e-06
-   * - reference
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-   * - total
-     - 11.2
-     - 12.1
-     - 12
-     - 13.3
-     - 11.9
-
+     - 14.05
+     - 10.93
+     - 12.73
 
 Corner ff_cold
 ~~~~~~~~~~~~~~
 
 From spec/model/ff_cold/command.log and spec/ratios/ff_cold/command.log.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - From
+     - N = 8
+     - N = 10
+     - N = 12
+     - N = 14
+     - N = 16
+   * - band kept by the band search
+     - -
+     - model bench, model
+     - 0
+     - 0
+     - 1
+     - 1
+     - 2
+   * - control voltage in that band
+     - V
+     - model bench, model
+     - 0.717
+     - 0.936
+     - 0.933
+     - 1.109
+     - 0.823
+   * - band of the transistor loop
+     - -
+     - ratios bench, transistors, schematic with pll_oscillator extracted
+     - 0
+     - 0
+     - 1
+     - 1
+     - 2
+   * - control voltage of the transistor loop
+     - V
+     - ratios bench, transistors, schematic with pll_oscillator extracted
+     - 0.722
+     - 0.947
+     - 0.934
+     - 1.113
+     - 0.823
+   * - output frequency of the transistor loop
+     - MHz
+     - ratios bench, transistors, schematic with pll_oscillator extracted
+     - 300.03
+     - 375.00
+     - 450.00
+     - 524.85
+     - 600.05
+   * - closed-loop bandwidth
+     - MHz
+     - model bench, model
+     - 2.08
+     - 2.05
+     - 2.35
+     - 2.36
+     - 2.35
+   * - phase margin
+     - deg
+     - model bench, model
+     - 69.9
+     - 71.2
+     - 73.4
+     - 74.4
+     - 72.8
+   * - jitter, 10 kHz to 15 MHz, estimate
+     - ps rms
+     - model bench, model
+     - in Phase noise and jitter, Other ratios (make noise-ratios)
+     - in Phase noise and jitter, Other ratios (make noise-ratios)
+     - in Phase noise and jitter, Other ratios (make noise-ratios)
+     - in Phase noise and jitter, Other ratios (make noise-ratios)
+     - 5.87
+   * - reference spur
+     - dBc
+     - ratios bench, transistors, schematic with pll_oscillator extracted
+     - -81.8
+     - -55.5
+     - -52.1
+     - -46.8
+     - -57.6
+   * - static phase error
+     - ps
+     - ratios bench, transistors, schematic with pll_oscillator extracted
+     - 11.2
+     - 4.7
+     - 3.8
+     - 13.2
+     - 4.7
+   * - output duty cycle
+     - %
+     - ratios bench, transistors, schematic with pll_oscillator extracted
+     - 50.66
+     - 50.73
+     - 50.81
+     - 50.82
+     - 50.95
+   * - cold lock, band search included
+     - us
+     - model bench, model
+     - 14.72
+     - 14.72
+     - 14.72
+     - 14.72
+     - 14.72
+   * - relock after 50 us of standby
+     - us
+     - model bench, model
+     - 0.213
+     - 0.213
+     - 0.213
+     - 0.213
+     - 0.213
+   * - supply power in lock
+     - mW
+     - ratios bench, transistors, schematic with pll_oscillator extracted
+     - 17.21
+     - 21.48
+     - 21.44
+     - 25.05
+     - 19.38
+
+Corner fs_cold
+~~~~~~~~~~~~~~
+
+From spec/model/fs_cold/command.log. The ratios bench is not run at this corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - From
+     - N = 8
+     - N = 10
+     - N = 12
+     - N = 14
+     - N = 16
+   * - band kept by the band search
+     - -
+     - model bench, model
+     - 1
+     - 2
+     - 2
+     - 3
+     - 3
+   * - control voltage in that band
+     - V
+     - model bench, model
+     - 0.972
+     - 0.750
+     - 0.982
+     - 0.674
+     - 0.852
+   * - band of the transistor loop
+     - -
+     - ratios bench, not run at this corner
+     - not run at this corner
+     - not run at this corner
+     - not run at this corner
+     - not run at this corner
+     - not run at this corner
+   * - control voltage of the transistor loop
+     - V
+     - ratios bench, not run at this corner
+     - not run at this corner
+     - not run at this corner
+     - not run at this corner
+     - not run at this corner
+     - not run at this corner
+   * - output frequency of the transistor loop
+     - MHz
+     - ratios bench, not run at this corner
+     - not run at this corner
+     - not run at this corner
+     - not run at this corner
+     - not run at this corner
+     - not run at this corner
+   * - closed-loop bandwidth
+     - MHz
+     - model bench, model
+     - 1.85
+     - 1.78
+     - 2.20
+     - 2.10
+     - 2.05
+   * - phase margin
+     - deg
+     - model bench, model
+     - 78.1
+     - 77.9
+     - 78.4
+     - 78.5
+     - 78.5
+   * - jitter, 10 kHz to 15 MHz, estimate
+     - ps rms
+     - model bench, model
+     - in Phase noise and jitter, Other ratios (make noise-ratios)
+     - in Phase noise and jitter, Other ratios (make noise-ratios)
+     - in Phase noise and jitter, Other ratios (make noise-ratios)
+     - in Phase noise and jitter, Other ratios (make noise-ratios)
+     - 8.71
+   * - reference spur
+     - dBc
+     - ratios bench, not run at this corner
+     - not run at this corner
+     - not run at this corner
+     - not run at this corner
+     - not run at this corner
+     - not run at this corner
+   * - static phase error
+     - ps
+     - ratios bench, not run at this corner
+     - not run at this corner
+     - not run at this corner
+     - not run at this corner
+     - not run at this corner
+     - not run at this corner
+   * - output duty cycle
+     - %
+     - ratios bench, not run at this corner
+     - not run at this corner
+     - not run at this corner
+     - not run at this corner
+     - not run at this corner
+     - not run at this corner
+   * - cold lock, band search included
+     - us
+     - model bench, model
+     - 14.72
+     - 14.72
+     - 14.72
+     - 14.72
+     - 14.72
+   * - relock after 50 us of standby
+     - us
+     - model bench, model
+     - 0.213
+     - 0.213
+     - 0.213
+     - 0.213
+     - 0.213
+   * - supply power in lock
+     - mW
+     - ratios bench, not run at this corner
+     - not run at this corner
+     - not run at this corner
+     - not run at this corner
+     - not run at this corner
+     - not run at this corner
+
+Corner sf_hot
+~~~~~~~~~~~~~
+
+From spec/model/sf_hot/command.log. The ratios bench is not run at this corner.
 
 .. list-table::
    :header-rows: 1
@@ -675,216 +770,256 @@ From spec/model/ff_cold/command.log and spec/ratios/ff_cold/command.log.
    * - control voltage in that band
      - V
      - model bench, model
-     - 0.763
-     - 0.792
-     - 0.971
-     - 0.736
-     - 0.865
+     - 0.886
+     - 0.912
+     - 1.083
+     - 0.860
+     - 0.980
    * - band of the transistor loop
      - -
-     - ratios bench, transistors, schematic with pll_oscillator extracted
-     - 0
-     - 1
-     - 1
-     - 2
-     - 2
+     - ratios bench, not run at this corner
+     - not run at this corner
+     - not run at this corner
+     - not run at this corner
+     - not run at this corner
+     - not run at this corner
    * - control voltage of the transistor loop
      - V
-     - ratios bench, transistors, schematic with pll_oscillator extracted
-     - 0.765
-     - 0.793
-     - 0.972
-     - 0.736
-     - 0.863
+     - ratios bench, not run at this corner
+     - not run at this corner
+     - not run at this corner
+     - not run at this corner
+     - not run at this corner
+     - not run at this corner
    * - output frequency of the transistor loop
      - MHz
-     - ratios bench, transistors, schematic with pll_oscillator extracted
-     - 300.00
-     - 375.00
-     - 450.10
-     - 525.02
-     - 600.07
+     - ratios bench, not run at this corner
+     - not run at this corner
+     - not run at this corner
+     - not run at this corner
+     - not run at this corner
+     - not run at this corner
    * - closed-loop bandwidth
      - MHz
      - model bench, model
-     - 2.43
-     - 2.65
-     - 2.33
-     - 2.76
-     - 2.70
+     - 2.23
+     - 2.22
+     - 2.59
+     - 2.60
+     - 2.54
    * - phase margin
      - deg
      - model bench, model
-     - 59.3
-     - 68.3
-     - 61.6
-     - 64.1
      - 65.1
+     - 65.6
+     - 71.1
+     - 68.7
+     - 70.1
    * - jitter, 10 kHz to 15 MHz, estimate
      - ps rms
      - model bench, model
-     - 6.27
-     - 5.62
-     - 5.72
-     - 5.73
-     - 5.46
+     - in Phase noise and jitter, Other ratios (make noise-ratios)
+     - in Phase noise and jitter, Other ratios (make noise-ratios)
+     - in Phase noise and jitter, Other ratios (make noise-ratios)
+     - in Phase noise and jitter, Other ratios (make noise-ratios)
+     - 7.87
    * - reference spur
      - dBc
-     - ratios bench, transistors, schematic with pll_oscillator extracted
-     - -62.7
-     - -59.7
-     - -53.2
-     - -57.3
-     - -50.7
+     - ratios bench, not run at this corner
+     - not run at this corner
+     - not run at this corner
+     - not run at this corner
+     - not run at this corner
+     - not run at this corner
    * - static phase error
      - ps
-     - ratios bench, transistors, schematic with pll_oscillator extracted
-     - 2.0
-     - 3.0
-     - 6.3
-     - 3.1
-     - 1.8
+     - ratios bench, not run at this corner
+     - not run at this corner
+     - not run at this corner
+     - not run at this corner
+     - not run at this corner
+     - not run at this corner
    * - output duty cycle
      - %
-     - ratios bench, transistors, schematic with pll_oscillator extracted
-     - 50.67
-     - 50.76
-     - 50.82
-     - 50.94
-     - 50.96
+     - ratios bench, not run at this corner
+     - not run at this corner
+     - not run at this corner
+     - not run at this corner
+     - not run at this corner
+     - not run at this corner
    * - cold lock, band search included
      - us
      - model bench, model
-     - 13.01
-     - 13.01
-     - 13.01
-     - 13.01
-     - 13.01
+     - 14.72
+     - 14.72
+     - 14.72
+     - 14.72
+     - 14.72
    * - relock after 50 us of standby
      - us
      - model bench, model
-     - 0.053
-     - 0.053
-     - 0.053
-     - 0.053
-     - 0.053
+     - 0.187
+     - 0.187
+     - 0.187
+     - 0.213
+     - 0.187
    * - supply power in lock
      - mW
-     - ratios bench, transistors, schematic with pll_oscillator extracted
-     - 17.24
-     - 17.91
-     - 21.32
-     - 16.98
-     - 19.41
+     - ratios bench, not run at this corner
+     - not run at this corner
+     - not run at this corner
+     - not run at this corner
+     - not run at this corner
+     - not run at this corner
 
-Jitter by source, integrated from 10 kHz to 15 MHz (model bench, estimate). The reference is taken as noiseless.
+Jitter by source
+----------------
+
+The model bench's estimate at N = 16 (600 MHz), integrated from 10 kHz to 15 MHz, in the band that the search keeps, at the register default alpha code and the detector overlap measured at the corner. The reference is taken as noiseless.
 
 .. list-table::
    :header-rows: 1
 
-   * - Source (ps rms)
-     - N = 8
-     - N = 10
-     - N = 12
-     - N = 14
-     - N = 16
-   * - input mirror
-     - 4.66
-     - 4.12
-     - 4.19
-     - 4.22
-     - 3.9
+   * - Source
+     - Unit
+     - tt
+     - ss_hot
+     - ff_cold
+     - fs_cold
+     - sf_hot
    * - load gate
-     - 2.61
-     - 2.51
-     - 2.98
-     - 2.65
-     - 2.74
-   * - gm path
-     - 1.55
-     - 1.4
-     - 1.49
-     - 1.42
-     - 1.4
+     - ps rms
+     - 5.36
+     - 9.71
+     - 2.92
+     - 6.32
+     - 5.5
+   * - input mirror
+     - ps rms
+     - 4.42
+     - 4.15
+     - 4.23
+     - 4.43
+     - 3.79
    * - sinks
-     - 1.6
-     - 1.25
-     - 1.19
-     - 1.27
+     - ps rms
+     - 1.97
+     - 4.24
      - 1.14
-   * - fixed current
-     - 1.3
-     - 1.21
-     - 1.07
-     - 1.23
-     - 1.08
+     - 2.32
+     - 2.16
    * - loads
-     - 1.21
-     - 1.14
-     - 0.886
-     - 1.08
-     - 1.08
+     - ps rms
+     - 1.96
+     - 3.64
+     - 1.12
+     - 2.15
+     - 2.09
+   * - gm path
+     - ps rms
+     - 1.55
+     - 1.97
+     - 1.39
+     - 1.22
+     - 2.07
    * - pair
-     - 1.34
-     - 1.11
-     - 0.292
-     - 1.01
-     - 0.961
-   * - proportional pump overlap
-     - 0.545
-     - 0.483
-     - 0.475
-     - 0.506
-     - 0.461
-   * - divider and detector
-     - 0.416
-     - 0.423
-     - 0.405
-     - 0.436
-     - 0.43
+     - ps rms
+     - 1.13
+     - 1.79
+     - 0.958
+     - 0.833
+     - 1.35
+   * - fixed current
+     - ps rms
+     - 1.55
+     - 1.36
+     - 1.35
+     - 1.71
+     - 1.02
    * - bias
-     - 0.405
-     - 0.425
-     - 0.352
-     - 0.388
-     - 0.35
+     - ps rms
+     - 0.791
+     - 0.799
+     - 0.639
+     - 0.84
+     - 0.617
+   * - divider and detector
+     - ps rms
+     - 0.499
+     - 0.619
+     - 0.397
+     - 0.444
+     - 0.603
+   * - proportional pump overlap
+     - ps rms
+     - 0.475
+     - 0.553
+     - 0.372
+     - 0.421
+     - 0.454
    * - oscillator other
-     - 0.539
-     - 0.378
-     - 0.353
-     - 0.236
+     - ps rms
+     - 0.127
+     - 0.247
      - 0.207
+     - 0.106
+     - 0.443
    * - transconductor steering
-     - 0.0061
-     - 0.00569
-     - 0.00573
-     - 0.00588
-     - 0.00557
+     - ps rms
+     - 0.00911
+     - 0.0141
+     - 0.00567
+     - 0.00971
+     - 0.0102
    * - proportional pump idle
-     - 0.00423
-     - 0.0041
-     - 0.00352
-     - 0.00435
-     - 0.00384
+     - ps rms
+     - 0.0067
+     - 0.00984
+     - 0.00403
+     - 0.00476
+     - 0.00769
    * - bias users estimated
-     - 1.17e-05
-     - 1.04e-05
-     - 9.33e-06
-     - 1.12e-05
-     - 9.68e-06
+     - ps rms
+     - 8.5e-06
+     - 4.87e-06
+     - 1.06e-05
+     - 1.78e-05
+     - 3.65e-06
    * - reference
+     - ps rms
      - 0
      - 0
      - 0
      - 0
      - 0
    * - total
-     - 6.27
-     - 5.62
-     - 5.72
-     - 5.73
-     - 5.46
-
+     - ps rms
+     - 7.95
+     - 12.4
+     - 5.87
+     - 8.71
+     - 7.87
+   * - band
+     - -
+     - 3
+     - 3
+     - 2
+     - 3
+     - 2
+   * - proportional alpha code
+     - -
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+   * - detector overlap
+     - ps
+     - 183
+     - 233
+     - 147
+     - 192
+     - 170
 
 Standby power
 -------------
@@ -898,14 +1033,20 @@ In standby the oscillator, the pumps and the divider stop, but the bias stays on
      - Standby power (mW)
      - From
    * - tt
-     - 2.42
+     - 2.35
      - ratios bench, transistors, schematic with pll_oscillator extracted
    * - ss_hot
-     - 2.26
+     - 2.27
      - ratios bench, transistors, schematic with pll_oscillator extracted
    * - ff_cold
-     - 3.37
+     - 3.33
      - ratios bench, transistors, schematic with pll_oscillator extracted
+   * - fs_cold
+     - not run at this corner
+     - ratios bench
+   * - sf_hot
+     - not run at this corner
+     - ratios bench
 
 Sign-off summary
 ----------------
@@ -921,123 +1062,123 @@ Each row gives the value nearest its limit over the corners, samples and conditi
      - Unit
      - Where
      - From
-   * - lowest frequency reached, band 0 (transistors, oscillator bench)
+   * - lowest frequency reached, band 0, at the bottom of the control window that the band search and the integral pump reach at the corner (transistors, oscillator bench)
      - at most 300
-     - 229.3
+     - 243.5
      - MHz
      - ff_cold
      - tuning bench, transistors, schematic with pll_oscillator extracted
-   * - highest frequency reached, band 3 (transistors, oscillator bench)
+   * - highest frequency reached, band 3, at the top of the control window that the band search and the integral pump reach at the corner (transistors, oscillator bench)
      - at least 600
-     - 709.5
+     - 725.8
      - MHz
      - ss_hot
      - tuning bench, transistors, schematic with pll_oscillator extracted
    * - least overlap between adjacent bands (transistors, oscillator bench)
      - at least 5
-     - 29.74
+     - 10.1
      - %
-     - ss_hot
+     - fs_cold
      - tuning bench, transistors, schematic with pll_oscillator extracted
    * - reference spur at 600 MHz (detector and pump bench)
      - at most -35
-     - -43.98
+     - -40.46
      - dBc
-     - ss_hot sample 6
+     - fs_cold sample 9
      - pump bench, transistors, schematic with pll_oscillator extracted
    * - static phase error, magnitude, before trim, with mismatch (detector and pump bench)
      - at most 200
-     - 33.14
+     - 95.14
      - ps
-     - ss_hot sample 7
+     - fs_cold sample 10
      - pump bench, transistors, schematic with pll_oscillator extracted
    * - output duty cycle at 600 MHz with mismatch (buffer bench)
      - 45 to 55
-     - 51.59
+     - 48.3
      - %
-     - ff_cold sample 8
+     - fs_cold sample 2
      - duty bench, transistors, schematic with pll_oscillator extracted
    * - least closed-loop bandwidth over every ratio and band (model)
      - at least 1
-     - 2
+     - 1.784
      - MHz
-     - ss_hot
+     - fs_cold
      - model bench, model
    * - greatest closed-loop bandwidth over every ratio and band (model)
      - at most 3
-     - 2.759
+     - 2.645
      - MHz
-     - ff_cold
+     - sf_hot
      - model bench, model
    * - least phase margin over every ratio and band (model)
      - at least 55
-     - 59.34
+     - 60.22
      - deg
-     - ff_cold
+     - sf_hot
      - model bench, model
    * - integrated jitter 10 kHz to 15 MHz at 600 MHz, estimated from .noise and the ISF (model)
      - at most 15
-     - 11.88
+     - 12.38
      - ps
      - ss_hot
      - model bench, model
    * - cold lock including band search (model)
      - at most 40
-     - 13.15
+     - 14.88
      - us
      - ss_hot
      - model bench, model
    * - relock to within 1 % of frequency after 50 us of standby (model)
      - at most 1
-     - 0.08
+     - 0.24
      - us
-     - ss_hot
+     - tt
      - model bench, model
    * - relock within 0.5 us after 50 us of standby (model, stretch)
      - at most 0.5
-     - 0.08
+     - 0.24
      - us
-     - ss_hot
+     - tt
      - model bench, model
    * - peak-to-peak phase error over the last 10 reference cycles, typical corner (transistors)
      - at most 50
-     - 4.272
+     - 17.96
      - ps
      - tt
      - loop bench, transistors, schematic with pll_oscillator extracted
    * - output frequency error over the last 10 reference cycles, typical corner (transistors)
      - at most 500
-     - 10.78
+     - 79.73
      - ppm
      - tt
      - loop bench, transistors, schematic with pll_oscillator extracted
    * - peak-to-peak phase error over the last 10 reference cycles (transistors)
      - at most 50
-     - 14.47
+     - 32.72
      - ps
      - ss_hot
      - loop bench, transistors, schematic with pll_oscillator extracted
    * - output frequency error over the last 10 reference cycles (transistors)
      - at most 500
-     - 55.06
+     - 156.6
      - ppm
      - ss_hot
      - loop bench, transistors, schematic with pll_oscillator extracted
    * - mean phase error over the last 10 reference cycles, magnitude, after the 2 ns step from a preset 1 % off in frequency (transistors)
      - at most 200
-     - 14.47
+     - 83.28
      - ps
      - ss_hot
      - loop bench, transistors, schematic with pll_oscillator extracted
    * - supply power in lock at 600 MHz, typical corner (transistors)
      - at most 20
-     - 13.94
+     - 13.86
      - mW
      - tt
      - loop bench, transistors, schematic with pll_oscillator extracted
    * - model against transistors on the response to a phase step
      - at most 20
-     - 11.96
+     - 24.84
      - %
      - ss_hot
      - loop bench, transistors, schematic with pll_oscillator extracted
@@ -1049,7 +1190,7 @@ Each row gives the value nearest its limit over the corners, samples and conditi
      - logic bench, RTL around the model
    * - cases run by the logic's self-checking bench
      - at least 8
-     - 21
+     - 28
      - -
      - tt
      - logic bench, RTL around the model
@@ -1061,13 +1202,13 @@ Each row gives the value nearest its limit over the corners, samples and conditi
      - logic bench, RTL around the model
    * - worst setup slack, slow and fast corners, 5 % derate (stock OpenROAD flow)
      - at least 0
-     - 1.387
+     - 0.2778
      - ns
      - tt
      - flow bench, routed logic
    * - worst hold slack, slow and fast corners, 5 % derate (stock OpenROAD flow)
      - at least 0
-     - 0.1157
+     - 0.1124
      - ns
      - tt
      - flow bench, routed logic
@@ -1077,21 +1218,39 @@ Each row gives the value nearest its limit over the corners, samples and conditi
      - -
      - tt
      - flow bench, routed logic
+   * - least pulse ratio of the proportional pump over its design value alpha, every code and window point (transistors, oscillator's own input mirror)
+     - at least 0.64
+     - 0.9621
+     - -
+     - ff_cold
+     - proportional_pump bench, transistors, schematic with pll_oscillator extracted
+   * - greatest pulse ratio of the proportional pump over its design value alpha, every code and window point (transistors, oscillator's own input mirror)
+     - at most 1.1
+     - 1.065
+     - -
+     - ss_hot
+     - proportional_pump bench, transistors, schematic with pll_oscillator extracted
+   * - integral pump, up to down current mismatch against their mean, worst over every icode at both ends of the control window at the measured preset taps, nominal devices (integral pump bench)
+     - at most 5
+     - 2.757
+     - %
+     - ff_cold
+     - integral_pump bench, transistors, schematic
    * - highest frequency reached, band 3, slow corner at -40 C (transistors, oscillator bench)
      - at least 600
-     - 624.6
+     - 657.7
      - MHz
      - ss_hot temp=-40
      - tuning bench, transistors, schematic with pll_oscillator extracted
    * - lowest frequency reached, band 0, fast corner at 125 C and at both supplies (transistors, oscillator bench)
      - at most 300
-     - 215
+     - 201.8
      - MHz
      - ff_cold temp=125 vdd=1.89
      - tuning bench, transistors, schematic with pll_oscillator extracted
    * - least overlap between adjacent bands at both crossings (transistors, oscillator bench)
      - at least 5
-     - 15.18
+     - 9.23
      - %
      - ss_hot temp=-40
      - tuning bench, transistors, schematic with pll_oscillator extracted
@@ -1109,31 +1268,31 @@ Each row gives the value nearest its limit over the corners, samples and conditi
      - flow bench, routed logic
    * - reference spur, worst over the five ratios (detector and pump bench at each ratio)
      - at most -35
-     - -48.96
+     - -46.75
      - dBc
-     - tt
+     - ff_cold
      - ratios bench, transistors, schematic with pll_oscillator extracted
    * - static phase error, magnitude, worst over the five ratios (detector and pump bench at each ratio)
      - at most 200
-     - 17.07
+     - 24.4
      - ps
      - tt
      - ratios bench, transistors, schematic with pll_oscillator extracted
    * - least output duty cycle over the five ratios (closed loop on transistors in lock)
      - at least 45
-     - 50.03
+     - 50.01
      - %
      - ss_hot
      - ratios bench, transistors, schematic with pll_oscillator extracted
    * - greatest output duty cycle over the five ratios (closed loop on transistors in lock)
      - at most 55
-     - 50.96
+     - 50.95
      - %
      - ff_cold
      - ratios bench, transistors, schematic with pll_oscillator extracted
    * - supply power in lock, worst over the five ratios, typical corner (closed loop on transistors)
      - at most 20
-     - 18.02
+     - 18.83
      - mW
      - tt
      - ratios bench, transistors, schematic with pll_oscillator extracted
@@ -1151,16 +1310,16 @@ From spec/flow/tt/command.log (the logic's OpenROAD flow at its own slow and fas
      - Value
    * - worst setup slack
      - ns
-     - 1.39
+     - 0.278
    * - worst hold slack
      - ns
-     - 0.116
+     - 0.112
    * - routing and DRC violations
      - -
      - 0
    * - gate-level cases run
      - -
-     - 21
+     - 28
    * - gate-level cases failed
      - -
      - 0
