@@ -35,104 +35,113 @@ map and loop equations are described in `doc/architecture.rst`.
 ## Results
 
 Every figure below is from one run: the sign-off run `signoff run
-signoff/pll.toml` that `.ci/run` made on a clean clone of main at a59a31b
-(its `build/signoff/pll/spec/table.md`), in which every row was met (35 of
-35 spec items, 3703 s) and every planted fault was caught (1703 s), so it
-ended SIGNOFF PASS. That run signed three corners, tt, ss_hot (ss, 1.71 V,
-125 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C), and the
-crossing rows added ss_hot at -40 C and ff_cold at 125 C. The limits now
-hold five corners. fs_cold (fs, 1.71 V, -40 C, high R and C) and sf_hot
-(sf, 1.89 V, 125 C, low R and C) join the range, pump, duty and model rows
-and the oscillator's own row, while the loop and ratio rows stay at tt,
-ss_hot and ff_cold. The preset ladder, the oscillator's reference, the
-register defaults and the lock count have also changed since that run, and
-no whole run of `signoff run signoff/pll.toml` at five corners is recorded
-yet. "Drawn" means transistors with the oscillator simulated from the
-extraction of its layout (Magic, capacitance only) and every other block
-from its schematic with junction areas; signoff's table calls all of these
-"met on the schematic", and its notes list the blocks that have no layout.
-"Model" means the sampled loop model with its parameters characterised in
-that way at that corner by the model bench's own ngspice decks; the logic
-rows come from the RTL in Icarus around the model. The same run's `signoff
-run signoff/oscillator.toml` gave SIGNOFF PASS: no DRC error, an LVS match,
-and the oscillator alone reaching 709.49 MHz at the top of band 3 at
-ss_hot. At e0177d9 the same configuration at five corners gave SIGNOFF PASS
-with 725.83 MHz at ss_hot as its least (`doc/oscillator_layout.rst`). The
-datasheet (`doc/datasheet.rst`) was generated from this run and gives every
-ratio at each corner.
+signoff/pll.toml` that `.ci/run` made on a clean clone of main at 4c3f492,
+with an empty HOME (its `build/signoff/pll/spec/table.md`). It ended
+SIGNOFF OPEN: 37 of 38 spec items met in 2500 s, every planted fault caught
+in 149 s, and row model_agreement missed at ss_hot, which is on the pending
+list. The range, pump, duty and model rows and the oscillator's own row
+hold five corners: tt, ss_hot (ss, 1.71 V, 125 C, high R and C), ff_cold
+(ff, 1.89 V, -40 C, low R and C), fs_cold (fs, 1.71 V, -40 C, high R and
+C) and sf_hot (sf, 1.89 V, 125 C, low R and C). The loop and ratio rows
+hold tt, ss_hot and ff_cold, and the crossing rows add ss_hot at -40 C and
+ff_cold at 125 C. "Drawn" means transistors with the oscillator simulated
+from the extraction of its layout (Magic, capacitance only) and every other
+block from its schematic with junction areas; signoff's table calls all of
+these "met on the schematic". "Model" means the sampled loop model with its
+parameters characterised at that corner by the model bench's own ngspice
+decks; the logic rows come from the RTL in Icarus around the model. The
+same run's `signoff run signoff/oscillator.toml` gave SIGNOFF PASS: no DRC
+error, an LVS match, and the oscillator alone meeting its row at five
+corners. The datasheet (`doc/datasheet.rst`) was generated from this run
+and gives every ratio at each corner.
 
 | Row | Limit | Worst | Where | Bench of the run | Made by | Status |
 |---|---|---|---|---|---|---|
-| lowest frequency, band 0 | at most 300 MHz | 229.28 MHz | ff_cold | tuning | drawn | met |
-| highest frequency, band 3 | at least 600 MHz | 709.49 MHz | ss_hot | tuning | drawn | met |
-| least overlap of adjacent bands | at least 5 % | 29.74 % | ss_hot | tuning | drawn | met |
-| highest frequency, band 3, slow at -40 C | at least 600 MHz | 624.57 MHz | ss_hot at -40 C | tuning | drawn | met |
-| lowest frequency, band 0, fast at 125 C, both supplies | at most 300 MHz | 214.95 MHz | ff_cold at 125 C, 1.89 V | tuning | drawn | met |
-| least band overlap at both crossings | at least 5 % | 15.18 % | ss_hot at -40 C | tuning | drawn | met |
-| reference spur at 600 MHz, ten mismatch samples | at most -35 dBc | -43.98 dBc | ss_hot sample 6 | pump | drawn | met |
-| static phase error before trim, ten mismatch samples | at most 200 ps | 33.14 ps | ss_hot sample 7 | pump | drawn | met |
-| duty cycle at 600 MHz, ten mismatch samples | 45 to 55 % | 51.59 % (48.97 to 51.59) | ff_cold sample 8 | duty | drawn | met |
-| least closed-loop bandwidth, every ratio and band | at least 1 MHz | 2.000 MHz | ss_hot | model | model | met |
-| greatest closed-loop bandwidth, every ratio and band | at most 3 MHz | 2.759 MHz | ff_cold | model | model | met |
-| least phase margin, every ratio and band | at least 55 deg | 59.34 deg | ff_cold | model | model | met |
-| jitter 10 kHz to 15 MHz at 600 MHz, an estimate from .noise and the ISF | at most 15 ps | 11.88 ps | ss_hot | model | model | met |
-| cold lock with band search, worst of five ratios | at most 40 us | 13.15 us | ss_hot | model (RTL in Icarus around the model) | model | met |
-| relock to 1 % after 50 us of standby | at most 1 us | 0.08 us | ss_hot | model | model | met, and the 0.5 us stretch |
-| phase wander, last 10 cycles, tt | at most 50 ps | 4.27 ps | tt | loop | drawn | met |
-| frequency error, last 10 cycles, tt | at most 500 ppm | 10.78 ppm | tt | loop | drawn | met |
-| phase wander, last 10 cycles, every corner | at most 50 ps | 14.47 ps | ss_hot | loop | drawn | met |
-| frequency error, last 10 cycles, every corner | at most 500 ppm | 55.06 ppm | ss_hot | loop | drawn | met |
-| residual mean phase error after the step from 1 % off | at most 200 ps | 14.47 ps | ss_hot | loop | drawn | met |
-| supply power in lock at 600 MHz, tt | at most 20 mW | 13.94 mW | tt | loop | drawn | met |
-| model against transistors on a phase step | at most 20 % | 11.96 % | ss_hot | loop | model and drawn | met |
+| lowest frequency, band 0, at the window's bottom tap | at most 300 MHz | 243.46 MHz | ff_cold | tuning | drawn | met |
+| highest frequency, band 3, at the window's top tap | at least 600 MHz | 725.83 MHz | ss_hot | tuning | drawn | met |
+| least overlap of adjacent bands | at least 5 % | 10.10 % | fs_cold | tuning | drawn | met |
+| highest frequency, band 3, slow at -40 C | at least 600 MHz | 657.67 MHz | ss_hot at -40 C | tuning | drawn | met |
+| lowest frequency, band 0, fast at 125 C, both supplies | at most 300 MHz | 201.84 MHz | ff_cold at 125 C, 1.89 V | tuning | drawn | met |
+| least band overlap at both crossings | at least 5 % | 9.23 % | ss_hot at -40 C | tuning | drawn | met |
+| reference spur at 600 MHz, ten mismatch samples | at most -35 dBc | -40.46 dBc | fs_cold sample 9 | pump | drawn | met |
+| static phase error before trim, ten mismatch samples | at most 200 ps | 95.15 ps | fs_cold sample 10 | pump | drawn | met |
+| duty cycle at 600 MHz, ten mismatch samples | 45 to 55 % | 48.31 % (48.31 to 51.51) | fs_cold sample 2 | duty | drawn | met |
+| least closed-loop bandwidth, every ratio and band | at least 1 MHz | 1.784 MHz | fs_cold | model | model | met |
+| greatest closed-loop bandwidth, every ratio and band | at most 3 MHz | 2.645 MHz | sf_hot | model | model | met |
+| least phase margin, every ratio and band | at least 55 deg | 60.22 deg | sf_hot | model | model | met |
+| jitter 10 kHz to 15 MHz at 600 MHz, an estimate from .noise and the ISF | at most 15 ps | 12.38 ps | ss_hot | model | model | met |
+| cold lock with band search, worst of five ratios | at most 40 us | 14.88 us | ss_hot | model (RTL in Icarus around the model) | model | met |
+| relock to 1 % after 50 us of standby | at most 1 us | 0.24 us | tt | model | model | met, and the 0.5 us stretch |
+| phase wander, last 10 cycles, tt | at most 50 ps | 17.96 ps | tt | loop | drawn | met |
+| frequency error, last 10 cycles, tt | at most 500 ppm | 79.73 ppm | tt | loop | drawn | met |
+| phase wander, last 10 cycles, every loop corner | at most 50 ps | 32.72 ps | ss_hot | loop | drawn | met |
+| frequency error, last 10 cycles, every loop corner | at most 500 ppm | 156.58 ppm | ss_hot | loop | drawn | met |
+| residual mean phase error after the step from 1 % off | at most 200 ps | 83.28 ps | ss_hot | loop | drawn | met |
+| supply power in lock at 600 MHz, tt | at most 20 mW | 13.86 mW | tt | loop | drawn | met |
+| model against transistors on a phase step | at most 20 % | 24.84 % (15.93 at ff_cold, 19.94 at tt) | ss_hot | loop | model and drawn | missed, pending |
 | failed cases of the logic bench | at most 0 | 0 | tt | logic | RTL around the model | met |
-| cases of the logic bench | at least 8 | 21 | tt | logic | RTL around the model | met |
+| cases of the logic bench | at least 8 | 28 | tt | logic | RTL around the model | met |
 | outputs unknown after reset | at most 0 | 0 | tt | logic | RTL in Icarus | met |
-| worst setup slack, slow and fast, 5 % derate | at least 0 ns | 1.387 ns | flow's slow corner | flow | routed logic | met |
-| worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.116 ns | flow's fast corner | flow | routed logic | met |
+| worst setup slack, slow and fast, 5 % derate | at least 0 ns | 0.278 ns | flow's corners | flow | routed logic | met |
+| worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.112 ns | flow's corners | flow | routed logic | met |
 | routing and DRC violations after detailed routing | at most 0 | 0 | | flow | routed logic | met |
-| failed logic bench cases on the routed netlist (own row) | at most 0 | 0 of 21 | | flow | routed netlist, kit cell models in Icarus | met |
+| failed logic bench cases on the routed netlist (own row) | at most 0 | 0 | | flow | routed netlist, kit cell models in Icarus | met |
 | unknown outputs after reset on the routed netlist (own row) | at most 0 | 0 | | flow | routed netlist, kit cell models in Icarus | met |
-| reference spur, worst of five ratios (own row) | at most -35 dBc | -48.96 dBc | tt, N = 14 | ratios | drawn, nominal devices | met |
-| static phase error, worst of five ratios (own row) | at most 200 ps | 17.07 ps | tt, N = 10 | ratios | drawn, nominal devices | met |
-| duty cycle, five ratios in the closed loop (own rows) | 45 to 55 % | 50.03 to 50.96 % | ss_hot N = 16, ff_cold N = 16 | ratios | drawn, nominal devices | met |
-| supply power in lock, worst of five ratios, tt (own row) | at most 20 mW | 18.02 mW | tt, N = 14 | ratios | drawn | met |
-| oscillator alone, band 3 at the top of the window | at least 600 MHz | 709.49 MHz | ss_hot | oscillator (signoff/oscillator.toml) | drawn | met |
+| proportional pulse ratio over alpha, least (own row) | at least 0.64 | 0.962 | ff_cold | proportional_pump | drawn oscillator's mirror | met |
+| proportional pulse ratio over alpha, greatest (own row) | at most 1.10 | 1.065 | ss_hot | proportional_pump | drawn oscillator's mirror | met |
+| integral pump up to down mismatch (own row) | at most 5 % | 2.76 % | ff_cold | integral_pump | schematic | met |
+| reference spur, worst of five ratios (own row) | at most -35 dBc | -46.75 dBc | ff_cold | ratios | drawn, nominal devices | met |
+| static phase error, worst of five ratios (own row) | at most 200 ps | 24.40 ps | tt | ratios | drawn, nominal devices | met |
+| duty cycle, five ratios in the closed loop (own rows) | 45 to 55 % | 50.01 to 50.95 % | ss_hot, ff_cold | ratios | drawn, nominal devices | met |
+| supply power in lock, worst of five ratios, tt (own row) | at most 20 mW | 18.83 mW | tt, N = 10 | ratios | drawn | met |
 
-No row of the specification is missed, and `signoff/pending` is empty. The
-tightest rows are band 3 at ss and -40 C, 4 % above its limit with the
-drawn oscillator, the greatest bandwidth (2.76 MHz at N = 14 at ff_cold, 8
-% under 3 MHz) and the power at N = 14 at tt (18.02 mW, 10 % under 20 mW).
-Power depends on where the target lies in its band rather than on N: at tt
-it is 15.17, 12.80, 15.28, 18.02 and 13.94 mW at N = 8 to 16, and at
-ff_cold it reaches 21.32 mW at N = 12, which no row judges because the
-specification states power at the typical corner. Standby takes 2.42 mW at
-tt (2.26 at ss_hot, 3.37 at ff_cold), because the bias stays on and the
-transconductor steers its current into a dump, so that the loop restarts at
-once. The jitter estimate was 13.27 ps at worst over the five ratios
-(N = 14 at ss_hot), and the jitter row judges 600 MHz only. The sign-off
-now makes the estimate at N = 16 alone, and `make noise-ratios` gives the
-other ratios. In that run the loop bench ran the whole transistor deck
-(581 MOSFETs, the drawn oscillator's fingers counted one by one) for 110
-reference cycles: a start 1 % off in frequency and 2 ns late, then a 2 ns
-step once settled (`doc/lock_transient.png`, drawn from this run). It now
-runs 125 cycles, with the reference delayed by 2 ns once settled and
-advanced again 40 cycles later.
+One row is missed: model_agreement at ss_hot, 24.8 % against 20 %, after
+three recorded attempts (note Model proportional gain above the
+transistors'). Its cause is measured: the proportional pump delivers 5 to
+16 % less charge than Ip w on lone pulses of 0.3 to 2 ns, because its dummy
+follower cannot hold the dummy node against a whole pump current, and the
+model takes the small-signal pulse ratio. At tt the row reads 19.94 %, with
+no margin. The tightest met rows are the greatest bandwidth (2.64 MHz at
+sf_hot), the power at N = 10 at tt (18.83 mW, band 1 near the top of its
+window) and the phase wander at ss_hot (32.7 of 50 ps, with icode 1 the
+loop is still settling its start at the first step). Power depends on
+where the target lies in its band: at ff_cold it reaches 25.05 mW at
+N = 14, which no row judges because the specification states power at the
+typical corner. Standby takes 2.35 mW at tt. The oscillator's supply gain
+at its 600 MHz lock point, from a step of vdd of +-50 mV with vctrl held, is
+88.6, 41.3, 74.8, 114.2 and 35.4 MHz/V at tt, ss_hot, ff_cold, fs_cold and
+sf_hot (tuning bench); no row judges it yet, and the stated supply ripple
+is later work.
 
-The same run's fault stages applied each planted fault to a copy: the band
-choice reversed in the logic failed the logic bench (18 failed cases), the
-tracking mirror at half its ratio failed the phase margin (36.5 deg at
-ff_cold), the integral pump's up source at the width of one of its four
-fingers failed the static phase error (524 ps at ss_hot sample 7), and the
-metal3 strip that shorts the band 0 switch in the layout failed LVS of
-signoff/oscillator.toml. Two faults have since been aimed at short block
-rows, which the fault stage reruns at every corner. The halved tracking
-mirror names pulse_ratio_low of the proportional pump deck, and read 0.496
-of alpha at tt and 0.515 at ss_hot on a patched copy at c824d84 (at least
-0.64). The up source at one finger's width names integral_mismatch of the
-integral pump deck, and read 94.9 to 108.3 % at the five corners on a
-patched copy at e138156 (at most 5 %). Both are recorded in
-`doc/block_records.rst`.
+The same run's fault stage applied each planted fault to a copy and reran
+its row's bench at every corner of that row: the band choice reversed in
+the logic failed the logic bench (25 failed cases), the tracking mirror at
+half its ratio failed pulse_ratio_low (0.479 to 0.516 of alpha at the five
+corners), and the integral pump's up source at the width of one of its
+four fingers failed integral_mismatch (95.0 to 108.5 %). The metal3 strip
+that shorts the band 0 switch in the layout failed LVS of
+signoff/oscillator.toml.
+
+## Sign-off
+
+`.ci/run` runs `make test` and prints its wall time and the CPU minutes of
+everything that it ran (the children's user plus system time). In the run
+of the Results, on a clean clone with the 8-core design machine to itself,
+it took 47.5 min of wall time and 285.8 min of CPU, within the budgets of
+60 minutes on 8 cores and 300 CPU-minutes. The sign-off of
+signoff/pll.toml took 2500 s in its spec stage and 149 s in its fault
+stage. The largest parts, per corner, were the loop bench (21 CPU-minutes,
+22 min of wall time), the ratio bench (17 to 20 CPU-minutes and 17 to 19
+min) and the model bench (7 to 8 CPU-minutes in its characterisation decks,
+of which the standby exit deck takes about 3.3, then the noise estimate
+and the RTL runs, 8 min of wall time). Every command
+bench's `minutes` in signoff/pll.toml is at least twice the wall time
+measured in that run (loop 80, ratios 75, model 20, flow 20). A machine
+with fewer cores will take longer in wall time for the same CPU.
+
+Only a sign-off whose last line is SIGNOFF PASS is signed off. The last
+run ended SIGNOFF OPEN, because `signoff/pending` lists model_agreement,
+the supply ripple and the top level.
 
 ## Tools
 
@@ -182,15 +191,7 @@ installs the apt packages it uses, runs `make test`, prints its wall time
 and the CPU minutes of everything that it ran, and prints
 `signoff/pending`.
 
-CI time was aimed at 30 minutes on 8 cores and misses it: the whole
-`.ci/run` of the Results took 92.5 min of wall time (445 min of CPU), of
-which the sign-off of signoff/pll.toml took 3703 s in its spec stage and
-1703 s in its fault stage, and that of signoff/oscillator.toml about two
-minutes. The long parts are the ratio bench (every ratio on transistors,
-28 to 32 min of CPU a corner, which started about 28 minutes into the
-stage), the loop bench, and the model bench's characterisation decks and
-its noise estimate at five ratios. The estimate at N = 8 to 14 has since
-moved out of the sign-off into `make noise-ratios`, which CI does not run.
+The wall time and CPU of the last whole run are in Sign-off.
 
 ## Release
 
