@@ -348,8 +348,10 @@ Review of the built specification
 The built design was read on main at e56cd64 (netlists, block decks and
 records, RTL, cocotb cases, the flow's script and constraints, datasheet
 and README), with the whole .ci/run on a clean clone and a few runs of
-single decks and copies (BR1 to BR12). No clean-clone CI run at five
-corners has been recorded yet, so every figure below names its own run.
+single decks and copies (BR1 to BR12). Figures credited to the
+clean-clone CI run at 4c3f492 come from the whole .ci/run on a clean clone
+of main at that commit, at five corners; every other figure names its own
+run.
 
 .. list-table::
    :header-rows: 1
@@ -381,9 +383,11 @@ corners has been recorded yet, so every figure below names its own run.
        ``signoff run signoff/oscillator.toml`` passed at five corners at
        the same commit. The skewed crossings (fs at 125 C, sf at -40 C) are
        in the Block bench records (Skewed crossings), one run of each
-       block's shortest bench at 5e196f0, and no row judges them. Partly
-       open: the pump bench has no record at fs_cold with the restored
-       range, since at 88a4242 it ended there without figures.
+       block's shortest bench at 5e196f0, and no row judges them. In the
+       clean-clone CI run at 4c3f492 band 3 reached 725.83 MHz at ss_hot
+       and 657.67 MHz at ss, -40 C, the least overlap was 10.10 % at
+       fs_cold, and the pump bench's worst figures with mismatch were at
+       fs_cold (spur -40.46 dBc, static phase error 95.15 ps).
    * - BR2
      - The preset ladder divides vdd, so its top tap sat at 1.14 V at
        1.71 V while the range rows judged 1.2 V and the model took fixed
@@ -403,8 +407,9 @@ corners has been recorded yet, so every figure below names its own run.
        the fs_cold corner set with its measured presets, and requires lock
        in the expected band with no calibration failure and the output
        within 0.1 %. It refuses a set that is missing or holds the
-       constant presets, so it fails until ``make corner-cases`` has
-       written the fs_cold set. Partly covered: no deck prints the integral
+       constant presets. With the stamped fs_cold set it passed in the
+       clean-clone CI run at 4c3f492 (28 cases, none failed). Partly
+       covered: no deck prints the integral
        pump's compliance, which rests on the hand sweeps.
    * - BR3
      - Supply pushing at the top of band 3 reached 329 MHz/V at ss, -40 C,
@@ -447,8 +452,11 @@ corners has been recorded yet, so every figure below names its own run.
        and 0.515 at tt and ss_hot (c824d84) and mismatch_max_pct 94.9 to
        108.3 % at five corners (e138156). Partly open: the loop bench's
        second step spends what its seeded search saves (1663 against
-       1594 CPU-seconds at tt, fcb70b5 against 3a68599). The whole run's
-       CPU and wall time are in the README (Sign-off).
+       1594 CPU-seconds at tt, fcb70b5 against 3a68599). The clean-clone CI
+       run at 4c3f492 took 47.5 min of wall time and 285.8 CPU-minutes on
+       8 cores, within 60 minutes and 300 CPU-minutes, and its fault stage
+       caught all three circuit and logic faults in 149 s (README,
+       Sign-off).
    * - BR5
      - A ratio written in the last cycle of the wake state was lost,
        because the wake exit read search_needed one edge before the write
