@@ -211,6 +211,79 @@ next, and the run saved only 28 % of the CPU, so the step stays at 20 ps.
 Results
 -------
 
+The clean-clone CI run at 4c3f492 ran the bench at its three corners on the
+present design (the re-proportioned ladder, the register defaults of alpha
+code 2 and icode 1 at N = 16, the integral pump's parked output node):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - residual_phase_ps
+     - 20.9
+     - 83.3
+     - 36.2
+     - at most 200
+   * - phase_wander_ps
+     - 18.0
+     - 32.7
+     - 8.4
+     - at most 50
+   * - frequency_error_ppm
+     - 79.7
+     - 156.6
+     - 20.2
+     - at most 500
+   * - power_mw
+     - 13.86
+     - 12.68
+     - 19.38
+     - at most 20 at tt
+   * - agreement_pct (trace_pct)
+     - 19.9
+     - 24.8
+     - 15.9
+     - at most 20
+   * - proportional_pct, integral_pct
+     - 10.0, 2.3
+     - 14.6, 0.3
+     - 7.0, 10.6
+     - 
+   * - transistor_gain, model_gain
+     - 0.2529, 0.2782
+     - 0.2306, 0.2643
+     - 0.2623, 0.2807
+     - 
+   * - transistor, model phase margin (deg)
+     - 74.3, 74.8
+     - 76.0, 76.7
+     - 73.0, 72.8
+     - 
+   * - pre_step_residual_ps
+     - 398
+     - 853
+     - 201
+     - 
+   * - cpu_bench_s
+     - 1251
+     - 1277
+     - 1281
+     - 
+
+Every lock row holds. Row model_agreement fails at ss_hot and sits at its
+limit at tt, with the model's proportional gain 7 to 15 % above the
+transistors' (Model proportional gain above the transistors', which
+records the three attempts and the cause). With icode 1 the integral path
+is slower than with the earlier icode 3, so the start 1 % off has not
+settled by the delayed step (pre_step_residual_ps), and the residual and
+wander after the steps are larger than in the runs below.
+
+The runs below are older than that design.
+
 The figures below come from ``signoff sim signoff/pll.toml loop`` at tt
 and ss_hot at fcb70b5 and at ff_cold at 038ad28, whose loop bench is the
 same (transistors, pll_oscillator extracted, every other cell from its

@@ -86,6 +86,52 @@ Figures
 Results
 -------
 
+The clean-clone CI run at 4c3f492 ran the bench at its three corners on the
+present design (re-proportioned ladder, register defaults of icode 1 at
+every ratio, the integral pump's parked output node). Each cell gives the
+band, power (mW), duty (%), frequency over the last six cycles (MHz), spur
+(dBc) and static phase error (ps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - N
+     - tt
+     - ss_hot
+     - ff_cold
+   * - 8
+     - 1, 15.11, 50.51, 300.11, -61.5, 12.3
+     - 1, 13.82, 50.31, 300.44, -53.0, 0.7
+     - 0, 17.21, 50.66, 300.03, -81.8, 11.2
+   * - 10
+     - 1, 18.83, 50.53, 374.93, -50.4, 9.4
+     - 2, 11.54, 50.27, 376.09, -54.4, 8.7
+     - 0, 21.48, 50.73, 375.00, -55.5, 4.7
+   * - 12
+     - 2, 15.33, 50.57, 450.16, -57.2, 12.3
+     - 2, 14.05, 50.19, 450.61, -48.7, 0.7
+     - 1, 21.44, 50.81, 450.00, -52.1, 3.8
+   * - 14
+     - 2, 17.96, 50.55, 525.04, -46.8, 7.8
+     - 3, 10.93, 50.14, 526.82, -60.6, 22.2
+     - 1, 25.05, 50.82, 524.85, -46.8, 13.2
+   * - 16
+     - 3, 13.87, 50.61, 600.35, -71.1, 24.4
+     - 3, 12.73, 50.01, 601.36, -48.8, 0.4
+     - 2, 19.38, 50.95, 600.05, -57.6, 4.7
+
+Every ratio row holds. Power at tt is 18.83 mW at worst (N = 10, band 1
+near the top of its window). At ff_cold power reaches 25.05 mW at N = 14,
+which no row judges. The frequency over the last six of the nine cycles
+lies within 0.35 % of N fref at every ratio; the loop is still pulling in
+there, because enabling the pumps moves the oscillator from its tuning
+run. Standby power was 2.35, 2.27 and 3.33 mW at tt, ss_hot and ff_cold.
+Before the integral pump's output node was parked, this bench stopped at
+N = 8 at ss_hot with the frequency 0.92 % low (note Integral pump's output
+node floating while the gate is open).
+
+The runs below are older than that design.
+
 From ``signoff sim signoff/pll.toml ratios --corner tt`` at fcb70b5 and
 ``--corner ss_hot`` at 8422a0a, whose ratio bench is the same
 (transistors, extracted oscillator, nominal devices). In both runs the
