@@ -8,10 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import loop_bench
 from model.spice import ROOT, run_ngspice
 from model.waveform import WaveformError, crossings, read_wrdata
 
-REFERENCE_RAMP_S = 0.625e-9
 FIRST_EVENT_S = 60e-9
 SPACING_S = 40e-9
 HIGH_S = 5e-9
@@ -30,15 +30,9 @@ class KickError(RuntimeError):
 
 
 def edge_source(name, vdd, edges):
-    """A piecewise-linear clock rising at each of edges and high for HIGH_S."""
-    half = REFERENCE_RAMP_S / 2
-    points = [(0.0, 0.0)]
-    for edge in edges:
-        points += [(edge - half, 0), (edge + half, vdd), (edge + HIGH_S - half, vdd), (edge + HIGH_S + half, 0)]
-    lines = [f"v{name} {name}_source 0 pwl("]
-    lines += ["+ " + " ".join(f"{time:.6e} {level:g}" for time, level in points[start:start + 4])
-              for start in range(0, len(points), 4)]
-    return lines + ["+ )", f"r{name} {name}_source {name} 50", f"cw_{name} {name} 0 20f"]
+    """A clock rising at each of edges and high for HIGH_S, through 50 ohm."""
+    lines = loop_bench.reference_source(vdd, edges, name, f"{name}_source", HIGH_S)
+    return lines + [f"r{name} {name}_source {name} 50", f"cw_{name} {name} 0 20f"]
 
 
 def event_edges(widths, shift=0.0):

@@ -67,16 +67,15 @@ def reference_edges(first_edge, shifts):
     return first_edge + REFERENCE_PERIOD_S * np.arange(shifts.size) + shifts
 
 
-def reference_source(vdd, edges):
-    """A piecewise-linear clock with the pulse source's ramps, high for half a period after each rising edge."""
+def reference_source(vdd, edges, name="reference", node="source", high_s=REFERENCE_PERIOD_S / 2):
+    """A piecewise-linear clock with the pulse source's ramps, high for high_s after each rising edge."""
     half = REFERENCE_RAMP_S / 2
     points = [(0.0, 0.0)]
     for edge in edges:
-        for time, level in ((edge - half, 0), (edge + half, vdd),
-                            (edge + REFERENCE_PERIOD_S / 2 - half, vdd),
-                            (edge + REFERENCE_PERIOD_S / 2 + half, 0)):
+        for time, level in ((edge - half, 0), (edge + half, vdd), (edge + high_s - half, vdd),
+                            (edge + high_s + half, 0)):
             points.append((time, level))
-    lines = ["vreference source 0 pwl("]
+    lines = [f"v{name} {node} 0 pwl("]
     for start in range(0, len(points), 4):
         lines.append("+ " + " ".join(f"{time:.6e} {level:g}" for time, level in points[start:start + 4]))
     lines.append("+ )")
