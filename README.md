@@ -136,8 +136,14 @@ min) and the model bench (7 to 8 CPU-minutes in its characterisation decks,
 of which the standby exit deck takes about 3.3, then the noise estimate
 and the RTL runs, 8 min of wall time). Every command
 bench's `minutes` in signoff/pll.toml is at least twice the wall time
-measured in that run (loop 80, ratios 75, model 20, flow 20). A machine
-with fewer cores will take longer in wall time for the same CPU.
+measured in that run (loop 80, ratios 75, model 20, flow 20). The budget
+also asks that CI end within 120 minutes on a machine of 2 cores, and
+this run does not show that it would: 285.8 CPU-minutes on 2 cores take
+at least 143 minutes of wall time, so on such a machine the run would
+miss the 120-minute limit. No run on 2 cores was made. The loop deck
+also holds 587 MOSFETs against the budget's 350 (each finger of the
+drawn oscillator counted), although its bench stays within 25
+CPU-minutes a corner.
 
 Only a sign-off whose last line is SIGNOFF PASS is signed off. The last
 run ended SIGNOFF OPEN, because `signoff/pending` lists model_agreement,
