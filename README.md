@@ -141,7 +141,7 @@ also asks that CI end within 120 minutes on a machine of 2 cores, and
 this run does not show that it would: 285.8 CPU-minutes on 2 cores take
 at least 143 minutes of wall time, so on such a machine the run would
 miss the 120-minute limit. No run on 2 cores was made. The loop deck
-also holds 587 MOSFETs against the budget's 350 (each finger of the
+also holds 591 MOSFETs against the budget's 350 (each finger of the
 drawn oscillator counted), although its bench stays within 25
 CPU-minutes a corner.
 
