@@ -454,9 +454,12 @@ run.
        second step spends what its seeded search saves (1663 against
        1594 CPU-seconds at tt, fcb70b5 against 3a68599). The clean-clone CI
        run at 4c3f492 took 47.5 min of wall time and 285.8 CPU-minutes on
-       8 cores, within 60 minutes and 300 CPU-minutes, and its fault stage
-       caught all three circuit and logic faults in 149 s (README,
-       Sign-off).
+       8 cores, and its fault stage caught all three circuit and logic
+       faults in 149 s. A second clean-clone run at 881ab35, with the same
+       decks and the same figures, took 51.6 min and 317.0 CPU-minutes.
+       Partly open: the 300 CPU-minute budget is met by one run and missed
+       by the other, and on 2 cores the run would exceed 120 minutes
+       (README, Sign-off).
    * - BR5
      - A ratio written in the last cycle of the wake state was lost,
        because the wake exit read search_needed one edge before the write

@@ -125,20 +125,28 @@ signoff/oscillator.toml.
 ## Sign-off
 
 `.ci/run` runs `make test` and prints its wall time and the CPU minutes of
-everything that it ran (the children's user plus system time). In the run
-of the Results, on a clean clone with the 8-core design machine to itself,
-it took 47.5 min of wall time and 285.8 min of CPU, within the budgets of
-60 minutes on 8 cores and 300 CPU-minutes. The sign-off of
-signoff/pll.toml took 2500 s in its spec stage and 149 s in its fault
-stage. The largest parts, per corner, were the loop bench (21 CPU-minutes,
-22 min of wall time), the ratio bench (17 to 20 CPU-minutes and 17 to 19
-min) and the model bench (7 to 8 CPU-minutes in its characterisation decks,
-of which the standby exit deck takes about 3.3, then the noise estimate
-and the RTL runs, 8 min of wall time). Every command
-bench's `minutes` in signoff/pll.toml is at least twice the wall time
-measured in that run (loop 80, ratios 75, model 20, flow 20). The budget
+everything that it ran (the children's user plus system time). It was run
+twice on a clean clone with an empty HOME on the 8-core design machine,
+with nothing else running, and both gave the figures of the Results to the
+last digit:
+
+| Run | Wall time | CPU | pll spec stage | pll fault stage |
+|---|---|---|---|---|
+| 4c3f492 | 47.5 min | 285.8 min | 2500 s | 149 s |
+| 881ab35 (sources that write the same decks) | 51.6 min | 317.0 min | 2702 s | 141 s |
+
+The budget of 300 CPU-minutes is met by the first run and missed by the
+second by 17 CPU-minutes; the CPU of the same decks varies by about 10 %
+between runs on this machine. Wall time stays within 60 minutes. The
+largest parts, per corner, were the loop bench (21 to 23 CPU-minutes, 22
+to 24 min of wall time), the ratio bench (17 to 20 CPU-minutes and 16 to
+19 min) and the model bench (7 to 8 CPU-minutes in its characterisation
+decks, of which the standby exit deck takes about 3.3, then the noise
+estimate and the RTL runs, 8 to 9 min of wall time). Every command bench's
+`minutes` in signoff/pll.toml is at least twice the longest wall time
+measured in these runs (loop 80, ratios 75, model 20, flow 20). The budget
 also asks that CI end within 120 minutes on a machine of 2 cores, and
-this run does not show that it would: 285.8 CPU-minutes on 2 cores take
+these runs do not show that it would: 285.8 CPU-minutes on 2 cores take
 at least 143 minutes of wall time, so on such a machine the run would
 miss the 120-minute limit. No run on 2 cores was made. The loop deck
 also holds 591 MOSFETs against the budget's 350 (each finger of the
