@@ -5,6 +5,7 @@ CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: venv test lint pytest signoff layout layout-plot lock-plot deck clean corner-cases noise-plot noise-ratios
+.PHONY: ripple-low
 .PHONY: flow flow-plot
 
 venv: $(VENV)/.done
@@ -85,6 +86,17 @@ noise-ratios: venv
 	test -s $(MODEL_RUNS)/$(CORNER)/parameters.json
 	$(PYTHON) -m benches.model_bench --other-ratios $(MODEL_RUNS)/$(CORNER) > $(NOISE_LOG)/$(CORNER).log; \
 		status=$$?; cat $(NOISE_LOG)/$(CORNER).log; exit $$status
+
+# the supply ripple at 0.1 and 0.3 MHz, which CI leaves out for its run time, e.g. make ripple-low CORNER=fs_cold;
+# the log ends with the worst of all nine ripple frequencies
+RIPPLE_LOG := build/ripple_low
+ripple-low: venv
+	rm -f $(MODEL_RUNS)/$(CORNER)/parameters.json
+	mkdir -p $(RIPPLE_LOG)
+	-signoff sim signoff/pll.toml model --corner $(CORNER)
+	test -s $(MODEL_RUNS)/$(CORNER)/parameters.json
+	$(PYTHON) -m benches.model_bench --ripple-low $(MODEL_RUNS)/$(CORNER) > $(RIPPLE_LOG)/$(CORNER).log; \
+		status=$$?; cat $(RIPPLE_LOG)/$(CORNER).log; exit $$status
 
 flow:
 	flow/run_flow.sh

@@ -89,14 +89,14 @@ def pump_source(vdd, release):
     return f"vpump pump_enable 0 pwl(0 0 {release:.6e} 0 {release + 0.1e-9:.6e} {vdd})"
 
 
-def stimulus(vdd, levels, vctrl, stop, edges, release):
+def stimulus(vdd, levels, vctrl, stop, edges, release, supply=None):
     """Sources and the core, with the oscillator enabled from the operating point.
 
     Its outputs are pulled apart there to start it. Enabled from a
     transient with osc_enable low, the oscillator drifts by about 1 % over
     the first few hundred nanoseconds, which the loop would have to chase.
     """
-    lines = [f"vsupply vdd 0 {vdd}"]
+    lines = [f"vsupply vdd 0 {supply or vdd}"]
     for name, level in levels.items():
         lines.append(f"v{name} {name} 0 {vdd * level}")
     lines += [
@@ -129,10 +129,10 @@ def stimulus(vdd, levels, vctrl, stop, edges, release):
     return lines
 
 
-def write_deck(path, title, header, netlist, vdd, levels, vctrl, stop, edges, release):
+def write_deck(path, title, header, netlist, vdd, levels, vctrl, stop, edges, release, supply=None):
     lines = [f"* {title}", f".include {header}", f".include {netlist}",
              f".include {ROOT / 'spice' / 'pll_core.spice'}"]
-    lines += stimulus(vdd, levels, vctrl, stop, edges, release)
+    lines += stimulus(vdd, levels, vctrl, stop, edges, release, supply)
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=12", "run", f"wrdata {path.with_suffix('.txt').name} " + " ".join(SAVED),
               ".endc", ".end"]
@@ -213,10 +213,10 @@ class Bench:
         self.netlist.write_text(text)
         self.mosfets = count_mosfets(text + Path(ROOT / "spice" / "pll_core.spice").read_text())("pll_core")
 
-    def run(self, name, band, vctrl, stop, edges, release):
+    def run(self, name, band, vctrl, stop, edges, release, supply=None):
         deck = self.folder / f"{name}.sp"
         levels = codes(band, self.alpha_code, self.icode, self.ratio_code)
-        write_deck(deck, name, self.header, self.netlist, self.vdd, levels, vctrl, stop, edges, release)
+        write_deck(deck, name, self.header, self.netlist, self.vdd, levels, vctrl, stop, edges, release, supply)
         self.cpu_s += run_ngspice(deck, self.folder / f"{name}.log")
         return load(deck.with_suffix(".txt"), stop)
 

@@ -3,6 +3,7 @@ the phase noise and the logic's cold lock and relock around the per-cycle loop."
 
 import argparse
 import json
+import math
 import os
 import re
 import resource
@@ -12,7 +13,7 @@ import traceback
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from model import noise, registers, rtl_loop, zdomain
+from model import noise, registers, ripple, rtl_loop, zdomain
 from model.characterise import PARTS, CharacterisationError, characterise
 from model.parameters import RATIOS, ParameterError, Parameters
 from model.spice import SimulationError, describe_sources, netlist_sources
@@ -22,7 +23,7 @@ NOISE_RATIO = 16
 ENVIRONMENT_FILE = "environment.json"
 
 FAILURES = (CharacterisationError, SimulationError, ParameterError, zdomain.ModelError,
-            registers.RegisterError, rtl_loop.RtlError, noise.NoiseError, OSError, KeyError)
+            registers.RegisterError, rtl_loop.RtlError, noise.NoiseError, ripple.RippleError, OSError, KeyError)
 
 
 def cpu_s():
@@ -135,6 +136,62 @@ def jitter(parameters, defaults, chosen, env, folder):
     return cpu, {f"n{NOISE_RATIO}": saved}
 
 
+def ripple_figures(chosen, env, folder, frequencies, name):
+    """Supply gain and periodic jitter at N = 16 at each ripple frequency, from the supply transfer of its lock point."""
+    figure = chosen[NOISE_RATIO]
+    point = figure.point
+    output_hz = NOISE_RATIO * noise.REFERENCE_HZ
+    gains, rails, rail_gain, cpu = ripple.measure(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder / name,
+                                                  float(env["SIGNOFF_VDD"]), figure.band, point.vctrl_v, output_hz,
+                                                  point.kinc_hz_per_a, frequencies)
+    jitters = {frequency: ripple.periodic_jitter_s(figure.proportional_gain, figure.integral_gain,
+                                                   noise.REFERENCE_HZ, output_hz, gain.gain_hz_per_v, frequency)
+               for frequency, gain in gains.items()}
+    print(f"ripple figures: {ripple.RIPPLE_PEAK_TO_PEAK_V * 1e3:g} mV peak-to-peak on vdd, one frequency a "
+          f"transient of the blocks from bias to prescaler at the N = {NOISE_RATIO} lock point (band "
+          f"{figure.band}, vctrl {point.vctrl_v:.4f} V); from {ripple.QUASI_STATIC_HZ / 1e6:g} MHz up the clk_out "
+          f"edges are fitted, below it the rail and input current ripple of a band {ripple.SLOW_BAND} run are taken "
+          f"through the oscillator's own sensitivities; then the sampled loop with the register defaults")
+    report("ripple_rail_gain_mhz_per_v", rail_gain / 1e6)
+    report("ripple_current_gain_mhz_per_ma", point.kinc_hz_per_a / 1e9)
+    for frequency in sorted(gains):
+        tag = ripple.frequency_tag(frequency)
+        report(f"ripple_gain_{tag}_mhz_per_v", gains[frequency].magnitude_hz_per_v / 1e6)
+        if frequency in rails:
+            report(f"ripple_rail_{tag}_db", 20 * math.log10(abs(rails[frequency])))
+        report(f"ripple_open_loop_{tag}_ps", ripple.open_loop_jitter_s(
+            output_hz, gains[frequency].gain_hz_per_v, frequency) * 1e12)
+        report(f"ripple_jitter_{tag}_ps", jitters[frequency] * 1e12)
+    saved = {"band": figure.band, "vctrl_v": point.vctrl_v, "output_hz": output_hz,
+             "proportional_gain": figure.proportional_gain, "integral_gain": figure.integral_gain,
+             "rail_gain_hz_per_v": rail_gain, "current_gain_hz_per_a": point.kinc_hz_per_a,
+             "frequency_hz": sorted(gains),
+             "gain_hz_per_v": [[gains[f].gain_hz_per_v.real, gains[f].gain_hz_per_v.imag] for f in sorted(gains)],
+             "jitter_s": [jitters[f] for f in sorted(gains)]}
+    (folder / f"{name}.json").write_text(json.dumps(saved))
+    return jitters, cpu
+
+
+def ripple_worst(jitters, corner, folder, note):
+    worst_hz, worst_s = ripple.worst(jitters)
+    print(note)
+    report("ripple_worst_mhz", worst_hz / 1e6)
+    report("ripple_jitter_ps", worst_s * 1e12)
+    ripple.plot({corner: jitters}, folder / "ripple_jitter.png",
+                f"Periodic jitter at 600 MHz under 20 mV pk-pk on vdd, {corner}, model from transistor transfers\n"
+                f"signoff sim signoff/pll.toml model --corner {corner}", limit_s=ripple.JITTER_LIMIT_S)
+
+
+def supply_ripple(chosen, env, folder):
+    """The CI frequencies; make ripple-low adds the two lowest."""
+    jitters, cpu = ripple_figures(chosen, env, folder, ripple.CI_FREQUENCIES_HZ, "ripple")
+    ripple_worst(jitters, env["SIGNOFF_CORNER"], folder,
+                 f"ripple_jitter_ps is the worst of {', '.join(f'{f / 1e6:g}' for f in sorted(jitters))} MHz; "
+                 f"{' and '.join(f'{f / 1e6:g}' for f in ripple.LOW_FREQUENCIES_HZ)} MHz are measured by make "
+                 f"ripple-low outside CI")
+    return cpu
+
+
 def ratio_report(chosen, noise_figures, lock_us, relock_us):
     print("nN figures are at the band that the band search keeps at this corner; nN_jitter_ps and its parts by "
           "source are estimates from .noise and the impulse sensitivity, integrated from 10 kHz to 15 MHz, "
@@ -195,6 +252,7 @@ def run():
     with ThreadPoolExecutor(max_workers=1) as pool:
         locking = pool.submit(rtl_loop.lock_times, parameters_path, folder / "rtl")
         cpu["noise"], noise_figures = jitter(parameters, defaults, chosen, env, folder)
+        cpu["ripple"] = supply_ripple(chosen, env, folder)
         lock_us, relock_us = locking.result()
     lock(lock_us, relock_us)
     ratio_report(chosen, noise_figures, lock_us, relock_us)
@@ -233,14 +291,35 @@ def other_ratios(run_folder):
     report("cpu_noise_ratios_s", cpu_s() - started)
 
 
+def low_ripple(run_folder):
+    """The two lowest ripple frequencies from a finished run of the bench, and the worst of all nine."""
+    started = cpu_s()
+    folder = Path(run_folder).resolve()
+    env = environment(json.loads((folder / ENVIRONMENT_FILE).read_text()))
+    if SPICE_INIT in env:
+        os.environ[SPICE_INIT] = env[SPICE_INIT]
+    parameters = Parameters.from_json(folder / "parameters.json")
+    chosen = chosen_figures(parameters, zdomain.evaluate(parameters, registers.read_defaults()))
+    print(f"supply ripple at {env['SIGNOFF_CORNER']} from the parameters and corner files of {folder}")
+    jitters, _ = ripple_figures(chosen, env, folder, ripple.LOW_FREQUENCIES_HZ, "ripple_low")
+    ci = json.loads((folder / "ripple.json").read_text())
+    jitters.update(zip(ci["frequency_hz"], ci["jitter_s"]))
+    ripple_worst(jitters, env["SIGNOFF_CORNER"], folder, "ripple_jitter_ps is the worst of all nine frequencies")
+    report("cpu_ripple_low_s", cpu_s() - started)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Loop model bench at the corner that signoff gives.")
     parser.add_argument("--other-ratios", metavar="RUN_FOLDER",
                         help="the noise estimate at N = 8 to 14 from a finished run of this bench")
+    parser.add_argument("--ripple-low", metavar="RUN_FOLDER",
+                        help="the supply ripple at 0.1 and 0.3 MHz from a finished run of this bench")
     args = parser.parse_args(argv)
     try:
         if args.other_ratios:
             other_ratios(args.other_ratios)
+        elif args.ripple_low:
+            low_ripple(args.ripple_low)
         else:
             run()
     except FAILURES as error:

@@ -67,6 +67,7 @@ JITTER_CONDITIONS = (
     ("detector overlap", "ps", "jitter_overlap_ps", "{:.0f}"),
 )
 TUNING_FIGURES = ("vpreset_low_v", "vpreset_mid_v", "vpreset_high_v", "supply_gain_mhz_per_v")
+RIPPLE_FIGURES = ("ripple_jitter_ps", "ripple_worst_mhz", "ripple_rail_gain_mhz_per_v", "ripple_current_gain_mhz_per_ma")
 PAGE_BENCHES = ("model", "ratios", "tuning")
 
 PINS = (
@@ -399,6 +400,7 @@ def wanted_figures(bench):
         names.add(STANDBY_FIGURE[1])
     if bench == "model":
         names.update(name for _, _, name, _ in JITTER_CONDITIONS)
+        names.update(RIPPLE_FIGURES)
     return names
 
 
@@ -458,6 +460,8 @@ def collect(run_path):
                 entry["parameters"] = Parameters.from_json(parameters_path)
             except (ParameterError, KeyError, TypeError, ValueError) as error:
                 raise DatasheetError(f"{parameters_path}: {error}") from None
+        if "model" in entry["logs"]:
+            entry["ripple"] = read_ripple(entry["logs"]["model"].parent / "ripple.json")
         data["corners"][corner] = entry
 
     known = {source for corner in runs["model"] for source in data["corners"][corner]["sources"]}
@@ -469,6 +473,45 @@ def collect(run_path):
     data["cycles"] = spec / "loop" / "tt" / "loop_cycles.csv"
     data["spectra"] = spec / "model" / "tt" / "phase_noise.json"
     return data
+
+
+def read_ripple(path):
+    """{frequency: (supply gain in Hz/V, jitter in s)} from a model bench's ripple.json."""
+    try:
+        saved = json.loads(Path(path).read_text())
+        pairs = list(zip(saved["frequency_hz"], saved["gain_hz_per_v"], saved["jitter_s"], strict=True))
+        ripple = {float(f): (math.hypot(float(gain[0]), float(gain[1])), float(jitter)) for f, gain, jitter in pairs}
+    except (OSError, KeyError, TypeError, ValueError) as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    if not ripple or not all(math.isfinite(value) for pair in ripple.values() for value in pair):
+        raise DatasheetError(f"{path}: no finite ripple figures")
+    return ripple
+
+
+def ripple_table(data):
+    """Supply gain and periodic jitter at 600 MHz under the stated ripple, one row a corner of the model bench."""
+    rows = []
+    for corner in data["runs"]["model"]:
+        entry = data["corners"][corner]
+        model = entry["figures"]["model"]
+        ripple = entry["ripple"]
+        worst = model["ripple_jitter_ps"]
+        gain_1mhz = ripple[1e6][0] / 1e6 if 1e6 in ripple else float("nan")
+        dc = entry["figures"].get("tuning", {}).get("supply_gain_mhz_per_v")
+        rows.append([corner, f"{dc:.0f}" if dc is not None else NOT_RUN, f"{gain_1mhz:.0f}",
+                     f"{model['ripple_rail_gain_mhz_per_v']:.0f}", f"{worst:.0f}", f"{model['ripple_worst_mhz']:g}",
+                     f"{20 * 20 / worst:.1f}"])
+    return table(["Corner", "Supply gain, dc step (MHz/V)", "Supply gain at 1 MHz (MHz/V)",
+                  "Oscillator on its rail (MHz/V)", "Periodic jitter, worst (ps pk-pk)", "Worst at (MHz)",
+                  "Ripple for 20 ps (mV pk-pk)"], rows)
+
+
+def plot_ripple(data, path, run):
+    from . import ripple as ripple_model
+    curves = {corner: {f: pair[1] for f, pair in data["corners"][corner]["ripple"].items()}
+              for corner in data["runs"]["model"]}
+    ripple_model.plot(curves, path, f"Periodic jitter at 600 MHz under 20 mV pk-pk on vdd, model from transistor "
+                                    f"supply transfers\nmodel bench, {run}", limit_s=ripple_model.JITTER_LIMIT_S)
 
 
 def summary_rows(data):
@@ -687,6 +730,19 @@ def render(data, run, images):
         "below are the whole of pll_core in standby at N = 16.\n")
     add(standby_table(data))
 
+    add("Supply ripple\n-------------\n")
+    add("The oscillator and its transconductor run from vdd. The IP has no regulator, so a ripple on vdd "
+        "moves the output frequency, and the loop removes it only below its bandwidth. The model bench "
+        "measures the supply gain at the N = 16 lock point with a 20 mV peak-to-peak sine on vdd, one "
+        "transient of the blocks from bias to prescaler a ripple frequency, and takes it through the sampled "
+        "loop at the register defaults. The table gives the worst of the ripple frequencies from 1 to 50 MHz "
+        "and the ripple that would keep the periodic jitter at 20 ps, by scaling. The specification states "
+        "20 mV peak-to-peak from 0.1 to 50 MHz with at most 20 ps, which the IP does not meet at any corner "
+        "(Architecture, Supply). The figures at 0.1 and 0.3 MHz come from make ripple-low outside the "
+        "sign-off run. The supply gain from a dc step is the tuning bench's, with vctrl held.\n")
+    add(ripple_table(data))
+
+
     add("Sign-off summary\n----------------\n")
     add("Each row gives the value nearest its limit over the corners, samples and conditions of the run. "
         "The mismatch rows (reference spur, static phase error, duty cycle) run ten fixed-seed samples at "
@@ -729,7 +785,8 @@ def generate(run_path, run, doc=ROOT / "doc"):
     spectra, band = read_spectra(data["spectra"], NOISE_RATIO)
     noise.plot(spectra, doc / "phase_noise.png",
                f"Phase noise at 600 MHz by source, band {band}, tt, model estimate from .noise and the ISF\n{run}")
-    for name in ("tuning_curves.png", "lock_transient.png", "phase_noise.png"):
+    plot_ripple(data, doc / "supply_ripple.png", run)
+    for name in ("tuning_curves.png", "lock_transient.png", "phase_noise.png", "supply_ripple.png"):
         check_image(doc / name)
 
     images = [
@@ -737,6 +794,8 @@ def generate(run_path, run, doc=ROOT / "doc"):
          "tuning decks (dotted lines at the five output frequencies)."),
         ("lock_transient.png", "Lock transient of the transistor loop at tt (loop bench, loop_cycles.csv)."),
         ("phase_noise.png", "Phase noise at 600 MHz by source at tt (model bench, estimate)."),
+        ("supply_ripple.png", "Periodic jitter at 600 MHz against the frequency of a 20 mV peak-to-peak "
+         "ripple on vdd at each corner (model bench, model from transistor supply transfers)."),
         ("layout_oscillator.png", "Layout of pll_oscillator, drawn by layout/pll_oscillator.tcl "
          "(make layout-plot)."),
         ("flow_routed.png", "The logic after routing, the flow's own picture (make flow-plot) from the run "

@@ -516,11 +516,14 @@ def _levels(vdd, band):
     return {"band1": vdd * (band >> 1), "band0": vdd * (band & 1)}
 
 
-def bench_lines(vdd, band, vctrl, oscillator="pll_oscillator"):
-    """Bias, transconductor, oscillator, buffer and prescaler, as the tuning bench has them."""
+def bench_lines(vdd, band, vctrl, oscillator="pll_oscillator", supply=None):
+    """Bias, transconductor, oscillator, buffer and prescaler, as the tuning bench has them.
+
+    supply, where given, is the value of the vdd source in place of a plain level.
+    """
     levels = _levels(vdd, band)
     return [
-        f"vsupply vdd 0 {vdd}",
+        f"vsupply vdd 0 {supply or vdd}",
         "vground vss 0 0",
         "xbias iref_osc iref_pump iref_buf vpreset_low vpreset_mid vpreset_high vdd vss pll_bias",
         "xtransconductor vctrl iref_osc fast_settle enable iosc itrack vdd vss pll_transconductor",

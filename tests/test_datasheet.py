@@ -69,7 +69,7 @@ def test_ratio_figures_reach_their_columns(run, doc):
     power = tt[tt.index("supply power in lock"):].split("\n")[:8]
     assert [cell.strip(" -") for cell in power[3:8]] == ["8.00", "9.00", "10.00", "11.00", "12.00"]
     assert row_cells(tt, "jitter, 10 kHz")[3:] == [datasheet.JITTER_ELSEWHERE] * 4 + ["5.94"]
-    standby = section(page, "Standby power\n", "Sign-off summary")
+    standby = section(page, "Standby power\n", "Supply ripple\n")
     assert cells(standby)[3:] == ["tt", "1.50", f"ratios bench, {EXTRACTED}",
                                   "ss_hot", "2.50", f"ratios bench, {EXTRACTED}",
                                   "ff_cold", "3.50", f"ratios bench, {EXTRACTED}",
@@ -248,3 +248,20 @@ def test_pins_agree_with_the_rtl():
         datasheet.check_pins(wrong)
     with pytest.raises(datasheet.DatasheetError, match="locked"):
         datasheet.check_pins([pin for pin in datasheet.PINS if pin[0] != "locked"])
+
+
+def test_ripple_figures_reach_their_table(run, doc):
+    page = datasheet.generate(run, "made-up case", doc).read_text()
+    ripple = cells(section(page, "Supply ripple\n", "Sign-off summary\n"))
+    assert ripple[:7] == ["Corner", "Supply gain, dc step (MHz/V)", "Supply gain at 1 MHz (MHz/V)",
+                          "Oscillator on its rail (MHz/V)", "Periodic jitter, worst (ps pk-pk)", "Worst at (MHz)",
+                          "Ripple for 20 ps (mV pk-pk)"]
+    assert ripple[7:14] == ["tt", "150", "90", "40", "280", "1", "1.4"]
+    assert ripple[-7:] == ["sf_hot", "190", "94", "44", "284", "1", "1.4"]
+    assert (doc / "supply_ripple.png").is_file()
+
+
+def test_missing_ripple_file_fails(run, doc):
+    (run / "spec" / "model" / "ss_hot" / "ripple.json").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="ripple.json"):
+        datasheet.generate(run, "made-up case", doc)

@@ -68,7 +68,18 @@ def model_lines(offset):
             lines += [f"{tag}_jitter_{source.replace(' ', '_')}_ps = {part:.6g}"
                       for source, part in zip(SOURCES, parts)]
         lines += [f"{tag}_lock_us = {13.0 + 0.1 * index:.4f}", f"{tag}_relock_us = {0.05 + 0.01 * index:.4f}"]
+    frequencies, gains, jitters = ripple(offset)
+    worst = max(range(len(jitters)), key=lambda index: jitters[index])
+    lines += [f"ripple_rail_gain_mhz_per_v = {40 + offset:g}", f"ripple_current_gain_mhz_per_ma = {850 + offset:g}",
+              f"ripple_worst_mhz = {frequencies[worst] / 1e6:g}", f"ripple_jitter_ps = {jitters[worst] * 1e12:.6g}"]
     return lines
+
+
+def ripple(offset):
+    frequencies = [1e6, 2e6, 3e6, 5e6, 10e6, 20e6, 50e6]
+    gains = [(0.0, -(90 + offset + index) * 1e6) for index in range(len(frequencies))]
+    jitters = [(280 - 30 * index + offset) * 1e-12 for index in range(len(frequencies))]
+    return frequencies, gains, jitters
 
 
 def ratios_lines(offset):
@@ -167,6 +178,9 @@ def main():
         if ("model", corner) in places:
             model = run(spec, "model", corner, model_lines(offset))
             write(model / "parameters.json", parameter_set(corner))
+            frequencies, gains, jitters = ripple(offset)
+            write(model / "ripple.json", json.dumps({"frequency_hz": frequencies, "gain_hz_per_v": gains,
+                                                     "jitter_s": jitters, "note": MADE_UP}))
         if ("ratios", corner) in places:
             run(spec, "ratios", corner, ratios_lines(offset))
         if ("tuning", corner) in places:
