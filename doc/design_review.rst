@@ -6,8 +6,8 @@ by hand calculation with kit data and no simulation (DR1 to DR12). A second
 reading of the plan added cases R1 to R5, and the review of the first
 closed loop on transistors added FL1 to FL6. Every one of these findings
 was taken into the design. The review of the built specification added
-BR1 to BR12, of which BR8, BR10 and the headroom and supply ripple of BR3
-are left to later work. The last column names the test, bench or run that
+BR1 to BR12, of which BR8, BR10 and the headroom and supply rejection of
+BR3 are left to later work. The last column names the test, bench or run that
 covers each finding, and says plainly where coverage is partial or a figure
 misses its budget.
 
@@ -419,9 +419,15 @@ run.
      - major
      - The tuning bench finds the 600 MHz lock point in the band that the
        search keeps for N = 16 and steps vdd 50 mV either way with vctrl
-       held, which gives supply_gain_mhz_per_v (d9d6227). Headroom at
-       1.71 V and -40 C, the ripple row of the specification's supply
-       section and any regulator are built by later work.
+       held, which gives supply_gain_mhz_per_v (d9d6227). The model bench
+       measures the supply transfer at that lock point under the stated
+       ripple from 1 to 50 MHz at every corner and takes it through the
+       sampled loop (row ripple_jitter, own), make ripple-low adds 0.1 and
+       0.3 MHz, and the ripple loop bench holds the model against the
+       closed loop on transistors at tt (row ripple_agreement). A regulator
+       for the oscillator and transconductor was designed and run in three
+       forms, and none fits the core's headroom at 1.71 V (Architecture,
+       Supply). Headroom at 1.71 V and the supply rejection are open.
      - Tuning bench at e0177d9: 89, 41, 75, 114 and 35 MHz/V at tt,
        ss_hot, ff_cold, fs_cold and sf_hot, and 302 and 415 MHz/V at ss and
        sf at -40 C and 1.71 V (Block bench records, Oscillator tuning).

@@ -69,3 +69,8 @@ def test_window_report_prints_the_pulse_points(make_parameters, capsys):
     assert "pulse_iin_p2_ma = 0.81\n" in out
     assert "pulse_ratio_alpha3_p0 = 0.36\n" in out
     assert "pulse_ratio_alpha0_p2 = 0.2\n" in out
+
+
+def test_low_ripple_needs_a_finished_run(tmp_path, capsys):
+    assert model_bench.main(["--ripple-low", str(tmp_path)]) == 1
+    assert "environment.json" in capsys.readouterr().err

@@ -194,6 +194,8 @@ make noise-plot     # model bench at tt, writes doc/phase_noise.png
 make corner-cases   # model bench at all five corners in one signoff sim, writes tests/cases/corner_*.json
 make noise-ratios CORNER=ss_hot   # model bench at one corner, then the noise estimate at N = 8 to 14
                     # into build/noise_ratios/
+make ripple-low CORNER=fs_cold    # model bench at one corner, then the supply ripple at 0.1 and 0.3 MHz
+                    # and the worst of all nine frequencies into build/ripple_low/
 make datasheet RUN="in .ci/run on a clean clone at 1a2b3c4"   # doc/datasheet.rst and plots from
                     # build/signoff/pll after signoff run signoff/pll.toml
 make deck BENCH=standby_exit CORNER=ff_cold   # one block bench that carries no row
