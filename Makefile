@@ -5,7 +5,7 @@ CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: venv test lint pytest signoff layout layout-plot lock-plot deck clean corner-cases noise-plot noise-ratios
-.PHONY: ripple-low
+.PHONY: ripple-low ripple-ratios
 .PHONY: flow flow-plot
 
 venv: $(VENV)/.done
@@ -97,6 +97,15 @@ ripple-low: venv
 	test -s $(MODEL_RUNS)/$(CORNER)/parameters.json
 	$(PYTHON) -m benches.model_bench --ripple-low $(MODEL_RUNS)/$(CORNER) > $(RIPPLE_LOG)/$(CORNER).log; \
 		status=$$?; cat $(RIPPLE_LOG)/$(CORNER).log; exit $$status
+
+# the supply ripple from 1 to 50 MHz at the lock points of N = 8 to 14, e.g. make ripple-ratios CORNER=tt
+ripple-ratios: venv
+	rm -f $(MODEL_RUNS)/$(CORNER)/parameters.json
+	mkdir -p $(RIPPLE_LOG)
+	-signoff sim signoff/pll.toml model --corner $(CORNER)
+	test -s $(MODEL_RUNS)/$(CORNER)/parameters.json
+	$(PYTHON) -m benches.model_bench --ripple-ratios $(MODEL_RUNS)/$(CORNER) > $(RIPPLE_LOG)/ratios_$(CORNER).log; \
+		status=$$?; cat $(RIPPLE_LOG)/ratios_$(CORNER).log; exit $$status
 
 flow:
 	flow/run_flow.sh

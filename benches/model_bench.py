@@ -136,11 +136,12 @@ def jitter(parameters, defaults, chosen, env, folder):
     return cpu, {f"n{NOISE_RATIO}": saved}
 
 
-def ripple_figures(chosen, env, folder, frequencies, name):
-    """Supply gain and periodic jitter at N = 16 at each ripple frequency, from the supply transfer of its lock point."""
-    figure = chosen[NOISE_RATIO]
+def ripple_figures(chosen, env, folder, frequencies, name, ratio=NOISE_RATIO, prefix=""):
+    """Supply gain and periodic jitter at ratio N at each ripple frequency, from the supply transfer of its lock
+    point, each figure's name led by prefix."""
+    figure = chosen[ratio]
     point = figure.point
-    output_hz = NOISE_RATIO * noise.REFERENCE_HZ
+    output_hz = ratio * noise.REFERENCE_HZ
     gains, rails, rail_gain, cpu = ripple.measure(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder / name,
                                                   float(env["SIGNOFF_VDD"]), figure.band, point.vctrl_v, output_hz,
                                                   point.kinc_hz_per_a, frequencies)
@@ -148,20 +149,20 @@ def ripple_figures(chosen, env, folder, frequencies, name):
                                                    noise.REFERENCE_HZ, output_hz, gain.gain_hz_per_v, frequency)
                for frequency, gain in gains.items()}
     print(f"ripple figures: {ripple.RIPPLE_PEAK_TO_PEAK_V * 1e3:g} mV peak-to-peak on vdd, one frequency a "
-          f"transient of the blocks from bias to prescaler at the N = {NOISE_RATIO} lock point (band "
+          f"transient of the blocks from bias to prescaler at the N = {ratio} lock point (band "
           f"{figure.band}, vctrl {point.vctrl_v:.4f} V); from {ripple.QUASI_STATIC_HZ / 1e6:g} MHz up the clk_out "
           f"edges are fitted, below it the rail and input current ripple of a band {ripple.SLOW_BAND} run are taken "
           f"through the oscillator's own sensitivities; then the sampled loop with the register defaults")
-    report("ripple_rail_gain_mhz_per_v", rail_gain / 1e6)
-    report("ripple_current_gain_mhz_per_ma", point.kinc_hz_per_a / 1e9)
+    report(f"{prefix}ripple_rail_gain_mhz_per_v", rail_gain / 1e6)
+    report(f"{prefix}ripple_current_gain_mhz_per_ma", point.kinc_hz_per_a / 1e9)
     for frequency in sorted(gains):
         tag = ripple.frequency_tag(frequency)
-        report(f"ripple_gain_{tag}_mhz_per_v", gains[frequency].magnitude_hz_per_v / 1e6)
+        report(f"{prefix}ripple_gain_{tag}_mhz_per_v", gains[frequency].magnitude_hz_per_v / 1e6)
         if frequency in rails:
-            report(f"ripple_rail_{tag}_db", 20 * math.log10(abs(rails[frequency])))
-        report(f"ripple_open_loop_{tag}_ps", ripple.open_loop_jitter_s(
+            report(f"{prefix}ripple_rail_{tag}_db", 20 * math.log10(abs(rails[frequency])))
+        report(f"{prefix}ripple_open_loop_{tag}_ps", ripple.open_loop_jitter_s(
             output_hz, gains[frequency].gain_hz_per_v, frequency) * 1e12)
-        report(f"ripple_jitter_{tag}_ps", jitters[frequency] * 1e12)
+        report(f"{prefix}ripple_jitter_{tag}_ps", jitters[frequency] * 1e12)
     saved = {"band": figure.band, "vctrl_v": point.vctrl_v, "output_hz": output_hz,
              "proportional_gain": figure.proportional_gain, "integral_gain": figure.integral_gain,
              "rail_gain_hz_per_v": rail_gain, "current_gain_hz_per_a": point.kinc_hz_per_a,
@@ -308,18 +309,44 @@ def low_ripple(run_folder):
     report("cpu_ripple_low_s", cpu_s() - started)
 
 
+def ratio_ripple(run_folder):
+    """The supply ripple at the CI frequencies at N = 8 to 14 from a finished run of the bench."""
+    started = cpu_s()
+    folder = Path(run_folder).resolve()
+    env = environment(json.loads((folder / ENVIRONMENT_FILE).read_text()))
+    if SPICE_INIT in env:
+        os.environ[SPICE_INIT] = env[SPICE_INIT]
+    parameters = Parameters.from_json(folder / "parameters.json")
+    chosen = chosen_figures(parameters, zdomain.evaluate(parameters, registers.read_defaults()))
+    print(f"supply ripple at {env['SIGNOFF_CORNER']} from the parameters and corner files of {folder}; the "
+          f"nN figures are at N's own lock point and output frequency")
+    for ratio in RATIOS:
+        if ratio == NOISE_RATIO:
+            continue
+        jitters, _ = ripple_figures(chosen, env, folder, ripple.CI_FREQUENCIES_HZ, f"ripple_n{ratio}", ratio,
+                                    f"n{ratio}_")
+        worst_hz, worst_s = ripple.worst(jitters)
+        report(f"n{ratio}_ripple_worst_mhz", worst_hz / 1e6)
+        report(f"n{ratio}_ripple_jitter_ps", worst_s * 1e12)
+    report("cpu_ripple_ratios_s", cpu_s() - started)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Loop model bench at the corner that signoff gives.")
     parser.add_argument("--other-ratios", metavar="RUN_FOLDER",
                         help="the noise estimate at N = 8 to 14 from a finished run of this bench")
     parser.add_argument("--ripple-low", metavar="RUN_FOLDER",
                         help="the supply ripple at 0.1 and 0.3 MHz from a finished run of this bench")
+    parser.add_argument("--ripple-ratios", metavar="RUN_FOLDER",
+                        help="the supply ripple at N = 8 to 14 from a finished run of this bench")
     args = parser.parse_args(argv)
     try:
         if args.other_ratios:
             other_ratios(args.other_ratios)
         elif args.ripple_low:
             low_ripple(args.ripple_low)
+        elif args.ripple_ratios:
+            ratio_ripple(args.ripple_ratios)
         else:
             run()
     except FAILURES as error:

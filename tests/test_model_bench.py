@@ -74,3 +74,8 @@ def test_window_report_prints_the_pulse_points(make_parameters, capsys):
 def test_low_ripple_needs_a_finished_run(tmp_path, capsys):
     assert model_bench.main(["--ripple-low", str(tmp_path)]) == 1
     assert "environment.json" in capsys.readouterr().err
+
+
+def test_ratio_ripple_needs_a_finished_run(tmp_path, capsys):
+    assert model_bench.main(["--ripple-ratios", str(tmp_path)]) == 1
+    assert "environment.json" in capsys.readouterr().err
