@@ -598,3 +598,28 @@ lock_residual, lock_phase, lock_typical_phase, lock_frequency and
 lock_typical_frequency missed, model_agreement not measured, and power met
 at 14.14 mW. The patch has been brought to the present bench, which was
 not run with it.
+
+Supply ripple run
+-----------------
+
+The ripple loop bench (benches/ripple_loop_bench.py, bench ripple_loop of
+signoff/pll.toml, at tt) finds the N = 16 lock point with the loop bench's
+tuning runs, starts the loop there with no phase step, and after 20
+reference cycles starts a 20 mV peak-to-peak sine on vdd at a reference
+edge. It runs one ripple period more. The clk_out edges after the onset
+are taken from an even clock, and twice the amplitude of their
+displacement at the ripple frequency, with a constant, a slope and a
+curvature fitted out, is the periodic jitter. The model runs the same
+onset: the supply gain of the lock point at that frequency, measured by the
+model bench's ripple decks in the same bench, drives the sampled loop from
+rest, and its displacement over the same span gets the same fit. The row
+ripple_agreement holds the two within 25 %. The frequency is the worst of
+the model bench at tt, 1 MHz.
+
+At 1 MHz at tt (``signoff sim signoff/pll.toml ripple_loop --corner tt``
+at 01539cc) the transistors gave 256.0 ps and the model 235.8 ps, 7.9 %
+apart. The model's periodic state is 289.3 ps, because the integral path
+has not settled within one period of the onset. The loop wandered 38.5 ps
+over the ten cycles before the onset. The bench took 1492 CPU-seconds, of
+which the loop deck took 989 and the supply gain decks 189, with other
+simulations on the machine.

@@ -978,6 +978,43 @@ sf_hot missed bandwidth_high and phase_margin with the defaults of that
 commit, which led to the present defaults (Register defaults outside the
 rows at sf_hot).
 
+Supply ripple
+-------------
+
+The model bench measures the supply transfer H at the N = 16 lock point
+under a 20 mV peak-to-peak sine on vdd, one transient of the blocks from
+bias to prescaler a ripple frequency (model/ripple.py). From 4 MHz up the
+clk_out edges t_n are fitted with t0 + n T + q n^2 and a sine and cosine
+at the ripple frequency, at 83 steps a cycle; 50 steps a cycle moved the
+fitted gain by up to 14 % at 10 MHz, and 80 or more agreed within 0.5 %.
+Below 4 MHz a run of one ripple period would take up to ten microseconds
+at that step, so the oscillator is taken as following its rail and input
+current without lag,
+
+.. math::
+
+   H = K_v H_{rail} + K_i H_{iin}
+
+where the rail and input current ripple come from a band 0 run at the
+lock point's vctrl with a 100 ps step (the oscillator draws nine times its
+input current in every band), Ki is the tuning table's slope and Kv comes
+from two short runs with the rail on a source 20 mV apart. At 1 MHz at tt
+the two ways gave 95 and 91 MHz/V. The disturbance Re(H A exp(j w t)) then
+enters the per-cycle loop between reference edges:
+
+.. math::
+
+   x(t) = x_k - g e_k - u_{k+1} \frac{t - t_k}{T_{ref}}
+          - \frac{1}{f_0} \int_{t_k}^{t} \Delta f \, dt,
+   \qquad u_{k+1} = u_k + a e_k
+
+and the periodic jitter is the peak-to-peak of x over two ripple periods
+once the loop has settled. Only the magnitude of H matters for one tone.
+The bench prints the gain, the open-loop and the closed-loop jitter at each
+frequency, ripple_jitter_ps at the worst, and ripple_worst_mhz. The CI run
+covers 1 to 50 MHz; make ripple-low adds 0.1 and 0.3 MHz and make
+ripple-ratios the lock points of N = 8 to 14.
+
 Planted fault
 -------------
 

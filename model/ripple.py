@@ -92,6 +92,12 @@ def span_s(ripple_hz):
     return max(1.0 / ripple_hz, MIN_SPAN_S)
 
 
+def run_stop_s(ripple_hz):
+    """End of a run: the settling, the span and a margin of edges, so that the fitted edges span the whole
+    period."""
+    return SETTLE_S + span_s(ripple_hz) * 1.02 + 10e-9
+
+
 def sine_component(time, values, ripple_hz, settle_s=SETTLE_S, points=4096):
     """Complex amplitude X of values = Re(X exp(j w t)) + slow drift, over whole periods after settle_s."""
     time = np.asarray(time, dtype=float)
@@ -334,7 +340,7 @@ class Measurement:
 
     def direct(self, ripple_hz):
         """Edges of clk_out fitted, at the fine step."""
-        stop = SETTLE_S + span_s(ripple_hz) * 1.01
+        stop = run_stop_s(ripple_hz)
         lines = deck_lines(self.vdd, self.band, self.vctrl, ripple_source(self.vdd, ripple_hz, self.amplitude))
         time, clock = self._run(f"ripple_{frequency_tag(ripple_hz)}", lines, stop, step_s(self.output_hz),
                                 ("v(clk_out)",))
@@ -363,7 +369,7 @@ class Measurement:
 
     def quasi_static(self, ripple_hz, rail_gain):
         """Kv Hrail + Ki Hiin from a coarse-step run."""
-        stop = SETTLE_S + span_s(ripple_hz) * 1.01
+        stop = run_stop_s(ripple_hz)
         lines = deck_lines(self.vdd, SLOW_BAND, self.vctrl, ripple_source(self.vdd, ripple_hz, self.amplitude))
         time, rail, current = self._run(f"ripple_{frequency_tag(ripple_hz)}", lines, stop, COARSE_STEP_S,
                                         (f"v({rail_node(lines)})", "i(vsense)"))

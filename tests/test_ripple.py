@@ -214,3 +214,11 @@ def test_trajectory_from_rest_reaches_the_periodic_state():
     assert settled.max() - settled.min() == pytest.approx(
         ripple.periodic_jitter_s(0.28, 0.0075, FREF, F0, 5e6 + 0j, 2e6), rel=0.02)
     assert times[0] > 0 and np.all(np.diff(times) > 0)
+
+
+@pytest.mark.parametrize("ripple_hz", ripple.CI_FREQUENCIES_HZ)
+def test_a_run_to_its_stop_holds_a_whole_period_of_edges(ripple_hz):
+    stop = ripple.run_stop_s(ripple_hz)
+    edges = modulated_edges(0.1e6, ripple_hz, 0.0, stop=stop)
+    gain = ripple.fit_edges(edges[edges >= ripple.SETTLE_S], ripple_hz, AMPLITUDE)
+    assert gain.magnitude_hz_per_v == pytest.approx(0.1e6 / AMPLITUDE, rel=0.05)
