@@ -983,13 +983,13 @@ Supply ripple
 
 The model bench measures the supply transfer H at the N = 16 lock point
 under a 20 mV peak-to-peak sine on vdd, one transient of the blocks from
-bias to prescaler a ripple frequency (model/ripple.py). From 4 MHz up the
+bias to prescaler a ripple frequency (model/ripple.py). From 1 MHz up the
 clk_out edges t_n are fitted with t0 + n T + q n^2 and a sine and cosine
 at the ripple frequency, at 83 steps a cycle; 50 steps a cycle moved the
 fitted gain by up to 14 % at 10 MHz, and 80 or more agreed within 0.5 %.
-Below 4 MHz a run of one ripple period would take up to ten microseconds
-at that step, so the oscillator is taken as following its rail and input
-current without lag,
+At 0.1 and 0.3 MHz a run of one ripple period would take three to ten
+microseconds at that step, so the oscillator is taken as following its
+rail and input current without lag,
 
 .. math::
 
@@ -998,8 +998,15 @@ current without lag,
 where the rail and input current ripple come from a band 0 run at the
 lock point's vctrl with a 100 ps step (the oscillator draws nine times its
 input current in every band), Ki is the tuning table's slope and Kv comes
-from two short runs with the rail on a source 20 mV apart. At 1 MHz at tt
-the two ways gave 95 and 91 MHz/V. The disturbance Re(H A exp(j w t)) then
+from two short runs with the rail on a source 20 mV apart. Both waves are
+fitted on their running integral, which averages out the oscillator's own
+swing; fitted as sampled, the swing aliased into the tone and moved the
+gain by up to 28 % between runs 12 ns apart in length. At 1 MHz at tt the
+two ways gave 95 and 91 MHz/V (hand runs at 01539cc), and the quasi-static
+gain at 3 MHz read 22 % under the fitted edges' at 5 MHz at ss_hot, more
+than the fitted gain rises from 5 to 10 MHz there (11 %), and 20 % under
+at sf_hot (make corner-cases at 72fb25f), so CI fits edges from 1 MHz up.
+The disturbance Re(H A exp(j w t)) then
 enters the per-cycle loop between reference edges:
 
 .. math::
@@ -1012,8 +1019,8 @@ and the periodic jitter is the peak-to-peak of x over two ripple periods
 once the loop has settled. Only the magnitude of H matters for one tone.
 The bench prints the gain, the open-loop and the closed-loop jitter at each
 frequency, ripple_jitter_ps at the worst, and ripple_worst_mhz. The CI run
-covers 1 to 50 MHz; make ripple-low adds 0.1 and 0.3 MHz and make
-ripple-ratios the lock points of N = 8 to 14.
+covers 1 to 50 MHz, all by fitted edges; make ripple-low adds 0.1 and
+0.3 MHz and make ripple-ratios the lock points of N = 8 to 14.
 
 Planted fault
 -------------

@@ -55,7 +55,7 @@ LOW_FREQUENCIES_HZ = tuple(f for f in RIPPLE_FREQUENCIES_HZ if f < 1e6)
 JITTER_LIMIT_S = 20e-12
 
 SETTLE_S = 150e-9
-QUASI_STATIC_HZ = 4e6
+QUASI_STATIC_HZ = 1e6
 SLOW_BAND = 0
 COARSE_STEP_S = 100e-12
 RAIL_STEP_V = 0.02
@@ -99,7 +99,12 @@ def run_stop_s(ripple_hz):
 
 
 def sine_component(time, values, ripple_hz, settle_s=SETTLE_S, points=4096):
-    """Complex amplitude X of values = Re(X exp(j w t)) + slow drift, over whole periods after settle_s."""
+    """Complex amplitude X of values = Re(X exp(j w t)) + slow drift, over the run after settle_s.
+
+    The fit is made on the running integral of values, which averages out
+    the oscillator's own current and voltage swings that a sampled wave
+    would alias into the tone.
+    """
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if time.shape != values.shape or time.ndim != 1 or len(time) < 2:
@@ -109,13 +114,19 @@ def sine_component(time, values, ripple_hz, settle_s=SETTLE_S, points=4096):
     needed = settle_s + 0.999 / ripple_hz
     if time[-1] < needed:
         raise RippleError(f"the run stopped at {time[-1] * 1e9:.1f} ns, {needed * 1e9:.1f} ns needed")
-    grid = np.linspace(settle_s, time[-1], points)
-    sampled = np.interp(grid, time, values)
+    keep = time >= settle_s
+    time, values = time[keep], values[keep]
+    integral = np.concatenate([[0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)])
+    grid = np.linspace(time[0], time[-1], points)
+    sampled = np.interp(grid, time, integral)
     w = 2 * math.pi * ripple_hz
     scaled = (grid - grid[0]) / (grid[-1] - grid[0])
-    basis = np.column_stack([np.ones_like(grid), scaled, scaled ** 2, np.cos(w * grid), -np.sin(w * grid)])
+    span = grid[-1] - grid[0]
+    # the integral of Re(X e^{jwt}) is Re(X) sin(wt) / w + Im(X) cos(wt) / w
+    basis = np.column_stack([np.ones_like(grid), span * scaled, span * scaled ** 2, span * scaled ** 3,
+                             np.sin(w * grid) / w, np.cos(w * grid) / w])
     coefficients, *_ = np.linalg.lstsq(basis, sampled, rcond=None)
-    return complex(coefficients[3], coefficients[4])
+    return complex(coefficients[4], coefficients[5])
 
 
 def fit_edges(edges, ripple_hz, amplitude_v):

@@ -222,3 +222,14 @@ def test_a_run_to_its_stop_holds_a_whole_period_of_edges(ripple_hz):
     edges = modulated_edges(0.1e6, ripple_hz, 0.0, stop=stop)
     gain = ripple.fit_edges(edges[edges >= ripple.SETTLE_S], ripple_hz, AMPLITUDE)
     assert gain.magnitude_hz_per_v == pytest.approx(0.1e6 / AMPLITUDE, rel=0.05)
+
+
+def test_sine_component_sees_through_the_oscillator_own_swing():
+    rng = np.random.default_rng(3)
+    time = np.sort(rng.uniform(0, 1.2e-6, 20000))
+    time[0], time[-1] = 0.0, 1.2e-6
+    tone = 0.5e-6 * np.cos(2 * math.pi * 1e6 * time + 1.0)
+    swing = 5.4e-6 * np.sign(np.sin(2 * math.pi * 250e6 * time))
+    found = ripple.sine_component(time, 0.618e-3 + tone + swing, 1e6, settle_s=0.15e-6)
+    assert abs(found) == pytest.approx(0.5e-6, rel=0.03)
+    assert np.angle(found) == pytest.approx(1.0, abs=0.1)
