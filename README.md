@@ -196,6 +196,8 @@ make noise-ratios CORNER=ss_hot   # model bench at one corner, then the noise es
                     # into build/noise_ratios/
 make ripple-low CORNER=fs_cold    # model bench at one corner, then the supply ripple at 0.1 and 0.3 MHz
                     # and the worst of all nine frequencies into build/ripple_low/
+make ripple-ratios CORNER=tt      # model bench at one corner, then the supply ripple from 1 to 50 MHz
+                    # at the lock points of N = 8 to 14 into build/ripple_low/
 make datasheet RUN="in .ci/run on a clean clone at 1a2b3c4"   # doc/datasheet.rst and plots from
                     # build/signoff/pll after signoff run signoff/pll.toml
 make deck BENCH=standby_exit CORNER=ff_cold   # one block bench that carries no row
