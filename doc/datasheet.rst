@@ -3,7 +3,7 @@ Transmit clock PLL datasheet
 
 The IP is a transmit clock PLL for a multi-rate serial-link transmitter in SKY130 at 1.8 V. From a 37.5 MHz reference it delivers 300, 375, 450, 525 or 600 MHz (N = 8, 10, 12, 14 or 16). The oscillator is a source-coupled relaxation oscillator in four bands, tuned by current. A dual-path type-II loop adds proportional current pulses at the oscillator input and integrates on a 10 pF capacitor read by a transconductor. The logic runs a start-up sequence and a band search, detects lock and loss of lock, and holds its codes through a standby state that relocks within a few reference cycles.
 
-This page was generated from the sign-off run clean-clone CI run at 4c3f492 by ``python -m model.datasheet build/signoff/pll``. Its figures come from spec/values.csv and from the bench logs at each corner (spec/BENCH/CORNER/command.log or run.log). Every figure names its bench and whether it comes from the loop model or from transistors. The model takes its parameters from block decks at the same corner. The transistor runs and the model's block decks used: transistors, schematic with pll_oscillator extracted.
+This page was generated from the sign-off run clean-clone CI run at 6d4aac8 by ``python -m model.datasheet build/signoff/pll``. Its figures come from spec/values.csv and from the bench logs at each corner (spec/BENCH/CORNER/command.log or run.log). Every figure names its bench and whether it comes from the loop model or from transistors. The model takes its parameters from block decks at the same corner. The transistor runs and the model's block decks used: transistors, schematic with pll_oscillator extracted.
 
 Pins
 ----
@@ -137,7 +137,7 @@ Operating conditions
      - N times the reference, N = 8, 10, 12, 14 or 16
 
 
-The figures are given at the corners below. The tuning, pump, duty, model, proportional_pump and integral_pump benches run at every corner, and the loop and ratios benches at tt, ss_hot and ff_cold only.
+The figures are given at the corners below. The tuning, pump, duty, model, proportional_pump and integral_pump benches run at every corner, the loop and ratios benches at tt, ss_hot and ff_cold only, and the ripple_loop bench at tt only.
 
 .. list-table::
    :header-rows: 1
@@ -1048,6 +1048,57 @@ In standby the oscillator, the pumps and the divider stop, but the bias stays on
      - not run at this corner
      - ratios bench
 
+Supply ripple
+-------------
+
+The oscillator and its transconductor run from vdd. The IP has no regulator, so a ripple on vdd moves the output frequency, and the loop removes it only below its bandwidth. The model bench measures the supply gain at the N = 16 lock point with a 20 mV peak-to-peak sine on vdd, one transient of the blocks from bias to prescaler a ripple frequency, and takes it through the sampled loop at the register defaults. The table gives the worst of the ripple frequencies from 1 to 50 MHz and the ripple that would keep the periodic jitter at 20 ps, by scaling. The specification states 20 mV peak-to-peak from 0.1 to 50 MHz with at most 20 ps, which the IP does not meet at any corner (Architecture, Supply). The sign-off run leaves out 0.1 and 0.3 MHz, which make ripple-low measures outside it. Run at the five corners, that gave less than at 1 MHz except at fs_cold, where 0.3 MHz gave 416 ps (Architecture, Supply). The supply gain from a dc step is the tuning bench's, with vctrl held.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply gain, dc step (MHz/V)
+     - Supply gain at 1 MHz (MHz/V)
+     - Oscillator on its rail (MHz/V)
+     - Periodic jitter, worst (ps pk-pk)
+     - Worst at (MHz)
+     - Ripple for 20 ps (mV pk-pk)
+   * - tt
+     - 89
+     - 90
+     - 46
+     - 277
+     - 1
+     - 1.4
+   * - ss_hot
+     - 41
+     - 69
+     - 19
+     - 216
+     - 1
+     - 1.9
+   * - ff_cold
+     - 75
+     - 53
+     - 16
+     - 164
+     - 1
+     - 2.4
+   * - fs_cold
+     - 114
+     - 131
+     - 66
+     - 395
+     - 1
+     - 1.0
+   * - sf_hot
+     - 35
+     - 32
+     - -6
+     - 99
+     - 1
+     - 4.0
+
 Sign-off summary
 ----------------
 
@@ -1296,6 +1347,18 @@ Each row gives the value nearest its limit over the corners, samples and conditi
      - mW
      - tt
      - ratios bench, transistors, schematic with pll_oscillator extracted
+   * - periodic jitter at 600 MHz under the stated ripple, worst over the ripple frequencies from 1 to 50 MHz (model from transistor supply transfers at the lock point)
+     - at most 20
+     - 395.2
+     - ps
+     - fs_cold
+     - model bench, model
+   * - model's periodic jitter against the closed loop on transistors for the same run, sine at the worst ripple frequency, typical corner
+     - at most 25
+     - 10.91
+     - %
+     - tt
+     - ripple_loop bench, transistors, schematic with pll_oscillator extracted
 
 Logic implementation
 --------------------
@@ -1341,6 +1404,10 @@ Plots
 .. figure:: phase_noise.png
 
    Phase noise at 600 MHz by source at tt (model bench, estimate).
+
+.. figure:: supply_ripple.png
+
+   Periodic jitter at 600 MHz against the frequency of a 20 mV peak-to-peak ripple on vdd at each corner (model bench, model from transistor supply transfers).
 
 .. figure:: layout_oscillator.png
 

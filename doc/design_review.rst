@@ -432,8 +432,13 @@ run.
        ss_hot, ff_cold, fs_cold and sf_hot, and 302 and 415 MHz/V at ss and
        sf at -40 C and 1.71 V (Block bench records, Oscillator tuning).
        tests/test_window_decks.py checks the figure's slope and sign on a
-       stand-in. Open: no row judges the supply gain, and the core is still
-       short of headroom at -40 C and 1.71 V.
+       stand-in. Clean-clone CI run at 6d4aac8: periodic jitter under the
+       stated ripple 277, 216, 164, 395 and 99 ps at tt, ss_hot, ff_cold,
+       fs_cold and sf_hot, worst at 1 MHz (row ripple_jitter missed, on
+       the pending list after three recorded attempts), and the model
+       within 10.9 % of the closed loop on transistors at tt at 1 MHz (row
+       ripple_agreement met). Open: the core is still short of headroom at
+       1.71 V, and no supply rejection is built.
    * - BR4
      - The sign-off cost about 490 CPU-minutes and 97 minutes of a
        120-minute limit on 8 idle cores. The model bench had no minutes

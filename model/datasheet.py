@@ -738,9 +738,10 @@ def render(data, run, images):
         "loop at the register defaults. The table gives the worst of the ripple frequencies from 1 to 50 MHz "
         "and the ripple that would keep the periodic jitter at 20 ps, by scaling. The specification states "
         "20 mV peak-to-peak from 0.1 to 50 MHz with at most 20 ps, which the IP does not meet at any corner "
-        "(Architecture, Supply). The sign-off run leaves out 0.1 and 0.3 MHz, which make ripple-low measures, "
-        "and at tt by hand they gave less than 1 MHz (Architecture, Supply). The supply gain from a dc step "
-        "is the tuning bench's, with vctrl held.\n")
+        "(Architecture, Supply). The sign-off run leaves out 0.1 and 0.3 MHz, which make ripple-low measures "
+        "outside it. Run at the five corners, that gave less than at 1 MHz except at fs_cold, where 0.3 MHz "
+        "gave 416 ps (Architecture, Supply). The supply gain from a dc step is the tuning bench's, with vctrl "
+        "held.\n")
     add(ripple_table(data))
 
 

@@ -35,11 +35,13 @@ map and loop equations are described in `doc/architecture.rst`.
 ## Results
 
 Every figure below is from one run: the sign-off run `signoff run
-signoff/pll.toml` that `.ci/run` made on a clean clone of main at 4c3f492,
+signoff/pll.toml` that `.ci/run` made on a clean clone of main at 6d4aac8,
 with an empty HOME (its `build/signoff/pll/spec/table.md`). It ended
-SIGNOFF OPEN: 37 of 38 spec items met in 2500 s, every planted fault caught
-in 149 s, and row model_agreement missed at ss_hot, which is on the pending
-list. The range, pump, duty and model rows and the oscillator's own row
+SIGNOFF OPEN: 38 of 40 spec items met in 4016 s, every planted fault caught
+in 156 s, and rows model_agreement (ss_hot) and ripple_jitter (every
+corner) missed, both on the pending list. Every row that the run before it
+(4c3f492) judged gave the same figure to the last digit. The range, pump,
+duty, model and ripple rows and the oscillator's own row
 hold five corners: tt, ss_hot (ss, 1.71 V, 125 C, high R and C), ff_cold
 (ff, 1.89 V, -40 C, low R and C), fs_cold (fs, 1.71 V, -40 C, high R and
 C) and sf_hot (sf, 1.89 V, 125 C, low R and C). The loop and ratio rows
@@ -94,8 +96,10 @@ and gives every ratio at each corner.
 | static phase error, worst of five ratios (own row) | at most 200 ps | 24.40 ps | tt | ratios | drawn, nominal devices | met |
 | duty cycle, five ratios in the closed loop (own rows) | 45 to 55 % | 50.01 to 50.95 % | ss_hot, ff_cold | ratios | drawn, nominal devices | met |
 | supply power in lock, worst of five ratios, tt (own row) | at most 20 mW | 18.83 mW | tt, N = 10 | ratios | drawn | met |
+| periodic jitter at 600 MHz under 20 mV pk-pk on vdd, worst of 1 to 50 MHz (own row) | at most 20 ps | 395.17 ps (99.30 at sf_hot) | fs_cold, 1 MHz | model | model from drawn supply transfers | missed, pending |
+| model against the closed loop on transistors under 1 MHz ripple, tt (own row) | at most 25 % | 10.91 % | tt | ripple_loop | model and drawn | met |
 
-One row is missed: model_agreement at ss_hot, 24.8 % against 20 %, after
+Two rows are missed. model_agreement is missed at ss_hot, 24.8 % against 20 %, after
 three recorded attempts (note Model proportional gain above the
 transistors'). Its cause is measured: the proportional pump delivers 5 to
 16 % less charge than Ip w on lone pulses of 0.3 to 2 ns, because its dummy
@@ -110,8 +114,24 @@ N = 14, which no row judges because the specification states power at the
 typical corner. Standby takes 2.35 mW at tt. The oscillator's supply gain
 at its 600 MHz lock point, from a step of vdd of +-50 mV with vctrl held, is
 88.6, 41.3, 74.8, 114.2 and 35.4 MHz/V at tt, ss_hot, ff_cold, fs_cold and
-sf_hot (tuning bench); no row judges it yet, and the stated supply ripple
-is later work.
+sf_hot (tuning bench).
+
+Row ripple_jitter is missed by 5 to 20 times after three recorded
+attempts. Under the specification's stated ripple (20 mV peak-to-peak on
+vdd) the supply gain at the 600 MHz lock point is 32 to 131 MHz/V at 1 MHz,
+and the loop turns 1 MHz/V into up to 3 ps, so the periodic jitter is 277,
+216, 164, 395 and 99 ps at tt, ss_hot, ff_cold, fs_cold and sf_hot, worst
+at 1 MHz at each. make ripple-low (outside CI) adds 0.1 and 0.3 MHz, where
+fs_cold reaches 416 ps at 0.3 MHz. The closed loop on transistors at tt
+with the sine at 1 MHz gave 257.9 ps against the model's 229.8 ps for the
+same run (ripple_loop). The oscillator runs out of headroom at 1.71 V: a
+regulator for it and the transconductor, designed and run in three forms,
+either leaves the rail within 5 dB of vdd (at the 55 mV of dropout that
+keeps band 3 at 600 MHz) or costs band 3 its range (note Supply rejection
+short of headroom). The IP has no regulator, and the next design step is a
+core with about 0.25 V more headroom (Architecture, Supply). The datasheet
+gives the ripple that keeps 20 ps at each corner, 1.0 to 4.0 mV
+peak-to-peak.
 
 The same run's fault stage applied each planted fault to a copy and reran
 its row's bench at every corner of that row: the band choice reversed in
@@ -125,37 +145,40 @@ signoff/oscillator.toml.
 ## Sign-off
 
 `.ci/run` runs `make test` and prints its wall time and the CPU minutes of
-everything that it ran (the children's user plus system time). It was run
-twice on a clean clone with an empty HOME on the 8-core design machine,
-with nothing else running, and both gave the figures of the Results to the
-last digit:
+everything that it ran (the children's user plus system time). These runs
+were made on a clean clone with an empty HOME on the 8-core design machine:
 
 | Run | Wall time | CPU | pll spec stage | pll fault stage |
 |---|---|---|---|---|
 | 4c3f492 | 47.5 min | 285.8 min | 2500 s | 149 s |
 | 881ab35 (sources that write the same decks) | 51.6 min | 317.0 min | 2702 s | 141 s |
+| 6d4aac8 (with the supply ripple decks and the ripple loop bench) | 73.6 min | 471.8 min | 4016 s | 156 s |
 
-The budget of 300 CPU-minutes is met by the first run and missed by the
-second by 17 CPU-minutes; the CPU of the same decks varies by about 10 %
-between runs on this machine. Wall time stays within 60 minutes. The
-largest parts, per corner, were the loop bench (21 to 23 CPU-minutes, 22
-to 24 min of wall time), the ratio bench (17 to 20 CPU-minutes and 16 to
-19 min) and the model bench (7 to 8 CPU-minutes in its characterisation
-decks, of which the standby exit deck takes about 3.3, then the noise
-estimate and the RTL runs, 8 to 9 min of wall time). Every command bench's
-`minutes` in signoff/pll.toml is at least twice the longest wall time
-measured in these runs (loop 80, ratios 75, model 20, flow 20). The budget
-also asks that CI end within 120 minutes on a machine of 2 cores, and
-these runs do not show that it would: 285.8 CPU-minutes on 2 cores take
-at least 143 minutes of wall time, so on such a machine the run would
-miss the 120-minute limit. No run on 2 cores was made. The loop deck
-also holds 591 MOSFETs against the budget's 350 (each finger of the
-drawn oscillator counted), although its bench stays within 25
-CPU-minutes a corner.
+The budget of 300 CPU-minutes is missed by the last run by 172
+CPU-minutes. The supply ripple added two parts: the model bench's ripple
+decks, 13 to 14 CPU-minutes a corner at five corners, and the ripple loop
+bench at tt, 18 CPU-minutes. The rest came from the machine's load: with
+those decks running beside them, the same decks of the other benches took
+25 to 45 % more CPU than in the run at 4c3f492 (loop bench 30 to 32
+CPU-minutes a corner against 21 to 23, ratio bench 21 to 26 against 17
+to 20, the model bench's characterisation 13 to 15 against 9). In the
+last run the model bench took 23 to 24 min of wall time a corner, the loop
+bench up to 37 and the ratio bench up to 26, and the ripple loop bench 17.
+Every command bench's `minutes` in signoff/pll.toml is at least twice the
+longest wall time measured (loop 80, ratios 75, model 50, ripple_loop 80,
+flow 20). The ripple decks below 4 MHz could run the quasi-static way,
+which agreed with the fitted edges within 5 % at 1 MHz at every corner in
+this run, for about 5 CPU-minutes a corner less; that change was not made
+or run. The budget also asks that CI end within 120 minutes on a machine
+of 2 cores, which these runs do not show: 471.8 CPU-minutes on 2 cores
+take at least 236 minutes of wall time. No run on 2 cores was made. The
+loop deck also holds 591 MOSFETs against the budget's 350 (each finger of
+the drawn oscillator counted).
 
 Only a sign-off whose last line is SIGNOFF PASS is signed off. The last
 run ended SIGNOFF OPEN, because `signoff/pending` lists model_agreement,
-the supply ripple and the top level.
+ripple_jitter, the supply rejection, the ripple at 0.1 and 0.3 MHz and at
+the other ratios, and the top level.
 
 ## Tools
 
