@@ -87,15 +87,16 @@ class SupplyGain:
         return abs(self.gain_hz_per_v)
 
 
-def span_s(ripple_hz):
-    """Fitted span of a run: one ripple period, and at least MIN_SPAN_S."""
-    return max(1.0 / ripple_hz, MIN_SPAN_S)
+def span_s(ripple_hz, output_hz=600e6):
+    """Fitted span of a run: one ripple period, at least MIN_SPAN_S, and room for a fifth more than MIN_EDGES
+    clock edges."""
+    return max(1.0 / ripple_hz, MIN_SPAN_S, 1.2 * MIN_EDGES / output_hz)
 
 
-def run_stop_s(ripple_hz):
+def run_stop_s(ripple_hz, output_hz=600e6):
     """End of a run: the settling, the span and a margin of edges, so that the fitted edges span the whole
     period."""
-    return SETTLE_S + span_s(ripple_hz) * 1.02 + 10e-9
+    return SETTLE_S + span_s(ripple_hz, output_hz) * 1.02 + 10e-9
 
 
 def sine_component(time, values, ripple_hz, settle_s=SETTLE_S, points=4096):
@@ -351,7 +352,7 @@ class Measurement:
 
     def direct(self, ripple_hz):
         """Edges of clk_out fitted, at the fine step."""
-        stop = run_stop_s(ripple_hz)
+        stop = run_stop_s(ripple_hz, self.output_hz)
         lines = deck_lines(self.vdd, self.band, self.vctrl, ripple_source(self.vdd, ripple_hz, self.amplitude))
         time, clock = self._run(f"ripple_{frequency_tag(ripple_hz)}", lines, stop, step_s(self.output_hz),
                                 ("v(clk_out)",))
@@ -370,7 +371,8 @@ class Measurement:
         points = []
         for sign, name in ((-1, "low"), (1, "high")):
             rail_v = level + sign * RAIL_STEP_V / 2
-            time, clock, current = self._run(f"rail_{name}", on_rail_source(lines, rail_v), SETTLE_S + MIN_SPAN_S,
+            time, clock, current = self._run(f"rail_{name}", on_rail_source(lines, rail_v),
+                                             SETTLE_S + span_s(1.0 / MIN_SPAN_S, self.output_hz),
                                              step_s(self.output_hz), ("v(clk_out)", "i(vsense)"))
             edges = crossings(time, clock, self.vdd / 2, rising=True)
             keep = time >= SETTLE_S
@@ -380,7 +382,7 @@ class Measurement:
 
     def quasi_static(self, ripple_hz, rail_gain):
         """Kv Hrail + Ki Hiin from a coarse-step run."""
-        stop = run_stop_s(ripple_hz)
+        stop = run_stop_s(ripple_hz, self.output_hz)
         lines = deck_lines(self.vdd, SLOW_BAND, self.vctrl, ripple_source(self.vdd, ripple_hz, self.amplitude))
         time, rail, current = self._run(f"ripple_{frequency_tag(ripple_hz)}", lines, stop, COARSE_STEP_S,
                                         (f"v({rail_node(lines)})", "i(vsense)"))

@@ -233,3 +233,9 @@ def test_sine_component_sees_through_the_oscillator_own_swing():
     found = ripple.sine_component(time, 0.618e-3 + tone + swing, 1e6, settle_s=0.15e-6)
     assert abs(found) == pytest.approx(0.5e-6, rel=0.03)
     assert np.angle(found) == pytest.approx(1.0, abs=0.1)
+
+
+def test_a_slower_clock_gets_a_span_with_enough_edges():
+    assert ripple.span_s(50e6) == pytest.approx(ripple.MIN_SPAN_S)
+    assert ripple.span_s(50e6, 300e6) * 300e6 >= 1.2 * ripple.MIN_EDGES
+    assert ripple.span_s(0.3e6, 300e6) == pytest.approx(1 / 0.3e6)
