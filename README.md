@@ -122,7 +122,10 @@ vdd) the supply gain at the 600 MHz lock point is 32 to 131 MHz/V at 1 MHz,
 and the loop turns 1 MHz/V into up to 3 ps, so the periodic jitter is 277,
 216, 164, 395 and 99 ps at tt, ss_hot, ff_cold, fs_cold and sf_hot, worst
 at 1 MHz at each. make ripple-low (outside CI) adds 0.1 and 0.3 MHz, where
-fs_cold reaches 416 ps at 0.3 MHz. The closed loop on transistors at tt
+fs_cold reaches 416 ps at 0.3 MHz, and make ripple-ratios the lock points
+of N = 8 to 14, 215 to 287 ps at tt and 219 to 349 ps at fs_cold (the
+model bench's --ripple-low and --ripple-ratios on copies of the model runs
+of make corner-cases at 72fb25f, ripple code at b0ff0b1 and e388ee2). The closed loop on transistors at tt
 with the sine at 1 MHz gave 257.9 ps against the model's 229.8 ps for the
 same run (ripple_loop). The oscillator runs out of headroom at 1.71 V: a
 regulator for it and the transconductor, designed and run in three forms,
