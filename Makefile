@@ -76,36 +76,32 @@ noise-plot: venv
 	rm -f $(MODEL_RUNS)/tt/phase_noise.png
 	signoff sim signoff/pll.toml model --corner tt; cp $(MODEL_RUNS)/tt/phase_noise.png doc/phase_noise.png
 
+# a model bench run at CORNER, then one option of the bench on its folder, logged to the file given;
+# signoff sim exits non-zero while a row is unmet, so the test checks that the run wrote its set afresh
+define after_model_run
+	rm -f $(MODEL_RUNS)/$(CORNER)/parameters.json
+	mkdir -p $(dir $(2))
+	-signoff sim signoff/pll.toml model --corner $(CORNER)
+	test -s $(MODEL_RUNS)/$(CORNER)/parameters.json
+	$(PYTHON) -m benches.model_bench $(1) $(MODEL_RUNS)/$(CORNER) > $(2); \
+		status=$$?; cat $(2); exit $$status
+endef
+
 # the noise estimate at N = 8 to 14, which no row judges, e.g. make noise-ratios CORNER=ss_hot;
 # the bench's own log gives N = 16 and the CPU of each part
 NOISE_LOG := build/noise_ratios
 noise-ratios: venv
-	rm -f $(MODEL_RUNS)/$(CORNER)/parameters.json
-	mkdir -p $(NOISE_LOG)
-	-signoff sim signoff/pll.toml model --corner $(CORNER)
-	test -s $(MODEL_RUNS)/$(CORNER)/parameters.json
-	$(PYTHON) -m benches.model_bench --other-ratios $(MODEL_RUNS)/$(CORNER) > $(NOISE_LOG)/$(CORNER).log; \
-		status=$$?; cat $(NOISE_LOG)/$(CORNER).log; exit $$status
+	$(call after_model_run,--other-ratios,$(NOISE_LOG)/$(CORNER).log)
 
 # the supply ripple at 0.1 and 0.3 MHz, which CI leaves out for its run time, e.g. make ripple-low CORNER=fs_cold;
 # the log ends with the worst of all nine ripple frequencies
 RIPPLE_LOG := build/ripple_low
 ripple-low: venv
-	rm -f $(MODEL_RUNS)/$(CORNER)/parameters.json
-	mkdir -p $(RIPPLE_LOG)
-	-signoff sim signoff/pll.toml model --corner $(CORNER)
-	test -s $(MODEL_RUNS)/$(CORNER)/parameters.json
-	$(PYTHON) -m benches.model_bench --ripple-low $(MODEL_RUNS)/$(CORNER) > $(RIPPLE_LOG)/$(CORNER).log; \
-		status=$$?; cat $(RIPPLE_LOG)/$(CORNER).log; exit $$status
+	$(call after_model_run,--ripple-low,$(RIPPLE_LOG)/$(CORNER).log)
 
 # the supply ripple from 1 to 50 MHz at the lock points of N = 8 to 14, e.g. make ripple-ratios CORNER=tt
 ripple-ratios: venv
-	rm -f $(MODEL_RUNS)/$(CORNER)/parameters.json
-	mkdir -p $(RIPPLE_LOG)
-	-signoff sim signoff/pll.toml model --corner $(CORNER)
-	test -s $(MODEL_RUNS)/$(CORNER)/parameters.json
-	$(PYTHON) -m benches.model_bench --ripple-ratios $(MODEL_RUNS)/$(CORNER) > $(RIPPLE_LOG)/ratios_$(CORNER).log; \
-		status=$$?; cat $(RIPPLE_LOG)/ratios_$(CORNER).log; exit $$status
+	$(call after_model_run,--ripple-ratios,$(RIPPLE_LOG)/ratios_$(CORNER).log)
 
 flow:
 	flow/run_flow.sh

@@ -264,9 +264,8 @@ def run():
     report("cpu_model_s", cpu_s() - started)
 
 
-def other_ratios(run_folder):
-    """Jitter at every ratio but N = 16 from a finished run of the bench, with the corner files it used."""
-    started = cpu_s()
+def finished_run(run_folder):
+    """Folder, environment, parameters, register defaults and chosen figures of a finished run of the bench."""
     folder = Path(run_folder).resolve()
     env = environment(json.loads((folder / ENVIRONMENT_FILE).read_text()))
     # the decks run outside signoff here, so they need its .spiceinit, which the noise decks check
@@ -274,7 +273,13 @@ def other_ratios(run_folder):
         os.environ[SPICE_INIT] = env[SPICE_INIT]
     parameters = Parameters.from_json(folder / "parameters.json")
     defaults = registers.read_defaults()
-    chosen = chosen_figures(parameters, zdomain.evaluate(parameters, defaults))
+    return folder, env, parameters, defaults, chosen_figures(parameters, zdomain.evaluate(parameters, defaults))
+
+
+def other_ratios(run_folder):
+    """Jitter at every ratio but N = 16 from a finished run of the bench, with the corner files it used."""
+    started = cpu_s()
+    folder, env, parameters, defaults, chosen = finished_run(run_folder)
     print(f"noise estimate at {env['SIGNOFF_CORNER']} from the parameters and corner files of {folder}")
     saved = {}
     for ratio in RATIOS:
@@ -295,12 +300,7 @@ def other_ratios(run_folder):
 def low_ripple(run_folder):
     """The two lowest ripple frequencies from a finished run of the bench, and the worst of all nine."""
     started = cpu_s()
-    folder = Path(run_folder).resolve()
-    env = environment(json.loads((folder / ENVIRONMENT_FILE).read_text()))
-    if SPICE_INIT in env:
-        os.environ[SPICE_INIT] = env[SPICE_INIT]
-    parameters = Parameters.from_json(folder / "parameters.json")
-    chosen = chosen_figures(parameters, zdomain.evaluate(parameters, registers.read_defaults()))
+    folder, env, _, _, chosen = finished_run(run_folder)
     print(f"supply ripple at {env['SIGNOFF_CORNER']} from the parameters and corner files of {folder}")
     jitters, _ = ripple_figures(chosen, env, folder, ripple.LOW_FREQUENCIES_HZ, "ripple_low")
     ci = json.loads((folder / "ripple.json").read_text())
@@ -312,12 +312,7 @@ def low_ripple(run_folder):
 def ratio_ripple(run_folder):
     """The supply ripple at the CI frequencies at N = 8 to 14 from a finished run of the bench."""
     started = cpu_s()
-    folder = Path(run_folder).resolve()
-    env = environment(json.loads((folder / ENVIRONMENT_FILE).read_text()))
-    if SPICE_INIT in env:
-        os.environ[SPICE_INIT] = env[SPICE_INIT]
-    parameters = Parameters.from_json(folder / "parameters.json")
-    chosen = chosen_figures(parameters, zdomain.evaluate(parameters, registers.read_defaults()))
+    folder, env, _, _, chosen = finished_run(run_folder)
     print(f"supply ripple at {env['SIGNOFF_CORNER']} from the parameters and corner files of {folder}; the "
           f"nN figures are at N's own lock point and output frequency")
     for ratio in RATIOS:
