@@ -44,7 +44,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .waveform import WaveformError, crossings, read_wrdata
+from .lockmeasure import mean_frequency
+from .waveform import crossings, read_wrdata
 
 # the specification's stated ripple
 RIPPLE_PEAK_TO_PEAK_V = 0.020
@@ -156,18 +157,14 @@ def fit_edges(edges, ripple_hz, amplitude_v):
     return SupplyGain(ripple_hz, deviation / amplitude_v, f0, residual, len(edges))
 
 
-def gain_from_wave(path, ripple_hz, amplitude_v, threshold_v, settle_s=SETTLE_S):
-    """Supply gain from a wrdata file whose first column after time is clk_out."""
-    columns = read_wrdata(path)
-    names = list(columns)
-    if len(names) < 2:
-        raise WaveformError(f"{path}: no clk_out column")
-    time, clock = columns[names[0]], columns[names[1]]
-    needed = settle_s + span_s(ripple_hz)
+def gain_from_clock(time, clock, ripple_hz, amplitude_v, threshold_v, output_hz=600e6):
+    """Supply gain from a run's clk_out wave, its rising edges after SETTLE_S fitted."""
+    time = np.asarray(time, dtype=float)
+    needed = run_stop_s(ripple_hz, output_hz)
     if time[-1] < needed * 0.999:
-        raise RippleError(f"{path}: the run stopped at {time[-1] * 1e9:.1f} ns, {needed * 1e9:.1f} ns needed")
+        raise RippleError(f"the run stopped at {time[-1] * 1e9:.1f} ns, {needed * 1e9:.1f} ns needed")
     edges = crossings(time, clock, threshold_v, rising=True)
-    return fit_edges(edges[edges >= settle_s], ripple_hz, amplitude_v)
+    return fit_edges(edges[edges >= SETTLE_S], ripple_hz, amplitude_v)
 
 
 def trajectory(proportional_gain, integral_gain, reference_hz, output_hz, gain_hz_per_v, ripple_hz, cycles,
@@ -315,13 +312,6 @@ def frequency_tag(ripple_hz):
     return "f" + f"{ripple_hz / 1e6:g}".replace(".", "p")
 
 
-def mean_frequency(edges):
-    if len(edges) < MIN_EDGES:
-        raise RippleError(f"{len(edges)} edges, {MIN_EDGES} needed for a frequency")
-    n = np.arange(len(edges), dtype=float)
-    return 1.0 / np.polyfit(n, edges, 1)[0]
-
-
 class Measurement:
     """The runs of one corner's lock point, each deck in its own file under folder."""
 
@@ -356,8 +346,7 @@ class Measurement:
         lines = deck_lines(self.vdd, self.band, self.vctrl, ripple_source(self.vdd, ripple_hz, self.amplitude))
         time, clock = self._run(f"ripple_{frequency_tag(ripple_hz)}", lines, stop, step_s(self.output_hz),
                                 ("v(clk_out)",))
-        edges = crossings(time, clock, self.vdd / 2, rising=True)
-        return fit_edges(edges[edges >= SETTLE_S], ripple_hz, self.amplitude)
+        return gain_from_clock(time, clock, ripple_hz, self.amplitude, self.vdd / 2, self.output_hz)
 
     def rail_gain(self):
         """Kv at fixed input current, from two short runs on a rail source either side of the regulated level."""
@@ -369,14 +358,16 @@ class Measurement:
                                       (f"v({rail_node(lines)})", "i(vsense)"))
             level = float(np.mean(rail[time >= SETTLE_S / 2]))
         points = []
+        stop = SETTLE_S + span_s(1.0 / MIN_SPAN_S, self.output_hz)
         for sign, name in ((-1, "low"), (1, "high")):
             rail_v = level + sign * RAIL_STEP_V / 2
-            time, clock, current = self._run(f"rail_{name}", on_rail_source(lines, rail_v),
-                                             SETTLE_S + span_s(1.0 / MIN_SPAN_S, self.output_hz),
+            time, clock, current = self._run(f"rail_{name}", on_rail_source(lines, rail_v), stop,
                                              step_s(self.output_hz), ("v(clk_out)", "i(vsense)"))
             edges = crossings(time, clock, self.vdd / 2, rising=True)
-            keep = time >= SETTLE_S
-            points.append((rail_v, float(np.mean(current[keep])), mean_frequency(edges[edges >= SETTLE_S])))
+            if np.count_nonzero(edges >= SETTLE_S) < MIN_EDGES:
+                raise RippleError(f"rail_{name}: {np.count_nonzero(edges >= SETTLE_S)} edges, {MIN_EDGES} needed")
+            frequency = mean_frequency(edges, SETTLE_S, stop)
+            points.append((rail_v, float(np.mean(current[time >= SETTLE_S])), frequency))
         self.rail_level_v = level
         return rail_sensitivity(points[0], points[1], self.current_gain)
 

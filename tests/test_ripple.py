@@ -58,20 +58,18 @@ def test_fit_refuses_short_or_garbled_edges():
         ripple.fit_edges(edges, 10e6, 0.0)
 
 
-def test_wave_file_with_a_short_run_fails(tmp_path):
-    path = tmp_path / "short.txt"
-    time = np.arange(0, 100e-9, 1e-11)
-    clock = 0.9 + 0.9 * np.sign(np.sin(2 * math.pi * F0 * time))
-    np.savetxt(path, np.column_stack([time, clock]), header="time v(clk_out)", comments="")
+def test_a_clock_wave_gives_the_gain_and_a_short_or_flat_one_fails():
+    stop = ripple.run_stop_s(10e6)
+    time = np.arange(0, stop, 5e-12)
+    cycles = F0 * time + 1e6 * np.sin(2 * math.pi * 10e6 * time) / (2 * math.pi * 10e6)
+    clock = 0.9 + 0.9 * np.sign(np.sin(2 * math.pi * cycles))
+    gain = ripple.gain_from_clock(time, clock, 10e6, AMPLITUDE, 0.9)
+    assert gain.magnitude_hz_per_v == pytest.approx(1e6 / AMPLITUDE, rel=0.03)
+    short = time < 100e-9
     with pytest.raises(RippleError, match="stopped"):
-        ripple.gain_from_wave(path, 10e6, AMPLITUDE, 0.9)
-
-
-def test_wave_file_without_a_clock_column_fails(tmp_path):
-    path = tmp_path / "empty.txt"
-    path.write_text("time\n0\n1e-9\n")
-    with pytest.raises(Exception):
-        ripple.gain_from_wave(path, 10e6, AMPLITUDE, 0.9)
+        ripple.gain_from_clock(time[short], clock[short], 10e6, AMPLITUDE, 0.9)
+    with pytest.raises(RippleError, match="edges to fit"):
+        ripple.gain_from_clock(time, np.zeros_like(time), 10e6, AMPLITUDE, 0.9)
 
 
 # loop
