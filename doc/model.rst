@@ -986,7 +986,9 @@ under a 20 mV peak-to-peak sine on vdd, one transient of the blocks from
 bias to prescaler a ripple frequency (model/ripple.py). From 1 MHz up the
 clk_out edges t_n are fitted with t0 + n T + q n^2 and a sine and cosine
 at the ripple frequency, at 83 steps a cycle; 50 steps a cycle moved the
-fitted gain by up to 14 % at 10 MHz, and 80 or more agreed within 0.5 %.
+fitted gain by up to 14 % at 10 MHz, and 80 or more agreed within 0.5 %
+(hand runs of the tt lock point at 3e6b3c5 with the corner files of the
+clean-clone CI run at 4c3f492).
 At 0.1 and 0.3 MHz a run of one ripple period would take three to ten
 microseconds at that step, so the oscillator is taken as following its
 rail and input current without lag,

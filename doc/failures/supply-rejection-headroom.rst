@@ -32,7 +32,8 @@ filtered vdd and was built as follows.
      - 170 pF of MOS capacitance
 
 Its own deck bench at the five corners (oscillator running with vctrl at
-the middle of the window) gave 55 to 59 mV of dropout at 7.9 to 13.6 mA,
+the middle of the window, ``signoff sim`` of the deck on an unmerged
+branch at c603092, the block's last commit) gave 55 to 59 mV of dropout at 7.9 to 13.6 mA,
 3.2 to 6.8 dB of rejection at 1 MHz, 0.04 to 0.22 dB at 10 MHz, a droop of
 123 to 163 mV as the oscillator started from standby, start-up within the
 bias wait and 75 to 118 uA of quiescent current.
