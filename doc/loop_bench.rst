@@ -623,3 +623,8 @@ has not settled within one period of the onset. The loop wandered 38.5 ps
 over the ten cycles before the onset. The bench took 1492 CPU-seconds, of
 which the loop deck took 989 and the supply gain decks 189, with other
 simulations on the machine.
+
+In the clean-clone CI run at 6d4aac8 the bench gave 257.9 ps on
+transistors and 229.8 ps in the model, 10.9 % apart (row
+ripple_agreement), with the supply gain at 1 MHz from fitted edges, and
+took 1100 CPU-seconds and 17 min of wall time.
