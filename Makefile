@@ -51,7 +51,7 @@ LOOP_TT := build/signoff/pll.sim.lock_plot/spec/lock_plot/tt
 # fails when the bench fails and not on a row that is still pending
 lock-plot: venv
 	signoff sim signoff/pll.toml lock_plot --corner tt
-	$(PYTHON) -m model.plot_lock $(LOOP_TT)/loop_cycles.csv doc/lock_transient.png \
+	$(PYTHON) -m doc.plot_lock $(LOOP_TT)/loop_cycles.csv doc/lock_transient.png \
 		--run "loop bench, tt, transistors (pll_oscillator extracted)"
 
 MODEL_RUNS := build/signoff/pll.sim.model/spec/model
@@ -129,4 +129,4 @@ DATASHEET_RUN := build/signoff/pll
 .PHONY: datasheet
 datasheet: venv
 	@test -n "$(RUN)" || { echo "make datasheet needs RUN, the sign-off run the page names"; exit 1; }
-	$(PYTHON) -m model.datasheet $(DATASHEET_RUN) --run "$(RUN)"
+	$(PYTHON) -m doc.datasheet $(DATASHEET_RUN) --run "$(RUN)"

@@ -13,6 +13,7 @@ import traceback
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from doc import phase_noise
 from model import noise, registers, ripple, rtl_loop, zdomain
 from model.characterise import PARTS, CharacterisationError, characterise
 from model.parameters import RATIOS, ParameterError, Parameters
@@ -123,9 +124,9 @@ def jitter(parameters, defaults, chosen, env, folder):
     """Jitter at N = 16 as the row judges it, with its plot and spectra."""
     corner = env["SIGNOFF_CORNER"]
     cpu, spectra, saved = noise_at(parameters, defaults, chosen, env, folder, NOISE_RATIO)
-    noise.plot(spectra, folder / "phase_noise.png",
-               f"Phase noise at 600 MHz, band {saved['band']}, {corner}, model estimate from .noise and the ISF\n"
-               f"signoff sim signoff/pll.toml model --corner {corner}")
+    phase_noise.plot(spectra, folder / "phase_noise.png",
+                     f"Phase noise at 600 MHz, band {saved['band']}, {corner}, model estimate from .noise and the ISF\n"
+                     f"signoff sim signoff/pll.toml model --corner {corner}")
     print(jitter_note(saved))
     report("jitter_ps", saved["jitter_s"] * 1e12)
     report("jitter_band", saved["band"])

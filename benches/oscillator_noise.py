@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from benches import signoff_env
+from doc import phase_noise
 from model import noise, registers
 from model.spice import SimulationError
 from model.waveform import WaveformError
@@ -72,7 +73,7 @@ def main(argv=None):
     title = (f"signoff sim signoff/pll.toml oscillator_noise --corner {args.corner}, schematic, band {band}, "
              f"{f0 / 1e6:.1f} MHz\nestimate, sampled loop g = {LOOP_GAIN}: {total * 1e12:.2f} ps rms "
              f"from 10 kHz to 15 MHz")
-    noise.plot(spectra, folder / "phase_noise.png", title, noise.REFERENCE_HZ / 2)
+    phase_noise.plot(spectra, folder / "phase_noise.png", title, noise.REFERENCE_HZ / 2)
     with open(folder / "spectra.csv", "w") as handle:
         names = sorted(spectra.by_source)
         handle.write("frequency_hz," + ",".join(label(name) for name in names) + "\n")

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from model import datasheet
+from doc import datasheet
 from model.parameters import RATIOS
 
 CASE = Path(__file__).resolve().parent / "cases" / "datasheet_run"

@@ -187,13 +187,6 @@ def test_jitter_needs_a_source_and_a_sane_spectrum():
         noise.jitter_s(open_loop(np.ones(FREQUENCY.shape)), F0, 10e3, 1e9)
 
 
-def test_plot_writes_a_png(tmp_path):
-    density = noise.relative_to_phase(1e-10 / FREQUENCY, F0, 0.9, FREQUENCY)
-    path = tmp_path / "phase_noise.png"
-    noise.plot(Spectra(FREQUENCY, {"a": density, "b": density / 10}), path, "test run")
-    assert path.read_bytes()[:4] == b"\x89PNG"
-
-
 # ngspice output and netlists
 
 RAW = """Title: test

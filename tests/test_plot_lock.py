@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import plot_lock
+from doc import plot_lock
 
 HEADER = "time_s,phase_error_s,vctrl_v,reference_shift_s\n"
 
