@@ -14,7 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from doc import phase_noise
-from model import noise, registers, ripple, rtl_loop, zdomain
+from model import noise_estimate, noise_shaping, registers, ripple, rtl_loop, zdomain
 from model.characterise import PARTS, CharacterisationError, characterise
 from model.parameters import RATIOS, ParameterError, Parameters
 from model.spice import SimulationError, describe_sources, netlist_sources
@@ -23,8 +23,8 @@ JITTER_BAND_HZ = (10e3, 15e6)
 NOISE_RATIO = 16
 ENVIRONMENT_FILE = "environment.json"
 
-FAILURES = (CharacterisationError, SimulationError, ParameterError, zdomain.ModelError,
-            registers.RegisterError, rtl_loop.RtlError, noise.NoiseError, ripple.RippleError, OSError, KeyError)
+FAILURES = (CharacterisationError, SimulationError, ParameterError, zdomain.ModelError, registers.RegisterError,
+            rtl_loop.RtlError, noise_shaping.NoiseError, ripple.RippleError, OSError, KeyError)
 
 
 def cpu_s():
@@ -97,18 +97,19 @@ def noise_at(parameters, defaults, chosen, env, folder, ratio):
     band = chosen[ratio].band
     alpha_code, icode = defaults[ratio]
     loop = zdomain.Loop.from_parameters(parameters, band, ratio, alpha_code, icode)
-    sources = noise.characterise(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder / "noise" / f"n{ratio}",
-                                 float(env["SIGNOFF_VDD"]), band, loop.point.vctrl_v, alpha_code, parameters.overlap_s)
-    spectra = noise.closed_loop(sources, loop.open_loop, ratio)
+    sources = noise_estimate.characterise(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                                          folder / "noise" / f"n{ratio}", float(env["SIGNOFF_VDD"]), band,
+                                          loop.point.vctrl_v, alpha_code, parameters.overlap_s)
+    spectra = noise_shaping.closed_loop(sources, loop.open_loop, ratio)
     output_hz = ratio * parameters.reference_hz
-    parts = noise.jitter_by_source(spectra, output_hz, *JITTER_BAND_HZ)
+    parts = noise_shaping.jitter_by_source(spectra, output_hz, *JITTER_BAND_HZ)
     names = {source: source_name(source) for source in parts}
     if len(set(names.values())) != len(names):
-        raise noise.NoiseError(f"two noise sources share a figure name: {sorted(names.values())}")
+        raise noise_shaping.NoiseError(f"two noise sources share a figure name: {sorted(names.values())}")
     saved = {"band": band, "vctrl_v": loop.point.vctrl_v, "output_hz": output_hz, "alpha_code": alpha_code,
              "overlap_s": parameters.overlap_s, "frequency_hz": list(spectra.frequency_hz), "note": spectra.note,
              "by_source": {source: list(density) for source, density in spectra.by_source.items()},
-             "jitter_s": noise.jitter_s(spectra, output_hz, *JITTER_BAND_HZ),
+             "jitter_s": noise_shaping.jitter_s(spectra, output_hz, *JITTER_BAND_HZ),
              "jitter_by_source_s": {names[source]: seconds for source, seconds in parts.items()}}
     return sources.operating_point["cpu_s"], spectra, saved
 
@@ -117,7 +118,7 @@ def jitter_note(saved):
     return (f"jitter_ps is an estimate from simulated sensitivities and device noise (.noise at the oscillator's "
             f"bias points and its impulse sensitivity), not from a noisy run, with the proportional pump at its "
             f"register default alpha code {saved['alpha_code']} and the detector overlap measured at this corner "
-            f"({saved['overlap_s'] * 1e12:.1f} ps); {noise.ASSUMPTIONS}")
+            f"({saved['overlap_s'] * 1e12:.1f} ps); {noise_estimate.ASSUMPTIONS}")
 
 
 def jitter(parameters, defaults, chosen, env, folder):
@@ -142,12 +143,12 @@ def ripple_figures(chosen, env, folder, frequencies, name, ratio=NOISE_RATIO, pr
     point, each figure's name led by prefix."""
     figure = chosen[ratio]
     point = figure.point
-    output_hz = ratio * noise.REFERENCE_HZ
+    output_hz = ratio * noise_shaping.REFERENCE_HZ
     gains, rails, rail_gain, cpu = ripple.measure(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder / name,
                                                   float(env["SIGNOFF_VDD"]), figure.band, point.vctrl_v, output_hz,
                                                   point.kinc_hz_per_a, frequencies)
     jitters = {frequency: ripple.periodic_jitter_s(figure.proportional_gain, figure.integral_gain,
-                                                   noise.REFERENCE_HZ, output_hz, gain.gain_hz_per_v, frequency)
+                                                   noise_shaping.REFERENCE_HZ, output_hz, gain.gain_hz_per_v, frequency)
                for frequency, gain in gains.items()}
     print(f"ripple figures: {ripple.RIPPLE_PEAK_TO_PEAK_V * 1e3:g} mV peak-to-peak on vdd, one frequency a "
           f"transient of the blocks from bias to prescaler at the N = {ratio} lock point (band "

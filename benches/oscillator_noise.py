@@ -8,11 +8,11 @@ from pathlib import Path
 
 from benches import signoff_env
 from doc import phase_noise
-from model import noise, registers
+from model import noise_estimate, noise_shaping, registers
 from model.spice import SimulationError
 from model.waveform import WaveformError
 
-TARGET_HZ = 16 * noise.REFERENCE_HZ
+TARGET_HZ = 16 * noise_shaping.REFERENCE_HZ
 RATIO = 16
 LOOP_GAIN = 0.25
 ZERO_FRACTION = 0.25
@@ -33,15 +33,16 @@ def main(argv=None):
     folder = Path(args.dir).resolve()
 
     try:
-        band, vctrl, search_s = noise.find_control(args.header, args.netlist, folder / "search", args.vdd, TARGET_HZ)
+        band, vctrl, search_s = noise_estimate.find_control(args.header, args.netlist, folder / "search", args.vdd,
+                                                            TARGET_HZ)
         alpha_code, _ = registers.read_defaults()[RATIO]
-        sources = noise.characterise(args.header, args.netlist, folder / "noise", args.vdd, band, vctrl,
-                                     alpha_code, OVERLAP_S)
+        sources = noise_estimate.characterise(args.header, args.netlist, folder / "noise", args.vdd, band, vctrl,
+                                              alpha_code, OVERLAP_S)
         f0 = sources.operating_point["f0_hz"]
-        spectra = noise.closed_loop(sources, noise.sampled_type2(LOOP_GAIN, ZERO_FRACTION), RATIO)
-        jitter = noise.jitter_by_source(spectra, f0)
-        total = noise.jitter_s(spectra, f0)
-    except (SimulationError, WaveformError, noise.NoiseError, registers.RegisterError) as error:
+        spectra = noise_shaping.closed_loop(sources, noise_shaping.sampled_type2(LOOP_GAIN, ZERO_FRACTION), RATIO)
+        jitter = noise_shaping.jitter_by_source(spectra, f0)
+        total = noise_shaping.jitter_s(spectra, f0)
+    except (SimulationError, WaveformError, noise_shaping.NoiseError, registers.RegisterError) as error:
         print(f"oscillator noise bench failed: {error}", file=sys.stderr)
         return 1
 
@@ -60,10 +61,10 @@ def main(argv=None):
         "duty": point["duty"],
         "kick_nonlinearity": point["kick_nonlinearity"],
         "divider_edge_ps": point["divider_edge_s"] * 1e12,
-        "oscillator_l1m_dbc": noise.level_dbc(sources.frequency_hz, oscillator_total, 1e6),
+        "oscillator_l1m_dbc": noise_shaping.level_dbc(sources.frequency_hz, oscillator_total, 1e6),
     }
     for name, density in sorted(sources.oscillator.items()):
-        figures[f"l1m_dbc_{label(name)}"] = noise.level_dbc(sources.frequency_hz, density, 1e6)
+        figures[f"l1m_dbc_{label(name)}"] = noise_shaping.level_dbc(sources.frequency_hz, density, 1e6)
     for name, value in sorted(jitter.items()):
         figures[f"jitter_ps_{label(name)}"] = value * 1e12
     figures["jitter_ps"] = total * 1e12
@@ -73,7 +74,7 @@ def main(argv=None):
     title = (f"signoff sim signoff/pll.toml oscillator_noise --corner {args.corner}, schematic, band {band}, "
              f"{f0 / 1e6:.1f} MHz\nestimate, sampled loop g = {LOOP_GAIN}: {total * 1e12:.2f} ps rms "
              f"from 10 kHz to 15 MHz")
-    phase_noise.plot(spectra, folder / "phase_noise.png", title, noise.REFERENCE_HZ / 2)
+    phase_noise.plot(spectra, folder / "phase_noise.png", title, noise_shaping.REFERENCE_HZ / 2)
     with open(folder / "spectra.csv", "w") as handle:
         names = sorted(spectra.by_source)
         handle.write("frequency_hz," + ",".join(label(name) for name in names) + "\n")

@@ -3,12 +3,12 @@ import math
 import numpy as np
 import pytest
 
-from model import noise
-from model.noise import NoiseError, Spectra
+from model import impulse_sensitivity, noise, noise_estimate, noise_shaping
+from model.noise_shaping import NoiseError, Spectra
 from model.waveform import WaveformError
 
 F0 = 600e6
-FREQUENCY = noise.OFFSETS_HZ
+FREQUENCY = noise_shaping.OFFSETS_HZ
 
 
 def open_loop(density):
@@ -18,28 +18,28 @@ def open_loop(density):
 # conversions
 
 def test_white_relative_current_noise_gives_textbook_phase_noise():
-    density = noise.relative_to_phase(np.full(FREQUENCY.shape, 1e-16), F0, 1.0, FREQUENCY)
-    assert noise.level_dbc(FREQUENCY, density, 1e6) == pytest.approx(10 * math.log10(1.8e-11), abs=0.01)
-    doubled = noise.relative_to_phase(np.full(FREQUENCY.shape, 1e-16), F0, 2.0, FREQUENCY)
-    assert noise.level_dbc(FREQUENCY, doubled, 1e6) - noise.level_dbc(FREQUENCY, density, 1e6) == pytest.approx(6.02, abs=0.01)
+    density = noise_shaping.relative_to_phase(np.full(FREQUENCY.shape, 1e-16), F0, 1.0, FREQUENCY)
+    assert noise_shaping.level_dbc(FREQUENCY, density, 1e6) == pytest.approx(10 * math.log10(1.8e-11), abs=0.01)
+    doubled = noise_shaping.relative_to_phase(np.full(FREQUENCY.shape, 1e-16), F0, 2.0, FREQUENCY)
+    assert noise_shaping.level_dbc(FREQUENCY, doubled, 1e6) - noise_shaping.level_dbc(FREQUENCY, density, 1e6) == pytest.approx(6.02, abs=0.01)
 
 
 def test_white_relative_current_noise_gives_textbook_jitter():
     relative = 1e-16
-    density = noise.relative_to_phase(np.full(FREQUENCY.shape, relative), F0, 1.0, FREQUENCY)
+    density = noise_shaping.relative_to_phase(np.full(FREQUENCY.shape, relative), F0, 1.0, FREQUENCY)
     expected = math.sqrt(relative * (1 / 10e3 - 1 / 15e6)) / (2 * math.pi)
     assert expected == pytest.approx(15.9e-12, rel=0.01)
-    assert noise.jitter_s(open_loop(density), F0, 10e3, 15e6) == pytest.approx(expected, rel=0.02)
+    assert noise_shaping.jitter_s(open_loop(density), F0, 10e3, 15e6) == pytest.approx(expected, rel=0.02)
 
 
 def test_flat_phase_noise_integrates_to_its_band():
     density = np.full(FREQUENCY.shape, 1e-12)
     expected = math.sqrt(1e-12 * (15e6 - 10e3)) / (2 * math.pi * F0)
-    assert noise.jitter_s(open_loop(density), F0) == pytest.approx(expected, rel=0.01)
+    assert noise_shaping.jitter_s(open_loop(density), F0) == pytest.approx(expected, rel=0.01)
 
 
 def test_flicker_current_noise_gives_a_third_order_slope():
-    density = noise.relative_to_phase(1e-10 / FREQUENCY, F0, 0.9, FREQUENCY)
+    density = noise_shaping.relative_to_phase(1e-10 / FREQUENCY, F0, 0.9, FREQUENCY)
     slope = np.polyfit(np.log10(FREQUENCY), np.log10(density), 1)[0]
     assert slope == pytest.approx(-3, abs=1e-6)
 
@@ -49,14 +49,14 @@ def test_flicker_current_noise_gives_a_third_order_slope():
 def test_constant_isf_converts_white_noise_as_a_dc_gain():
     isf = np.full(32, 250.0)
     white = np.full(32, 4e-22)
-    density = noise.isf_white(isf, white, F0, FREQUENCY)
+    density = noise_shaping.isf_white(isf, white, F0, FREQUENCY)
     assert density[0] == pytest.approx(F0 ** 2 * 250.0 ** 2 * 4e-22 / FREQUENCY[0] ** 2)
 
 
 def test_white_noise_weights_the_square_of_the_isf():
     grid = (np.arange(64) + 0.5) / 64
     isf = 300.0 * np.sin(2 * np.pi * grid)
-    density = noise.isf_white(isf, np.full(64, 1e-22), F0, FREQUENCY)
+    density = noise_shaping.isf_white(isf, np.full(64, 1e-22), F0, FREQUENCY)
     assert density[0] == pytest.approx(F0 ** 2 * 300.0 ** 2 / 2 * 1e-22 / FREQUENCY[0] ** 2, rel=1e-9)
 
 
@@ -64,7 +64,7 @@ def test_flicker_through_a_zero_mean_isf_vanishes():
     grid = (np.arange(64) + 0.5) / 64
     isf = 300.0 * np.sin(2 * np.pi * grid)
     flicker = np.outer(np.ones(64), 1e-15 / FREQUENCY)
-    assert np.max(noise.isf_flicker(isf, flicker, F0, FREQUENCY)) < 1e-20
+    assert np.max(noise_shaping.isf_flicker(isf, flicker, F0, FREQUENCY)) < 1e-20
 
 
 @pytest.mark.parametrize("first, second", [(400.0, -100.0), (-100.0, 400.0)])
@@ -72,25 +72,25 @@ def test_flicker_takes_the_isf_where_the_device_conducts(first, second):
     isf = np.array([first] * 8 + [second] * 8)
     on = np.array([1.0] * 8 + [0.0] * 8)
     flicker = np.outer(on, 1e-15 / FREQUENCY)
-    density = noise.isf_flicker(isf, flicker, F0, FREQUENCY)
+    density = noise_shaping.isf_flicker(isf, flicker, F0, FREQUENCY)
     expected = F0 ** 2 * (first / 2) ** 2 * 1e-15 / FREQUENCY ** 3
     assert np.allclose(density, expected, rtol=1e-9)
 
 
 def test_isf_inputs_are_checked():
     with pytest.raises(NoiseError):
-        noise.isf_white(np.ones(8), np.ones(7), F0, FREQUENCY)
+        noise_shaping.isf_white(np.ones(8), np.ones(7), F0, FREQUENCY)
     with pytest.raises(NoiseError):
-        noise.isf_white(np.ones(8), -np.ones(8), F0, FREQUENCY)
+        noise_shaping.isf_white(np.ones(8), -np.ones(8), F0, FREQUENCY)
     with pytest.raises(NoiseError):
-        noise.isf_flicker(np.ones(8), np.ones((8, 3)), F0, FREQUENCY)
+        noise_shaping.isf_flicker(np.ones(8), np.ones((8, 3)), F0, FREQUENCY)
 
 
 def test_periodic_interpolation_wraps_around_the_cycle():
-    values = noise.periodic_interpolation([0.1, 0.4, 0.6, 0.9], [1.0, 2.0, 3.0, 5.0], [0.0, 0.95, 0.5])
+    values = noise_shaping.periodic_interpolation([0.1, 0.4, 0.6, 0.9], [1.0, 2.0, 3.0, 5.0], [0.0, 0.95, 0.5])
     assert values == pytest.approx([3.0, 4.0, 2.5])
     with pytest.raises(NoiseError):
-        noise.periodic_interpolation([0.1, 0.1, 0.2, 0.3], [1, 2, 3, 4], [0.5])
+        noise_shaping.periodic_interpolation([0.1, 0.1, 0.2, 0.3], [1, 2, 3, 4], [0.5])
 
 
 def kicked_waveforms(delays, charge, period=1.6e-9):
@@ -102,47 +102,47 @@ def kicked_waveforms(delays, charge, period=1.6e-9):
     for sign in (1, -1):
         shift = np.zeros_like(time)
         for (_, start, _), delay in zip(kicks, delays):
-            shift += sign * delay * charge * (time > start + noise.KICK_RAMP_S)
+            shift += sign * delay * charge * (time > start + impulse_sensitivity.KICK_RAMP_S)
         phase = 2 * np.pi * (time - reference - shift) / period
-        waves[sign] = noise.Waveform(time, {"outp": np.sin(phase), "outn": -np.sin(phase)})
+        waves[sign] = impulse_sensitivity.Waveform(time, {"outp": np.sin(phase), "outn": -np.sin(phase)})
     return waves, kicks
 
 
 def test_kicks_give_their_delays_with_sign():
     delays = [4.5e2, -7.9e2, 1.2e2]
-    waves, kicks = kicked_waveforms(delays, noise.KICK_CHARGE_C)
-    result = noise.isf_from_kicks(waves[1], waves[-1], kicks)
+    waves, kicks = kicked_waveforms(delays, impulse_sensitivity.KICK_CHARGE_C)
+    result = impulse_sensitivity.isf_from_kicks(waves[1], waves[-1], kicks)
     phases, measured = result["sp"]
     assert measured == pytest.approx(delays, rel=1e-3)
-    assert phases == pytest.approx([0.3 + noise.KICK_RAMP_S / 1.6e-9] * 3, abs=1e-3)
+    assert phases == pytest.approx([0.3 + impulse_sensitivity.KICK_RAMP_S / 1.6e-9] * 3, abs=1e-3)
 
 
 def test_kicks_with_swapped_runs_reverse_the_sign():
     delays = [4.5e2, -7.9e2, 1.2e2]
-    waves, kicks = kicked_waveforms(delays, noise.KICK_CHARGE_C)
-    _, measured = noise.isf_from_kicks(waves[-1], waves[1], kicks)["sp"]
+    waves, kicks = kicked_waveforms(delays, impulse_sensitivity.KICK_CHARGE_C)
+    _, measured = impulse_sensitivity.isf_from_kicks(waves[-1], waves[1], kicks)["sp"]
     assert measured == pytest.approx([-delay for delay in delays], rel=1e-3)
 
 
 def test_kicks_with_one_extra_edge_at_the_end_still_pair():
     delays = [4.5e2, -7.9e2, 1.2e2]
-    waves, kicks = kicked_waveforms(delays, noise.KICK_CHARGE_C)
+    waves, kicks = kicked_waveforms(delays, impulse_sensitivity.KICK_CHARGE_C)
     longer = waves[1]
     last_edge = max(waves[-1].edges()[-1], waves[-1].edges(False)[-1])
     cut = waves[-1].time < last_edge - 0.01e-9
-    shorter = noise.Waveform(waves[-1].time[cut], {name: wave[cut] for name, wave in waves[-1].waves.items()})
+    shorter = impulse_sensitivity.Waveform(waves[-1].time[cut], {name: wave[cut] for name, wave in waves[-1].waves.items()})
     assert abs(longer.edges().size + longer.edges(False).size
                - shorter.edges().size - shorter.edges(False).size) == 1
-    _, measured = noise.isf_from_kicks(longer, shorter, kicks)["sp"]
+    _, measured = impulse_sensitivity.isf_from_kicks(longer, shorter, kicks)["sp"]
     assert measured == pytest.approx(delays, rel=1e-3)
 
 
 def test_kicks_with_a_lost_edge_fail():
-    waves, kicks = kicked_waveforms([4.5e2, -7.9e2], noise.KICK_CHARGE_C)
+    waves, kicks = kicked_waveforms([4.5e2, -7.9e2], impulse_sensitivity.KICK_CHARGE_C)
     cut = waves[-1].time < kicks[-1][1] + 1.5e-9
-    short = noise.Waveform(waves[-1].time[cut], {name: wave[cut] for name, wave in waves[-1].waves.items()})
+    short = impulse_sensitivity.Waveform(waves[-1].time[cut], {name: wave[cut] for name, wave in waves[-1].waves.items()})
     with pytest.raises(WaveformError):
-        noise.isf_from_kicks(waves[1], short, kicks)
+        impulse_sensitivity.isf_from_kicks(waves[1], short, kicks)
 
 
 # loop shaping
@@ -152,9 +152,9 @@ def first_order(crossover):
 
 
 def test_loop_suppresses_oscillator_noise_inside_its_bandwidth():
-    sources = noise.Characterisation(FREQUENCY, {"oscillator": np.ones(FREQUENCY.shape)},
+    sources = noise_estimate.Characterisation(FREQUENCY, {"oscillator": np.ones(FREQUENCY.shape)},
                                      {"divider": np.ones(FREQUENCY.shape)}, {})
-    shaped = noise.closed_loop(sources, first_order(1e6), 16).by_source
+    shaped = noise_shaping.closed_loop(sources, first_order(1e6), 16).by_source
     low, high = np.argmin(abs(FREQUENCY - 1e4)), np.argmin(abs(FREQUENCY - 1e8))
     assert shaped["oscillator"][low] == pytest.approx(1e-4, rel=0.01)
     assert shaped["oscillator"][high] == pytest.approx(1.0, rel=0.01)
@@ -163,7 +163,7 @@ def test_loop_suppresses_oscillator_noise_inside_its_bandwidth():
 
 
 def test_sampled_type2_loop_has_the_planned_bandwidth():
-    loop = noise.sampled_type2(0.25, 0.25)
+    loop = noise_shaping.sampled_type2(0.25, 0.25)
     frequency = np.logspace(4, 7, 3001)
     gain = loop(frequency)
     tracking = np.abs(gain / (1 + gain))
@@ -173,18 +173,18 @@ def test_sampled_type2_loop_has_the_planned_bandwidth():
 
 
 def test_closed_loop_rejects_a_bad_loop_gain():
-    sources = noise.Characterisation(FREQUENCY, {"oscillator": np.ones(FREQUENCY.shape)}, {}, {})
+    sources = noise_estimate.Characterisation(FREQUENCY, {"oscillator": np.ones(FREQUENCY.shape)}, {}, {})
     with pytest.raises(NoiseError):
-        noise.closed_loop(sources, lambda frequency: np.ones(3), 16)
+        noise_shaping.closed_loop(sources, lambda frequency: np.ones(3), 16)
 
 
 def test_jitter_needs_a_source_and_a_sane_spectrum():
     with pytest.raises(NoiseError):
-        noise.jitter_s(Spectra(FREQUENCY, {}), F0)
+        noise_shaping.jitter_s(Spectra(FREQUENCY, {}), F0)
     with pytest.raises(NoiseError):
-        noise.jitter_s(open_loop(np.full(FREQUENCY.shape, np.nan)), F0)
+        noise_shaping.jitter_s(open_loop(np.full(FREQUENCY.shape, np.nan)), F0)
     with pytest.raises(NoiseError):
-        noise.jitter_s(open_loop(np.ones(FREQUENCY.shape)), F0, 10e3, 1e9)
+        noise_shaping.jitter_s(open_loop(np.ones(FREQUENCY.shape)), F0, 10e3, 1e9)
 
 
 # ngspice output and netlists
@@ -282,13 +282,13 @@ def test_characterise_fails_without_its_inputs(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* header\n")
     with pytest.raises(NoiseError):
-        noise.characterise(header, tmp_path / "missing.spice", tmp_path / "run", 1.8, 3, 0.75, 2, 180e-12)
+        noise_estimate.characterise(header, tmp_path / "missing.spice", tmp_path / "run", 1.8, 3, 0.75, 2, 180e-12)
     netlist = tmp_path / "cells.spice"
     netlist.write_text(NETLIST)
     with pytest.raises(NoiseError):
-        noise.characterise(header, netlist, tmp_path / "run", 1.8, 3, 0.75, 2, 180e-12)
+        noise_estimate.characterise(header, netlist, tmp_path / "run", 1.8, 3, 0.75, 2, 180e-12)
     with pytest.raises(NoiseError):
-        noise.characterise(header, netlist, tmp_path / "run", 1.8, 3, 0.75, 2, 180.0)
+        noise_estimate.characterise(header, netlist, tmp_path / "run", 1.8, 3, 0.75, 2, 180.0)
 
 
 FROZEN = {node: 0.9 for node in noise.CORE_NODES + noise.BIAS_NODES + ("vctrl",)}
@@ -309,37 +309,37 @@ def test_frozen_deck_refuses_a_missing_or_wrong_alpha_code(code):
 
 def test_assumptions_name_the_reference_and_divider():
     for words in ("noiseless", "0.5 ns", "50 ohm", "datasheet", "eight stages"):
-        assert words in noise.ASSUMPTIONS
+        assert words in noise_estimate.ASSUMPTIONS
 
 
 def test_oscillation_needs_enough_edges():
     time = np.linspace(0, 40e-9, 4001)
-    wave = noise.Waveform(time, {"outp": np.sin(2 * np.pi * time / 1.6e-9), "outn": np.zeros_like(time),
+    wave = impulse_sensitivity.Waveform(time, {"outp": np.sin(2 * np.pi * time / 1.6e-9), "outn": np.zeros_like(time),
                                  "current": np.full_like(time, 5e-4)})
     with pytest.raises(WaveformError):
-        noise.oscillation(wave)
+        impulse_sensitivity.oscillation(wave)
     long_time = np.linspace(0, 60e-9, 60001)
-    wave = noise.Waveform(long_time, {"outp": np.sin(2 * np.pi * long_time / 1.6e-9),
+    wave = impulse_sensitivity.Waveform(long_time, {"outp": np.sin(2 * np.pi * long_time / 1.6e-9),
                                       "outn": np.zeros_like(long_time), "current": np.full_like(long_time, 5e-4)})
-    frequency, current, _ = noise.oscillation(wave)
+    frequency, current, _ = impulse_sensitivity.oscillation(wave)
     assert frequency == pytest.approx(625e6, rel=1e-4)
     assert current == pytest.approx(5e-4)
 
 
 def test_kick_nonlinearity_measures_the_even_part():
     delays = [4.5e2, -7.9e2, 1.2e2]
-    waves, kicks = kicked_waveforms(delays, noise.KICK_CHARGE_C)
-    nominal, _ = kicked_waveforms([0.0, 0.0, 0.0], noise.KICK_CHARGE_C)
-    assert noise.kick_nonlinearity(nominal[1], waves[1], waves[-1], kicks) < 1e-3
-    bent, _ = kicked_waveforms([1.1 * delay for delay in delays], noise.KICK_CHARGE_C)
-    assert noise.kick_nonlinearity(nominal[1], bent[1], waves[-1], kicks) == pytest.approx(0.05 / 1.05, rel=0.02)
+    waves, kicks = kicked_waveforms(delays, impulse_sensitivity.KICK_CHARGE_C)
+    nominal, _ = kicked_waveforms([0.0, 0.0, 0.0], impulse_sensitivity.KICK_CHARGE_C)
+    assert impulse_sensitivity.kick_nonlinearity(nominal[1], waves[1], waves[-1], kicks) < 1e-3
+    bent, _ = kicked_waveforms([1.1 * delay for delay in delays], impulse_sensitivity.KICK_CHARGE_C)
+    assert impulse_sensitivity.kick_nonlinearity(nominal[1], bent[1], waves[-1], kicks) == pytest.approx(0.05 / 1.05, rel=0.02)
 
 
 def test_a_noiseless_source_adds_no_jitter():
     spectra = Spectra(FREQUENCY, {"reference": np.zeros(FREQUENCY.shape), "source": np.full(FREQUENCY.shape, 1e-12)})
-    jitter = noise.jitter_by_source(spectra, F0)
+    jitter = noise_shaping.jitter_by_source(spectra, F0)
     assert jitter["reference"] == 0.0
-    assert noise.jitter_s(spectra, F0) == pytest.approx(jitter["source"])
+    assert noise_shaping.jitter_s(spectra, F0) == pytest.approx(jitter["source"])
 
 
 DETECTOR = """\
