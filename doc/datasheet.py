@@ -320,6 +320,235 @@ def register_rows():
     return rows
 
 
+# integration, from the RTL and the architecture
+
+RTL = ROOT / "rtl"
+ARCHITECTURE = ROOT / "doc" / "architecture.rst"
+CLOCK_OUT_LOAD_F = 50e-15
+SEQUENCER_CONSTANTS = ("BIAS_WAIT_CYCLES", "SETTLE_CYCLES", "COUNT_CYCLES", "COUNT_TARGET", "WAKE_CYCLES",
+                       "LOCK_CYCLES", "LOCK_RELEASE_CYCLES", "RATIO_CODES", "BAND_WIDTH", "ALPHA_WIDTH",
+                       "ICODE_WIDTH", "RATIO_DEFAULT", "PRESET_NONE", "PRESET_LOW", "PRESET_MID", "PRESET_HIGH")
+COLD_LOCK = re.compile(r"A cold\s+lock takes ([\d.]+) us \((\d+) cycles\) from rst_n to the lock flag.*?"
+                       r"\((logic bench,\s+cases\s[^)]*)\)", re.S)
+
+
+def rtl_text(rtl, name):
+    path = Path(rtl) / name
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    return path.read_text()
+
+
+def rtl_constants(rtl=RTL):
+    """The package's sequencer, lock and code constants, every one of them required."""
+    path = Path(rtl) / "pll_pkg.sv"
+    rtl_text(rtl, "pll_pkg.sv")
+    values = package_values(path)
+    missing = [name for name in SEQUENCER_CONSTANTS if name not in values]
+    if missing:
+        raise DatasheetError(f"{path} lacks {', '.join(missing)}")
+    return values
+
+
+def state_codes(rtl=RTL):
+    """[(name, code)] of the sequencer's state_t, in code order."""
+    text = rtl_text(rtl, "pll_pkg.sv")
+    body = re.search(r"typedef\s+enum\s+logic\s*\[3:0\]\s*\{(.*?)\}\s*state_t\s*;", text, re.S)
+    if not body:
+        raise DatasheetError(f"{Path(rtl) / 'pll_pkg.sv'}: no state_t")
+    codes = []
+    for item in body.group(1).split(","):
+        match = re.fullmatch(r"\s*STATE_(\w+)\s*=\s*(\S+)\s*", item)
+        if not match:
+            raise DatasheetError(f"state_t: unparsed item '{item.strip()}'")
+        try:
+            codes.append((match.group(1), registers.literal(match.group(2))))
+        except registers.RegisterError as error:
+            raise DatasheetError(f"state_t: {error}") from None
+    if len({code for _, code in codes}) != len(codes):
+        raise DatasheetError("state_t: two states share a code")
+    return sorted(codes, key=lambda item: item[1])
+
+
+def reset_stages(rtl=RTL):
+    """Flip-flops of the reset synchroniser, all of which must be cleared by rst_n."""
+    text = rtl_text(rtl, "pll_reset_synchroniser.sv")
+    cleared = re.findall(r"^\s*(\w+)\s*<=\s*1'b0\s*;", text, re.M)
+    if not cleared or len(set(cleared)) != len(cleared):
+        raise DatasheetError("pll_reset_synchroniser: no reset stages found")
+    return len(cleared)
+
+
+def registers_on_synchronised_reset(rtl=RTL):
+    """Whether the register block, its refused flag included, is reset by the synchronised reset."""
+    text = rtl_text(rtl, "pll_control.sv")
+    return bool(re.search(r"pll_registers\s+\w+\s*\(\s*\.clk\(ref_clk\),\s*\.rst_n\(rst_sync_n\)", text))
+
+
+def cold_lock(path=ARCHITECTURE):
+    """(us, cycles, run) of the logic bench's cold lock, as the architecture gives it."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    match = COLD_LOCK.search(path.read_text())
+    if not match:
+        raise DatasheetError(f"{path}: no cold lock figure of the logic bench")
+    return float(match.group(1)), int(match.group(2)), " ".join(match.group(3).split())
+
+
+def microseconds(cycles, reference_hz):
+    return f"{cycles / reference_hz * 1e6:.3g}"
+
+
+def search_cycles(constants):
+    bands = 2 ** constants["BAND_WIDTH"]
+    return (bands + 1) * (constants["SETTLE_CYCLES"] + constants["COUNT_CYCLES"])
+
+
+def power_up_rows(constants, stages, reference_hz):
+    """(step, state, cycles, us, what happens) from the release of rst_n to the lock flag."""
+    settle, lock = constants["SETTLE_CYCLES"], constants["LOCK_CYCLES"]
+    search = search_cycles(constants)
+    steps = [
+        ("reset release", "RESET", stages, f"rst_n passes the {stages}-flop reset synchroniser, which takes "
+         f"{stages - 1} to {stages} cycles after an asynchronous release; register writes are dropped"),
+        ("reset", "RESET", 1, "every code at its reset value, oscillator off"),
+        ("bias wait", "BIAS_WAIT", constants["BIAS_WAIT_CYCLES"], "oscillator on, fast_settle high, "
+         "vctrl preset to mid window"),
+        ("search start", "SEARCH_START", 2, "ratio code taken from RATIO"),
+        ("band search", "SEARCH", search + 1, f"each of the {2 ** constants['BAND_WIDTH']} bands settles "
+         f"{settle} cycles and is counted {constants['COUNT_CYCLES']}, then the kept band is counted again "
+         "from the window edge, and one cycle passes for the registered done"),
+        ("align", "ALIGN", settle + 2, f"vctrl preset to mid window for {settle} cycles, divider held"),
+        ("acquire", "ACQUIRE", constants["LOCK_RELEASE_CYCLES"] - 1 + lock, "divider and pumps released, "
+         f"then the lock detector, which flags lock after {lock} cycles in its window at the earliest"),
+    ]
+    return [[step, state, str(cycles), microseconds(cycles, reference_hz), what] for step, state, cycles, what in steps]
+
+
+def standby_rows(constants, reference_hz):
+    """(edge after the write, state, what happens) of standby entry and exit."""
+    wake = constants["WAKE_CYCLES"]
+    release = wake + 1 + constants["LOCK_RELEASE_CYCLES"] - 1
+    lock = release + constants["LOCK_CYCLES"]
+    rows = [
+        ("entry", 0, "any", "CONTROL written with bit 0 set"),
+        ("entry", 1, "STANDBY", "osc_enable, pump_enable and hold_n low, div_reset high; band, vctrl and "
+         "loop codes held"),
+        ("exit", 0, "STANDBY", "CONTROL written with bit 0 clear"),
+        ("exit", 1, "WAKE", "osc_enable high, divider and pumps still held"),
+        ("exit", wake + 1, "ACQUIRE", "div_reset low; pumps and hold gate released on the next falling edge"),
+        ("exit", release, "ACQUIRE", "lock detector released, armed if the loop was locked before standby"),
+        ("exit", lock, "LOCKED", "earliest lock flag"),
+    ]
+    return [[sequence, str(edge), microseconds(edge, reference_hz), state, what]
+            for sequence, edge, state, what in rows]
+
+
+def code_rows(constants, states):
+    ratio = [f"{code} (N = {8 + 2 * code})" for code in range(constants["RATIO_CODES"])]
+    presets = ", ".join(f"{constants['PRESET_' + name.upper()]} {name}" for name in ("none", "low", "mid", "high"))
+    return [
+        ["state", "4", ", ".join(f"{code} {name}" for name, code in states), "STATE, state"],
+        ["band", str(constants["BAND_WIDTH"]), f"0 to {2 ** constants['BAND_WIDTH'] - 1}, from the slowest band "
+         "to the fastest", "STATUS[5:4], CONTROL[5:4]"],
+        ["ratio", "3", ", ".join(ratio) + f"; {constants['RATIO_CODES']} to 7 refused", "RATIO"],
+        ["alpha", str(constants["ALPHA_WIDTH"]), f"0 to {2 ** constants['ALPHA_WIDTH'] - 1}, proportional "
+         "current alpha iosc with alpha = (3 + code)/16", "LOOP0 to LOOP4 [1:0]"],
+        ["icode", str(constants["ICODE_WIDTH"]), f"0 to {2 ** constants['ICODE_WIDTH'] - 1}, integral current "
+         "2 (code + 1) uA", "LOOP0 to LOOP4 [6:4]"],
+        ["preset", "2", presets, "none (inside pll_core)"],
+    ]
+
+
+def integration(rtl=None, architecture=None, reference_hz=37.5e6):
+    """Every figure of the integration sections, from the RTL and the architecture."""
+    rtl = RTL if rtl is None else rtl
+    architecture = ARCHITECTURE if architecture is None else architecture
+    constants = rtl_constants(rtl)
+    if not registers_on_synchronised_reset(rtl):
+        raise DatasheetError("pll_registers is not reset by the synchronised reset")
+    stages = reset_stages(rtl)
+    return {"constants": constants, "states": state_codes(rtl), "stages": stages,
+            "cold_lock": cold_lock(architecture), "reference_hz": reference_hz,
+            "power_up": power_up_rows(constants, stages, reference_hz),
+            "standby": standby_rows(constants, reference_hz)}
+
+
+def integration_sections(facts):
+    """The register interface, codes, lock, sequences and the reference and output sections of the page."""
+    constants, reference_hz = facts["constants"], facts["reference_hz"]
+    stages = facts["stages"]
+    lock, window = constants["LOCK_CYCLES"], 1
+    out = []
+    add = out.append
+
+    add("Register interface\n------------------\n")
+    add("The register interface is synchronous to ref_clk. reg_write, reg_address and reg_write_data are "
+        "sampled on the rising edge of ref_clk and must meet its setup and hold time there. reg_read_data "
+        "shows the register at reg_address from the next rising edge. A write that is refused sets "
+        "refused_write and changes nothing else.\n")
+    add(f"The logic leaves reset through a {stages}-flop reset synchroniser (pll_reset_synchroniser), and the "
+        f"register block is reset by its output. A write on any of the first {stages} rising edges of ref_clk "
+        f"after rst_n rises is dropped without being flagged, because refused_write is held in reset with the "
+        f"registers. The first write is taken on edge {stages + 1}. A write must therefore wait at least "
+        f"{stages} edges after the release of rst_n, and its effect can be confirmed by reading the register "
+        "back.\n")
+
+    add("Codes\n-----\n")
+    add("The codes below are those of pll_pkg and of the blocks that they drive (Architecture, Blocks and "
+        "ports).\n")
+    add(table(["Code", "Bits", "Values", "Register"], code_rows(constants, facts["states"])))
+
+    add("\nLock detection\n--------------\n")
+    add(f"Each reference cycle the lock detector (pll_lock_detector) adds one for the reference edge and "
+        f"subtracts the divided cycles seen, from the synchronised Gray count. While the loop acquires, a sum "
+        f"within +-{window} divided cycle counts as in window. After {lock} consecutive cycles in window "
+        f"(LOCK_CYCLES) locked is asserted, and STATE moves to LOCKED on the next edge. From then on a single divided cycle "
+        f"gained or lost is a slip. A slip clears locked, sets the sticky lost_lock flag and sends the "
+        f"sequencer back to a band search, or to ALIGN with research_enable clear.\n")
+    add("The lock detector does not look at the band search's result. calibration_failure is set when no band "
+        "reaches N times the reference from its window edge. The sequencer still runs the loop in the nearest "
+        "band, so locked alone does not show that the search succeeded. clk_out is at N times the reference "
+        "only while locked is asserted and calibration_failure is clear.\n")
+
+    add("Sequences\n---------\n")
+    microseconds_per_cycle = 1e6 / reference_hz
+    add(f"The sequencer (pll_sequencer) counts in reference cycles, one cycle being "
+        f"{microseconds_per_cycle * 1e3:.3g} ns at {reference_hz / 1e6:g} MHz. The cycle counts below are its "
+        "constants in pll_pkg and the transitions of its state machine. Every code to pll_core is registered "
+        "from the next state, so it changes on the edge that enters the state.\n")
+    add("Power-up\n~~~~~~~~\n")
+    add("The table runs from the release of rst_n with standby clear. With override_enable set, SEARCH_START "
+        "goes to ALIGN and the band search is skipped.\n")
+    add(table(["Step", "State", "Reference cycles", "Time (us)", "What happens"], facts["power_up"]))
+    lock_us, lock_cycles, lock_run = facts["cold_lock"]
+    add(f"\nThe logic bench measured {lock_cycles} cycles ({lock_us:g} us) from the release of rst_n to locked, "
+        f"in {lock_run.removeprefix('logic bench, ')} (Architecture, Band search).\n")
+    add("Standby entry and exit\n~~~~~~~~~~~~~~~~~~~~~~\n")
+    add("Standby is entered and left by writing bit 0 of CONTROL. The edges count from the rising edge of "
+        "ref_clk on which the write is taken. Standby is entered from any running state, and from BIAS_WAIT "
+        f"at its end. The exit goes through WAKE for {constants['WAKE_CYCLES']} cycles (WAKE_CYCLES) and then to "
+        "ACQUIRE, or to a band search if RATIO was written in standby or no search has completed. Setting "
+        "bit 0 again during WAKE returns to STANDBY.\n")
+    add(table(["Sequence", "Edge after the write", "Time (us)", "State", "What happens"], facts["standby"]))
+
+    add("\nReference input and clock output\n--------------------------------\n")
+    add("ref_clk drives the logic and the detector's receiver in pll_core. The logic acts on the rising edge, "
+        "except the flip-flop that releases the pumps, which acts on the falling edge. The benches drive ref_clk "
+        "with a 50 % duty cycle, and every figure on this page holds only for the conditions below.\n")
+    add(table(["Parameter", "Value"], [
+        ["frequency", f"{reference_hz / 1e6:g} MHz"],
+        ["active edge", "rising, the falling edge releasing the pumps"],
+        ["duty cycle", "50 %, as in the benches"],
+        ["edge", "0.5 ns (10 to 90 %)"],
+        ["source impedance", "50 ohm"],
+        ["noise", "taken as noiseless in the jitter estimate"],
+        ["clk_out load", f"{CLOCK_OUT_LOAD_F * 1e15:g} fF, as in the benches"],
+    ]))
+    return "\n".join(out)
+
+
 # plots
 
 def check_image(path):
@@ -675,6 +904,7 @@ def render(data, run, images):
         "sets the sticky refused flag and changes nothing.\n")
     add(table(["Address", "Register", "Bits", "Reset", "Function"], [list(row) for row in register_rows()]))
     add("\nThe LOOP resets are the package defaults for ratio codes 0 to 4 (N = 8 to 16).\n")
+    add(integration_sections(data["integration"]))
 
     add("Operating conditions\n--------------------\n")
     add(table(["Condition", "Value"], [
@@ -778,6 +1008,7 @@ def generate(run_path, run, doc=ROOT / "doc"):
     # plots
     parameter_sets = {corner: data["corners"][corner]["parameters"] for corner in data["runs"]["model"]}
     reference_hz = parameter_sets["tt"].reference_hz
+    data["integration"] = integration(reference_hz=reference_hz)
     plot_tuning(parameter_sets, reference_hz, doc / "tuning_curves.png", f"model bench, {run}")
     try:
         cycles = plot_lock.read_cycles(data["cycles"])

@@ -265,3 +265,113 @@ def test_missing_ripple_file_fails(run, doc):
     (run / "spec" / "model" / "ss_hot" / "ripple.json").unlink()
     with pytest.raises(datasheet.DatasheetError, match="ripple.json"):
         datasheet.generate(run, "made-up case", doc)
+
+
+# integration sections
+
+def package_constant(name):
+    match = re.search(rf"localparam\s+int\s+{name}\s*=\s*(\d+);", (ROOT / "rtl" / "pll_pkg.sv").read_text())
+    assert match, name
+    return int(match.group(1))
+
+
+def table_rows(text):
+    rows = []
+    for block in re.split(r"^   \* - ", text, flags=re.M)[1:]:
+        rows.append([line.strip().removeprefix("- ") for line in block.strip().splitlines()])
+    return rows
+
+
+@pytest.fixture
+def rtl(tmp_path):
+    folder = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", folder)
+    return folder
+
+
+def test_sequence_tables_follow_the_package(run, doc):
+    page = datasheet.generate(run, "made-up case", doc).read_text()
+    settle, count = package_constant("SETTLE_CYCLES"), package_constant("COUNT_CYCLES")
+    wake, lock = package_constant("WAKE_CYCLES"), package_constant("LOCK_CYCLES")
+    release = package_constant("LOCK_RELEASE_CYCLES")
+    power_up = {row[0]: row for row in table_rows(section(page, "Power-up\n", "Standby entry"))[1:]}
+    assert power_up["bias wait"][1:4] == ["BIAS_WAIT", str(package_constant("BIAS_WAIT_CYCLES")),
+                                          f"{package_constant('BIAS_WAIT_CYCLES') / 37.5:.3g}"]
+    assert power_up["band search"][2] == str(5 * (settle + count) + 1)
+    assert power_up["align"][2] == str(settle + 2)
+    assert power_up["acquire"][2] == str(release - 1 + lock)
+    assert power_up["reset release"][2] == "2"
+    standby = table_rows(section(page, "Standby entry", "Reference input and clock output"))[1:]
+    edges = {(row[0], row[3]): int(row[1]) for row in standby}
+    assert edges[("entry", "STANDBY")] == 1
+    assert edges[("exit", "WAKE")] == 1
+    assert edges[("exit", "LOCKED")] == wake + release + lock
+    assert f"After {lock} consecutive cycles in window" in page
+    assert "first 2 rising edges of ref_clk after rst_n rises is dropped without being flagged" in page
+    assert "The first write is taken on edge 3." in page
+
+
+def test_state_and_code_rows_follow_the_package(run, doc):
+    page = datasheet.generate(run, "made-up case", doc).read_text()
+    codes = {row[0]: row for row in table_rows(section(page, "Codes\n", "Lock detection"))[1:]}
+    enum = re.findall(r"STATE_(\w+) = 4'd(\d+)", (ROOT / "rtl" / "pll_pkg.sv").read_text())
+    assert len(enum) == 9
+    assert codes["state"][2] == ", ".join(f"{code} {name}" for name, code in enum)
+    assert codes["ratio"][2].startswith("0 (N = 8), 1 (N = 10)") and "4 (N = 16); 5 to 7 refused" in codes["ratio"][2]
+    assert codes["preset"][2] == "0 none, 1 low, 2 mid, 3 high"
+    assert codes["icode"][2].startswith("0 to 7,") and codes["alpha"][2].startswith("0 to 3,")
+
+
+def test_a_changed_constant_moves_the_tables(rtl):
+    edit(rtl / "pll_pkg.sv", "WAKE_CYCLES = 4;", "WAKE_CYCLES = 6;")
+    edit(rtl / "pll_pkg.sv", "LOCK_CYCLES = 128;", "LOCK_CYCLES = 256;")
+    edit(rtl / "pll_pkg.sv", "BIAS_WAIT_CYCLES = 48;", "BIAS_WAIT_CYCLES = 96;")
+    facts = datasheet.integration(rtl)
+    exit_rows = {row[3]: row for row in facts["standby"] if row[0] == "exit"}
+    assert exit_rows["LOCKED"][1:3] == ["264", "7.04"]
+    assert [row for row in facts["standby"] if row[0] == "exit" and row[4].startswith("div_reset")][0][1] == "7"
+    power_up = {row[0]: row for row in facts["power_up"]}
+    assert power_up["bias wait"][2:4] == ["96", "2.56"]
+    assert power_up["acquire"][2] == "257"
+
+
+def test_a_third_synchroniser_stage_drops_three_writes(rtl, run, doc, monkeypatch):
+    edit(rtl / "pll_reset_synchroniser.sv", "      stage_n <= 1'b0;\n", "      stage_n <= 1'b0;\n      early_n <= 1'b0;\n")
+    monkeypatch.setattr(datasheet, "RTL", rtl)
+    page = datasheet.generate(run, "made-up case", doc).read_text()
+    assert "first 3 rising edges" in page and "The first write is taken on edge 4." in page
+
+
+@pytest.mark.parametrize("name, old, new", [
+    ("pll_pkg.sv", None, None),
+    ("pll_reset_synchroniser.sv", None, None),
+    ("pll_control.sv", None, None),
+    ("pll_pkg.sv", "localparam int WAKE_CYCLES = 4;", ""),
+    ("pll_pkg.sv", "STATE_WAKE = 4'd8", "STATE_WAKE = 4'dx"),
+    ("pll_pkg.sv", "STATE_WAKE = 4'd8", "STATE_WAKE = 4'd7"),
+    ("pll_control.sv", ".clk(ref_clk), .rst_n(rst_sync_n),\n    .write", ".clk(ref_clk), .rst_n(rst_n),\n    .write"),
+    ("pll_reset_synchroniser.sv", "<= 1'b0;", "<= 1'b1;"),
+])
+def test_a_missing_or_garbled_source_fails(rtl, run, doc, monkeypatch, name, old, new):
+    if old is None:
+        (rtl / name).unlink()
+    else:
+        text = (rtl / name).read_text()
+        assert old in text
+        (rtl / name).write_text(text.replace(old, new))
+    monkeypatch.setattr(datasheet, "RTL", rtl)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.generate(run, "made-up case", doc)
+    assert not (doc / "datasheet.rst").exists()
+
+
+def test_architecture_without_the_cold_lock_fails(tmp_path, rtl):
+    architecture = tmp_path / "architecture.rst"
+    text = (ROOT / "doc" / "architecture.rst").read_text()
+    assert "A cold\nlock takes" in text
+    architecture.write_text(text.replace("A cold\nlock takes", "A cold\nstart takes"))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.integration(rtl, architecture)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.integration(rtl, tmp_path / "absent.rst")
+    assert datasheet.integration(rtl)["cold_lock"][:2] == (14.72, 552)
