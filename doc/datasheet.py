@@ -379,6 +379,15 @@ def reset_stages(rtl=RTL):
     return len(cleared)
 
 
+def lock_window(rtl=RTL):
+    """The lock detector's acquisition window in divided cycles, either side of the sum's rest."""
+    text = rtl_text(rtl, "pll_lock_detector.sv")
+    match = re.search(r"sum_next\s*>\s*5'sd(\d+)\s*\|\|\s*sum_next\s*<\s*-5'sd(\d+)", text)
+    if not match or match.group(1) != match.group(2):
+        raise DatasheetError("pll_lock_detector: no symmetric acquisition window")
+    return int(match.group(1))
+
+
 def registers_on_synchronised_reset(rtl=RTL):
     """Whether the register block, its refused flag included, is reset by the synchronised reset."""
     text = rtl_text(rtl, "pll_control.sv")
@@ -469,7 +478,7 @@ def integration(rtl=None, architecture=None, reference_hz=37.5e6):
     if not registers_on_synchronised_reset(rtl):
         raise DatasheetError("pll_registers is not reset by the synchronised reset")
     stages = reset_stages(rtl)
-    return {"constants": constants, "states": state_codes(rtl), "stages": stages,
+    return {"constants": constants, "states": state_codes(rtl), "stages": stages, "window": lock_window(rtl),
             "cold_lock": cold_lock(architecture), "reference_hz": reference_hz,
             "power_up": power_up_rows(constants, stages, reference_hz),
             "standby": standby_rows(constants, reference_hz)}
@@ -479,7 +488,7 @@ def integration_sections(facts):
     """The register interface, codes, lock, sequences and the reference and output sections of the page."""
     constants, reference_hz = facts["constants"], facts["reference_hz"]
     stages = facts["stages"]
-    lock, window = constants["LOCK_CYCLES"], 1
+    lock, window = constants["LOCK_CYCLES"], facts["window"]
     out = []
     add = out.append
 
@@ -503,7 +512,7 @@ def integration_sections(facts):
     add("\nLock detection\n--------------\n")
     add(f"Each reference cycle the lock detector (pll_lock_detector) adds one for the reference edge and "
         f"subtracts the divided cycles seen, from the synchronised Gray count. While the loop acquires, a sum "
-        f"within +-{window} divided cycle counts as in window. After {lock} consecutive cycles in window "
+        f"within +-{window} divided cycle{'s' if window > 1 else ''} counts as in window. After {lock} consecutive cycles in window "
         f"(LOCK_CYCLES) locked is asserted, and STATE moves to LOCKED on the next edge. From then on a single divided cycle "
         f"gained or lost is a slip. A slip clears locked, sets the sticky lost_lock flag and sends the "
         f"sequencer back to a band search, or to ALIGN with research_enable clear.\n")

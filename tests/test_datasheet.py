@@ -307,6 +307,7 @@ def test_sequence_tables_follow_the_package(run, doc):
     assert edges[("exit", "WAKE")] == 1
     assert edges[("exit", "LOCKED")] == wake + release + lock
     assert f"After {lock} consecutive cycles in window" in page
+    assert "a sum within +-1 divided cycle counts as in window" in page
     assert "first 2 rising edges of ref_clk after rst_n rises is dropped without being flagged" in page
     assert "The first write is taken on edge 3." in page
 
@@ -332,7 +333,15 @@ def test_a_changed_constant_moves_the_tables(rtl):
     assert [row for row in facts["standby"] if row[0] == "exit" and row[4].startswith("div_reset")][0][1] == "7"
     power_up = {row[0]: row for row in facts["power_up"]}
     assert power_up["bias wait"][2:4] == ["96", "2.56"]
+    assert facts["window"] == 1
     assert power_up["acquire"][2] == "257"
+
+
+def test_a_wider_window_is_read_from_the_detector(rtl):
+    edit(rtl / "pll_lock_detector.sv", "(sum_next > 5'sd1 || sum_next < -5'sd1)", "(sum_next > 5'sd2 || sum_next < -5'sd2)")
+    facts = datasheet.integration(rtl)
+    assert facts["window"] == 2
+    assert "+-2 divided cycles" in datasheet.integration_sections(facts)
 
 
 def test_a_third_synchroniser_stage_drops_three_writes(rtl, run, doc, monkeypatch):
@@ -351,6 +360,8 @@ def test_a_third_synchroniser_stage_drops_three_writes(rtl, run, doc, monkeypatc
     ("pll_pkg.sv", "STATE_WAKE = 4'd8", "STATE_WAKE = 4'd7"),
     ("pll_control.sv", ".clk(ref_clk), .rst_n(rst_sync_n),\n    .write", ".clk(ref_clk), .rst_n(rst_n),\n    .write"),
     ("pll_reset_synchroniser.sv", "<= 1'b0;", "<= 1'b1;"),
+    ("pll_lock_detector.sv", None, None),
+    ("pll_lock_detector.sv", "sum_next < -5'sd1", "sum_next < -5'sd2"),
 ])
 def test_a_missing_or_garbled_source_fails(rtl, run, doc, monkeypatch, name, old, new):
     if old is None:
