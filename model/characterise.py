@@ -184,11 +184,13 @@ def detector(runner):
 
 def standby(runner):
     text = runner.run("standby_exit", STANDBY_DECK.read_text())
-    names = ["first_comparison_ps", "vctrl_step_mv"]
+    names = ["first_comparison_ps", "vctrl_step_mv", "vctrl_gate_step_mv", "restart_offset_pct"]
     names += [f"restart_{kind}_{k}" for k in range(RESTART_POINTS) for kind in ("time_ns", "error_pct")]
     figures = read_figures(text, names)
     return {"first_comparison_s": figures["first_comparison_ps"] * 1e-12,
             "first_vctrl_step_v": figures["vctrl_step_mv"] * 1e-3,
+            "gate_vctrl_step_v": figures["vctrl_gate_step_mv"] * 1e-3,
+            "restart_offset": figures["restart_offset_pct"] / 100,
             "restart_time_s": [figures[f"restart_time_ns_{k}"] * 1e-9 for k in range(RESTART_POINTS)],
             "restart_error": [figures[f"restart_error_pct_{k}"] / 100 for k in range(RESTART_POINTS)]}
 

@@ -90,6 +90,10 @@ class Parameters:
     # first comparison after standby exit: fb minus ref, and the vctrl step it makes
     first_comparison_s: float = 0.0
     first_vctrl_step_v: float = 0.0
+    # standby exit: the vctrl step as hold_n and pump_enable rise, and the restarted
+    # frequency before the release over the locked one, less 1; None where not measured
+    gate_vctrl_step_v: float | None = None
+    restart_offset: float | None = None
     reference_hz: float = REFERENCE_HZ
     generated_by: str = ""
     stamp: dict = field(default_factory=dict)
@@ -127,6 +131,12 @@ class Parameters:
                 ("first_vctrl_step_v", abs(self.first_vctrl_step_v), 0, 0.5)):
             if not low <= value <= high:
                 raise ParameterError(f"{name} = {value:g} lies outside {low:g} to {high:g}")
+        for name, value, high in (("gate_vctrl_step_v", self.gate_vctrl_step_v, 0.5),
+                                  ("restart_offset", self.restart_offset, 0.2)):
+            if value is None:
+                continue
+            if not number(value) or abs(value) > high:
+                raise ParameterError(f"{name} = {value!r} is not a number within {high:g} of zero")
         for name, values, low, high in (
                 ("proportional_ratio", self.proportional_ratio, 0.02, 1.0),
                 ("proportional_mismatch", [abs(value) for value in self.proportional_mismatch], 0, 0.5),
@@ -177,6 +187,14 @@ class Parameters:
         values = [value for row in self.pulse_ratio for value in row]
         if not all(number(value) and 0.02 <= value <= 1.0 for value in values):
             raise ParameterError("pulse_ratio lies outside 0.02 to 1")
+
+    def standby_exit_terms(self):
+        """The gate step and the restart offset, refused where the set does not carry them."""
+        missing = [name for name in ("gate_vctrl_step_v", "restart_offset") if getattr(self, name) is None]
+        if missing:
+            raise ParameterError(f"the {self.corner} set lacks the standby exit's {' and '.join(missing)}, so a "
+                                 f"restart can't be modelled; the set must be made again from the standby exit deck")
+        return self.gate_vctrl_step_v, self.restart_offset
 
     def pulse_ratio_at(self, alpha_code, iin_a):
         """Pulse current over iin at alpha_code, interpolated at iin_a and held beyond the points.

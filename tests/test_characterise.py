@@ -164,14 +164,26 @@ def test_switch_charge_leaves_out_the_dc_mismatch():
     assert values["integral_offset_high_c"] == pytest.approx([-0.2e-15, 0.5e-15])
 
 
-def test_standby_figures_in_si_units():
-    log = "first_comparison_ps = -120\nvctrl_step_mv = 0.4\n" + "".join(
+STANDBY_LOG = "first_comparison_ps = -120\nvctrl_step_mv = 0.4\nvctrl_gate_step_mv = -6.85\n" \
+    "restart_offset_pct = -0.30\n" + "".join(
         f"restart_time_ns_{k} = {2 * (k + 1)}\nrestart_error_pct_{k} = {-10 / (k + 1)}\n" for k in range(8))
-    values = characterise.standby(CannedRunner(log))
+
+
+def test_standby_figures_in_si_units():
+    values = characterise.standby(CannedRunner(STANDBY_LOG))
     assert values["first_comparison_s"] == pytest.approx(-120e-12)
     assert values["first_vctrl_step_v"] == pytest.approx(0.4e-3)
+    assert values["gate_vctrl_step_v"] == pytest.approx(-6.85e-3)
+    assert values["restart_offset"] == pytest.approx(-0.003)
     assert values["restart_time_s"][7] == pytest.approx(16e-9)
     assert values["restart_error"][0] == pytest.approx(-0.1)
+
+
+@pytest.mark.parametrize("name", ["vctrl_gate_step_mv", "restart_offset_pct"])
+def test_standby_without_an_exit_term_fails(name):
+    log = "\n".join(line for line in STANDBY_LOG.splitlines() if not line.startswith(name))
+    with pytest.raises(CharacterisationError, match=name):
+        characterise.standby(CannedRunner(log))
 
 
 def test_characterise_needs_every_loop_part(tmp_path, corner_files):
