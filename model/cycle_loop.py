@@ -1,13 +1,14 @@
 """Per-reference-cycle loop around the logic: oscillator, dividers, detector and pumps."""
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from . import counter
-from .parameters import ParameterError, Parameters
+from .logic_measure import first_settled_cycle
+from .parameters import RATIOS, ParameterError, Parameters
 
 # the routed release delay at the flow's slow corner, as in the standby exit deck
 LOGIC_DELAY_S = 2.495e-9
@@ -17,6 +18,12 @@ SUBSTEP_S = 0.5e-9
 TABLE_POINTS = 141
 GRAY_MODULUS = 8
 JITTER_SEED = 7
+
+# as rtl/pll_pkg.sv: osc_enable rises on the edge after the release write and the
+# counter is released WAKE_CYCLES edges later
+WAKE_CYCLES = 4
+RELOCK_TOLERANCE = 0.01
+RELOCK_CYCLES = 400
 
 # The register is kept as an integer, q0 in bit 0 to q3 in bit 3, and fb is q0.
 COUNTER_RESET_STATE = sum(bit << index for index, bit in enumerate(counter.RESET_STATE))
@@ -70,6 +77,10 @@ class Cycle:
     errors_s: list = field(default_factory=list)
 
 
+class RelockError(RuntimeError):
+    pass
+
+
 class BandTable:
     """One band's tuning: iin against vctrl, f against iin, and df/diin."""
 
@@ -106,7 +117,7 @@ class CycleLoop:
     middle, and the detector sees reference edge k + 1 inside it.
     """
 
-    def __init__(self, parameters: Parameters, vctrl_v=0.0, counter_state=COUNTER_RESET_STATE):
+    def __init__(self, parameters: Parameters, vctrl_v=0.0, counter_state=COUNTER_RESET_STATE, ran_before=False):
         self.parameters = parameters.check()
         if not 0 < parameters.ci_f < 1e-9:
             raise ParameterError(f"Ci of {parameters.ci_f} F is not credible")
@@ -133,6 +144,14 @@ class CycleLoop:
         self.up_since_s = None
         self.down_since_s = None
 
+        # standby exit terms, set when the oscillator starts again after it has run
+        self.oscillator_ran = ran_before
+        self.restarted = False
+        self.restart_offset = 0.0
+        self.gate_step_due = False
+        self.first_step_due = False
+        self.first_edge_due_s = None
+
         # faults the testbench may set
         self.oscillator_fails = False
         self.removed_edges = 0
@@ -155,6 +174,11 @@ class CycleLoop:
             if since < self.restart_end_s:
                 error = np.interp(since, self.parameters.restart_time_s, self.parameters.restart_error)
                 f *= max(0.0, 1 + float(error))
+
+        # The deck's curve runs against the restarted frequency and its offset against the locked one.
+        # The offset is held after the curve ends because the deck does not follow it past the release.
+        if self.restarted:
+            f *= 1 + self.restart_offset
         return f
 
     def _settling(self):
@@ -270,7 +294,11 @@ class CycleLoop:
         self.phase_cycles += kinc_hz_per_a * qp_c
 
         # integral path onto Ci
-        if self.codes.hold_n:
+        if self.codes.hold_n and self.first_step_due:
+            # the deck's step already holds this comparison's own integral charge
+            self.first_step_due = False
+            self.vctrl_v = min(max(self.vctrl_v + p.first_vctrl_step_v, 0.0), p.vdd_v)
+        elif self.codes.hold_n:
             up_c = p.integral_up_a[self.codes.icode] * (max(error_s, 0.0) + overlap_s)
             down_c = p.integral_down_a[self.codes.icode] * (max(-error_s, 0.0) + overlap_s)
             charge_c = up_c - down_c + p.integral_offset(self.codes.icode, self.vctrl_v)
@@ -284,6 +312,13 @@ class CycleLoop:
         self.codes = codes
         if codes.osc_enable and not old.osc_enable:
             self.enabled_at_s = self.time_s
+            self._restart()
+        elif old.osc_enable and not codes.osc_enable:
+            self.restarted = False
+            self.gate_step_due = False
+            self.first_step_due = False
+        if codes.hold_n and codes.pump_enable and not (old.hold_n and old.pump_enable) and self.gate_step_due:
+            self._gate_step()
         if not codes.pump_enable:
             self.up_since_s = None
             self.down_since_s = None
@@ -296,14 +331,35 @@ class CycleLoop:
         elif not codes.div_reset and old.div_reset:
             self._release()
 
+    def _restart(self):
+        self.restarted = self.oscillator_ran
+        self.oscillator_ran = True
+        if self.restarted:
+            _, self.restart_offset = self.parameters.standby_exit_terms()
+            self.gate_step_due = True
+            self.first_step_due = True
+
+    def _gate_step(self):
+        # The first fb rise stays where the deck measured it, which the step's change
+        # of frequency was already part of.
+        self.gate_step_due = False
+        before_hz = self.frequency_hz()
+        step_v = self.parameters.gate_vctrl_step_v
+        self.vctrl_v = min(max(self.vctrl_v + step_v, 0.0), self.parameters.vdd_v)
+        if self.released and self.first_edge_due_s is not None and self.first_edge_due_s > self.time_s:
+            self.divider_origin_cycles += (self.frequency_hz() - before_hz) * (self.first_edge_due_s - self.time_s)
+
     def _release(self):
-        # placed so that at the locked frequency the first fb rise lands
+        # placed so that at the frequency of the release the first fb rise lands
         # first_comparison_s after the reference edge that follows
         f = self.frequency_hz()
         offset_s = self.parameters.first_comparison_s - LOGIC_DELAY_S
         self.released = True
         self.clocks = 0
         self.divider_origin_cycles = self.phase_cycles + f * offset_s
+        self.first_edge_due_s = None
+        if f > 0:
+            self.first_edge_due_s = self.time_s + offset_s + 2 * first_rise_clocks(self.codes.ratio) / f
 
     def step(self, rising: Codes, falling: Codes):
         """Advance one reference cycle under the codes launched on its two edges."""
@@ -344,6 +400,17 @@ class CycleLoop:
         return self.tables[band].vctrl_for(ratio_of(ratio_code) * self.parameters.reference_hz)
 
 
+def first_rise_clocks(ratio_code):
+    """Prescaler clocks from the counter's reset to its first fb rise."""
+    state = COUNTER_RESET_STATE
+    for clocks in range(1, 64):
+        following = counter_next(state, ratio_code)
+        if counter_fb(following) and not counter_fb(state):
+            return clocks
+        state = following
+    raise ParameterError(f"the counter never raises fb at ratio code {ratio_code}")
+
+
 def locked_codes(band, ratio_code, alpha=1, icode=3):
     return Codes(osc_enable=1, pump_enable=1, hold_n=1, div_reset=0, band=band,
                  ratio=ratio_code, alpha=alpha, icode=icode)
@@ -367,3 +434,61 @@ def step_response(parameters, band, ratio_code, vctrl_v, step_s, cycles, alpha=1
     loop.phase_cycles += step_s * loop.frequency_hz()
     errors = [error for cycle in run_codes(loop, running, cycles) for error in cycle.errors_s]
     return np.array(errors[:cycles])
+
+
+@dataclass
+class Relock:
+    relock_s: float
+    # signed relative errors furthest from N fref from the counter's release on, of the
+    # cycles' mean output frequency and of the oscillator's own at each cycle's end
+    worst_error: float
+    oscillator_error: float
+    frequencies_hz: list
+    oscillator_hz: list
+    vctrl_v: list
+
+
+def relock(parameters, ratio, band, vctrl_v, standby_s, alpha_code, icode, cycles=RELOCK_CYCLES,
+           tolerance=RELOCK_TOLERANCE):
+    """Relock at ratio N in band from a loop held at vctrl_v through standby_s of standby.
+
+    The codes follow the logic's wake from the edge that takes the release write, and the
+    relock runs from that edge to the first reference cycle from which every cycle's mean
+    output frequency stays within tolerance of N fref. The oscillator is taken to have run
+    before standby, so the standby exit deck's terms apply.
+    """
+    if ratio not in RATIOS:
+        raise ParameterError(f"N = {ratio} is not one of {RATIOS}")
+    standby_cycles = round(standby_s * parameters.reference_hz)
+    if standby_cycles < 1:
+        raise ParameterError(f"a standby of {standby_s:g} s is shorter than a reference cycle")
+    if cycles <= WAKE_CYCLES + 1:
+        raise ParameterError(f"{cycles} cycles end before the counter is released")
+    target_hz = ratio * parameters.reference_hz
+
+    loop = CycleLoop(parameters, vctrl_v=vctrl_v, ran_before=True)
+    held = Codes(band=band, ratio=(ratio - 8) // 2, alpha=alpha_code, icode=icode)
+    waking = replace(held, osc_enable=1)
+    released = replace(waking, div_reset=0)
+    running = replace(released, pump_enable=1, hold_n=1)
+    run_codes(loop, held, standby_cycles)
+
+    # standby, wake, the counter's release with the pumps on its falling edge, then the loop
+    sequence = [(held, held)] + [(waking, waking)] * WAKE_CYCLES + [(released, running)]
+    sequence += [(running, running)] * (cycles - len(sequence))
+    records, oscillator = [], []
+    for rising, falling in sequence:
+        records.append(loop.step(rising, falling))
+        oscillator.append(loop.frequency_hz())
+
+    frequencies = [record.frequency_hz for record in records]
+    settled = first_settled_cycle(frequencies, target_hz, tolerance)
+    if settled is None:
+        raise RelockError(f"N = {ratio}, band {band}: the output is not within {tolerance:.1%} of N fref "
+                          f"for good within {cycles} cycles of the release")
+    def worst(values):
+        return max((value / target_hz - 1 for value in values[WAKE_CYCLES + 1:]), key=abs)
+
+    return Relock(relock_s=settled / parameters.reference_hz, worst_error=worst(frequencies),
+                  oscillator_error=worst(oscillator), frequencies_hz=frequencies, oscillator_hz=oscillator,
+                  vctrl_v=[record.vctrl_v for record in records])
