@@ -15,15 +15,17 @@ from pathlib import Path
 
 from model import noise, registers, ripple, rtl_loop, zdomain
 from model.characterise import PARTS, CharacterisationError, characterise
+from model.cycle_loop import RelockError, relock
 from model.parameters import RATIOS, ParameterError, Parameters
 from model.spice import SimulationError, describe_sources, netlist_sources
 
 JITTER_BAND_HZ = (10e3, 15e6)
 NOISE_RATIO = 16
+STANDBY_S = 50e-6
 ENVIRONMENT_FILE = "environment.json"
 
 FAILURES = (CharacterisationError, SimulationError, ParameterError, zdomain.ModelError,
-            registers.RegisterError, rtl_loop.RtlError, noise.NoiseError, ripple.RippleError, OSError, KeyError)
+            registers.RegisterError, rtl_loop.RtlError, RelockError, noise.NoiseError, ripple.RippleError, OSError, KeyError)
 
 
 def cpu_s():
@@ -193,7 +195,7 @@ def supply_ripple(chosen, env, folder):
     return cpu
 
 
-def ratio_report(chosen, noise_figures, lock_us, relock_us):
+def ratio_report(chosen, noise_figures, relocks, logic_relock_us):
     print("nN figures are at the band that the band search keeps at this corner; nN_jitter_ps and its parts by "
           "source are estimates from .noise and the impulse sensitivity, integrated from 10 kHz to 15 MHz, "
           "and are made here at N = 16 alone (make noise-ratios gives the others)")
@@ -207,14 +209,29 @@ def ratio_report(chosen, noise_figures, lock_us, relock_us):
             report(f"n{ratio}_jitter_ps", noise_figures[f"n{ratio}"]["jitter_s"] * 1e12)
             for name, seconds in noise_figures[f"n{ratio}"]["jitter_by_source_s"].items():
                 report(f"n{ratio}_jitter_{name}_ps", seconds * 1e12)
-        report(f"n{ratio}_relock_us", relock_us[ratio])
+        report(f"n{ratio}_relock_us", relocks[ratio].relock_s * 1e6)
+        report(f"n{ratio}_relock_error_pct", relocks[ratio].worst_error * 100)
+        report(f"n{ratio}_relock_oscillator_error_pct", relocks[ratio].oscillator_error * 100)
+        report(f"n{ratio}_relock_logic_us", logic_relock_us[ratio])
 
 
-def lock(lock_us, relock_us):
+def relock_all(parameters, defaults, chosen):
+    """The relock at every ratio from its lock point in the band that the search keeps."""
+    return {ratio: relock(parameters, ratio, chosen[ratio].band, chosen[ratio].point.vctrl_v, STANDBY_S,
+                          *defaults[ratio]) for ratio in RATIOS}
+
+
+def lock(lock_us, relocks):
     for ratio in sorted(lock_us):
         report(f"n{ratio}_lock_us", lock_us[ratio])
     report("lock_us", max(lock_us.values()))
-    report("relock_us", relock_us[NOISE_RATIO])
+    print(f"relock_us is the worst of N = {', '.join(str(ratio) for ratio in RATIOS)}, each the per-cycle loop's "
+          f"relock from its lock point in the searched band after {STANDBY_S * 1e6:g} us of standby, with the "
+          f"standby exit deck's gate step, first comparison, its step and the restart offset against the locked "
+          f"frequency; nN_relock_error_pct and nN_relock_oscillator_error_pct are the worst errors after the "
+          f"release of the cycle's mean output and of the oscillator itself, and nN_relock_logic_us is the "
+          f"logic's relock case in Icarus around the same loop from its own cold lock")
+    report("relock_us", max(result.relock_s for result in relocks.values()) * 1e6)
 
 
 def window_report(parameters):
@@ -254,9 +271,10 @@ def run():
         locking = pool.submit(rtl_loop.lock_times, parameters_path, folder / "rtl")
         cpu["noise"], noise_figures = jitter(parameters, defaults, chosen, env, folder)
         cpu["ripple"] = supply_ripple(chosen, env, folder)
-        lock_us, relock_us = locking.result()
-    lock(lock_us, relock_us)
-    ratio_report(chosen, noise_figures, lock_us, relock_us)
+        lock_us, logic_relock_us = locking.result()
+    relocks = relock_all(parameters, defaults, chosen)
+    lock(lock_us, relocks)
+    ratio_report(chosen, noise_figures, relocks, logic_relock_us)
     cpu["rtl_and_python"] = cpu_s() - started - sum(cpu.values())
 
     for name, seconds in cpu.items():
