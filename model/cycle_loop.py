@@ -446,6 +446,15 @@ class Relock:
     frequencies_hz: list
     oscillator_hz: list
     vctrl_v: list
+    # detector errors, fb minus ref, in the order of the comparisons
+    errors_s: list
+
+
+def worst_error(values, target, start=0):
+    """The signed relative error furthest from target among values[start:]."""
+    if not target or len(values) <= start:
+        raise ValueError("no values or no target to judge")
+    return max((value / target - 1 for value in values[start:]), key=abs)
 
 
 def relock(parameters, ratio, band, vctrl_v, standby_s, alpha_code, icode, cycles=RELOCK_CYCLES,
@@ -486,9 +495,9 @@ def relock(parameters, ratio, band, vctrl_v, standby_s, alpha_code, icode, cycle
     if settled is None:
         raise RelockError(f"N = {ratio}, band {band}: the output is not within {tolerance:.1%} of N fref "
                           f"for good within {cycles} cycles of the release")
-    def worst(values):
-        return max((value / target_hz - 1 for value in values[WAKE_CYCLES + 1:]), key=abs)
-
-    return Relock(relock_s=settled / parameters.reference_hz, worst_error=worst(frequencies),
-                  oscillator_error=worst(oscillator), frequencies_hz=frequencies, oscillator_hz=oscillator,
-                  vctrl_v=[record.vctrl_v for record in records])
+    release = WAKE_CYCLES + 1
+    return Relock(relock_s=settled / parameters.reference_hz,
+                  worst_error=worst_error(frequencies, target_hz, release),
+                  oscillator_error=worst_error(oscillator, target_hz, release), frequencies_hz=frequencies,
+                  oscillator_hz=oscillator, vctrl_v=[record.vctrl_v for record in records],
+                  errors_s=[error for record in records for error in record.errors_s])

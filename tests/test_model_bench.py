@@ -1,6 +1,10 @@
 import re
+from types import SimpleNamespace
+
+import pytest
 
 from benches import model_bench
+from model.cycle_loop import Relock
 
 
 def test_missing_environment_fails(monkeypatch, capsys):
@@ -79,3 +83,28 @@ def test_low_ripple_needs_a_finished_run(tmp_path, capsys):
 def test_ratio_ripple_needs_a_finished_run(tmp_path, capsys):
     assert model_bench.main(["--ripple-ratios", str(tmp_path)]) == 1
     assert "environment.json" in capsys.readouterr().err
+
+
+def relocks(times_us):
+    return {ratio: Relock(relock_s=time_us * 1e-6, worst_error=0.0, oscillator_error=0.0, frequencies_hz=[],
+                          oscillator_hz=[], vctrl_v=[], errors_s=[])
+            for ratio, time_us in zip((8, 10, 12, 14, 16), times_us)}
+
+
+@pytest.mark.parametrize("times_us", [(0.3, 0.2, 0.2, 0.2, 0.1), (0.1, 0.2, 0.2, 0.2, 0.3)])
+def test_relock_row_reads_the_worst_ratio_in_either_order(times_us, capsys):
+    model_bench.lock({8: 10.0, 16: 12.0}, relocks(times_us))
+    out = capsys.readouterr().out
+    assert "relock_us = 0.3\n" in out
+    assert "lock_us = 12\n" in out
+    assert "relock_us is the worst of N = 8, 10, 12, 14, 16" in out
+
+
+def test_ratio_report_prints_both_relocks_at_every_ratio(capsys):
+    figures = {ratio: SimpleNamespace(band=3, point=SimpleNamespace(vctrl_v=0.7), bandwidth_hz=2e6,
+                                      phase_margin_deg=60.0) for ratio in (8, 10, 12, 14, 16)}
+    model_bench.ratio_report(figures, {}, relocks((0.1, 0.2, 0.3, 0.4, 0.5)),
+                             {ratio: 0.05 for ratio in (8, 10, 12, 14, 16)})
+    out = capsys.readouterr().out
+    assert "n12_relock_us = 0.3\n" in out
+    assert "n16_relock_logic_us = 0.05\n" in out
