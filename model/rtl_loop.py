@@ -114,10 +114,10 @@ def read_figures(path):
     return records
 
 
-def lock_times(parameters_json, folder, ratio_codes=RATIO_CODES):
+def lock_times(parameters_json, folder, ratio_codes=RATIO_CODES, relock=True):
     """Cold lock in us per ratio N (reset release to the lock flag), and the relock
     in us per ratio after 50 us of standby (standby release to the first reference
-    cycle from which the output stays within 1 % of N fref)."""
+    cycle from which the output stays within 1 % of N fref), empty without relock."""
     parameters_json = Path(parameters_json).resolve()
     if not parameters_json.is_file():
         raise RtlError(f"no parameter set at {parameters_json}")
@@ -126,8 +126,10 @@ def lock_times(parameters_json, folder, ratio_codes=RATIO_CODES):
     figures_path.unlink(missing_ok=True)
 
     runner = build(folder)
-    tests = ([f"cold_lock_time_{code}" for code in ratio_codes]
-             + [f"relock_time_{code}" for code in ratio_codes])
+    cases = ("cold_lock", "relock") if relock else ("cold_lock",)
+    tests = [f"cold_lock_time_{code}" for code in ratio_codes]
+    if relock:
+        tests += [f"relock_time_{code}" for code in ratio_codes]
     environment = {"LOGIC_RESULTS": str(figures_path), "PLL_PARAMETERS": str(parameters_json)}
     passed = run_module(runner, folder, "loop_times", testcase=tests, extra_env=environment)
     failed = [name for name in tests if not passed.get(name)]
@@ -136,8 +138,10 @@ def lock_times(parameters_json, folder, ratio_codes=RATIO_CODES):
 
     figures = read_figures(figures_path)
     wanted = {8 + 2 * code for code in ratio_codes}
-    times = {}
+    times = {"relock": {}}
     for case, name in (("cold_lock", "lock_us"), ("relock", "relock_us")):
+        if case not in cases:
+            continue
         records = [record for record in figures if record["case"] == case]
         times[case] = {record["ratio"]: record[name] for record in records}
         if len(records) != len(wanted) or set(times[case]) != wanted:
