@@ -1204,7 +1204,8 @@ At ss_hot vctrl moves by -3.0 mV across the first comparison, which
 carries 913 ps more up than down there, and by -6.8 mV as hold_n and
 pump_enable rise; the sign of the first is against the net up charge.
 The cause was not traced.
-The model's relock takes the measured step as it is.
+The model's relock takes the measured step as it is (Use in the loop
+model, below).
 
 The restart curve for the model is the relative frequency error of the
 oscillator period that ends at each time after osc_enable, against
@@ -1260,6 +1261,99 @@ at tt and 53 ns at ss_hot. At ff_cold single periods still stray beyond
 restart curve lies within 1.6 % from 21 ns on. The tuning runs find a
 frequency that differs from the lock-like run's by up to 0.5 %, which
 stays an open point of the bench.
+
+Use in the loop model
+~~~~~~~~~~~~~~~~~~~~~
+
+The characterisation of bench model reads five figures of this deck into
+the parameter set of its corner, and the per-cycle loop applies them when
+the oscillator starts again after it has run, that is at every standby
+exit. A cold start takes the restart curve alone. A set that lacks
+gate_vctrl_step_v or restart_offset is refused at a restart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck figure
+     - Parameter
+     - Use in the per-cycle loop
+   * - restart_time_ns_K, restart_error_pct_K
+     - restart_time_s, restart_error
+     - frequency scaled by one plus the curve's error from osc_enable
+   * - restart_offset_pct
+     - restart_offset
+     - frequency scaled by one plus the offset from osc_enable, so that
+       the curve runs against the locked frequency; held until the
+       oscillator is next stopped
+   * - vctrl_gate_step_mv
+     - gate_vctrl_step_v
+     - added to vctrl as hold_n and pump_enable rise
+   * - first_comparison_ps
+     - first_comparison_s
+     - the first fb rise after the counter's release, against its
+       reference edge
+   * - vctrl_step_mv
+     - first_vctrl_step_v
+     - added to vctrl at the first comparison, in place of that
+       comparison's integral charge
+
+The offset is held after the restart curve ends because the deck does not
+follow it past the release, so the loop must take it up through its
+integral path. The first fb rise is placed at the frequency of the release
+and moved again when the gate step changes the frequency, because the
+deck's first_comparison_ps already holds the effect of that step. The deck
+runs at N = 16 alone, and the model applies the same figures at every
+ratio.
+
+The relock of the model bench comes from ``model.cycle_loop.relock``, which
+starts from a lock point (ratio, band and vctrl) held through a standby of
+a given length at a corner's parameter set. It drives the logic's wake
+sequence and times the relock from the edge that takes the standby release
+to the first reference cycle from which the mean output frequency of every
+cycle stays within 1 % of N fref. Row relock reads the worst of the five
+ratios, each from its lock point in the band that the search keeps, after
+50 us of standby with the register defaults. The logic's own relock case
+in Icarus is printed beside it as nN_relock_logic_us.
+
+The table below gives the figures of ``signoff sim signoff/pll.toml model``
+at ss_hot (at b048c97) and at tt (at edd9900). The relock before the terms
+is that of the logic's relock case at 25c0577 on the same parameter sets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+   * - vctrl_gate_step_mv, vctrl_step_mv
+     - +0.63, +1.05
+     - -1.22, +0.83
+   * - restart_offset_pct, first_comparison_ps
+     - -0.056, 2751
+     - -0.133, 2627
+   * - relock at N = 8, 10, 12, 14, 16 before the terms (us)
+     - 0.24 at every ratio
+     - 0.24 at every ratio
+   * - nN_relock_us at N = 8, 10, 12, 14, 16, and relock_us
+     - 0.24 at every ratio, 0.24
+     - 0.24 at every ratio, 0.24
+   * - nN_relock_logic_us at N = 8, 10, 12, 14, 16
+     - 0.24 at every ratio
+     - 0.24, 0.24, 0.213, 0.24, 0.24
+   * - nN_relock_oscillator_error_pct, largest magnitude
+     - +0.35 (N = 8)
+     - -0.32 (N = 10)
+   * - nN_relock_error_pct, largest
+     - +5.2 (N = 12)
+     - +4.9 (N = 12)
+
+The mean output frequency of the cycle after the first comparison runs 4
+to 5 % fast at both corners, from the proportional pump's phase kick on
+a first comparison some 2.7 ns late. That kick, not the standby exit
+terms, sets the relock of nine reference cycles (0.24 us). The terms
+measured at this deck's present circuit are a few times smaller than the
+design review's (vctrl_gate_step_mv -6.85 mV and vctrl_step_mv -3.03 mV
+at ss_hot then), so they leave the relock unchanged at both corners.
 
 Oscillator tuning
 -----------------
