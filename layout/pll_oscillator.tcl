@@ -360,4 +360,23 @@ foreach {name layer x y} {sp metal3 -18.45 70.0 sn metal3 18.45 70.0} {
 }
 
 gds write pll_oscillator.gds
+
+# abstract, after the GDS: a port label adds pin shapes to what Magic writes
+foreach {name direction use} {
+    iin input analog
+    band1 input signal
+    band0 input signal
+    enable input signal
+    outp output analog
+    outn output analog
+    vdd bidirectional power
+    vss bidirectional ground
+} {
+    select clear
+    findlabel $name
+    port make
+    port class $direction
+    port use $use
+}
+lef write pll_oscillator.lef
 quit -noprompt
