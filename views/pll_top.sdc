@@ -16,22 +16,31 @@ set_drive 0.05 [get_ports ref_clk]
 # only: the phase of clk_out to ref_clk follows the detector's static error and the
 # buffer's delay, which no timing arc carries, so the two clocks are not timed
 # against each other.
-set core_clock_pin [get_pins -of_objects [get_cells -hierarchical -filter "ref_name == pll_core"] -filter "name == clk_out"]
+set core [get_cells -hierarchical -filter "ref_name == pll_core"]
+set core_clock_pin [get_pins -of_objects $core -filter "name == clk_out"]
 create_generated_clock -name clk_out -source [get_ports ref_clk] -multiply_by 16 $core_clock_pin
 set_clock_groups -asynchronous -group [get_clocks ref_clk] -group [get_clocks clk_out]
 
 # the clk_out line that the benches load the buffer with
 set_load 0.05 [get_ports clk_out]
 
-
 # The Gray count comes from the macro's divider, asynchronous to ref_clk. The zero
 # input delay at the macro's pins only gives the bound a clock to start from. The
 # bits must reach the first synchroniser stage within 2 ns of each other, well
 # inside a divided cycle, so a capture is never more than one count off.
-set gray_pins [get_pins -of_objects [get_cells -hierarchical -filter "ref_name == pll_core"] -filter "name =~ gray*"]
+set gray_pins [get_pins -of_objects $core -filter "name =~ gray*"]
 set_input_delay -clock ref_clk 0.0 $gray_pins
 set_max_delay 2.0 -ignore_clock_latency -through $gray_pins
 set_false_path -hold -through $gray_pins
+
+# codes to the macro, bounded as in the logic's own flow: 4 ns of wire and buffering
+# before the next reference edge, and the three release signals within 3 ns of it
+set release_pins [get_pins -of_objects $core -filter "name =~ div_reset || name =~ hold_n || name =~ pump_enable"]
+set core_codes [get_pins -of_objects $core -filter "direction == input && name !~ ref_clk && name !~ div_reset && name !~ hold_n && name !~ pump_enable"]
+set_output_delay -clock ref_clk -max 4.0 $core_codes
+set_output_delay -clock ref_clk -min 0.0 $core_codes
+set_output_delay -clock ref_clk 0.0 $release_pins
+set_max_delay 3.0 -from [get_clocks ref_clk] -through $release_pins
 
 # register interface
 set host_inputs [get_ports {reg_write reg_address[*] reg_write_data[*]}]
