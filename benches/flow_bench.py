@@ -49,6 +49,11 @@ def count(text, what):
 
 def derated_slacks(text, corner):
     """Setup and hold slack in ns from one corner's derated timing log."""
+    # check_setup only warns of an unconstrained endpoint or an unclocked register,
+    # and the slack leaves such paths out
+    warnings = re.findall(r"^Warning.*$", text, re.MULTILINE)
+    if warnings:
+        raise ReportError(f"{len(warnings)} warnings in the {corner} timing log, the first: {warnings[0]}")
     slacks = []
     for check in ("setup", "hold"):
         found = re.findall(rf"^derated {corner} {check}_slack_ns (\S+)\s*$", text, re.MULTILINE)

@@ -159,6 +159,10 @@ DAMAGE = {
         FINISH.format(slew="0", cap="0", fanout="-1")),
     "garbled drc": lambda r, l, x: (r / "6_drc_count.rpt").write_text("grep: no such file\n"),
     "empty drc": lambda r, l, x: (r / "6_drc_count.rpt").write_text(""),
+    "unconstrained endpoint": lambda r, l, x: (r / "derated_fast.log").write_text(
+        "Warning: There is 1 unconstrained endpoint.\n  div_reset\n" + (r / "derated_fast.log").read_text()),
+    "unclocked register": lambda r, l, x: (r / "derated_slow.log").write_text(
+        (r / "derated_slow.log").read_text() + "Warning: There is 1 unclocked register/latch.\n  _123_\n"),
     "no netlist": lambda r, l, x: (x / "6_final.v").unlink(),
     "empty netlist": lambda r, l, x: (x / "6_final.v").write_text("module pll_control ();\nendmodule\n"),
 }
