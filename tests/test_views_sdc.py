@@ -59,6 +59,7 @@ def read_constraints(sdc, netlist, folder):
         f"read_sdc -echo {sdc}",
         "check_setup -verbose",
         "report_clock_properties",
+        "foreach group {core_codes release_pins gray_pins} { puts \"pins $group [llength [set $group]]\" }",
         "puts constraints-read",
     ]) + "\n")
     run = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=600)
@@ -91,9 +92,12 @@ def netlist(tmp_path_factory):
 
 
 def test_constraints_read_cleanly(netlist, tmp_path):
-    found = clocks(read_constraints(SDC, netlist, tmp_path))
+    text = read_constraints(SDC, netlist, tmp_path)
+    found = clocks(text)
     assert found["ref_clk"] == pytest.approx(26.67, abs=0.01)
     assert found["clk_out"] == pytest.approx(26.667 / 16, abs=0.01)
+    # every code bit of pll_core, the three release signals and the Gray count
+    assert dict(re.findall(r"^pins (\w+) (\d+)$", text, re.M)) == {"core_codes": "14", "release_pins": "3", "gray_pins": "3"}
 
 
 @pytest.mark.parametrize("old, new", [("reg_write ", "reg_wr "), ("locked", "lock"), ("name == clk_out", "name == clock_out"),

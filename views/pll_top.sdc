@@ -36,7 +36,7 @@ set_false_path -hold -through $gray_pins
 # codes to the macro, bounded as in the logic's own flow: 4 ns of wire and buffering
 # before the next reference edge, and the three release signals within 3 ns of it
 set release_pins [get_pins -of_objects $core -filter "name =~ div_reset || name =~ hold_n || name =~ pump_enable"]
-set core_codes [get_pins -of_objects $core -filter "direction == input && name !~ ref_clk && name !~ div_reset && name !~ hold_n && name !~ pump_enable"]
+set core_codes [get_pins -of_objects $core -filter "name =~ fast_settle || name =~ osc_enable || name =~ preset* || name =~ band* || name =~ ratio* || name =~ alpha* || name =~ icode*"]
 set_output_delay -clock ref_clk -max 4.0 $core_codes
 set_output_delay -clock ref_clk -min 0.0 $core_codes
 set_output_delay -clock ref_clk 0.0 $release_pins
