@@ -50,7 +50,7 @@ vdrain comp_osc 0 1
 vdrain_pump comp_pump 0 1
 vdrain_buf comp_buf 0 1
 
-.option method=trap
+.option method=trap klu
 .control
 set num_threads=1
 

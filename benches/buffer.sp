@@ -3,7 +3,7 @@ pll_buffer behind pll_oscillator at 600 MHz, driving the prescaler and clk_out, 
 .include ../spice/pll_oscillator.spice
 .include ../spice/pll_prescaler.spice
 .include ../spice/pll_bias.spice
-.option method=trap
+.option method=trap klu
 
 .param target_mhz=600 band1=1 band0=1
 .param enable_off={25n + 16 / (target_mhz * 1e6)}

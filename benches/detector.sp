@@ -62,7 +62,7 @@ cupb upb 0 33f
 cdn dn 0 33f
 cdnb dnb 0 33f
 
-.option method=trap
+.option method=trap klu
 .control
 set num_threads=1
 

@@ -82,7 +82,7 @@ vforce_pulsed pulsed_vctrl 0 0.5
 xpump_pulsed pulsed_up pulsed_upb pulsed_dn pulsed_dnb pulsed_iref icode2 icode1 icode0 enable hold_n
 + preset1 preset0 pulsed_low pulsed_mid pulsed_high pulsed_vctrl vdd 0 pll_integral_pump
 
-.option method=trap
+.option method=trap klu
 .control
 set num_threads=1
 let vsupply = @vdd[dc]

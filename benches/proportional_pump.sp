@@ -86,7 +86,7 @@ vmeasure pump_out iin 0
 
 * The trapezoidal rule stopped on the clamped drawn oscillator at one mismatch sample of the
 * pump bench, so these runs use the gear rule.
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 let vsupply = @vdd[dc]

@@ -145,7 +145,7 @@ def standby_deck(path, header, netlist, vdd, levels, vctrl, stop, edges):
         "+ vdd 0 pll_core",
         "cclock clk_out 0 50f", "cgray2 gray2 0 5f", "cgray1 gray1 0 5f", "cgray0 gray0 0 5f",
         f".ic v(xcore.vctrl)={vctrl:.6f}",
-        ".options method=trap",
+        ".options method=trap klu",
         f".tran 10p {stop:.6e} 0 {loop_bench.MAX_STEP_S:.6e}",
         ".save " + " ".join(loop_bench.SAVED),
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",

@@ -49,7 +49,7 @@ vcomp_track comp_track 0 0.6
 * current probe for the noise analysis
 hprobe noise_probe 0 vsense_osc 1
 
-.option method=trap
+.option method=trap klu
 .control
 set num_threads=1
 

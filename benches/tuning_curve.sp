@@ -48,7 +48,7 @@ ccounter prescaled 0 20f
 .ic v(outp)=1.7 v(outn)=1.0
 
 .save v(vdd) v(vpreset_low) v(vpreset_mid) v(vpreset_high) v(outp) v(outn) i(vsense_osc)
-.option method=trap
+.option method=trap klu
 .control
 set num_threads=1
 

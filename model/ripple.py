@@ -270,6 +270,8 @@ def rail_sensitivity(low, high, current_gain_hz_per_a):
 # runs
 
 RAIL_SOURCE = "rail_source"
+SPARSE_OPTIONS = ".options sparse method=trap"
+KLU_OPTIONS = ".options klu method=trap"
 RAIL_BLOCKS = ("xtransconductor ", "xoscillator ")
 
 
@@ -304,6 +306,18 @@ def ripple_source(vdd, ripple_hz, amplitude_v):
     return f"dc {vdd} sin({vdd} {amplitude_v} {ripple_hz:.6g} 0 0 0)"
 
 
+def on_klu(deck):
+    """The deck moved from the sparse solver to klu.
+
+    The shared transient writer keeps the sparse solver, which the .noise decks
+    need. These runs hold no .noise, and klu takes less CPU for the same edges.
+    """
+    text = deck.read_text()
+    if text.count(SPARSE_OPTIONS) != 1:
+        raise RippleError(f"{deck}: no single '{SPARSE_OPTIONS}' line to move to klu")
+    deck.write_text(text.replace(SPARSE_OPTIONS, KLU_OPTIONS))
+
+
 def step_s(output_hz, steps=STEPS_PER_CYCLE):
     return 1.0 / (output_hz * steps)
 
@@ -331,6 +345,7 @@ class Measurement:
         deck = self.folder / f"{name}.sp"
         write_transient(deck, f"{name}, band {self.band}, vctrl {self.vctrl:.4f} V", self.header, self.netlist,
                         lines, stop, step, saved=saved)
+        on_klu(deck)
         self.cpu_s[name] = run_ngspice(deck, deck.with_suffix(".log"))
         columns = read_wrdata(deck.with_suffix(".txt"))
         values = list(columns.values())
