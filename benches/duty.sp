@@ -48,6 +48,7 @@ cclock clk_out 0 50f
 * both drains start apart, since the balanced operating point is an unstable equilibrium
 .ic v(outp)=1.7 v(outn)=1.0
 
+.save v(vdd) v(vpreset_low) v(vpreset_high) v(outp) v(outn) v(clk_out)
 .option method=trap klu
 .control
 set num_threads=1

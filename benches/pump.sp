@@ -104,7 +104,7 @@ vmarks marks 0 pwl(0 0 {t0-0.6n} 0
 + {tref} 0) r=0
 rmarks marks 0 1k
 
-.option method=trap klu
+.option method=trap
 .control
 set num_threads=1
 let vsupply = @vdd[dc]

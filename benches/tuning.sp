@@ -47,6 +47,7 @@ ccounter prescaled 0 20f
 * unstable equilibrium that a noiseless transient can take long to leave.
 .ic v(outp)=1.7 v(outn)=1.0
 
+.save v(vdd) v(vpreset_low) v(vpreset_mid) v(vpreset_high) v(outp) v(outn) i(vsense_osc)
 .option method=trap klu
 .control
 set num_threads=1
