@@ -42,6 +42,7 @@ def test_the_oscillator_starts_at_the_operating_point():
     lines = loop_bench.stimulus(1.8, {}, 0.85, 2e-7, None, 30e-9)
     assert "vosc osc_enable 0 1.8" in lines
     assert ".ic v(xcore.vctrl)=0.850000 v(xcore.outp)=1.700000 v(xcore.outn)=1.0" in lines
+    assert ".options method=trap klu" in lines
 
 
 def table(make_band, centres=(260e6, 330e6, 470e6, 640e6), taps=TAPS):

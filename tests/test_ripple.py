@@ -237,3 +237,27 @@ def test_a_slower_clock_gets_a_span_with_enough_edges():
     assert ripple.span_s(50e6) == pytest.approx(ripple.MIN_SPAN_S)
     assert ripple.span_s(50e6, 300e6) * 300e6 >= 1.2 * ripple.MIN_EDGES
     assert ripple.span_s(0.3e6, 300e6) == pytest.approx(1 / 0.3e6)
+
+
+# solver of the ripple runs
+
+def test_a_written_ripple_deck_runs_on_klu(tmp_path):
+    from model.noise import bench_lines, write_transient
+    deck = tmp_path / "ripple_f1.sp"
+    write_transient(deck, "ripple_f1", tmp_path / "header.spice", tmp_path / "cells.spice",
+                    bench_lines(1.8, 3, 0.7, supply=ripple.ripple_source(1.8, 1e6, AMPLITUDE)), 1e-6, 2e-11,
+                    saved=("v(clk_out)",))
+    ripple.on_klu(deck)
+    text = deck.read_text()
+    assert ".options klu method=trap" in text
+    assert "sparse" not in text
+
+
+def test_a_deck_without_the_sparse_line_fails(tmp_path):
+    deck = tmp_path / "ripple_f1.sp"
+    deck.write_text("* ripple_f1\n.options method=gear\n.end\n")
+    with pytest.raises(RippleError, match="klu"):
+        ripple.on_klu(deck)
+    deck.write_text("* ripple_f1\n.options sparse method=trap\n.options sparse method=trap\n.end\n")
+    with pytest.raises(RippleError, match="single"):
+        ripple.on_klu(deck)
