@@ -241,10 +241,10 @@ sources.
 
 Every part of the bench is needed. A missing deck, figure or module, a
 failed noise estimate or a failed Icarus run fails the bench, and no figure
-is left unmeasured. jitter_ps comes from model/noise.py, and lock_us and
-relock_us from model/rtl_loop.py, which runs the logic in Icarus under
+is left unmeasured. jitter_ps comes from model/noise_estimate.py, and lock_us from
+model/rtl_loop.py, which runs the logic in Icarus under
 cocotb around the per-cycle loop with the corner's parameter set, so the
-logic's own sequence sets both. The logic runs in Icarus beside the noise
+logic's own sequence sets it. The logic runs in Icarus beside the noise
 decks, because neither needs the other.
 
 The bench writes the parameter set to parameters.json in its run folder,
@@ -471,9 +471,14 @@ doc/phase_noise.png. The plot in doc/ was drawn by ``make datasheet`` from
 bench model at tt in the sign-off run at a59a31b, at the register defaults
 of that run for N = 16 in the band that the search kept.
 
-relock_us comes from the restart curve and the first comparison that the
-standby exit deck prints at the corner, through the logic's own standby
-exit in Icarus. The per-cycle loop, like the standby exit deck, takes every
+relock_us is the worst relock of the five ratios. The per-cycle loop's
+relock (cycle_loop.relock) starts each ratio at its lock point in the band
+that the search keeps, holds standby for 50 us and applies the standby exit
+deck's terms against the locked frequency: the vctrl step as hold_n and
+pump_enable rise, the first comparison's time and vctrl step, and the
+restart curve scaled by the restart's frequency offset (Block bench
+records, Standby exit). The logic's own standby exit in Icarus prints its
+relock beside it. The per-cycle loop, like the standby exit deck, takes every
 code from the logic 2.495 ns after its clock edge, the routed release delay
 at the flow's slow corner (Logic flow document). In the runs of this
 section both took 0.3 ns.
@@ -743,8 +748,8 @@ run folder keeps the closed-loop spectra by source in phase_noise.json.
 ``python -m benches.model_bench --other-ratios RUN`` on its run folder,
 which gives the same figures at N = 8, 10, 12 and 14 from the same
 parameter set and corner files (Phase noise and jitter, Other ratios). The
-figures that rows read are jitter_ps (n16_jitter_ps) and relock_us
-(n16_relock_us).
+figures that rows read are jitter_ps (n16_jitter_ps) and relock_us (the
+worst nN_relock_us).
 
 Until the noise estimate moved out of CI at every ratio but 16, the bench
 printed nN_jitter_ps at all five, and the table below is from that time.

@@ -3,15 +3,17 @@ Phase noise and jitter
 
 The specification's jitter row is judged on an estimate. ngspice has no
 periodic noise analysis and its devices are silent in transient, so
-model/noise.py builds the open-loop phase noise of every source from .noise
+model/noise_estimate.py builds the open-loop phase noise of every source from .noise
 runs at frozen bias points and from sensitivities that transient runs
-measure, and the loop then shapes it. The noiseless transient runs give sensitivities only, never
+measure, and the loop then shapes it (model/noise_shaping.py). The
+kicked impulse sensitivity is measured by model/impulse_sensitivity.py. The noiseless transient runs give sensitivities only, never
 a jitter figure. Every figure on this page is an estimate. Those of
 Results were made on the schematic before the oscillator was drawn, unless
 a table says otherwise, and those of Other ratios on the drawn oscillator.
 
 The estimate probes the oscillator's devices by their schematic names. When
-the oscillator is the extracted layout, model/noise.py first writes a copy
+the oscillator is the extracted layout, model/noise.py (the .noise decks
+and device names) first writes a copy
 of the netlist (cells_named.spice in the run folder) in which the drawn
 units of each schematic MOSFET, found by model, gate, drain and source,
 bulk and length, are merged into one device under the schematic's name, with
