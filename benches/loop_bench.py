@@ -122,7 +122,7 @@ def stimulus(vdd, levels, vctrl, stop, edges, release, supply=None):
         "cgray1 gray1 0 5f",
         "cgray0 gray0 0 5f",
         f".ic v(xcore.vctrl)={vctrl:.6f} v(xcore.outp)={vdd - 0.1:.6f} v(xcore.outn)=1.0",
-        # klu gives the same edges within a few fs here, for about 30 % less CPU than the default solver
+        # klu gives the same edges within a few fs here, for less CPU than the default solver
         ".options method=trap klu",
         f".tran 10p {stop:.6e} 0 {MAX_STEP_S:.6e}",
         ".save " + " ".join(SAVED),
