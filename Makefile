@@ -130,3 +130,9 @@ DATASHEET_RUN := build/signoff/pll
 datasheet: venv
 	@test -n "$(RUN)" || { echo "make datasheet needs RUN, the sign-off run the page names"; exit 1; }
 	$(PYTHON) -m model.datasheet $(DATASHEET_RUN) --run "$(RUN)"
+
+# the IP's top level with pll_core as a blackbox, which the flow leaves out
+.PHONY: lint-top
+lint-top:
+	verilator --lint-only -Wall --top-module pll_top $(RTL)
+	yosys -q -p "read_slang $(RTL) --top pll_top; hierarchy -check -top pll_top"
