@@ -136,3 +136,12 @@ datasheet: venv
 lint-top:
 	verilator --lint-only -Wall --top-module pll_top $(RTL)
 	yosys -q -p "read_slang $(RTL) --top pll_top; hierarchy -check -top pll_top"
+
+# cold lock with band search on the top level from reset at tt, which no row reads and CI leaves out for its run time
+TOP_COLD := build/top_cold
+TOP_LEVEL_TT := build/signoff/pll.sim.top_level/spec/top_level/tt
+.PHONY: top-cold-lock
+top-cold-lock: venv
+	test -s $(TOP_LEVEL_TT)/header.spice || { echo "run signoff sim signoff/pll.toml top_level --corner tt first"; exit 1; }
+	$(PYTHON) -m benches.top_level_bench --cold --corner tt --temp 27 --vdd 1.8 \
+		--header $(TOP_LEVEL_TT)/header.spice --netlist $(TOP_LEVEL_TT)/loop_cells.spice --dir $(TOP_COLD)
