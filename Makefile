@@ -142,6 +142,6 @@ TOP_COLD := build/top_cold
 TOP_LEVEL_TT := build/signoff/pll.sim.top_level/spec/top_level/tt
 .PHONY: top-cold-lock
 top-cold-lock: venv
-	test -s $(TOP_LEVEL_TT)/header.spice || { echo "run signoff sim signoff/pll.toml top_level --corner tt first"; exit 1; }
+	test -s $(TOP_LEVEL_TT)/loop_cells.spice || { echo "run signoff sim signoff/pll.toml top_level --corner tt first"; exit 1; }
 	$(PYTHON) -m benches.top_level_bench --cold --corner tt --temp 27 --vdd 1.8 \
 		--header $(TOP_LEVEL_TT)/header.spice --netlist $(TOP_LEVEL_TT)/loop_cells.spice --dir $(TOP_COLD)
