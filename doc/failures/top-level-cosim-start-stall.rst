@@ -13,8 +13,9 @@ Each of these changes left the stall in place, on the same deck cut to
 0.5 ns: trtol held at 7 (option xtrtol, ngspice otherwise lowers trtol to
 1 when XSPICE devices are present), no KLU and the default reltol, the
 initial condition on vctrl removed, the d_cosim output delay raised from
-1 ps to 100 ps, and the time step capped at 20 ps or left to the
-truncation error.
+1 ps to 100 ps, the bridge levels written as numbers instead of
+expressions of the subcircuit's supply parameter, and the time step capped
+at 20 ps or left to the truncation error.
 
 Cause: not found. The stall comes before the reset release at 1 ns, so no
 register write, preload or routed delay of the logic has acted yet, which
