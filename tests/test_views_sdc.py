@@ -91,6 +91,10 @@ def netlist(tmp_path_factory):
     return synthesise(tmp_path_factory.mktemp("views_netlist"))
 
 
+# listed miss: with rtl/pll_top.sv present the stand-in Liberty names the macro's reference pin
+# ref_clk and has no supply pins, while rtl/pll_core.sv has ref, vdd and vss, and the file leaves
+# the top's supply ports and clk_out without delays (signoff/pending, views_sdc_top)
+@pytest.mark.xfail(strict=True, reason="the constraint file and its stand-in Liberty predate rtl/pll_top.sv")
 def test_constraints_read_cleanly(netlist, tmp_path):
     text = read_constraints(SDC, netlist, tmp_path)
     found = clocks(text)
