@@ -542,15 +542,20 @@ run.
        the two cycles after reset are dropped unflagged, the state and code
        encodings, and that lock is qualified by calibration failure.
      - major
-     - Built by later work. The logic and the transistors now meet only
-       through the loop model, because the logic bench runs pll_control in
-       Icarus around the per-cycle loop and the transistor benches drive
-       pll_core's codes from fixed levels and piecewise-linear sources.
-     - Not covered. The Architecture document gives the register clock,
-       the first write on the third edge after rst_n rises, the state codes
-       and that the calibration failure flag must be read with lock. The
-       datasheet generator checks its pins against pll_control's ports and
-       pll_core's subcircuit, as no top level exists.
+     - rtl/pll_top.sv (pll_control with the port view of the analog
+       macro, rtl/pll_core.sv) and spice/pll_top.spice (pll_core with
+       pll_control in ngspice's d_cosim, each code through the routed
+       release delay of its pin and a driver). The datasheet gains the
+       register interface, code encodings, lock definition, and power-up
+       and standby sequences (doc/datasheet.py). views/ holds the
+       behavioural model and the integration constraint file, and the
+       layout script writes the oscillator's LEF abstract.
+     - Partly covered. tests/test_top_level.py checks the two top levels'
+       pins against each other and against the datasheet's pin table.
+       benches/top_level_bench.py is built, but its deck stalls in its
+       first nanosecond, so no transistor run of the top level exists and
+       its relock rows are not in the configuration (note The top-level
+       deck stalls at its start, signoff/pending top_level).
    * - BR9
      - The agreement figure could not see the integral path. The trace was
        divided by the 2 ns step itself and only the proportional gain was
@@ -603,10 +608,16 @@ run.
        +0.83 mV across the first comparison (-4.68 mV in the corner set
        before it), see note Integral pump's output node floating while the
        gate is open.
-     - The model bench runs the logic's relock case at every ratio and
-       prints nN_relock_us, and row relock reads N = 16. No relock with the
-       measured terms and no transistor relock of a top level exist, so
-       the row's figure still leaves out the three terms.
+     - The per-cycle loop's relock (cycle_loop.relock) applies the gate
+       step, the first comparison's time and vctrl step and the restart
+       offset against the locked frequency, and row relock reads the
+       worst of the five ratios (model bench). Model bench by hand at
+       ss_hot and tt on the branch of this change: 0.24 us before and
+       after at every ratio, because the measured terms (-1.22 and
+       +0.83 mV at ss_hot) are several times smaller than at the review
+       (note The model's relock and the standby exit terms). Tests give
+       each term a known case. The top-level transistor relock is not run
+       (BR8).
    * - BR11
      - The logic bench, whose rows gate CI, read committed corner sets
        that carried no stamp of what made them, and they were already
