@@ -615,7 +615,7 @@ run.
        ss_hot and tt on the branch of this change: 0.24 us before and
        after at every ratio, because the measured terms (-1.22 and
        +0.83 mV at ss_hot) are several times smaller than at the review
-       (note The model's relock and the standby exit terms). Tests give
+       (note Relock without the standby exit's measured terms). Tests give
        each term a known case. The top-level transistor relock is not run
        (BR8).
    * - BR11
