@@ -3,7 +3,7 @@ Transmit clock PLL datasheet
 
 The IP is a transmit clock PLL for a multi-rate serial-link transmitter in SKY130 at 1.8 V. From a 37.5 MHz reference it delivers 300, 375, 450, 525 or 600 MHz (N = 8, 10, 12, 14 or 16). The oscillator is a source-coupled relaxation oscillator in four bands, tuned by current. A dual-path type-II loop adds proportional current pulses at the oscillator input and integrates on a 10 pF capacitor read by a transconductor. The logic runs a start-up sequence and a band search, detects lock and loss of lock, and holds its codes through a standby state that relocks within a few reference cycles.
 
-This page was generated from the sign-off run clean-clone CI run at 6d4aac8 by ``python -m model.datasheet build/signoff/pll``. Its figures come from spec/values.csv and from the bench logs at each corner (spec/BENCH/CORNER/command.log or run.log). Every figure names its bench and whether it comes from the loop model or from transistors. The model takes its parameters from block decks at the same corner. The transistor runs and the model's block decks used: transistors, schematic with pll_oscillator extracted.
+This page was generated from the sign-off run clean-clone CI run at 6d4aac8 by ``python -m doc.datasheet build/signoff/pll``. Its figures come from spec/values.csv and from the bench logs at each corner (spec/BENCH/CORNER/command.log or run.log). Every figure names its bench and whether it comes from the loop model or from transistors. The model takes its parameters from block decks at the same corner. The transistor runs and the model's block decks used: transistors, schematic with pll_oscillator extracted.
 
 Pins
 ----
@@ -116,6 +116,190 @@ Registers are 8 bits wide and written on the rising reference edge. A write that
 
 
 The LOOP resets are the package defaults for ratio codes 0 to 4 (N = 8 to 16).
+
+Register interface
+------------------
+
+The register interface is synchronous to ref_clk. reg_write, reg_address and reg_write_data are sampled on the rising edge of ref_clk and must meet its setup and hold time there. reg_read_data shows the register at reg_address from the next rising edge. A write that is refused sets refused_write and changes nothing else.
+
+The logic leaves reset through a 2-flop reset synchroniser (pll_reset_synchroniser), and the register block is reset by its output. A write on any of the first 2 rising edges of ref_clk after rst_n rises is dropped without being flagged, because refused_write is held in reset with the registers. The first write is taken on edge 3. A write must therefore wait at least 2 edges after the release of rst_n, and its effect can be confirmed by reading the register back.
+
+Codes
+-----
+
+The codes below are those of pll_pkg and of the blocks that they drive (Architecture, Blocks and ports).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Bits
+     - Values
+     - Register
+   * - state
+     - 4
+     - 0 RESET, 1 BIAS_WAIT, 2 SEARCH_START, 3 SEARCH, 4 ALIGN, 5 ACQUIRE, 6 LOCKED, 7 STANDBY, 8 WAKE
+     - STATE, state
+   * - band
+     - 2
+     - 0 to 3, from the slowest band to the fastest
+     - STATUS[5:4], CONTROL[5:4]
+   * - ratio
+     - 3
+     - 0 (N = 8), 1 (N = 10), 2 (N = 12), 3 (N = 14), 4 (N = 16); 5 to 7 refused
+     - RATIO
+   * - alpha
+     - 2
+     - 0 to 3, proportional current alpha iosc with alpha = (3 + code)/16
+     - LOOP0 to LOOP4 [1:0]
+   * - icode
+     - 3
+     - 0 to 7, integral current 2 (code + 1) uA
+     - LOOP0 to LOOP4 [6:4]
+   * - preset
+     - 2
+     - 0 none, 1 low, 2 mid, 3 high
+     - none (inside pll_core)
+
+
+Lock detection
+--------------
+
+Each reference cycle the lock detector (pll_lock_detector) adds one for the reference edge and subtracts the divided cycles seen, from the synchronised Gray count. While the loop acquires, a sum within +-1 divided cycle counts as in window. After 128 consecutive cycles in window (LOCK_CYCLES) locked is asserted, and STATE moves to LOCKED on the next edge. From then on a single divided cycle gained or lost is a slip. A slip clears locked, sets the sticky lost_lock flag and sends the sequencer back to a band search, or to ALIGN with research_enable clear.
+
+The lock detector does not look at the band search's result. calibration_failure is set when no band reaches N times the reference from its window edge. The sequencer still runs the loop in the nearest band, so locked alone does not show that the search succeeded. clk_out is at N times the reference only while locked is asserted and calibration_failure is clear.
+
+Sequences
+---------
+
+The sequencer (pll_sequencer) counts in reference cycles, one cycle being 26.7 ns at 37.5 MHz. The cycle counts below are its constants in pll_pkg and the transitions of its state machine. Every code to pll_core is registered from the next state, so it changes on the edge that enters the state.
+
+Power-up
+~~~~~~~~
+
+The table runs from the release of rst_n with standby clear. With override_enable set, SEARCH_START goes to ALIGN and the band search is skipped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - State
+     - Reference cycles
+     - Time (us)
+     - What happens
+   * - reset release
+     - RESET
+     - 2
+     - 0.0533
+     - rst_n passes the 2-flop reset synchroniser, which takes 1 to 2 cycles after an asynchronous release; register writes are dropped
+   * - reset
+     - RESET
+     - 1
+     - 0.0267
+     - every code at its reset value, oscillator off
+   * - bias wait
+     - BIAS_WAIT
+     - 48
+     - 1.28
+     - oscillator on, fast_settle high, vctrl preset to mid window
+   * - search start
+     - SEARCH_START
+     - 2
+     - 0.0533
+     - ratio code taken from RATIO
+   * - band search
+     - SEARCH
+     - 361
+     - 9.63
+     - each of the 4 bands settles 8 cycles and is counted 64, then the kept band is counted again from the window edge, and one cycle passes for the registered done
+   * - align
+     - ALIGN
+     - 10
+     - 0.267
+     - vctrl preset to mid window for 8 cycles, divider held
+   * - acquire
+     - ACQUIRE
+     - 129
+     - 3.44
+     - divider and pumps released, then the lock detector, which flags lock after 128 cycles in its window at the earliest
+
+
+The logic bench measured 552 cycles (14.72 us) from the release of rst_n to locked, in cases cold_lock_n8 to cold_lock_n16, at b519343 (Architecture, Band search).
+
+Standby entry and exit
+~~~~~~~~~~~~~~~~~~~~~~
+
+Standby is entered and left by writing bit 0 of CONTROL. The edges count from the rising edge of ref_clk on which the write is taken. Standby is entered from any running state, and from BIAS_WAIT at its end. The exit goes through WAKE for 4 cycles (WAKE_CYCLES) and then to ACQUIRE, or to a band search if RATIO was written in standby or no search has completed. Setting bit 0 again during WAKE returns to STANDBY.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sequence
+     - Edge after the write
+     - Time (us)
+     - State
+     - What happens
+   * - entry
+     - 0
+     - 0
+     - any
+     - CONTROL written with bit 0 set
+   * - entry
+     - 1
+     - 0.0267
+     - STANDBY
+     - osc_enable, pump_enable and hold_n low, div_reset high; band, vctrl and loop codes held
+   * - exit
+     - 0
+     - 0
+     - STANDBY
+     - CONTROL written with bit 0 clear
+   * - exit
+     - 1
+     - 0.0267
+     - WAKE
+     - osc_enable high, divider and pumps still held
+   * - exit
+     - 5
+     - 0.133
+     - ACQUIRE
+     - div_reset low; pumps and hold gate released on the next falling edge
+   * - exit
+     - 6
+     - 0.16
+     - ACQUIRE
+     - lock detector released, armed if the loop was locked before standby
+   * - exit
+     - 134
+     - 3.57
+     - LOCKED
+     - earliest lock flag
+
+
+Reference input and clock output
+--------------------------------
+
+ref_clk drives the logic and the detector's receiver in pll_core. The logic acts on the rising edge, except the flip-flop that releases the pumps, which acts on the falling edge. The benches drive ref_clk with a 50 % duty cycle, and every figure on this page holds only for the conditions below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - frequency
+     - 37.5 MHz
+   * - active edge
+     - rising, the falling edge releasing the pumps
+   * - duty cycle
+     - 50 %, as in the benches
+   * - edge
+     - 0.5 ns (10 to 90 %)
+   * - source impedance
+     - 50 ohm
+   * - noise
+     - taken as noiseless in the jitter estimate
+   * - clk_out load
+     - 50 fF, as in the benches
 
 Operating conditions
 --------------------
