@@ -122,4 +122,4 @@ The loop locks frequency, but the phase of clk_out to ref_clk follows the detect
 
 rst_n is asserted asynchronously and released through the logic's two-stage synchroniser, so only its wire to the first stage is bounded. The bounds on the codes, the release signals and the Gray count repeat those of the logic's flow, so that the IP's timing holds wherever pll_control is placed. The logic's own flow constrains its host ports with 9.0 ns, slightly tighter than a third of the period.
 
-The test tests/test_views_sdc.py reads the file into OpenSTA over a Yosys netlist of the top level and fails on any warning or unmatched object. Until rtl/pll_top.sv is present, it reads pll_control under a stand-in top with the same pins (tests/cases/views_top_standin.sv) and takes pll_core's pin directions from tests/cases/views_pll_core.lib, which has no timing arcs. The only report that the test accepts is that clk_out, a clock, has no output delay. No Liberty model of pll_core is shipped, so an SoC's timing of pll_top needs such a model for the macro's pins.
+The test tests/test_views_sdc.py reads the file into OpenSTA over a Yosys netlist of the top level and fails on any warning or unmatched object. It reads rtl/pll_top.sv and takes pll_core's pin directions from tests/cases/views_pll_core.lib, which has no timing arcs. On the top level this read is a listed miss: that file names the reference pin ref_clk and has no supply pins, while rtl/pll_core.sv has ref, vdd and vss. The only report that the test accepts is that clk_out, a clock, has no output delay. No Liberty model of pll_core is shipped, so an SoC's timing of pll_top needs such a model for the macro's pins.

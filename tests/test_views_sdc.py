@@ -19,10 +19,7 @@ CLOCK_OUTPUT = "clk_out"
 
 def sources():
     rtl = sorted((ROOT / "rtl").glob("*.sv"))
-    ordered = [ROOT / "rtl" / "pll_pkg.sv"] + [path for path in rtl if path.name != "pll_pkg.sv"]
-    if not (ROOT / "rtl" / "pll_top.sv").exists():
-        ordered.append(CASES / "views_top_standin.sv")
-    return ordered
+    return [ROOT / "rtl" / "pll_pkg.sv"] + [path for path in rtl if path.name != "pll_pkg.sv"]
 
 
 def synthesise(folder):
