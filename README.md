@@ -156,9 +156,10 @@ were made on a clean clone with an empty HOME on the 8-core design machine:
 | 4c3f492 | 47.5 min | 285.8 min | 2500 s | 149 s |
 | 881ab35 (sources that write the same decks) | 51.6 min | 317.0 min | 2702 s | 141 s |
 | 6d4aac8 (with the supply ripple decks and the ripple loop bench) | 73.6 min | 471.8 min | 4016 s | 156 s |
+| f9b50fa (KLU on the transient decks but the pump deck and the .noise decks) | 66.6 min | 415.9 min | 3517 s | 164 s |
 
-The budget of 300 CPU-minutes is missed by the last run by 172
-CPU-minutes. The supply ripple added two parts: the model bench's ripple
+The budget of 300 CPU-minutes is missed by the last run (f9b50fa) by 116
+CPU-minutes, and by the run at 6d4aac8 by 172. The supply ripple added two parts: the model bench's ripple
 decks, 13 to 14 CPU-minutes a corner at five corners, and the ripple loop
 bench at tt, 18 CPU-minutes. The rest came from the machine's load: with
 those decks running beside them, the same decks of the other benches took
