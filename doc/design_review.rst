@@ -552,10 +552,10 @@ run.
        layout script writes the oscillator's LEF abstract.
      - Partly covered. tests/test_top_level.py checks the two top levels'
        pins against each other and against the datasheet's pin table.
-       benches/top_level_bench.py is built, but its deck stalls in its
-       first nanosecond, so no transistor run of the top level exists and
-       its relock rows are not in the configuration (note The top-level
-       deck stalls at its start, signoff/pending top_level).
+       benches/top_level_bench.py is built, but its deck stalls at its
+       start, because the co-simulation shell's 33-bit output port is
+       wider than the 32-bit word of ngspice's Icarus shim. Its relock
+       rows are not in the configuration (signoff/pending top_level).
    * - BR9
      - The agreement figure could not see the integral path. The trace was
        divided by the 2 ns step itself and only the proportional gain was

@@ -17,7 +17,7 @@ Views
      - synthesis of the logic and simulation with the macro as a black box
    * - SPICE top level
      - spice/pll_top.spice, over spice/pll_core.spice and the block netlists in spice/
-     - transistor runs of the whole IP
+     - transistor runs of the whole IP. With the shipped co-simulation shell the deck stalls at its start (Top level, Results).
    * - behavioural model
      - views/pll_top_behavioural.sv
      - SoC simulation, not synthesisable

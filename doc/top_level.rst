@@ -120,8 +120,10 @@ at tt.
 Results
 -------
 
-No figure has been obtained. The top-level deck stalls at its start (see
-the failure note on the top-level deck's stall): a 250 ns slice at tt was
-stopped after 8 CPU-minutes, and a 0.5 ns run did not finish in 200 s, with
-and without a 20 ps maximum step. Neither the bench nor the cold lock has
-run to the end, and the rows stay unmet until the deck runs.
+No figure has been obtained. With the shipped co-simulation shell
+(benches/top_level_cosim.sv) the deck stalls at its start. The shell
+declares one 33-bit output port (digital_out[32:0]), which is wider than
+the 32-bit word in which ngspice's Icarus shim carries a port, and the shim
+does not get past the first output change (note The top-level deck stalls
+at its start). Neither the bench nor the cold lock has run to the end, and
+its rows stay on the pending list until a deck runs.
