@@ -123,7 +123,6 @@ Results
 No figure has been obtained. With the shipped co-simulation shell
 (benches/top_level_cosim.sv) the deck stalls at its start. The shell
 declares one 33-bit output port (digital_out[32:0]), which is wider than
-the 32-bit word in which ngspice's Icarus shim carries a port, and the shim
-does not get past the first output change (note The top-level deck stalls
-at its start). Neither the bench nor the cold lock has run to the end, and
+the 32-bit word in which ngspice's Icarus shim carries a port (note The
+top-level deck stalls at its start). Neither the bench nor the cold lock has run to the end, and
 its rows stay on the pending list until a deck runs.

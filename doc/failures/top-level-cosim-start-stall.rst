@@ -9,9 +9,9 @@ and no message.
 Cause: the co-simulation shell (benches/top_level_cosim.sv) declares one
 33-bit output port, digital_out[32:0]. ngspice 45 carries each Verilog
 port of an Icarus module in one 32-bit word, and a wider port makes its
-step loop forever at the first output change (Tool notes, ngspice).
-spice/pll_top.spice, with its 33 outputs on acontrol, is not the cause.
+step loop forever at the first output change (Tool notes, ngspice). The
+33 outputs on acontrol in spice/pll_top.spice can stay, because the split
+is made in the shell's ports.
 
 Fix: open. The shell's output must be split into ports of 32 bits or fewer,
-which ngspice takes in declaration order. Until then the top-level bench
-and the cold lock on the top level give no figure.
+which ngspice takes in declaration order.

@@ -157,25 +157,32 @@ were made on a clean clone with an empty HOME on the 8-core design machine:
 | 881ab35 (sources that write the same decks) | 51.6 min | 317.0 min | 2702 s | 141 s |
 | 6d4aac8 (with the supply ripple decks and the ripple loop bench) | 73.6 min | 471.8 min | 4016 s | 156 s |
 | f9b50fa (KLU on the transient decks but the pump deck and the .noise decks) | 66.6 min | 415.9 min | 3517 s | 164 s |
+| 42a90f4 (the same benches as f9b50fa) | 50.7 min | 307.7 min | 2752 s | 107 s |
 
-The budget of 300 CPU-minutes is missed by the last run (f9b50fa) by 116
-CPU-minutes, and by the run at 6d4aac8 by 172. The supply ripple added two parts: the model bench's ripple
+The budget of 300 CPU-minutes is missed by the last run (42a90f4) by 8
+CPU-minutes, by the run at f9b50fa by 116 and by the run at 6d4aac8 by 172.
+The supply ripple added two parts at 6d4aac8: the model bench's ripple
 decks, 13 to 14 CPU-minutes a corner at five corners, and the ripple loop
 bench at tt, 18 CPU-minutes. The rest came from the machine's load: with
 those decks running beside them, the same decks of the other benches took
 25 to 45 % more CPU than in the run at 4c3f492 (loop bench 30 to 32
 CPU-minutes a corner against 21 to 23, ratio bench 21 to 26 against 17
-to 20, the model bench's characterisation 13 to 15 against 9). In the
-last run the model bench took 23 to 24 min of wall time a corner, the loop
-bench up to 37 and the ratio bench up to 26, and the ripple loop bench 17.
-Every command bench's `minutes` in signoff/pll.toml is at least twice the
-longest wall time measured (loop 80, ratios 75, model 50, ripple_loop 80,
-flow 20). The ripple decks below 4 MHz could run the quasi-static way,
+to 20, the model bench's characterisation 13 to 15 against 9). The runs at
+f9b50fa and 42a90f4 ran the same benches and decks, and their 108
+CPU-minutes apart are the machine's load too, so the budget is not met
+with margin in either.
+
+In the run at f9b50fa the model bench took 23 to 24 min of wall time a
+corner, the loop bench up to 37, the ratio bench up to 26 and the ripple
+loop bench 17. The run at 42a90f4 kept no wall time of each bench. Every
+command bench's `minutes` in signoff/pll.toml is at least twice the longest
+wall time measured at f9b50fa (loop 80, ratios 75, model 50, ripple_loop
+80, flow 20). The ripple decks below 4 MHz could run the quasi-static way,
 which agreed with the fitted edges within 5 % at 1 MHz at every corner in
-this run, for about 5 CPU-minutes a corner less; that change was not made
-or run. The budget also asks that CI end within 120 minutes on a machine
-of 2 cores, which these runs do not show: 471.8 CPU-minutes on 2 cores
-take at least 236 minutes of wall time. No run on 2 cores was made. The
+the run at f9b50fa, for about 5 CPU-minutes a corner less; that change was
+not made or run. The budget also asks that CI end within 120 minutes on a machine
+of 2 cores, which these runs do not show: 307.7 CPU-minutes on 2 cores
+take at least 154 minutes of wall time. No run on 2 cores was made. The
 loop deck also holds 591 MOSFETs against the budget's 350 (each finger of
 the drawn oscillator counted).
 
