@@ -49,7 +49,7 @@ LOOP_TT := build/signoff/pll.sim.lock_plot/spec/lock_plot/tt
 
 # lock_plot is the loop bench under a name that no row reads, so signoff sim
 # fails when the bench fails and not on a row that is still pending
-lock-plot: venv
+lock-plot: venv layout
 	signoff sim signoff/pll.toml lock_plot --corner tt
 	$(PYTHON) -m doc.plot_lock $(LOOP_TT)/loop_cycles.csv doc/lock_transient.png \
 		--run "loop bench, tt, transistors (pll_oscillator extracted)"
@@ -64,7 +64,7 @@ space := $(empty) $(empty)
 # would empty the folder of the first. signoff sim exits non-zero while a row
 # of the bench is unmet, so the copy checks that the run wrote its set
 # afresh, and it stamps the set with the commit and a hash of the sources.
-corner-cases: venv
+corner-cases: venv layout
 	@for corner in $(CORNER_CASES); do rm -f $(MODEL_RUNS)/$$corner/parameters.json; done
 	-signoff sim signoff/pll.toml model --corner $(subst $(space),$(comma),$(CORNER_CASES))
 	@for corner in $(CORNER_CASES); do \
@@ -72,7 +72,7 @@ corner-cases: venv
 			tests/cases/corner_$$corner.json --generated-by "make corner-cases" || exit 1; \
 	done
 
-noise-plot: venv
+noise-plot: venv layout
 	rm -f $(MODEL_RUNS)/tt/phase_noise.png
 	signoff sim signoff/pll.toml model --corner tt; cp $(MODEL_RUNS)/tt/phase_noise.png doc/phase_noise.png
 
@@ -90,17 +90,17 @@ endef
 # the noise estimate at N = 8 to 14, which no row judges, e.g. make noise-ratios CORNER=ss_hot;
 # the bench's own log gives N = 16 and the CPU of each part
 NOISE_LOG := build/noise_ratios
-noise-ratios: venv
+noise-ratios: venv layout
 	$(call after_model_run,--other-ratios,$(NOISE_LOG)/$(CORNER).log)
 
 # the supply ripple at 0.1 and 0.3 MHz, which CI leaves out for its run time, e.g. make ripple-low CORNER=fs_cold;
 # the log ends with the worst of all nine ripple frequencies
 RIPPLE_LOG := build/ripple_low
-ripple-low: venv
+ripple-low: venv layout
 	$(call after_model_run,--ripple-low,$(RIPPLE_LOG)/$(CORNER).log)
 
 # the supply ripple from 1 to 50 MHz at the lock points of N = 8 to 14, e.g. make ripple-ratios CORNER=tt
-ripple-ratios: venv
+ripple-ratios: venv layout
 	$(call after_model_run,--ripple-ratios,$(RIPPLE_LOG)/ratios_$(CORNER).log)
 
 flow:
@@ -118,7 +118,7 @@ flow-plot: venv
 # a block bench with no row, e.g. make deck BENCH=detector CORNER=ss_hot
 BENCH ?= detector
 CORNER ?= tt
-deck:
+deck: layout
 	signoff sim signoff/pll.toml $(BENCH) --corner $(CORNER)
 
 clean:
